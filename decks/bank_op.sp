@@ -1,0 +1,14 @@
+* inputleaksheet bank_op.sp: {cell} at {corner}, {nstates} states as separate instances
+* Each instance has its own sources and .nodeset from its settle run; one .op.
+.lib cornerMOSlv.lib {section}
+.include {netlist}
+.temp {temp}
+.options gmin=1e-15 abstol=1e-15 reltol=1e-4
+{instances}
+.control
+set num_threads=1
+set filetype=binary
+op
+write out.raw
+.endc
+.end

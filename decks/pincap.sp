@@ -1,0 +1,19 @@
+* inputleaksheet pincap.sp: {cell} pin {pin}, side state {when}, at {corner}
+* The side state's initialising sequence, then a rising and a falling ramp of {ramp_ps} ps (0-100%)
+* on {pin}, each followed by {window_ns} ns of settling. Step at most {tmax_ps} ps.
+.lib cornerMOSlv.lib {section}
+.include {netlist}
+.temp {temp}
+.options gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
+VDD vdd 0 {vdd}
+VSS vss 0 0
+{sources}
+X1 {nodes} {cell}
+.control
+set num_threads=1
+set filetype=binary
+save {saves}
+tran {tstep} {tstop} 0 {tmax}
+write out.raw
+.endc
+.end

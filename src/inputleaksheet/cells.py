@@ -1,0 +1,388 @@
+"""Cell functions (cells/sg13g2.toml), state enumeration, `when` strings, initialising sequences.
+
+A state is an input vector plus the stored bit. A vector whose clear, preset or open latch forces the
+stored bit has one state; any other has two. A state's name is its `when` string in the kit's order:
+inputs in port order, then the outputs.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit as kitmod
+
+
+class CellError(Exception):
+    """A cells file that is missing, garbled, or disagrees with the kit."""
+
+
+# ---------------------------------------------------------------- Boolean expressions (Liberty syntax)
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+
+class Expr:
+    """A Liberty Boolean expression: ! and ' (not), & * and juxtaposition (and), | + (or), ^ (xor)."""
+
+    def __init__(self, text: str):
+        self.text = text.strip().strip('"')
+        self._toks = self._lex(self.text)
+        self._i = 0
+        if not self._toks:
+            raise CellError(f"empty expression {text!r}")
+        self.tree = self._or()
+        if self._i != len(self._toks):
+            raise CellError(f"cannot read expression {text!r} at token {self._toks[self._i]!r}")
+
+    @staticmethod
+    def _lex(text):
+        toks, pos = [], 0
+        text = text.strip()
+        while pos < len(text):
+            m = _TOKEN.match(text, pos)
+            if not m or m.end() == pos:
+                break
+            name, const, other = m.groups()
+            if name:
+                toks.append(("var", name))
+            elif const:
+                toks.append(("const", int(const)))
+            elif other and other.strip():
+                if other not in "!'&*|+^()":
+                    raise CellError(f"unexpected {other!r} in expression {text!r}")
+                toks.append(("op", other))
+            pos = m.end()
+        return toks
+
+    def _peek(self):
+        return self._toks[self._i] if self._i < len(self._toks) else None
+
+    def _or(self):
+        node = self._xor()
+        while self._peek() in (("op", "|"), ("op", "+")):
+            self._i += 1
+            node = ("or", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._and()
+        while self._peek() == ("op", "^"):
+            self._i += 1
+            node = ("xor", node, self._and())
+        return node
+
+    def _and(self):
+        node = self._unary()
+        while True:
+            t = self._peek()
+            if t in (("op", "&"), ("op", "*")):
+                self._i += 1
+                node = ("and", node, self._unary())
+            elif t is not None and (t[0] in ("var", "const") or t in (("op", "!"), ("op", "("))):
+                node = ("and", node, self._unary())      # juxtaposition
+            else:
+                return node
+
+    def _unary(self):
+        t = self._peek()
+        if t == ("op", "!"):
+            self._i += 1
+            node = ("not", self._unary())
+        elif t == ("op", "("):
+            self._i += 1
+            node = self._or()
+            if self._peek() != ("op", ")"):
+                raise CellError(f"unbalanced parentheses in {self.text!r}")
+            self._i += 1
+        elif t is not None and t[0] == "var":
+            self._i += 1
+            node = ("var", t[1])
+        elif t is not None and t[0] == "const":
+            self._i += 1
+            node = ("const", t[1])
+        else:
+            raise CellError(f"cannot read expression {self.text!r}")
+        while self._peek() == ("op", "'"):
+            self._i += 1
+            node = ("not", node)
+        return node
+
+    def variables(self) -> list[str]:
+        out: list[str] = []
+
+        def walk(n):
+            if n[0] == "var":
+                if n[1] not in out:
+                    out.append(n[1])
+            elif n[0] != "const":
+                for c in n[1:]:
+                    walk(c)
+        walk(self.tree)
+        return out
+
+    def __call__(self, values: dict[str, int]) -> int:
+        def ev(n):
+            k = n[0]
+            if k == "var":
+                if n[1] not in values:
+                    raise CellError(f"expression {self.text!r}: no value for {n[1]}")
+                return int(values[n[1]])
+            if k == "const":
+                return n[1]
+            if k == "not":
+                return 1 - ev(n[1])
+            a, b = ev(n[1]), ev(n[2])
+            return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
+        return ev(self.tree)
+
+
+def equivalent(a: str, b: str) -> bool:
+    """Logical equivalence of two expressions over the union of their variables."""
+    ea, eb = Expr(a), Expr(b)
+    names = sorted(set(ea.variables()) | set(eb.variables()))
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        v = dict(zip(names, bits))
+        if ea(v) != eb(v):
+            return False
+    return True
+
+
+def satisfiable(a: str) -> bool:
+    e = Expr(a)
+    names = e.variables()
+    return any(e(dict(zip(names, bits))) for bits in itertools.product((0, 1), repeat=len(names)))
+
+
+# ---------------------------------------------------------------- cell functions and states
+
+@dataclass(frozen=True)
+class State:
+    vector: tuple[int, ...]      # input levels in port order
+    stored: int                  # IQ
+    forced: bool                 # one state for this vector
+    when: str
+    code: int                    # inputs in port order, then the stored bit, as bits
+
+    @property
+    def hexcode(self) -> str:
+        return f"0x{self.code:02x}"
+
+
+class CellFunction:
+    def __init__(self, name: str, spec: dict, ports: list[str]):
+        self.name = name
+        self.kind = spec.get("kind")
+        if self.kind not in ("ff", "latch"):
+            raise CellError(f"{name}: kind must be ff or latch, not {self.kind!r}")
+        key_clock, key_data = ("clocked_on", "next_state") if self.kind == "ff" else ("enable", "data_in")
+        if key_clock not in spec or key_data not in spec:
+            raise CellError(f"{name}: a {self.kind} needs {key_clock} and {key_data}")
+        known = {"kind", key_clock, key_data, "clear", "preset", "clear_preset_var1", "clear_preset_var2",
+                 "outputs"}
+        extra = set(spec) - known
+        if extra:
+            raise CellError(f"{name}: unknown keys {sorted(extra)}")
+        self.clock = Expr(spec[key_clock])
+        self.data = Expr(spec[key_data])
+        self.clear = Expr(spec["clear"]) if "clear" in spec else None
+        self.preset = Expr(spec["preset"]) if "preset" in spec else None
+        self.cpv1 = spec.get("clear_preset_var1")
+        self.cpv2 = spec.get("clear_preset_var2")
+        outs = spec.get("outputs")
+        if not isinstance(outs, dict) or not outs:
+            raise CellError(f"{name}: outputs must map output pins to IQ or IQN")
+        for pin, f in outs.items():
+            if f not in ("IQ", "IQN"):
+                raise CellError(f"{name}: output {pin} function {f!r} is not IQ or IQN")
+        self.ports = [p for p in ports if p not in ("VDD", "VSS")]
+        self.outputs = [p for p in self.ports if p in outs]
+        if set(self.outputs) != set(outs):
+            raise CellError(f"{name}: outputs {sorted(set(outs) - set(self.outputs))} are not subckt ports")
+        self.output_function = {p: outs[p] for p in self.outputs}
+        self.inputs = [p for p in self.ports if p not in outs]
+        used = set(self.clock.variables()) | set(self.data.variables())
+        for e in (self.clear, self.preset):
+            if e is not None:
+                used |= set(e.variables())
+        if not used <= set(self.inputs):
+            raise CellError(f"{name}: function names {sorted(used - set(self.inputs))}, not inputs of the subckt")
+        self.clock_pins = self.clock.variables()
+        self.async_pins = [p for p in self.inputs
+                           if any(e is not None and p in e.variables() for e in (self.clear, self.preset))]
+        self.data_pins = [p for p in self.inputs if p not in self.clock_pins and p not in self.async_pins]
+
+    # -- behaviour
+    def _vals(self, vector) -> dict[str, int]:
+        return dict(zip(self.inputs, vector))
+
+    def forced_value(self, vector) -> int | None:
+        """The stored bit a vector forces (clear, preset, open latch), or None."""
+        v = self._vals(vector)
+        clr = self.clear(v) if self.clear else 0
+        pre = self.preset(v) if self.preset else 0
+        if clr and pre:
+            if self.cpv1 in ("L", "H"):
+                return 0 if self.cpv1 == "L" else 1
+            raise CellError(f"{self.name}: clear and preset both active and no clear_preset_var1")
+        if clr:
+            return 0
+        if pre:
+            return 1
+        if self.kind == "latch" and self.clock(v):
+            return self.data(v)
+        return None
+
+    def next_stored(self, old_vector, new_vector, stored: int | None) -> int | None:
+        """The stored bit after the inputs move from one vector to the next (None: not known)."""
+        f = self.forced_value(new_vector)
+        if f is not None:
+            return f
+        if self.kind == "ff":
+            old_c = self.clock(self._vals(old_vector))
+            new_c = self.clock(self._vals(new_vector))
+            if not old_c and new_c:
+                return self.data(self._vals(old_vector))
+        return stored
+
+    def output_levels(self, stored: int) -> dict[str, int]:
+        return {p: (stored if f == "IQ" else 1 - stored) for p, f in self.output_function.items()}
+
+    def when(self, vector, stored: int) -> str:
+        terms = [("" if b else "!") + p for p, b in zip(self.inputs, vector)]
+        terms += [("" if b else "!") + p for p, b in self.output_levels(stored).items()]
+        return "&".join(terms)
+
+    def states(self) -> list[State]:
+        out = []
+        n = len(self.inputs)
+        for vector in itertools.product((0, 1), repeat=n):
+            f = self.forced_value(vector)
+            for s in ([f] if f is not None else [0, 1]):
+                code = 0
+                for b in vector:
+                    code = (code << 1) | b
+                code = (code << 1) | s
+                out.append(State(tuple(vector), s, f is not None, self.when(vector, s), code))
+        return out
+
+    def state_by_when(self, when: str) -> State:
+        for s in self.states():
+            if s.when == when:
+                return s
+        raise CellError(f"{self.name}: no state {when!r}")
+
+    # -- initialising sequences
+    def _assign(self, expr: Expr, pins: list[str], want: int, prefer: dict[str, int]) -> dict[str, int]:
+        """Levels of `pins` that make expr equal want, closest to `prefer`."""
+        best = None
+        for bits in itertools.product((0, 1), repeat=len(pins)):
+            cand = dict(zip(pins, bits))
+            vals = dict(prefer)
+            vals.update(cand)
+            if expr(vals) != want:
+                continue
+            dist = sum(cand[p] != prefer.get(p, 0) for p in pins)
+            if best is None or dist < best[0]:
+                best = (dist, cand)
+        if best is None:
+            raise CellError(f"{self.name}: no levels of {pins} give {expr.text} = {want}")
+        return best[1]
+
+    def init_sequence(self, state: State) -> list[tuple[int, ...]]:
+        """Input vectors, the first the DC start, each following one step later.
+
+        Force or clock in the stored bit, bring data inputs to it while the clock or enable is
+        inactive, move the clock or enable to its target level, then the data and asynchronous inputs
+        to theirs.
+        """
+        target = self._vals(state.vector)
+        b = state.stored
+        v = dict(target)
+        v.update(self._assign_async_inactive(target))
+        v.update(self._assign(self.data, self.data_pins, b, target))
+        seq = []
+        if self.kind == "latch":
+            v.update(self._assign(self.clock, self.clock_pins, 1, target))     # open: stores b
+            seq.append(dict(v))
+            v.update({p: target[p] for p in self.clock_pins})                  # enable to target
+            seq.append(dict(v))
+        else:
+            v.update(self._assign(self.clock, self.clock_pins, 0, target))     # before the edge
+            seq.append(dict(v))
+            v.update(self._assign(self.clock, self.clock_pins, 1, target))     # active edge: stores b
+            seq.append(dict(v))
+            v.update({p: target[p] for p in self.clock_pins})                  # clock to target
+            seq.append(dict(v))
+        seq.append(dict(target))                                                # data, async to target
+        vectors = [tuple(s[p] for p in self.inputs) for s in seq]
+        # the sequence must give the state it names
+        stored = self.forced_value(vectors[0])            # None: not known yet
+        for a, c in zip(vectors, vectors[1:]):
+            stored = self.next_stored(a, c, stored)
+        if stored != b or vectors[-1] != state.vector:
+            raise CellError(f"{self.name}: sequence for {state.when} ends at {vectors[-1]} stored {stored}")
+        return vectors
+
+    def _assign_async_inactive(self, prefer):
+        if not self.async_pins:
+            return {}
+        names = self.async_pins
+        for bits in itertools.product((0, 1), repeat=len(names)):
+            vals = dict(prefer)
+            vals.update(zip(names, bits))
+            if not (self.clear and self.clear(vals)) and not (self.preset and self.preset(vals)):
+                return dict(zip(names, bits))
+        raise CellError(f"{self.name}: clear and preset cannot both be inactive")
+
+    # -- pin-capacitance side states
+    def side_states(self, pin: str) -> list[State]:
+        """States with `pin` low whose rise and fall of `pin` switch no output."""
+        out = []
+        i = self.inputs.index(pin)
+        for s in self.states():
+            if s.vector[i] != 0:
+                continue
+            hi = tuple(1 if k == i else b for k, b in enumerate(s.vector))
+            q1 = self.next_stored(s.vector, hi, s.stored)
+            q2 = self.next_stored(hi, s.vector, q1)
+            if q1 == s.stored and q2 == s.stored:
+                out.append(s)
+        return out
+
+
+def load_cells(path: Path, kit: kitmod.Kit | None = None) -> dict[str, CellFunction]:
+    """Read the cells file; with a kit, check each cell's pins against its subckt and LEF."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError as e:
+        raise CellError(f"cells file {path} is missing") from e
+    except tomllib.TOMLDecodeError as e:
+        raise CellError(f"cells file {path} does not parse: {e}") from e
+    out = {}
+    for name, spec in data.items():
+        if not isinstance(spec, dict):
+            raise CellError(f"{path}: {name} is not a table")
+        if kit is not None:
+            sub = kitmod.read_subckt(kit.stdcell_spice, name)
+            macro = kitmod.read_lef_macro(kit.lef, name)
+            ports = sub.ports
+            if set(macro.pins) != set(ports):
+                raise CellError(f"{name}: LEF pins {sorted(macro.pins)} differ from subckt ports {sorted(ports)}")
+        else:
+            ports = spec.get("ports")
+            if ports is None:
+                raise CellError(f"{name}: no kit to read ports from")
+            spec = {k: v for k, v in spec.items() if k != "ports"}
+        cf = CellFunction(name, spec, ports)
+        if kit is not None:
+            for p in cf.outputs:
+                if macro.pins[p] != "OUTPUT":
+                    raise CellError(f"{name}: {p} is {macro.pins[p]} in the LEF, not OUTPUT")
+            for p in cf.inputs:
+                if macro.pins[p] != "INPUT":
+                    raise CellError(f"{name}: {p} is {macro.pins[p]} in the LEF, not INPUT")
+        out[name] = cf
+    return out

@@ -1,0 +1,172 @@
+"""Fills the deck templates of decks/; one function per template.
+
+Input edges are straight ramps of RAMP_S (0-100%), the ramp whose 20-80% time is the smallest input
+slew of the kit's tables (18.6 ps); the steps of an initialising sequence are STEP_RAMPS ramp times
+apart. Node names at the top level are the cell's port names in lower case; input sources are
+VP_<pin>, so that no source name can meet VDD or VSS.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from . import cells as cellsmod
+from . import kit as kitmod
+from .run import Deck
+
+RAMP_S = 31e-12              # 0-100%; 20-80% is 18.6 ps
+STEP_RAMPS = 64              # steps of an initialising sequence: 64 ramps (1.984 ns) apart
+PINCAP_WINDOW_S = 2e-9       # settling after each pin-capacitance ramp
+PINCAP_TMAX_S = 5e-12        # the coarsest step that moves C by under 1% against 1.25 ps (tests)
+PINCAP_LEAD_S = 20e-9        # from the end of the initialising sequence to the rising ramp
+
+DECK_DIR = Path(__file__).resolve().parent.parent.parent / "decks"
+
+
+def template(name: str) -> str:
+    p = DECK_DIR / name
+    if not p.exists():
+        raise FileNotFoundError(f"deck template {p} is missing")
+    return p.read_text()
+
+
+@dataclass(frozen=True)
+class Corner:
+    kit: kitmod.Kit
+    section: str       # mos_tt
+    process: str       # tt
+    vdd: float
+    temp: float
+
+    @property
+    def name(self) -> str:
+        return kitmod.corner_name(self.process, self.vdd, self.temp)
+
+
+def fmt(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def pwl(levels: list[int], vdd: float, t_first: float, step: float, ramp: float) -> str:
+    """A PWL source: levels[0] from t=0, then levels[k] reached by a ramp starting at t_first+(k-1)*step."""
+    pts = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        t = t_first + (k - 1) * step
+        pts.append((t, levels[k - 1] * vdd))
+        pts.append((t + ramp, levels[k] * vdd))
+    return "pwl(" + " ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts) + ")"
+
+
+def node(pin: str) -> str:
+    return pin.lower()
+
+
+def source_name(pin: str) -> str:
+    return f"VP_{pin}"
+
+
+def _ports(sub: kitmod.Subckt) -> str:
+    return " ".join(node(p) for p in sub.ports)
+
+
+def _common(corner: Corner, cf: cellsmod.CellFunction) -> dict:
+    return {"cell": cf.name, "corner": corner.name, "section": corner.section,
+            "netlist": corner.kit.stdcell_spice.name, "temp": fmt(corner.temp), "vdd": fmt(corner.vdd)}
+
+
+def sequence_times(nvectors: int) -> tuple[float, float, float]:
+    """(first edge, step, end of the last ramp) of an initialising sequence of n vectors."""
+    step = STEP_RAMPS * RAMP_S
+    first = step
+    end = first + (nvectors - 2) * step + RAMP_S
+    return first, step, end
+
+
+def saves(cf: cellsmod.CellFunction, sub: kitmod.Subckt) -> list[str]:
+    out = ["i(VDD)"] + [f"i({source_name(p)})" for p in cf.inputs]
+    out += [f"v({node(p)})" for p in cf.ports]
+    out += [f"v(x1.{n})" for n in sub.internal_nets]
+    return out
+
+
+def raw_name(save: str) -> str:
+    return save.lower()
+
+
+def settle(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
+           hold_s: float) -> tuple[Deck, dict]:
+    """The initialising sequence of a state, then its final vector held for hold_s."""
+    seq = cf.init_sequence(state)
+    first, step, end = sequence_times(len(seq))
+    sources = [f"{source_name(p)} {node(p)} 0 "
+               + pwl([v[i] for v in seq], corner.vdd, first, step, RAMP_S)
+               for i, p in enumerate(cf.inputs)]
+    sv = saves(cf, sub)
+    tstop = end + hold_s
+    text = template("settle.sp").format(
+        **_common(corner, cf), when=state.when, hold_ns=fmt(hold_s * 1e9), sources="\n".join(sources),
+        nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(RAMP_S), tstop=fmt(tstop), tmax=fmt(hold_s / 100))
+    deck = Deck(text, f"{cf.name} state {state.hexcode} settle", ["time"] + [raw_name(s) for s in sv])
+    return deck, {"hold_start": end, "tstop": tstop}
+
+
+def bank_op(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, states: list[cellsmod.State],
+            nodesets: list[dict[str, float]], vdd: float | None = None) -> Deck:
+    """All states of a cell as separate instances, each with its own sources; one .op.
+
+    nodesets[k] maps a node of state k ('q', 'x1.qint') to its voltage at the end of its settle run;
+    at another VDD they scale with it.
+    """
+    vdd = corner.vdd if vdd is None else vdd
+    scale = vdd / corner.vdd
+    blocks = []
+    for k, (s, ns) in enumerate(zip(states, nodesets)):
+        lines = [f"* state {k}: {s.when}",
+                 f"VDD_{k} vdd_{k} 0 {fmt(vdd)}",
+                 f"VSS_{k} vss_{k} 0 0"]
+        for p, b in zip(cf.inputs, s.vector):
+            lines.append(f"{source_name(p)}_{k} {node(p)}_{k} 0 {fmt(b * vdd)}")
+        nodes = " ".join(f"{node(p)}_{k}" if p not in ("VDD", "VSS") else f"{p.lower()}_{k}" for p in sub.ports)
+        lines.append(f"X{k} {nodes} {cf.name}")
+        sets = []
+        for n, v in ns.items():
+            name = f"x{k}.{n[3:]}" if n.startswith("x1.") else f"{n}_{k}"
+            sets.append(f"v({name})={fmt(v * scale)}")
+        for i in range(0, len(sets), 6):
+            lines.append(".nodeset " + " ".join(sets[i:i + 6]))
+        blocks.append("\n".join(lines))
+    text = template("bank_op.sp").format(**_common(corner, cf), nstates=len(states),
+                                         instances="\n\n".join(blocks))
+    needs = []
+    for k in range(len(states)):
+        needs += [f"i(vdd_{k})", f"i(vss_{k})"] + [f"i({source_name(p).lower()}_{k})" for p in cf.inputs]
+        needs += [f"v({node(p)}_{k})" for p in cf.outputs]
+    return Deck(text, f"{cf.name} bank .op ({len(states)} states)", needs)
+
+
+def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str, state: cellsmod.State,
+           tmax_s: float = PINCAP_TMAX_S) -> tuple[Deck, dict]:
+    """The side state's sequence, then a rising and a falling ramp on `pin`."""
+    seq = cf.init_sequence(state)
+    first, step, end = sequence_times(len(seq))
+    t_rise = end + PINCAP_LEAD_S
+    t_fall = t_rise + RAMP_S + PINCAP_WINDOW_S
+    tstop = t_fall + RAMP_S + PINCAP_WINDOW_S
+    i_pin = cf.inputs.index(pin)
+    sources = []
+    for i, p in enumerate(cf.inputs):
+        src = pwl([v[i] for v in seq], corner.vdd, first, step, RAMP_S)
+        if i == i_pin:
+            v0 = fmt(0.0)
+            src = src[:-1] + (f" {fmt(t_rise)} {v0} {fmt(t_rise + RAMP_S)} {fmt(corner.vdd)}"
+                              f" {fmt(t_fall)} {fmt(corner.vdd)} {fmt(t_fall + RAMP_S)} {v0})")
+        sources.append(f"{source_name(p)} {node(p)} 0 {src}")
+    sv = ["i(VDD)", f"i({source_name(pin)})"] + [f"v({node(p)})" for p in cf.inputs + cf.outputs]
+    text = template("pincap.sp").format(
+        **_common(corner, cf), pin=pin, when=state.when, ramp_ps=fmt(RAMP_S * 1e12),
+        window_ns=fmt(PINCAP_WINDOW_S * 1e9), tmax_ps=fmt(tmax_s * 1e12), sources="\n".join(sources),
+        nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(tmax_s), tstop=fmt(tstop), tmax=fmt(tmax_s))
+    deck = Deck(text, f"{cf.name} pin {pin} side {state.hexcode} pincap", ["time"] + [raw_name(s) for s in sv])
+    return deck, {"t_rise": t_rise, "t_fall": t_fall, "tstop": tstop, "ramp": RAMP_S,
+                  "window": PINCAP_WINDOW_S, "lead": PINCAP_LEAD_S}

@@ -1,0 +1,238 @@
+"""Liberty: header matching, per-cell libraries, the merge, and reading written files back.
+
+Each per-cell file build/lib/<corner>/<cell>.lib is a whole library: the header matched attribute by
+attribute to the shipped Liberty of the corner, and one cell. No value of a shipped table goes into a
+written file; the shipped file gives units, thresholds and nominal conditions only.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from . import cells as cellsmod
+from . import kit as kitmod
+
+
+class LibertyError(Exception):
+    """A Liberty file that is missing, garbled, or disagrees with what it must match."""
+
+
+# Header attributes taken from the shipped Liberty of the corner, in this order.
+HEADER_ATTRIBUTES = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit", "capacitive_load_unit",
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_derate_from_library",
+    "nom_process", "nom_temperature", "nom_voltage",
+)
+
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def unit_scale(value, kind: str) -> float:
+    """SI scale of a Liberty unit attribute: '1pW' -> 1e-12 (kind 'W'); [1, 'pf'] -> 1e-12 (kind 'F')."""
+    if isinstance(value, (list, tuple)):
+        if len(value) != 2:
+            raise LibertyError(f"unit {value!r} is not (number, unit)")
+        num, unit = float(value[0]), str(value[1])
+    else:
+        m = re.fullmatch(r"\s*([\d.]+)\s*([A-Za-z]+)\s*", str(value).strip('"'))
+        if not m:
+            raise LibertyError(f"cannot read unit {value!r}")
+        num, unit = float(m.group(1)), m.group(2)
+    unit = unit.lower()
+    kind = kind.lower()
+    if kind == "ohm":
+        if not unit.endswith("ohm"):
+            raise LibertyError(f"unit {value!r} is not a resistance")
+        pre = unit[:-3]
+    else:
+        if not unit.endswith(kind):
+            raise LibertyError(f"unit {value!r} is not in {kind}")
+        pre = unit[:-len(kind)]
+    if pre not in _PREFIX:
+        raise LibertyError(f"unit {value!r}: unknown prefix {pre!r}")
+    return num * _PREFIX[pre]
+
+
+def _attr(group: Group, name: str):
+    for a in group.attributes:
+        if a.name == name:
+            return a.value
+    return None
+
+
+def _plain(v):
+    return str(v).strip('"') if isinstance(v, (str, EscapedString)) else v
+
+
+def header_from_shipped(shipped: Path, corner_vdd: float, corner_temp: float) -> list[Attribute]:
+    """The header attributes of the shipped Liberty; its nominal conditions must be the corner's."""
+    head = kitmod.liberty_header(shipped)
+    out = []
+    for name in HEADER_ATTRIBUTES:
+        v = _attr(head, name)
+        if v is None:
+            raise LibertyError(f"{shipped.name}: header has no {name}")
+        out.append(Attribute(name, v))
+    nv, nt = float(_attr(head, "nom_voltage")), float(_attr(head, "nom_temperature"))
+    if abs(nv - corner_vdd) > 1e-9 or abs(nt - corner_temp) > 1e-9:
+        raise LibertyError(f"{shipped.name}: nominal {nv} V {nt} C, corner wants {corner_vdd} V {corner_temp} C")
+    return out
+
+
+def library_name(corner: str) -> str:
+    return f"inputleaksheet_{corner}"
+
+
+def _num(x: float) -> float:
+    return float(f"{x:.6g}")
+
+
+def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) -> Group:
+    """The cell group of one results-store record, values in the header's units."""
+    p_unit, c_unit = scale["power"], scale["cap"]
+    attrs = [Attribute("area", _num(rec["area_um2"]))]
+    states = rec["states"]
+    if not states:
+        raise LibertyError(f"{rec['cell']}: no states in the results")
+    leak = [s["leakage_power_W"] for s in states]
+    attrs.append(Attribute("cell_leakage_power", _num(sum(leak) / len(leak) / p_unit)))
+    groups = [Group("pg_pin", ["VDD"], [Attribute("pg_type", "primary_power"), Attribute("voltage_name", "VDD")]),
+              Group("pg_pin", ["VSS"], [Attribute("pg_type", "primary_ground"), Attribute("voltage_name", "VSS")])]
+    for s in states:
+        groups.append(Group("leakage_power", [], [Attribute("when", EscapedString(s["when"])),
+                                                  Attribute("value", _num(s["leakage_power_W"] / p_unit))]))
+    seq = []
+    if cf.kind == "ff":
+        seq.append(Attribute("clocked_on", EscapedString(cf.clock.text)))
+        seq.append(Attribute("next_state", EscapedString(cf.data.text)))
+    else:
+        seq.append(Attribute("enable", EscapedString(cf.clock.text)))
+        seq.append(Attribute("data_in", EscapedString(cf.data.text)))
+    if cf.clear is not None:
+        seq.append(Attribute("clear", EscapedString(cf.clear.text)))
+    if cf.preset is not None:
+        seq.append(Attribute("preset", EscapedString(cf.preset.text)))
+    for name, v in (("clear_preset_var1", cf.cpv1), ("clear_preset_var2", cf.cpv2)):
+        if v is not None:
+            seq.append(Attribute(name, v))
+    groups.append(Group(cf.kind, ["IQ", "IQN"], seq))
+    pins = rec["pins"]
+    for p in cf.inputs:
+        if p not in pins:
+            raise LibertyError(f"{rec['cell']}: no capacitance for input {p} in the results")
+        c = pins[p]
+        pa = [Attribute("direction", "input"),
+              Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
+        if p in cf.clock_pins:
+            pa.append(Attribute("clock", "true"))
+        pa += [Attribute("capacitance", _num(c["capacitance_F"] / c_unit)),
+               Attribute("rise_capacitance", _num(c["rise_capacitance_F"] / c_unit)),
+               Attribute("fall_capacitance", _num(c["fall_capacitance_F"] / c_unit)),
+               Attribute("rise_capacitance_range", [_num(x / c_unit) for x in c["rise_capacitance_range"]]),
+               Attribute("fall_capacitance_range", [_num(x / c_unit) for x in c["fall_capacitance_range"]])]
+        groups.append(Group("pin", [p], pa))
+    for p in cf.outputs:
+        groups.append(Group("pin", [p], [Attribute("direction", "output"),
+                                         Attribute("function", EscapedString(cf.output_function[p])),
+                                         Attribute("related_power_pin", "VDD"),
+                                         Attribute("related_ground_pin", "VSS")]))
+    return Group("cell", [rec["cell"]], attrs, groups)
+
+
+def header_group(corner: str, vdd: float, temp: float, header: list[Attribute]) -> Group:
+    attrs = list(header)
+    attrs.append(Attribute("default_operating_conditions", corner))
+    groups = [Group("operating_conditions", [corner], [Attribute("process", 1), Attribute("temperature", temp),
+                                                       Attribute("voltage", vdd)])]
+    lib = Group("library", [library_name(corner)], attrs, groups)
+    lib.attributes.insert(0, Attribute("comment", EscapedString(
+        "Written by inputleaksheet from its own ngspice runs (build/results); see reports/")))
+    return lib
+
+
+def _voltage_maps(vdd: float) -> str:
+    return f"  voltage_map (VDD, {vdd:g});\n  voltage_map (VSS, 0);\n"
+
+
+def scales(header: list[Attribute]) -> dict[str, float]:
+    h = {a.name: a.value for a in header}
+    return {"power": unit_scale(h["leakage_power_unit"], "W"), "cap": unit_scale(h["capacitive_load_unit"], "F"),
+            "current": unit_scale(h["current_unit"], "A"), "time": unit_scale(h["time_unit"], "s"),
+            "voltage": unit_scale(h["voltage_unit"], "V")}
+
+
+def render(lib: Group, vdd: float) -> str:
+    """Liberty text of a library group; voltage_map lines go after the header attributes."""
+    text = str(lib)
+    i = text.index("  operating_conditions")
+    return text[:i] + _voltage_maps(vdd) + text[i:] + "\n"
+
+
+def write_cell(out_dir: Path, rec: dict, cf: cellsmod.CellFunction, header: list[Attribute]) -> Path:
+    corner = rec["corner"]
+    lib = header_group(corner, rec["vdd_V"], rec["temp_C"], header)
+    lib.groups.append(cell_group(rec, cf, scales(header)))
+    p = Path(out_dir) / corner / f"{rec['cell']}.lib"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(render(lib, rec["vdd_V"]))
+    return p
+
+
+# ---------------------------------------------------------------- reading back and merging
+
+def read(path: Path) -> Group:
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise LibertyError(f"cannot read {path}: {e}") from e
+    try:
+        return parse_liberty(text)
+    except Exception as e:
+        raise LibertyError(f"{path} does not parse: {e}") from e
+
+
+def merge(files: list[Path], out: Path) -> Path:
+    """One library of the per-cell files of a corner: the first file's header, every cell group.
+
+    Every file's header must be identical; each cell appears once.
+    """
+    if not files:
+        raise LibertyError("no per-cell Liberty file to merge")
+    texts = [Path(f).read_text() for f in sorted(files)]
+    heads, cells_txt = [], []
+    for f, t in zip(sorted(files), texts):
+        m = re.search(r"^  cell \(", t, flags=re.M)
+        end = t.rstrip().rfind("}")
+        if not m or end < 0:
+            raise LibertyError(f"{f}: no cell group")
+        heads.append(t[:m.start()])
+        cells_txt.append(t[m.start():end].rstrip() + "\n")
+    for f, h in zip(sorted(files), heads):
+        if h != heads[0]:
+            raise LibertyError(f"{f}: header differs from {sorted(files)[0]}")
+    names = [re.match(r"  cell \((\S+)\)", c).group(1) for c in cells_txt]
+    if len(set(names)) != len(names):
+        raise LibertyError(f"a cell appears twice: {names}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(heads[0] + "".join(cells_txt) + "}\n")
+    read(out)
+    return out
+
+
+def leakage_by_when(cell: Group, scale_power: float) -> dict[str, float]:
+    """The `leakage_power` groups of a written cell: when -> watts."""
+    out = {}
+    for g in cell.get_groups("leakage_power"):
+        w, v = _attr(g, "when"), _attr(g, "value")
+        if w is None or v is None:
+            raise LibertyError(f"cell {cell.args}: a leakage_power group lacks when or value")
+        out[_plain(w)] = float(v) * scale_power
+    return out

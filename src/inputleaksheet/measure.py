@@ -1,0 +1,153 @@
+"""Numbers from raw files: tail means, the settling rule, state leakage, pin capacitance.
+
+Signs: ngspice reports a voltage source's current flowing into its + terminal, so the current a source
+delivers into the cell is minus that. Every current here is the one delivered into the cell.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement whose input cannot give a number."""
+
+
+# ---------------------------------------------------------------- time-weighted means
+
+def time_integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+    """Trapezoid integral of y over [t0, t1], with y interpolated at the ends."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
+        raise MeasureError("time and value vectors must be 1-D, equal and at least 2 long")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time vector is not increasing")
+    tol = 1e-9 * (t[-1] - t[0])      # the deck's stop time as printed, against the last point
+    if not (t[0] - tol <= t0 < t1 <= t[-1] + tol):
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is not inside [{t[0]:g}, {t[-1]:g}] s")
+    t0, t1 = max(t0, t[0]), min(t1, t[-1])
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def time_mean(t, y, t0: float, t1: float) -> float:
+    return time_integral(t, y, t0, t1) / (t1 - t0)
+
+
+# ---------------------------------------------------------------- settling rule
+
+@dataclass
+class Tail:
+    means: list[float]      # time-weighted means of the last three tenths of the hold, oldest first
+    agree: float            # |m10 - m9| / |m10|
+    remaining: float        # extrapolated drift still to come, over |m10|
+    settled: bool
+
+
+EXTRAPOLATION_CAP = 10.0    # a drift that does not slow down counts as going on for one more hold
+
+
+def tail(t, y, hold_start: float, hold_stop: float, rel: float) -> Tail:
+    """The settling rule on the hold [hold_start, hold_stop].
+
+    Settled when the time-weighted means of the last two tenths agree within rel, and the drift still
+    to come, extrapolated from the decay over the last three tenths, is below rel too. With tenth means
+    m8, m9, m10, d1 = m9 - m8 and d2 = m10 - m9 decay by r = d2/d1 a tenth; what is left is
+    d2 * r / (1 - r), at most EXTRAPOLATION_CAP * |d2| (a drift that does not slow down, r >= 1, goes on
+    for one more hold), and |d2| where the tenths do not drift one way (r <= 0).
+    """
+    h = hold_stop - hold_start
+    if h <= 0:
+        raise MeasureError("empty hold")
+    edges = [hold_start + h * k / 10 for k in (7, 8, 9, 10)]
+    m = [time_mean(t, y, a, b) for a, b in zip(edges, edges[1:])]
+    ref = abs(m[2])
+    if ref == 0.0:
+        raise MeasureError("tail mean is exactly zero: no current to settle")
+    d1, d2 = m[1] - m[0], m[2] - m[1]
+    if d2 == 0.0:
+        rem = 0.0
+    elif d1 == 0.0 or d2 / d1 <= 0:
+        rem = abs(d2)
+    else:
+        r = d2 / d1
+        rem = abs(d2) * (EXTRAPOLATION_CAP if r >= 1 else min(r / (1 - r), EXTRAPOLATION_CAP))
+    agree = abs(d2) / ref
+    remaining = rem / ref
+    return Tail(m, agree, remaining, agree <= rel and remaining <= rel)
+
+
+# ---------------------------------------------------------------- leakage of a state
+
+def state_power(vdd: float, i_vdd: float, pins: dict[str, tuple[float, float]]) -> float:
+    """P(s): power delivered by all sources, VDD*I(VDD) + sum of V(pin)*I(pin), currents into the cell."""
+    return vdd * i_vdd + sum(v * i for v, i in pins.values())
+
+
+def within(a: float, b: float, rel: float, abs_: float) -> bool:
+    """A two-part bound: |a - b| <= max(rel*|b|, abs)."""
+    return abs(a - b) <= max(rel * abs(b), abs_)
+
+
+# ---------------------------------------------------------------- pin capacitance
+
+@dataclass
+class Charge:
+    c_rise: float       # F
+    c_fall: float       # F
+    q_rise: float       # C, less the baseline
+    q_fall: float
+
+
+def _steady(t, i, t0, t1):
+    return time_mean(t, i, t0, t1)
+
+
+def ramp_charge(t, i, t_ramp: float, ramp: float, window: float, before: float) -> float:
+    """Charge into the pin over a ramp and its settling window, less the baseline.
+
+    The baseline is the straight line between the steady current before the ramp (mean over the
+    `before` seconds ending at the ramp) and after it (mean over the last tenth of the window).
+    """
+    t_end = t_ramp + ramp + window
+    i0 = _steady(t, i, t_ramp - before, t_ramp)
+    i1 = _steady(t, i, t_end - window / 10, t_end)
+    q = time_integral(t, i, t_ramp, t_end)
+    q_base = 0.5 * (i0 + i1) * (t_end - t_ramp)
+    return q - q_base
+
+
+def pin_charge(t, i_pin, vdd: float, t_rise: float, t_fall: float, ramp: float, window: float,
+               before: float) -> Charge:
+    """Rise and fall capacitance from the charge of a rising and a falling ramp of one run."""
+    q_r = ramp_charge(t, i_pin, t_rise, ramp, window, before)
+    q_f = ramp_charge(t, i_pin, t_fall, ramp, window, before)
+    if q_r <= 0 or q_f >= 0:
+        raise MeasureError(f"pin charge has the wrong sign: rise {q_r:.3e} C, fall {q_f:.3e} C")
+    return Charge(q_r / vdd, -q_f / vdd, q_r, q_f)
+
+
+def summarise_capacitance(rise: list[float], fall: list[float]) -> dict:
+    """Liberty's figures from the side states of a pin: means, ranges, and their mean."""
+    if not rise or not fall:
+        raise MeasureError("no side state to take a capacitance from")
+    r = float(np.mean(rise))
+    f = float(np.mean(fall))
+    return {"rise_capacitance": r, "fall_capacitance": f, "capacitance": 0.5 * (r + f),
+            "rise_capacitance_range": [float(min(rise)), float(max(rise))],
+            "fall_capacitance_range": [float(min(fall)), float(max(fall))]}
+
+
+def rail_check(values: dict[str, float], want: dict[str, int], vdd: float, frac: float = 0.10) -> list[str]:
+    """Outputs or nodes that are not within frac*VDD of the rail the state names."""
+    bad = []
+    for n, level in want.items():
+        v = values[n]
+        target = level * vdd
+        if abs(v - target) > frac * vdd:
+            bad.append(f"{n} = {v:.4f} V (wants {target:.2f} V)")
+    return bad
