@@ -21,7 +21,7 @@ class CellError(Exception):
 
 # ---------------------------------------------------------------- Boolean expressions (Liberty syntax)
 
-_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])(?![0-9A-Za-z_])|(.))")
 
 
 class Expr:
@@ -60,31 +60,32 @@ class Expr:
     def _peek(self):
         return self._toks[self._i] if self._i < len(self._toks) else None
 
+    # Liberty's precedence, highest first: ! and ', then ^, then & * and juxtaposition, then | +.
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in (("op", "|"), ("op", "+")):
             self._i += 1
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == ("op", "^"):
-            self._i += 1
-            node = ("xor", node, self._and())
+            node = ("or", node, self._and())
         return node
 
     def _and(self):
-        node = self._unary()
+        node = self._xor()
         while True:
             t = self._peek()
             if t in (("op", "&"), ("op", "*")):
                 self._i += 1
-                node = ("and", node, self._unary())
+                node = ("and", node, self._xor())
             elif t is not None and (t[0] in ("var", "const") or t in (("op", "!"), ("op", "("))):
-                node = ("and", node, self._unary())      # juxtaposition
+                node = ("and", node, self._xor())        # juxtaposition
             else:
                 return node
+
+    def _xor(self):
+        node = self._unary()
+        while self._peek() == ("op", "^"):
+            self._i += 1
+            node = ("xor", node, self._unary())
+        return node
 
     def _unary(self):
         t = self._peek()

@@ -39,12 +39,16 @@ def unit_scale(value, kind: str) -> float:
     if isinstance(value, (list, tuple)):
         if len(value) != 2:
             raise LibertyError(f"unit {value!r} is not (number, unit)")
-        num, unit = float(value[0]), str(value[1])
+        num, unit = value[0], str(value[1])
     else:
         m = re.fullmatch(r"\s*([\d.]+)\s*([A-Za-z]+)\s*", str(value).strip('"'))
         if not m:
             raise LibertyError(f"cannot read unit {value!r}")
-        num, unit = float(m.group(1)), m.group(2)
+        num, unit = m.group(1), m.group(2)
+    try:
+        num = float(num)
+    except (TypeError, ValueError) as e:
+        raise LibertyError(f"cannot read the number of unit {value!r}") from e
     unit = unit.lower()
     kind = kind.lower()
     if kind == "ohm":
@@ -205,7 +209,10 @@ def merge(files: list[Path], out: Path) -> Path:
     """
     if not files:
         raise LibertyError("no per-cell Liberty file to merge")
-    texts = [Path(f).read_text() for f in sorted(files)]
+    try:
+        texts = [Path(f).read_text() for f in sorted(files)]
+    except OSError as e:
+        raise LibertyError(f"cannot read a per-cell Liberty file: {e}") from e
     heads, cells_txt = [], []
     for f, t in zip(sorted(files), texts):
         m = re.search(r"^  cell \(", t, flags=re.M)

@@ -48,7 +48,7 @@ class Tail:
     settled: bool
 
 
-EXTRAPOLATION_CAP = 10.0    # a drift that does not slow down counts as going on for one more hold
+NOISE_REL = 1e-4   # the decks' reltol: a change of a tenth's mean below this share is numerical, not drift
 
 
 def tail(t, y, hold_start: float, hold_stop: float, rel: float) -> Tail:
@@ -56,9 +56,9 @@ def tail(t, y, hold_start: float, hold_stop: float, rel: float) -> Tail:
 
     Settled when the time-weighted means of the last two tenths agree within rel, and the drift still
     to come, extrapolated from the decay over the last three tenths, is below rel too. With tenth means
-    m8, m9, m10, d1 = m9 - m8 and d2 = m10 - m9 decay by r = d2/d1 a tenth; what is left is
-    d2 * r / (1 - r), at most EXTRAPOLATION_CAP * |d2| (a drift that does not slow down, r >= 1, goes on
-    for one more hold), and |d2| where the tenths do not drift one way (r <= 0).
+    m8, m9, m10, d1 = m9 - m8 and d2 = m10 - m9, the drift decays by r = d2/d1 a tenth and what is
+    left is d2 * r / (1 - r). A drift that does not slow down (r >= 1) has no end in sight: not settled.
+    A d2 within NOISE_REL of m10, or tenths that do not drift one way (r <= 0), leave |d2|.
     """
     h = hold_stop - hold_start
     if h <= 0:
@@ -69,13 +69,11 @@ def tail(t, y, hold_start: float, hold_stop: float, rel: float) -> Tail:
     if ref == 0.0:
         raise MeasureError("tail mean is exactly zero: no current to settle")
     d1, d2 = m[1] - m[0], m[2] - m[1]
-    if d2 == 0.0:
-        rem = 0.0
-    elif d1 == 0.0 or d2 / d1 <= 0:
+    if abs(d2) <= NOISE_REL * ref or d1 == 0.0 or d2 / d1 <= 0:
         rem = abs(d2)
     else:
         r = d2 / d1
-        rem = abs(d2) * (EXTRAPOLATION_CAP if r >= 1 else min(r / (1 - r), EXTRAPOLATION_CAP))
+        rem = abs(d2) * r / (1 - r) if r < 1 else float("inf")
     agree = abs(d2) / ref
     remaining = rem / ref
     return Tail(m, agree, remaining, agree <= rel and remaining <= rel)
@@ -146,6 +144,8 @@ def rail_check(values: dict[str, float], want: dict[str, int], vdd: float, frac:
     """Outputs or nodes that are not within frac*VDD of the rail the state names."""
     bad = []
     for n, level in want.items():
+        if n not in values:
+            raise MeasureError(f"no voltage for {n}")
         v = values[n]
         target = level * vdd
         if abs(v - target) > frac * vdd:

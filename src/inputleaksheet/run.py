@@ -31,7 +31,8 @@ HANG_GUARD_S = 1800
 
 RAW_NAME = "out.raw"
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|doAnalyses:|timestep too small|singular matrix"
-                         r"|no convergence|gmin stepping failed|source stepping failed", re.I)
+                         r"|no convergence|gmin stepping failed|source stepping failed"
+                         r"|no such command|nodeset on non-existent node", re.I)
 
 
 class RunError(Exception):

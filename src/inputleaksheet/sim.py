@@ -96,7 +96,8 @@ def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: k
             seen[p.lower()] = float(plot[f"v({decks.node(p)}_{k})"][0])
         bad = measure.rail_check(seen, want, vdd)
         if bad:
-            raise StateError(f"{cf.name} {s.when}: the bank .op left its rails: " + "; ".join(bad)
+            raise StateError(f"{cf.name} {s.when}: the bank .op left its rails (instance X{k}; nodes named as "
+                             f"in its settle run): " + "; ".join(bad)
                              + f" (deck {key[:12]})")
         rows.append({"i_vdd_A": i_vdd, "i_vss_A": i_vss, "pins_A": pins, "pin_volts_V": volts,
                      "power_W": measure.state_power(vdd, i_vdd, {p: (volts[p], pins[p]) for p in cf.inputs}),

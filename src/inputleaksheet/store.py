@@ -26,7 +26,7 @@ def save(build: Path, record: dict) -> Path:
     return p
 
 
-REQUIRED = ("cell", "corner", "vdd_V", "temp_C", "area_um2", "inputs", "outputs", "states", "pins")
+REQUIRED = ("cell", "corner", "process", "vdd_V", "temp_C", "area_um2", "inputs", "outputs", "states", "pins")
 
 
 def load(build: Path, corner: str, cell: str) -> dict:
@@ -37,6 +37,8 @@ def load(build: Path, corner: str, cell: str) -> dict:
         raise StoreError(f"no results for {cell} at {corner}: {p} is missing (run `inputleaksheet sim`)") from e
     except json.JSONDecodeError as e:
         raise StoreError(f"{p} is garbled: {e}") from e
+    if not isinstance(rec, dict):
+        raise StoreError(f"{p} is garbled: not a record")
     missing = [k for k in REQUIRED if k not in rec]
     if missing or rec.get("schema") != SCHEMA:
         raise StoreError(f"{p} lacks {', '.join(missing) or 'the schema ' + str(SCHEMA)}")

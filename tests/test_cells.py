@@ -1,0 +1,330 @@
+"""cells.py: Liberty Boolean expressions, states, `when` strings, initialising sequences, side states."""
+from __future__ import annotations
+
+import itertools
+
+import pytest
+
+from inputleaksheet import cells as cellsmod
+from inputleaksheet import kit as kitmod
+from inputleaksheet.cells import CellError, CellFunction, Expr, equivalent, satisfiable
+
+from conftest import CELLS_FILE
+
+# ---------------------------------------------------------------- expressions
+
+
+def truth(expr: str, names: str, fn) -> None:
+    """Expr(expr) equals fn over every assignment of the one-letter variables in names."""
+    e = Expr(expr)
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        v = dict(zip(names, bits))
+        assert e(v) == int(bool(fn(**v))), f"{expr} at {v}"
+
+
+@pytest.mark.parametrize("expr", ["A&B", "A*B", "A B", "A(B)", "(A)(B)", "A & B", "A&(B)"])
+def test_and_forms(expr):
+    truth(expr, "AB", lambda A, B: A and B)
+
+
+@pytest.mark.parametrize("expr", ["!A", "A'", "!!!A", "(A)'", "!(A')'"])
+def test_not_forms(expr):
+    truth(expr, "A", lambda A: not A)
+
+
+@pytest.mark.parametrize("expr", ["A|B", "A+B", "A | B"])
+def test_or_forms(expr):
+    truth(expr, "AB", lambda A, B: A or B)
+
+
+def test_xor():
+    truth("A^B", "AB", lambda A, B: A != B)
+
+
+def test_juxtaposition_with_not():
+    truth("A!B", "AB", lambda A, B: A and not B)
+    truth("A' B", "AB", lambda A, B: (not A) and B)
+    truth("!A B'", "AB", lambda A, B: (not A) and (not B))
+
+
+def test_and_binds_tighter_than_or():
+    truth("A|B&C", "ABC", lambda A, B, C: A or (B and C))
+    truth("A&B+C", "ABC", lambda A, B, C: (A and B) or C)
+    truth("A B|C", "ABC", lambda A, B, C: (A and B) or C)
+
+
+def test_parentheses():
+    truth("!(A|B)&C", "ABC", lambda A, B, C: (not (A or B)) and C)
+    truth("(A+B)(B+C)", "ABC", lambda A, B, C: (A or B) and (B or C))
+    truth("(A^B)'", "AB", lambda A, B: A == B)
+
+
+def test_constants():
+    truth("A&1", "A", lambda A: A)
+    truth("A|0", "A", lambda A: A)
+    truth("A&0", "A", lambda A: False)
+
+
+def test_quoted_expression_and_bus_names():
+    e = Expr('"!RESET_B"')
+    assert e.variables() == ["RESET_B"]
+    assert e({"RESET_B": 0}) == 1
+    assert Expr("D[0]&D[1]").variables() == ["D[0]", "D[1]"]
+
+
+def test_xor_binds_tighter_than_and():
+    # the Liberty reference: inversion first, then XOR, then AND, then OR
+    truth("A&B^C", "ABC", lambda A, B, C: A and (B != C))
+
+
+@pytest.mark.parametrize("expr", ["", "A&", "&A", "(A|B", "A|B)", "A$B", "A|", "A!", "()", "A&&B"])
+def test_garbled_expression_fails(expr):
+    with pytest.raises(CellError):
+        Expr(expr)
+
+
+def test_expression_without_a_value_fails():
+    with pytest.raises(CellError, match="no value for B"):
+        Expr("A&B")({"A": 1})
+
+
+def test_equivalent_and_and_star_forms():
+    assert equivalent("!CLK&!D&RESET_B&!Q*Q_N", "!CLK&!D&RESET_B&!Q&Q_N")
+    assert equivalent("CLK&!D&RESET_B&Q*!Q_N", "CLK&!D&RESET_B&Q&!Q_N")
+
+
+def test_not_equivalent():
+    assert not equivalent("!CLK&!D&RESET_B&!Q&Q_N", "!CLK&D&RESET_B&!Q&Q_N")
+    assert not equivalent("!CLK&!D&RESET_B&!Q*Q_N", "!CLK&!D&RESET_B&Q&!Q_N")
+    assert not equivalent("A", "A&B")
+    assert equivalent("A", "A&(B|!B)")
+
+
+def test_satisfiable():
+    assert satisfiable("!RESET_B&SET_B&Q&!Q_N")
+    assert not satisfiable("A&!A")
+
+
+# ---------------------------------------------------------------- states and `when` strings
+
+def test_state_counts(funcs):
+    assert len(funcs["sg13g2_dlhq_1"].states()) == 6
+    assert len(funcs["sg13g2_dfrbp_1"].states()) == 12
+
+
+def test_inputs_outputs_in_port_order(funcs):
+    dl, df = funcs["sg13g2_dlhq_1"], funcs["sg13g2_dfrbp_1"]
+    assert (dl.inputs, dl.outputs) == (["D", "GATE"], ["Q"])
+    assert (df.inputs, df.outputs) == (["CLK", "D", "RESET_B"], ["Q", "Q_N"])
+    assert (df.clock_pins, df.async_pins, df.data_pins) == (["CLK"], ["RESET_B"], ["D"])
+    assert (dl.clock_pins, dl.async_pins, dl.data_pins) == (["GATE"], [], ["D"])
+
+
+def test_when_strings_of_dfrbp_1(funcs):
+    df = funcs["sg13g2_dfrbp_1"]
+    whens = {s.when for s in df.states()}
+    assert "!CLK&D&RESET_B&Q&!Q_N" in whens
+    assert "!CLK&D&RESET_B&!Q&Q_N" in whens
+    # clear active: one state a vector, Q low
+    assert "CLK&D&!RESET_B&!Q&Q_N" in whens
+    assert "CLK&D&!RESET_B&Q&!Q_N" not in whens
+    assert df.when((0, 1, 1), 1) == "!CLK&D&RESET_B&Q&!Q_N"
+
+
+def test_when_strings_of_dlhq_1_are_the_kits(funcs, kit, typ_lib):
+    dl = funcs["sg13g2_dlhq_1"]
+    shipped = kitmod.liberty_cells(typ_lib, ["sg13g2_dlhq_1"])["sg13g2_dlhq_1"]
+    kit_whens = {str(g["when"]).strip('"') for g in shipped.get_groups("leakage_power")}
+    assert {s.when for s in dl.states()} == kit_whens
+
+
+def test_forced_states(funcs):
+    dl, df = funcs["sg13g2_dlhq_1"], funcs["sg13g2_dfrbp_1"]
+    assert sorted(s.when for s in dl.states() if s.forced) == ["!D&GATE&!Q", "D&GATE&Q"]
+    forced = [s for s in df.states() if s.forced]
+    assert len(forced) == 4
+    assert all(s.vector[2] == 0 and s.stored == 0 for s in forced)
+
+
+def test_state_codes_are_distinct(funcs):
+    for cf in funcs.values():
+        codes = [s.code for s in cf.states()]
+        assert len(set(codes)) == len(codes)
+    s = funcs["sg13g2_dlhq_1"].state_by_when("D&!GATE&Q")
+    assert (s.code, s.hexcode) == (0b101, "0x05")
+
+
+def test_state_by_unknown_when_fails(funcs):
+    with pytest.raises(CellError):
+        funcs["sg13g2_dlhq_1"].state_by_when("D&GATE&!Q")
+
+
+# ---------------------------------------------------------------- initialising sequences
+
+def reference_step(cell: str, old: dict, new: dict, q):
+    """The two cells' behaviour, written out in the test: a D latch open high, a D flip-flop on the
+    rising clock with an active-low clear."""
+    if cell == "sg13g2_dlhq_1":
+        return new["D"] if new["GATE"] else q
+    if not new["RESET_B"]:
+        return 0
+    if not old["CLK"] and new["CLK"]:
+        return old["D"]
+    return q
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_each_sequence_ends_at_its_state(funcs, cell):
+    cf = funcs[cell]
+    for s in cf.states():
+        seq = cf.init_sequence(s)
+        assert seq[-1] == s.vector
+        # stepped by the cell function
+        q = cf.forced_value(seq[0])
+        for a, b in zip(seq, seq[1:]):
+            q = cf.next_stored(a, b, q)
+        assert q == s.stored, s.when
+        # stepped by the reference written in this test, from an unknown start
+        q = None
+        vals = [dict(zip(cf.inputs, v)) for v in seq]
+        q = reference_step(cell, vals[0], vals[0], q)
+        for a, b in zip(vals, vals[1:]):
+            q = reference_step(cell, a, b, q)
+        assert q == s.stored, s.when
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_no_step_moves_a_clock_with_another_input(funcs, cell):
+    cf = funcs[cell]
+    clk = [cf.inputs.index(p) for p in cf.clock_pins]
+    for s in cf.states():
+        seq = cf.init_sequence(s)
+        for a, b in zip(seq, seq[1:]):
+            moved = {i for i in range(len(a)) if a[i] != b[i]}
+            assert not (moved & set(clk) and moved - set(clk)), f"{s.when}: {a} -> {b}"
+
+
+def test_output_levels(funcs):
+    df = funcs["sg13g2_dfrbp_1"]
+    assert df.output_levels(1) == {"Q": 1, "Q_N": 0}
+    assert df.output_levels(0) == {"Q": 0, "Q_N": 1}
+
+
+# ---------------------------------------------------------------- side states
+
+def test_side_states_of_dlhq_1_D(funcs):
+    got = [s.when for s in funcs["sg13g2_dlhq_1"].side_states("D")]
+    assert sorted(got) == ["!D&!GATE&!Q", "!D&!GATE&Q"]
+
+
+def test_side_states_of_dlhq_1_GATE(funcs):
+    # raising GATE loads D: only the states whose D is the stored bit
+    got = [s.when for s in funcs["sg13g2_dlhq_1"].side_states("GATE")]
+    assert sorted(got) == ["!D&!GATE&!Q", "D&!GATE&Q"]
+
+
+def test_side_states_of_dfrbp_1(funcs):
+    df = funcs["sg13g2_dfrbp_1"]
+    clk = sorted(s.when for s in df.side_states("CLK"))
+    assert clk == sorted(["!CLK&!D&!RESET_B&!Q&Q_N", "!CLK&D&!RESET_B&!Q&Q_N",
+                          "!CLK&!D&RESET_B&!Q&Q_N", "!CLK&D&RESET_B&Q&!Q_N"])
+    assert len(df.side_states("D")) == 6
+    rst = df.side_states("RESET_B")
+    assert len(rst) == 4 and all(s.stored == 0 for s in rst)
+
+
+# ---------------------------------------------------------------- cells files
+
+def write(tmp_path, text: str):
+    p = tmp_path / "cells.toml"
+    p.write_text(text)
+    return p
+
+
+def test_cells_file_missing_fails(tmp_path):
+    with pytest.raises(CellError, match="missing"):
+        cellsmod.load_cells(tmp_path / "absent.toml")
+
+
+def test_cells_file_not_toml_fails(tmp_path):
+    with pytest.raises(CellError, match="does not parse"):
+        cellsmod.load_cells(write(tmp_path, "[sg13g2_dlhq_1\nkind = latch\n"))
+
+
+def test_unknown_kind_fails(tmp_path):
+    p = write(tmp_path, '[c]\nkind = "mux"\nenable = "G"\ndata_in = "D"\noutputs = { Q = "IQ" }\n'
+                        'ports = ["Q", "D", "G"]\n')
+    with pytest.raises(CellError, match="kind"):
+        cellsmod.load_cells(p)
+
+
+def test_latch_without_enable_fails(tmp_path):
+    p = write(tmp_path, '[c]\nkind = "latch"\ndata_in = "D"\noutputs = { Q = "IQ" }\nports = ["Q", "D", "G"]\n')
+    with pytest.raises(CellError, match="enable"):
+        cellsmod.load_cells(p)
+
+
+def test_unknown_key_fails(tmp_path):
+    p = write(tmp_path, '[c]\nkind = "latch"\nenable = "G"\ndata_in = "D"\nreset = "R"\n'
+                        'outputs = { Q = "IQ" }\nports = ["Q", "D", "G", "R"]\n')
+    with pytest.raises(CellError, match="unknown keys"):
+        cellsmod.load_cells(p)
+
+
+def test_output_function_not_IQ_fails(tmp_path):
+    p = write(tmp_path, '[c]\nkind = "latch"\nenable = "G"\ndata_in = "D"\noutputs = { Q = "D" }\n'
+                        'ports = ["Q", "D", "G"]\n')
+    with pytest.raises(CellError, match="IQ"):
+        cellsmod.load_cells(p)
+
+
+def test_cells_file_without_kit_reads_ports(tmp_path):
+    p = write(tmp_path, '[c]\nkind = "latch"\nenable = "G"\ndata_in = "D"\noutputs = { Q = "IQ" }\n'
+                        'ports = ["Q", "D", "G", "VDD", "VSS"]\n')
+    cf = cellsmod.load_cells(p)["c"]
+    assert (cf.inputs, cf.outputs) == (["D", "G"], ["Q"])
+    assert len(cf.states()) == 6
+
+
+def test_function_pin_not_in_the_subckt_fails(tmp_path, kit):
+    p = write(tmp_path, '[sg13g2_dlhq_1]\nkind = "latch"\nenable = "G"\ndata_in = "D"\noutputs = { Q = "IQ" }\n')
+    with pytest.raises(CellError, match="G"):
+        cellsmod.load_cells(p, kit)
+
+
+def test_output_pin_not_in_the_subckt_fails(tmp_path, kit):
+    p = write(tmp_path, '[sg13g2_dlhq_1]\nkind = "latch"\nenable = "GATE"\ndata_in = "D"\n'
+                        'outputs = { Q = "IQ", Q_N = "IQN" }\n')
+    with pytest.raises(CellError, match="Q_N"):
+        cellsmod.load_cells(p, kit)
+
+
+def test_output_that_the_lef_calls_input_fails(tmp_path, kit):
+    p = write(tmp_path, '[sg13g2_dlhq_1]\nkind = "latch"\nenable = "GATE"\ndata_in = "Q"\noutputs = { D = "IQ" }\n')
+    with pytest.raises(CellError):
+        cellsmod.load_cells(p, kit)
+
+
+def test_cell_not_in_the_kit_fails(tmp_path, kit):
+    p = write(tmp_path, '[sg13g2_nocell_1]\nkind = "latch"\nenable = "GATE"\ndata_in = "D"\noutputs = { Q = "IQ" }\n')
+    with pytest.raises((CellError, kitmod.KitError)):
+        cellsmod.load_cells(p, kit)
+
+
+def test_the_project_cells_file_loads_against_the_kit(kit):
+    got = cellsmod.load_cells(CELLS_FILE, kit)
+    assert sorted(got) == ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
+    assert isinstance(got["sg13g2_dfrbp_1"], CellFunction)
+    assert got["sg13g2_dfrbp_1"].kind == "ff" and got["sg13g2_dlhq_1"].kind == "latch"
+
+
+def test_clear_and_preset_both_active_needs_clear_preset_var1():
+    spec = {"kind": "ff", "clocked_on": "C", "next_state": "D", "clear": "!R", "preset": "!S",
+            "outputs": {"Q": "IQ"}}
+    cf = CellFunction("c", spec, ["Q", "C", "D", "R", "S"])
+    with pytest.raises(CellError, match="clear_preset_var1"):
+        cf.forced_value((0, 0, 0, 0))
+    cf2 = CellFunction("c", {**spec, "clear_preset_var1": "H"}, ["Q", "C", "D", "R", "S"])
+    assert cf2.forced_value((0, 0, 0, 0)) == 1
+    cf3 = CellFunction("c", {**spec, "clear_preset_var1": "L"}, ["Q", "C", "D", "R", "S"])
+    assert cf3.forced_value((0, 0, 0, 0)) == 0

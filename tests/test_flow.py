@@ -1,0 +1,60 @@
+"""The merged library that flows use: OpenSTA and Yosys read it with no message, and each cell group
+in it is the one of its per-cell file. Reads the build of `make run` (build/lib); a missing build fails."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_1p20V_25C"
+MERGED = ROOT / "build" / "lib" / f"inputleaksheet_{CORNER}.lib"
+PER_CELL = ROOT / "build" / "lib" / CORNER
+
+
+@pytest.fixture(scope="module")
+def merged():
+    assert MERGED.exists(), f"{MERGED} is missing: run `make run` (sim, lib, merge) before the tests"
+    return MERGED
+
+
+def _cells(text):
+    """cell name -> text of its group, by brace matching."""
+    out = {}
+    for m in re.finditer(r"^  cell \((\S+)\) \{", text, flags=re.M):
+        depth, i = 0, m.end() - 1
+        for j in range(i, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[j], 0)
+            if depth == 0:
+                out[m.group(1)] = text[m.start():j + 1]
+                break
+    return out
+
+
+def test_merged_cell_groups_equal_per_cell_files(merged):
+    got = _cells(merged.read_text())
+    files = sorted(PER_CELL.glob("*.lib"))
+    assert files and set(got) == {f.stem for f in files}
+    for f in files:
+        assert got[f.stem] == _cells(f.read_text())[f.stem]
+
+
+def test_opensta_reads_merged_with_no_message(merged):
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "sta" / "read_lib.tcl")],
+                         env={**os.environ, "LIB": str(merged)}, capture_output=True, text=True, timeout=120)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    assert all(ln.startswith("cell ") for ln in lines), text
+    assert sorted(ln.split()[1] for ln in lines) == sorted(f.stem for f in PER_CELL.glob("*.lib"))
+
+
+def test_yosys_reads_merged_with_no_message(merged):
+    out = subprocess.run(["yosys", "-p", f"read_liberty -lib {merged}"], capture_output=True, text=True,
+                         timeout=120, env={**os.environ, "TMPDIR": "/tmp"})
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    assert not re.search(r"warning|error", text, flags=re.I), text
+    n = len(list(PER_CELL.glob("*.lib")))
+    assert f"Imported {n} cell types from liberty file." in text

@@ -1,0 +1,294 @@
+"""kit.py: the kit's corners, model files, subckts, LEF sizes and shipped Liberty files."""
+from __future__ import annotations
+
+import pytest
+
+from inputleaksheet import kit as kitmod
+from inputleaksheet.kit import Kit, KitError
+
+
+def fake_kit(tmp_path, lib_names=(), corner_text=None) -> Kit:
+    """A kit folder that holds only what a test gives it."""
+    k = Kit("ihp-sg13g2", tmp_path / "ihp-sg13g2")
+    k.liberty_dir.mkdir(parents=True)
+    for n in lib_names:
+        (k.liberty_dir / n).write_text("")
+    if corner_text is not None:
+        k.models_dir.mkdir(parents=True)
+        k.corner_lib.write_text(corner_text)
+    return k
+
+
+# ---------------------------------------------------------------- opening a kit
+
+def test_open_kit_finds_every_file(kit):
+    for p in (kit.corner_lib, kit.spiceinit, kit.stdcell_spice, kit.lef, kit.liberty_dir):
+        assert p.exists()
+    assert kit.name == "ihp-sg13g2"
+
+
+def test_unknown_kit_name_fails_and_lists_the_kits():
+    with pytest.raises(KitError, match="ihp-sg13g2"):
+        kitmod.open_kit("nokit")
+
+
+def test_kit_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        kitmod.open_kit("ihp-sg13g2")
+
+
+def test_kit_folder_without_its_files_fails(tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(KitError, match="missing"):
+        kitmod.open_kit("ihp-sg13g2", tmp_path)
+
+
+def test_env_names_this_kit_and_one_thread(kit, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    env = kit.env()
+    assert env["PDK"] == "ihp-sg13g2"
+    assert env["PDK_ROOT"] == str(kit.root.parent)
+    assert env["OMP_NUM_THREADS"] == "1"
+
+
+# ---------------------------------------------------------------- corners and model files
+
+def test_corner_sections_read_from_cornerMOSlv(kit):
+    names = kitmod.corner_sections(kit.corner_lib)
+    for s in ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"):
+        assert s in names
+    assert len(names) == len(set(names))
+
+
+def test_section_not_in_the_file_fails(kit):
+    assert kitmod.check_section(kit, "mos_tt") == "mos_tt"
+    with pytest.raises(KitError, match="mos_xx"):
+        kitmod.check_section(kit, "mos_xx")
+
+
+def test_corner_file_without_sections_fails(tmp_path):
+    k = fake_kit(tmp_path, corner_text="* no sections here\n.param a = 1\n")
+    with pytest.raises(KitError, match="no .LIB sections"):
+        kitmod.corner_sections(k.corner_lib)
+
+
+def test_missing_corner_file_fails(tmp_path):
+    with pytest.raises(KitError):
+        kitmod.corner_sections(tmp_path / "cornerMOSlv.lib")
+
+
+def test_model_files_of_mos_tt(kit):
+    files = kitmod.model_files(kit, "mos_tt")
+    names = [p.name for p in files]
+    assert names[0] == "cornerMOSlv.lib"
+    assert "sg13g2_moslv_mod.lib" in names
+    assert "sg13g2_moslv_parm.lib" in names
+    assert len(names) == len(set(names))          # once each, though mod.lib includes parm four times
+    assert all(p.exists() for p in files)
+
+
+def test_model_files_with_a_missing_include_fail(tmp_path):
+    k = fake_kit(tmp_path, corner_text=".LIB mos_tt\n.include absent_mod.lib\n.ENDL mos_tt\n")
+    with pytest.raises(KitError, match="absent_mod.lib"):
+        kitmod.model_files(k, "mos_tt")
+
+
+def test_model_files_of_a_section_not_in_the_file_fail(kit):
+    with pytest.raises(KitError, match="mos_xx"):
+        kitmod.model_files(kit, "mos_xx")
+
+
+def test_osdi_files_exist(kit):
+    files = kitmod.osdi_files(kit)
+    assert files
+    assert all(p.suffix == ".osdi" and p.exists() for p in files)
+
+
+@pytest.mark.parametrize("section,process", [("mos_tt", "tt"), ("mos_ss", "ss"), ("mos_ff", "ff"),
+                                             ("mos_sf", "sf"), ("mos_fs", "fs")])
+def test_process_of_section(section, process):
+    assert kitmod.process_of_section(section) == process
+
+
+@pytest.mark.parametrize("section", ["mos_xx", "mos_tt_mismatch", "tt"])
+def test_process_of_other_sections_fails(section):
+    with pytest.raises(KitError):
+        kitmod.process_of_section(section)
+
+
+# ---------------------------------------------------------------- shipped Liberty: one file a corner
+
+def test_tt_maps_to_the_typ_1p20V_file(kit):
+    assert kitmod.shipped_liberty(kit, "tt", 1.20, 25).name == "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def test_ff_1p32V_maps_to_fast_1p32V_not_1p65V(kit):
+    assert kitmod.shipped_liberty(kit, "ff", 1.32, -40).name == "sg13g2_stdcell_fast_1p32V_m40C.lib"
+    assert kitmod.shipped_liberty(kit, "ff", 1.65, -40).name == "sg13g2_stdcell_fast_1p65V_m40C.lib"
+
+
+def test_ss_maps_to_slow_1p08V_125C(kit):
+    assert kitmod.shipped_liberty(kit, "ss", 1.08, 125).name == "sg13g2_stdcell_slow_1p08V_125C.lib"
+
+
+@pytest.mark.parametrize("process,vdd,temp", [("tt", 1.00, 25), ("ff", 1.32, 25), ("ss", 1.08, -40)])
+def test_no_shipped_liberty_for_the_corner_fails(kit, process, vdd, temp):
+    with pytest.raises(KitError, match="0 shipped Liberty files match"):
+        kitmod.shipped_liberty(kit, process, vdd, temp)
+
+
+def test_process_without_a_liberty_word_fails(kit):
+    with pytest.raises(KitError, match="sf"):
+        kitmod.shipped_liberty(kit, "sf", 1.20, 25)
+
+
+def test_two_matching_liberty_files_fail(tmp_path):
+    k = fake_kit(tmp_path, ["sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_typ_01p20V_25C.lib"])
+    parsed = kitmod.shipped_liberties(k)
+    assert [(w, v, t) for w, v, t, _ in parsed] == [("typ", 1.2, 25.0), ("typ", 1.2, 25.0)]
+    with pytest.raises(KitError, match="2 shipped Liberty files match"):
+        kitmod.shipped_liberty(k, "tt", 1.20, 25)
+
+
+def test_two_matches_by_monkeypatch_fail(kit, monkeypatch):
+    one = kitmod.shipped_liberty(kit, "tt", 1.20, 25)
+    monkeypatch.setattr(kitmod, "shipped_liberties",
+                        lambda k: [("typ", 1.2, 25.0, one), ("typ", 1.2, 25.0, one.with_name("other.lib"))])
+    with pytest.raises(KitError):
+        kitmod.shipped_liberty(kit, "tt", 1.20, 25)
+
+
+def test_shipped_file_names_parse(kit):
+    got = {p.name: (w, v, t) for w, v, t, p in kitmod.shipped_liberties(kit)}
+    assert got["sg13g2_stdcell_fast_1p32V_m40C.lib"] == ("fast", 1.32, -40.0)
+    assert got["sg13g2_stdcell_slow_1p08V_125C.lib"] == ("slow", 1.08, 125.0)
+    assert got["sg13g2_stdcell_typ_1p50V_25C.lib"] == ("typ", 1.50, 25.0)
+
+
+def test_file_names_that_do_not_parse_are_not_liberty_of_a_corner(tmp_path):
+    k = fake_kit(tmp_path, ["sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_typ_1.20V_25C.lib",
+                            "sg13g2_io_typ_1p20V_25C.lib"])
+    assert [p.name for *_, p in kitmod.shipped_liberties(k)] == ["sg13g2_stdcell_typ_1p20V_25C.lib"]
+
+
+@pytest.mark.parametrize("process,volts", [("tt", 1.20), ("ss", 1.08), ("ff", 1.32)])
+def test_core_voltage(kit, process, volts):
+    assert kitmod.core_voltage(kit, process) == pytest.approx(volts, abs=1e-12)
+
+
+def test_core_voltage_is_the_lower_whatever_the_file_order(tmp_path):
+    # 01p65V sorts before 1p32V by name; the lower voltage must still win
+    k = fake_kit(tmp_path, ["sg13g2_stdcell_fast_01p65V_m40C.lib", "sg13g2_stdcell_fast_1p32V_m40C.lib"])
+    assert [v for _, v, _, _ in kitmod.shipped_liberties(k)] == [1.65, 1.32]
+    assert kitmod.core_voltage(k, "ff") == 1.32
+    k2 = fake_kit(tmp_path / "b", ["sg13g2_stdcell_fast_1p32V_m40C.lib", "sg13g2_stdcell_fast_1p65V_m40C.lib"])
+    assert [v for _, v, _, _ in kitmod.shipped_liberties(k2)] == [1.32, 1.65]
+    assert kitmod.core_voltage(k2, "ff") == 1.32
+
+
+def test_core_voltage_of_a_process_without_liberty_fails(kit):
+    with pytest.raises(KitError, match="--vdd"):
+        kitmod.core_voltage(kit, "fs")
+
+
+@pytest.mark.parametrize("args,name", [(("ff", 1.32, -40), "ff_1p32V_m40C"), (("tt", 1.2, 25), "tt_1p20V_25C"),
+                                       (("ss", 1.08, 125), "ss_1p08V_125C"), (("tt", 1.2, 0), "tt_1p20V_0C")])
+def test_corner_name(args, name):
+    assert kitmod.corner_name(*args) == name
+
+
+# ---------------------------------------------------------------- subckts and LEF
+
+def test_subckt_ports_of_dfrbp_1(kit):
+    sub = kitmod.read_subckt(kit.stdcell_spice, "sg13g2_dfrbp_1")
+    assert sub.ports == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert sub.devices
+    assert all(d.model in ("sg13_lv_nmos", "sg13_lv_pmos") for d in sub.devices)
+    assert not set(sub.internal_nets) & set(sub.ports)
+
+
+def test_subckt_ports_of_dlhq_1(kit):
+    sub = kitmod.read_subckt(kit.stdcell_spice, "sg13g2_dlhq_1")
+    assert sub.ports == ["Q", "D", "GATE", "VDD", "VSS"]
+    assert "qint" in sub.internal_nets
+
+
+def test_subckt_not_in_the_netlist_fails(kit):
+    with pytest.raises(KitError, match="sg13g2_nocell_1"):
+        kitmod.read_subckt(kit.stdcell_spice, "sg13g2_nocell_1")
+
+
+def test_subckt_with_a_garbled_device_line_fails(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(".subckt c A Y VDD VSS\nXN0 Y A VSS sg13_lv_nmos w=1u\n.ends\n")
+    with pytest.raises(KitError, match="device line"):
+        kitmod.read_subckt(p, "c")
+
+
+def test_subckt_continuation_lines_join(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(".subckt c A\n+ Y VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos\n+ w=1u l=130n\n.ends\n")
+    sub = kitmod.read_subckt(p, "c")
+    assert sub.ports == ["A", "Y", "VDD", "VSS"]
+    assert sub.devices[0].params == {"w": "1u", "l": "130n"}
+
+
+def test_lef_area_of_dlhq_1(kit):
+    m = kitmod.read_lef_macro(kit.lef, "sg13g2_dlhq_1")
+    assert (m.width, m.height) == (8.16, 3.78)
+    assert m.area == pytest.approx(30.8448, abs=1e-9)      # 8.16 um x 3.78 um
+    assert m.pins["D"] == "INPUT" and m.pins["GATE"] == "INPUT" and m.pins["Q"] == "OUTPUT"
+
+
+def test_lef_pins_of_dfrbp_1_are_its_subckt_ports(kit):
+    m = kitmod.read_lef_macro(kit.lef, "sg13g2_dfrbp_1")
+    sub = kitmod.read_subckt(kit.stdcell_spice, "sg13g2_dfrbp_1")
+    assert set(m.pins) == set(sub.ports)
+    assert m.pins["Q_N"] == "OUTPUT" and m.pins["RESET_B"] == "INPUT"
+
+
+def test_lef_macro_not_in_the_file_fails(kit):
+    with pytest.raises(KitError, match="no MACRO"):
+        kitmod.read_lef_macro(kit.lef, "sg13g2_nocell_1")
+
+
+def test_lef_macro_without_size_fails(tmp_path):
+    p = tmp_path / "c.lef"
+    p.write_text("MACRO c\n  CLASS CORE ;\n  PIN A\n    DIRECTION INPUT ;\n  END A\nEND c\n")
+    with pytest.raises(KitError, match="no SIZE"):
+        kitmod.read_lef_macro(p, "c")
+
+
+# ---------------------------------------------------------------- shipped Liberty, read for comparison
+
+def test_liberty_header_has_units_and_no_cells(typ_lib):
+    head = kitmod.liberty_header(typ_lib)
+    names = [a.name for a in head.attributes]
+    assert "leakage_power_unit" in names and "capacitive_load_unit" in names
+    assert head.get_groups("cell") == []
+
+
+def test_liberty_header_that_does_not_parse_fails(tmp_path):
+    p = tmp_path / "garbled.lib"
+    p.write_text('library (x) {\n  time_unit : "1ns" ;;; {{\n  cell (a) {\n  }\n}\n')
+    with pytest.raises(KitError, match="does not parse"):
+        kitmod.liberty_header(p)
+
+
+def test_liberty_without_cells_fails(tmp_path):
+    p = tmp_path / "nocell.lib"
+    p.write_text('library (x) {\n  time_unit : "1ns";\n}\n')
+    with pytest.raises(KitError):
+        kitmod.liberty_header(p)
+
+
+def test_liberty_cells_reads_two_cells(typ_lib):
+    got = kitmod.liberty_cells(typ_lib, ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+    assert len(got["sg13g2_dlhq_1"].get_groups("leakage_power")) == 6
+    assert len(got["sg13g2_dfrbp_1"].get_groups("leakage_power")) == 12
+
+
+def test_liberty_cells_missing_cell_fails(typ_lib):
+    with pytest.raises(KitError, match="sg13g2_nocell_1"):
+        kitmod.liberty_cells(typ_lib, ["sg13g2_dlhq_1", "sg13g2_nocell_1"])

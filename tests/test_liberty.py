@@ -1,0 +1,294 @@
+"""liberty.py: units, the header matched to the shipped Liberty, per-cell files read back, the merge."""
+from __future__ import annotations
+
+import copy
+
+import pytest
+
+from inputleaksheet import kit as kitmod
+from inputleaksheet import liberty as libmod
+from inputleaksheet.liberty import LibertyError
+
+from conftest import CASES
+
+CORNER = "tt_1p20V_25C"
+
+
+def attr(group, name):
+    hits = [a.value for a in group.attributes if a.name == name]
+    assert len(hits) == 1, f"{name}: {len(hits)} attributes"
+    return hits[0]
+
+
+def plain(v):
+    return str(v).strip('"')
+
+
+# ---------------------------------------------------------------- units
+
+@pytest.mark.parametrize("value,kind,scale", [
+    ("1pW", "W", 1e-12), ('"1pW"', "W", 1e-12), ("1nW", "W", 1e-9), ("1uA", "A", 1e-6), ("1mA", "A", 1e-3),
+    ("1ns", "s", 1e-9), ("1ps", "s", 1e-12), ("1V", "V", 1.0), ([1, "pf"], "F", 1e-12), ([1, "ff"], "F", 1e-15),
+    ("1kohm", "ohm", 1e3), ("1ohm", "ohm", 1.0), ("10pW", "W", 1e-11), ("100ps", "s", 1e-10)])
+def test_unit_scale(value, kind, scale):
+    assert libmod.unit_scale(value, kind) == pytest.approx(scale, rel=1e-12)
+
+
+@pytest.mark.parametrize("value,kind", [("pW", "W"), ("1pW", "A"), ("1xW", "W"), ("1 p W", "W"), ("", "W"),
+                                        ([1], "F"), ([1, "pf", 2], "F"), ("1kV", "ohm"), ("-1pW", "W")])
+def test_garbled_unit_fails(value, kind):
+    with pytest.raises(LibertyError):
+        libmod.unit_scale(value, kind)
+
+
+@pytest.mark.parametrize("value,kind", [("1.5.2pW", "W"), (".pW", "W"), (["x", "pf"], "F"), ([None, "pf"], "F")])
+def test_garbled_unit_number_fails_with_liberty_error(value, kind):
+    with pytest.raises(LibertyError):
+        libmod.unit_scale(value, kind)
+
+
+# ---------------------------------------------------------------- the header
+
+def test_header_from_shipped_matches_every_attribute(typ_lib):
+    got = libmod.header_from_shipped(typ_lib, 1.20, 25)
+    assert [a.name for a in got] == list(libmod.HEADER_ATTRIBUTES)
+    shipped = kitmod.liberty_header(typ_lib)
+    for a in got:
+        assert a.value == attr(shipped, a.name), a.name
+
+
+def test_header_from_shipped_values(typ_lib):
+    h = {a.name: a.value for a in libmod.header_from_shipped(typ_lib, 1.20, 25)}
+    assert plain(h["leakage_power_unit"]) == "1pW"
+    assert list(h["capacitive_load_unit"]) == [1, "pf"]
+    assert plain(h["time_unit"]) == "1ns"
+    assert plain(h["current_unit"]) == "1uA"
+    assert plain(h["pulling_resistance_unit"]) == "1kohm"
+    assert float(h["nom_voltage"]) == 1.2 and float(h["nom_temperature"]) == 25
+    assert float(h["slew_lower_threshold_pct_rise"]) == 20 and float(h["slew_upper_threshold_pct_fall"]) == 80
+    assert float(h["input_threshold_pct_rise"]) == 50
+
+
+@pytest.mark.parametrize("process,vdd,temp", [("ss", 1.08, 125), ("ff", 1.32, -40)])
+def test_header_of_the_other_corners(kit, process, vdd, temp):
+    p = kitmod.shipped_liberty(kit, process, vdd, temp)
+    h = {a.name: a.value for a in libmod.header_from_shipped(p, vdd, temp)}
+    assert float(h["nom_voltage"]) == pytest.approx(vdd) and float(h["nom_temperature"]) == temp
+
+
+@pytest.mark.parametrize("vdd,temp", [(1.50, 25), (1.32, 25), (1.20, 27)])
+def test_corner_unlike_the_files_nominal_fails(typ_lib, vdd, temp):
+    with pytest.raises(LibertyError, match="nominal"):
+        libmod.header_from_shipped(typ_lib, vdd, temp)
+
+
+def test_header_that_lacks_an_attribute_fails():
+    with pytest.raises(LibertyError, match="leakage_power_unit"):
+        libmod.header_from_shipped(CASES / "header_lacks_leakage_unit.lib", 1.20, 25)
+
+
+def test_header_that_does_not_parse_fails():
+    with pytest.raises((LibertyError, kitmod.KitError), match="does not parse"):
+        libmod.header_from_shipped(CASES / "header_garbled.lib", 1.20, 25)
+
+
+def test_missing_shipped_file_fails(tmp_path):
+    with pytest.raises((LibertyError, kitmod.KitError)):
+        libmod.header_from_shipped(tmp_path / "absent.lib", 1.20, 25)
+
+
+# ---------------------------------------------------------------- a per-cell file read back
+
+@pytest.fixture(scope="module")
+def header(typ_lib):
+    return libmod.header_from_shipped(typ_lib, 1.20, 25)
+
+
+@pytest.fixture()
+def written(tmp_path, funcs, header, case):
+    """The two hand-made results records, each written as its own library."""
+    out = {}
+    for cell in ("sg13g2_dlhq_1", "sg13g2_dfrbp_1"):
+        rec = case(f"results_{cell}.json")
+        out[cell] = (rec, libmod.write_cell(tmp_path / "lib", rec, funcs[cell], header))
+    return out
+
+
+def test_per_cell_file_path(written, tmp_path):
+    for cell, (_, p) in written.items():
+        assert p == tmp_path / "lib" / CORNER / f"{cell}.lib"
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_leakage_reads_back_in_pW(written, cell):
+    rec, p = written[cell]
+    lib = libmod.read(p)
+    (c,) = lib.get_groups("cell", cell)
+    groups = c.get_groups("leakage_power")
+    assert [plain(attr(g, "when")) for g in groups] == [s["when"] for s in rec["states"]]
+    for g, s in zip(groups, rec["states"]):
+        assert float(attr(g, "value")) * 1e-12 == pytest.approx(s["leakage_power_W"], rel=1e-9)
+    mean = sum(s["leakage_power_W"] for s in rec["states"]) / len(rec["states"])
+    assert float(attr(c, "cell_leakage_power")) * 1e-12 == pytest.approx(mean, rel=1e-6)
+    assert float(attr(c, "area")) == pytest.approx(rec["area_um2"], rel=1e-9)
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_leakage_by_when_scales_by_the_header(written, cell):
+    rec, p = written[cell]
+    lib = libmod.read(p)
+    sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
+    got = libmod.leakage_by_when(lib.get_groups("cell", cell)[0], sc["power"])
+    assert got == pytest.approx({s["when"]: s["leakage_power_W"] for s in rec["states"]}, rel=1e-9)
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_capacitance_reads_back_in_pF(written, cell):
+    rec, p = written[cell]
+    (c,) = libmod.read(p).get_groups("cell", cell)
+    for pin, want in rec["pins"].items():
+        (g,) = c.get_groups("pin", pin)
+        assert plain(attr(g, "direction")) == "input"
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert float(attr(g, name)) * 1e-12 == pytest.approx(want[name + "_F"], rel=1e-9), (pin, name)
+        for name in ("rise_capacitance_range", "fall_capacitance_range"):
+            lo, hi = (float(x) * 1e-12 for x in attr(g, name))
+            assert (lo, hi) == pytest.approx(tuple(want[name]), rel=1e-9), (pin, name)
+            assert lo < hi
+
+
+def test_clock_true_only_on_the_clock_pin(written):
+    for cell, clock in (("sg13g2_dlhq_1", "GATE"), ("sg13g2_dfrbp_1", "CLK")):
+        rec, p = written[cell]
+        (c,) = libmod.read(p).get_groups("cell", cell)
+        for pin in rec["inputs"]:
+            (g,) = c.get_groups("pin", pin)
+            has = [a.value for a in g.attributes if a.name == "clock"]
+            assert [plain(v) for v in has] == (["true"] if pin == clock else []), (cell, pin)
+
+
+def test_latch_group_of_dlhq_1(written):
+    (c,) = libmod.read(written["sg13g2_dlhq_1"][1]).get_groups("cell", "sg13g2_dlhq_1")
+    (g,) = c.get_groups("latch")
+    assert list(g.args) == ["IQ", "IQN"]
+    assert plain(attr(g, "enable")) == "GATE" and plain(attr(g, "data_in")) == "D"
+    assert c.get_groups("ff") == []
+    (q,) = c.get_groups("pin", "Q")
+    assert plain(attr(q, "direction")) == "output" and plain(attr(q, "function")) == "IQ"
+
+
+def test_ff_group_of_dfrbp_1(written):
+    (c,) = libmod.read(written["sg13g2_dfrbp_1"][1]).get_groups("cell", "sg13g2_dfrbp_1")
+    (g,) = c.get_groups("ff")
+    assert list(g.args) == ["IQ", "IQN"]
+    assert plain(attr(g, "clocked_on")) == "CLK"
+    assert plain(attr(g, "next_state")) == "D"
+    assert plain(attr(g, "clear")) == "!RESET_B"
+    assert c.get_groups("latch") == []
+    functions = {plain(p.args[0]): plain(attr(p, "function")) for p in c.get_groups("pin")
+                 if plain(attr(p, "direction")) == "output"}
+    assert functions == {"Q": "IQ", "Q_N": "IQN"}
+
+
+def test_pg_pins_and_related_pins(written):
+    (c,) = libmod.read(written["sg13g2_dfrbp_1"][1]).get_groups("cell", "sg13g2_dfrbp_1")
+    pg = {plain(g.args[0]): plain(attr(g, "pg_type")) for g in c.get_groups("pg_pin")}
+    assert pg == {"VDD": "primary_power", "VSS": "primary_ground"}
+    for p in c.get_groups("pin"):
+        assert plain(attr(p, "related_power_pin")) == "VDD"
+        assert plain(attr(p, "related_ground_pin")) == "VSS"
+
+
+def test_written_header_is_the_shipped_header(written, typ_lib):
+    lib = libmod.read(written["sg13g2_dlhq_1"][1])
+    shipped = kitmod.liberty_header(typ_lib)
+    for name in libmod.HEADER_ATTRIBUTES:
+        assert attr(lib, name) == attr(shipped, name), name
+    (oc,) = lib.get_groups("operating_conditions")
+    assert float(attr(oc, "voltage")) == 1.2 and float(attr(oc, "temperature")) == 25
+    assert plain(attr(lib, "default_operating_conditions")) == CORNER
+    text = written["sg13g2_dlhq_1"][1].read_text()
+    assert "voltage_map (VDD, 1.2);" in text and "voltage_map (VSS, 0);" in text
+
+
+def test_record_without_states_fails(tmp_path, funcs, header, case):
+    rec = case("results_sg13g2_dlhq_1.json")
+    rec["states"] = []
+    with pytest.raises(LibertyError, match="no states"):
+        libmod.write_cell(tmp_path, rec, funcs["sg13g2_dlhq_1"], header)
+
+
+def test_record_without_a_pin_capacitance_fails(tmp_path, funcs, header, case):
+    rec = case("results_sg13g2_dfrbp_1.json")
+    del rec["pins"]["RESET_B"]
+    with pytest.raises(LibertyError, match="RESET_B"):
+        libmod.write_cell(tmp_path, rec, funcs["sg13g2_dfrbp_1"], header)
+
+
+def test_read_of_a_garbled_file_fails(tmp_path):
+    p = tmp_path / "x.lib"
+    p.write_text("library (x) {\n  cell (a) {\n")
+    with pytest.raises(LibertyError, match="does not parse"):
+        libmod.read(p)
+    with pytest.raises(LibertyError, match="cannot read"):
+        libmod.read(tmp_path / "absent.lib")
+
+
+# ---------------------------------------------------------------- the merge
+
+def cell_block(text: str, cell: str) -> str:
+    """The lines of `cell (name) {` up to its closing brace at the same indent."""
+    lines = text.splitlines()
+    i = lines.index(f"  cell ({cell}) {{")
+    j = lines.index("  }", i)
+    return "\n".join(lines[i:j + 1])
+
+
+def test_merge_keeps_each_cell_group_as_written(written, tmp_path):
+    files = [p for _, p in written.values()]
+    out = libmod.merge(files, tmp_path / f"inputleaksheet_{CORNER}.lib")
+    merged = out.read_text()
+    for cell, (_, p) in written.items():
+        own = p.read_text()
+        assert cell_block(merged, cell) == cell_block(own, cell)
+        assert merged.startswith(own[:own.index("  cell (")])
+    lib = libmod.read(out)
+    names = sorted(plain(c.args[0]) for c in lib.get_groups("cell"))
+    assert names == ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
+    for cell, (_, p) in written.items():
+        assert str(lib.get_groups("cell", cell)[0]) == str(libmod.read(p).get_groups("cell", cell)[0])
+    assert merged.count("library (") == 1
+
+
+def test_merge_with_differing_headers_fails(written, tmp_path, funcs, header, case):
+    rec = copy.deepcopy(written["sg13g2_dfrbp_1"][0])
+    rec["temp_C"] = 30.0                                   # another operating_conditions temperature
+    other = libmod.write_cell(tmp_path / "other", rec, funcs["sg13g2_dfrbp_1"], header)
+    with pytest.raises(LibertyError, match="header differs"):
+        libmod.merge([written["sg13g2_dlhq_1"][1], other], tmp_path / "merged.lib")
+
+
+def test_merge_with_a_cell_twice_fails(written, tmp_path):
+    p = written["sg13g2_dlhq_1"][1]
+    twin = p.with_name("sg13g2_dlhq_1_again.lib")
+    twin.write_text(p.read_text())
+    with pytest.raises(LibertyError, match="twice"):
+        libmod.merge([p, twin], tmp_path / "merged.lib")
+
+
+def test_merge_of_nothing_fails(tmp_path):
+    with pytest.raises(LibertyError):
+        libmod.merge([], tmp_path / "merged.lib")
+
+
+def test_merge_of_a_missing_file_fails(tmp_path, written):
+    with pytest.raises(LibertyError):
+        libmod.merge([written["sg13g2_dlhq_1"][1], tmp_path / "absent.lib"], tmp_path / "merged.lib")
+
+
+def test_merge_of_a_file_without_a_cell_fails(tmp_path, written):
+    p = tmp_path / "nocell.lib"
+    text = written["sg13g2_dlhq_1"][1].read_text()
+    p.write_text(text[:text.index("  cell (")] + "}\n")
+    with pytest.raises(LibertyError, match="no cell group"):
+        libmod.merge([p], tmp_path / "merged.lib")

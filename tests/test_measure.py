@@ -1,0 +1,356 @@
+"""measure.py: time-weighted means, the settling rule, state leakage, pin capacitance, rail checks."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from inputleaksheet import measure
+from inputleaksheet.measure import MeasureError
+
+REL = 0.01            # spec/bounds.toml [settle] tenths_agree_rel
+P0 = 300e-12          # a settled state leakage, 300 pW
+T0 = 2e-9             # end of the initialising sequence: the hold starts here
+HOLD = 5e-6           # spec/bounds.toml [settle] min_hold_s
+
+
+# ---------------------------------------------------------------- time_integral, time_mean
+
+# a non-uniform grid (ns) and values (pA); window [0.5 ns, 5 ns] with both ends between points
+T = np.array([0.0, 1.0, 3.0, 4.0, 7.0]) * 1e-9
+Y = np.array([0.0, 2.0, 2.0, 6.0, 0.0]) * 1e-12
+
+
+def test_time_integral_against_a_hand_calculation():
+    # y(0.5 ns) = 1 pA, y(5 ns) = 6 - 6/3 = 4 pA
+    # [0.5, 1]: 1.5 pA x 0.5 ns; [1, 3]: 2 pA x 2 ns; [3, 4]: 4 pA x 1 ns; [4, 5]: 5 pA x 1 ns
+    want = (0.75 + 4.0 + 4.0 + 5.0) * 1e-21
+    assert measure.time_integral(T, Y, 0.5e-9, 5e-9) == pytest.approx(want, rel=1e-12)
+    assert measure.time_mean(T, Y, 0.5e-9, 5e-9) == pytest.approx(want / 4.5e-9, rel=1e-12)
+
+
+def test_time_integral_inside_one_step():
+    # [3.25 ns, 3.75 ns] lies between two points: y = 3 pA .. 5 pA, mean 4 pA
+    assert measure.time_mean(T, Y, 3.25e-9, 3.75e-9) == pytest.approx(4e-12, rel=1e-12)
+
+
+def test_time_integral_over_the_whole_vector():
+    want = (1.0 + 4.0 + 4.0 + 9.0) * 1e-21
+    assert measure.time_integral(T, Y, 0.0, 7e-9) == pytest.approx(want, rel=1e-12)
+
+
+def test_window_end_a_rounding_past_the_last_point_is_accepted():
+    assert measure.time_integral(T, Y, 4e-9, 7e-9 * (1 + 1e-12)) == pytest.approx(9e-21, rel=1e-9)
+
+
+@pytest.mark.parametrize("t0,t1", [(-1e-9, 5e-9), (0.5e-9, 7.5e-9), (8e-9, 9e-9), (5e-9, 5e-9), (5e-9, 1e-9)])
+def test_window_outside_the_vector_fails(t0, t1):
+    with pytest.raises(MeasureError, match="window"):
+        measure.time_integral(T, Y, t0, t1)
+
+
+def test_time_going_backwards_fails():
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.time_integral(np.array([0.0, 2e-9, 1e-9, 3e-9]), np.zeros(4), 0.0, 3e-9)
+
+
+@pytest.mark.parametrize("t,y", [(np.arange(3.0), np.arange(4.0)), (np.array([0.0]), np.array([1.0]))])
+def test_vectors_of_wrong_shape_fail(t, y):
+    with pytest.raises(MeasureError):
+        measure.time_integral(t, y, 0.0, 1.0)
+
+
+# ---------------------------------------------------------------- the settling rule
+
+def hold_grid(n=20001):
+    return np.linspace(T0, T0 + HOLD, n)
+
+
+def tail_of(y, t=None, rel=REL):
+    t = hold_grid() if t is None else t
+    return measure.tail(t, y, T0, T0 + HOLD, rel)
+
+
+def excess_tenth(a_rel: float, tau: float, k: int) -> float:
+    """Mean excess over the k-th tenth (k = 8, 9, 10) of a decay a_rel * exp(-(t - T0)/tau)."""
+    a, b = (k - 1) * HOLD / 10, k * HOLD / 10
+    return a_rel * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
+
+
+def exp_tail(a_rel: float, tau: float):
+    t = hold_grid()
+    return P0 * (1 + a_rel * np.exp(-(t - T0) / tau))
+
+
+def test_flat_tail_is_settled():
+    tl = tail_of(np.full(20001, P0))
+    assert tl.settled
+    assert tl.agree < 1e-12 and tl.remaining < 1e-12
+    assert tl.means == pytest.approx([P0] * 3, rel=1e-12)
+
+
+def test_fast_decay_is_settled():
+    # 27% excess decaying with 0.2 us: nothing left after 3.5 us
+    tl = tail_of(exp_tail(0.27, 0.2e-6))
+    assert tl.settled
+    assert tl.remaining < 1e-6
+
+
+def tenths_tail(m8: float, m9: float, m10: float):
+    """A piecewise-linear tail whose last three tenth means are m8, m9, m10 (relative to P0).
+
+    Knots at each tenth edge (value 1) and at its middle (value 2m - 1): the trapezoid rule is exact.
+    """
+    edges = [T0 + HOLD * k / 10 for k in range(7, 11)]
+    t = [T0]
+    y = [1.0]
+    for a, b, m in zip(edges, edges[1:], (m8, m9, m10)):
+        t += [a, 0.5 * (a + b), b]
+        y += [1.0, 2 * m - 1, 1.0]
+    t, idx = np.unique(np.array(t), return_index=True)
+    return t, P0 * np.array(y)[idx]
+
+
+def test_tenths_agree_just_past_the_bound_is_not_settled():
+    # m8 -> m9 -> m10 decays by r = 0.1 a tenth: the drift still to come is small (0.11%)
+    t, y = tenths_tail(1.0 + 0.0101 + 0.101, 1.0101, 1.0)
+    tl = measure.tail(t, y, T0, T0 + HOLD, REL)
+    assert tl.agree == pytest.approx(0.0101, rel=1e-9)
+    assert tl.remaining == pytest.approx(0.0101 * 0.1 / 0.9, rel=1e-6)
+    assert not tl.settled
+
+
+def test_tenths_agree_just_inside_the_bound_is_settled():
+    t, y = tenths_tail(1.0 + 0.0099 + 0.099, 1.0099, 1.0)
+    tl = measure.tail(t, y, T0, T0 + HOLD, REL)
+    assert tl.agree == pytest.approx(0.0099, rel=1e-9)
+    assert tl.settled
+
+
+def test_tenths_that_do_not_drift_one_way_count_their_last_step():
+    # m8 = m10, m9 above: r = -1, the drift to come is |d2|
+    t, y = tenths_tail(1.0, 1.005, 1.0)
+    tl = measure.tail(t, y, T0, T0 + HOLD, REL)
+    assert tl.remaining == pytest.approx(tl.agree, rel=1e-12)
+    assert tl.agree == pytest.approx(0.005, rel=1e-9)
+    assert tl.settled
+
+
+def test_second_review_case_3_is_not_settled():
+    # 27% excess at the start of the hold, 20 us time constant, 5 us hold
+    tl = tail_of(exp_tail(0.27, 20e-6))
+    m8, m9, m10 = (m / P0 - 1 for m in tl.means)
+    assert m9 == pytest.approx(0.218, abs=0.0005)          # 21.8% above final
+    assert m10 == pytest.approx(0.213, abs=0.0005)         # 21.3% above final
+    assert tl.agree < 0.005                                # the last two tenths agree within 0.5%
+    assert tl.remaining > REL
+    assert not tl.settled
+
+
+@pytest.mark.parametrize("left,settled", [(0.0101, False), (0.0099, True)])
+def test_extrapolated_drift_at_the_bound(left, settled):
+    # tau = 1 us: r = exp(-0.5) a tenth, below the cap; the tenths agree within 0.65%.
+    # For an exponential the extrapolation d2 * r / (1 - r) is the excess of the last tenth itself.
+    tau = 1e-6
+    e10 = left / (1 - left)                                # excess over P0 that leaves `left` of m10
+    a_rel = e10 / excess_tenth(1.0, tau, 10)
+    tl = tail_of(exp_tail(a_rel, tau))
+    assert tl.agree < 0.0066
+    assert tl.remaining == pytest.approx(e10 / (1 + e10), rel=1e-4)
+    assert tl.settled is settled
+
+
+def test_slow_decay_with_drift_far_above_the_bound_is_not_settled():
+    # 20 us time constant, 5 us hold, last tenth 4.0% above final: 3.8% of it still to come
+    tau = 20e-6
+    a_rel = 0.04 / excess_tenth(1.0, tau, 10)
+    tl = tail_of(exp_tail(a_rel, tau))
+    assert tl.agree < 0.002
+    assert not tl.settled
+
+
+@pytest.mark.parametrize("agree,settled", [(0.9e-4, True), (1.1e-4, False), (0.009, False)])
+def test_linear_drift_is_not_settled_above_the_decks_reltol(agree, settled):
+    # a drift that does not slow down (r = 1) has no end in sight, unless a tenth moves by less than
+    # the decks' reltol (1e-4), which is numerical and not drift
+    t = hold_grid()
+    slope = agree / (HOLD / 10)                           # per second, relative to the last tenth's mean
+    y = P0 * (1 - slope * (t - (T0 + 0.95 * HOLD)))
+    tl = measure.tail(t, y, T0, T0 + HOLD, REL)
+    assert tl.agree == pytest.approx(agree, rel=1e-6)
+    if settled:
+        assert tl.remaining == pytest.approx(tl.agree, rel=1e-9)
+    else:
+        assert tl.remaining == float("inf")
+    assert tl.settled is settled
+
+
+def test_accelerating_drift_is_not_settled():
+    t = hold_grid()
+    y = P0 * (1 + 20.0 * ((t - T0) / HOLD) ** 2 * 1e-3)    # r > 1
+    tl = measure.tail(t, y, T0, T0 + HOLD, REL)
+    d1, d2 = tl.means[1] - tl.means[0], tl.means[2] - tl.means[1]
+    assert d2 / d1 > 1
+    assert tl.agree < REL
+    assert tl.remaining == float("inf")
+    assert not tl.settled
+
+
+def test_noise_rel_is_the_decks_reltol():
+    import re
+    from inputleaksheet import decks
+    for name in ("settle.sp", "bank_op.sp", "pincap.sp"):
+        found = re.findall(r"reltol=(\S+)", decks.template(name))
+        assert found and all(float(v) == measure.NOISE_REL for v in found), name
+
+
+def test_noisy_flat_tail_is_settled():
+    rng = np.random.default_rng(7)
+    tl = tail_of(P0 * (1 + 0.01 * rng.standard_normal(20001)))   # 1% noise a point
+    assert tl.agree < 0.001
+    assert tl.settled
+
+
+def test_noisy_drifting_tail_is_not_settled():
+    # 1% noise a point on a drift of 0.5% a tenth: the tenths agree within 1%, the drift goes on
+    rng = np.random.default_rng(7)
+    t = hold_grid()
+    y = P0 * (1 + 0.05 * (T0 + HOLD - t) / HOLD + 0.01 * rng.standard_normal(t.size))
+    tl = measure.tail(t, y, T0, T0 + HOLD, REL)
+    assert tl.agree < REL
+    assert tl.remaining > REL
+    assert not tl.settled
+
+
+def test_empty_hold_fails():
+    with pytest.raises(MeasureError, match="hold"):
+        measure.tail(hold_grid(), np.full(20001, P0), T0 + HOLD, T0 + HOLD, REL)
+
+
+def test_zero_tail_fails():
+    with pytest.raises(MeasureError, match="zero"):
+        tail_of(np.zeros(20001))
+
+
+# ---------------------------------------------------------------- state leakage and bounds
+
+def test_state_power_against_a_hand_sum():
+    # 1.2 V x 300 pA + 1.2 V x 10 pA + 0 V x (-13 pA) = 372 pW
+    p = measure.state_power(1.2, 300e-12, {"D": (1.2, 10e-12), "GATE": (0.0, -13e-12)})
+    assert p == pytest.approx(372e-12, rel=1e-12)
+
+
+def test_state_power_counts_a_negative_pin_current():
+    # a high pin that takes current out of the cell lowers the power: 1.2 x (300 - 20) pA
+    p = measure.state_power(1.2, 300e-12, {"D": (1.2, -20e-12)})
+    assert p == pytest.approx(336e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("a,ok", [(105.1, False), (104.9, True), (94.9, False), (95.1, True)])
+def test_within_relative_part(a, ok):
+    # b = 100 pA: 5% is 5 pA, above the 1 pA absolute part
+    assert measure.within(a * 1e-12, 100e-12, 0.05, 1e-12) is ok
+
+
+@pytest.mark.parametrize("a,ok", [(11.01, False), (10.99, True), (8.99, False), (9.01, True)])
+def test_within_absolute_part(a, ok):
+    # b = 10 pA: 5% is 0.5 pA, below the 1 pA absolute part
+    assert measure.within(a * 1e-12, 10e-12, 0.05, 1e-12) is ok
+
+
+def test_within_is_relative_to_the_second_value():
+    # 4.9 pA apart: inside 5% of 99.9 pA (4.995 pA), outside 5% of 95 pA (4.75 pA)
+    assert measure.within(95e-12, 99.9e-12, 0.05, 0.0)
+    assert not measure.within(99.9e-12, 95e-12, 0.05, 0.0)
+
+
+# ---------------------------------------------------------------- pin capacitance
+
+VDD = 1.2
+RAMP = 31e-12
+WINDOW = 2e-9
+BEFORE = WINDOW / 10
+T_RISE = 10e-9
+T_FALL = T_RISE + RAMP + WINDOW
+T_STOP = T_FALL + RAMP + WINDOW
+BASE = 2e-12                  # 2 pA of gate leakage at the pin
+
+
+def pin_current(c_rise: float, c_fall: float, base_after: float = BASE):
+    """A pA baseline with a triangle of charge c_rise*VDD after the rising ramp and -c_fall*VDD after
+    the falling one, each 0.4 ns wide; knots on a 1 ps grid."""
+    t = np.arange(0, round(T_STOP * 1e12) + 1) * 1e-12
+    i = np.full(t.size, BASE)
+    for start, q in ((T_RISE, c_rise * VDD), (T_FALL, -c_fall * VDD)):
+        peak = 2 * q / 0.4e-9
+        i += np.interp(t, [start, start + 0.2e-9, start + 0.4e-9], [0.0, peak, 0.0], left=0.0, right=0.0)
+    return t, i
+
+
+def test_pin_charge_gives_C_from_a_known_charge():
+    t, i = pin_current(3.0e-15, 2.5e-15)
+    ch = measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
+    assert ch.q_rise == pytest.approx(3.6e-15, rel=1e-6)          # 3 fF x 1.2 V
+    assert ch.q_fall == pytest.approx(-3.0e-15, rel=1e-6)
+    assert ch.c_rise == pytest.approx(3.0e-15, rel=1e-6)
+    assert ch.c_fall == pytest.approx(2.5e-15, rel=1e-6)
+
+
+def test_pin_charge_subtracts_the_baseline():
+    # 2 pA over 2.031 ns is 4.06 aC, 0.1% of the pulse: it must not appear in C
+    t, i = pin_current(3.0e-15, 2.5e-15)
+    t2, i2 = t, i + 50e-12
+    a = measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
+    b = measure.pin_charge(t2, i2, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
+    assert b.c_rise == pytest.approx(a.c_rise, rel=1e-9)
+    assert b.c_fall == pytest.approx(a.c_fall, rel=1e-9)
+
+
+@pytest.mark.parametrize("c_rise,c_fall", [(-3.0e-15, 2.5e-15), (3.0e-15, -2.5e-15)])
+def test_pin_charge_of_the_wrong_sign_fails(c_rise, c_fall):
+    t, i = pin_current(c_rise, c_fall)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
+
+
+def test_pin_charge_window_past_the_run_fails():
+    t, i = pin_current(3.0e-15, 2.5e-15)
+    with pytest.raises(MeasureError, match="window"):
+        measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, 2 * WINDOW, BEFORE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summarise_capacitance_ranges(order):
+    rise = [3.1e-15, 2.9e-15, 3.4e-15][::order]
+    fall = [2.2e-15, 2.6e-15][::order]
+    s = measure.summarise_capacitance(rise, fall)
+    assert s["rise_capacitance_range"] == [2.9e-15, 3.4e-15]
+    assert s["fall_capacitance_range"] == [2.2e-15, 2.6e-15]
+    assert s["rise_capacitance"] == pytest.approx(3.1333333e-15, rel=1e-7)
+    assert s["fall_capacitance"] == pytest.approx(2.4e-15, rel=1e-12)
+    assert s["capacitance"] == pytest.approx(0.5 * (3.1333333e-15 + 2.4e-15), rel=1e-7)
+
+
+def test_summarise_capacitance_without_side_states_fails():
+    with pytest.raises(MeasureError):
+        measure.summarise_capacitance([], [2e-15])
+    with pytest.raises(MeasureError):
+        measure.summarise_capacitance([2e-15], [])
+
+
+# ---------------------------------------------------------------- rails
+
+@pytest.mark.parametrize("v,level,bad", [(1.2 - 0.121, 1, True), (1.2 - 0.119, 1, False),
+                                         (0.121, 0, True), (0.119, 0, False),
+                                         (1.3, 1, False), (-0.121, 0, True)])
+def test_rail_check_at_10_percent_of_vdd(v, level, bad):
+    got = measure.rail_check({"q": v}, {"q": level}, 1.2)
+    assert (len(got) == 1) is bad
+    if bad:
+        assert got[0].startswith("q = ")
+
+
+def test_rail_check_names_every_node_off_its_rail():
+    got = measure.rail_check({"q": 0.6, "q_n": 1.19, "x1.qint": 0.5}, {"q": 1, "q_n": 1, "x1.qint": 0}, 1.2)
+    assert [g.split(" ")[0] for g in got] == ["q", "x1.qint"]

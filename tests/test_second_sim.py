@@ -1,0 +1,287 @@
+"""Figures that signoff does not re-simulate, each against a second simulation or a sum of its own terms.
+
+1. P(s) of sg13g2_dlhq_1 `D&GATE&Q` at tt against a one-instance .op written here.
+2. Pin capacitance of sg13g2_dlhq_1 D, side state `!D&!GATE&!Q`, against the integral of the AC
+   capacitance C(V) over the DC level of D.
+3. The pincap step (design review, finding 9): 5 ps against 1.25 ps, and 20 ps against 5 ps.
+4. Settling at mos_ff, -40 C, 1.32 V (second review, case 3), and the settling rule against longer holds.
+5. The bank .op that leaves its rails (second review, case 2) fails with the state's name.
+
+The decks written here share nothing with decks/ but the kit: their own sources, nodesets and
+analyses. Each runs through the runner in a build folder under tmp_path.
+"""
+from __future__ import annotations
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from inputleaksheet import cells as cellsmod
+from inputleaksheet import decks
+from inputleaksheet import kit as kitmod
+from inputleaksheet import sim
+from inputleaksheet.run import Deck, Runner
+
+REPO = Path(__file__).resolve().parent.parent
+CELL = "sg13g2_dlhq_1"
+PORTS = ["Q", "D", "GATE", "VDD", "VSS"]
+
+
+def rel(a: float, b: float) -> float:
+    return abs(a - b) / abs(b)
+
+
+@pytest.fixture(scope="module")
+def sg13g2() -> kitmod.Kit:
+    return kitmod.open_kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def spec_bounds() -> sim.Bounds:
+    b = tomllib.loads((REPO / "spec" / "bounds.toml").read_text())["settle"]
+    return sim.Bounds(b["min_hold_s"], b["tenths_agree_rel"], int(b["max_doublings"]))
+
+
+@pytest.fixture(scope="module")
+def dlhq(sg13g2):
+    text = sg13g2.stdcell_spice.read_text()
+    m = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, flags=re.M | re.I)
+    assert m and m.group(1).split() == PORTS, "the one-instance decks here assume the kit's port order"
+    cf = cellsmod.load_cells(REPO / "cells" / "sg13g2.toml", sg13g2)[CELL]
+    return cf, kitmod.read_subckt(sg13g2.stdcell_spice, CELL)
+
+
+@pytest.fixture(scope="module")
+def tt(sg13g2, dlhq, spec_bounds, tmp_path_factory):
+    """The project's characterisation of sg13g2_dlhq_1 at mos_tt, 25 C, 1.20 V."""
+    cf, _ = dlhq
+    runner = Runner(sg13g2, tmp_path_factory.mktemp("build_tt"), "mos_tt", jobs=2, quiet=True)
+    corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
+    record = sim.characterise(runner, corner, [cf], spec_bounds)[CELL]
+    return {"runner": runner, "corner": corner, "record": record}
+
+
+def one_instance_op(runner: Runner, corner: decks.Corner, d: int, gate: int, q: int) -> dict[str, float]:
+    """An .op of one instance of the kit's subckt, its own sources, a nodeset for the stored bit.
+
+    P = -(V(VDD)*I(VDD) + V(D)*I(VD) + V(GATE)*I(VGATE)): ngspice reports a source's current into its
+    + terminal, so the power the sources deliver is minus the sum.
+    """
+    v = corner.vdd
+    text = f"""* inputleaksheet test: one {CELL}, D={d} GATE={gate} Q={q}, at {corner.name}
+.lib cornerMOSlv.lib {corner.section}
+.include {corner.kit.stdcell_spice.name}
+.temp {corner.temp:g}
+.options gmin=1e-15 abstol=1e-15 reltol=1e-4
+vdd vdd 0 {v:g}
+vss vss 0 0
+vd d 0 {d * v:g}
+vgate gate 0 {gate * v:g}
+x1 q d gate vdd vss {CELL}
+.nodeset v(q)={q * v:g} v(x1.qint)={q * v:g} v(x1.qint_b)={(1 - q) * v:g}
+.control
+set num_threads=1
+set filetype=binary
+op
+let p = -(v(vdd)*i(vdd) + v(d)*i(vd) + v(gate)*i(vgate))
+print p
+write out.raw p i(vdd) i(vd) i(vgate) v(q) v(x1.qint)
+.endc
+.end
+"""
+    plot = runner.run(Deck(text, f"{CELL} one-instance .op", ["p", "i(vdd)", "i(vd)", "i(vgate)", "v(q)"]))[0]
+    out = {k: float(plot[k][0]) for k in ("p", "i(vdd)", "i(vd)", "i(vgate)", "v(q)", "v(x1.qint)")}
+    assert abs(out["v(q)"] - q * v) < 0.1 * v, f"the .op lost the stored bit: Q = {out['v(q)']:.4f} V"
+    return out
+
+
+# ---------------------------------------------------------------- 1. P(s) of one state
+
+def test_state_power_against_a_one_instance_op(tt, tmp_path):
+    rec = tt["record"]
+    [row] = [s for s in rec["states"] if s["when"] == "D&GATE&Q"]
+    vdd = rec["vdd_V"]
+    assert vdd == 1.2
+    assert row["pin_volts_V"] == {"D": 1.2, "GATE": 1.2}
+
+    # the project's own numbers: P = VDD*I(VDD) + VD*I(D) + VGATE*I(GATE), within 0.01%
+    terms = vdd * row["i_vdd_A"] + sum(row["pin_volts_V"][p] * row["pins_A"][p] for p in ("D", "GATE"))
+    assert rel(row["leakage_power_W"], terms) < 1e-4
+    # both inputs high: the input terms count (more than 5% of P), so a dropped term or a flipped
+    # sign on a pin moves P by far more than 1%
+    inputs = sum(row["pin_volts_V"][p] * row["pins_A"][p] for p in ("D", "GATE"))
+    assert inputs > 0.05 * row["leakage_power_W"]
+
+    # the second simulation
+    r = Runner(tt["runner"].kit, tmp_path / "build", "mos_tt", jobs=1, quiet=True)
+    op = one_instance_op(r, tt["corner"], d=1, gate=1, q=1)
+    print(f"D&GATE&Q at tt: project P {row['leakage_power_W'] * 1e12:.4f} pW (terms {terms * 1e12:.4f} pW, "
+          f"inputs {inputs * 1e12:.4f} pW); one-instance .op P {op['p'] * 1e12:.4f} pW, I(VDD) "
+          f"{-op['i(vdd)'] * 1e12:.4f} pA, I(D) {-op['i(vd)'] * 1e12:.4f} pA, I(GATE) {-op['i(vgate)'] * 1e12:.4f} pA")
+    assert rel(row["leakage_power_W"], op["p"]) < 0.01
+    assert rel(row["i_vdd_A"], -op["i(vdd)"]) < 0.01
+    assert rel(row["pins_A"]["D"], -op["i(vd)"]) < 0.01
+    assert rel(row["pins_A"]["GATE"], -op["i(vgate)"]) < 0.01
+    assert 1e-10 < op["p"] < 1e-9                      # a leakage of some hundred pW, not mW or fW
+
+
+# ---------------------------------------------------------------- 2. pin capacitance by AC
+
+AC_POINTS = 121                 # DC levels of D, 10 mV apart
+AC_FREQ_HZ = 1e5
+
+
+def test_pin_capacitance_against_ac_charge(tt, dlhq, tmp_path):
+    cf, sub = dlhq
+    corner = tt["corner"]
+    state = cf.state_by_when("!D&!GATE&!Q")
+    proj = sim.pin_capacitance(tt["runner"], corner, cf, sub, "D", state)
+
+    v = corner.vdd
+    levels = np.linspace(0.0, v, AC_POINTS)
+    loop = ("foreach vv " + " ".join(f"{x:.6g}" for x in levels) + "\n"
+            "  alter vd dc = $vv\n"
+            "  op\n"
+            "  write out.raw v(q) i(vd)\n"
+            f"  ac lin 1 {AC_FREQ_HZ:g} {AC_FREQ_HZ:g}\n"
+            "  write out.raw v(q) i(vd)\n"
+            "end\n")
+    text = f"""* inputleaksheet test: {CELL} D small-signal capacitance over the DC level of D, GATE at 0
+.lib cornerMOSlv.lib {corner.section}
+.include {corner.kit.stdcell_spice.name}
+.temp {corner.temp:g}
+.options gmin=1e-15 abstol=1e-15 reltol=1e-4
+vdd vdd 0 {v:g}
+vss vss 0 0
+vd d 0 dc 0 ac 1
+vgate gate 0 0
+x1 q d gate vdd vss {CELL}
+.nodeset v(q)=0 v(x1.qint)=0 v(x1.qint_b)={v:g}
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+{loop}.endc
+.end
+"""
+    r = Runner(corner.kit, tmp_path / "build", corner.section, jobs=1, quiet=True)
+    plots = r.run(Deck(text, f"{CELL} D AC sweep", ["v(q)", "i(vd)"], plots=2 * AC_POINTS))
+    ops, acs = plots[0::2], plots[1::2]
+    assert all(not p.complex for p in ops) and all(p.complex for p in acs)
+    # the stored 0 holds at every DC level of D (GATE low: the latch is opaque)
+    assert max(abs(float(p["v(q)"][0])) for p in ops) < 0.1 * v
+    # C(V) = Im(I into D) / (2 pi f * 1 V); I into D is minus the source's branch current
+    c = np.array([np.imag(-p["i(vd)"][0]) / (2 * math.pi * p["frequency"][0].real * 1.0) for p in acs])
+    assert np.all(c > 0)
+    q = float(np.trapezoid(c, levels))
+    c_qs = q / v
+    print(f"D: C(V) {c.min() * 1e15:.3f} to {c.max() * 1e15:.3f} fF; Q/VDD {c_qs * 1e15:.4f} fF; "
+          f"project rise {proj['c_rise_F'] * 1e15:.4f} fF, fall {proj['c_fall_F'] * 1e15:.4f} fF")
+    assert rel(proj["c_rise_F"], c_qs) < 0.05
+    assert rel(proj["c_fall_F"], c_qs) < 0.05
+
+
+# ---------------------------------------------------------------- 3. the pincap step
+
+def test_pincap_step(tt, dlhq):
+    cf, sub = dlhq
+    state = cf.state_by_when("!D&!GATE&!Q")
+    step = decks.PINCAP_TMAX_S
+    assert step == 5e-12
+    c = {t: sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, "GATE", state, t)
+         for t in (step / 4, step, step * 4)}
+    for t, res in c.items():
+        print(f"GATE tmax {t * 1e12:g} ps: rise {res['c_rise_F'] * 1e15:.4f} fF, fall {res['c_fall_F'] * 1e15:.4f} fF")
+    for edge in ("c_rise_F", "c_fall_F"):
+        assert rel(c[step][edge], c[step / 4][edge]) < 0.01
+    # four times coarser moves C by more than 1% on at least one edge: 5 ps is the coarsest
+    assert max(rel(c[step * 4][e], c[step][e]) for e in ("c_rise_F", "c_fall_F")) > 0.01
+
+
+# ---------------------------------------------------------------- 4. settling
+
+def test_settled_tail_at_ff_m40_against_its_op(sg13g2, dlhq, spec_bounds, tmp_path):
+    cf, sub = dlhq
+    corner = decks.Corner(sg13g2, "mos_ff", "ff", 1.32, -40.0)
+    r = Runner(sg13g2, tmp_path / "build", "mos_ff", jobs=1, quiet=True)
+    st = sim.settle_state(r, corner, cf, sub, cf.state_by_when("D&GATE&Q"), spec_bounds)
+    op = one_instance_op(r, corner, d=1, gate=1, q=1)
+    print(f"ff -40 C 1.32 V D&GATE&Q: tail {st['power_W'] * 1e12:.3f} pW after {st['hold_s'] * 1e6:g} us "
+          f"({st['doublings']} doublings), .op {op['p'] * 1e12:.3f} pW")
+    assert st["hold_s"] == spec_bounds.min_hold_s * 2 ** st["doublings"]
+    assert st["tenths_agree"] <= spec_bounds.tenths_agree_rel
+    assert rel(st["power_W"], op["p"]) < 0.01
+
+
+def test_settling_rule_doubles_a_short_hold(sg13g2, dlhq, tmp_path):
+    """At 200 ns the tail of `!D&!GATE&Q` still drifts: the rule doubles the hold until it settles."""
+    cf, sub = dlhq
+    corner = decks.Corner(sg13g2, "mos_ff", "ff", 1.32, -40.0)
+    r = Runner(sg13g2, tmp_path / "build", "mos_ff", jobs=2, quiet=True)
+    b = sim.Bounds(200e-9, 0.01, 4)
+    st = sim.settle_state(r, corner, cf, sub, cf.state_by_when("!D&!GATE&Q"), b)
+    op = one_instance_op(r, corner, d=0, gate=0, q=1)
+    hist = st["history"]
+    print(f"ff -40 C !D&!GATE&Q from 200 ns: {st['doublings']} doublings to {st['hold_s'] * 1e6:g} us, "
+          f"tail {st['power_W'] * 1e12:.3f} pW, .op {op['p'] * 1e12:.3f} pW; "
+          + ", ".join(f"{h['hold_s'] * 1e9:g} ns: {h['agree'] * 100:.2f}%/{h['remaining'] * 100:.2f}%" for h in hist))
+    assert st["doublings"] >= 1
+    assert len(hist) == st["doublings"] + 1
+    assert [h["hold_s"] for h in hist] == [200e-9 * 2 ** k for k in range(len(hist))]
+    assert all(h["agree"] > b.tenths_agree_rel or h["remaining"] > b.tenths_agree_rel for h in hist[:-1])
+    assert hist[-1]["agree"] <= b.tenths_agree_rel and hist[-1]["remaining"] <= b.tenths_agree_rel
+    # within 2% of the .op: 1% for the last two tenths and 1% for the drift still to come
+    assert rel(st["power_W"], op["p"]) < 0.02
+
+
+@pytest.mark.xfail(strict=True, reason="the settling rule passes the 5 us tail of tt !D&!GATE&!Q 3.8% below "
+                                       "an 80 us hold: net4 still drifts while the power plateaus")
+def test_settled_tail_holds_on_a_longer_hold(tt, dlhq, spec_bounds):
+    """A tail the rule calls settled moves by under 1% when the hold is 16 times longer."""
+    cf, sub = dlhq
+    state = cf.state_by_when("!D&!GATE&!Q")
+    st = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
+    long = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state,
+                            sim.Bounds(16 * spec_bounds.min_hold_s, spec_bounds.tenths_agree_rel, 0))
+    print(f"tt !D&!GATE&!Q: {st['hold_s'] * 1e6:g} us tail {st['power_W'] * 1e12:.3f} pW, net4 "
+          f"{st['nodes_V']['x1.net4']:.3f} V; {long['hold_s'] * 1e6:g} us tail {long['power_W'] * 1e12:.3f} pW, "
+          f"net4 {long['nodes_V']['x1.net4']:.3f} V")
+    assert rel(st["power_W"], long["power_W"]) < 0.01
+
+
+# ---------------------------------------------------------------- 5. the bank .op
+
+def test_bank_that_leaves_its_rails_fails(tt, dlhq, spec_bounds, monkeypatch):
+    cf, sub = dlhq
+    runner, corner = tt["runner"], tt["corner"]
+    states = cf.states()
+    settles = [sim.settle_state(runner, corner, cf, sub, s, spec_bounds) for s in states]
+
+    good = sim.bank(runner, corner, cf, sub, states, settles)
+    assert len(good["rows"]) == len(states)
+    for s, row in zip(states, good["rows"]):
+        assert abs(row["outputs_V"]["Q"] - s.stored * corner.vdd) < 0.1 * corner.vdd
+
+    made = []
+    bank_op = decks.bank_op
+
+    def with_noopiter(*args, **kw):
+        deck = bank_op(*args, **kw)
+        deck.text = deck.text.replace(".options ", ".options noopiter\n.options ", 1)
+        made.append(deck.text)
+        return deck
+
+    monkeypatch.setattr(decks, "bank_op", with_noopiter)
+    with pytest.raises(sim.StateError) as e:
+        sim.bank(runner, corner, cf, sub, states, settles)
+    assert made and ".options noopiter" in made[0]
+    msg = str(e.value)
+    print(msg)
+    assert "left its rails" in msg
+    named = [s.when for s in states if re.search(rf"(^|\s){re.escape(s.when)}:", msg)]
+    assert named, msg
+    assert all("!GATE" in w and w.endswith("&Q") for w in named)     # a stored 1 behind a shut latch

@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check` on 2026-12-19 23:40 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks d5a1f124c69f, f36f4d54c773) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check` on 2026-12-20 00:01 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks d5a1f124c69f, f36f4d54c773) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
