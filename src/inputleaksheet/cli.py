@@ -41,8 +41,12 @@ def cmd_sim(a) -> int:
         raise SystemExit(f"error: {', '.join(missing)} not in {CELLS_FILE.name}; cells: {', '.join(funcs)}")
     b = checkmod.load_bounds(BOUNDS_FILE)["settle"]
     bounds = sim.Bounds(b["min_hold_s"], b["tenths_agree_rel"], int(b["max_doublings"]))
-    runner = run.Runner(kit, a.build, section, jobs=a.jobs)
-    recs = sim.characterise(runner, corner, [funcs[c] for c in names], bounds)
+    try:
+        runner = run.Runner(kit, a.build, section, jobs=a.jobs)
+        recs = sim.characterise(runner, corner, [funcs[c] for c in names], bounds)
+    except (run.RunError, sim.StateError) as e:
+        print(f"sim: FAIL: {e}", file=sys.stderr)
+        return 1
     for rec in recs.values():
         print(f"wrote {store.save(a.build, rec)}")
     print(f"{corner.name}: {len(names)} cells, {sum(len(r['states']) for r in recs.values())} states; "
