@@ -3,7 +3,9 @@ Second review of the plan: the cases that held
 
 Cases from the second review of the plan ("Cases from a second review of the plan"), each tried with
 the shortest simulation that shows it. Only the cases that held are entered here. Every figure names
-the run or test that made it.
+the run or test that made it. The probe runs named below are one-off ngspice decks run once, on
+2026-12-19, outside the test suite; their decks are not in the repository, and each is described
+where it is cited. The tests named below re-run the part of each probe that gates CI.
 
 Case 1: CI cannot hold all six cells at three corners
 -----------------------------------------------------
@@ -24,7 +26,7 @@ Case 2: a bank .op can solve an instance to the wrong stored bit
 Status: fixed for bank_op.sp; the part for variation samples is not built yet (pending row
 ``project:vary:monte-carlo``).
 
-A probe ran sg13g2_dlhq_1 at mos_tt 25 C: six instances in one bank, with nodesets from 1.20 V runs,
+The bank probe ran sg13g2_dlhq_1 at mos_tt 25 C: six instances in one bank, with nodesets from 1.20 V runs,
 at VDD 0.95, 0.80 and 0.70 V. With default options every instance held its bit, and ngspice printed
 nothing about stepping. When ngspice steps gmin or the source, the case holds:
 
@@ -47,7 +49,9 @@ Case 3: the two-tenths rule can pass a tail that is still drifting
 
 Status: fixed.
 
-A probe ran sg13g2_dlhq_1 at mos_ff, -40 C, 1.32 V, with holds of 5, 20 and 80 us. In state
+The settle probe ran sg13g2_dlhq_1 at mos_ff, -40 C, 1.32 V: each state stored with GATE high,
+then GATE and D moved to their targets (31 ps ramps, 2 ns apart; D last), then holds of 5, 20 and
+80 us (gear, tmax 50 ns). In state
 ``D&GATE&Q`` the 5 us tail sits 1.73% above its ``.op``, while the last two tenths agree within
 0.24%. No state is more than 5% off, and the 20% of the case does not appear.
 
