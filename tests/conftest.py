@@ -12,7 +12,7 @@ from inputleaksheet import kit as kitmod
 TESTS = Path(__file__).resolve().parent
 REPO = TESTS.parent
 CASES = TESTS / "cases"
-CELLS_FILE = REPO / "cells" / "sg13g2.toml"
+CELLS_FILE = cellsmod.cells_file()
 BOUNDS_FILE = REPO / "spec" / "bounds.toml"
 
 

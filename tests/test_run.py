@@ -22,7 +22,7 @@ from inputleaksheet import run
 from inputleaksheet.run import Deck, Runner, RunError, log_errors
 
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS_FILE = Path(__file__).resolve().parent.parent / "cells" / "sg13g2.toml"
+CELLS_FILE = None   # the package's cells file
 
 # 1 V across 1 kOhm: V(a) = 1 V, and the source's branch current is -1 mA (ngspice reports the
 # current into the + terminal, and the source delivers 1 mA).

@@ -51,7 +51,7 @@ def dlhq(sg13g2):
     text = sg13g2.stdcell_spice.read_text()
     m = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, flags=re.M | re.I)
     assert m and m.group(1).split() == PORTS, "the one-instance decks here assume the kit's port order"
-    cf = cellsmod.load_cells(REPO / "cells" / "sg13g2.toml", sg13g2)[CELL]
+    cf = cellsmod.load_cells(None, sg13g2)[CELL]
     return cf, kitmod.read_subckt(sg13g2.stdcell_spice, CELL)
 
 

@@ -1,4 +1,4 @@
-"""Cell functions (cells/sg13g2.toml), state enumeration, `when` strings, initialising sequences.
+"""Cell functions (package data, data/cells/sg13g2.toml), state enumeration, `when` strings, initialising sequences.
 
 A state is an input vector plus the stored bit. A vector whose clear, preset or open latch forces the
 stored bit has one state; any other has two. A state's name is its `when` string in the kit's order:
@@ -7,9 +7,11 @@ inputs in port order, then the outputs.
 from __future__ import annotations
 
 import itertools
+import os
 import re
 import tomllib
 from dataclasses import dataclass
+from importlib import resources
 from pathlib import Path
 
 from . import kit as kitmod
@@ -354,10 +356,20 @@ class CellFunction:
         return out
 
 
-def load_cells(path: Path, kit: kitmod.Kit | None = None) -> dict[str, CellFunction]:
-    """Read the cells file; with a kit, check each cell's pins against its subckt and LEF."""
+def cells_file():
+    """The package's cells file, data/cells/sg13g2.toml (importlib.resources)."""
+    return resources.files("inputleaksheet").joinpath("data", "cells", "sg13g2.toml")
+
+
+def load_cells(path=None, kit: kitmod.Kit | None = None) -> dict[str, CellFunction]:
+    """Read a cells file (default: the package's); with a kit, check each cell's pins against its
+    subckt and LEF."""
+    if path is None:
+        path = cells_file()
+    elif isinstance(path, (str, os.PathLike)):
+        path = Path(path)
     try:
-        data = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(path.read_text())
     except FileNotFoundError as e:
         raise CellError(f"cells file {path} is missing") from e
     except tomllib.TOMLDecodeError as e:

@@ -11,9 +11,8 @@ from . import kit as kitmod
 from . import liberty as libmod
 from . import store
 
-ROOT = Path(__file__).resolve().parent.parent.parent
-CELLS_FILE = ROOT / "cells" / "sg13g2.toml"
-BOUNDS_FILE = ROOT / "spec" / "bounds.toml"
+# The specification's bounds, read from the project root: the folder the command runs in.
+BOUNDS_FILE = Path("spec") / "bounds.toml"
 
 
 def _corner_of(build: Path, corner: str | None) -> str:
@@ -34,11 +33,11 @@ def cmd_sim(a) -> int:
     process = kitmod.process_of_section(section)
     vdd = a.vdd if a.vdd is not None else kitmod.core_voltage(kit, process)
     corner = decks.Corner(kit, section, process, vdd, a.temp)
-    funcs = cellsmod.load_cells(CELLS_FILE, kit)
+    funcs = cellsmod.load_cells(None, kit)
     names = [c for c in a.cells.split(",") if c]
     missing = [c for c in names if c not in funcs]
     if missing:
-        raise SystemExit(f"error: {', '.join(missing)} not in {CELLS_FILE.name}; cells: {', '.join(funcs)}")
+        raise SystemExit(f"error: {', '.join(missing)} not in the cells file; cells: {', '.join(funcs)}")
     b = checkmod.load_bounds(BOUNDS_FILE)["settle"]
     bounds = sim.Bounds(b["min_hold_s"], b["tenths_agree_rel"], int(b["max_doublings"]))
     try:
@@ -70,7 +69,7 @@ def cmd_states(a) -> int:
 
 def cmd_lib(a) -> int:
     kit = kitmod.open_kit(a.kit)
-    funcs = cellsmod.load_cells(CELLS_FILE, kit)
+    funcs = cellsmod.load_cells(None, kit)
     corners = [a.corner] if a.corner else store.corners(a.build)
     if not corners:
         raise SystemExit("error: no results to write (run `inputleaksheet sim` first)")
@@ -110,12 +109,13 @@ def cmd_check(a) -> int:
             continue
         keys = sorted({s["bank_key"][:12] for c in store.cells(a.build, corner)
                        for s in store.load(a.build, corner, c)["states"]})
-        note = (f"build/results/{corner} ({', '.join(store.cells(a.build, corner))}; bank decks "
+        note = (f"{Path(a.build) / 'results' / corner} ({', '.join(store.cells(a.build, corner))}; bank decks "
                 f"{', '.join(keys)}) and the Liberty files in {a.lib}/{corner}")
         cmd = "inputleaksheet check" + (f" --only {a.only}" if a.only else "")
         text = checkmod.report(results, corner, note, cmd)
         if not only:
-            out = ROOT / "reports" / f"check_{corner}.md"
+            out = Path(a.build) / "reports" / f"check_{corner}.md"
+            out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(text)
             print(f"wrote {out}")
         for r in results:

@@ -1,4 +1,4 @@
-"""Fills the deck templates of decks/; one function per template.
+"""Fills the deck templates (package data, data/decks/); one function per template.
 
 Input edges are straight ramps of RAMP_S (0-100%), the ramp whose 20-80% time is the smallest input
 slew of the kit's tables (18.6 ps); the steps of an initialising sequence are STEP_RAMPS ramp times
@@ -20,15 +20,17 @@ STEP_RAMPS = 64              # steps of an initialising sequence: 64 ramps (1.98
 PINCAP_WINDOW_S = 2e-9       # settling after each pin-capacitance ramp
 PINCAP_TMAX_S = 5e-12        # the coarsest step that moves C by under 1% against 1.25 ps (tests)
 PINCAP_LEAD_S = 20e-9        # from the end of the initialising sequence to the rising ramp
+FIRST_HOLD_S = 5e-6          # the first hold of settle.sp; set from the survey of the holds each state needs
 
-DECK_DIR = Path(__file__).resolve().parent.parent.parent / "decks"
 
 
 def template(name: str) -> str:
-    p = DECK_DIR / name
-    if not p.exists():
-        raise FileNotFoundError(f"deck template {p} is missing")
-    return p.read_text()
+    """The text of a deck template, read from the package's data with importlib.resources."""
+    p = resources.files("inputleaksheet").joinpath("data", "decks", name)
+    try:
+        return p.read_text()
+    except OSError as e:
+        raise FileNotFoundError(f"deck template {name} is missing from the package: {e}") from e
 
 
 @dataclass(frozen=True)
@@ -90,6 +92,16 @@ def saves(cf: cellsmod.CellFunction, sub: kitmod.Subckt) -> list[str]:
     return out
 
 
+def settle_nodes(cf: cellsmod.CellFunction, sub: kitmod.Subckt) -> dict[str, str]:
+    """The node voltages of a settle run that the settling rule judges: name -> raw vector.
+
+    Every saved node of the cell but its inputs, which ideal sources hold.
+    """
+    out = {p.lower(): f"v({node(p)})" for p in cf.outputs}
+    out.update({f"x1.{n}": f"v(x1.{n})" for n in sub.internal_nets})
+    return out
+
+
 def raw_name(save: str) -> str:
     return save.lower()
 
@@ -103,7 +115,7 @@ def settle(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state:
                + pwl([v[i] for v in seq], corner.vdd, first, step, RAMP_S)
                for i, p in enumerate(cf.inputs)]
     sv = saves(cf, sub)
-    tstop = end + hold_s
+    tstop = float(fmt(end + hold_s))    # the stop time as the deck prints it
     text = template("settle.sp").format(
         **_common(corner, cf), when=state.when, hold_ns=fmt(hold_s * 1e9), sources="\n".join(sources),
         nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(RAMP_S), tstop=fmt(tstop), tmax=fmt(hold_s / 100))
@@ -152,7 +164,7 @@ def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: s
     first, step, end = sequence_times(len(seq))
     t_rise = end + PINCAP_LEAD_S
     t_fall = t_rise + RAMP_S + PINCAP_WINDOW_S
-    tstop = t_fall + RAMP_S + PINCAP_WINDOW_S
+    tstop = float(fmt(t_fall + RAMP_S + PINCAP_WINDOW_S))    # as the deck prints it
     i_pin = cf.inputs.index(pin)
     sources = []
     for i, p in enumerate(cf.inputs):

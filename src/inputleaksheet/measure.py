@@ -51,23 +51,29 @@ class Tail:
 NOISE_REL = 1e-4   # the decks' reltol: a change of a tenth's mean below this share is numerical, not drift
 
 
-def tail(t, y, hold_start: float, hold_stop: float, rel: float) -> Tail:
+def tail(t, y, hold_start: float, hold_stop: float, rel: float, ref: float | None = None) -> Tail:
     """The settling rule on the hold [hold_start, hold_stop].
 
     Settled when the time-weighted means of the last two tenths agree within rel, and the drift still
     to come, extrapolated from the decay over the last three tenths, is below rel too. With tenth means
     m8, m9, m10, d1 = m9 - m8 and d2 = m10 - m9, the drift decays by r = d2/d1 a tenth and what is
     left is d2 * r / (1 - r). A drift that does not slow down (r >= 1) has no end in sight: not settled.
-    A d2 within NOISE_REL of m10, or tenths that do not drift one way (r <= 0), leave |d2|.
+    A d2 within NOISE_REL of the reference, or tenths that do not drift one way (r <= 0), leave |d2|.
+
+    Both figures are shares of the reference: |m10| for a power or a current, VDD for a node voltage
+    (`ref`), so that a node near 0 V is not judged by its own tiny value.
     """
     h = hold_stop - hold_start
     if h <= 0:
         raise MeasureError("empty hold")
     edges = [hold_start + h * k / 10 for k in (7, 8, 9, 10)]
     m = [time_mean(t, y, a, b) for a, b in zip(edges, edges[1:])]
-    ref = abs(m[2])
-    if ref == 0.0:
-        raise MeasureError("tail mean is exactly zero: no current to settle")
+    if ref is None:
+        ref = abs(m[2])
+        if ref == 0.0:
+            raise MeasureError("tail mean is exactly zero: no current to settle")
+    elif not ref > 0:
+        raise MeasureError(f"the reference of a drift must be positive, not {ref!r}")
     d1, d2 = m[1] - m[0], m[2] - m[1]
     if abs(d2) <= NOISE_REL * ref or d1 == 0.0 or d2 / d1 <= 0:
         rem = abs(d2)

@@ -30,10 +30,21 @@ def _final(plot, name):
 
 
 def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
-                 state: cellsmod.State, b: Bounds) -> dict:
-    hold = b.min_hold_s
+                 state: cellsmod.State, b: Bounds, first_hold_s: float | None = None) -> dict:
+    """A state's sequence, then a hold doubled until the power and every saved node have settled.
+
+    The first hold is decks.FIRST_HOLD_S (at least b.min_hold_s); each of at most b.max_doublings
+    doublings is a new deck. Settled: the settling rule of measure.tail on the power, relative to its
+    own tail, and on every node voltage the deck saves, relative to VDD.
+    """
+    hold = decks.FIRST_HOLD_S if first_hold_s is None else first_hold_s
+    if hold < b.min_hold_s:
+        raise StateError(f"{cf.name} {state.when}: first hold {hold * 1e6:g} us is shorter than the "
+                         f"bound's {b.min_hold_s * 1e6:g} us")
     history = []
     for doubling in range(b.max_doublings + 1):
+        if doubling:
+            runner.plan(1)             # one more deck than planned: the progress total says so
         deck, info = decks.settle(corner, cf, sub, state, hold)
         key = runner.key(deck)
         plot = runner.run(deck)[0]
@@ -46,25 +57,36 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
         i_vdd = -plot["i(vdd)"]
         i_pins = {p: -plot[f"i({decks.source_name(p).lower()})"] for p in cf.inputs}
         vpin = {p: b_ * corner.vdd for p, b_ in zip(cf.inputs, state.vector)}
-        power = corner.vdd * i_vdd + sum(vpin[p] * i_pins[p] for p in cf.inputs)
-        tl = measure.tail(t, power, info["hold_start"], info["tstop"], b.tenths_agree_rel)
-        history.append({"hold_s": hold, "key": key, "agree": tl.agree, "remaining": tl.remaining})
-        if tl.settled:
-            t0 = info["tstop"] - (info["tstop"] - info["hold_start"]) / 10
-            t1 = info["tstop"]
+        power = measure.state_power(corner.vdd, i_vdd, {p: (vpin[p], i_pins[p]) for p in cf.inputs})
+        start, stop = info["hold_start"], info["tstop"]
+        tl = measure.tail(t, power, start, stop, b.tenths_agree_rel)
+        node_vectors = decks.settle_nodes(cf, sub)
+        worst_name, worst = None, None
+        for name, vec in node_vectors.items():
+            nt = measure.tail(t, plot[vec], start, stop, b.tenths_agree_rel, ref=corner.vdd)
+            if worst is None or max(nt.agree, nt.remaining) > max(worst.agree, worst.remaining):
+                worst_name, worst = name, nt
+        history.append({"hold_s": hold, "key": key, "agree": tl.agree, "remaining": tl.remaining,
+                        "node": worst_name, "node_agree": worst.agree, "node_remaining": worst.remaining,
+                        "node_V": float(plot[node_vectors[worst_name]][-1])})
+        if tl.settled and worst.settled:
+            t0 = stop - (stop - start) / 10
             nodes = {p.lower(): _final(plot, f"v({decks.node(p)})") for p in cf.ports}
             nodes.update({f"x1.{n}": _final(plot, f"v(x1.{n})") for n in sub.internal_nets})
             return {
                 "key": key, "hold_s": hold, "doublings": doubling,
-                "power_W": measure.time_mean(t, power, t0, t1),
-                "i_vdd_A": measure.time_mean(t, i_vdd, t0, t1),
-                "pins_A": {p: measure.time_mean(t, i_pins[p], t0, t1) for p in cf.inputs},
+                "power_W": measure.time_mean(t, power, t0, stop),
+                "i_vdd_A": measure.time_mean(t, i_vdd, t0, stop),
+                "pins_A": {p: measure.time_mean(t, i_pins[p], t0, stop) for p in cf.inputs},
                 "tenths_agree": tl.agree, "remaining_drift": tl.remaining,
                 "outputs_V": outs, "nodes_V": nodes, "history": history}
         hold *= 2
-    raise StateError(f"{cf.name} {state.when}: tail not settled after {b.max_doublings} doublings: "
-                     + "; ".join(f"hold {h['hold_s'] * 1e6:g} us: tenths agree {h['agree'] * 100:.3g}%, "
-                                 f"drift to come {h['remaining'] * 100:.3g}%" for h in history))
+    raise StateError(f"{cf.name} {state.when}: not settled after {b.max_doublings} doublings: "
+                     + "; ".join(f"hold {h['hold_s'] * 1e6:g} us: power tenths agree {h['agree'] * 100:.3g}%, "
+                                 f"drift to come {h['remaining'] * 100:.3g}%; worst node {h['node']} "
+                                 f"({h['node_V']:.4f} V) tenths agree {h['node_agree'] * 100:.3g}% of VDD, "
+                                 f"drift to come {h['node_remaining'] * 100:.3g}% of VDD" for h in history)
+                     + f" (bound {b.tenths_agree_rel * 100:g}%)")
 
 
 def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
