@@ -1,7 +1,11 @@
 # inputleaksheet: the main job and the tests.
-#   make run    characterise the two cells at tt, print their states, write and merge Liberty, check
-#   make test   make run, then pytest, then signoff (the README's test command)
-PYTHON ?= python3
+#   make run      create .venv and install the project when it is missing, then characterise the two
+#                 cells at tt, print their states, write and merge Liberty, check
+#   make test     make run, then pytest, then signoff (the README's test command)
+#   make report   copy the check report of the build into reports/ (the committed short report)
+PY ?= python3
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
 CORNER_SECTION ?= mos_tt
 TEMP ?= 25
 CORNER ?= tt_1p20V_25C
@@ -10,35 +14,52 @@ JOBS ?=
 BUILD ?= build
 ILS = $(PYTHON) -m inputleaksheet --build $(BUILD)
 
-.PHONY: run sim states lib check pytest signoff test pending clean
+# every ngspice process needs the kit named; the runner sets it too
+export PDK = ihp-sg13g2
+
+.PHONY: venv run sim states lib check pytest signoff test report pending clean
 
 run: sim states lib check
 
-sim:
+# the venv: made once, from pyproject.toml, when PYTHON is the venv's and it is missing;
+# `make run` and `make test` need nothing typed first
+venv:
+	@if [ "$(PYTHON)" = "$(VENV)/bin/python" ] && [ ! -x "$(PYTHON)" ]; then \
+	  $(PY) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "$(PY) is older than 3.11")' && \
+	  echo "$(PY) -m venv $(VENV) && $(VENV)/bin/pip install -e '.[test]'" && \
+	  $(PY) -m venv $(VENV) && \
+	  PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -e '.[test]'; \
+	fi
+
+sim: venv
 	$(ILS) sim --kit ihp-sg13g2 --corner $(CORNER_SECTION) --temp $(TEMP) --cells $(CELLS) $(if $(JOBS),-j $(JOBS))
 
-states:
+states: venv
 	@for c in $$(echo $(CELLS) | tr , ' '); do $(ILS) states $$c || exit 1; done
 
 # one Liberty file per cell and corner, then one merged library per corner
-lib:
+lib: venv
 	$(ILS) lib --out $(BUILD)/lib
 	@for d in $(BUILD)/lib/*/; do c=$$(basename $$d); \
 	  $(ILS) merge $$d -o $(BUILD)/lib/inputleaksheet_$$c.lib || exit 1; done
 
-check:
+check: venv
 	$(ILS) check --lib $(BUILD)/lib
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
+# the faults' commands run `python`: the venv's, first on PATH
 signoff:
-	signoff run signoff/inputleaksheet.toml
+	PATH="$(abspath $(dir $(PYTHON))):$$PATH" signoff run signoff/inputleaksheet.toml
+
+test: run pytest signoff
+
+report:
+	cp $(BUILD)/reports/check_$(CORNER).md reports/check_$(CORNER).md
 
 pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"; cat signoff/pending
-
-test: run pytest signoff
 
 clean:
 	rm -rf $(BUILD)

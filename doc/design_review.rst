@@ -66,10 +66,13 @@ Tests:
   and a slower one whose last tenth sits 4.0% above final. Neither counts as settled.
 - In the project's own sequence, ``D&GATE&Q`` starts at its ``.op``, because its vectors never move.
   tests/test_second_sim.py asserts that its settled tail at ff -40 C is within 1% of the ``.op``.
-- tests/test_second_sim.py starts ``!D&!GATE&Q`` at ff -40 C with a 200 ns hold. The rule doubles the
-  hold three times, to 1.6 us, and the tail ends 1.36% from the ``.op``.
+- tests/test_second_sim.py starts ``!D&!GATE&Q`` at ff -40 C with a 400 ns hold. The rule, on the
+  power and every node, doubles the hold four times, to 6.4 us, and the tail ends at 667.843 pW
+  against an ``.op`` of 666.274 pW (+0.235%, bound 2%). From 200 ns, 4 doublings reach only 3.2 us,
+  where net9 still moves (second round of the design review, finding 11).
 
-Still open, listed as an expected failure in tests/test_second_sim.py: at tt, state ``!D&!GATE&!Q``,
-the rule settles at 5 us on a tail 3.8% below the ``.op``. Stack node net4 still moves (0.65 V at
-5 us, 1.16 V at 80 us), while the power stays flat for tens of microseconds. op-vs-tran holds it to
-5%.
+The case once listed open here is fixed: at tt, state ``!D&!GATE&!Q``, the two-tenths rule on the
+power alone settled at 5 us on a tail 3.8% below the ``.op``, while stack node net4 still moved (0.65 V
+at 5 us, 1.16 V at 80 us). The rule now holds every saved node too, with its drift measured against
+VDD, and the first hold is 320 us. tests/test_second_sim.py::test_settled_tail_holds_on_a_longer_hold
+shows that state's 320 us tail (332.489 pW, net4 at 1.157 V) equal to a 5.12 ms tail within 0.001 pW.

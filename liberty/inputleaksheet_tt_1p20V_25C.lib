@@ -1,5 +1,5 @@
 library (inputleaksheet_tt_1p20V_25C) {
-  comment : "Written by inputleaksheet from its own ngspice runs (build/results); see reports/";
+  comment : "Written by inputleaksheet from its own ngspice runs (build/results); see build/reports/";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -39,52 +39,64 @@ library (inputleaksheet_tt_1p20V_25C) {
       voltage_name : VSS;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!CLK&!D&!RESET_B&!Q&Q_N";
       value : 454.294;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!CLK&!D&RESET_B&!Q&Q_N";
       value : 481.889;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!CLK&!D&RESET_B&Q&!Q_N";
-      value : 610.584;
+      value : 610.583;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!CLK&D&!RESET_B&!Q&Q_N";
       value : 453.32;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!CLK&D&RESET_B&!Q&Q_N";
       value : 592.904;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!CLK&D&RESET_B&Q&!Q_N";
       value : 586.105;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "CLK&!D&!RESET_B&!Q&Q_N";
       value : 453.529;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "CLK&!D&RESET_B&!Q&Q_N";
       value : 486.233;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "CLK&!D&RESET_B&Q&!Q_N";
       value : 594.25;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "CLK&D&!RESET_B&!Q&Q_N";
       value : 452.555;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "CLK&D&RESET_B&!Q&Q_N";
       value : 561.535;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "CLK&D&RESET_B&Q&!Q_N";
-      value : 604.763;
+      value : 604.762;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -147,26 +159,32 @@ library (inputleaksheet_tt_1p20V_25C) {
       voltage_name : VSS;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!D&!GATE&!Q";
       value : 332.489;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!D&!GATE&Q";
       value : 317.374;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "!D&GATE&!Q";
       value : 360.532;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "D&!GATE&!Q";
       value : 394.971;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "D&!GATE&Q";
       value : 328.672;
     }
     leakage_power () {
+      related_pg_pin : VDD;
       when : "D&GATE&Q";
       value : 347.264;
     }

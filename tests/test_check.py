@@ -2,7 +2,10 @@
 from __future__ import annotations
 
 import copy
+import json
+import shutil
 import statistics
+from pathlib import Path
 
 import pytest
 
@@ -12,7 +15,7 @@ from inputleaksheet import liberty as libmod
 from inputleaksheet import store
 from inputleaksheet.check import CheckError
 
-from conftest import BOUNDS_FILE
+from conftest import BOUNDS_FILE, CASES
 
 CORNER = "tt_1p20V_25C"
 CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
@@ -296,6 +299,27 @@ def test_kit_leakage_with_a_garbled_written_liberty_fails(tmp_path, records, bou
         check.kit_leakage(records, bounds, lib_dir, typ_lib, None)
 
 
+@pytest.mark.parametrize("case_lib,says", [
+    ("cli_value_abc_sg13g2_dlhq_1.lib", "leakage_power when !D&GATE&!Q: value 'abc' is not a number"),
+    ("cli_capacitance_abc_sg13g2_dlhq_1.lib", "pin D: capacitance 'abc' is not a number"),
+], ids=["leakage", "capacitance"])
+def test_a_written_number_that_does_not_parse_names_file_cell_and_attribute(tmp_path, records, bounds, funcs,
+                                                                          header, typ_lib, case_lib, says):
+    lib_dir = write_libs(tmp_path / "lib", records, funcs, header)
+    p = lib_dir / CORNER / "sg13g2_dlhq_1.lib"
+    shutil.copy(CASES / case_lib, p)
+    run = check.kit_leakage if "value" in says else check.kit_capacitance
+    args = (records, bounds, lib_dir, typ_lib) + ((None,) if run is check.kit_leakage else ())
+    with pytest.raises(libmod.LibertyError) as e:
+        run(*args)
+    assert str(e.value) == f"{p}: cell sg13g2_dlhq_1{' ' if 'pin' in says else ': '}{says}"
+
+
+def test_check_reads_liberty_through_public_functions():
+    text = Path(check.__file__).read_text()
+    assert "libmod._" not in text
+
+
 # ---------------------------------------------------------------- kit-capacitance
 
 def test_kit_capacitance_passes_on_the_hand_made_records(tmp_path, records, bounds, funcs, header, typ_lib):
@@ -368,6 +392,65 @@ def test_store_record_that_is_a_number_fails(tmp_path):
         store.load(tmp_path, CORNER, "x")
 
 
+def saved_case(tmp_path, name: str, cell: str) -> Path:
+    p = store.path(tmp_path, CORNER, cell)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / name, p)
+    return p
+
+
+@pytest.mark.parametrize("name,cell,says", [
+    ("cli_leakage_abc_sg13g2_dlhq_1.json", "sg13g2_dlhq_1",
+     'cell sg13g2_dlhq_1, state 2 (!D&GATE&!Q): leakage_power_W is "abc", not a finite number'),
+    ("cli_no_pin_GATE_sg13g2_dlhq_1.json", "sg13g2_dlhq_1", "cell sg13g2_dlhq_1: pins lacks input GATE"),
+], ids=["leakage-abc", "no-pin-GATE"])
+def test_store_record_of_a_wrong_shape_fails_naming_file_cell_state_and_key(tmp_path, name, cell, says):
+    p = saved_case(tmp_path, name, cell)
+    with pytest.raises(store.StoreError) as e:
+        store.load(tmp_path, CORNER, cell)
+    assert str(e.value) == f"{p}: {says}"
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda r: r["states"][0].update(i_vdd_A=None), "state 0 (!D&!GATE&!Q): i_vdd_A is null, not a finite number"),
+    (lambda r: r["states"][1].update(leakage_power_W=True), "state 1 (!D&!GATE&Q): leakage_power_W is true"),
+    (lambda r: r["states"][1]["settle"].pop("hold_s"), "state 1 (!D&!GATE&Q): settle lacks hold_s"),
+    (lambda r: r["states"][4].update(when=r["states"][3]["when"]), "state 4 (D&!GATE&!Q): when is"),
+    (lambda r: r.update(vdd_V="1.2"), 'vdd_V is "1.2", not a finite number above 0'),
+    (lambda r: r.update(states=[]), "states is [], not a list of states"),
+    (lambda r: r["pins"]["D"].update(rise_capacitance_range=[1e-15]), "pin D: rise_capacitance_range is"),
+    (lambda r: r.update(cell="sg13g2_dfrbp_1"), 'cell is "sg13g2_dfrbp_1", not sg13g2_dlhq_1 (the file\'s name)'),
+], ids=["i_vdd-null", "leakage-bool", "no-hold", "when-twice", "vdd-string", "no-states", "range", "cell"])
+def test_store_record_of_a_wrong_type_fails(tmp_path, case, change, says):
+    rec = case("results_sg13g2_dlhq_1.json")
+    change(rec)
+    p = store.path(tmp_path, CORNER, "sg13g2_dlhq_1")
+    p.parent.mkdir(parents=True)
+    p.write_text(json.dumps(rec))
+    with pytest.raises(store.StoreError) as e:
+        store.load(tmp_path, CORNER, "sg13g2_dlhq_1")
+    assert str(e.value).startswith(f"{p}: cell sg13g2_dlhq_1") and says in str(e.value)
+
+
+def test_store_keys_a_reader_needs(tmp_path):
+    p = saved_case(tmp_path, "results_sg13g2_dlhq_1.json", "sg13g2_dlhq_1")      # no bank_key, no pins_A
+    assert store.load(tmp_path, CORNER, "sg13g2_dlhq_1")["cell"] == "sg13g2_dlhq_1"
+    with pytest.raises(store.StoreError) as e:
+        store.load(tmp_path, CORNER, "sg13g2_dlhq_1", need=("pins_A", "bank_key"))
+    assert str(e.value) == f"{p}: cell sg13g2_dlhq_1, state 0 (!D&!GATE&!Q): lacks pins_A, bank_key"
+    saved_case(tmp_path, "cli_results_sg13g2_dlhq_1.json", "sg13g2_dlhq_1")
+    rec = store.load(tmp_path, CORNER, "sg13g2_dlhq_1", need=("pins_A", "bank_key"))
+    assert all(sorted(s["pins_A"]) == ["D", "GATE"] for s in rec["states"])
+
+
+def test_store_save_of_a_number_that_is_not_finite_writes_nothing(tmp_path, records):
+    rec = {k: v for k, v in records[0].items() if k != "schema"}
+    rec["states"][0]["leakage_power_W"] = float("nan")
+    with pytest.raises(store.StoreError, match="not finite"):
+        store.save(tmp_path, rec)
+    assert not store.path(tmp_path, CORNER, "sg13g2_dlhq_1").exists()
+
+
 # ---------------------------------------------------------------- run_checks and the report
 
 def saved_build(tmp_path, records, funcs, header):
@@ -422,3 +505,12 @@ def test_report_holds_every_checks_section(tmp_path, records, bounds, funcs, hea
         for ln in r.lines:
             assert ln in text
     assert text.index("## op-vs-tran") < text.index("## kit-leakage") < text.index("## kit-capacitance")
+
+
+def test_report_of_a_run_that_cannot_run_says_fail():
+    text = check.report_cannot_run(CORNER, "build/results/tt_1p20V_25C (2 cells)", "inputleaksheet check",
+                                   "tt_1p20V_25C cannot run: bounds file spec/bounds.toml is missing")
+    assert text.startswith(f"# inputleaksheet check, corner {CORNER}")
+    assert "Made from build/results/tt_1p20V_25C (2 cells)." in text
+    assert "| all | FAIL | tt_1p20V_25C cannot run: bounds file spec/bounds.toml is missing |" in text
+    assert "PASS" not in text

@@ -58,3 +58,14 @@ def test_yosys_reads_merged_with_no_message(merged):
     assert not re.search(r"warning|error", text, flags=re.I), text
     n = len(list(PER_CELL.glob("*.lib")))
     assert f"Imported {n} cell types from liberty file." in text
+
+
+def test_merged_leakage_power_groups_name_their_pg_pin(merged):
+    cells = _cells(merged.read_text())
+    assert cells
+    for name, text in cells.items():
+        groups = re.findall(r"^    leakage_power \(\) \{\n(.*?)^    \}", text, flags=re.M | re.S)
+        assert groups, name
+        for g in groups:
+            assert "      related_pg_pin : VDD;\n" in g, (name, g)
+        assert "    pg_pin (VDD) {" in text, name

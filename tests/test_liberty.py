@@ -2,6 +2,9 @@
 from __future__ import annotations
 
 import copy
+import os
+import re
+import subprocess
 
 import pytest
 
@@ -9,7 +12,7 @@ from inputleaksheet import kit as kitmod
 from inputleaksheet import liberty as libmod
 from inputleaksheet.liberty import LibertyError
 
-from conftest import CASES
+from conftest import CASES, REPO
 
 CORNER = "tt_1p20V_25C"
 
@@ -199,6 +202,16 @@ def test_pg_pins_and_related_pins(written):
         assert plain(attr(p, "related_ground_pin")) == "VSS"
 
 
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_leakage_power_groups_name_their_pg_pin(written, cell):
+    rec, p = written[cell]
+    (c,) = libmod.read(p).get_groups("cell", cell)
+    groups = c.get_groups("leakage_power")
+    assert len(groups) == len(rec["states"])
+    assert [plain(attr(g, "related_pg_pin")) for g in groups] == ["VDD"] * len(groups)
+    assert "VDD" in [plain(g.args[0]) for g in c.get_groups("pg_pin")]
+
+
 def test_written_header_is_the_shipped_header(written, typ_lib):
     lib = libmod.read(written["sg13g2_dlhq_1"][1])
     shipped = kitmod.liberty_header(typ_lib)
@@ -292,3 +305,101 @@ def test_merge_of_a_file_without_a_cell_fails(tmp_path, written):
     p.write_text(text[:text.index("  cell (")] + "}\n")
     with pytest.raises(LibertyError, match="no cell group"):
         libmod.merge([p], tmp_path / "merged.lib")
+
+
+def test_merge_that_does_not_parse_leaves_no_file(tmp_path, written):
+    p = tmp_path / "garbled_cell.lib"
+    text = written["sg13g2_dlhq_1"][1].read_text()
+    p.write_text(text[:text.index("  cell (")] + "  cell (x) {\n    pin (A) {\n  }\n}\n")     # pin (A) unclosed
+    out = tmp_path / "merged.lib"
+    with pytest.raises(LibertyError, match="does not parse"):
+        libmod.merge([p], out)
+    assert sorted(q.name for q in tmp_path.iterdir()) == sorted(["garbled_cell.lib", "lib"])
+
+
+# ---------------------------------------------------------------- a corner's files: all or none
+
+def test_write_corner_writes_every_cell(tmp_path, funcs, header, case):
+    jobs = [(case(f"results_{c}.json"), funcs[c]) for c in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")]
+    got = libmod.write_corner(tmp_path / "lib", CORNER, jobs, header)
+    assert got == [tmp_path / "lib" / CORNER / f"{c}.lib" for c in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")]
+    assert [q.name for q in (tmp_path / "lib").iterdir()] == [CORNER]
+
+
+def test_write_corner_that_fails_leaves_the_old_files(tmp_path, funcs, header, case):
+    good = [(case(f"results_{c}.json"), funcs[c]) for c in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")]
+    libmod.write_corner(tmp_path / "lib", CORNER, good, header)
+    before = {q.name: q.read_bytes() for q in (tmp_path / "lib" / CORNER).iterdir()}
+    bad = copy.deepcopy(good)
+    bad[0][0]["area_um2"] = 99.0                        # sg13g2_dfrbp_1 changes and would be written first
+    bad[1][0]["states"] = []                            # sg13g2_dlhq_1 cannot be written
+    with pytest.raises(LibertyError, match="no states"):
+        libmod.write_corner(tmp_path / "lib", CORNER, bad, header)
+    assert [q.name for q in (tmp_path / "lib").iterdir()] == [CORNER]
+    assert {q.name: q.read_bytes() for q in (tmp_path / "lib" / CORNER).iterdir()} == before
+
+
+def test_write_corner_replaces_the_old_folder(tmp_path, funcs, header, case):
+    stale = tmp_path / "lib" / CORNER / "sg13g2_dfrbq_1.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("library (stale) {\n}\n")
+    libmod.write_corner(tmp_path / "lib", CORNER, [(case("results_sg13g2_dlhq_1.json"), funcs["sg13g2_dlhq_1"])],
+                        header)
+    assert sorted(q.name for q in (tmp_path / "lib" / CORNER).iterdir()) == ["sg13g2_dlhq_1.lib"]
+
+
+# ---------------------------------------------------------------- reading numbers back
+
+def test_attribute_and_number(written):
+    (c,) = libmod.read(written["sg13g2_dlhq_1"][1]).get_groups("cell", "sg13g2_dlhq_1")
+    assert libmod.attribute(c, "area") == pytest.approx(30.8448)
+    assert libmod.attribute(c, "no_such_attribute") is None
+    assert libmod.number(c, "area", "x.lib: cell sg13g2_dlhq_1") == pytest.approx(30.8448)
+    with pytest.raises(LibertyError, match=r"^x.lib: cell sg13g2_dlhq_1: no no_such_attribute$"):
+        libmod.number(c, "no_such_attribute", "x.lib: cell sg13g2_dlhq_1")
+
+
+def test_leakage_value_that_is_not_a_number_names_file_cell_and_attribute():
+    p = CASES / "cli_value_abc_sg13g2_dlhq_1.lib"
+    (c,) = libmod.read(p).get_groups("cell", "sg13g2_dlhq_1")
+    with pytest.raises(LibertyError) as e:
+        libmod.leakage_by_when(c, 1e-12, p)
+    assert str(e.value) == f"{p}: cell sg13g2_dlhq_1: leakage_power when !D&GATE&!Q: value 'abc' is not a number"
+
+
+def test_scales_of_a_header_without_a_unit_fails(header):
+    with pytest.raises(LibertyError, match="header has no leakage_power_unit"):
+        libmod.scales([a for a in header if a.name != "leakage_power_unit"])
+
+
+# ---------------------------------------------------------------- the tools of a flow read a written library
+
+@pytest.fixture()
+def merged(tmp_path, funcs, header, case):
+    """The hand-made records written as a corner's per-cell files and merged into one library."""
+    jobs = [(case(f"results_{c}.json"), funcs[c]) for c in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")]
+    files = libmod.write_corner(tmp_path / "lib", CORNER, jobs, header)
+    return libmod.merge(files, tmp_path / "lib" / f"inputleaksheet_{CORNER}.lib"), files
+
+
+def test_opensta_reads_a_written_library_with_no_message(merged):
+    lib, files = merged
+    for f in [lib] + files:
+        out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(REPO / "sta" / "read_lib.tcl")],
+                             env={**os.environ, "LIB": str(f)}, capture_output=True, text=True, timeout=120)
+        text = out.stdout + out.stderr
+        assert out.returncode == 0, text
+        lines = [ln for ln in text.splitlines() if ln.strip()]
+        want = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"] if f == lib else [f.stem]
+        assert sorted(lines) == [f"cell {c}" for c in want], text
+
+
+def test_yosys_reads_a_written_library_with_no_message(merged):
+    lib, files = merged
+    for f in [lib] + files:
+        out = subprocess.run(["yosys", "-p", f"read_liberty -lib {f}"], capture_output=True, text=True,
+                             timeout=120, env={**os.environ, "TMPDIR": "/tmp"})
+        text = out.stdout + out.stderr
+        assert out.returncode == 0, text
+        assert not re.search(r"warning|error", text, flags=re.I), text
+        assert f"Imported {2 if f == lib else 1} cell types from liberty file." in text

@@ -233,6 +233,78 @@ def test_zero_tail_fails():
         tail_of(np.zeros(20001))
 
 
+# ---------------------------------------------------------------- the rule on nodes (finding 11)
+
+VDD = 1.2
+
+
+def node_tenths(m8: float, m9: float, m10: float, base: float = 0.6):
+    """A node voltage whose last three tenth means are base + m8, m9, m10 (V), on the knots of tenths_tail."""
+    t, y = tenths_tail(1.0 + m8, 1.0 + m9, 1.0 + m10)
+    return t, base + (y / P0 - 1.0)
+
+
+def test_node_rule_measures_drift_against_vdd():
+    # a node near 0 V moving by 5 mV a tenth: 0.42% of VDD, not 100% of its own value
+    t, v = node_tenths(0.010, 0.005, 0.0, base=0.0)
+    tl = measure.tail(t, v, T0, T0 + HOLD, REL, ref=VDD)
+    assert tl.agree == pytest.approx(0.005 / VDD, rel=1e-9)
+
+
+@pytest.mark.parametrize("step_V, settled", [(0.0119, True), (0.0121, False)])
+def test_node_drift_just_inside_and_just_past_the_bound(step_V, settled):
+    # the last tenth moves by 11.9 mV or 12.1 mV against a bound of 1% of 1.2 V = 12 mV; the tenth
+    # before moved 10 times as much, so the drift still to come is a ninth of the last step
+    t, v = node_tenths(step_V * 11, step_V, 0.0)
+    tl = measure.tail(t, v, T0, T0 + HOLD, REL, ref=VDD)
+    assert tl.agree == pytest.approx(step_V / VDD, rel=1e-9)
+    assert tl.remaining == pytest.approx(step_V / VDD / 9, rel=1e-6)
+    assert tl.settled is settled
+
+
+def test_node_reference_must_be_positive():
+    t, v = node_tenths(0.0, 0.0, 0.0)
+    for ref in (0.0, -1.2, float("nan")):
+        with pytest.raises(MeasureError, match="reference"):
+            measure.tail(t, v, T0, T0 + HOLD, REL, ref=ref)
+
+
+def test_node_that_drifts_while_the_power_is_flat_is_not_settled():
+    t, v = node_tenths(0.060, 0.040, 0.020)          # 20 mV a tenth, not slowing down
+    power = np.full(len(t), P0)
+    rule = measure.settling(t, power, {"x1.net4": v, "q": np.full(len(t), VDD)}, T0, T0 + HOLD, REL, VDD)
+    assert rule.power.settled
+    assert not rule.settled
+    assert rule.node == "x1.net4"
+    assert rule.node_tail.agree == pytest.approx(0.020 / VDD, rel=1e-9)
+
+
+def test_flat_power_and_flat_nodes_are_settled():
+    t, v = node_tenths(0.0, 0.0, 0.0)
+    rule = measure.settling(t, np.full(len(t), P0), {"x1.net4": v}, T0, T0 + HOLD, REL, VDD)
+    assert rule.settled and rule.power.settled and rule.node_tail.settled
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_settling_names_the_node_that_drifts_most_in_either_order(order):
+    # both halve their step each tenth; node a moves 3 mV in the last tenth (settled), node b 18 mV
+    # (1.5% of VDD: not): b is named whatever the order
+    ta, va = node_tenths(0.009, 0.003, 0.0)
+    _, vb = node_tenths(0.054, 0.018, 0.0)
+    nodes = {"a": va, "b": vb}
+    rule = measure.settling(ta, np.full(len(ta), P0), {k: nodes[k] for k in order}, T0, T0 + HOLD, REL, VDD)
+    assert rule.node == "b"
+    assert not rule.settled
+
+
+def test_a_drifting_power_with_settled_nodes_is_not_settled():
+    t, y = tenths_tail(1.06, 1.04, 1.02)
+    t2, v = node_tenths(0.0, 0.0, 0.0)
+    assert np.array_equal(t, t2)
+    rule = measure.settling(t, y, {"q": v}, T0, T0 + HOLD, REL, VDD)
+    assert rule.node_tail.settled and not rule.power.settled and not rule.settled
+
+
 # ---------------------------------------------------------------- state leakage and bounds
 
 def test_state_power_against_a_hand_sum():

@@ -240,3 +240,96 @@ def test_check_raw_wrong_plot_count_fails(tmp_path, want):
     p.write_bytes(plot_bytes(names, data))
     with pytest.raises(RawError, match="plots"):
         rawmod.check_raw(p, ["time"], plots=want)
+
+
+# ---------------------------------------------------------------- the time vector of a transient
+
+TSTOP = 15e-12          # the last time point of transient()
+
+
+def time_file(tmp_path, t=None, data=None):
+    names, base = transient()
+    if data is None:
+        data = base
+        if t is not None:
+            data[:, 0] = t
+    p = tmp_path / "out.raw"
+    p.write_bytes(plot_bytes(names, data))
+    return p
+
+
+def test_check_raw_time_passes(tmp_path):
+    p = time_file(tmp_path)
+    (plot,) = rawmod.check_raw(p, ["time", "v(q)"], plots=1, tstop=TSTOP)
+    assert plot["time"][-1] == TSTOP
+
+
+def test_all_zero_data_with_an_intact_header_fails(tmp_path):
+    names, data = transient()
+    p = time_file(tmp_path, data=np.zeros_like(data))
+    (plot,) = rawmod.read_raw(p)                  # the header and the size are intact
+    assert plot.npoints == 5
+    with pytest.raises(RawError, match="does not rise strictly"):
+        rawmod.check_raw(p, ["time"], tstop=TSTOP)
+
+
+def test_time_not_starting_at_0_fails(tmp_path):
+    p = time_file(tmp_path, t=[1e-15, 1e-12, 3e-12, 7e-12, TSTOP])
+    with pytest.raises(RawError, match="starts at 1e-15 s"):
+        rawmod.check_raw(p, ["time"], tstop=TSTOP)
+
+
+def test_two_equal_time_points_fail(tmp_path):
+    p = time_file(tmp_path, t=[0.0, 1e-12, 3e-12, 3e-12, TSTOP])
+    with pytest.raises(RawError, match="does not rise strictly: point 3"):
+        rawmod.check_raw(p, ["time"], tstop=TSTOP)
+
+
+def test_falling_time_fails(tmp_path):
+    p = time_file(tmp_path, t=[0.0, 1e-12, 3e-12, 2e-12, TSTOP])
+    with pytest.raises(RawError, match="does not rise strictly"):
+        rawmod.check_raw(p, ["time"], tstop=TSTOP)
+
+
+def test_time_ending_short_of_tstop_fails(tmp_path):
+    p = time_file(tmp_path)                       # ends at 15 ps
+    with pytest.raises(RawError, match="time ends at 1.5e-11 s, not at the stop time 2e-11 s"):
+        rawmod.check_raw(p, ["time"], tstop=20e-12)
+
+
+@pytest.mark.parametrize("rel, ok", [(-1.1e-9, False), (-0.9e-9, True), (0.9e-9, True), (1.1e-9, False)],
+                         ids=["short past", "short inside", "long inside", "long past"])
+def test_end_of_time_against_the_tolerance(tmp_path, rel, ok):
+    """The end must meet tstop within 1e-9 of tstop: 0.9e-9 off passes, 1.1e-9 off fails."""
+    assert rawmod.TSTOP_REL == 1e-9
+    p = time_file(tmp_path, t=[0.0, 1e-12, 3e-12, 7e-12, TSTOP * (1 + rel)])
+    if ok:
+        rawmod.check_raw(p, ["time"], tstop=TSTOP)
+    else:
+        with pytest.raises(RawError, match="time ends at"):
+            rawmod.check_raw(p, ["time"], tstop=TSTOP)
+
+
+def test_nan_in_a_transient_fails(tmp_path):
+    names, data = transient()
+    data[2, 0] = np.nan
+    p = time_file(tmp_path, data=data)
+    with pytest.raises(RawError, match="NaN"):
+        rawmod.check_raw(p, ["time"], tstop=TSTOP)
+
+
+def test_plot_without_a_real_time_vector_fails_the_time_check(tmp_path):
+    f = np.array([1e3, 1e6, 1e9])
+    vals = np.column_stack([f + 0j, np.array([1 + 2j, -0.5 + 0.25j, 3e-3 - 4e-3j])])
+    p = tmp_path / "ac.raw"
+    p.write_bytes(plot_bytes(["frequency", "v(q)"], vals, plotname="AC Analysis", complex_=True,
+                             types=["frequency", "voltage"]))
+    with pytest.raises(RawError, match="no real time vector"):
+        rawmod.check_raw(p, ["v(q)"], tstop=TSTOP)
+
+
+def test_op_plot_has_no_time_check(tmp_path):
+    p = tmp_path / "op.raw"
+    p.write_bytes(plot_bytes(["v(q_0)", "i(vdd_0)"], np.array([[1.19999, -2.77e-10]]),
+                             plotname="Operating Point", types=["voltage", "current"]))
+    assert len(rawmod.check_raw(p, ["v(q_0)"], plots=1)) == 1

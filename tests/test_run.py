@@ -1,4 +1,5 @@
-"""run.py: deck keys, run folders, the raw cache, failures, two runs at once, the hang guard.
+"""run.py: deck keys, run folders, the raw cache, failures, two runs at once, the hang guard,
+strict_errorhandling, an interrupt.
 
 Design review findings 6 (concurrent runs and a stale cache) and 10 (no bound on a stuck run).
 Every test has its own build folder under tmp_path; at most two ngspice processes run at once.
@@ -8,6 +9,8 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import signal
+import subprocess
 import threading
 import time
 from pathlib import Path
@@ -25,11 +28,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 CELLS_FILE = None   # the package's cells file
 
 # 1 V across 1 kOhm: V(a) = 1 V, and the source's branch current is -1 mA (ngspice reports the
-# current into the + terminal, and the source delivers 1 mA).
+# current into the + terminal, and the source delivers 1 mA). Its .control block starts as the
+# templates' does.
 OP_DECK = """* inputleaksheet test deck: 1 V across 1 kOhm
 V1 a 0 1
 R1 a 0 1k
 .control
+pre_set strict_errorhandling
 set num_threads=1
 set filetype=binary
 op
@@ -167,30 +172,50 @@ def test_key_follows_each_kit_file(sg13g2, tmp_path):
 
 # ---------------------------------------------------------------- a good deck and the cache
 
-def test_good_deck_runs_once_then_hits_cache(runner, sg13g2):
+def attempt_spy(monkeypatch) -> list[dict]:
+    """Wraps Runner._attempt: records each run folder as the attempt left it, before publishing."""
+    seen: list[dict] = []
+    real_attempt = Runner._attempt
+
+    def attempt(self, deck, folder):
+        plots = real_attempt(self, deck, folder)
+        seen.append({"folder": folder, "deck": (folder / "deck.sp").read_text(),
+                     "spiceinit": (folder / ".spiceinit").read_bytes(), "log": (folder / "run.log").read_text(),
+                     "raw_inode": (folder / run.RAW_NAME).stat().st_ino})
+        return plots
+
+    monkeypatch.setattr(Runner, "_attempt", attempt)
+    return seen
+
+
+def test_good_deck_runs_once_then_hits_cache(runner, sg13g2, monkeypatch):
+    seen = attempt_spy(monkeypatch)
     deck = op_deck()
     key = runner.key(deck)
     check_op(runner.run(deck))
     assert runner.fresh == 1
     cached = runner.cache / f"{key}.raw"
     assert cached.is_file()
-    [folder] = folders(runner, key)
+    [att] = seen
+    folder = att["folder"]
     assert folder.name.startswith(key + ".") and len(folder.name) > len(key) + 1
-    assert (folder / "deck.sp").read_text() == OP_DECK
-    assert (folder / ".spiceinit").read_bytes() == sg13g2.spiceinit.read_bytes()
-    assert "binary raw file" in (folder / "run.log").read_text()
-    assert os.path.samefile(cached, folder / run.RAW_NAME)      # published by a link, not a copy
+    assert att["deck"] == OP_DECK
+    assert att["spiceinit"] == sg13g2.spiceinit.read_bytes()
+    assert "binary raw file" in att["log"]
+    assert cached.stat().st_ino == att["raw_inode"]         # published by a link, not a copy
+    assert not folder.exists() and folders(runner, key) == []   # then the run folder is removed
+    assert cached.stat().st_nlink == 1
 
     check_op(runner.run(deck))
     assert runner.fresh == 1
     assert runner.done == 2
-    assert folders(runner, key) == [folder]
+    assert folders(runner, key) == []
 
     # a second runner on the same build folder (a second `sim`) hits the same entry
     again = Runner(sg13g2, runner.build, "mos_tt", jobs=1, quiet=True)
     check_op(again.run(deck))
     assert again.fresh == 0
-    assert folders(runner, key) == [folder]
+    assert len(seen) == 1
 
 
 def test_garbled_cache_entry_is_evicted_and_run_again(runner):
@@ -204,7 +229,7 @@ def test_garbled_cache_entry_is_evicted_and_run_again(runner):
     check_op(runner.run(deck))
     assert runner.fresh == 2
     assert cached.stat().st_size == size
-    assert len(folders(runner, key)) == 2
+    assert folders(runner, key) == []          # both runs published, both folders removed
     check_op(runner.run(deck))
     assert runner.fresh == 2
 
@@ -320,8 +345,9 @@ def test_log_errors_passes_a_clean_log():
     assert log_errors(CLEAN_LOG) == []
 
 
-def test_kit_runs_raise_no_false_alarm(sg13g2, tmp_path):
+def test_kit_runs_raise_no_false_alarm(sg13g2, tmp_path, monkeypatch):
     """A settle deck of the project and an .op of the kit's cell that steps gmin: both logs clean."""
+    seen = attempt_spy(monkeypatch)
     r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=2, quiet=True)
     funcs = cellsmod.load_cells(CELLS_FILE, sg13g2)
     cf = funcs["sg13g2_dlhq_1"]
@@ -339,6 +365,7 @@ vd d 0 0
 vgate gate 0 0
 x1 q d gate vdd vss sg13g2_dlhq_1
 .control
+pre_set strict_errorhandling
 set num_threads=1
 set filetype=binary
 op
@@ -350,9 +377,9 @@ write out.raw
     r.run(stepping)
     assert r.fresh == 2
     logs = {}
-    for d in (settle, stepping):
-        [folder] = folders(r, r.key(d))
-        logs[d.label] = (folder / "run.log").read_text()
+    for d, att in zip((settle, stepping), seen):
+        assert att["deck"] == d.text
+        logs[d.label] = att["log"]
         assert log_errors(logs[d.label]) == []
         assert "Note:" in logs[d.label]
     assert "gmin stepping" in logs["gmin stepping .op"]
@@ -399,7 +426,7 @@ def test_two_runs_of_one_deck_at_once(sg13g2, tmp_path, monkeypatch, shared):
     assert fresh in (1, 2)
     assert len(attempts) == fresh
     assert len(set(attempts)) == len(attempts)              # never one folder for two runs
-    assert folders(runners[0], key) == sorted(attempts)
+    assert folders(runners[0], key) == []                   # each run published, its folder removed
     assert (build / "cache" / f"{key}.raw").is_file()
 
 
@@ -422,8 +449,7 @@ def test_first_writer_wins(runner, monkeypatch):
     check_op(runner.run(deck))
     assert cached.stat().st_ino == first["inode"]
     assert os.path.samefile(cached, runner.runs / "other.raw")
-    [folder] = folders(runner, key)
-    assert not os.path.samefile(cached, folder / run.RAW_NAME)
+    assert folders(runner, key) == []          # the key is published: this run's folder is removed
 
 
 # ---------------------------------------------------------------- the hang guard
@@ -444,3 +470,261 @@ def test_hang_guard_fails_a_stuck_run_with_its_folder(sg13g2, tmp_path, monkeypa
     assert (folder / "deck.sp").is_file()
     assert not (r.cache / f"{key}.raw").exists()
     assert r.fresh == 0
+
+
+# ---------------------------------------------------------------- the data of a raw file
+
+# A 1 V ramp (0 to 1 ns) across 1 kOhm, 10 ns of transient; the deck prints its stop time as 10n.
+TRAN_DECK = """* inputleaksheet test deck: a 1 V ramp across 1 kOhm, 10 ns
+V1 a 0 pwl(0 0 1n 1)
+R1 a 0 1k
+.control
+pre_set strict_errorhandling
+set num_threads=1
+set filetype=binary
+tran 0.1n 10n
+write out.raw
+.endc
+.end
+"""
+TRAN_NEEDS = ["time", "v(a)", "i(v1)"]
+TRAN_TSTOP = 10e-9
+
+
+def tran_deck(tstop: float = TRAN_TSTOP) -> Deck:
+    return Deck(TRAN_DECK, "1 V ramp across 1 kOhm tran", list(TRAN_NEEDS), tstop=tstop)
+
+
+def check_tran(plots) -> None:
+    assert len(plots) == 1
+    t = plots[0]["time"]
+    assert t[0] == 0.0 and np.all(np.diff(t) > 0)
+    assert t[-1] == pytest.approx(TRAN_TSTOP, rel=1e-9)
+    assert plots[0]["v(a)"][-1] == pytest.approx(1.0, rel=1e-9)
+
+
+def spoil_data(path: Path, how: str) -> None:
+    """Rewrite the data block of a one-plot raw file in place; the header stays as ngspice wrote it."""
+    buf = bytearray(path.read_bytes())
+    pos = buf.index(b"Binary:\n") + len(b"Binary:\n")
+    nvars = int(re.search(rb"No\. Variables: (\d+)", buf).group(1))
+    npoints = int(re.search(rb"No\. Points: (\d+)", buf).group(1))
+    data = np.frombuffer(bytes(buf[pos:]), dtype="<f8").reshape(npoints, nvars).copy()
+    if how == "zeros":
+        data[:] = 0.0
+    elif how == "nan":
+        data[npoints // 2, 1] = np.nan
+    elif how == "short end":
+        data[-1, 0] *= 1 - 1e-6              # 10 fs short of 10 ns, still after the point before
+    else:
+        raise ValueError(how)
+    buf[pos:] = data.astype("<f8").tobytes()
+    path.write_bytes(bytes(buf))
+
+
+def test_tran_deck_passes_the_time_check(runner):
+    deck = tran_deck()
+    check_tran(runner.run(deck))
+    assert runner.fresh == 1
+    check_tran(runner.run(deck))
+    assert runner.fresh == 1
+
+
+@pytest.mark.parametrize("how", ["zeros", "nan", "short end"])
+def test_bad_data_under_an_intact_header_is_evicted_and_run_again(runner, how):
+    """A cache entry whose header is intact but whose data is bad is evicted and the deck run again."""
+    deck = tran_deck()
+    key = runner.key(deck)
+    runner.run(deck)
+    cached = runner.cache / f"{key}.raw"
+    good = cached.read_bytes()
+    spoil_data(cached, how)
+    assert cached.read_bytes() != good and len(cached.read_bytes()) == len(good)
+    if how == "nan":
+        with pytest.raises(run.rawmod.RawError, match="NaN"):
+            run.rawmod.read_raw(cached)
+    else:                                    # header, size and values read; the time check fails it
+        run.rawmod.read_raw(cached)
+        with pytest.raises(run.rawmod.RawError, match="time"):
+            run.rawmod.check_raw(cached, TRAN_NEEDS, 1, TRAN_TSTOP)
+    check_tran(runner.run(deck))
+    assert runner.fresh == 2
+    check_tran(run.rawmod.check_raw(cached, TRAN_NEEDS, 1, TRAN_TSTOP))
+    check_tran(runner.run(deck))
+    assert runner.fresh == 2
+
+
+def test_fresh_run_failing_the_time_check_fails_with_its_folder(runner):
+    """The deck prints 10 ns; a Deck that says 20 ns fails on the end of its time vector."""
+    deck = tran_deck(tstop=20e-9)
+    key = runner.key(deck)
+    with pytest.raises(RunError, match="time ends at") as e:
+        runner.run(deck)
+    [folder] = folders(runner, key)
+    assert str(folder) in str(e.value)
+    assert (folder / run.RAW_NAME).is_file()
+    assert not (runner.cache / f"{key}.raw").exists()
+    assert runner.fresh == 0
+
+
+def test_decks_of_the_project_carry_their_stop_time(sg13g2):
+    funcs = cellsmod.load_cells(CELLS_FILE, sg13g2)
+    cf = funcs["sg13g2_dlhq_1"]
+    sub = kitmod.read_subckt(sg13g2.stdcell_spice, cf.name)
+    corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
+    settle, sinfo = decks.settle(corner, cf, sub, cf.state_by_when("!D&!GATE&Q"), 1e-6)
+    pincap, pinfo = decks.pincap(corner, cf, sub, "D", cf.side_states("D")[0])
+    bank = decks.bank_op(corner, cf, sub, cf.states()[:1], [{}])
+    assert settle.tstop == sinfo["tstop"] and f" {decks.fmt(settle.tstop)} 0 " in settle.text
+    assert pincap.tstop == pinfo["tstop"] and f" {decks.fmt(pincap.tstop)} 0 " in pincap.text
+    assert bank.tstop is None
+
+
+# ---------------------------------------------------------------- run folders
+
+def test_published_run_folder_is_removed(runner):
+    deck = op_deck()
+    key = runner.key(deck)
+    check_op(runner.run(deck))
+    assert folders(runner, key) == []
+    assert (runner.cache / f"{key}.raw").stat().st_nlink == 1
+
+
+def test_failed_run_keeps_its_folder(runner):
+    deck = op_deck(needs=["v(a)", "v(nosuch)"])
+    key = runner.key(deck)
+    with pytest.raises(RunError) as e:
+        runner.run(deck)
+    [folder] = folders(runner, key)
+    assert str(folder) in str(e.value)
+    assert (folder / "deck.sp").read_text() == deck.text
+    assert "binary raw file" in (folder / "run.log").read_text()
+    assert (folder / run.RAW_NAME).is_file()
+
+
+# ---------------------------------------------------------------- strict_errorhandling
+
+UNKNOWN_MODEL = "M9 a a 0 0 nosuchmodel w=1u l=1u"
+FATAL = "ERROR: fatal error in ngspice, exit(1)"
+INTERRUPTED = "Simulation interrupted due to error!"
+
+
+def ngspice_in(folder: Path, kit: kitmod.Kit, text: str) -> tuple[int, str]:
+    """ngspice -b on a deck in its own folder, as the runner starts it; (exit status, log)."""
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.env(), capture_output=True,
+                         text=True, timeout=120)
+    return out.returncode, out.stdout + out.stderr
+
+
+def test_templates_set_strict_errorhandling_before_parsing():
+    for name in ("settle.sp", "pincap.sp", "bank_op.sp"):
+        lines = decks.template(name).splitlines()
+        assert lines[lines.index(".control") + 1] == "pre_set strict_errorhandling", name
+
+
+@pytest.mark.parametrize("form", ["pre_set", "set", "none"])
+def test_strict_errorhandling_ends_ngspice_at_parse(sg13g2, tmp_path, form):
+    """An unknown model: only `pre_set` in .control makes ngspice exit at parse ("fatal error");
+    a plain `set` runs after the circuit is parsed and changes nothing."""
+    line = {"pre_set": "pre_set strict_errorhandling\n", "set": "set strict_errorhandling\n", "none": ""}[form]
+    text = OP_DECK.replace("pre_set strict_errorhandling\n", line).replace("R1 a 0 1k", "R1 a 0 1k\n" + UNKNOWN_MODEL)
+    rc, log = ngspice_in(tmp_path / form, sg13g2, text)
+    assert rc == 1
+    assert "could not find a valid modelname" in log
+    if form == "pre_set":
+        assert FATAL in log and INTERRUPTED not in log
+    else:
+        assert FATAL not in log and INTERRUPTED in log
+
+
+@pytest.mark.parametrize("form", ["pre_set", "none"])
+def test_strict_errorhandling_ends_ngspice_at_an_evaluation_error(sg13g2, tmp_path, form):
+    """ln of -2 V in a B source: with strict_errorhandling ngspice exits at the first error; without,
+    it steps gmin and sources first."""
+    line = "pre_set strict_errorhandling\n" if form == "pre_set" else ""
+    text = OP_DECK.replace("pre_set strict_errorhandling\n", line).replace(
+        "R1 a 0 1k", "R1 a 0 1k\nB1 b 0 V=ln(v(a)-2)\nR2 b 0 1k")
+    rc, log = ngspice_in(tmp_path / form, sg13g2, text)
+    assert rc == 1
+    assert "out of range for ln" in log
+    if form == "pre_set":
+        assert FATAL in log and "gmin stepping" not in log
+    else:
+        assert FATAL not in log and "gmin stepping failed" in log
+
+
+def test_unknown_model_in_a_project_deck_fails_with_its_folder(sg13g2, runner):
+    """A settle deck of the project with one more device line, naming a model that does not exist."""
+    funcs = cellsmod.load_cells(CELLS_FILE, sg13g2)
+    cf = funcs["sg13g2_dlhq_1"]
+    sub = kitmod.read_subckt(sg13g2.stdcell_spice, cf.name)
+    corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
+    settle, _ = decks.settle(corner, cf, sub, cf.state_by_when("!D&!GATE&Q"), 1e-6)
+    deck = Deck(settle.text.replace("\n.control\n", "\nM9 q q 0 0 nosuchmodel w=1u l=1u\n.control\n"),
+                settle.label, settle.needs, tstop=settle.tstop)
+    assert deck.text != settle.text
+    key = runner.key(deck)
+    with pytest.raises(RunError, match="exited 1") as e:
+        runner.run(deck)
+    [folder] = folders(runner, key)
+    assert str(folder) in str(e.value)
+    assert FATAL in (folder / "run.log").read_text()
+    assert not (folder / run.RAW_NAME).exists()
+    assert not (runner.cache / f"{key}.raw").exists()
+
+
+def test_unknown_control_command_is_no_error_to_strict_errorhandling(sg13g2, tmp_path):
+    """ngspice exits 0 on an unknown .control command even with strict_errorhandling: the log check
+    (test_unknown_control_command_fails_with_its_folder) is the net that catches it."""
+    rc, log = ngspice_in(tmp_path / "bogus", sg13g2, OP_DECK.replace("op\n", "op\nbogus_cmd 3\n"))
+    assert rc == 0
+    assert log_errors(log) == ["bogus_cmd: no such command available in ngspice"]
+
+
+# ---------------------------------------------------------------- an interrupt
+
+def alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+def test_interrupt_of_map_ends_its_processes_and_reaches_the_caller(sg13g2, tmp_path):
+    """Six decks on 2 workers of the stand-in that hangs 5 s; SIGINT to the main thread once two run."""
+    exe = executable_copy("fake_ngspice_hang.sh", tmp_path)
+    r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=2, quiet=True, ngspice=exe)
+    many = [op_deck(OP_DECK.replace("R1 a 0 1k", f"R1 a 0 {k + 1}k")) for k in range(6)]
+    main = threading.main_thread().ident
+    sent = {}
+
+    def interrupt_once_two_run():
+        deadline = time.monotonic() + 4.0
+        while len(r.pids()) < 2 and time.monotonic() < deadline:
+            time.sleep(0.01)
+        sent["pids"] = r.pids()
+        sent["alive"] = [alive(p) for p in sent["pids"]]
+        signal.pthread_kill(main, signal.SIGINT)
+
+    timer = threading.Thread(target=interrupt_once_two_run)
+    t0 = time.monotonic()
+    timer.start()
+    with pytest.raises(KeyboardInterrupt):
+        r.map(r.run, many)
+    elapsed = time.monotonic() - t0
+    timer.join()
+    assert len(sent["pids"]) == 2 and all(sent["alive"])       # two stand-ins ran when SIGINT came
+    assert elapsed < 4.0                                       # ended, not run out (5 s)
+    assert all(not t.is_alive() for t in r.executor._threads)  # the pool has stopped
+    time.sleep(0.3)
+    pids = r.pids()
+    assert pids == sent["pids"]                 # no deck started after the interrupt
+    assert len(pids) < len(many)
+    assert not any(alive(p) for p in pids)
+    assert list(r.cache.iterdir()) == []
+    with pytest.raises(run.Interrupted):
+        r.run(op_deck())

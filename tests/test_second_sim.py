@@ -4,10 +4,11 @@
 2. Pin capacitance of sg13g2_dlhq_1 D, side state `!D&!GATE&!Q`, against the integral of the AC
    capacitance C(V) over the DC level of D.
 3. The pincap step (design review, finding 9): 5 ps against 1.25 ps, and 20 ps against 5 ps.
-4. Settling at mos_ff, -40 C, 1.32 V (second review, case 3), and the settling rule against longer holds.
+4. Settling at mos_ff, -40 C, 1.32 V (second review, case 3), and the settling rule, on the power and
+   every node (second review, finding 11), against longer holds.
 5. The bank .op that leaves its rails (second review, case 2) fails with the state's name.
 
-The decks written here share nothing with decks/ but the kit: their own sources, nodesets and
+The decks written here share nothing with the deck templates but the kit: their own sources, nodesets and
 analyses. Each runs through the runner in a build folder under tmp_path.
 """
 from __future__ import annotations
@@ -56,13 +57,9 @@ def dlhq(sg13g2):
 
 
 @pytest.fixture(scope="module")
-def tt(sg13g2, dlhq, spec_bounds, tmp_path_factory):
-    """The project's characterisation of sg13g2_dlhq_1 at mos_tt, 25 C, 1.20 V."""
-    cf, _ = dlhq
-    runner = Runner(sg13g2, tmp_path_factory.mktemp("build_tt"), "mos_tt", jobs=2, quiet=True)
-    corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
-    record = sim.characterise(runner, corner, [cf], spec_bounds)[CELL]
-    return {"runner": runner, "corner": corner, "record": record}
+def tt(dlhq_tt_build):
+    """The project's characterisation of sg13g2_dlhq_1 at mos_tt, 25 C, 1.20 V (conftest)."""
+    return dlhq_tt_build
 
 
 def one_instance_op(runner: Runner, corner: decks.Corner, d: int, gate: int, q: int) -> dict[str, float]:
@@ -204,6 +201,16 @@ def test_pincap_step(tt, dlhq):
 
 # ---------------------------------------------------------------- 4. settling
 
+def test_first_hold_meets_the_bound_and_a_shorter_one_fails(sg13g2, dlhq, spec_bounds, tmp_path):
+    cf, sub = dlhq
+    assert decks.FIRST_HOLD_S >= spec_bounds.min_hold_s
+    r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=1, quiet=True)
+    corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
+    with pytest.raises(sim.StateError, match="shorter than the bound"):
+        sim.settle_state(r, corner, cf, sub, cf.states()[0], spec_bounds, first_hold_s=0.99 * spec_bounds.min_hold_s)
+    assert r.fresh == 0
+
+
 def test_settled_tail_at_ff_m40_against_its_op(sg13g2, dlhq, spec_bounds, tmp_path):
     cf, sub = dlhq
     corner = decks.Corner(sg13g2, "mos_ff", "ff", 1.32, -40.0)
@@ -212,45 +219,62 @@ def test_settled_tail_at_ff_m40_against_its_op(sg13g2, dlhq, spec_bounds, tmp_pa
     op = one_instance_op(r, corner, d=1, gate=1, q=1)
     print(f"ff -40 C 1.32 V D&GATE&Q: tail {st['power_W'] * 1e12:.3f} pW after {st['hold_s'] * 1e6:g} us "
           f"({st['doublings']} doublings), .op {op['p'] * 1e12:.3f} pW")
-    assert st["hold_s"] == spec_bounds.min_hold_s * 2 ** st["doublings"]
+    assert st["hold_s"] == decks.FIRST_HOLD_S * 2 ** st["doublings"]
     assert st["tenths_agree"] <= spec_bounds.tenths_agree_rel
     assert rel(st["power_W"], op["p"]) < 0.01
 
 
 def test_settling_rule_doubles_a_short_hold(sg13g2, dlhq, tmp_path):
-    """At 200 ns the tail of `!D&!GATE&Q` still drifts: the rule doubles the hold until it settles."""
+    """From a 400 ns hold, `!D&!GATE&Q` at ff -40 C still drifts: the rule doubles the hold until the
+    power and every node have settled, within the spec's 4 doublings.
+
+    Re-based on the node rule (second review, finding 11): from 200 ns, 4 doublings reach 3.2 us, where
+    net9 still moves; that run settled only at 6.4 us, after 5 doublings. From 400 ns, 4 doublings
+    reach 6.4 us.
+    """
     cf, sub = dlhq
     corner = decks.Corner(sg13g2, "mos_ff", "ff", 1.32, -40.0)
     r = Runner(sg13g2, tmp_path / "build", "mos_ff", jobs=2, quiet=True)
-    b = sim.Bounds(200e-9, 0.01, 4)
-    st = sim.settle_state(r, corner, cf, sub, cf.state_by_when("!D&!GATE&Q"), b)
+    first = 400e-9
+    b = sim.Bounds(first, 0.01, 4)
+    st = sim.settle_state(r, corner, cf, sub, cf.state_by_when("!D&!GATE&Q"), b, first_hold_s=first)
     op = one_instance_op(r, corner, d=0, gate=0, q=1)
     hist = st["history"]
-    print(f"ff -40 C !D&!GATE&Q from 200 ns: {st['doublings']} doublings to {st['hold_s'] * 1e6:g} us, "
+    print(f"ff -40 C !D&!GATE&Q from {first * 1e9:g} ns: {st['doublings']} doublings to {st['hold_s'] * 1e6:g} us, "
           f"tail {st['power_W'] * 1e12:.3f} pW, .op {op['p'] * 1e12:.3f} pW; "
-          + ", ".join(f"{h['hold_s'] * 1e9:g} ns: {h['agree'] * 100:.2f}%/{h['remaining'] * 100:.2f}%" for h in hist))
+          + ", ".join(f"{h['hold_s'] * 1e9:g} ns: power {h['agree'] * 100:.2f}%/{h['remaining'] * 100:.2f}%, "
+                      f"{h['node']} {h['node_agree'] * 100:.2f}%/{h['node_remaining'] * 100:.2f}% of VDD"
+                      for h in hist))
     assert st["doublings"] >= 1
     assert len(hist) == st["doublings"] + 1
-    assert [h["hold_s"] for h in hist] == [200e-9 * 2 ** k for k in range(len(hist))]
-    assert all(h["agree"] > b.tenths_agree_rel or h["remaining"] > b.tenths_agree_rel for h in hist[:-1])
-    assert hist[-1]["agree"] <= b.tenths_agree_rel and hist[-1]["remaining"] <= b.tenths_agree_rel
+    assert [h["hold_s"] for h in hist] == [first * 2 ** k for k in range(len(hist))]
+
+    def done(h):
+        return max(h["agree"], h["remaining"], h["node_agree"], h["node_remaining"]) <= b.tenths_agree_rel
+    assert not any(done(h) for h in hist[:-1])
+    assert done(hist[-1])
     # within 2% of the .op: 1% for the last two tenths and 1% for the drift still to come
     assert rel(st["power_W"], op["p"]) < 0.02
 
 
-@pytest.mark.xfail(strict=True, reason="the settling rule passes the 5 us tail of tt !D&!GATE&!Q 3.8% below "
-                                       "an 80 us hold: net4 still drifts while the power plateaus")
 def test_settled_tail_holds_on_a_longer_hold(tt, dlhq, spec_bounds):
-    """A tail the rule calls settled moves by under 1% when the hold is 16 times longer."""
+    """A tail the rule calls settled moves by under 1% when the hold is 16 times longer.
+
+    Before the node rule the 5 us tail of tt `!D&!GATE&!Q` read 3.8% below an 80 us hold while net4
+    still drifted (second review, finding 11).
+    """
     cf, sub = dlhq
     state = cf.state_by_when("!D&!GATE&!Q")
     st = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
     long = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state,
-                            sim.Bounds(16 * spec_bounds.min_hold_s, spec_bounds.tenths_agree_rel, 0))
+                            sim.Bounds(spec_bounds.min_hold_s, spec_bounds.tenths_agree_rel, 0),
+                            first_hold_s=16 * st["hold_s"])
     print(f"tt !D&!GATE&!Q: {st['hold_s'] * 1e6:g} us tail {st['power_W'] * 1e12:.3f} pW, net4 "
           f"{st['nodes_V']['x1.net4']:.3f} V; {long['hold_s'] * 1e6:g} us tail {long['power_W'] * 1e12:.3f} pW, "
           f"net4 {long['nodes_V']['x1.net4']:.3f} V")
+    assert long["hold_s"] == 16 * st["hold_s"]
     assert rel(st["power_W"], long["power_W"]) < 0.01
+    assert abs(st["nodes_V"]["x1.net4"] - long["nodes_V"]["x1.net4"]) < 0.01 * tt["corner"].vdd
 
 
 # ---------------------------------------------------------------- 5. the bank .op

@@ -84,7 +84,7 @@ def op_vs_tran(records: list[dict], b: dict) -> Result:
             good = measure.within(p_op, p_tr, rel, abs_a * vdd) and measure.within(i_op, i_tr, rel, abs_a)
             ok &= good
             lines.append(f"| {rec['cell']} | `{s['when']}` | {p_op * 1e12:.2f} | {p_tr * 1e12:.2f} | "
-                         f"{(p_op - p_tr) / p_tr * 100:+.2f}% | {i_op * 1e12:.2f} | {i_tr * 1e12:.2f} | "
+                         f"{(p_op - p_tr) / p_tr * 100:+.3g}% | {i_op * 1e12:.5g} | {i_tr * 1e12:.5g} | "
                          f"{st['hold_s'] * 1e6:g} | {'pass' if good else 'MISS'} |")
     if n == 0:
         raise CheckError("op-vs-tran: no state to check")
@@ -95,15 +95,26 @@ def op_vs_tran(records: list[dict], b: dict) -> Result:
 
 
 def _written_cell(lib_dir: Path, corner: str, cell: str):
+    """The cell group of a written per-cell file, its header's unit scales, and the file's path."""
     p = Path(lib_dir) / corner / f"{cell}.lib"
     if not p.exists():
         raise CheckError(f"{p} is missing (run `inputleaksheet lib`)")
     lib = libmod.read(p)
-    sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
+    try:
+        sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
+    except libmod.LibertyError as e:
+        raise libmod.LibertyError(f"{p}: {e}") from e
     groups = lib.get_groups("cell", cell)
     if len(groups) != 1:
         raise CheckError(f"{p}: {len(groups)} cell groups named {cell}")
-    return groups[0], sc
+    return groups[0], sc, p
+
+
+def _kit_scale(shipped: Path, name: str, kind: str) -> float:
+    try:
+        return libmod.unit_scale(libmod.attribute(kitmod.liberty_header(shipped), name), kind)
+    except libmod.LibertyError as e:
+        raise libmod.LibertyError(f"{shipped}: {name}: {e}") from e
 
 
 def match_states(ours: dict[str, float], kit: dict[str, float]) -> tuple[list[tuple[str, str]], list[str], list[str]]:
@@ -124,16 +135,15 @@ def match_states(ours: dict[str, float], kit: dict[str, float]) -> tuple[list[tu
 def kit_leakage(records: list[dict], b: dict, lib_dir: Path, shipped: Path, png: Path | None) -> Result:
     bound = b["kit_leakage"]["median_rel"]
     kit_cells = kitmod.liberty_cells(shipped, [r["cell"] for r in records])
-    kit_head = kitmod.liberty_header(shipped)
-    kit_scale = libmod.unit_scale(libmod._attr(kit_head, "leakage_power_unit"), "W")
+    kit_scale = _kit_scale(shipped, "leakage_power_unit", "W")
     pairs, lines, unmatched = [], [], []
     for rec in records:
-        cell, sc = _written_cell(lib_dir, rec["corner"], rec["cell"])
-        ours = libmod.leakage_by_when(cell, sc["power"])
+        cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
+        ours = libmod.leakage_by_when(cell, sc["power"], path)
         if len(ours) != len(rec["states"]):
             raise CheckError(f"{rec['cell']}: {len(ours)} leakage_power groups written, "
                              f"{len(rec['states'])} states measured")
-        kit = libmod.leakage_by_when(kit_cells[rec["cell"]], kit_scale)
+        kit = libmod.leakage_by_when(kit_cells[rec["cell"]], kit_scale, shipped)
         matched, o_left, k_left = match_states(ours, kit)
         for w, k in matched:
             pairs.append((f"{rec['cell']} {w}", ours[w], kit[k]))
@@ -157,20 +167,18 @@ def kit_leakage(records: list[dict], b: dict, lib_dir: Path, shipped: Path, png:
 def kit_capacitance(records: list[dict], b: dict, lib_dir: Path, shipped: Path) -> Result:
     bound = b["kit_capacitance"]["median_rel"]
     kit_cells = kitmod.liberty_cells(shipped, [r["cell"] for r in records])
-    kit_head = kitmod.liberty_header(shipped)
-    kit_c = libmod.unit_scale(libmod._attr(kit_head, "capacitive_load_unit"), "F")
+    kit_c = _kit_scale(shipped, "capacitive_load_unit", "F")
     pairs = []
     for rec in records:
-        cell, sc = _written_cell(lib_dir, rec["corner"], rec["cell"])
+        cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
         for p in rec["inputs"]:
             ours = cell.get_groups("pin", p)
             theirs = kit_cells[rec["cell"]].get_groups("pin", p)
             if len(ours) != 1 or len(theirs) != 1:
                 raise CheckError(f"{rec['cell']} pin {p}: {len(ours)} written, {len(theirs)} in the kit")
-            c_o, c_k = libmod._attr(ours[0], "capacitance"), libmod._attr(theirs[0], "capacitance")
-            if c_o is None or c_k is None:
-                raise CheckError(f"{rec['cell']} pin {p}: no capacitance attribute")
-            pairs.append((f"{rec['cell']} {p}", float(c_o) * sc["cap"], float(c_k) * kit_c))
+            c_o = libmod.number(ours[0], "capacitance", f"{path}: cell {rec['cell']} pin {p}")
+            c_k = libmod.number(theirs[0], "capacitance", f"{shipped}: cell {rec['cell']} pin {p}")
+            pairs.append((f"{rec['cell']} {p}", c_o * sc["cap"], c_k * kit_c))
     med, errs = median_error(pairs)
     lines = ["| pin | ours (fF) | kit (fF) | error |", "|---|---|---|---|"]
     lines += [f"| {n} | {o * 1e15:.3f} | {k * 1e15:.3f} | {(o - k) / k * 100:+.1f}% |" for n, o, k in pairs]
@@ -221,11 +229,21 @@ def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds:
     return out
 
 
-def report(results: list[Result], corner: str, records_note: str, command: str) -> str:
+def _report_head(corner: str, records_note: str, command: str) -> list[str]:
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [f"# inputleaksheet check, corner {corner}", "",
-             f"Written by `{command}` on {when}; generated, do not edit. Made from {records_note}.", "",
-             "| check | result | figures |", "|---|---|---|"]
+    return [f"# inputleaksheet check, corner {corner}", "",
+            f"Written by `{command}` on {when}; generated, do not edit. Made from {records_note}.", ""]
+
+
+def report_cannot_run(corner: str, records_note: str, command: str, reason: str) -> str:
+    """The report of a run that could not check: it says FAIL and why, and no check's figures."""
+    return "\n".join(_report_head(corner, records_note, command)
+                     + ["| check | result | figures |", "|---|---|---|", f"| all | FAIL | {reason} |", "",
+                        "## FAIL: the checks could not run", "", reason]) + "\n"
+
+
+def report(results: list[Result], corner: str, records_note: str, command: str) -> str:
+    lines = _report_head(corner, records_note, command) + ["| check | result | figures |", "|---|---|---|"]
     for r in results:
         lines.append(f"| {r.name} | {'PASS' if r.passed else 'FAIL'} | {r.summary} |")
     for r in results:

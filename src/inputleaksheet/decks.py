@@ -20,7 +20,7 @@ STEP_RAMPS = 64              # steps of an initialising sequence: 64 ramps (1.98
 PINCAP_WINDOW_S = 2e-9       # settling after each pin-capacitance ramp
 PINCAP_TMAX_S = 5e-12        # the coarsest step that moves C by under 1% against 1.25 ps (tests)
 PINCAP_LEAD_S = 20e-9        # from the end of the initialising sequence to the rising ramp
-FIRST_HOLD_S = 5e-6          # the first hold of settle.sp; set from the survey of the holds each state needs
+FIRST_HOLD_S = 320e-6        # first hold of settle.sp; 4 doublings reach 5.12 ms (tests/test_settle_holds.py)
 
 
 
@@ -119,7 +119,8 @@ def settle(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state:
     text = template("settle.sp").format(
         **_common(corner, cf), when=state.when, hold_ns=fmt(hold_s * 1e9), sources="\n".join(sources),
         nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(RAMP_S), tstop=fmt(tstop), tmax=fmt(hold_s / 100))
-    deck = Deck(text, f"{cf.name} state {state.hexcode} settle", ["time"] + [raw_name(s) for s in sv])
+    deck = Deck(text, f"{cf.name} state {state.hexcode} settle", ["time"] + [raw_name(s) for s in sv],
+                tstop=tstop)
     return deck, {"hold_start": end, "tstop": tstop}
 
 
@@ -179,6 +180,7 @@ def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: s
         **_common(corner, cf), pin=pin, when=state.when, ramp_ps=fmt(RAMP_S * 1e12),
         window_ns=fmt(PINCAP_WINDOW_S * 1e9), tmax_ps=fmt(tmax_s * 1e12), sources="\n".join(sources),
         nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(tmax_s), tstop=fmt(tstop), tmax=fmt(tmax_s))
-    deck = Deck(text, f"{cf.name} pin {pin} side {state.hexcode} pincap", ["time"] + [raw_name(s) for s in sv])
+    deck = Deck(text, f"{cf.name} pin {pin} side {state.hexcode} pincap", ["time"] + [raw_name(s) for s in sv],
+                tstop=tstop)
     return deck, {"t_rise": t_rise, "t_fall": t_fall, "tstop": tstop, "ramp": RAMP_S,
                   "window": PINCAP_WINDOW_S, "lead": PINCAP_LEAD_S}

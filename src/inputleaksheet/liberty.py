@@ -6,7 +6,11 @@ written file; the shipped file gives units, thresholds and nominal conditions on
 """
 from __future__ import annotations
 
+import math
+import os
 import re
+import shutil
+import tempfile
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -64,7 +68,8 @@ def unit_scale(value, kind: str) -> float:
     return num * _PREFIX[pre]
 
 
-def _attr(group: Group, name: str):
+def attribute(group: Group, name: str):
+    """The value of a group's simple attribute `name` (the first one), or None."""
     for a in group.attributes:
         if a.name == name:
             return a.value
@@ -75,16 +80,31 @@ def _plain(v):
     return str(v).strip('"') if isinstance(v, (str, EscapedString)) else v
 
 
+def number(group: Group, name: str, where: str) -> float:
+    """A group's attribute `name` as a finite number; LibertyError names `where` (file, cell, pin or
+    state) and the attribute."""
+    v = attribute(group, name)
+    if v is None:
+        raise LibertyError(f"{where}: no {name}")
+    try:
+        x = float(_plain(v))
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: {name} {str(_plain(v))!r} is not a number") from None
+    if not math.isfinite(x):
+        raise LibertyError(f"{where}: {name} {str(_plain(v))!r} is not a finite number")
+    return x
+
+
 def header_from_shipped(shipped: Path, corner_vdd: float, corner_temp: float) -> list[Attribute]:
     """The header attributes of the shipped Liberty; its nominal conditions must be the corner's."""
     head = kitmod.liberty_header(shipped)
     out = []
     for name in HEADER_ATTRIBUTES:
-        v = _attr(head, name)
+        v = attribute(head, name)
         if v is None:
             raise LibertyError(f"{shipped.name}: header has no {name}")
         out.append(Attribute(name, v))
-    nv, nt = float(_attr(head, "nom_voltage")), float(_attr(head, "nom_temperature"))
+    nv, nt = number(head, "nom_voltage", shipped.name), number(head, "nom_temperature", shipped.name)
     if abs(nv - corner_vdd) > 1e-9 or abs(nt - corner_temp) > 1e-9:
         raise LibertyError(f"{shipped.name}: nominal {nv} V {nt} C, corner wants {corner_vdd} V {corner_temp} C")
     return out
@@ -110,7 +130,8 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
     groups = [Group("pg_pin", ["VDD"], [Attribute("pg_type", "primary_power"), Attribute("voltage_name", "VDD")]),
               Group("pg_pin", ["VSS"], [Attribute("pg_type", "primary_ground"), Attribute("voltage_name", "VSS")])]
     for s in states:
-        groups.append(Group("leakage_power", [], [Attribute("when", EscapedString(s["when"])),
+        groups.append(Group("leakage_power", [], [Attribute("related_pg_pin", "VDD"),
+                                                  Attribute("when", EscapedString(s["when"])),
                                                   Attribute("value", _num(s["leakage_power_W"] / p_unit))]))
     seq = []
     if cf.kind == "ff":
@@ -157,7 +178,7 @@ def header_group(corner: str, vdd: float, temp: float, header: list[Attribute]) 
                                                        Attribute("voltage", vdd)])]
     lib = Group("library", [library_name(corner)], attrs, groups)
     lib.attributes.insert(0, Attribute("comment", EscapedString(
-        "Written by inputleaksheet from its own ngspice runs (build/results); see reports/")))
+        "Written by inputleaksheet from its own ngspice runs (build/results); see build/reports/")))
     return lib
 
 
@@ -167,6 +188,10 @@ def _voltage_maps(vdd: float) -> str:
 
 def scales(header: list[Attribute]) -> dict[str, float]:
     h = {a.name: a.value for a in header}
+    lacks = [n for n in ("leakage_power_unit", "capacitive_load_unit", "current_unit", "time_unit", "voltage_unit")
+             if n not in h]
+    if lacks:
+        raise LibertyError(f"header has no {', '.join(lacks)}")
     return {"power": unit_scale(h["leakage_power_unit"], "W"), "cap": unit_scale(h["capacitive_load_unit"], "F"),
             "current": unit_scale(h["current_unit"], "A"), "time": unit_scale(h["time_unit"], "s"),
             "voltage": unit_scale(h["voltage_unit"], "V")}
@@ -187,6 +212,34 @@ def write_cell(out_dir: Path, rec: dict, cf: cellsmod.CellFunction, header: list
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(render(lib, rec["vdd_V"]))
     return p
+
+
+def write_corner(out_dir: Path, corner: str, jobs: list[tuple[dict, cellsmod.CellFunction]],
+                 header: list[Attribute]) -> list[Path]:
+    """All per-cell files of a corner, or none: each file is written into a folder beside
+    <out_dir>/<corner>, then that folder replaces the old one. A failure leaves the old files as they
+    were."""
+    out_dir = Path(out_dir)
+    final = out_dir / corner
+    out_dir.mkdir(parents=True, exist_ok=True)
+    stage = Path(tempfile.mkdtemp(prefix=f".{corner}.new.", dir=out_dir))
+    old = None
+    try:
+        names = [write_cell(stage, rec, cf, header).name for rec, cf in jobs]
+        if final.exists():
+            old = Path(tempfile.mkdtemp(prefix=f".{corner}.old.", dir=out_dir))
+            os.replace(final, old / corner)
+        try:
+            os.replace(stage / corner, final)
+        except BaseException:
+            if old is not None:
+                os.replace(old / corner, final)
+            raise
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
+        if old is not None:
+            shutil.rmtree(old, ignore_errors=True)
+    return [final / n for n in names]
 
 
 # ---------------------------------------------------------------- reading back and merging
@@ -229,17 +282,27 @@ def merge(files: list[Path], out: Path) -> Path:
         raise LibertyError(f"a cell appears twice: {names}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(heads[0] + "".join(cells_txt) + "}\n")
-    read(out)
+    tmp = out.with_name(f".{out.name}.new")
+    try:
+        tmp.write_text(heads[0] + "".join(cells_txt) + "}\n")
+        read(tmp)
+        os.replace(tmp, out)
+    finally:
+        tmp.unlink(missing_ok=True)
     return out
 
 
-def leakage_by_when(cell: Group, scale_power: float) -> dict[str, float]:
-    """The `leakage_power` groups of a written cell: when -> watts."""
+def leakage_by_when(cell: Group, scale_power: float, source: Path | str = "") -> dict[str, float]:
+    """The `leakage_power` groups of a cell: when -> watts. Errors name `source` (the file), the cell
+    and the attribute."""
+    where = f"{source}: cell {_plain(cell.args[0]) if cell.args else '?'}".lstrip(": ")
     out = {}
-    for g in cell.get_groups("leakage_power"):
-        w, v = _attr(g, "when"), _attr(g, "value")
-        if w is None or v is None:
-            raise LibertyError(f"cell {cell.args}: a leakage_power group lacks when or value")
-        out[_plain(w)] = float(v) * scale_power
+    for k, g in enumerate(cell.get_groups("leakage_power")):
+        w = attribute(g, "when")
+        if w is None:
+            raise LibertyError(f"{where}: leakage_power group {k + 1} has no when")
+        w = _plain(w)
+        if w in out:
+            raise LibertyError(f"{where}: two leakage_power groups when {w}")
+        out[w] = number(g, "value", f"{where}: leakage_power when {w}") * scale_power
     return out

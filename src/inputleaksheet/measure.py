@@ -85,6 +85,32 @@ def tail(t, y, hold_start: float, hold_stop: float, rel: float, ref: float | Non
     return Tail(m, agree, remaining, agree <= rel and remaining <= rel)
 
 
+@dataclass
+class Settling:
+    power: Tail             # the rule on the power, relative to its own tail
+    node: str | None        # the node whose drift is largest against VDD (None: no node saved)
+    node_tail: Tail | None  # the rule on that node, relative to VDD
+    settled: bool           # the power and every node settled
+
+
+def settling(t, power, nodes: dict, hold_start: float, hold_stop: float, rel: float, vdd: float) -> Settling:
+    """The settling rule on a hold: the power, and every node voltage with its drift measured against VDD.
+
+    A node drifting while the power stays flat is not settled (second review, finding 11: a stack node
+    of sg13g2_dlhq_1 moves for tens of microseconds after the power has plateaued). The node reported
+    is the one with the largest of its two figures (tenths agree, drift to come).
+    """
+    p = tail(t, power, hold_start, hold_stop, rel)
+    worst_name, worst = None, None
+    ok = p.settled
+    for name, v in nodes.items():
+        nt = tail(t, v, hold_start, hold_stop, rel, ref=vdd)
+        ok &= nt.settled
+        if worst is None or max(nt.agree, nt.remaining) > max(worst.agree, worst.remaining):
+            worst_name, worst = name, nt
+    return Settling(p, worst_name, worst, ok)
+
+
 # ---------------------------------------------------------------- leakage of a state
 
 def state_power(vdd: float, i_vdd: float, pins: dict[str, tuple[float, float]]) -> float:

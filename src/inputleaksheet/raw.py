@@ -2,7 +2,8 @@
 
 A raw file holds one or more plots, each a header (Title, Date, Plotname, Flags, No. Variables,
 No. Points, Variables, Binary:) and nvars x npoints doubles (real) or complex pairs. A short, long or
-garbled file is an error, never a partial result.
+garbled file is an error, never a partial result. So is a value that is not finite, and, for a
+transient deck, a time vector that does not start at 0, rise strictly and end at the deck's stop time.
 """
 from __future__ import annotations
 
@@ -122,8 +123,36 @@ def read_raw(path: str | Path) -> list[Plot]:
     return plots
 
 
-def check_raw(path: str | Path, needs: list[str], plots: int | None = None) -> list[Plot]:
-    """Read a raw file and require every vector in `needs` in every plot (and the plot count)."""
+# The end of a transient's time vector must meet the deck's stop time within this fraction of it.
+TSTOP_REL = 1e-9
+
+
+def check_time(path: str | Path, plot: Plot, tstop: float) -> None:
+    """A transient plot's time vector: starts at 0 s, rises strictly, ends at tstop (within TSTOP_REL).
+
+    A data block of zeros under an intact header fails here: its time neither rises nor ends at tstop.
+    """
+    if "time" not in plot or plot.complex:
+        raise RawError(f"{path}: plot {plot.name!r} has no real time vector")
+    t = plot["time"]
+    if t[0] != 0.0:
+        raise RawError(f"{path}: plot {plot.name!r}: time starts at {t[0]:.9g} s, not 0 s")
+    steps = np.diff(t)
+    if len(steps) and not np.all(steps > 0):
+        k = int(np.argmin(steps > 0))
+        raise RawError(f"{path}: plot {plot.name!r}: time does not rise strictly: point {k + 1} at "
+                       f"{t[k + 1]:.9g} s follows {t[k]:.9g} s")
+    if abs(t[-1] - tstop) > TSTOP_REL * tstop:
+        raise RawError(f"{path}: plot {plot.name!r}: time ends at {t[-1]:.12g} s, not at the stop time "
+                       f"{tstop:.12g} s (within {TSTOP_REL:g} of it)")
+
+
+def check_raw(path: str | Path, needs: list[str], plots: int | None = None,
+              tstop: float | None = None) -> list[Plot]:
+    """Read a raw file and require every vector in `needs` in every plot (and the plot count).
+
+    With tstop (a transient deck's stop time, s), every plot's time vector is checked by check_time.
+    """
     ps = read_raw(path)
     if plots is not None and len(ps) != plots:
         raise RawError(f"{path}: {len(ps)} plots, {plots} expected")
@@ -131,4 +160,6 @@ def check_raw(path: str | Path, needs: list[str], plots: int | None = None) -> l
         missing = [n for n in needs if n not in p]
         if missing:
             raise RawError(f"{path}: plot {p.name!r} lacks {', '.join(missing)}")
+        if tstop is not None:
+            check_time(path, p, tstop)
     return ps

@@ -3,9 +3,16 @@
 A deck's key is sha256 of its text, of every file it reads (the cell netlist, cornerMOSlv.lib and the
 model files its section includes, .spiceinit, the OSDI binaries) and of `ngspice -v`. Each attempt has
 its own folder build/runs/<key>.<unique>/ and holds a lock on its key. A run that exits non-zero,
-prints an error, lacks a vector or leaves a short or garbled raw file fails with its folder's path and
-is never cached. A good raw file is published into build/cache/<key>.raw by an exclusive link; a cache
-hit is read back and checked, and a garbled entry is evicted and run again.
+prints an error, lacks a vector or leaves a short, garbled or bad raw file (raw.check_raw: values not
+finite; a transient's time not from 0 to the deck's stop time, rising strictly) fails with its
+folder's path, keeps its folder and is never cached. A good raw file is published into
+build/cache/<key>.raw by an exclusive link, and then its run folder is removed; a cache hit is read
+back and checked the same way, and a bad entry is evicted and run again.
+
+Each ngspice process is started in its own session (process group) and tracked by its process id.
+An interrupt (Ctrl-C) during Runner.map starts no more decks, ends every ngspice process the runner
+started, waits for the pool, and then raises KeyboardInterrupt to the caller. Publishing is one link,
+so the cache never holds a partial entry.
 """
 from __future__ import annotations
 
@@ -14,11 +21,13 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
 import threading
 from concurrent.futures import Executor, ThreadPoolExecutor
+from concurrent.futures import wait as wait_futures
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -30,6 +39,15 @@ from . import raw as rawmod
 HANG_GUARD_S = 1800
 
 RAW_NAME = "out.raw"
+
+# The deck templates set ngspice's strict_errorhandling before the circuit is parsed: `pre_set
+# strict_errorhandling` in .control. Run with ngspice 45 (test_run.py, test_strict_errorhandling_*):
+# on a device line naming an unknown model it prints "ERROR: fatal error in ngspice, exit(1)" and
+# exits 1 at parse, before .control runs; without it, or with a plain `set` in .control (which runs
+# after parsing), it prints "Simulation interrupted due to error!" and goes on to the batch-mode
+# check. On a B-source expression out of range (ln of -2 V) it exits 1 at the first evaluation error
+# instead of stepping gmin and sources first. An unknown .control command is no error to it: the run
+# exits 0, so the log check below stays as a second net.
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|doAnalyses:|timestep too small|singular matrix"
                          r"|no convergence|gmin stepping failed|source stepping failed"
                          r"|no such command|nodeset on non-existent node", re.I)
@@ -39,6 +57,10 @@ class RunError(Exception):
     """An ngspice run that failed; the message names its folder."""
 
 
+class Interrupted(RunError):
+    """A deck not started, or ended, because its runner was interrupted."""
+
+
 @dataclass
 class Deck:
     text: str
@@ -46,6 +68,7 @@ class Deck:
     needs: list[str]                   # vectors the raw file must hold
     files: list[Path] = field(default_factory=list)   # every file the deck reads, besides the kit's
     plots: int | None = 1
+    tstop: float | None = None         # a transient's stop time (s) as the deck prints it; None for .op
 
 
 def cores() -> int:
@@ -77,6 +100,7 @@ class Runner:
         self.build = Path(build)
         self.section = section
         self.jobs = jobs or cores()
+        self._own_executor = executor is None
         self.executor = executor or ThreadPoolExecutor(max_workers=self.jobs)
         self.ngspice = ngspice
         self.quiet = quiet
@@ -89,6 +113,9 @@ class Runner:
                             + [kit.spiceinit] + kitmod.osdi_files(kit))
         self._digest_cache: dict[Path, str] = {}
         self._lock = threading.Lock()
+        self._stop = threading.Event()           # set by interrupt(): no more decks start
+        self._live: dict[int, subprocess.Popen] = {}   # pid -> ngspice process still running
+        self._started: list[int] = []            # pid of every ngspice process started, in order
         self.done = 0
         self.total = 0
         self.fresh = 0
@@ -129,25 +156,65 @@ class Runner:
         if not self.quiet:
             print(line, file=sys.stderr, flush=True)
 
+    # -- processes
+    def pids(self) -> list[int]:
+        """Process ids of every ngspice process this runner started, in the order started."""
+        with self._lock:
+            return list(self._started)
+
+    def _end(self, proc: subprocess.Popen) -> None:
+        """End an ngspice process and its process group by its id (SIGKILL); one already gone is skipped."""
+        if proc.poll() is not None:
+            return
+        try:
+            os.killpg(proc.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+    def interrupt(self, futures=()) -> None:
+        """Start no more decks, end every ngspice process still running, cancel the futures not
+        started and wait for the others. The runner starts no deck after this."""
+        with self._lock:
+            self._stop.set()
+            live = list(self._live.values())
+        for f in futures:
+            f.cancel()
+        for proc in live:
+            self._end(proc)
+        while True:
+            try:
+                wait_futures(list(futures))
+                break
+            except KeyboardInterrupt:          # a second Ctrl-C: end what runs again, keep waiting
+                with self._lock:
+                    live = list(self._live.values())
+                for proc in live:
+                    self._end(proc)
+        if self._own_executor:
+            self.executor.shutdown(wait=True, cancel_futures=True)
+
     # -- one deck
     def run(self, deck: Deck) -> list[rawmod.Plot]:
+        if self._stop.is_set():
+            raise Interrupted(f"{deck.label}: not started: the run was interrupted")
         key = self.key(deck)
         cached = self.cache / f"{key}.raw"
         with open(self.runs / f"{key}.lock", "w") as lockf:
             fcntl.flock(lockf, fcntl.LOCK_EX)
             if cached.exists():
                 try:
-                    plots = rawmod.check_raw(cached, deck.needs, deck.plots)
+                    plots = rawmod.check_raw(cached, deck.needs, deck.plots, deck.tstop)
                     self._progress(deck.label, "cached")
                     return plots
                 except rawmod.RawError:
-                    cached.unlink()            # garbled entry: evict and run again
+                    cached.unlink()            # bad entry: evict and run again
             folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=self.runs))
             plots = self._attempt(deck, folder)
             try:
                 os.link(folder / RAW_NAME, cached)
             except FileExistsError:
                 pass                            # the first writer wins
+            shutil.rmtree(folder)               # published: the cache entry holds the raw file
             self.fresh += 1
             self._progress(deck.label, "run")
             return plots
@@ -156,12 +223,31 @@ class Runner:
         (folder / "deck.sp").write_text(deck.text)
         shutil.copy(self.kit.spiceinit, folder / ".spiceinit")
         log = folder / "run.log"
-        try:
-            with open(log, "w") as lf:
-                proc = subprocess.run([self.ngspice, "-b", "deck.sp"], cwd=folder, env=self.kit.env(),
-                                      stdout=lf, stderr=subprocess.STDOUT, timeout=HANG_GUARD_S)
-        except subprocess.TimeoutExpired as e:
-            raise RunError(f"{deck.label}: ngspice ran past the hang guard ({HANG_GUARD_S} s): {folder}") from e
+        with open(log, "w") as lf:
+            with self._lock:                   # no process starts once interrupt() has taken the lock
+                if self._stop.is_set():
+                    shutil.rmtree(folder)      # nothing ran in it
+                    raise Interrupted(f"{deck.label}: not started: the run was interrupted")
+                proc = subprocess.Popen([self.ngspice, "-b", "deck.sp"], cwd=folder, env=self.kit.env(),
+                                        stdout=lf, stderr=subprocess.STDOUT, start_new_session=True)
+                self._live[proc.pid] = proc
+                self._started.append(proc.pid)
+            try:
+                proc.wait(timeout=HANG_GUARD_S)
+            except subprocess.TimeoutExpired as e:
+                self._end(proc)
+                proc.wait()
+                raise RunError(f"{deck.label}: ngspice ran past the hang guard ({HANG_GUARD_S} s): "
+                               f"{folder}") from e
+            except BaseException:              # an interrupt in the thread that waits: end the process
+                self._end(proc)
+                proc.wait()
+                raise
+            finally:
+                with self._lock:
+                    self._live.pop(proc.pid, None)
+        if self._stop.is_set():
+            raise Interrupted(f"{deck.label}: ended by an interrupt (exit {proc.returncode}): {folder}")
         text = log.read_text(errors="replace")
         if proc.returncode != 0:
             raise RunError(f"{deck.label}: ngspice exited {proc.returncode}: {folder}\n"
@@ -170,21 +256,31 @@ class Runner:
         if errs:
             raise RunError(f"{deck.label}: ngspice printed an error: {folder}\n" + "\n".join(errs[:10]))
         try:
-            return rawmod.check_raw(folder / RAW_NAME, deck.needs, deck.plots)
+            return rawmod.check_raw(folder / RAW_NAME, deck.needs, deck.plots, deck.tstop)
         except rawmod.RawError as e:
             raise RunError(f"{deck.label}: {e}: {folder}") from e
 
     # -- many
     def map(self, fn, items):
-        """fn(item) for each item on the pool; results in order; the first failure is raised."""
-        futures = [self.executor.submit(fn, it) for it in items]
-        results, first = [], None
-        for f in futures:
-            try:
-                results.append(f.result())
-            except Exception as e:     # collect, then raise the first, after all have finished
-                results.append(None)
-                first = first or e
+        """fn(item) for each item on the pool; results in order; the first failure is raised.
+
+        KeyboardInterrupt in the calling thread: interrupt() (no more decks start, every ngspice
+        process still running is ended, the pool stops), then KeyboardInterrupt is raised again.
+        """
+        futures = []
+        try:
+            for it in items:
+                futures.append(self.executor.submit(fn, it))
+            results, first = [], None
+            for f in futures:
+                try:
+                    results.append(f.result())
+                except Exception as e:     # collect, then raise the first, after all have finished
+                    results.append(None)
+                    first = first or e
+        except KeyboardInterrupt:
+            self.interrupt(futures)
+            raise
         if first is not None:
             raise first
         return results

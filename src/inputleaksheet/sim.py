@@ -34,8 +34,9 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
     """A state's sequence, then a hold doubled until the power and every saved node have settled.
 
     The first hold is decks.FIRST_HOLD_S (at least b.min_hold_s); each of at most b.max_doublings
-    doublings is a new deck. Settled: the settling rule of measure.tail on the power, relative to its
-    own tail, and on every node voltage the deck saves, relative to VDD.
+    doublings is a new deck. Settled: measure.settling, the rule of spec/bounds.toml [settle] on the
+    power, relative to its own tail, and on every node voltage the deck saves but the inputs, relative
+    to VDD.
     """
     hold = decks.FIRST_HOLD_S if first_hold_s is None else first_hold_s
     if hold < b.min_hold_s:
@@ -59,17 +60,14 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
         vpin = {p: b_ * corner.vdd for p, b_ in zip(cf.inputs, state.vector)}
         power = measure.state_power(corner.vdd, i_vdd, {p: (vpin[p], i_pins[p]) for p in cf.inputs})
         start, stop = info["hold_start"], info["tstop"]
-        tl = measure.tail(t, power, start, stop, b.tenths_agree_rel)
-        node_vectors = decks.settle_nodes(cf, sub)
-        worst_name, worst = None, None
-        for name, vec in node_vectors.items():
-            nt = measure.tail(t, plot[vec], start, stop, b.tenths_agree_rel, ref=corner.vdd)
-            if worst is None or max(nt.agree, nt.remaining) > max(worst.agree, worst.remaining):
-                worst_name, worst = name, nt
+        vecs = decks.settle_nodes(cf, sub)
+        rule = measure.settling(t, power, {n: plot[v] for n, v in vecs.items()}, start, stop,
+                                b.tenths_agree_rel, corner.vdd)
+        tl, worst = rule.power, rule.node_tail
         history.append({"hold_s": hold, "key": key, "agree": tl.agree, "remaining": tl.remaining,
-                        "node": worst_name, "node_agree": worst.agree, "node_remaining": worst.remaining,
-                        "node_V": float(plot[node_vectors[worst_name]][-1])})
-        if tl.settled and worst.settled:
+                        "node": rule.node, "node_agree": worst.agree, "node_remaining": worst.remaining,
+                        "node_V": float(plot[vecs[rule.node]][-1])})
+        if rule.settled:
             t0 = stop - (stop - start) / 10
             nodes = {p.lower(): _final(plot, f"v({decks.node(p)})") for p in cf.ports}
             nodes.update({f"x1.{n}": _final(plot, f"v(x1.{n})") for n in sub.internal_nets})

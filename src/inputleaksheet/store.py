@@ -3,6 +3,7 @@ that made it."""
 from __future__ import annotations
 
 import json
+import math
 import os
 from pathlib import Path
 
@@ -19,30 +20,139 @@ def path(build: Path, corner: str, cell: str) -> Path:
 
 def save(build: Path, record: dict) -> Path:
     p = path(build, record["corner"], record["cell"])
+    try:
+        text = json.dumps({"schema": SCHEMA, **record}, indent=1, sort_keys=True, allow_nan=False)
+    except ValueError as e:
+        raise StoreError(f"{p}: cell {record['cell']}: a number that is not finite ({e}); nothing written") from e
     p.parent.mkdir(parents=True, exist_ok=True)
     tmp = p.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps({"schema": SCHEMA, **record}, indent=1, sort_keys=True))
+    tmp.write_text(text)
     os.replace(tmp, p)
     return p
 
 
 REQUIRED = ("cell", "corner", "process", "vdd_V", "temp_C", "area_um2", "inputs", "outputs", "states", "pins")
+# Of each state: read by lib, states and check.
+STATE_NUMBERS = ("leakage_power_W", "i_vdd_A")
+SETTLE_NUMBERS = ("power_W", "i_vdd_A", "hold_s")
+# Of each input pin: read by lib.
+PIN_NUMBERS = ("capacitance_F", "rise_capacitance_F", "fall_capacitance_F")
+PIN_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+# Of each state, written by sim and read by `states` (pins_A) and the check report (bank_key); judged
+# when present, and required by the readers that name them in `need`.
+STATE_OPTIONAL = ("pins_A", "bank_key")
 
 
-def load(build: Path, corner: str, cell: str) -> dict:
-    p = path(build, corner, cell)
-    try:
-        rec = json.loads(p.read_text())
-    except FileNotFoundError as e:
-        raise StoreError(f"no results for {cell} at {corner}: {p} is missing (run `inputleaksheet sim`)") from e
-    except json.JSONDecodeError as e:
-        raise StoreError(f"{p} is garbled: {e}") from e
+def _finite(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def _names(v) -> bool:
+    return isinstance(v, list) and all(isinstance(x, str) and x for x in v) and len(set(v)) == len(v)
+
+
+def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -> dict:
+    """The shape of a record: every field a reader reads, with its type. StoreError names the file, the
+    cell, the state and the key."""
     if not isinstance(rec, dict):
         raise StoreError(f"{p} is garbled: not a record")
     missing = [k for k in REQUIRED if k not in rec]
     if missing or rec.get("schema") != SCHEMA:
         raise StoreError(f"{p} lacks {', '.join(missing) or 'the schema ' + str(SCHEMA)}")
+
+    def bad(what: str, key: str, v, want: str):
+        raise StoreError(f"{p}: cell {cell}{what}: {key} is {json.dumps(v, default=str)[:60]}, not {want}")
+
+    if rec["cell"] != cell:
+        bad("", "cell", rec["cell"], f"{cell} (the file's name)")
+    if rec["corner"] != corner:
+        bad("", "corner", rec["corner"], f"{corner} (the folder's name)")
+    if not isinstance(rec["process"], str) or not rec["process"]:
+        bad("", "process", rec["process"], "a process name")
+    for k in ("vdd_V", "area_um2"):
+        if not (_finite(rec[k]) and rec[k] > 0):
+            bad("", k, rec[k], "a finite number above 0")
+    if not _finite(rec["temp_C"]):
+        bad("", "temp_C", rec["temp_C"], "a finite number")
+    for k in ("inputs", "outputs"):
+        if not _names(rec[k]) or not rec[k]:
+            bad("", k, rec[k], "a list of distinct pin names")
+    inputs = rec["inputs"]
+    states = rec["states"]
+    if not isinstance(states, list) or not states:
+        bad("", "states", states, "a list of states")
+    seen = set()
+    for i, s in enumerate(states):
+        if not isinstance(s, dict):
+            bad(f", state {i}", "the state", s, "a record")
+        when = s.get("when")
+        if not isinstance(when, str) or not when:
+            bad(f", state {i}", "when", when, "a `when` string")
+        if when in seen:
+            bad(f", state {i} ({when})", "when", when, "a state of its own (it appears twice)")
+        seen.add(when)
+        at = f", state {i} ({when})"
+        lacks = [k for k in STATE_NUMBERS + ("settle",) + tuple(need) if k not in s]
+        if lacks:
+            raise StoreError(f"{p}: cell {cell}{at}: lacks {', '.join(lacks)}")
+        for k in STATE_NUMBERS:
+            if not _finite(s[k]):
+                bad(at, k, s[k], "a finite number")
+        st = s["settle"]
+        if not isinstance(st, dict):
+            bad(at, "settle", st, "a record")
+        lacks = [k for k in SETTLE_NUMBERS if k not in st]
+        if lacks:
+            raise StoreError(f"{p}: cell {cell}{at}: settle lacks {', '.join(lacks)}")
+        for k in SETTLE_NUMBERS:
+            if not _finite(st[k]):
+                bad(at, f"settle.{k}", st[k], "a finite number")
+        if not st["hold_s"] > 0:
+            bad(at, "settle.hold_s", st["hold_s"], "a hold above 0 s")
+        if "pins_A" in s:
+            pa = s["pins_A"]
+            if not isinstance(pa, dict) or sorted(pa) != sorted(inputs):
+                bad(at, "pins_A", pa, f"a current for each input ({', '.join(inputs)})")
+            for k, v in pa.items():
+                if not _finite(v):
+                    bad(at, f"pins_A.{k}", v, "a finite number")
+        if "bank_key" in s and not (isinstance(s["bank_key"], str) and s["bank_key"]):
+            bad(at, "bank_key", s["bank_key"], "a deck key")
+    pins = rec["pins"]
+    if not isinstance(pins, dict):
+        bad("", "pins", pins, "a record of input pins")
+    for pin in inputs:
+        if pin not in pins:
+            raise StoreError(f"{p}: cell {cell}: pins lacks input {pin}")
+        c = pins[pin]
+        at = f", pin {pin}"
+        if not isinstance(c, dict):
+            bad(at, "the pin", c, "a record")
+        lacks = [k for k in PIN_NUMBERS + PIN_RANGES if k not in c]
+        if lacks:
+            raise StoreError(f"{p}: cell {cell}{at}: lacks {', '.join(lacks)}")
+        for k in PIN_NUMBERS:
+            if not _finite(c[k]):
+                bad(at, k, c[k], "a finite number")
+        for k in PIN_RANGES:
+            r = c[k]
+            if not (isinstance(r, list) and len(r) == 2 and all(_finite(x) for x in r) and r[0] <= r[1]):
+                bad(at, k, r, "a range [low, high] of finite numbers")
     return rec
+
+
+def load(build: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -> dict:
+    """A record, its shape judged by validate; `need`: state keys of STATE_OPTIONAL the caller reads."""
+    p = path(build, corner, cell)
+    try:
+        rec = json.loads(p.read_text())
+    except FileNotFoundError as e:
+        raise StoreError(f"no results for {cell} at {corner}: {p} is missing (run `inputleaksheet sim`)") from e
+    except OSError as e:
+        raise StoreError(f"cannot read {p}: {e}") from e
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise StoreError(f"{p} is garbled: {e}") from e
+    return validate(rec, p, corner, cell, need)
 
 
 def corners(build: Path) -> list[str]:

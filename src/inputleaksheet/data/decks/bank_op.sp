@@ -6,6 +6,7 @@
 .options gmin=1e-15 abstol=1e-15 reltol=1e-4
 {instances}
 .control
+pre_set strict_errorhandling
 set num_threads=1
 set filetype=binary
 op

@@ -9,6 +9,7 @@ VSS vss 0 0
 {sources}
 X1 {nodes} {cell}
 .control
+pre_set strict_errorhandling
 set num_threads=1
 set filetype=binary
 save {saves}

@@ -1,0 +1,438 @@
+"""The command line, run as a user runs it: `python -m inputleaksheet ...` from the project root.
+
+Every failure ends with one line `COMMAND: FAIL: reason` on stderr and exit 1, never a traceback, and
+leaves nothing wrong in the build folder; a closed pipe on stdout ends quietly. The records are the
+hand-made ones of tests/cases (cli_results_*.json: results_*.json with the bank deck key and the gate
+currents that sim writes); each broken input is its own file tests/cases/cli_*.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORNER = "tt_1p20V_25C"
+CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
+STATES = {"sg13g2_dlhq_1": 6, "sg13g2_dfrbp_1": 12}
+
+
+def ils(build: Path, *args: str, cwd: Path = ROOT, env: dict | None = None, timeout: float = 300):
+    return subprocess.run([sys.executable, "-m", "inputleaksheet", "--build", str(build), *args], cwd=cwd,
+                          capture_output=True, text=True, timeout=timeout,
+                          env={**os.environ, "PDK": "ihp-sg13g2", **(env or {})})
+
+
+def fails(out, line: str) -> None:
+    """Exit 1, stderr the one line given, no traceback anywhere."""
+    text = out.stdout + out.stderr
+    assert out.returncode == 1, text
+    assert "Traceback" not in text, text
+    assert out.stderr.splitlines() == [line], text
+
+
+def records(build: Path, **swap: str) -> Path:
+    """A build folder holding the two good records; swap={cell: case file} puts a case in a cell's place."""
+    d = build / "results" / CORNER
+    d.mkdir(parents=True, exist_ok=True)
+    for cell in CELLS:
+        shutil.copy(CASES / swap.get(cell, f"cli_results_{cell}.json"), d / f"{cell}.json")
+    return build
+
+
+def tree(folder: Path) -> dict[str, bytes | None]:
+    """Every file and folder under folder, with the bytes of each file."""
+    return {str(p.relative_to(folder)): (p.read_bytes() if p.is_file() else None)
+            for p in sorted(folder.rglob("*"))} if folder.exists() else {}
+
+
+def report(build: Path) -> str:
+    return (build / "reports" / f"check_{CORNER}.md").read_text()
+
+
+# ---------------------------------------------------------------- what works
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_states_prints_one_row_per_state(tmp_path, cell):
+    out = ils(records(tmp_path / "build"), "states", cell)
+    assert out.returncode == 0 and out.stderr == "", out.stderr
+    lines = out.stdout.splitlines()
+    assert lines[0].startswith(f"{cell} at {CORNER}: {STATES[cell]} states; currents into the cell; bank deck ")
+    assert len(lines[0].rsplit(" ", 1)[1]) == 12
+    assert lines[1].split()[:5] == ["when", "P", "(pW)", "I(VDD)", "(pA)"]
+    assert len(lines) == 2 + STATES[cell]
+    rec = json.loads((CASES / f"cli_results_{cell}.json").read_text())
+    for ln, s in zip(lines[2:], rec["states"]):         # when, P (pW), I(VDD) (pA), then I(pin) (pA) by input
+        assert ln.split() == [s["when"], f"{s['leakage_power_W'] * 1e12:.2f}", f"{s['i_vdd_A'] * 1e12:.2f}"] + [
+            f"{s['pins_A'][p] * 1e12:.3f}" for p in rec["inputs"]]
+
+
+def test_lib_then_check_passes_and_reports(tmp_path):
+    build = records(tmp_path / "build")
+    out = ils(build, "lib")
+    assert out.returncode == 0 and out.stderr == "", out.stderr
+    assert out.stdout.splitlines() == [f"wrote {build / 'lib' / CORNER / c}.lib" for c in sorted(CELLS)]
+    assert sorted(p.name for p in (build / "lib").iterdir()) == [CORNER]
+    out = ils(build, "check")
+    assert out.returncode == 0 and out.stderr == "", out.stdout + out.stderr
+    lines = out.stdout.splitlines()
+    assert lines[0] == f"wrote {build / 'reports' / f'check_{CORNER}.md'}"
+    assert [ln.split(":")[0] for ln in lines[1:]] == [f"{c} {CORNER}" for c in
+                                                      ("op-vs-tran", "kit-leakage", "kit-capacitance")] + ["check"]
+    assert lines[-1] == "check: PASS"
+    text = report(build)
+    assert f"Made from {build / 'results' / CORNER} (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks " in text
+    assert f"the Liberty files in {build / 'lib' / CORNER}." in text
+
+
+# ---------------------------------------------------------------- a closed pipe
+
+def test_states_into_head_ends_quietly(tmp_path):
+    build = records(tmp_path / "build")
+    rc = tmp_path / "rc"
+    out = subprocess.run(["bash", "-c", f'"$0" -m inputleaksheet --build "$1" states sg13g2_dfrbp_1 | head -3; '
+                                        f'echo "${{PIPESTATUS[0]}}" > "$2"', sys.executable, str(build), str(rc)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "PDK": "ihp-sg13g2"})
+    assert out.stderr == ""
+    assert len(out.stdout.splitlines()) == 3
+    assert rc.read_text().strip() in ("0", "141")
+
+
+def test_states_into_a_closed_pipe_exits_141_with_nothing_on_stderr(tmp_path):
+    build = records(tmp_path / "build")
+    r, w = os.pipe()
+    os.close(r)                                        # the reader is gone before the first write
+    try:
+        p = subprocess.run([sys.executable, "-m", "inputleaksheet", "--build", str(build), "states",
+                            "sg13g2_dfrbp_1"], cwd=ROOT, stdout=w, stderr=subprocess.PIPE, text=True, timeout=120,
+                           env={**os.environ, "PDK": "ihp-sg13g2"})
+    finally:
+        os.close(w)
+    assert p.stderr == ""
+    assert p.returncode == 141
+
+
+# ---------------------------------------------------------------- broken results records
+
+def _rec(build: Path, cell: str) -> Path:
+    return build / "results" / CORNER / f"{cell}.json"
+
+
+LEAK_ABC = ("sg13g2_dlhq_1", "cli_leakage_abc_sg13g2_dlhq_1.json",
+            'cell sg13g2_dlhq_1, state 2 (!D&GATE&!Q): leakage_power_W is "abc", not a finite number')
+NO_PINS_A = ("sg13g2_dfrbp_1", "cli_no_pins_A_sg13g2_dfrbp_1.json",
+             "cell sg13g2_dfrbp_1, state 5 (!CLK&D&RESET_B&Q&!Q_N): lacks pins_A")
+NO_PIN_GATE = ("sg13g2_dlhq_1", "cli_no_pin_GATE_sg13g2_dlhq_1.json", "cell sg13g2_dlhq_1: pins lacks input GATE")
+
+
+@pytest.mark.parametrize("cell,case,says", [LEAK_ABC, NO_PINS_A, NO_PIN_GATE], ids=["leakage-abc", "no-pins_A",
+                                                                                  "no-pin-GATE"])
+def test_states_on_a_broken_record_fails(tmp_path, cell, case, says):
+    build = records(tmp_path / "build", **{cell: case})
+    before = tree(build)
+    fails(ils(build, "states", cell), f"states: FAIL: {_rec(build, cell)}: {says}")
+    assert tree(build) == before
+
+
+@pytest.mark.parametrize("cell,case,says", [LEAK_ABC, NO_PIN_GATE], ids=["leakage-abc", "no-pin-GATE"])
+def test_lib_on_a_broken_record_fails_and_writes_nothing(tmp_path, cell, case, says):
+    build = records(tmp_path / "build", **{cell: case})
+    fails(ils(build, "lib"), f"lib: FAIL: {_rec(build, cell)}: {says}")
+    assert not (build / "lib").exists() or tree(build / "lib") == {}
+
+
+@pytest.mark.parametrize("cell,case,says", [LEAK_ABC, NO_PIN_GATE], ids=["leakage-abc", "no-pin-GATE"])
+def test_check_on_a_broken_record_fails_and_reports_fail(tmp_path, cell, case, says):
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    shutil.copy(CASES / case, _rec(build, cell))
+    fails(ils(build, "check"), f"check: FAIL: {CORNER} cannot run: {_rec(build, cell)}: {says}")
+    text = report(build)
+    assert f"| all | FAIL | {CORNER} cannot run: {_rec(build, cell)}: {says} |" in text
+    assert "PASS" not in text
+    assert f"Made from {build / 'results' / CORNER} (" in text
+
+
+def test_check_on_a_written_value_that_is_not_a_number_fails(tmp_path):
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    lib = build / "lib" / CORNER / "sg13g2_dlhq_1.lib"
+    shutil.copy(CASES / "cli_value_abc_sg13g2_dlhq_1.lib", lib)
+    fails(ils(build, "check"), f"check: FAIL: {CORNER} cannot run: {lib}: cell sg13g2_dlhq_1: "
+                               f"leakage_power when !D&GATE&!Q: value 'abc' is not a number")
+    assert "PASS" not in report(build)
+
+
+def test_states_of_a_cell_without_results_fails(tmp_path):
+    build = records(tmp_path / "build")
+    fails(ils(build, "states", "sg13g2_dfrbq_1"),
+          f"states: FAIL: no results for sg13g2_dfrbq_1 at {CORNER}: {_rec(build, 'sg13g2_dfrbq_1')} is missing "
+          f"(run `inputleaksheet sim`)")
+
+
+@pytest.mark.parametrize("cmd,says", [
+    (["states", "sg13g2_dlhq_1"], "states: FAIL: no results in {results} (run `inputleaksheet sim`)"),
+    (["lib"], "lib: FAIL: no results in {results} (run `inputleaksheet sim` first)"),
+    (["check"], "check: FAIL: no results to check in {results} (run `inputleaksheet sim`)"),
+], ids=["states", "lib", "check"])
+def test_a_build_without_results_fails(tmp_path, cmd, says):
+    build = tmp_path / "build"
+    fails(ils(build, *cmd), says.format(results=build / "results"))
+    assert not build.exists()
+
+
+def test_lib_on_a_record_of_a_cell_not_in_the_cells_file_fails(tmp_path):
+    build = records(tmp_path / "build")
+    shutil.copy(CASES / "cli_not_in_cells_sg13g2_dfrbq_1.json", _rec(build, "sg13g2_dfrbq_1"))
+    fails(ils(build, "lib"), f"lib: FAIL: {_rec(build, 'sg13g2_dfrbq_1')}: cell sg13g2_dfrbq_1 is not in the "
+                             f"cells file")
+    assert not (build / "lib").exists()
+
+
+# ---------------------------------------------------------------- lib: all files of a corner or none
+
+def test_lib_that_fails_leaves_the_corners_old_files(tmp_path):
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    before = tree(build / "lib")
+    assert sorted(before) == [CORNER, f"{CORNER}/sg13g2_dfrbp_1.lib", f"{CORNER}/sg13g2_dlhq_1.lib"]
+    # sg13g2_dfrbp_1 (first in order) is good; sg13g2_dlhq_1's record lacks GATE, which the cell has
+    shutil.copy(CASES / "cli_inputs_lack_GATE_sg13g2_dlhq_1.json", _rec(build, "sg13g2_dlhq_1"))
+    fails(ils(build, "lib"), "lib: FAIL: sg13g2_dlhq_1: no capacitance for input GATE in the results")
+    assert tree(build / "lib") == before
+
+
+def test_lib_replaces_the_corners_folder(tmp_path):
+    build = records(tmp_path / "build")
+    stale = build / "lib" / CORNER / "sg13g2_dfrbq_1.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("library (stale) {\n}\n")
+    assert ils(build, "lib").returncode == 0
+    assert sorted(tree(build / "lib")) == [CORNER, f"{CORNER}/sg13g2_dfrbp_1.lib", f"{CORNER}/sg13g2_dlhq_1.lib"]
+
+
+def test_lib_of_a_corner_without_results_fails(tmp_path):
+    build = records(tmp_path / "build")
+    fails(ils(build, "lib", "--corner", "tt_9V_25C"),
+          f"lib: FAIL: no results for corner tt_9V_25C in {build / 'results'}; have: {CORNER}")
+    assert not (build / "lib").exists()
+
+
+# ---------------------------------------------------------------- sim arguments, judged before any run
+
+@pytest.mark.parametrize("args,says", [
+    (["-j", "0"], "-j 0: the number of ngspice workers must be 1 or more"),
+    (["-j", "-1"], "-j -1: the number of ngspice workers must be 1 or more"),
+    (["--vdd", "0"], "--vdd 0 V: the supply must be a finite voltage above 0 V"),
+    (["--vdd", "-1"], "--vdd -1 V: the supply must be a finite voltage above 0 V"),
+    (["--temp", "nan"], "--temp nan C: the temperature must be finite and above -273.15 C"),
+    (["--cells", ""], "--cells '' names no cell"),
+    (["--cells", "sg13g2_dlhq_1,sg13g2_dlhq_1"], "--cells 'sg13g2_dlhq_1,sg13g2_dlhq_1' names sg13g2_dlhq_1 twice"),
+    (["--cells", "sg13g2_dfrbq_1"], "--cells: sg13g2_dfrbq_1 not in the cells file; "
+                                    "cells: sg13g2_dlhq_1, sg13g2_dfrbp_1"),
+], ids=["j0", "j-1", "vdd0", "vdd-1", "temp-nan", "cells-empty", "cell-twice", "cell-unknown"])
+def test_sim_with_an_argument_it_cannot_use_fails_before_any_run(tmp_path, args, says):
+    base = {"--corner": "mos_tt", "--temp": "25", "--cells": "sg13g2_dlhq_1"}
+    given = dict(zip(args[::2], args[1::2]))
+    argv = [x for k, v in {**base, **given}.items() for x in (k, v)]
+    fails(ils(tmp_path / "build", "sim", *argv), f"sim: FAIL: {says}")
+    assert not (tmp_path / "build").exists()
+
+
+def test_sim_without_ngspice_fails(tmp_path):
+    out = ils(tmp_path / "build", "sim", "--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1",
+              env={"PATH": str(tmp_path / "bin")})
+    fails(out, "sim: FAIL: ngspice is not on PATH")
+    assert [p for p in (tmp_path / "build").rglob("*") if p.is_file()] == []
+
+
+# ---------------------------------------------------------------- the kit and the bounds file
+
+@pytest.mark.parametrize("cmd", ["sim", "lib", "check"])
+def test_unknown_kit_fails(tmp_path, cmd):
+    build = records(tmp_path / "build")
+    argv = ["--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1"] if cmd == "sim" else []
+    fails(ils(build, cmd, "--kit", "nokit", *argv), f"{cmd}: FAIL: unknown kit 'nokit'; kits known: ihp-sg13g2")
+    assert not (build / "lib").exists()
+
+
+def test_lib_without_pdk_root_fails(tmp_path):
+    build = records(tmp_path / "build")
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    out = subprocess.run([sys.executable, "-m", "inputleaksheet", "--build", str(build), "lib"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=120, env={**env, "PDK": "ihp-sg13g2"})
+    fails(out, "lib: FAIL: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+
+
+@pytest.mark.parametrize("bounds,says", [
+    (None, "bounds file spec/bounds.toml is missing"),
+    ("cli_bounds_garbled.toml", "bounds file spec/bounds.toml does not parse: "),
+], ids=["missing", "garbled"])
+def test_check_without_a_good_bounds_file_fails_and_its_report_says_fail(tmp_path, bounds, says):
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    assert ils(build, "check").returncode == 0
+    assert "| op-vs-tran | PASS |" in report(build)
+    root = tmp_path / "root"                           # a project root whose spec/ lacks or garbles it
+    (root / "spec").mkdir(parents=True)
+    if bounds:
+        shutil.copy(CASES / bounds, root / "spec" / "bounds.toml")
+    out = ils(build, "check", cwd=root)
+    assert out.returncode == 1 and "Traceback" not in out.stderr
+    (line,) = out.stderr.splitlines()
+    assert line.startswith(f"check: FAIL: {says}"), line
+    text = report(build)
+    assert "PASS" not in text and f"| all | FAIL | {CORNER} cannot run: {says}" in text
+
+
+@pytest.mark.parametrize("bounds,says", [
+    (None, "bounds file spec/bounds.toml is missing"),
+    ("cli_bounds_garbled.toml", "bounds file spec/bounds.toml does not parse: "),
+], ids=["missing", "garbled"])
+def test_sim_without_a_good_bounds_file_fails_before_any_run(tmp_path, bounds, says):
+    root = tmp_path / "root"
+    (root / "spec").mkdir(parents=True)
+    if bounds:
+        shutil.copy(CASES / bounds, root / "spec" / "bounds.toml")
+    out = ils(tmp_path / "build", "sim", "--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1", cwd=root)
+    assert out.returncode == 1 and "Traceback" not in out.stderr
+    (line,) = out.stderr.splitlines()
+    assert line.startswith(f"sim: FAIL: {says}"), line
+    assert not (tmp_path / "build").exists()
+
+
+# ---------------------------------------------------------------- check: a miss leaves a report that says FAIL
+
+def test_check_only_that_misses_replaces_a_passing_report(tmp_path):
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    assert ils(build, "check").returncode == 0
+    shutil.copy(CASES / "cli_op_miss_sg13g2_dlhq_1.json", _rec(build, "sg13g2_dlhq_1"))
+    out = ils(build, "check", "--only", "op-vs-tran")
+    fails(out, f"check: FAIL: op-vs-tran {CORNER} (18 states, bound 5% or 1 pA (1 pA x VDD on power))")
+    assert out.stdout.splitlines()[-1] == (f"op-vs-tran {CORNER}: FAIL: 18 states, bound 5% or 1 pA "
+                                           f"(1 pA x VDD on power)")
+    text = report(build)
+    assert "Written by `inputleaksheet check --only op-vs-tran`" in text
+    assert "| op-vs-tran | FAIL |" in text and "PASS" not in text.split("## op-vs-tran")[0]
+
+
+def test_check_only_that_passes_leaves_the_whole_runs_report(tmp_path):
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    assert ils(build, "check").returncode == 0
+    whole = report(build)
+    out = ils(build, "check", "--only", "op-vs-tran")
+    assert out.returncode == 0 and out.stdout.splitlines()[-1] == "check: PASS"
+    assert report(build) == whole
+
+
+@pytest.mark.parametrize("only", ["timed-path", "", "op-vs-tran,"])
+def test_check_only_of_an_unknown_check_fails_and_leaves_the_report(tmp_path, only):
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    assert ils(build, "check").returncode == 0
+    whole = report(build)
+    fails(ils(build, "check", "--only", only),
+          f"check: FAIL: --only {only!r}: checks are op-vs-tran, kit-leakage, kit-capacitance")
+    assert report(build) == whole
+
+
+# ---------------------------------------------------------------- merge
+
+def test_merge_of_a_folder_without_liberty_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    out_file = tmp_path / "merged.lib"
+    fails(ils(tmp_path / "build", "merge", str(tmp_path / "empty"), "-o", str(out_file)),
+          f"merge: FAIL: {tmp_path / 'empty'} holds no per-cell Liberty file (run `inputleaksheet lib`)")
+    fails(ils(tmp_path / "build", "merge", str(tmp_path / "absent"), "-o", str(out_file)),
+          f"merge: FAIL: {tmp_path / 'absent'} is not a folder (give a corner's folder of per-cell files)")
+    assert not out_file.exists()
+
+
+# ---------------------------------------------------------------- errors that rise inside a run
+
+RAISE = """
+import sys
+from inputleaksheet import cli, measure, raw, run, sim
+def boom(*a, **k):
+    raise {error}
+sim.characterise = boom
+sys.exit(cli.main(sys.argv[1:]))
+"""
+
+
+@pytest.mark.parametrize("error,line", [
+    ('sim.StateError("sg13g2_dlhq_1 D&GATE&Q: not settled after 4 doublings")',
+     "sim: FAIL: sg13g2_dlhq_1 D&GATE&Q: not settled after 4 doublings"),
+    ('measure.MeasureError("pin charge has the wrong sign: rise -1.000e-18 C, fall 2.000e-18 C")',
+     "sim: FAIL: pin charge has the wrong sign: rise -1.000e-18 C, fall 2.000e-18 C"),
+    ('raw.RawError("out.raw: no vector i(vdd)")', "sim: FAIL: out.raw: no vector i(vdd)"),
+    ('run.RunError("sg13g2_dlhq_1 state 0x01 settle: ngspice printed an error: runs/ab12\\n'
+     'Error: no such vector\\ntimestep too small")',
+     "sim: FAIL: sg13g2_dlhq_1 state 0x01 settle: ngspice printed an error: runs/ab12; Error: no such vector; "
+     "timestep too small"),
+    ('KeyError("x")', None),
+], ids=["StateError", "MeasureError", "RawError", "RunError", "internal"])
+def test_an_error_inside_sim_is_one_line(tmp_path, error, line):
+    out = subprocess.run([sys.executable, "-c", RAISE.format(error=error), "--build", str(tmp_path / "build"), "sim",
+                          "--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=120, env={**os.environ, "PDK": "ihp-sg13g2"})
+    if line is None:                                   # a bug: still one line, with where it rose
+        line = "sim: FAIL: internal error KeyError at <string>:5: 'x'"
+    fails(out, line)
+    assert not (tmp_path / "build" / "results").exists()
+
+
+def test_ctrl_c_inside_sim_is_one_line_and_exit_130(tmp_path):
+    out = subprocess.run([sys.executable, "-c", RAISE.format(error="KeyboardInterrupt"), "--build",
+                          str(tmp_path / "build"), "sim", "--corner", "mos_tt", "--temp", "25", "--cells",
+                          "sg13g2_dlhq_1"], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "PDK": "ihp-sg13g2"})
+    assert out.returncode == 130
+    assert out.stderr.splitlines() == ["sim: FAIL: interrupted after 0 of 0 decks (0 run, 0 from the cache); "
+                                       "nothing written"]
+
+
+def test_ctrl_c_during_sim_ends_its_ngspice_processes_and_exits_130(tmp_path):
+    """A real SIGINT to `inputleaksheet sim` with a stand-in ngspice that sleeps: the queued decks are not
+    started, the processes started are ended, the cache holds no entry, one line, exit 130."""
+    import signal
+    import time
+    build = tmp_path / "build"
+    fake = ROOT / "tests" / "cases" / "fake_ngspice_bin"
+    env = {**os.environ, "PDK": "ihp-sg13g2", "PATH": f"{fake}:{os.environ['PATH']}"}
+    proc = subprocess.Popen([sys.executable, "-m", "inputleaksheet", "--build", str(build), "sim", "--corner",
+                             "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1", "-j", "2"],
+                            cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    pidfiles = []
+    for _ in range(600):                       # until both workers have started a deck (at most 60 s)
+        pidfiles = list((build / "runs").glob("*/pid")) if (build / "runs").exists() else []
+        if len(pidfiles) >= 2 and all(p.read_text().strip() for p in pidfiles):
+            break
+        time.sleep(0.1)
+    assert len(pidfiles) == 2, "the stand-in ngspice did not start on both workers"
+    pids = [int(p.read_text()) for p in pidfiles]
+    proc.send_signal(signal.SIGINT)
+    out, err = proc.communicate(timeout=60)
+    assert proc.returncode == 130, out + err
+    lines = err.splitlines()
+    assert lines[-1].startswith("sim: FAIL: interrupted after 0 of 11 decks"), err
+    assert not any(ln.startswith(("Traceback", "sim: FAIL")) for ln in lines[:-1]), err
+    for pid in pids:                            # each stand-in process has ended (by its id)
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            continue
+        raise AssertionError(f"process {pid} is still running")
+    assert len(list((build / "runs").glob("*/pid"))) == 2      # no deck started after the interrupt
+    assert list((build / "cache").iterdir()) == []              # the cache holds no entry
+    assert not (build / "results").exists()

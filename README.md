@@ -11,13 +11,13 @@ Built so far: sg13g2_dlhq_1 (6 states) and sg13g2_dfrbp_1 (12 states) at tt_1p20
 
 ## Set-up
 
-Tools the project needs, from the machine: Python 3.11, ngspice 45 with the kit's OSDI models, OpenSTA
-(`sta`), Yosys, GNU make, and `signoff`, the project's sign-off command. The kit: `$PDK_ROOT/ihp-sg13g2`.
-Every ngspice process runs with `PDK_ROOT` and `PDK=ihp-sg13g2` (the runner sets `PDK` itself).
+Tools the project needs, from the machine: Python 3.11 (`python3`), ngspice 45 with the kit's OSDI
+models, OpenSTA (`sta`), Yosys, GNU make, and `signoff`, the project's sign-off command. The kit:
+`$PDK_ROOT/ihp-sg13g2`. Every ngspice process runs with `PDK_ROOT` and `PDK=ihp-sg13g2` (the runner
+sets `PDK` itself).
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]'
-
-The main job on the two cells (sim, states, lib, check):
+Two commands, from the project root. The first creates .venv and installs the project into it when it
+is missing, then runs the main job on the two cells (sim, states, lib, check):
 
     make run
 
@@ -25,7 +25,7 @@ The tests (the main job, then pytest, then `signoff run signoff/inputleaksheet.t
 
     make test
 
-CI runs `.ci/run`: a fresh venv, `make test`, then the pending list.
+CI runs `.ci/run`: a fresh .venv, `make test`, then the pending list.
 
 ## Commands
 
@@ -34,10 +34,24 @@ CI runs `.ci/run`: a fresh venv, `make test`, then the pending list.
     inputleaksheet lib --out build/lib       # one Liberty file per cell and corner
     make lib                                 # lib, then the merge: build/lib/inputleaksheet_tt_1p20V_25C.lib
     inputleaksheet check                     # op-vs-tran, kit-leakage, kit-capacitance; exit 1 on a miss
+    make report                              # copy the build's check report into reports/
 
 `--corner` names a `.LIB` section of the kit's cornerMOSlv.lib. `--vdd` defaults to the process's core
 voltage (tt 1.20 V, ss 1.08 V, ff 1.32 V). `-j N` sets the number of ngspice workers (default: cores).
-`sim` prints one line per finished deck, such as `[7/40] sg13g2_dlhq_1 pin D side 0x00 pincap`.
+`--build DIR` (before the command) names the build folder (default: build).
+`sim` prints one line per finished deck, such as `[7/38] sg13g2_dlhq_1 pin D side 0x00 pincap`; the
+count holds every deck planned from the first line, and a settle hold that doubles adds one deck and
+says so on its line.
+
+The commands run from the project root: `sim` and `check` read the specification's bounds from
+spec/bounds.toml there. The deck templates and the cell functions are package data
+(src/inputleaksheet/data/decks, src/inputleaksheet/data/cells/sg13g2.toml), so an installed package
+finds them from any folder.
+
+Every error ends the command with one line, `COMMAND: FAIL: reason`, naming the file, cell, pin or
+value, and exit status 1; nothing half-written is left in the build folder. Ctrl-C during `sim`
+starts no further deck, ends the ngspice processes that `sim` started, keeps the cache whole, and exits
+130 with one line.
 
 ## Sign-off
 
@@ -45,25 +59,40 @@ voltage (tt 1.20 V, ss 1.08 V, ff 1.32 V). `-j N` sets the number of ngspice wor
 written Liberty files against fresh ngspice runs and the kit (logic, liberty, arcs, reference, faults,
 lock). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands
 in signoff/pending, so the work is not signed off. The locked files under signoff/ and spec/ are copies
-of the specification's; they are not edited here.
+of the specification's; they are not edited here. A test case of the project's that still fails stands
+in signoff/pending as `project:miss:<test>` with its measured figure.
 
 ## How it works
 
-1. cells/sg13g2.toml holds each cell's function (ff or latch group). `cells.py` enumerates its states
-   and builds an initialising sequence for each.
-2. decks/settle.sp runs each state's sequence and holds its final vector for at least 5 us (gear
-   integration, time-weighted tail means). The settling rule of spec/bounds.toml applies, and the
-   extrapolated drift still to come must also be under 1%. An unsettled hold is doubled, at most
-   4 times.
-3. decks/bank_op.sp holds every state of a cell as its own instance, with `.nodeset` from its settle
-   run, and solves one `.op`. Every instance must keep the rails its settle run held: outputs and
-   storage nodes within 10% of VDD.
-4. decks/pincap.sp ramps each input up and down (31 ps, 0-100%) in every side state whose ramp
-   switches no output. C is the charge over the ramp and 2 ns of settling, less the baseline,
-   divided by VDD.
+1. src/inputleaksheet/data/cells/sg13g2.toml holds each cell's function (ff or latch group).
+   `cells.py` enumerates its states and builds an initialising sequence for each.
+2. The settle deck (data/decks/settle.sp) runs each state's sequence and holds its final vector
+   (gear integration, time-weighted tail means). The first hold is 320 us, at least the 5 us of
+   spec/bounds.toml. A tail is settled when the power and every node of the cell that the deck saves
+   meet the settling rule of spec/bounds.toml [settle]: the last two tenths agree within 1%, and the
+   drift still to come, extrapolated, is under 1% too; a node's drift is measured against VDD. An
+   unsettled hold is doubled, at most 4 times; a state still unsettled fails with its figures.
+   tests/test_settle_holds.py settles every state of both cells at tt, ss and ff.
+3. The bank deck (bank_op.sp) holds every state of a cell as its own instance, with `.nodeset` from
+   its settle run, and solves one `.op`. Every instance must keep the rails its settle run held:
+   outputs and storage nodes within 10% of VDD.
+4. The pin-capacitance deck (pincap.sp) ramps each input up and down (31 ps, 0-100%) in every side
+   state whose ramp switches no output. C is the charge over the ramp and 2 ns of settling, less the
+   baseline, divided by VDD.
 5. The runner keys each deck by sha256 of its text, every file it reads and `ngspice -v`. It runs it
-   in its own folder under build/runs and publishes the raw file into build/cache.
-6. `lib` writes Liberty from build/results. `check` reads the written files back and compares them
-   with the settle tails and the kit's tables.
+   in its own folder under build/runs, with ngspice's `strict_errorhandling` set before the deck is
+   parsed and the log checked for errors. It publishes the raw file into build/cache and removes the
+   folder; a failed run keeps its folder and the error names it. A raw file is read back with its data
+   checked: time starts at 0, rises strictly and ends at the deck's stop time, every value finite. A
+   cache entry that fails the check is evicted and run again.
+6. `lib` writes Liberty from build/results, all files of a corner or none. `check` reads the written
+   files back, compares them with the settle tails and the kit's tables, and writes its report into
+   the build folder it read (build/reports).
 
 Figures of the last check run: reports/check_tt_1p20V_25C.md (it names the run that made it).
+
+## Documents
+
+- doc/review.md: the review table, one row per finding of "Design review of the plan", with the
+  test or run that covers it.
+- doc/design_review.rst: the cases of "Cases from a second review of the plan" that held.

@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check` on 2026-12-20 00:01 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks d5a1f124c69f, f36f4d54c773) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check` on 2026-12-20 02:59 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks 0b55ba391685, 89c9b4aed967) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
@@ -14,24 +14,24 @@ Written by `inputleaksheet check` on 2026-12-20 00:01 UTC; generated, do not edi
 
 | cell | state | P .op (pW) | P tail (pW) | error | I(VDD) .op (pA) | I(VDD) tail (pA) | hold (us) | |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | `!CLK&!D&!RESET_B&!Q&Q_N` | 454.29 | 461.93 | -1.65% | 378.58 | 384.94 | 5 | pass |
-| sg13g2_dfrbp_1 | `!CLK&!D&RESET_B&!Q&Q_N` | 481.89 | 480.09 | +0.37% | 373.96 | 372.46 | 5 | pass |
-| sg13g2_dfrbp_1 | `!CLK&!D&RESET_B&Q&!Q_N` | 610.58 | 616.36 | -0.94% | 480.86 | 485.68 | 5 | pass |
-| sg13g2_dfrbp_1 | `!CLK&D&!RESET_B&!Q&Q_N` | 453.32 | 458.13 | -1.05% | 377.77 | 382.42 | 5 | pass |
-| sg13g2_dfrbp_1 | `!CLK&D&RESET_B&!Q&Q_N` | 592.90 | 595.07 | -0.36% | 456.23 | 458.04 | 5 | pass |
-| sg13g2_dfrbp_1 | `!CLK&D&RESET_B&Q&!Q_N` | 586.11 | 581.16 | +0.85% | 450.22 | 446.10 | 5 | pass |
-| sg13g2_dfrbp_1 | `CLK&!D&!RESET_B&!Q&Q_N` | 453.53 | 460.47 | -1.51% | 356.75 | 362.53 | 10 | pass |
-| sg13g2_dfrbp_1 | `CLK&!D&RESET_B&!Q&Q_N` | 486.23 | 489.71 | -0.71% | 356.38 | 359.28 | 5 | pass |
-| sg13g2_dfrbp_1 | `CLK&!D&RESET_B&Q&!Q_N` | 594.25 | 598.82 | -0.76% | 445.71 | 449.51 | 5 | pass |
-| sg13g2_dfrbp_1 | `CLK&D&!RESET_B&!Q&Q_N` | 452.56 | 458.04 | -1.20% | 355.93 | 360.61 | 10 | pass |
-| sg13g2_dfrbp_1 | `CLK&D&RESET_B&!Q&Q_N` | 561.54 | 565.01 | -0.61% | 409.24 | 412.14 | 5 | pass |
-| sg13g2_dfrbp_1 | `CLK&D&RESET_B&Q&!Q_N` | 604.76 | 609.33 | -0.75% | 444.57 | 448.38 | 5 | pass |
-| sg13g2_dlhq_1 | `!D&!GATE&!Q` | 332.49 | 319.99 | +3.91% | 277.07 | 266.65 | 5 | pass |
-| sg13g2_dlhq_1 | `!D&!GATE&Q` | 317.37 | 318.87 | -0.47% | 264.48 | 265.73 | 5 | pass |
-| sg13g2_dlhq_1 | `!D&GATE&!Q` | 360.53 | 360.53 | +0.00% | 279.50 | 279.50 | 5 | pass |
-| sg13g2_dlhq_1 | `D&!GATE&!Q` | 394.97 | 395.19 | -0.05% | 314.79 | 314.97 | 5 | pass |
-| sg13g2_dlhq_1 | `D&!GATE&Q` | 328.67 | 326.31 | +0.72% | 259.54 | 257.57 | 5 | pass |
-| sg13g2_dlhq_1 | `D&GATE&Q` | 347.26 | 347.26 | +0.00% | 254.09 | 254.09 | 5 | pass |
+| sg13g2_dfrbp_1 | `!CLK&!D&!RESET_B&!Q&Q_N` | 454.29 | 454.29 | +0.000472% | 378.58 | 378.58 | 320 | pass |
+| sg13g2_dfrbp_1 | `!CLK&!D&RESET_B&!Q&Q_N` | 481.89 | 481.89 | -1.93e-05% | 373.96 | 373.96 | 320 | pass |
+| sg13g2_dfrbp_1 | `!CLK&!D&RESET_B&Q&!Q_N` | 610.58 | 610.58 | -4.34e-05% | 480.86 | 480.86 | 320 | pass |
+| sg13g2_dfrbp_1 | `!CLK&D&!RESET_B&!Q&Q_N` | 453.32 | 453.32 | +0.000456% | 377.77 | 377.76 | 320 | pass |
+| sg13g2_dfrbp_1 | `!CLK&D&RESET_B&!Q&Q_N` | 592.90 | 592.90 | +1.41e-05% | 456.23 | 456.23 | 320 | pass |
+| sg13g2_dfrbp_1 | `!CLK&D&RESET_B&Q&!Q_N` | 586.10 | 586.11 | -5.2e-05% | 450.22 | 450.22 | 320 | pass |
+| sg13g2_dfrbp_1 | `CLK&!D&!RESET_B&!Q&Q_N` | 453.53 | 453.53 | +5.16e-06% | 356.75 | 356.75 | 320 | pass |
+| sg13g2_dfrbp_1 | `CLK&!D&RESET_B&!Q&Q_N` | 486.23 | 486.23 | +3.69e-05% | 356.38 | 356.38 | 320 | pass |
+| sg13g2_dfrbp_1 | `CLK&!D&RESET_B&Q&!Q_N` | 594.25 | 594.25 | -1.02e-05% | 445.71 | 445.71 | 320 | pass |
+| sg13g2_dfrbp_1 | `CLK&D&!RESET_B&!Q&Q_N` | 452.56 | 452.56 | +9.27e-06% | 355.93 | 355.93 | 320 | pass |
+| sg13g2_dfrbp_1 | `CLK&D&RESET_B&!Q&Q_N` | 561.54 | 561.54 | +2.41e-05% | 409.24 | 409.24 | 320 | pass |
+| sg13g2_dfrbp_1 | `CLK&D&RESET_B&Q&!Q_N` | 604.76 | 604.76 | -3.62e-06% | 444.57 | 444.57 | 320 | pass |
+| sg13g2_dlhq_1 | `!D&!GATE&!Q` | 332.49 | 332.49 | +3.66e-05% | 277.07 | 277.07 | 320 | pass |
+| sg13g2_dlhq_1 | `!D&!GATE&Q` | 317.37 | 317.37 | -4.08e-06% | 264.48 | 264.48 | 320 | pass |
+| sg13g2_dlhq_1 | `!D&GATE&!Q` | 360.53 | 360.53 | +3.41e-06% | 279.5 | 279.5 | 320 | pass |
+| sg13g2_dlhq_1 | `D&!GATE&!Q` | 394.97 | 394.97 | +1.75e-05% | 314.79 | 314.79 | 320 | pass |
+| sg13g2_dlhq_1 | `D&!GATE&Q` | 328.67 | 328.67 | -4.48e-05% | 259.54 | 259.54 | 320 | pass |
+| sg13g2_dlhq_1 | `D&GATE&Q` | 347.26 | 347.26 | +2.65e-06% | 254.09 | 254.09 | 320 | pass |
 
 ## kit-leakage: PASS
 

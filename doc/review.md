@@ -1,12 +1,13 @@
 # Review table
 
-One row per finding of the design review of the plan ("Design review of the plan", findings 1 to 10).
+One row per finding of the design review of the plan ("Design review of the plan", findings 1 to 10,
+and finding 11 of its second round; findings 12 to 15 get their rows with the issues that build them).
 Each row gives the failing case, what covers it here, and the state. Test names are pytest node names
 under tests/. "Next issue" means the issue on gate currents, I_tun, C_tun and the replay check.
 
 | # | finding | failing case | what covers it | state |
 |---|---|---|---|---|
-| 1 | the settle tail is an artefact and not settled | sg13g2_dlhq_1 `!D&!GATE&Q`: `.op` 264.5 pA, 200 ns tail +27%; trapezoidal tails swing by 1.15 uA | decks/settle.sp runs `method=gear` and holds at least 5 us, with the step free to grow (tmax hold/100); tails are trapezoid means; `measure.tail` adds the extrapolated drift to the two-tenths rule (test_measure.py tail tests); doubling: test_second_sim.py::test_settling_rule_doubles_a_short_hold; `inputleaksheet check` op-vs-tran on all 18 states (reports/check_tt_1p20V_25C.md) | built; one case open: test_second_sim.py::test_settled_tail_holds_on_a_longer_hold (expected failure, tt `!D&!GATE&!Q` tail 3.8% low at 5 us, inside op-vs-tran's 5%) |
+| 1 | the settle tail is an artefact and not settled | sg13g2_dlhq_1 `!D&!GATE&Q`: `.op` 264.5 pA, 200 ns tail +27%; trapezoidal tails swing by 1.15 uA | the settle deck runs `method=gear` and holds at least 5 us, with the step free to grow (tmax hold/100); tails are trapezoid means; `measure.tail` adds the extrapolated drift to the two-tenths rule (test_measure.py tail tests); doubling: test_second_sim.py::test_settling_rule_doubles_a_short_hold; `inputleaksheet check` op-vs-tran on all 18 states (reports/check_tt_1p20V_25C.md) | built |
 | 2 | PSP op variables have the opposite sign on PMOS | XP7 of sg13g2_dlhq_1: zero-volt source -17.65 pA, igs+igd+igb +17.65 pA | next issue (rewritten netlist copy, gate-model check, one NMOS and one PMOS test) | not built (pending: project:sim:gate-currents) |
 | 3 | the I_max/I_min swap cannot fail a C_tun test | sg13g2_dlhq_1 D: +14.35 pA and -13.44 pA give one C_tun either way | next issue (C_tun tests on unequal currents in both orders; the imax-imin fault) | not built (pending: project:method:c-tun, project:proof:ctun-order, project:fault:imax-imin) |
 | 4 | two shipped Liberty files per process and temperature | `--corner mos_ff --temp -40` with no `--vdd` picks fast_1p65V_m40C | `kit.shipped_liberty` takes exactly one file by process word, voltage and temperature; `kit.core_voltage` is the lower voltage of the process word; test_kit.py::test_ff_1p32V_maps_to_fast_1p32V_not_1p65V, test_two_matching_liberty_files_fail, test_no_shipped_liberty_for_the_corner_fails, test_core_voltage_is_the_lower_whatever_the_file_order | built |
@@ -14,8 +15,10 @@ under tests/. "Next issue" means the issue on gate currents, I_tun, C_tun and th
 | 6 | concurrent runs and a stale cache | two runs on one key share build/runs/<key>/; the key missed model files, .spiceinit and OSDI binaries | run.py: one folder per attempt, a lock per key, publication by `os.link`, the key over the deck, every file it reads and `ngspice -v`, a cache hit read back and checked; test_run.py::test_key_follows_each_kit_file, test_two_runs_of_one_deck_at_once, test_first_writer_wins, test_garbled_cache_entry_is_evicted_and_run_again, test_cache_entry_without_a_needed_vector_is_run_again | built |
 | 7 | every side state at every grid point is too dear | 3,430 transients on 7x7 | timing tables are not built; the slowest side state at a table's corners and centre comes with them | not built (pending: project:lib:clock-to-q) |
 | 8 | CI over its budget | sim and check 27 min, signoff 10, the units fault through signoff arcs 7 | the leakage_units fault re-writes Liberty from the results store and runs `inputleaksheet check --only kit-leakage` (seconds, no ngspice); CI builds tt only; CI time is measured in each issue's closing note | built for this issue's scope |
-| 9 | pin capacitance on every pin, edge and side state | 630 runs, 660 core-seconds at a 20 ps step; tmax 200 ps moved C(D) of sdfbbp_1 by -2.9% | decks/pincap.sp: rise and fall in one run; side states whose ramp switches an output are not run (`CellFunction.side_states`, test_cells.py side-state tests); the step is 5 ps: test_second_sim.py::test_pincap_step (5 ps against 1.25 ps moves C by 0.53% at most; 20 ps moves it by 1.63%) | built |
+| 9 | pin capacitance on every pin, edge and side state | 630 runs, 660 core-seconds at a 20 ps step; tmax 200 ps moved C(D) of sdfbbp_1 by -2.9% | the pin-capacitance deck (src/inputleaksheet/data/decks/pincap.sp): rise and fall in one run; side states whose ramp switches an output are not run (`CellFunction.side_states`, test_cells.py side-state tests); the step is 5 ps: test_second_sim.py::test_pincap_step (5 ps against 1.25 ps moves C by 0.53% at most; 20 ps moves it by 1.63%) | built |
 | 10 | no bound on a stuck run | a stalled run holds CI to its 120-minute limit with no deck named | run.py `HANG_GUARD_S` (1800 s) fails the run with its folder; test_run.py::test_hang_guard_fails_a_stuck_run_with_its_folder | built |
+| 11 | settling on nodes needs a longer first hold | sg13g2_dlhq_1 `!D&!GATE&!Q` at tt: the 5 us tail 3.8% below the `.op` (332.5 pW) while net4 still drifts; the 200 ns doubling test fails under the node rule (net9 at 3.2 us) | `measure.settling` holds the power and every saved node to the rule, a node's drift against VDD (test_measure.py::test_node_that_drifts_while_the_power_is_flat_is_not_settled, test_node_drift_just_inside_and_just_past_the_bound, test_settling_names_the_node_that_drifts_most_in_either_order); the first hold is 320 us (`decks.FIRST_HOLD_S`) and 4 doublings reach 5.12 ms: test_settle_holds.py settles all 18 states of both cells at tt, ss and ff (the longest need: 1280 us, five states at ff -40 C, 1.32 V); test_second_sim.py::test_settled_tail_holds_on_a_longer_hold (that state's 320 us tail equals a 5.12 ms tail, 332.489 pW); test_second_sim.py::test_settling_rule_doubles_a_short_hold re-based to start at 400 ns (4 doublings to 6.4 us) | built |
 
 Figures in this table come from the tests named in it, run with `make test`, and from the check
-report named in row 1.
+report named in row 1. The figures of the failing cases are the review's own measurements, quoted from
+"Design review of the plan".
