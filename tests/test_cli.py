@@ -250,7 +250,7 @@ def test_sim_without_ngspice_fails(tmp_path):
     out = ils(tmp_path / "build", "sim", "--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1",
               env={"PATH": str(tmp_path / "bin")})
     fails(out, "sim: FAIL: ngspice is not on PATH")
-    assert [p for p in (tmp_path / "build").rglob("*") if p.is_file()] == []
+    assert not (tmp_path / "build").exists()            # no folder is made before ngspice is found
 
 
 # ---------------------------------------------------------------- the kit and the bounds file

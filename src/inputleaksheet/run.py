@@ -106,9 +106,9 @@ class Runner:
         self.quiet = quiet
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
+        self._version = ngspice_version(ngspice)     # before any folder is made: a missing ngspice leaves none
         self.cache.mkdir(parents=True, exist_ok=True)
         self.runs.mkdir(parents=True, exist_ok=True)
-        self._version = ngspice_version(ngspice)
         self._base_files = ([kit.stdcell_spice] + kitmod.model_files(kit, section)
                             + [kit.spiceinit] + kitmod.osdi_files(kit))
         self._digest_cache: dict[Path, str] = {}
