@@ -46,9 +46,7 @@ def installed(tmp_path_factory):
     (site / "deps.pth").write_text(sysconfig.get_paths()["purelib"] + "\n")
     out = subprocess.run([sys.executable, "-m", "pip", "--python", str(py), "install", "-q", "--no-deps",
                           str(wheel)], capture_output=True, text=True, timeout=600)
-    if out.returncode != 0:      # pip older than 22.3 has no --python: unpack the wheel by hand instead
-        import zipfile
-        zipfile.ZipFile(wheel).extractall(site)
+    assert out.returncode == 0, out.stdout + out.stderr
     return py, venv / "bin"
 
 

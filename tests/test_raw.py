@@ -82,15 +82,21 @@ def test_two_plots_in_one_file(tmp_path):
     assert np.array_equal(b["v(q)"], data[:, 1])
 
 
-def test_complex_plot(tmp_path):
+def ac_file(tmp_path):
+    """An AC plot of three frequencies: frequency and v(q), complex."""
     f = np.array([1e3, 1e6, 1e9])
     vals = np.column_stack([f + 0j, np.array([1 + 2j, -0.5 + 0.25j, 3e-3 - 4e-3j])])
     p = tmp_path / "ac.raw"
     p.write_bytes(plot_bytes(["frequency", "v(q)"], vals, plotname="AC Analysis", complex_=True,
                              types=["frequency", "voltage"]))
+    return p, vals
+
+
+def test_complex_plot(tmp_path):
+    p, vals = ac_file(tmp_path)
     (plot,) = rawmod.read_raw(p)
     assert plot.complex
-    assert np.array_equal(plot["frequency"], f + 0j)
+    assert np.array_equal(plot["frequency"], vals[:, 0])
     assert np.array_equal(plot["v(q)"], vals[:, 1])
 
 
@@ -319,11 +325,7 @@ def test_nan_in_a_transient_fails(tmp_path):
 
 
 def test_plot_without_a_real_time_vector_fails_the_time_check(tmp_path):
-    f = np.array([1e3, 1e6, 1e9])
-    vals = np.column_stack([f + 0j, np.array([1 + 2j, -0.5 + 0.25j, 3e-3 - 4e-3j])])
-    p = tmp_path / "ac.raw"
-    p.write_bytes(plot_bytes(["frequency", "v(q)"], vals, plotname="AC Analysis", complex_=True,
-                             types=["frequency", "voltage"]))
+    p, _ = ac_file(tmp_path)
     with pytest.raises(RawError, match="no real time vector"):
         rawmod.check_raw(p, ["v(q)"], tstop=TSTOP)
 
