@@ -9,7 +9,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 from importlib import resources
-from pathlib import Path
 
 from . import cells as cellsmod
 from . import kit as kitmod
@@ -21,7 +20,6 @@ PINCAP_WINDOW_S = 2e-9       # settling after each pin-capacitance ramp
 PINCAP_TMAX_S = 5e-12        # the coarsest step that moves C by under 1% against 1.25 ps (tests)
 PINCAP_LEAD_S = 20e-9        # from the end of the initialising sequence to the rising ramp
 FIRST_HOLD_S = 320e-6        # first hold of settle.sp; 4 doublings reach 5.12 ms (tests/test_settle_holds.py)
-
 
 
 def template(name: str) -> str:
