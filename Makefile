@@ -1,6 +1,6 @@
 # inputleaksheet: the main job and the tests.
 #   make run      create .venv and install the project when it is missing, then characterise the two
-#                 cells at tt, print their states, write and merge Liberty, check
+#                 cells at tt, print their states and pins, write and merge Liberty, check
 #   make test     make run, then pytest, then signoff (the README's test command)
 #   make report   copy the check report of the build into reports/ (the committed short report)
 PY ?= python3
@@ -17,9 +17,9 @@ ILS = $(PYTHON) -m inputleaksheet --build $(BUILD)
 # every ngspice process needs the kit named; the runner sets it too
 export PDK = ihp-sg13g2
 
-.PHONY: venv run sim states lib check pytest signoff test report pending clean
+.PHONY: venv run sim states pins lib check pytest signoff test report pending clean
 
-run: sim states lib check
+run: sim states pins lib check
 
 # the venv: made once, from pyproject.toml, when PYTHON is the venv's and it is missing;
 # `make run` and `make test` need nothing typed first
@@ -36,6 +36,9 @@ sim: venv
 
 states: venv
 	@for c in $$(echo $(CELLS) | tr , ' '); do $(ILS) states $$c || exit 1; done
+
+pins: venv
+	@for c in $$(echo $(CELLS) | tr , ' '); do $(ILS) pins $$c || exit 1; done
 
 # one Liberty file per cell and corner, then one merged library per corner
 lib: venv

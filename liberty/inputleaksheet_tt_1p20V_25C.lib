@@ -51,7 +51,7 @@ library (inputleaksheet_tt_1p20V_25C) {
     leakage_power () {
       related_pg_pin : VDD;
       when : "!CLK&!D&RESET_B&Q&!Q_N";
-      value : 610.583;
+      value : 610.584;
     }
     leakage_power () {
       related_pg_pin : VDD;
@@ -96,7 +96,223 @@ library (inputleaksheet_tt_1p20V_25C) {
     leakage_power () {
       related_pg_pin : VDD;
       when : "CLK&D&RESET_B&Q&!Q_N";
-      value : 604.762;
+      value : 604.763;
+    }
+    leakage_current () {
+      when : "!CLK&!D&!RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.000378578;
+      }
+      pg_current (VSS) {
+        value : -0.00033732;
+      }
+      gate_leakage (CLK) {
+        input_low_value : -1.84564e-05;
+      }
+      gate_leakage (D) {
+        input_low_value : -6.04931e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_low_value : -1.67523e-05;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.00037396;
+      }
+      pg_current (VSS) {
+        value : -0.000377069;
+      }
+      gate_leakage (CLK) {
+        input_low_value : -1.84564e-05;
+      }
+      gate_leakage (D) {
+        input_low_value : -6.04909e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.76148e-05;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&RESET_B&Q&!Q_N";
+      pg_current (VDD) {
+        value : 0.00048086;
+      }
+      pg_current (VSS) {
+        value : -0.000484314;
+      }
+      gate_leakage (CLK) {
+        input_low_value : -1.84564e-05;
+      }
+      gate_leakage (D) {
+        input_low_value : -6.04909e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.79598e-05;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&!RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.000377765;
+      }
+      pg_current (VSS) {
+        value : -0.000342307;
+      }
+      gate_leakage (CLK) {
+        input_low_value : -1.84564e-05;
+      }
+      gate_leakage (D) {
+        input_high_value : 9.35883e-10;
+      }
+      gate_leakage (RESET_B) {
+        input_low_value : -1.70028e-05;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.000456232;
+      }
+      pg_current (VSS) {
+        value : -0.00047563;
+      }
+      gate_leakage (CLK) {
+        input_low_value : -1.84564e-05;
+      }
+      gate_leakage (D) {
+        input_high_value : 9.54994e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.83048e-05;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&RESET_B&Q&!Q_N";
+      pg_current (VDD) {
+        value : 0.000450221;
+      }
+      pg_current (VSS) {
+        value : -0.000469965;
+      }
+      gate_leakage (CLK) {
+        input_low_value : -1.84564e-05;
+      }
+      gate_leakage (D) {
+        input_high_value : 9.54992e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.86498e-05;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&!RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.000356746;
+      }
+      pg_current (VSS) {
+        value : -0.000355139;
+      }
+      gate_leakage (CLK) {
+        input_high_value : 2.1195e-05;
+      }
+      gate_leakage (D) {
+        input_low_value : -6.04931e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_low_value : -1.67525e-05;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.000356384;
+      }
+      pg_current (VSS) {
+        value : -0.000399145;
+      }
+      gate_leakage (CLK) {
+        input_high_value : 2.1195e-05;
+      }
+      gate_leakage (D) {
+        input_low_value : -6.04909e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.76148e-05;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&RESET_B&Q&!Q_N";
+      pg_current (VDD) {
+        value : 0.000445708;
+      }
+      pg_current (VSS) {
+        value : -0.000489159;
+      }
+      gate_leakage (CLK) {
+        input_high_value : 2.1195e-05;
+      }
+      gate_leakage (D) {
+        input_low_value : -6.04909e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.83048e-05;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&!RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.000355933;
+      }
+      pg_current (VSS) {
+        value : -0.000360126;
+      }
+      gate_leakage (CLK) {
+        input_high_value : 2.1195e-05;
+      }
+      gate_leakage (D) {
+        input_high_value : 9.35883e-10;
+      }
+      gate_leakage (RESET_B) {
+        input_low_value : -1.70029e-05;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&RESET_B&!Q&Q_N";
+      pg_current (VDD) {
+        value : 0.000409241;
+      }
+      pg_current (VSS) {
+        value : -0.000467946;
+      }
+      gate_leakage (CLK) {
+        input_high_value : 2.1195e-05;
+      }
+      gate_leakage (D) {
+        input_high_value : 9.54993e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.79598e-05;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&RESET_B&Q&!Q_N";
+      pg_current (VDD) {
+        value : 0.000444574;
+      }
+      pg_current (VSS) {
+        value : -0.000503969;
+      }
+      gate_leakage (CLK) {
+        input_high_value : 2.1195e-05;
+      }
+      gate_leakage (D) {
+        input_high_value : 9.54993e-06;
+      }
+      gate_leakage (RESET_B) {
+        input_high_value : 2.86498e-05;
+      }
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -187,6 +403,96 @@ library (inputleaksheet_tt_1p20V_25C) {
       related_pg_pin : VDD;
       when : "D&GATE&Q";
       value : 347.264;
+    }
+    leakage_current () {
+      when : "!D&!GATE&!Q";
+      pg_current (VDD) {
+        value : 0.000277074;
+      }
+      pg_current (VSS) {
+        value : -0.00025;
+      }
+      gate_leakage (D) {
+        input_low_value : -1.34366e-05;
+      }
+      gate_leakage (GATE) {
+        input_low_value : -1.36375e-05;
+      }
+    }
+    leakage_current () {
+      when : "!D&!GATE&Q";
+      pg_current (VDD) {
+        value : 0.000264478;
+      }
+      pg_current (VSS) {
+        value : -0.000237404;
+      }
+      gate_leakage (D) {
+        input_low_value : -1.34366e-05;
+      }
+      gate_leakage (GATE) {
+        input_low_value : -1.36375e-05;
+      }
+    }
+    leakage_current () {
+      when : "!D&GATE&!Q";
+      pg_current (VDD) {
+        value : 0.000279496;
+      }
+      pg_current (VSS) {
+        value : -0.000287006;
+      }
+      gate_leakage (D) {
+        input_low_value : -1.34366e-05;
+      }
+      gate_leakage (GATE) {
+        input_high_value : 2.09472e-05;
+      }
+    }
+    leakage_current () {
+      when : "D&!GATE&!Q";
+      pg_current (VDD) {
+        value : 0.000314789;
+      }
+      pg_current (VSS) {
+        value : -0.000315505;
+      }
+      gate_leakage (D) {
+        input_high_value : 1.43534e-05;
+      }
+      gate_leakage (GATE) {
+        input_low_value : -1.36375e-05;
+      }
+    }
+    leakage_current () {
+      when : "D&!GATE&Q";
+      pg_current (VDD) {
+        value : 0.00025954;
+      }
+      pg_current (VSS) {
+        value : -0.000260256;
+      }
+      gate_leakage (D) {
+        input_high_value : 1.43534e-05;
+      }
+      gate_leakage (GATE) {
+        input_low_value : -1.36375e-05;
+      }
+    }
+    leakage_current () {
+      when : "D&GATE&Q";
+      pg_current (VDD) {
+        value : 0.000254086;
+      }
+      pg_current (VSS) {
+        value : -0.000289386;
+      }
+      gate_leakage (D) {
+        input_high_value : 1.43534e-05;
+      }
+      gate_leakage (GATE) {
+        input_high_value : 2.09472e-05;
+      }
     }
     latch (IQ, IQN) {
       enable : "GATE";

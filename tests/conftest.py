@@ -14,6 +14,7 @@ REPO = TESTS.parent
 CASES = TESTS / "cases"
 CELLS_FILE = cellsmod.cells_file()
 BOUNDS_FILE = REPO / "spec" / "bounds.toml"
+TT_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")     # the cells of the tt build of the test run
 
 
 @pytest.fixture(scope="module")
@@ -32,22 +33,22 @@ def typ_lib(kit) -> Path:
 
 
 @pytest.fixture(scope="session")
-def dlhq_tt_build(tmp_path_factory):
-    """sg13g2_dlhq_1 characterised at mos_tt, 25 C, 1.20 V by the project's own flow into a build folder
-    of the test session, its record saved in the results store: {build, runner, corner, record}."""
-    from inputleaksheet import decks, sim, store
-    from inputleaksheet.check import load_bounds
-    from inputleaksheet.run import Runner
+def tt_build(tmp_path_factory):
+    """sg13g2_dlhq_1 and sg13g2_dfrbp_1 characterised at mos_tt, 25 C, 1.20 V by the project's own flow
+    into a build folder of the test run, their records saved in the results store:
+    {build, runner, corner, records: {cell: record}}."""
+    from inputleaksheet import decks, run, sim, store
+    from inputleaksheet.check import load_bounds, settle_bounds
     kit = kitmod.open_kit("ihp-sg13g2")
-    cf = cellsmod.load_cells(None, kit)["sg13g2_dlhq_1"]
-    b = load_bounds(BOUNDS_FILE)["settle"]
-    bounds = sim.Bounds(b["min_hold_s"], b["tenths_agree_rel"], int(b["max_doublings"]))
+    funcs = cellsmod.load_cells(None, kit)
+    bounds = settle_bounds(load_bounds(BOUNDS_FILE))
     build = tmp_path_factory.mktemp("build_tt")
-    runner = Runner(kit, build, "mos_tt", jobs=2, quiet=True)
+    runner = run.Runner(kit, build, "mos_tt", jobs=run.cores(), quiet=True)
     corner = decks.Corner(kit, "mos_tt", "tt", 1.2, 25.0)
-    record = sim.characterise(runner, corner, [cf], bounds)["sg13g2_dlhq_1"]
-    store.save(build, record)
-    return {"build": build, "runner": runner, "corner": corner, "record": record}
+    records = sim.characterise(runner, corner, [funcs[c] for c in TT_CELLS], bounds)
+    for rec in records.values():
+        store.save(build, rec)
+    return {"build": build, "runner": runner, "corner": corner, "records": records}
 
 
 @pytest.fixture(scope="module")

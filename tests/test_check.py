@@ -1,10 +1,13 @@
-"""check.py: op-vs-tran, kit-leakage and kit-capacitance on hand-made records, and the report."""
+"""check.py: op-vs-tran, pin-sum, gate-model, replay (against hand-made replays), kit-leakage and
+kit-capacitance on hand-made records, and the report."""
 from __future__ import annotations
 
 import copy
+import dataclasses
 import json
 import shutil
 import statistics
+import types
 from pathlib import Path
 
 import pytest
@@ -14,6 +17,7 @@ from inputleaksheet import kit as kitmod
 from inputleaksheet import liberty as libmod
 from inputleaksheet import store
 from inputleaksheet.check import CheckError
+from inputleaksheet.store import StoreError
 
 from conftest import BOUNDS_FILE, CASES
 
@@ -216,6 +220,506 @@ def test_op_vs_tran_without_states_fails(bounds):
         check.op_vs_tran([{"cell": "c", "vdd_V": 1.2, "states": []}], bounds)
 
 
+# ---------------------------------------------------------------- bounds of pin-sum, gate-model and replay
+
+def test_settle_bounds_read_the_settle_section(bounds):
+    assert check.settle_bounds(bounds) == check.sim.Bounds(5e-6, 0.01, 4)
+
+
+@pytest.mark.parametrize("section", ["settle", "pin_sum", "gate_model", "replay"])
+def test_a_bounds_file_without_a_checks_section_fails(section, bounds):
+    b = {k: v for k, v in bounds.items() if k != section}
+    run = {"settle": lambda: check.settle_bounds(b), "pin_sum": lambda: check.pin_sum([pin_sum_record()], b),
+           "gate_model": lambda: check.gate_model([gate_record()], b),
+           "replay": lambda: check.replay_compare([], {}, b)}[section]
+    with pytest.raises(CheckError, match=rf"bounds file: \[{section}\] lacks"):
+        run()
+
+
+@pytest.mark.parametrize("a,b_,share", [(105e-12, 100e-12, 1.0), (95e-12, 100e-12, 1.0), (11e-12, 10e-12, 1.0),
+                                        (12e-12, 10e-12, 2.0), (110e-12, 100e-12, 2.0), (0.0, 0.0, 0.0)])
+def test_of_bound_is_the_difference_as_a_share_of_the_two_part_bound(a, b_, share):
+    assert check._of_bound(a, b_, 0.05, 1e-12) == pytest.approx(share, rel=1e-9, abs=1e-12)
+
+
+# ---------------------------------------------------------------- pin-sum
+
+def transistor(ig=0.0, psp=None, id_=0.0, is_=0.0, ib=0.0):
+    """A transistor's figures of one state (A); PSP's gate current equal to the zero-volt one unless given."""
+    return {"ig_A": ig, "id_A": id_, "ib_A": ib, "is_A": is_, "p_W": 1e-11, "igs_A": 0.0, "igd_A": 0.0,
+            "igb_A": 0.0, "psp_ig_A": ig if psp is None else psp}
+
+
+# Pin A's net holds MN1's gate and MP2's source (written "a": SPICE nets are matched without case);
+# pin B's net holds MP2's gate; MN1's drain and MP2's drain are on the internal net n1.
+DEVICES = {
+    "MN1": {"d": "n1", "g": "A", "s": "VSS", "b": "VSS", "model": "sg13_lv_nmos", "card": "sg13g2_lv_nmos_psp",
+            "type": 1},
+    "MP2": {"d": "n1", "g": "B", "s": "a", "b": "VDD", "model": "sg13_lv_pmos", "card": "sg13g2_lv_pmos_psp",
+            "type": -1}}
+
+
+def pin_sum_state(when="A&B&Q", i_a=100e-12, total=100e-12, i_b=5e-12):
+    """I(A) is i_a; MN1's gate carries 60% of `total`, MP2's source 40%; I(B) equals MP2's gate current."""
+    return {"when": when, "pins_A": {"A": i_a, "B": i_b},
+            "transistors": {"MN1": transistor(ig=0.6 * total, id_=-3e-11, is_=3e-11 - 0.6 * total),
+                            "MP2": transistor(ig=i_b, id_=2e-11, is_=0.4 * total)}}
+
+
+def pin_sum_record(*states):
+    return {"cell": "c", "vdd_V": 1.2, "inputs": ["A", "B"], "devices": copy.deepcopy(DEVICES),
+            "states": list(states) or [pin_sum_state()]}
+
+
+def test_bounds_file_has_the_bounds_of_pin_sum_gate_model_and_replay(bounds):
+    for name in ("pin_sum", "gate_model", "replay"):
+        assert bounds[name] == {"rel": 0.05, "abs_A": 1e-12}, name
+
+
+def test_pin_sum_passes_at_equality(bounds):
+    r = check.pin_sum([pin_sum_record(pin_sum_state("A&B&Q"), pin_sum_state("A&B&!Q", 40e-12, 40e-12))], bounds)
+    assert r.passed
+    assert r.summary == "4 pin-states, bound 5% or 1 pA"
+    assert r.lines[2].startswith("| c | A | MN1.g, MP2.s | ")
+    assert r.lines[3].startswith("| c | B | MP2.g | ")
+    assert not any(ln.startswith("Misses") for ln in r.lines)
+
+
+def test_pin_sum_counts_the_source_terminal_on_the_pins_net(bounds):
+    rec = pin_sum_record()
+    rec["states"][0]["transistors"]["MP2"]["is_A"] = 0.0               # the sum is 60 pA, I(A) 100 pA
+    r = check.pin_sum([rec], bounds)
+    assert not r.passed
+    assert "- c A `A&B&Q`: 100 pA vs 60 pA" in r.lines
+
+
+# sum of 100 pA: 5% is 5 pA; sum of 10 pA: 5% is 0.5 pA, the 1 pA part holds; 30 pA: 5% is 1.5 pA;
+# 15 pA: 5% is 0.75 pA; the two parts meet at 20 pA.
+@pytest.mark.parametrize("total,i_a,ok", [
+    (100, 104.9, True), (100, 105.1, False), (100, 95.1, True), (100, 94.9, False),
+    (-100, -104.9, True), (-100, -105.1, False),
+    (30, 31.49, True), (30, 31.51, False), (30, 28.51, True), (30, 28.49, False),
+    (15, 15.99, True), (15, 16.01, False), (15, 14.01, True), (15, 13.99, False),
+    (10, 10.99, True), (10, 11.01, False), (10, 9.01, True), (10, 8.99, False)])
+def test_pin_sum_at_5_percent_or_1_pA(bounds, total, i_a, ok):
+    r = check.pin_sum([pin_sum_record(pin_sum_state(i_a=i_a * 1e-12, total=total * 1e-12))], bounds)
+    assert r.passed is ok
+    assert any(ln.startswith("- c A `A&B&Q`") for ln in r.lines) is not ok
+
+
+# (I_pin, sum) in pA of two states. First pair: the larger share (2.0) is the smaller difference (2 pA);
+# second pair: the larger share (1.6) is the smaller relative error (8% against 150%).
+WORST_PAIRS = {"share-not-difference": (((107, 100), 1.4), ((12, 10), 2.0)),
+               "share-not-error": (((108, 100), 1.6), ((2.5, 1), 1.5))}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pair", sorted(WORST_PAIRS))
+def test_pin_sum_reports_the_state_with_the_larger_share_of_its_bound(bounds, pair, order):
+    (ia, sa), (ib, sb) = WORST_PAIRS[pair]
+    states = [pin_sum_state("A&B&Q", ia[0] * 1e-12, ia[1] * 1e-12),
+              pin_sum_state("A&B&!Q", ib[0] * 1e-12, ib[1] * 1e-12)]
+    r = check.pin_sum([pin_sum_record(*states[::order])], bounds)
+    assert not r.passed
+    worst, share = ("A&B&Q", sa) if sa > sb else ("A&B&!Q", sb)
+    line = r.lines[2]
+    assert line.startswith(f"| c | A | MN1.g, MP2.s | `{worst}` |")
+    assert line.endswith(f"| {share:.3g} |")
+    misses = r.lines[r.lines.index("Misses (2):") + 1:]
+    assert [ln.split("`")[1] for ln in misses] == [s["when"] for s in states[::order]]
+
+
+def test_pin_sum_of_a_pin_with_no_terminal_on_its_net_cannot_run(bounds):
+    rec = pin_sum_record()
+    rec["devices"]["MP2"]["g"] = "n2"
+    with pytest.raises(CheckError) as e:
+        check.pin_sum([rec], bounds)
+    assert str(e.value) == "pin-sum: c pin B: no transistor terminal on its net"
+
+
+@pytest.mark.parametrize("drop,says", [
+    (lambda r: r.pop("devices"), "pin-sum: c: no devices in the results"),
+    (lambda r: r["states"][1].pop("transistors"), "pin-sum: c A&B&!Q: no transistors in the results"),
+    (lambda r: r["states"][1].pop("pins_A"), "pin-sum: c A&B&!Q: no pins_A in the results"),
+], ids=["devices", "transistors", "pins_A"])
+def test_pin_sum_without_its_figures_cannot_run(bounds, drop, says):
+    rec = pin_sum_record(pin_sum_state("A&B&Q"), pin_sum_state("A&B&!Q"))
+    drop(rec)
+    with pytest.raises(CheckError) as e:
+        check.pin_sum([rec], bounds)
+    assert str(e.value).startswith(says)
+
+
+def test_pin_sum_of_a_record_without_states_cannot_run(bounds):
+    rec = pin_sum_record()
+    rec["states"] = []
+    with pytest.raises(CheckError, match="pin-sum: c: no state in the results"):
+        check.pin_sum([rec], bounds)
+
+
+def test_pin_sum_and_gate_model_pass_on_the_store_case(bounds, case):
+    rec = case("store_all_fields_sg13g2_dlhq_1.json")
+    r = check.pin_sum([rec], bounds)
+    assert r.passed and r.summary.startswith("12 pin-states")
+    assert [ln.split(" | ")[1:3] for ln in r.lines[2:]] == [["D", "XN2.g, XP2.g"], ["GATE", "XN0.g, XP0.g"]]
+    g = check.gate_model([rec], bounds)
+    assert g.passed and g.summary.startswith("24 transistor-states")
+
+
+# ---------------------------------------------------------------- gate-model
+
+def gate_state(when="A&B&Q", mn1=(100e-12, 100e-12), mp2=(-20e-12, -20e-12)):
+    """Each transistor's (zero-volt, PSP x type) gate current, A."""
+    return {"when": when, "transistors": {"MN1": transistor(*mn1), "MP2": transistor(*mp2)}}
+
+
+def gate_record(*states):
+    return {"cell": "c", "vdd_V": 1.2, "devices": copy.deepcopy(DEVICES), "states": list(states) or [gate_state()]}
+
+
+def test_gate_model_passes_at_equality(bounds):
+    r = check.gate_model([gate_record(gate_state("A&B&Q"), gate_state("A&B&!Q", (3e-12, 3e-12)))], bounds)
+    assert r.passed
+    assert r.summary == "4 transistor-states, bound 5% or 1 pA"
+    assert r.lines[2].startswith("| c | 4 | ")
+    assert r.lines[2].endswith("| MN1 `A&B&Q`: 100 vs 100 |")
+
+
+# PSP x type of 100 pA: 5% is 5 pA; of 10 pA: the 1 pA part holds; of 30 pA: 1.5 pA; of 15 pA: 1 pA holds.
+# A PMOS's gate current is as often negative.
+@pytest.mark.parametrize("psp,zv,ok", [
+    (100, 104.9, True), (100, 105.1, False), (100, 95.1, True), (100, 94.9, False),
+    (-100, -104.9, True), (-100, -105.1, False), (-100, -95.1, True), (-100, -94.9, False),
+    (30, 31.49, True), (30, 31.51, False), (15, 15.99, True), (15, 16.01, False),
+    (10, 10.99, True), (10, 11.01, False), (10, 9.01, True), (10, 8.99, False)])
+def test_gate_model_at_5_percent_or_1_pA(bounds, psp, zv, ok):
+    r = check.gate_model([gate_record(gate_state(mp2=(zv * 1e-12, psp * 1e-12)))], bounds)
+    assert r.passed is ok
+    assert any(ln.startswith("- c MP2 `A&B&Q`") for ln in r.lines) is not ok
+
+
+def test_gate_model_compares_against_psp_not_the_other_way(bounds):
+    # 100 vs 105.1 is 5.1% of 100 but 4.9% of 105.1: the bound is taken of PSP's figure
+    assert not check.gate_model([gate_record(gate_state(mn1=(105.1e-12, 100e-12)))], bounds).passed
+    assert check.gate_model([gate_record(gate_state(mn1=(100e-12, 105.1e-12)))], bounds).passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pair", sorted(WORST_PAIRS))
+def test_gate_model_reports_the_transistor_state_with_the_larger_share_of_its_bound(bounds, pair, order):
+    (ia, sa), (ib, sb) = WORST_PAIRS[pair]
+    states = [gate_state("A&B&Q", mn1=(ia[0] * 1e-12, ia[1] * 1e-12)),
+              gate_state("A&B&!Q", mn1=(ib[0] * 1e-12, ib[1] * 1e-12))]
+    r = check.gate_model([gate_record(*states[::order])], bounds)
+    assert not r.passed
+    worst, share = ("A&B&Q", sa) if sa > sb else ("A&B&!Q", sb)
+    assert f"| MN1 `{worst}` | " in r.lines[2]
+    assert f"| {share:.3g} | MN1 " in r.lines[2]
+    assert "Misses (2):" in r.lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_model_reports_the_largest_gate_current(bounds, order):
+    # MP2's -120 pA outweighs MN1's 100 pA: the largest is by magnitude
+    states = [gate_state("A&B&Q", mp2=(-120e-12, -121e-12)), gate_state("A&B&!Q", mp2=(-90e-12, -90e-12))]
+    r = check.gate_model([gate_record(*states[::order])], bounds)
+    assert r.passed
+    assert r.lines[2].endswith("| MP2 `A&B&Q`: -120 vs -121 |")
+
+
+@pytest.mark.parametrize("drop,says", [
+    (lambda r: r.pop("devices"), "gate-model: c: no devices in the results"),
+    (lambda r: r["states"][1].pop("transistors"), "gate-model: c A&B&!Q: no transistors in the results"),
+], ids=["devices", "transistors"])
+def test_gate_model_without_its_figures_cannot_run(bounds, drop, says):
+    rec = gate_record(gate_state("A&B&Q"), gate_state("A&B&!Q"))
+    drop(rec)
+    with pytest.raises(CheckError) as e:
+        check.gate_model([rec], bounds)
+    assert str(e.value).startswith(says)
+
+
+def test_gate_model_of_a_record_without_states_cannot_run(bounds):
+    rec = gate_record()
+    rec["states"] = []
+    with pytest.raises(CheckError, match="gate-model: c: no state in the results"):
+        check.gate_model([rec], bounds)
+
+
+# ---------------------------------------------------------------- replay
+
+DLHQ = "sg13g2_dlhq_1"
+
+
+def replay_case(case, funcs):
+    """A plan of sg13g2_dlhq_1 whose written figures are its hand-made record's, and replays equal to them."""
+    rec = case(f"results_{DLHQ}.json")
+    cf = funcs[DLHQ]
+    by_when = {s.when: s for s in cf.states()}
+    leak, cur, replays = {}, {}, {}
+    for s in rec["states"]:
+        w = s["when"]
+        leak[w] = s["leakage_power_W"]
+        cur[w] = libmod.LeakageCurrent(
+            {"VDD": s["i_vdd_A"], "VSS": s["i_vss_A"]},
+            {p: ("input_high_value" if s["vector"][p] else "input_low_value", s["pins_A"][p]) for p in rec["inputs"]})
+        replays[(DLHQ, w)] = {"power_W": s["leakage_power_W"], "i_vdd_A": s["i_vdd_A"], "i_vss_A": s["i_vss_A"],
+                              "pins_A": dict(s["pins_A"]), "hold_s": s["settle"]["hold_s"]}
+    plan = check.ReplayPlan(rec, cf, leak, cur, list(leak), {w: by_when[w] for w in leak})
+    return plan, replays
+
+
+def written_figure(plan, w, fig, value=None):
+    """The written figure `fig` of `when` w ("leakage_power", "pg_current (VDD)", "gate_leakage (D)"); set
+    it when value is given."""
+    kind, _, pin = fig.partition(" (")
+    pin = pin.rstrip(")")
+    if kind == "leakage_power":
+        if value is not None:
+            plan.leak[w] = value
+        return plan.leak[w]
+    if kind == "pg_current":
+        if value is not None:
+            plan.cur[w].pg[pin] = value
+        return plan.cur[w].pg[pin]
+    if value is not None:
+        plan.cur[w].gate[pin] = (plan.cur[w].gate[pin][0], value)
+    return plan.cur[w].gate[pin][1]
+
+
+def replayed_figure(replays, w, fig, value):
+    kind, _, pin = fig.partition(" (")
+    pin = pin.rstrip(")")
+    r = replays[(DLHQ, w)]
+    if kind == "leakage_power":
+        r["power_W"] = value
+    elif kind == "pg_current":
+        r[{"VDD": "i_vdd_A", "VSS": "i_vss_A"}[pin]] = value
+    else:
+        r["pins_A"][pin] = value
+
+
+FIGURES = ("leakage_power", "pg_current (VDD)", "pg_current (VSS)", "gate_leakage (D)", "gate_leakage (GATE)")
+
+
+def test_replay_passes_at_equality(bounds, case, funcs):
+    plan, replays = replay_case(case, funcs)
+    r = check.replay_compare([plan], replays, bounds)
+    assert r.passed
+    assert r.summary == ("30 written figures of 6 `when` strings, bound 5% or 1 pA (1 pA x VDD on power)")
+    assert len(r.lines) == 2 + 6 and all(ln.endswith("| pass |") for ln in r.lines[2:])
+    assert r.lines[2].startswith(f"| {DLHQ} | `!D&!GATE&!Q` | 312.5 | 312.5 | 5 | ")
+
+
+# Replayed figures of D&!GATE&!Q: 405 pW, 330 pA at VDD, -330.7158 pA at VSS (5% bounds of 20.25 pW,
+# 16.5 pA, 16.5 pA); D 14.3542 pA and GATE -13.6384 pA (5% is below 1 pA: the 1 pA part holds).
+# A replay of 10 pW: 5% is 0.5 pW, the absolute part 1 pA x 1.2 V = 1.2 pW holds.
+# Gate currents of 100 pA: 5% is 5 pA.
+@pytest.mark.parametrize("fig,replayed,written,ok", [
+    ("leakage_power", 405, 405 * 1.049, True), ("leakage_power", 405, 405 * 1.051, False),
+    ("leakage_power", 405, 405 * 0.951, True), ("leakage_power", 405, 405 * 0.949, False),
+    ("leakage_power", 10, 11.19, True), ("leakage_power", 10, 11.21, False),
+    ("leakage_power", 10, 8.81, True), ("leakage_power", 10, 8.79, False),
+    ("pg_current (VDD)", 330, 330 * 1.049, True), ("pg_current (VDD)", 330, 330 * 1.051, False),
+    ("pg_current (VDD)", 330, 330 * 0.951, True), ("pg_current (VDD)", 330, 330 * 0.949, False),
+    ("pg_current (VDD)", 10, 11.01, False), ("pg_current (VDD)", 10, 10.99, True),
+    ("pg_current (VSS)", -330.7158, -330.7158 * 1.049, True), ("pg_current (VSS)", -330.7158, -330.7158 * 1.051, False),
+    ("pg_current (VSS)", -330.7158, -330.7158 * 0.951, True), ("pg_current (VSS)", -330.7158, -330.7158 * 0.949, False),
+    ("gate_leakage (D)", 14.3542, 15.3442, True), ("gate_leakage (D)", 14.3542, 15.3642, False),
+    ("gate_leakage (D)", 14.3542, 13.3642, True), ("gate_leakage (D)", 14.3542, 13.3442, False),
+    ("gate_leakage (D)", 100, 104.9, True), ("gate_leakage (D)", 100, 105.1, False),
+    ("gate_leakage (GATE)", -13.6384, -14.6284, True), ("gate_leakage (GATE)", -13.6384, -14.6484, False),
+    ("gate_leakage (GATE)", -13.6384, -12.6484, True), ("gate_leakage (GATE)", -13.6384, -12.6284, False),
+])
+def test_replay_of_each_written_figure_at_its_bound(bounds, case, funcs, fig, replayed, written, ok):
+    plan, replays = replay_case(case, funcs)
+    w = "D&!GATE&!Q"
+    replayed_figure(replays, w, fig, replayed * 1e-12)
+    written_figure(plan, w, fig, written * 1e-12)
+    r = check.replay_compare([plan], replays, bounds)
+    assert r.passed is ok
+    misses = [ln for ln in r.lines if ln.startswith("- ")]
+    assert len(misses) == (0 if ok else 1)
+    assert all(ln.startswith(f"- {DLHQ} `{w}` {fig}: written ") for ln in misses)
+    row = next(ln for ln in r.lines if ln.startswith(f"| {DLHQ} | `{w}` |"))
+    assert row.endswith("| pass |" if ok else "| MISS |")
+
+
+# (leakage_power written / replayed, D's gate_leakage written - replayed in pA): shares 1.2 and 2.0,
+# then 2.4 and 1.5; the row names the figure with the larger share, whichever comes first.
+@pytest.mark.parametrize("p_ratio,d_pA,worst", [(1.06, 2.0, "gate_leakage (D)"), (1.12, 1.5, "leakage_power")])
+def test_replay_row_names_the_figure_with_the_larger_share_of_its_bound(bounds, case, funcs, p_ratio, d_pA, worst):
+    plan, replays = replay_case(case, funcs)
+    w = "D&!GATE&!Q"
+    written_figure(plan, w, "leakage_power", plan.leak[w] * p_ratio)
+    written_figure(plan, w, "gate_leakage (D)", written_figure(plan, w, "gate_leakage (D)") + d_pA * 1e-12)
+    r = check.replay_compare([plan], replays, bounds)
+    share = max((p_ratio - 1) / 0.05, d_pA)
+    row = next(ln for ln in r.lines if ln.startswith(f"| {DLHQ} | `{w}` |"))
+    assert f"| 5 | {worst}: " in row and f", {share:.3g} of the bound |" in row
+
+
+def test_replay_of_a_gate_leakage_whose_attribute_does_not_fit_the_pins_level_fails(bounds, case, funcs):
+    plan, replays = replay_case(case, funcs)
+    w = "!D&GATE&!Q"                                                      # D low, GATE high
+    plan.cur[w].gate["D"] = ("input_high_value", plan.cur[w].gate["D"][1])
+    plan.cur[w].gate["GATE"] = ("input_low_value", plan.cur[w].gate["GATE"][1])
+    r = check.replay_compare([plan], replays, bounds)
+    assert not r.passed
+    assert [ln for ln in r.lines if ln.startswith("- ")] == [
+        f"- {DLHQ} `{w}`: gate_leakage (D) has input_high_value; D is low in that state (input_low_value)",
+        f"- {DLHQ} `{w}`: gate_leakage (GATE) has input_low_value; GATE is high in that state (input_high_value)"]
+
+
+def test_replay_of_a_state_with_no_written_when_fails(bounds, case, funcs):
+    plan, replays = replay_case(case, funcs)
+    w = "D&GATE&Q"
+    del plan.leak[w], plan.cur[w], plan.states[w]
+    plan.whens.remove(w)
+    r = check.replay_compare([plan], replays, bounds)
+    assert not r.passed
+    assert r.summary.startswith("25 written figures of 5 `when` strings")
+    assert [ln for ln in r.lines if ln.startswith("- ")] == [
+        f"- {DLHQ} `{w}`: no leakage_power or leakage_current written"]
+
+
+@pytest.mark.parametrize("drop,says", [
+    (lambda pl, w: pl.cur.pop(w), "no leakage_current"),
+    (lambda pl, w: pl.leak.pop(w), "no leakage_power"),
+    (lambda pl, w: pl.cur[w].pg.pop("VSS"), "no pg_current (VSS)"),
+    (lambda pl, w: pl.cur[w].pg.pop("VDD"), "no pg_current (VDD)"),
+    (lambda pl, w: pl.cur[w].gate.pop("GATE"), "no gate_leakage (GATE)"),
+], ids=["leakage_current", "leakage_power", "VSS", "VDD", "gate_leakage"])
+def test_replay_of_a_written_when_without_one_of_its_groups_fails(bounds, case, funcs, drop, says):
+    plan, replays = replay_case(case, funcs)
+    w = "!D&GATE&!Q"
+    drop(plan, w)
+    r = check.replay_compare([plan], replays, bounds)
+    assert not r.passed
+    assert [ln for ln in r.lines if ln.startswith("- ")] == [f"- {DLHQ} `{w}`: {says}"]
+
+
+def test_replay_catches_two_when_strings_exchanged(bounds, case, funcs):
+    # !D&!GATE&!Q and !D&!GATE&Q share their inputs' levels; the replay of the second is 10% above the
+    # first in every figure, and the file holds each state's figures under the other's `when`
+    plan, replays = replay_case(case, funcs)
+    a, b = "!D&!GATE&!Q", "!D&!GATE&Q"
+    ra, rb = replays[(DLHQ, a)], replays[(DLHQ, b)]
+    for k in ("power_W", "i_vdd_A", "i_vss_A"):
+        rb[k] = ra[k] * 1.10
+    rb["pins_A"] = {p: v * 1.10 for p, v in ra["pins_A"].items()}
+    for w, r_ in ((a, rb), (b, ra)):                                     # written: the other state's replay
+        plan.leak[w] = r_["power_W"]
+        plan.cur[w] = libmod.LeakageCurrent({"VDD": r_["i_vdd_A"], "VSS": r_["i_vss_A"]},
+                                            {p: ("input_low_value", v) for p, v in r_["pins_A"].items()})
+    r = check.replay_compare([plan], replays, bounds)
+    assert not r.passed
+    misses = [ln for ln in r.lines if ln.startswith("- ")]
+    for w in (a, b):
+        assert [ln.split(":")[0] for ln in misses if ln.startswith(f"- {DLHQ} `{w}` ")] == [
+            f"- {DLHQ} `{w}` {fig}" for fig in FIGURES]
+    assert len(misses) == 10
+
+
+def test_replay_reads_a_when_in_another_form_as_its_state(bounds, case, funcs):
+    plan, replays = replay_case(case, funcs)
+    for old, new in (("!D&GATE&!Q", "GATE&!D&!Q"), ("D&!GATE&Q", "D*!GATE*Q")):
+        plan.leak[new], plan.cur[new], plan.states[new] = plan.leak.pop(old), plan.cur.pop(old), plan.states.pop(old)
+        plan.whens[plan.whens.index(old)] = new
+    r = check.replay_compare([plan], replays, bounds)
+    assert r.passed
+    assert any(ln.startswith(f"| {DLHQ} | `GATE&!D&!Q` |") for ln in r.lines)
+
+
+def test_replay_without_the_replay_of_a_written_state_cannot_run(bounds, case, funcs):
+    plan, replays = replay_case(case, funcs)
+    del replays[(DLHQ, "D&!GATE&Q")]
+    with pytest.raises(CheckError) as e:
+        check.replay_compare([plan], replays, bounds)
+    assert str(e.value) == f"replay: {DLHQ} `D&!GATE&Q`: no replay run"
+
+
+def test_replay_of_nothing_written_cannot_run(bounds):
+    with pytest.raises(CheckError, match="nothing written to replay"):
+        check.replay_compare([], {}, bounds)
+
+
+# ---------------------------------------------------------------- replay: the written files read back
+
+def dlhq_written(tmp_path, case, funcs, header, whens: dict[int, str] | None = None):
+    """sg13g2_dlhq_1's hand-made record written as its own library, state k's `when` replaced by whens[k]."""
+    rec = case(f"results_{DLHQ}.json")
+    for k, w in (whens or {}).items():
+        rec["states"][k]["when"] = w
+    lib_dir = tmp_path / "lib"
+    p = libmod.write_cell(lib_dir, rec, funcs[DLHQ], header)
+    return rec, lib_dir, p
+
+
+def test_replay_plans_read_the_written_figures_in_their_units(tmp_path, kit, case, funcs, header):
+    rec, lib_dir, _ = dlhq_written(tmp_path, case, funcs, header)
+    (plan,) = check.replay_plans([rec], lib_dir, kit)
+    assert plan.whens == [s["when"] for s in rec["states"]]
+    assert {w: s.when for w, s in plan.states.items()} == {w: w for w in plan.whens}
+    for s in rec["states"]:
+        w = s["when"]
+        assert plan.leak[w] == pytest.approx(s["leakage_power_W"], rel=1e-6)
+        assert plan.cur[w].pg == pytest.approx({"VDD": s["i_vdd_A"], "VSS": s["i_vss_A"]}, rel=5e-6)
+        assert {p: v for p, (_, v) in plan.cur[w].gate.items()} == pytest.approx(s["pins_A"], rel=5e-6)
+
+
+@pytest.mark.parametrize("k,when,count", [(5, "D&GATE&!Q", 0), (0, "!D", 0), (2, "!D&GATE", 0)],
+                         ids=["no-state", "not-D-alone", "no-Q"])
+def test_replay_plans_of_a_when_that_names_no_state_cannot_run(tmp_path, kit, case, funcs, header, k, when, count):
+    # D&GATE&!Q: an open latch with D high holds Q high; !D and !D&GATE are each implied by several
+    # states but equivalent to none
+    rec, lib_dir, p = dlhq_written(tmp_path, case, funcs, header, {k: when})
+    with pytest.raises(CheckError) as e:
+        check.replay_plans([rec], lib_dir, kit)
+    assert str(e.value) == f"{p}: cell {DLHQ}: when {when!r} names {count} states of {DLHQ} (exactly one must)"
+
+
+def test_replay_plans_of_a_when_that_names_two_states_cannot_run(tmp_path, kit, case, funcs, header, monkeypatch):
+    # a cells file whose function gave two states equivalent `when` strings
+    rec, lib_dir, p = dlhq_written(tmp_path, case, funcs, header)
+    cf = funcs[DLHQ]
+    real = cf.states()
+    twice = real + [dataclasses.replace(real[2], when="GATE&!D&!Q")]
+    stub = types.SimpleNamespace(name=DLHQ, states=lambda: twice)
+    monkeypatch.setattr(check.cellsmod, "load_cells", lambda path, kit: {DLHQ: stub})
+    with pytest.raises(CheckError) as e:
+        check.replay_plans([rec], lib_dir, kit)
+    assert str(e.value) == f"{p}: cell {DLHQ}: when '!D&GATE&!Q' names 2 states of {DLHQ} (exactly one must)"
+
+
+@pytest.mark.parametrize("k,when,state", [(2, "GATE&!D&!Q", "!D&GATE&!Q"), (0, "!D*!GATE*!Q", "!D&!GATE&!Q"),
+                                          (4, "Q & D & !GATE", "D&!GATE&Q")], ids=["order", "star", "spaces"])
+def test_replay_plans_map_a_when_in_another_form_to_the_same_state(tmp_path, kit, case, funcs, header, bounds,
+                                                                   k, when, state):
+    rec, lib_dir, _ = dlhq_written(tmp_path, case, funcs, header, {k: when})
+    (plan,) = check.replay_plans([rec], lib_dir, kit)
+    assert plan.whens[k] == when
+    assert plan.states[when].when == state
+    assert plan.states[when] == next(s for s in funcs[DLHQ].states() if s.when == state)
+    replays = {(DLHQ, plan.states[w].when): {"power_W": s["leakage_power_W"], "i_vdd_A": s["i_vdd_A"],
+                                             "i_vss_A": s["i_vss_A"], "pins_A": s["pins_A"],
+                                             "hold_s": s["settle"]["hold_s"]}
+               for w, s in zip(plan.whens, rec["states"])}
+    assert check.replay_compare([plan], replays, bounds).passed
+
+
+def test_replay_plans_without_the_written_file_cannot_run(tmp_path, kit, case):
+    with pytest.raises(CheckError, match="missing"):
+        check.replay_plans([case(f"results_{DLHQ}.json")], tmp_path / "lib", kit)
+
+
+def test_replay_plans_of_a_cell_not_in_the_cells_file_cannot_run(tmp_path, kit, case):
+    rec = case(f"results_{DLHQ}.json")
+    rec["cell"] = "sg13g2_dfrbq_1"
+    with pytest.raises(CheckError, match="sg13g2_dfrbq_1 is not in the cells file"):
+        check.replay_plans([rec], tmp_path / "lib", kit)
+
+
 # ---------------------------------------------------------------- kit-leakage
 
 def hand_median_error(records) -> float:
@@ -263,6 +767,7 @@ def test_kit_leakage_fails_on_leakage_units_off_by_1000(tmp_path, records, bound
 def test_kit_leakage_counts_unmatched_states(tmp_path, records, bounds, funcs, header, typ_lib):
     recs = records[:1]
     recs[0]["states"][0]["when"] = "!D&GATE&Q"           # no such kit state
+    recs[0]["states"][0]["vector"] = {"D": 0, "GATE": 1}
     lib_dir = write_libs(tmp_path / "lib", recs, funcs, header)
     r = check.kit_leakage(recs, bounds, lib_dir, typ_lib, None)
     assert "over 5 matched states" in r.summary
@@ -433,11 +938,20 @@ def test_store_record_of_a_wrong_type_fails(tmp_path, case, change, says):
 
 
 def test_store_keys_a_reader_needs(tmp_path):
-    p = saved_case(tmp_path, "results_sg13g2_dlhq_1.json", "sg13g2_dlhq_1")      # no bank_key, no pins_A
+    # pins_A, i_vss_A and vector; no bank_key, transistors, dominant, devices or gate
+    p = saved_case(tmp_path, "results_sg13g2_dlhq_1.json", "sg13g2_dlhq_1")
     assert store.load(tmp_path, CORNER, "sg13g2_dlhq_1")["cell"] == "sg13g2_dlhq_1"
+    rec = store.load(tmp_path, CORNER, "sg13g2_dlhq_1", need=("pins_A", "i_vss_A", "vector"))
+    assert all(sorted(s["vector"]) == ["D", "GATE"] for s in rec["states"])
     with pytest.raises(store.StoreError) as e:
-        store.load(tmp_path, CORNER, "sg13g2_dlhq_1", need=("pins_A", "bank_key"))
-    assert str(e.value) == f"{p}: cell sg13g2_dlhq_1, state 0 (!D&!GATE&!Q): lacks pins_A, bank_key"
+        store.load(tmp_path, CORNER, "sg13g2_dlhq_1", need=("pins_A", "bank_key", "transistors", "dominant"))
+    assert str(e.value) == f"{p}: cell sg13g2_dlhq_1, state 0 (!D&!GATE&!Q): lacks bank_key, transistors, dominant"
+    rec = json.loads(p.read_text())
+    del rec["states"][3]["pins_A"]
+    p.write_text(json.dumps(rec))
+    with pytest.raises(store.StoreError) as e:
+        store.load(tmp_path, CORNER, "sg13g2_dlhq_1", need=("pins_A", "i_vss_A"))
+    assert str(e.value) == f"{p}: cell sg13g2_dlhq_1, state 3 (D&!GATE&!Q): lacks pins_A"
     saved_case(tmp_path, "cli_results_sg13g2_dlhq_1.json", "sg13g2_dlhq_1")
     rec = store.load(tmp_path, CORNER, "sg13g2_dlhq_1", need=("pins_A", "bank_key"))
     assert all(sorted(s["pins_A"]) == ["D", "GATE"] for s in rec["states"])
@@ -461,11 +975,30 @@ def saved_build(tmp_path, records, funcs, header):
     return build, lib_dir
 
 
+# The hand-made records hold no devices and no transistors: pin-sum and gate-model cannot run on them,
+# and replay needs ngspice.
+ON_HAND_MADE = ("op-vs-tran", "kit-leakage", "kit-capacitance")
+
+
 def test_run_checks_on_a_saved_build(tmp_path, kit, records, bounds, funcs, header):
     build, lib_dir = saved_build(tmp_path, records, funcs, header)
-    results = check.run_checks(kit, build, lib_dir, CORNER, bounds)
-    assert [r.name for r in results] == list(check.CHECKS)
+    results = check.run_checks(kit, build, lib_dir, CORNER, bounds, only=ON_HAND_MADE)
+    assert [r.name for r in results] == list(ON_HAND_MADE)
     assert all(r.passed for r in results)
+
+
+def test_run_checks_of_every_check_on_records_without_devices_cannot_run(tmp_path, kit, records, bounds, funcs,
+                                                                         header):
+    """pin-sum and gate-model load each record with what they read (check.NEEDS): the error names the file."""
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    with pytest.raises(StoreError, match=r"sg13g2_dfrbp_1\.json: cell sg13g2_dfrbp_1: lacks devices"):
+        check.run_checks(kit, build, lib_dir, CORNER, bounds)
+
+
+def test_run_checks_of_replay_without_a_runner_cannot_run(tmp_path, kit, records, bounds, funcs, header):
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    with pytest.raises(CheckError, match="replay cannot run: no ngspice runner was given"):
+        check.run_checks(kit, build, lib_dir, CORNER, bounds, only=["replay"])
 
 
 def test_run_checks_only_one(tmp_path, kit, records, bounds, funcs, header):

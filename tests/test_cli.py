@@ -2,13 +2,17 @@
 
 Every failure ends with one line `COMMAND: FAIL: reason` on stderr and exit 1, never a traceback, and
 leaves nothing wrong in the build folder; a closed pipe on stdout ends quietly. The records are the
-hand-made ones of tests/cases (cli_results_*.json: results_*.json with the bank deck key and the gate
-currents that sim writes); each broken input is its own file tests/cases/cli_*.
+hand-made ones of tests/cases (cli_results_*.json: results_*.json with what sim writes of each state,
+its bank deck key, input currents, I(VSS), vector and dominant transistor, and each input's gate
+record; no transistors, no devices); each broken input is its own file tests/cases/cli_*. A whole
+`check` needs the transistors of each state and settled replays that agree with the written values:
+it runs on the tt build of the test run of both cells (conftest.tt_build), copied.
 """
 from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -21,6 +25,7 @@ CASES = ROOT / "tests" / "cases"
 CORNER = "tt_1p20V_25C"
 CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
 STATES = {"sg13g2_dlhq_1": 6, "sg13g2_dfrbp_1": 12}
+CHECKS = ("op-vs-tran", "pin-sum", "gate-model", "replay", "kit-leakage", "kit-capacitance")
 
 
 def ils(build: Path, *args: str, cwd: Path = ROOT, env: dict | None = None, timeout: float = 300):
@@ -46,6 +51,26 @@ def records(build: Path, **swap: str) -> Path:
     return build
 
 
+def real_build(src: Path, build: Path, parts=("results",)) -> Path:
+    """A copy of a build folder made by the project's own flow: the folders of `parts` copied, the
+    cache hard-linked, so that no deck it holds runs again."""
+    for part in parts:
+        shutil.copytree(src / part, build / part)
+    shutil.copytree(src / "cache", build / "cache", copy_function=os.link)
+    return build
+
+
+@pytest.fixture(scope="module")
+def checked(tt_build, tmp_path_factory) -> Path:
+    """The tt build of both cells of the test run after `lib` and a whole `check -j 2`, which passes; its
+    cache holds the replay decks too."""
+    build = real_build(tt_build["build"], tmp_path_factory.mktemp("checked") / "build")
+    assert ils(build, "lib").returncode == 0
+    out = ils(build, "check", "-j", "2")
+    assert out.returncode == 0 and "Traceback" not in out.stderr, out.stdout + out.stderr
+    return build
+
+
 def tree(folder: Path) -> dict[str, bytes | None]:
     """Every file and folder under folder, with the bytes of each file."""
     return {str(p.relative_to(folder)): (p.read_bytes() if p.is_file() else None)
@@ -63,32 +88,119 @@ def test_states_prints_one_row_per_state(tmp_path, cell):
     out = ils(records(tmp_path / "build"), "states", cell)
     assert out.returncode == 0 and out.stderr == "", out.stderr
     lines = out.stdout.splitlines()
-    assert lines[0].startswith(f"{cell} at {CORNER}: {STATES[cell]} states; currents into the cell; bank deck ")
-    assert len(lines[0].rsplit(" ", 1)[1]) == 12
+    assert re.fullmatch(rf"{cell} at {CORNER}: {STATES[cell]} states; currents into the cell; bank deck "
+                        r"[0-9a-f]{12}; dominant: the transistor with the largest p_i and its share of P", lines[0])
     assert lines[1].split()[:5] == ["when", "P", "(pW)", "I(VDD)", "(pA)"]
+    assert lines[1].split()[-2:] == ["dominant", "share"]
     assert len(lines) == 2 + STATES[cell]
     rec = json.loads((CASES / f"cli_results_{cell}.json").read_text())
-    for ln, s in zip(lines[2:], rec["states"]):         # when, P (pW), I(VDD) (pA), then I(pin) (pA) by input
+    for ln, s in zip(lines[2:], rec["states"]):  # when, P (pW), I(VDD) (pA), I(pin) (pA) by input, dominant, share
         assert ln.split() == [s["when"], f"{s['leakage_power_W'] * 1e12:.2f}", f"{s['i_vdd_A'] * 1e12:.2f}"] + [
-            f"{s['pins_A'][p] * 1e12:.3f}" for p in rec["inputs"]]
+            f"{s['pins_A'][p] * 1e12:.3f}" for p in rec["inputs"]] + [
+            s["dominant"]["transistor"], f"{s['dominant']['share'] * 100:.1f}%"]
+    if cell == "sg13g2_dlhq_1":                         # the first state's dominant transistor, as the case holds it
+        assert lines[2].split()[-2:] == ["XP8", "16.6%"]
 
 
-def test_lib_then_check_passes_and_reports(tmp_path):
+def test_lib_writes_a_file_per_cell_with_the_currents_of_each_state(tmp_path):
+    from inputleaksheet import liberty as libmod
     build = records(tmp_path / "build")
     out = ils(build, "lib")
     assert out.returncode == 0 and out.stderr == "", out.stderr
     assert out.stdout.splitlines() == [f"wrote {build / 'lib' / CORNER / c}.lib" for c in sorted(CELLS)]
     assert sorted(p.name for p in (build / "lib").iterdir()) == [CORNER]
-    out = ils(build, "check")
-    assert out.returncode == 0 and out.stderr == "", out.stdout + out.stderr
+    for cell in CELLS:                                  # a leakage_current group a state: I(VDD), I(VSS), each input
+        p = build / "lib" / CORNER / f"{cell}.lib"
+        lib = libmod.read(p)
+        sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
+        (group,) = lib.get_groups("cell", cell)
+        cur = libmod.leakage_currents_by_when(group, sc["current"], p)
+        rec = json.loads((CASES / f"cli_results_{cell}.json").read_text())
+        assert list(cur) == [s["when"] for s in rec["states"]]
+        for s in rec["states"]:
+            lc = cur[s["when"]]
+            assert lc.pg["VDD"] == pytest.approx(s["i_vdd_A"], rel=1e-5)
+            assert lc.pg["VSS"] == pytest.approx(s["i_vss_A"], rel=1e-5)
+            for pin in rec["inputs"]:
+                attr, amps = lc.gate[pin]
+                assert attr == ("input_high_value" if s["vector"][pin] else "input_low_value")
+                assert amps == pytest.approx(s["pins_A"][pin], rel=1e-5)
+
+
+def test_lib_then_check_passes_and_reports(tmp_path, tt_build):
+    """A whole check on the two cells as the project's flow characterised them: their results copied,
+    the cache linked; the replay runs its 18 decks (one a state) on 2 workers, and no other deck runs."""
+    build = real_build(tt_build["build"], tmp_path / "build")
+    out = ils(build, "lib")
+    assert out.returncode == 0 and out.stderr == "", out.stderr
+    assert out.stdout.splitlines() == [f"wrote {build / 'lib' / CORNER / c}.lib" for c in sorted(CELLS)]
+    assert sorted(p.name for p in (build / "lib").iterdir()) == [CORNER]
+    out = ils(build, "check", "-j", "2")
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert re.fullmatch(r"(\[([1-9]|1[0-8])/18\] sg13g2_(dlhq|dfrbp)_1 state 0x[0-9a-f]{2} replay\n){18}",
+                        out.stderr), out.stderr
     lines = out.stdout.splitlines()
     assert lines[0] == f"wrote {build / 'reports' / f'check_{CORNER}.md'}"
-    assert [ln.split(":")[0] for ln in lines[1:]] == [f"{c} {CORNER}" for c in
-                                                      ("op-vs-tran", "kit-leakage", "kit-capacitance")] + ["check"]
+    assert lines[1] == "PSP gate current, as read from the model files of mos_tt:"
+    table = lines[2:-len(CHECKS) - 1]                   # the PSP statement, after the report's line
+    assert all(ln.startswith("  ") for ln in table) and any(ln.split()[0] == "swigate" for ln in table)
+    assert [ln.split(": ")[:2] for ln in lines[-len(CHECKS) - 1:-1]] == [[f"{c} {CORNER}", "PASS"] for c in CHECKS]
     assert lines[-1] == "check: PASS"
     text = report(build)
-    assert f"Made from {build / 'results' / CORNER} (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks " in text
-    assert f"the Liberty files in {build / 'lib' / CORNER}." in text
+    assert re.search(rf"Made from {re.escape(str(build / 'results' / CORNER))} \(sg13g2_dfrbp_1, sg13g2_dlhq_1; "
+                     rf"bank decks [0-9a-f]{{12}}, [0-9a-f]{{12}}\) and the Liberty files in "
+                     rf"{re.escape(str(build / 'lib' / CORNER))}\.", text)
+    assert all(f"| {c} | PASS |" in text for c in CHECKS) and "FAIL" not in text
+
+
+# ---------------------------------------------------------------- pins
+
+PIN_CTUN = {"sg13g2_dlhq_1": {"D": "0.0375 zF", "GATE": "0.0504 zF"},
+            "sg13g2_dfrbp_1": {"CLK": "0.0530 zF", "D": "0.0659 zF", "RESET_B": "0.0788 zF"}}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pins_prints_one_row_per_input_and_the_psp_statement(tmp_path, cell):
+    build = records(tmp_path / "build")
+    before = tree(build)
+    out = ils(build, "pins", cell)
+    assert out.returncode == 0 and out.stderr == "", out.stderr
+    lines = out.stdout.splitlines()
+    rec = json.loads((CASES / f"cli_results_{cell}.json").read_text())
+    assert lines[0] == (f"{cell} at {CORNER} (mos_tt, 1.2 V, 25 C): gate current at each input over "
+                        f"{STATES[cell]} states, currents into the cell")
+    assert lines[1].startswith("I_tun: mean of |I_pin| over the states; C_tun = |I_max - I_min| / VDD * t_r")
+    assert lines[2].split()[:3] == ["pin", "I_tun", "(pA)"] and lines[2].split()[-1] == "C_tun/C"
+    rows = lines[3:3 + len(rec["inputs"])]
+    assert [ln.split()[0] for ln in rows] == rec["inputs"]          # one row per input, the record's order
+    for ln, pin in zip(rows, rec["inputs"]):
+        g = rec["pins"][pin]["gate"]
+        assert ln.split() == [pin, f"{g['i_tun_A'] * 1e12:.3f}", f"{g['i_max_A'] * 1e12:.3f}", g["i_max_when"],
+                              f"{g['i_min_A'] * 1e12:.3f}", g["i_min_when"], *PIN_CTUN[cell][pin].split(), "31",
+                              f"{g['c_F'] * 1e15:.6f}", f"{g['c_plus_ctun_F'] * 1e15:.6f}",
+                              f"{g['c_tun_F'] / g['c_F']:.3g}"]
+    rest = lines[3 + len(rec["inputs"]):]
+    assert rest[0] == "PSP gate current, as read from the model files of mos_tt:"
+    assert rest[1].split()[:5] == ["parameter", "sg13_lv_nmos", "(sg13g2_lv_nmos_psp)", "sg13_lv_pmos",
+                                   "(sg13g2_lv_pmos_psp)"]
+    assert rest[2].split() == ["type", "+1", "-1"]
+    assert [ln.split()[0] for ln in rest[1:]].count("swigate") == 1
+    assert tree(build) == before
+
+
+def test_pins_of_a_record_without_a_pins_gate_fails(tmp_path):
+    build = records(tmp_path / "build", sg13g2_dlhq_1="cli_no_gate_GATE_sg13g2_dlhq_1.json")
+    before = tree(build)
+    fails(ils(build, "pins", "sg13g2_dlhq_1"),
+          f"pins: FAIL: {_rec(build, 'sg13g2_dlhq_1')}: cell sg13g2_dlhq_1, pin GATE: lacks gate")
+    assert tree(build) == before
+
+
+def test_pins_of_a_cell_without_results_fails(tmp_path):
+    build = records(tmp_path / "build")
+    fails(ils(build, "pins", "sg13g2_dfrbq_1"),
+          f"pins: FAIL: no results for sg13g2_dfrbq_1 at {CORNER}: {_rec(build, 'sg13g2_dfrbq_1')} is missing "
+          f"(run `inputleaksheet sim`)")
 
 
 # ---------------------------------------------------------------- a closed pipe
@@ -148,6 +260,28 @@ def test_lib_on_a_broken_record_fails_and_writes_nothing(tmp_path, cell, case, s
     assert not (build / "lib").exists() or tree(build / "lib") == {}
 
 
+@pytest.mark.parametrize("cell,case,says", [
+    ("sg13g2_dfrbp_1", "cli_no_pins_A_sg13g2_dfrbp_1.json",
+     "cell sg13g2_dfrbp_1, state 5 (!CLK&D&RESET_B&Q&!Q_N): lacks pins_A"),
+    ("sg13g2_dlhq_1", "cli_no_i_vss_A_sg13g2_dlhq_1.json", "cell sg13g2_dlhq_1, state 3 (D&!GATE&!Q): lacks i_vss_A"),
+], ids=["no-pins_A", "no-i_vss_A"])
+def test_lib_on_a_record_without_a_current_it_writes_fails_and_writes_nothing(tmp_path, cell, case, says):
+    build = records(tmp_path / "build", **{cell: case})
+    fails(ils(build, "lib"), f"lib: FAIL: {_rec(build, cell)}: {says}")
+    assert not (build / "lib").exists() or tree(build / "lib") == {}
+
+
+def test_check_on_records_without_transistors_cannot_run(tmp_path):
+    """pin-sum needs each record's devices and each state's transistors; the hand-made records have
+    neither, and the check that cannot run fails."""
+    build = records(tmp_path / "build")
+    assert ils(build, "lib").returncode == 0
+    reason = f"{CORNER} cannot run: {_rec(build, 'sg13g2_dfrbp_1')}: cell sg13g2_dfrbp_1: lacks devices"
+    fails(ils(build, "check"), f"check: FAIL: {reason}")
+    text = report(build)
+    assert f"| all | FAIL | {reason} |" in text and "PASS" not in text
+
+
 @pytest.mark.parametrize("cell,case,says", [LEAK_ABC, NO_PIN_GATE], ids=["leakage-abc", "no-pin-GATE"])
 def test_check_on_a_broken_record_fails_and_reports_fail(tmp_path, cell, case, says):
     build = records(tmp_path / "build")
@@ -161,13 +295,16 @@ def test_check_on_a_broken_record_fails_and_reports_fail(tmp_path, cell, case, s
 
 
 def test_check_on_a_written_value_that_is_not_a_number_fails(tmp_path):
+    """replay reads the written files back before its first deck: the hand-made records serve, and no
+    ngspice runs (no cache folder is made)."""
     build = records(tmp_path / "build")
     assert ils(build, "lib").returncode == 0
     lib = build / "lib" / CORNER / "sg13g2_dlhq_1.lib"
     shutil.copy(CASES / "cli_value_abc_sg13g2_dlhq_1.lib", lib)
-    fails(ils(build, "check"), f"check: FAIL: {CORNER} cannot run: {lib}: cell sg13g2_dlhq_1: "
-                               f"leakage_power when !D&GATE&!Q: value 'abc' is not a number")
+    fails(ils(build, "check", "--only", "replay"), f"check: FAIL: {CORNER} cannot run: {lib}: cell sg13g2_dlhq_1: "
+                                                   f"leakage_power when !D&GATE&!Q: value 'abc' is not a number")
     assert "PASS" not in report(build)
+    assert not (build / "cache").exists() and not (build / "runs").exists()
 
 
 def test_states_of_a_cell_without_results_fails(tmp_path):
@@ -181,7 +318,8 @@ def test_states_of_a_cell_without_results_fails(tmp_path):
     (["states", "sg13g2_dlhq_1"], "states: FAIL: no results in {results} (run `inputleaksheet sim`)"),
     (["lib"], "lib: FAIL: no results in {results} (run `inputleaksheet sim` first)"),
     (["check"], "check: FAIL: no results to check in {results} (run `inputleaksheet sim`)"),
-], ids=["states", "lib", "check"])
+    (["pins", "sg13g2_dlhq_1"], "pins: FAIL: no results in {results} (run `inputleaksheet sim`)"),
+], ids=["states", "lib", "check", "pins"])
 def test_a_build_without_results_fails(tmp_path, cmd, says):
     build = tmp_path / "build"
     fails(ils(build, *cmd), says.format(results=build / "results"))
@@ -255,10 +393,11 @@ def test_sim_without_ngspice_fails(tmp_path):
 
 # ---------------------------------------------------------------- the kit and the bounds file
 
-@pytest.mark.parametrize("cmd", ["sim", "lib", "check"])
+@pytest.mark.parametrize("cmd", ["sim", "lib", "check", "pins"])
 def test_unknown_kit_fails(tmp_path, cmd):
     build = records(tmp_path / "build")
-    argv = ["--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1"] if cmd == "sim" else []
+    argv = {"sim": ["--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1"],
+            "pins": ["sg13g2_dlhq_1"]}.get(cmd, [])
     fails(ils(build, cmd, "--kit", "nokit", *argv), f"{cmd}: FAIL: unknown kit 'nokit'; kits known: ihp-sg13g2")
     assert not (build / "lib").exists()
 
@@ -275,10 +414,8 @@ def test_lib_without_pdk_root_fails(tmp_path):
     (None, "bounds file spec/bounds.toml is missing"),
     ("cli_bounds_garbled.toml", "bounds file spec/bounds.toml does not parse: "),
 ], ids=["missing", "garbled"])
-def test_check_without_a_good_bounds_file_fails_and_its_report_says_fail(tmp_path, bounds, says):
-    build = records(tmp_path / "build")
-    assert ils(build, "lib").returncode == 0
-    assert ils(build, "check").returncode == 0
+def test_check_without_a_good_bounds_file_fails_and_its_report_says_fail(tmp_path, checked, bounds, says):
+    build = real_build(checked, tmp_path / "build", ("results", "lib", "reports"))
     assert "| op-vs-tran | PASS |" in report(build)
     root = tmp_path / "root"                           # a project root whose spec/ lacks or garbles it
     (root / "spec").mkdir(parents=True)
@@ -310,10 +447,9 @@ def test_sim_without_a_good_bounds_file_fails_before_any_run(tmp_path, bounds, s
 
 # ---------------------------------------------------------------- check: a miss leaves a report that says FAIL
 
-def test_check_only_that_misses_replaces_a_passing_report(tmp_path):
-    build = records(tmp_path / "build")
-    assert ils(build, "lib").returncode == 0
-    assert ils(build, "check").returncode == 0
+def test_check_only_that_misses_replaces_a_passing_report(tmp_path, checked):
+    build = real_build(checked, tmp_path / "build", ("results", "lib", "reports"))
+    assert "| op-vs-tran | PASS |" in report(build)
     shutil.copy(CASES / "cli_op_miss_sg13g2_dlhq_1.json", _rec(build, "sg13g2_dlhq_1"))
     out = ils(build, "check", "--only", "op-vs-tran")
     fails(out, f"check: FAIL: op-vs-tran {CORNER} (18 states, bound 5% or 1 pA (1 pA x VDD on power))")
@@ -324,25 +460,31 @@ def test_check_only_that_misses_replaces_a_passing_report(tmp_path):
     assert "| op-vs-tran | FAIL |" in text and "PASS" not in text.split("## op-vs-tran")[0]
 
 
-def test_check_only_that_passes_leaves_the_whole_runs_report(tmp_path):
-    build = records(tmp_path / "build")
-    assert ils(build, "lib").returncode == 0
-    assert ils(build, "check").returncode == 0
+def test_check_only_that_passes_leaves_the_whole_runs_report(tmp_path, checked):
+    build = real_build(checked, tmp_path / "build", ("results", "lib", "reports"))
     whole = report(build)
+    assert "| replay | PASS |" in whole
     out = ils(build, "check", "--only", "op-vs-tran")
     assert out.returncode == 0 and out.stdout.splitlines()[-1] == "check: PASS"
     assert report(build) == whole
 
 
 @pytest.mark.parametrize("only", ["timed-path", "", "op-vs-tran,"])
-def test_check_only_of_an_unknown_check_fails_and_leaves_the_report(tmp_path, only):
+def test_check_only_of_an_unknown_check_fails_and_leaves_the_report(tmp_path, checked, only):
+    build = real_build(checked, tmp_path / "build", ("results", "lib", "reports"))
+    whole = report(build)
+    fails(ils(build, "check", "--only", only), f"check: FAIL: --only {only!r}: checks are op-vs-tran, pin-sum, "
+                                               f"gate-model, replay, kit-leakage, kit-capacitance")
+    assert report(build) == whole
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_check_with_no_ngspice_worker_fails_before_anything_is_written(tmp_path, jobs):
     build = records(tmp_path / "build")
     assert ils(build, "lib").returncode == 0
-    assert ils(build, "check").returncode == 0
-    whole = report(build)
-    fails(ils(build, "check", "--only", only),
-          f"check: FAIL: --only {only!r}: checks are op-vs-tran, kit-leakage, kit-capacitance")
-    assert report(build) == whole
+    before = tree(build)
+    fails(ils(build, "check", "-j", jobs), f"check: FAIL: -j {jobs}: the number of ngspice workers must be 1 or more")
+    assert tree(build) == before
 
 
 # ---------------------------------------------------------------- merge

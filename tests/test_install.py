@@ -77,9 +77,9 @@ def test_package_data_is_found_from_another_folder(installed, tmp_path):
     assert out.stdout.strip() == "['sg13g2_dfrbp_1', 'sg13g2_dlhq_1']"
 
 
-def test_states_reads_a_build_made_here(installed, dlhq_tt_build, tmp_path):
+def test_states_reads_a_build_made_here(installed, tt_build, tmp_path):
     _, bin_ = installed
-    build, rec = dlhq_tt_build["build"], dlhq_tt_build["record"]
+    build, rec = tt_build["build"], tt_build["records"]["sg13g2_dlhq_1"]
     elsewhere = tmp_path / "elsewhere"
     elsewhere.mkdir()
     out = subprocess.run([str(bin_ / "inputleaksheet"), "--build", str(build), "states", "sg13g2_dlhq_1"],

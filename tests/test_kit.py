@@ -1,10 +1,12 @@
-"""kit.py: the kit's corners, model files, subckts, LEF sizes and shipped Liberty files."""
+"""kit.py: the kit's corners, model files, model cards, subckts, LEF sizes and shipped Liberty files."""
 from __future__ import annotations
 
 import pytest
 
 from inputleaksheet import kit as kitmod
 from inputleaksheet.kit import Kit, KitError
+
+from conftest import CASES
 
 
 def fake_kit(tmp_path, lib_names=(), corner_text=None) -> Kit:
@@ -292,3 +294,176 @@ def test_liberty_cells_reads_two_cells(typ_lib):
 def test_liberty_cells_missing_cell_fails(typ_lib):
     with pytest.raises(KitError, match="sg13g2_nocell_1"):
         kitmod.liberty_cells(typ_lib, ["sg13g2_dlhq_1", "sg13g2_nocell_1"])
+
+
+# ---------------------------------------------------------------- model cards and the PSP statement
+
+def psp_kit(tmp_path, mod: str) -> Kit:
+    """A kit whose section mos_tt includes the case subckt file `mod`, which includes psp_good.lib."""
+    k = fake_kit(tmp_path, corner_text=f".LIB mos_tt\n.include {mod}\n.ENDL mos_tt\n")
+    for name in (mod, "psp_good.lib"):
+        (k.models_dir / name).write_text((CASES / name).read_text())
+    return k
+
+
+def test_kit_mos_tt_nmos_and_pmos_cards(kit):
+    models = kitmod.device_models(kit, "mos_tt")
+    n, p = models["sg13_lv_nmos"], models["sg13_lv_pmos"]
+    assert (n.element, n.card.name, n.card.type) == ("Nsg13_lv_nmos", "sg13g2_lv_nmos_psp", +1)
+    assert (p.element, p.card.name, p.card.type) == ("Nsg13_lv_pmos", "sg13g2_lv_pmos_psp", -1)
+    assert n.card.level == p.card.level == "psp103va"
+    assert n.card.params["swigate"] == p.card.params["swigate"] == "1.0"
+    assert n.card.path.name == p.card.path.name == "sg13g2_moslv_parm.lib"
+
+
+def test_kit_cards_hold_every_gate_current_param(kit):
+    cards = kitmod.device_models(kit, "mos_tt")
+    for sub in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        params = cards[sub].card.params
+        assert [k for k in kitmod.GATE_CURRENT_PARAMS if k not in params] == []
+    assert cards["sg13_lv_pmos"].card.params["lov"] == "2.5254e-08 -((1-pre_layout)*8.85e-09 )"
+
+
+def test_kit_psp_statement_names_both_devices_and_swigate(kit):
+    lines = kitmod.psp_statement(kit, "mos_tt")
+    assert len(lines) == 2
+    assert lines[0].startswith("sg13_lv_nmos: sg13g2_lv_nmos_psp type +1 swigate=1.0 ")
+    assert lines[1].startswith("sg13_lv_pmos: sg13g2_lv_pmos_psp type -1 swigate=1.0 ")
+    assert all("absent" not in l and "(sg13g2_moslv_parm.lib line " in l for l in lines)
+    assert all(len(l) < 400 for l in lines)
+
+
+def test_good_cards_read_as_written():
+    cards = kitmod.read_model_cards(CASES / "psp_good.lib")
+    assert list(cards) == ["case_nmos_psp", "case_pmos_psp"]
+    n, p = cards["case_nmos_psp"], cards["case_pmos_psp"]
+    assert (n.level, n.type, n.line, n.path.name) == ("psp103va", +1, 3, "psp_good.lib")
+    assert n.params == {"type": "+1", "level": "103.60", "swigate": "1.0", "toxo": "2.2e-09*case_toxo",
+                        "lov": "2.5e-08 -((1-pre_layout)*8.8e-09 )", "gcoo": "10.0"}
+    assert (p.type, p.line, p.params["swigate"], p.params["igovw"]) == (-1, 9, "0.0", "1327.0")
+
+
+def test_card_without_swigate_fails_naming_card_and_file():
+    with pytest.raises(KitError, match=r"psp_no_swigate\.lib line 2: PSP card case_no_swigate has no swigate"):
+        kitmod.read_model_cards(CASES / "psp_no_swigate.lib")
+
+
+def test_card_with_an_unclosed_quote_fails_naming_the_line():
+    with pytest.raises(KitError, match=r"psp_unclosed_quote\.lib line 5: the quote ' .* does not close"):
+        kitmod.read_model_cards(CASES / "psp_unclosed_quote.lib")
+
+
+def test_card_of_type_2_fails():
+    with pytest.raises(KitError, match=r"line 2: card case_bad_type: type = 2 is not \+1 or -1"):
+        kitmod.read_model_cards(CASES / "psp_bad_type.lib")
+
+
+def test_card_item_not_key_value_fails():
+    with pytest.raises(KitError, match=r"psp_not_key_value\.lib line 4: .*'toxo' is not key = value"):
+        kitmod.read_model_cards(CASES / "psp_not_key_value.lib")
+
+
+@pytest.mark.parametrize("value,sign", [("+1", 1), ("1", 1), ("-1", -1), ("-1.0", -1)])
+def test_card_type_plus_or_minus_one_reads(tmp_path, value, sign):
+    p = tmp_path / "c.lib"
+    p.write_text(f".model c psp103va type = {value}\n+ swigate = 1.0\n")
+    assert kitmod.read_model_cards(p)["c"].type == sign
+
+
+@pytest.mark.parametrize("value", ["0", "2", "-2", "1.01", "'sg13_type'"])
+def test_card_type_past_plus_or_minus_one_fails(tmp_path, value):
+    p = tmp_path / "c.lib"
+    p.write_text(f".model c psp103va type = {value}\n+ swigate = 1.0\n")
+    with pytest.raises(KitError, match="is not \\+1 or -1"):
+        kitmod.read_model_cards(p)
+
+
+@pytest.mark.parametrize("text,what", [
+    (".model c\n+ type = +1 swigate = 1.0\n", "c has no level"),
+    (".model c type = +1 swigate = 1.0\n", "c has no level"),
+    (".model c psp103va\n+ swigate = 1.0\n", "card c has no type"),
+    (".model c psp103va type = +1 swigate = 1.0\n.model C psp103va type = +1 swigate = 1.0\n",
+     "line 2: card C twice"),
+    (".model c psp103va type = +1 swigate = 1.0\n+ toxo = 1e-9 toxo = 2e-9\n", "line 2: card c: toxo given twice"),
+    (".model c psp103va type = +1 swigate = 1.0\n+ toxo =\n", "'toxo' is not key = value"),
+    (".model c psp103va type = +1 swigate = 1.0\n+ toxo = = 2e-9\n", "'toxo' is not key = value"),
+    ("* comments only\n.param a = 1\n", "no .model card"),
+])
+def test_garbled_card_file_fails(tmp_path, text, what):
+    p = tmp_path / "c.lib"
+    p.write_text(text)
+    with pytest.raises(KitError, match=what):
+        kitmod.read_model_cards(p)
+
+
+def test_card_that_is_not_psp_needs_no_swigate(tmp_path):
+    p = tmp_path / "c.lib"
+    p.write_text(".model d1 diode type = +1 is = 1e-14\n")
+    assert kitmod.read_model_cards(p)["d1"].params == {"type": "+1", "is": "1e-14"}
+
+
+def test_missing_card_file_fails(tmp_path):
+    with pytest.raises(KitError, match="cannot read .*absent.lib"):
+        kitmod.read_model_cards(tmp_path / "absent.lib")
+
+
+def test_device_models_take_the_rfmode_0_branch(tmp_path):
+    models = kitmod.device_models(psp_kit(tmp_path, "psp_mod.lib"), "mos_tt")
+    assert {s: (m.element, m.card.name, m.card.type) for s, m in models.items()} == {
+        "case_nmos": ("Ncase_nmos", "case_nmos_psp", 1), "case_pmos": ("Ncase_pmos", "case_pmos_psp", -1)}
+
+
+def test_psp_statement_reports_params_not_on_the_card_as_absent(tmp_path):
+    lines = kitmod.psp_statement(psp_kit(tmp_path, "psp_mod.lib"), "mos_tt", ("case_nmos", "case_pmos"))
+    assert lines[0] == ("case_nmos: case_nmos_psp type +1 swigate=1.0 toxo=2.2e-09*case_toxo toxovo=absent "
+                        "toxovdo=absent gcoo=10.0 iginvlw=absent igovw=absent igovdw=absent stigo=absent "
+                        "gc2o=absent gc3o=absent chibo=absent (psp_good.lib line 3)")
+    assert lines[1].startswith("case_pmos: case_pmos_psp type -1 swigate=0.0 ")
+    assert "igovw=1327.0 " in lines[1] and lines[1].endswith("(psp_good.lib line 9)")
+
+
+def test_psp_statement_of_a_subckt_not_in_the_section_fails(tmp_path):
+    with pytest.raises(KitError, match="no subckt sg13_lv_nmos"):
+        kitmod.psp_statement(psp_kit(tmp_path, "psp_mod.lib"), "mos_tt")
+
+
+@pytest.mark.parametrize("mod,what", [
+    ("psp_mod_two_cards.lib", "rfmode == 0 branch names 2 cards"),
+    ("psp_mod_no_card.lib", "names card case_absent_psp, which is in none of the model files"),
+    ("psp_mod_no_rfmode0.lib", "none in a branch whose condition is rfmode == 0"),
+])
+def test_device_models_without_one_rfmode_0_card_fail(tmp_path, mod, what):
+    with pytest.raises(KitError, match=what):
+        kitmod.device_models(psp_kit(tmp_path, mod), "mos_tt")
+
+
+def test_device_models_with_a_card_that_does_not_parse_fail(tmp_path):
+    k = psp_kit(tmp_path, "psp_mod.lib")
+    (k.models_dir / "psp_good.lib").write_text((CASES / "psp_no_swigate.lib").read_text())
+    with pytest.raises(KitError, match="has no swigate"):
+        kitmod.device_models(k, "mos_tt")
+
+
+@pytest.mark.parametrize("text,what", [
+    (".subckt c d g s b\n.if (rfmode == 0)\nNc d g s b case_nmos_psp\n.ends\n", "line 2: .if without .endif"),
+    (".subckt c d g s b\nNc d g s b case_nmos_psp\n.endif\n.ends\n", "line 3: .endif without .if"),
+    (".subckt c d g s b\n.if\nNc d g s b case_nmos_psp\n.endif\n.ends\n", "line 2: .if without a condition"),
+    (".subckt c d g s b\nNc d g s case_nmos_psp w=1u\n.ends\n", "line 2: subckt c: cannot read PSP element"),
+    (".subckt c d g s b\nNc d g s b case_nmos_psp\n", "subckt c has no .ends"),
+])
+def test_device_models_of_a_garbled_subckt_file_fail(tmp_path, text, what):
+    k = psp_kit(tmp_path, "psp_mod.lib")
+    (k.models_dir / "psp_mod.lib").write_text(text)
+    with pytest.raises(KitError, match=what):
+        kitmod.device_models(k, "mos_tt")
+
+
+def test_device_models_read_only_the_section_of_cornerMOSlv(tmp_path):
+    k = psp_kit(tmp_path, "psp_mod.lib")
+    other = (".LIB mos_ss\n.include psp_mod.lib\n"
+             ".model case_nmos_psp psp103va type = +1 swigate = 1.0\n.ENDL mos_ss\n")   # lines 4 to 7
+    k.corner_lib.write_text(k.corner_lib.read_text() + other)
+    assert kitmod.device_models(k, "mos_tt")["case_nmos"].card.path.name == "psp_good.lib"
+    twice = "mos_ss: card case_nmos_psp twice: cornerMOSlv.lib line 6 and psp_good.lib line 3"
+    with pytest.raises(KitError, match=twice):
+        kitmod.device_models(k, "mos_ss")

@@ -372,6 +372,226 @@ def test_scales_of_a_header_without_a_unit_fails(header):
         libmod.scales([a for a in header if a.name != "leakage_power_unit"])
 
 
+# ---------------------------------------------------------------- leakage_current: the gate current at each input
+
+def read_cell(path, cell):
+    """The cell group of a written file and the header's scales."""
+    lib = libmod.read(path)
+    sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
+    return lib.get_groups("cell", cell)[0], sc
+
+
+def six_figures(x: float, unit: float) -> float:
+    """x written in `unit` to 6 significant figures, back in SI."""
+    return float(f"{x / unit:.6g}") * unit
+
+
+def when_level(when: str, pin: str) -> int:
+    return 0 if f"!{pin}" in when.split("&") else 1
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_leakage_current_reads_back_in_A(written, cell):
+    rec, p = written[cell]
+    c, sc = read_cell(p, cell)
+    assert sc["current"] == pytest.approx(1e-6, rel=1e-12)                    # current_unit : "1uA"
+    got = libmod.leakage_currents_by_when(c, sc["current"], p)
+    assert list(got) == [s["when"] for s in rec["states"]]
+    for s in rec["states"]:
+        lc = got[s["when"]]
+        assert lc.pg == {"VDD": six_figures(s["i_vdd_A"], 1e-6), "VSS": six_figures(s["i_vss_A"], 1e-6)}
+        assert lc.pg == pytest.approx({"VDD": s["i_vdd_A"], "VSS": s["i_vss_A"]}, rel=5e-6)
+        assert list(lc.gate) == rec["inputs"]
+        for pin in rec["inputs"]:
+            name, amps = lc.gate[pin]
+            level = s["vector"][pin]
+            assert level == when_level(s["when"], pin)
+            assert name == ("input_high_value" if level else "input_low_value"), (s["when"], pin)
+            assert amps == six_figures(s["pins_A"][pin], 1e-6), (s["when"], pin)
+            assert amps == pytest.approx(s["pins_A"][pin], rel=5e-6), (s["when"], pin)
+        total = sum(lc.pg.values()) + sum(a for _, a in lc.gate.values())
+        assert abs(total) <= 1e-15, (s["when"], total)
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_leakage_current_groups_follow_the_leakage_power_groups(written, cell):
+    rec, p = written[cell]
+    c, _ = read_cell(p, cell)
+    names = [g.group_name for g in c.groups]
+    lp = [k for k, n in enumerate(names) if n == "leakage_power"]
+    lc = [k for k, n in enumerate(names) if n == "leakage_current"]
+    assert len(lc) == len(rec["states"]) and lc == list(range(lp[-1] + 1, lp[-1] + 1 + len(lc)))
+    for g in c.get_groups("leakage_current"):
+        assert [(s.group_name, plain(s.args[0])) for s in g.groups] == (
+            [("pg_current", "VDD"), ("pg_current", "VSS")] + [("gate_leakage", q) for q in rec["inputs"]])
+
+
+def test_record_pin_currents_sum_to_zero(case):
+    for cell in ("sg13g2_dlhq_1", "sg13g2_dfrbp_1"):
+        rec = case(f"results_{cell}.json")
+        seen = set()
+        for s in rec["states"]:
+            assert abs(s["i_vdd_A"] + s["i_vss_A"] + sum(s["pins_A"].values())) < 1e-24, (cell, s["when"])
+            assert 1e-12 < abs(s["i_vss_A"]) < 1e-9 and s["i_vss_A"] < 0 < s["i_vdd_A"]
+            assert all(1e-12 < abs(v) < 1e-10 for v in s["pins_A"].values())
+            seen.add(tuple(s["pins_A"].values()))
+        assert len(seen) == len(rec["states"]), cell          # each state its own pin currents
+
+
+def test_a_pA_under_1uA_keeps_six_figures(tmp_path, funcs, header, case):
+    rec = case("results_sg13g2_dlhq_1.json")
+    rec["states"][0]["pins_A"]["D"] = -1.343661e-11
+    text = libmod.write_cell(tmp_path, rec, funcs["sg13g2_dlhq_1"], header).read_text()
+    assert "input_low_value : -1.34366e-05;" in text
+
+
+def test_leakage_current_follows_the_headers_current_unit(tmp_path, funcs, header, case):
+    rec = case("results_sg13g2_dlhq_1.json")
+    in_pA = [libmod.Attribute("current_unit", '"1pA"') if a.name == "current_unit" else a for a in header]
+    p = libmod.write_cell(tmp_path, rec, funcs["sg13g2_dlhq_1"], in_pA)
+    assert 'current_unit : "1pA";' in p.read_text()
+    c, sc = read_cell(p, "sg13g2_dlhq_1")
+    assert sc["current"] == pytest.approx(1e-12, rel=1e-12)
+    (g,) = [g for g in c.get_groups("leakage_current") if plain(attr(g, "when")) == "!D&GATE&!Q"]
+    (gate,) = g.get_groups("gate_leakage", "GATE")
+    assert float(attr(gate, "input_high_value")) == pytest.approx(20.948, rel=1e-9)   # 2.0948e-11 A in pA
+    got = libmod.leakage_currents_by_when(c, sc["current"], p)["!D&GATE&!Q"]
+    assert got.gate["GATE"] == ("input_high_value", pytest.approx(2.0948e-11, rel=1e-9))
+
+
+def test_levels_come_from_the_when_string_without_a_vector(tmp_path, funcs, header, case):
+    rec = case("results_sg13g2_dfrbp_1.json")
+    with_vector = libmod.write_cell(tmp_path / "a", rec, funcs["sg13g2_dfrbp_1"], header).read_text()
+    for s in rec["states"]:
+        del s["vector"]
+    without = libmod.write_cell(tmp_path / "b", rec, funcs["sg13g2_dfrbp_1"], header).read_text()
+    assert without == with_vector
+
+
+def test_vector_that_disagrees_with_the_when_fails(tmp_path, funcs, header, case):
+    rec = case("results_sg13g2_dlhq_1.json")
+    rec["states"][2]["vector"]["GATE"] = 0                           # when "!D&GATE&!Q"
+    with pytest.raises(LibertyError) as e:
+        libmod.write_cell(tmp_path, rec, funcs["sg13g2_dlhq_1"], header)
+    assert str(e.value) == "sg13g2_dlhq_1: state !D&GATE&!Q: vector has GATE 0, the when string has GATE 1"
+    assert not (tmp_path / CORNER).exists()
+
+
+@pytest.mark.parametrize("level", [2, -1, "1", None, True])
+def test_vector_level_not_0_or_1_fails(tmp_path, funcs, header, case, level):
+    rec = case("results_sg13g2_dlhq_1.json")
+    rec["states"][3]["vector"]["D"] = level
+    with pytest.raises(LibertyError, match=r"^sg13g2_dlhq_1: state D&!GATE&!Q: vector D is .*, not 0 or 1$"):
+        libmod.write_cell(tmp_path, rec, funcs["sg13g2_dlhq_1"], header)
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda s: s.pop("pins_A"), "no pins_A in the results"),
+    (lambda s: s.pop("i_vss_A"), "no i_vss_A in the results"),
+    (lambda s: s["pins_A"].pop("RESET_B"), "no pins_A RESET_B in the results"),
+    (lambda s: s["pins_A"].update(CLK="1e-11"), "pins_A CLK is '1e-11', not a finite number of amperes"),
+    (lambda s: s.update(i_vss_A=float("nan")), "i_vss_A is nan, not a finite number of amperes"),
+    (lambda s: (s.pop("vector"), s.update(when="!CLK&!D&Q&!Q_N")),
+     "no vector in the results and no literal of RESET_B in the when string"),
+], ids=["no-pins_A", "no-i_vss_A", "no-pin", "pin-string", "i_vss-nan", "no-level"])
+def test_state_without_a_current_fails(tmp_path, funcs, header, case, change, says):
+    rec = case("results_sg13g2_dfrbp_1.json")
+    change(rec["states"][1])
+    when = rec["states"][1]["when"]
+    with pytest.raises(LibertyError) as e:
+        libmod.write_cell(tmp_path, rec, funcs["sg13g2_dfrbp_1"], header)
+    assert str(e.value) == f"sg13g2_dfrbp_1: state {when}: {says}"
+    with pytest.raises(LibertyError):
+        libmod.unexpected_signs(rec)
+
+
+def test_gate_leakage_value_that_is_not_a_number_names_file_cell_when_and_attribute():
+    p = CASES / "gate_leakage_abc_sg13g2_dlhq_1.lib"
+    c, sc = read_cell(p, "sg13g2_dlhq_1")
+    with pytest.raises(LibertyError) as e:
+        libmod.leakage_currents_by_when(c, sc["current"], p)
+    assert str(e.value) == (f"{p}: cell sg13g2_dlhq_1: leakage_current when !D&GATE&!Q: gate_leakage (GATE): "
+                            "input_high_value 'abc' is not a number")
+
+
+def test_gate_leakage_with_both_values_fails():
+    p = CASES / "gate_leakage_both_sg13g2_dlhq_1.lib"
+    c, sc = read_cell(p, "sg13g2_dlhq_1")
+    with pytest.raises(LibertyError) as e:
+        libmod.leakage_currents_by_when(c, sc["current"], p)
+    assert str(e.value) == (f"{p}: cell sg13g2_dlhq_1: leakage_current when !D&GATE&!Q: gate_leakage (GATE) has "
+                            "both input_low_value and input_high_value")
+
+
+# Edits of the group when "!D&GATE&!Q" of the written sg13g2_dlhq_1 file, and what the reader must say.
+LC_EDITS = [
+    ('      when : "!D&GATE&!Q";\n', "", "leakage_current group 3 has no when"),
+    ('      when : "!D&GATE&!Q";\n', '      when : "!D&!GATE&!Q";\n',
+     "two leakage_current groups when !D&!GATE&!Q"),
+    ("        input_high_value : 2.0948e-05;\n", "",
+     "leakage_current when !D&GATE&!Q: gate_leakage (GATE) has neither input_low_value nor input_high_value"),
+    ("        value : 0.00029;\n", "", "leakage_current when !D&GATE&!Q: pg_current (VDD): no value"),
+    ("        value : -0.000297511;\n", "        value : x0.0003;\n",
+     "leakage_current when !D&GATE&!Q: pg_current (VSS): value 'x0.0003' is not a number"),
+    ("        value : 0.00029;\n", '        value : "nan";\n',
+     "leakage_current when !D&GATE&!Q: pg_current (VDD): value 'nan' is not a finite number"),
+    ("      pg_current (VDD) {\n", "      pg_current (VSS) {\n",
+     "leakage_current when !D&GATE&!Q: two pg_current (VSS) groups"),
+    ("      gate_leakage (D) {\n", "      gate_leakage (GATE) {\n",
+     "leakage_current when !D&GATE&!Q: two gate_leakage (GATE) groups"),
+]
+
+
+@pytest.mark.parametrize("old,new,says", LC_EDITS, ids=["no-when", "when-twice", "neither", "no-value", "garbled",
+                                                        "nan", "pg-twice", "gate-twice"])
+def test_garbled_leakage_current_group_fails(written, tmp_path, old, new, says):
+    text = written["sg13g2_dlhq_1"][1].read_text()
+    i = text.index('    leakage_current () {\n      when : "!D&GATE&!Q";')
+    j = text.index("\n    }\n", i)
+    assert text[i:j].count(old) == 1
+    p = tmp_path / "garbled.lib"
+    p.write_text(text[:i] + text[i:j].replace(old, new) + text[j:])
+    c, sc = read_cell(p, "sg13g2_dlhq_1")
+    with pytest.raises(LibertyError) as e:
+        libmod.leakage_currents_by_when(c, sc["current"], p)
+    assert str(e.value) == f"{p}: cell sg13g2_dlhq_1: {says}"
+
+
+def test_unexpected_signs_of_clean_records_are_none(case):
+    for cell in ("sg13g2_dlhq_1", "sg13g2_dfrbp_1"):
+        assert libmod.unexpected_signs(case(f"results_{cell}.json")) == [], cell
+
+
+@pytest.mark.parametrize("state,pin,amps,level", [
+    (2, "D", 1.2e-11, "low"), (2, "D", 1e-18, "low"), (5, "GATE", -3e-12, "high"), (5, "GATE", -1e-18, "high")])
+def test_unexpected_signs_name_the_pin_and_state(tmp_path, funcs, header, case, state, pin, amps, level):
+    rec = case("results_sg13g2_dlhq_1.json")
+    s = rec["states"][state]
+    s["pins_A"][pin] = amps
+    (said,) = libmod.unexpected_signs(rec)
+    assert said.startswith(f"{s['when']}: {pin} {level}, "), said
+    p = libmod.write_cell(tmp_path, rec, funcs["sg13g2_dlhq_1"], header)        # still written, as measured
+    c, sc = read_cell(p, "sg13g2_dlhq_1")
+    name, got = libmod.leakage_currents_by_when(c, sc["current"], p)[s["when"]].gate[pin]
+    assert name == f"input_{level}_value" and got == pytest.approx(amps, rel=5e-6)
+
+
+@pytest.mark.parametrize("state,pin", [(2, "D"), (5, "GATE")])
+def test_zero_pin_current_is_no_unexpected_sign(case, state, pin):
+    rec = case("results_sg13g2_dlhq_1.json")
+    rec["states"][state]["pins_A"][pin] = 0.0
+    assert libmod.unexpected_signs(rec) == []
+
+
+def test_unexpected_signs_of_two_states_in_record_order(case):
+    rec = case("results_sg13g2_dfrbp_1.json")
+    rec["states"][7]["pins_A"]["RESET_B"] = -1e-12                  # CLK&!D&RESET_B&!Q&Q_N: RESET_B high
+    rec["states"][0]["pins_A"]["CLK"] = 2e-12                       # !CLK&!D&!RESET_B&!Q&Q_N: CLK low
+    got = libmod.unexpected_signs(rec)
+    assert [g.split(",")[0] for g in got] == ["!CLK&!D&!RESET_B&!Q&Q_N: CLK low",
+                                              "CLK&!D&RESET_B&!Q&Q_N: RESET_B high"]
+
+
 # ---------------------------------------------------------------- the tools of a flow read a written library
 
 @pytest.fixture()

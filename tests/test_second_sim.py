@@ -57,9 +57,9 @@ def dlhq(sg13g2):
 
 
 @pytest.fixture(scope="module")
-def tt(dlhq_tt_build):
+def tt(tt_build):
     """The project's characterisation of sg13g2_dlhq_1 at mos_tt, 25 C, 1.20 V (conftest)."""
-    return dlhq_tt_build
+    return tt_build
 
 
 def one_instance_op(runner: Runner, corner: decks.Corner, d: int, gate: int, q: int) -> dict[str, float]:
@@ -99,7 +99,7 @@ write out.raw p i(vdd) i(vd) i(vgate) v(q) v(x1.qint)
 # ---------------------------------------------------------------- 1. P(s) of one state
 
 def test_state_power_against_a_one_instance_op(tt, tmp_path):
-    rec = tt["record"]
+    rec = tt["records"]["sg13g2_dlhq_1"]
     [row] = [s for s in rec["states"] if s["when"] == "D&GATE&Q"]
     vdd = rec["vdd_V"]
     assert vdd == 1.2

@@ -1,6 +1,13 @@
 """The project's own proofs, as a short report; any miss, or any check that cannot run, fails.
 
 op-vs-tran      each state's .op leakage (bank_op.sp) vs the settled tail of its settle.sp run
+pin-sum         each input's current vs the sum of the currents of the transistor terminals on its net
+                (zero-volt sources of the rewritten copy; a source terminal's current by Kirchhoff)
+gate-model      each transistor's gate current: its zero-volt source vs PSP's igs+igd+igb times the
+                card's type, from the same .op
+replay          each written leakage_power, pg_current and gate_leakage, read back from the written file
+                and scaled by its header's units, vs a settled replay of its `when` (replay.sp) on the
+                kit's subckt as shipped, never the rewritten copy
 kit-leakage     written leakage_power, read back from the Liberty file and scaled by its header's
                 units, vs the shipped tables: median over matched states
 kit-capacitance written pin capacitance, read back likewise, vs the shipped tables: median over pins
@@ -17,12 +24,16 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellsmod
+from . import decks
 from . import kit as kitmod
 from . import liberty as libmod
 from . import measure
+from . import sim
 from . import store
 
-CHECKS = ("op-vs-tran", "kit-leakage", "kit-capacitance")
+CHECKS = ("op-vs-tran", "pin-sum", "gate-model", "replay", "kit-leakage", "kit-capacitance")
+# What each check reads of a record besides the store's required fields (store.load's `need`).
+NEEDS = {"pin-sum": ("devices", "pins_A", "transistors"), "gate-model": ("devices", "transistors")}
 
 
 class CheckError(Exception):
@@ -92,6 +103,267 @@ def op_vs_tran(records: list[dict], b: dict) -> Result:
             "|---|---|---|---|---|---|---|---|---|"]
     return Result("op-vs-tran", ok, f"{n} states, bound {rel * 100:g}% or {abs_a * 1e12:g} pA "
                   f"({abs_a * 1e12:g} pA x VDD on power)", head + lines)
+
+
+def settle_bounds(b: dict) -> sim.Bounds:
+    """The settling rule of spec/bounds.toml [settle]."""
+    try:
+        s = b["settle"]
+        return sim.Bounds(float(s["min_hold_s"]), float(s["tenths_agree_rel"]), int(s["max_doublings"]))
+    except (KeyError, TypeError, ValueError) as e:
+        raise CheckError(f"bounds file: [settle] lacks or garbles {e}") from e
+
+
+def _bound(b: dict, name: str) -> tuple[float, float]:
+    try:
+        return float(b[name]["rel"]), float(b[name]["abs_A"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise CheckError(f"bounds file: [{name}] lacks or garbles {e}") from e
+
+
+def _err(a: float, b_: float) -> float:
+    """|a - b| / |b| (inf when b is 0 and a is not)."""
+    if b_ == 0:
+        return 0.0 if a == 0 else float("inf")
+    return abs(a - b_) / abs(b_)
+
+
+def _of_bound(a: float, b_: float, rel: float, abs_: float) -> float:
+    """|a - b| as a share of the two-part bound max(rel * |b|, abs): above 1 is a miss."""
+    return abs(a - b_) / max(rel * abs(b_), abs_)
+
+
+def _pct(e: float) -> str:
+    return f"{e * 100:.3g}%"
+
+
+TERMINAL_CURRENT = {"d": "id_A", "g": "ig_A", "s": "is_A", "b": "ib_A"}
+
+
+def _need(rec: dict, s: dict | None, keys: tuple[str, ...], check: str) -> None:
+    where = rec if s is None else s
+    lacks = [k for k in keys if k not in where]
+    if lacks:
+        at = f"{rec['cell']}" + ("" if s is None else f" {s['when']}")
+        raise CheckError(f"{check}: {at}: no {', '.join(lacks)} in the results (run `inputleaksheet sim`)")
+
+
+def pin_sum(records: list[dict], b: dict) -> Result:
+    """Each input's current (its source in the bank .op) vs the sum over the transistor terminals on
+    its net of their currents (zero-volt sources; a source terminal's by Kirchhoff)."""
+    rel, abs_a = _bound(b, "pin_sum")
+    lines, ok, n = [], True, 0
+    misses = []
+    for rec in records:
+        _need(rec, None, ("devices",), "pin-sum")
+        if not rec["states"]:
+            raise CheckError(f"pin-sum: {rec['cell']}: no state in the results")
+        devs = rec["devices"]
+        for p in rec["inputs"]:
+            on = [(inst, t) for inst, d in devs.items() for t in TERMINAL_CURRENT if d[t].lower() == p.lower()]
+            if not on:
+                raise CheckError(f"pin-sum: {rec['cell']} pin {p}: no transistor terminal on its net")
+            worst = None
+            for s in rec["states"]:
+                _need(rec, s, ("pins_A", "transistors"), "pin-sum")
+                i_pin = s["pins_A"][p]
+                total = sum(s["transistors"][inst][TERMINAL_CURRENT[t]] for inst, t in on)
+                good = measure.within(i_pin, total, rel, abs_a)
+                n += 1
+                ok &= good
+                if not good:
+                    misses.append(f"- {rec['cell']} {p} `{s['when']}`: {i_pin * 1e12:.4g} pA vs {total * 1e12:.4g} pA")
+                e = _of_bound(i_pin, total, rel, abs_a)
+                if worst is None or e > worst[0]:
+                    worst = (e, s["when"], i_pin, total, good)
+            e, w, i_pin, total, _ = worst
+            terms = ", ".join(f"{inst}.{t}" for inst, t in on)
+            lines.append(f"| {rec['cell']} | {p} | {terms} | `{w}` | {i_pin * 1e12:.5g} | {total * 1e12:.5g} | "
+                         f"{(i_pin - total):.3g} | {e:.3g} |")
+    if n == 0:
+        raise CheckError("pin-sum: no state to check")
+    head = ["| cell | pin | terminals on its net | worst state | I_pin (pA) | sum (pA) | difference (A) | share of the bound |",
+            "|---|---|---|---|---|---|---|---|"]
+    tail = (["", f"Misses ({len(misses)}):"] + misses) if misses else []
+    return Result("pin-sum", ok, f"{n} pin-states, bound {rel * 100:g}% or {abs_a * 1e12:g} pA", head + lines + tail)
+
+
+def gate_model(records: list[dict], b: dict) -> Result:
+    """Each transistor's gate current in each state: its zero-volt source vs PSP's igs+igd+igb times
+    the card's type (design review, finding 2)."""
+    rel, abs_a = _bound(b, "gate_model")
+    lines, ok, n, misses = [], True, 0, []
+    for rec in records:
+        _need(rec, None, ("devices",), "gate-model")
+        if not rec["states"]:
+            raise CheckError(f"gate-model: {rec['cell']}: no state in the results")
+        worst, largest, m = None, None, 0
+        for s in rec["states"]:
+            _need(rec, s, ("transistors",), "gate-model")
+            for inst, f in s["transistors"].items():
+                zv, psp = f["ig_A"], f["psp_ig_A"]
+                good = measure.within(zv, psp, rel, abs_a)
+                n += 1
+                m += 1
+                ok &= good
+                if not good:
+                    misses.append(f"- {rec['cell']} {inst} `{s['when']}`: {zv * 1e12:.4g} pA vs {psp * 1e12:.4g} pA")
+                e = _of_bound(zv, psp, rel, abs_a)
+                if worst is None or e > worst[0]:
+                    worst = (e, inst, s["when"], zv, psp)
+                if largest is None or abs(zv) > abs(largest[2]):
+                    largest = (inst, s["when"], zv, psp)
+        e, inst, w, zv, psp = worst
+        li, lw, lz, lp = largest
+        lines.append(f"| {rec['cell']} | {m} | {inst} `{w}` | {zv * 1e12:.5g} | {psp * 1e12:.5g} | {_pct(_err(zv, psp))} | "
+                     f"{e:.3g} | {li} `{lw}`: {lz * 1e12:.5g} vs {lp * 1e12:.5g} |")
+    if n == 0:
+        raise CheckError("gate-model: no transistor to check")
+    head = ["| cell | transistor-states | worst | zero-volt (pA) | PSP x type (pA) | error | share of the bound | "
+            "largest gate current (pA) |", "|---|---|---|---|---|---|---|---|"]
+    tail = (["", f"Misses ({len(misses)}):"] + misses) if misses else []
+    return Result("gate-model", ok, f"{n} transistor-states, bound {rel * 100:g}% or {abs_a * 1e12:g} pA",
+                  head + lines + tail)
+
+
+def _state_of(cf: cellsmod.CellFunction, when: str, where: str) -> cellsmod.State:
+    try:
+        hits = [s for s in cf.states() if cellsmod.equivalent(when, s.when)]
+    except cellsmod.CellError as e:
+        raise CheckError(f"{where}: when {when!r} does not read: {e}") from e
+    if len(hits) != 1:
+        raise CheckError(f"{where}: when {when!r} names {len(hits)} states of {cf.name} (exactly one must)")
+    return hits[0]
+
+
+@dataclass
+class ReplayPlan:
+    """What a cell's written file says, by `when`, and the state each `when` names."""
+    rec: dict
+    cf: cellsmod.CellFunction
+    leak: dict[str, float]                       # when -> leakage_power (W)
+    cur: dict[str, libmod.LeakageCurrent]        # when -> pg_current and gate_leakage (A)
+    whens: list[str]                             # every written when, in file order
+    states: dict[str, cellsmod.State]            # when -> the one state it names
+
+
+def replay_plans(records: list[dict], lib_dir: Path, kit: kitmod.Kit) -> list[ReplayPlan]:
+    """Read each cell's written file back, scaled by its header's units; each `when` must name exactly
+    one state of the cell's function (logical equivalence)."""
+    funcs = cellsmod.load_cells(None, kit)
+    plans = []
+    for rec in records:
+        if rec["cell"] not in funcs:
+            raise CheckError(f"replay: {rec['cell']} is not in the cells file")
+        cf = funcs[rec["cell"]]
+        cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
+        where = f"{path}: cell {rec['cell']}"
+        leak = libmod.leakage_by_when(cell, sc["power"], path)
+        cur = libmod.leakage_currents_by_when(cell, sc["current"], path)
+        whens = list(dict.fromkeys(list(leak) + list(cur)))
+        if not whens:
+            raise CheckError(f"replay: {where}: no leakage_power or leakage_current group")
+        plans.append(ReplayPlan(rec, cf, leak, cur, whens, {w: _state_of(cf, w, where) for w in whens}))
+    return plans
+
+
+def replay(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for) -> Result:
+    """Each written leakage_power, pg_current (VDD, VSS) and gate_leakage vs a settled replay of its
+    `when` on the kit's subckt as shipped (replay.sp); `runner_for(section)` gives the runner."""
+    _bound(b, "replay")
+    sb = settle_bounds(b)
+    plans = replay_plans(records, lib_dir, kit)
+    jobs, keys = [], []
+    for pl in plans:
+        rec = pl.rec
+        corner = decks.Corner(kit, rec["section"], rec["process"], rec["vdd_V"], rec["temp_C"])
+        sub = kitmod.read_subckt(kit.stdcell_spice, pl.cf.name)
+        for st in dict.fromkeys(pl.states.values()):
+            keys.append((pl.cf.name, st.when))
+            jobs.append((corner, sim.Job("replay", (pl.cf, sub, st, sb))))
+    replays = {}
+    for section in dict.fromkeys(c.section for c, _ in jobs):
+        part = [i for i, (c, _) in enumerate(jobs) if c.section == section]
+        runner = runner_for(section)
+        runner.plan(len(part))
+        corner = jobs[part[0]][0]
+        for i, r in zip(part, sim.run_jobs(runner, corner, [jobs[i][1] for i in part])):
+            replays[keys[i]] = r
+    return replay_compare(plans, replays, b)
+
+
+def replay_compare(plans: list[ReplayPlan], replays: dict[tuple[str, str], dict], b: dict) -> Result:
+    """The written figures of each plan vs the replays, keyed (cell, state's when): each replay holds
+    power_W, i_vdd_A, i_vss_A, pins_A and hold_s. A state of the cell with no written `when`, a written
+    `when` without its leakage_power, pg_current or gate_leakage, or a gate_leakage whose attribute does
+    not fit the pin's level, is a miss."""
+    rel, abs_a = _bound(b, "replay")
+    lines, misses, ok, n = [], [], True, 0
+    for pl in plans:
+        rec, cf, leak, cur, whens, states = pl.rec, pl.cf, pl.leak, pl.cur, pl.whens, pl.states
+        vdd = rec["vdd_V"]
+        written = {states[w].when for w in whens}
+        for s in cf.states():
+            if s.when not in written:
+                ok = False
+                misses.append(f"- {cf.name} `{s.when}`: no leakage_power or leakage_current written")
+        for w in whens:
+            st = states[w]
+            if (cf.name, st.when) not in replays:
+                raise CheckError(f"replay: {cf.name} `{st.when}`: no replay run")
+            r = replays[(cf.name, st.when)]
+            figs = []      # (name, written, replayed, abs bound)
+            if w in leak:
+                figs.append(("leakage_power", leak[w], r["power_W"], abs_a * vdd))
+            else:
+                misses.append(f"- {cf.name} `{w}`: no leakage_power")
+                ok = False
+            if w in cur:
+                lc = cur[w]
+                for pg, key in (("VDD", "i_vdd_A"), ("VSS", "i_vss_A")):
+                    if pg not in lc.pg:
+                        misses.append(f"- {cf.name} `{w}`: no pg_current ({pg})")
+                        ok = False
+                    else:
+                        figs.append((f"pg_current ({pg})", lc.pg[pg], r[key], abs_a))
+                for i, p in enumerate(cf.inputs):
+                    want = "input_high_value" if st.vector[i] else "input_low_value"
+                    if p not in lc.gate:
+                        misses.append(f"- {cf.name} `{w}`: no gate_leakage ({p})")
+                        ok = False
+                        continue
+                    attr, val = lc.gate[p]
+                    if attr != want:
+                        misses.append(f"- {cf.name} `{w}`: gate_leakage ({p}) has {attr}; {p} is "
+                                      f"{'high' if st.vector[i] else 'low'} in that state ({want})")
+                        ok = False
+                    figs.append((f"gate_leakage ({p})", val, r["pins_A"][p], abs_a))
+            else:
+                misses.append(f"- {cf.name} `{w}`: no leakage_current")
+                ok = False
+            worst = None
+            for name, wv, rv, ab in figs:
+                n += 1
+                good = measure.within(wv, rv, rel, ab)
+                if not good:
+                    ok = False
+                    misses.append(f"- {cf.name} `{w}` {name}: written {wv * 1e12:.5g}, replay {rv * 1e12:.5g} "
+                                  f"({'pW' if name == 'leakage_power' else 'pA'}; error {_pct(_err(wv, rv))})")
+                e = _of_bound(wv, rv, rel, ab)
+                if worst is None or e > worst[3]:
+                    worst = (name, wv, rv, e)
+            p_w = leak.get(w)
+            lines.append(f"| {cf.name} | `{w}` | {'none' if p_w is None else f'{p_w * 1e12:.4g}'} | "
+                         f"{r['power_W'] * 1e12:.4g} | {len(figs)} | {worst[0]}: {_pct(_err(worst[1], worst[2]))}, "
+                         f"{worst[3]:.3g} of the bound | {r['hold_s'] * 1e6:g} | "
+                         f"{'pass' if all(measure.within(a, c, rel, d) for _, a, c, d in figs) else 'MISS'} |")
+    if n == 0:
+        raise CheckError("replay: nothing written to replay")
+    head = ["| cell | written when | leakage_power (pW) | replay P (pW) | figures | worst figure: error | hold (us) | |",
+            "|---|---|---|---|---|---|---|---|"]
+    tail = (["", f"Misses ({len(misses)}):"] + misses) if misses else []
+    return Result("replay", ok, f"{n} written figures of {len(lines)} `when` strings, bound {rel * 100:g}% or "
+                  f"{abs_a * 1e12:g} pA ({abs_a * 1e12:g} pA x VDD on power)", head + lines + tail)
 
 
 def _written_cell(lib_dir: Path, corner: str, cell: str):
@@ -206,7 +478,12 @@ def _histogram_png(path: Path, errs: list[float], bound: float, title: str) -> N
 # ---------------------------------------------------------------- the report
 
 def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds: dict, only=None,
-               png_dir: Path | None = None) -> list[Result]:
+               png_dir: Path | None = None, runner_for=None) -> list[Result]:
+    """The checks named in `only` (default: all) on a corner's results and written files.
+
+    `runner_for(section)` gives the runner of the checks that simulate (replay); without it they
+    cannot run, which is an error, never a pass.
+    """
     names = list(only) if only else list(CHECKS)
     bad = [n for n in names if n not in CHECKS]
     if bad:
@@ -214,13 +491,24 @@ def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds:
     cells = store.cells(build, corner)
     if not cells:
         raise CheckError(f"no results for corner {corner} in {Path(build) / 'results'}")
-    records = [store.load(build, corner, c) for c in cells]
+    records = [store.load(build, corner, c) for c in cells]     # every record judged whole first
+    need = tuple(dict.fromkeys(k for n in names for k in NEEDS.get(n, ())))
+    if need:
+        records = [store.load(build, corner, c, need=need) for c in cells]
     vdd, temp, process = records[0]["vdd_V"], records[0]["temp_C"], records[0]["process"]
     shipped = kitmod.shipped_liberty(kit, process, vdd, temp)
     out = []
     for n in names:
         if n == "op-vs-tran":
             out.append(op_vs_tran(records, bounds))
+        elif n == "pin-sum":
+            out.append(pin_sum(records, bounds))
+        elif n == "gate-model":
+            out.append(gate_model(records, bounds))
+        elif n == "replay":
+            if runner_for is None:
+                raise CheckError("replay cannot run: no ngspice runner was given")
+            out.append(replay(records, bounds, lib_dir, kit, runner_for))
         elif n == "kit-leakage":
             png = (png_dir / f"kit_leakage_{corner}.png") if png_dir else None
             out.append(kit_leakage(records, bounds, lib_dir, shipped, png))
@@ -242,10 +530,23 @@ def report_cannot_run(corner: str, records_note: str, command: str, reason: str)
                         "## FAIL: the checks could not run", "", reason]) + "\n"
 
 
-def report(results: list[Result], corner: str, records_note: str, command: str) -> str:
+def psp_lines(kit: kitmod.Kit, section: str) -> list[str]:
+    """The PSP statement of a section as a Markdown table (kit.psp_table)."""
+    rows = kitmod.psp_table(kit, section)
+    out = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
+    out += ["| " + " | ".join(f"`{v}`" if i else v for i, v in enumerate(r)) + " |" for r in rows[1:]]
+    return out
+
+
+def report(results: list[Result], corner: str, records_note: str, command: str,
+           statement: list[str] | None = None, section: str = "") -> str:
     lines = _report_head(corner, records_note, command) + ["| check | result | figures |", "|---|---|---|"]
     for r in results:
         lines.append(f"| {r.name} | {'PASS' if r.passed else 'FAIL'} | {r.summary} |")
     for r in results:
         lines += ["", f"## {r.name}: {'PASS' if r.passed else 'FAIL'}", "", r.summary, ""] + r.lines
+    if statement:
+        lines += ["", f"## PSP gate current as read from the model files of {section}", "",
+                  "Each parameter as the card writes it (expressions unevaluated); swigate = 1 turns PSP's "
+                  "gate current on.", ""] + statement
     return "\n".join(lines) + "\n"

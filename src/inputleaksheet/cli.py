@@ -82,10 +82,9 @@ def cmd_sim(a) -> int:
         raise UsageError(f"--cells: {', '.join(missing)} not in the cells file; cells: {', '.join(funcs)}")
     b = checkmod.load_bounds(BOUNDS_FILE)
     try:
-        bounds = sim.Bounds(float(b["settle"]["min_hold_s"]), float(b["settle"]["tenths_agree_rel"]),
-                            int(b["settle"]["max_doublings"]))
-    except (KeyError, TypeError, ValueError) as e:
-        raise checkmod.CheckError(f"bounds file {BOUNDS_FILE}: [settle] lacks or garbles {e}") from e
+        bounds = checkmod.settle_bounds(b)
+    except checkmod.CheckError as e:
+        raise checkmod.CheckError(f"{BOUNDS_FILE}: {e}") from e
     runner = run.Runner(kit, a.build, section, jobs=a.jobs)
     _progress["runner"] = runner
     recs = sim.characterise(runner, corner, [funcs[c] for c in names], bounds)
@@ -100,16 +99,58 @@ def cmd_sim(a) -> int:
 
 def cmd_states(a) -> int:
     corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, a.cell, need=("pins_A", "bank_key"))
+    rec = store.load(a.build, corner, a.cell, need=("pins_A", "bank_key", "dominant"))
     pins = rec["inputs"]
     print(f"{a.cell} at {corner}: {len(rec['states'])} states; currents into the cell; bank deck "
-          f"{rec['states'][0]['bank_key'][:12]}")
-    head = f"{'when':<28} {'P (pW)':>9} {'I(VDD) (pA)':>12} " + " ".join(f"{'I(' + p + ') (pA)':>14}" for p in pins)
+          f"{rec['states'][0]['bank_key'][:12]}; dominant: the transistor with the largest p_i and its share of P")
+    head = (f"{'when':<28} {'P (pW)':>9} {'I(VDD) (pA)':>12} " + " ".join(f"{'I(' + p + ') (pA)':>14}" for p in pins)
+            + f" {'dominant':>9} {'share':>6}")
     print(head)
     for s in rec["states"]:
+        d = s["dominant"]
         print(f"{s['when']:<28} {s['leakage_power_W'] * 1e12:>9.2f} {s['i_vdd_A'] * 1e12:>12.2f} "
-              + " ".join(f"{s['pins_A'][p] * 1e12:>14.3f}" for p in pins))
+              + " ".join(f"{s['pins_A'][p] * 1e12:>14.3f}" for p in pins)
+              + f" {d['transistor']:>9} {d['share'] * 100:>5.1f}%")
     return 0
+
+
+def sig3(x: float) -> str:
+    """Three significant figures, trailing zeros kept: 0.0530, 1.02, 718."""
+    s = f"{x:#.3g}"
+    return s[:-1] if s.endswith(".") else s
+
+
+def _zf(c: float) -> str:
+    """A small capacitance with three significant figures in zF or aF, never rounded to zero."""
+    return f"{sig3(c * 1e21)} zF" if abs(c) < 1e-18 else f"{sig3(c * 1e18)} aF"
+
+
+def cmd_pins(a) -> int:
+    corner = _corner_of(a.build, a.corner)
+    rec = store.load(a.build, corner, a.cell, need=("gate",))
+    kit = kitmod.open_kit(a.kit)
+    print(f"{a.cell} at {corner} ({rec['section']}, {rec['vdd_V']:g} V, {rec['temp_C']:g} C): gate current at "
+          f"each input over {len(rec['states'])} states, currents into the cell")
+    print("I_tun: mean of |I_pin| over the states; C_tun = |I_max - I_min| / VDD * t_r, t_r the 0-100% time "
+          "of the pin-capacitance ramp; C: the pin capacitance (mean of rise and fall)")
+    head = (f"{'pin':<8} {'I_tun (pA)':>10} {'I_max (pA)':>10} {'state of I_max':<28} {'I_min (pA)':>10} "
+            f"{'state of I_min':<28} {'C_tun':>9} {'t_r (ps)':>8} {'C (fF)':>10} {'C+C_tun (fF)':>12} {'C_tun/C':>9}")
+    print(head)
+    for p in rec["inputs"]:
+        g = rec["pins"][p]["gate"]
+        print(f"{p:<8} {g['i_tun_A'] * 1e12:>10.3f} {g['i_max_A'] * 1e12:>10.3f} {g['i_max_when']:<28} "
+              f"{g['i_min_A'] * 1e12:>10.3f} {g['i_min_when']:<28} {_zf(g['c_tun_F']):>9} "
+              f"{g['t_r_s'] * 1e12:>8.3g} {g['c_F'] * 1e15:>10.6f} {g['c_plus_ctun_F'] * 1e15:>12.6f} "
+              f"{g['c_tun_F'] / g['c_F']:>9.3g}")
+    print(f"PSP gate current, as read from the model files of {rec['section']}:")
+    _print_table(kitmod.psp_table(kit, rec["section"]))
+    return 0
+
+
+def _print_table(rows: list[list[str]]) -> None:
+    widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
+    for r in rows:
+        print("  " + "  ".join(f"{v:<{w}}" for v, w in zip(r, widths)).rstrip())
 
 
 def cmd_lib(a) -> int:
@@ -126,7 +167,7 @@ def cmd_lib(a) -> int:
         cells = store.cells(a.build, corner)
         if not cells:
             raise store.StoreError(f"{Path(a.build) / 'results' / corner} holds no results")
-        recs = [store.load(a.build, corner, c) for c in cells]
+        recs = [store.load(a.build, corner, c, need=libmod.STATE_NEEDS) for c in cells]
         r0 = recs[0]
         for rec in recs:
             where = store.path(a.build, corner, rec["cell"])
@@ -177,6 +218,8 @@ def cmd_check(a) -> int:
     interrupted leaves a report that says FAIL.
     """
     lib_dir = a.lib if a.lib is not None else Path(a.build) / "lib"
+    if a.jobs is not None and a.jobs < 1:
+        raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
     only = a.only.split(",") if a.only is not None else None
     if only is not None and (not all(only) or set(only) - set(checkmod.CHECKS)):
         raise UsageError(f"--only {a.only!r}: checks are {', '.join(checkmod.CHECKS)}")
@@ -197,6 +240,16 @@ def cmd_check(a) -> int:
 
     missed = []
     corners = [c for c in store.corners(a.build) if a.corner in (None, c)]   # whose reports a failure marks
+    runners = {}
+
+    def runner_for(section: str):
+        """One runner a section, made when a check first simulates (replay)."""
+        if section not in runners:
+            from . import run
+            runners[section] = run.Runner(kit, a.build, section, jobs=a.jobs)
+            _progress["runner"] = runners[section]
+        return runners[section]
+
     try:
         kit = kitmod.open_kit(a.kit)
         bounds = checkmod.load_bounds(BOUNDS_FILE)
@@ -207,7 +260,7 @@ def cmd_check(a) -> int:
         for corner in corners:
             try:
                 results = checkmod.run_checks(kit, a.build, lib_dir, corner, bounds, only,
-                                              png_dir=Path(a.build) / "reports")
+                                              png_dir=Path(a.build) / "reports", runner_for=runner_for)
                 note = _check_note(a.build, lib_dir, corner, keys=True)
             except Exception as e:
                 if not _known(e):
@@ -217,8 +270,12 @@ def cmd_check(a) -> int:
                                                                 cmd, reason), False)
                 missed.append(reason)
                 continue
+            section = store.load(a.build, corner, store.cells(a.build, corner)[0])["section"]
+            statement = checkmod.psp_lines(kit, section)
             passed = all(r.passed for r in results)
-            write_report(corner, checkmod.report(results, corner, note, cmd), passed)
+            write_report(corner, checkmod.report(results, corner, note, cmd, statement, section), passed)
+            print(f"PSP gate current, as read from the model files of {section}:")
+            _print_table(kitmod.psp_table(kit, section))
             for r in results:
                 print(f"{r.name} {corner}: {'PASS' if r.passed else 'FAIL'}: {r.summary}")
             missed += [f"{r.name} {corner} ({r.summary})" for r in results if not r.passed]
@@ -308,7 +365,14 @@ def main(argv=None) -> int:
     s.add_argument("--lib", type=Path, help="Liberty folder (default: <build>/lib)")
     s.add_argument("--corner")
     s.add_argument("--only", help=f"comma-separated: {', '.join(checkmod.CHECKS)}")
+    s.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers of the replay (default: cores)")
     s.set_defaults(fn=cmd_check)
+
+    s = sub.add_parser("pins", help="per input: I_tun, I_max, I_min with their states, C_tun, t_r, C, C + C_tun")
+    s.add_argument("cell")
+    s.add_argument("--kit", default="ihp-sg13g2")
+    s.add_argument("--corner")
+    s.set_defaults(fn=cmd_pins)
 
     a = ap.parse_args(argv)
     _progress.clear()

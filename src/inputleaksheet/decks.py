@@ -12,6 +12,7 @@ from importlib import resources
 
 from . import cells as cellsmod
 from . import kit as kitmod
+from . import netlist
 from .run import Deck
 
 RAMP_S = 31e-12              # 0-100%; 20-80% is 18.6 ps
@@ -104,28 +105,72 @@ def raw_name(save: str) -> str:
     return save.lower()
 
 
-def settle(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
-           hold_s: float) -> tuple[Deck, dict]:
-    """The initialising sequence of a state, then its final vector held for hold_s."""
+def _held(kind: str, corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
+          hold_s: float, extra_saves: list[str]) -> tuple[Deck, dict]:
     seq = cf.init_sequence(state)
     first, step, end = sequence_times(len(seq))
     sources = [f"{source_name(p)} {node(p)} 0 "
                + pwl([v[i] for v in seq], corner.vdd, first, step, RAMP_S)
                for i, p in enumerate(cf.inputs)]
-    sv = saves(cf, sub)
+    sv = saves(cf, sub) + extra_saves
     tstop = float(fmt(end + hold_s))    # the stop time as the deck prints it
-    text = template("settle.sp").format(
+    text = template(f"{kind}.sp").format(
         **_common(corner, cf), when=state.when, hold_ns=fmt(hold_s * 1e9), sources="\n".join(sources),
         nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(RAMP_S), tstop=fmt(tstop), tmax=fmt(hold_s / 100))
-    deck = Deck(text, f"{cf.name} state {state.hexcode} settle", ["time"] + [raw_name(s) for s in sv],
+    deck = Deck(text, f"{cf.name} state {state.hexcode} {kind}", ["time"] + [raw_name(s) for s in sv],
                 tstop=tstop)
     return deck, {"hold_start": end, "tstop": tstop}
 
 
+def settle(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
+           hold_s: float) -> tuple[Deck, dict]:
+    """The initialising sequence of a state, then its final input vector held for hold_s."""
+    return _held("settle", corner, cf, sub, state, hold_s, [])
+
+
+def replay(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
+           hold_s: float) -> tuple[Deck, dict]:
+    """The state of a written `when`, on the kit's subckt as shipped (never the rewritten copy): its
+    initialising sequence and a hold, with the currents of VDD, VSS and every input saved."""
+    return _held("replay", corner, cf, sub, state, hold_s, ["i(VSS)"])
+
+
+PSP_GATE_OPS = ("igs", "igd", "igb")
+
+
+def op_saves(k: int, inst: str, element: str) -> dict[str, str]:
+    """What `save` names for PSP's op variables igs, igd, igb of one transistor of instance X<k>: the
+    element inside the kit's device subckt (Nsg13_lv_pmos) under the cell's instance (XP7)."""
+    dev = f"n.x{k}.{inst.lower()}.{element.lower()}"
+    return {v: f"@{dev}[{v}]" for v in PSP_GATE_OPS}
+
+
+def op_vector(save: str) -> str:
+    """The raw vector of a saved op variable."""
+    return f"i({save})"
+
+
+def probe_vector(k: int, inst: str, terminal: str) -> str:
+    """The raw vector of a zero-volt source of the rewritten copy in instance X<k>."""
+    return f"i(v.x{k}.{netlist.source_name(inst, terminal).lower()})"
+
+
+def net_vector(k: int, net: str, sub: kitmod.Subckt) -> str:
+    """The raw vector of a net of instance X<k>: a port is a top-level node, any other net an inner one."""
+    ports = {p.lower(): p for p in sub.ports}
+    if net.lower() in ports:
+        return f"v({net.lower()}_{k})"
+    return f"v(x{k}.{net.lower()})"
+
+
 def bank_op(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, states: list[cellsmod.State],
-            nodesets: list[dict[str, float]], vdd: float | None = None) -> Deck:
+            nodesets: list[dict[str, float]], vdd: float | None = None,
+            devices: dict[str, kitmod.DeviceModel] | None = None) -> Deck:
     """All states of a cell as separate instances, each with its own sources; one .op.
 
+    With `devices` (kit.device_models of the corner's section) the instances are of the rewritten copy
+    (netlist.probed_copy), included in the deck's text, and the deck saves every zero-volt source and
+    PSP's igs, igd, igb of every transistor. Without, they are of the kit's subckt as shipped.
     nodesets[k] maps a node of state k ('q', 'x1.qint') to its voltage at the end of its settle run;
     at another VDD they scale with it.
     """
@@ -147,13 +192,31 @@ def bank_op(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state
         for i in range(0, len(sets), 6):
             lines.append(".nodeset " + " ".join(sets[i:i + 6]))
         blocks.append("\n".join(lines))
-    text = template("bank_op.sp").format(**_common(corner, cf), nstates=len(states),
-                                         instances="\n\n".join(blocks))
     needs = []
     for k in range(len(states)):
         needs += [f"i(vdd_{k})", f"i(vss_{k})"] + [f"i({source_name(p).lower()}_{k})" for p in cf.inputs]
         needs += [f"v({node(p)}_{k})" for p in cf.outputs]
-    return Deck(text, f"{cf.name} bank .op ({len(states)} states)", needs)
+    if devices is None:
+        net_text, saves, what = f".include {corner.kit.stdcell_spice.name}", "", "the kit's subckt as shipped"
+    else:
+        net_text, what = netlist.probed_copy(sub), "the rewritten copy (zero-volt sources)"
+        save_lines = ["save all"]
+        for k in range(len(states)):
+            ops = []
+            for d in sub.devices:
+                if d.model not in devices:
+                    raise kitmod.KitError(f"{cf.name}: {d.name} is a {d.model}, which the model files of "
+                                          f"{corner.section} do not define as a PSP device")
+                ops += list(op_saves(k, d.name, devices[d.model].element).values())
+                needs += [probe_vector(k, d.name, t) for t in netlist.PROBED]
+                needs += [net_vector(k, n, sub) for n in d.nets]
+            needs += [op_vector(s) for s in ops]
+            save_lines += ["save " + " ".join(ops[i:i + 12]) for i in range(0, len(ops), 12)]
+        saves = "\n".join(save_lines)
+    fields = {**_common(corner, cf), "netlist": net_text}
+    text = template("bank_op.sp").format(**fields, nstates=len(states), what=what, saves=saves,
+                                         instances="\n\n".join(blocks))
+    return Deck(text, f"{cf.name} bank .op ({len(states)} states)", sorted(set(needs)))
 
 
 def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str, state: cellsmod.State,

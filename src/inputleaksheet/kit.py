@@ -1,8 +1,8 @@
 """Where the kit's files are, and what they say.
 
-Reads the `.LIB` sections of cornerMOSlv.lib, the stdcell SPICE subckts, LEF sizes and pin directions,
-and the shipped Liberty headers and cell groups (for comparison only: no shipped table value goes into
-a written file).
+Reads the `.LIB` sections of cornerMOSlv.lib, the PSP model cards that a section's subckts name, the
+stdcell SPICE subckts, LEF sizes and pin directions, and the shipped Liberty headers and cell groups (for
+comparison only: no shipped table value goes into a written file).
 """
 from __future__ import annotations
 
@@ -144,6 +144,336 @@ def osdi_files(kit: Kit) -> list[Path]:
     if not out:
         raise KitError(f"{kit.spiceinit}: loads no OSDI binary")
     return out
+
+
+# ---------------------------------------------------------------- model cards and the PSP statement
+
+# The PSP 103 parameters that set gate tunnelling current, as the kit's cards spell them: the switch,
+# the oxide thicknesses of channel and overlaps, and the gate current coefficients and their temperature
+# dependence.
+GATE_CURRENT_PARAMS = ("swigate", "toxo", "toxovo", "toxovdo", "gcoo", "iginvlw", "igovw", "igovdw",
+                       "stigo", "gc2o", "gc3o", "chibo")
+
+_KEY = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*\Z")
+_CLOSE = {"'": "'", '"': '"', "{": "}"}
+
+
+@dataclass(frozen=True)
+class ModelCard:
+    name: str
+    level: str               # the word after the name: psp103va, pspnqs103va
+    type: int                # +1 NMOS, -1 PMOS
+    params: dict[str, str]   # lower-case key -> value as read, quotes and their inner end spaces stripped
+    path: Path
+    line: int                # line of the .model
+
+
+@dataclass(frozen=True)
+class DeviceModel:
+    subckt: str              # sg13_lv_nmos
+    element: str             # Nsg13_lv_nmos
+    card: ModelCard
+
+
+def _read_lines(path: Path) -> list[str]:
+    try:
+        return Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise KitError(f"cannot read {path}: {e}") from e
+
+
+def _logical_lines(numbered: list[tuple[int, str]]) -> list[list[tuple[int, str]]]:
+    """SPICE lines joined with their `+` continuations: each a list of (line number, text) parts.
+    Comment and blank lines are dropped and do not break a continuation."""
+    out: list[list[tuple[int, str]]] = []
+    for n, raw in numbered:
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1].append((n, s[1:]))
+        else:
+            out.append([(n, s)])
+    return out
+
+
+def _tokens(path: Path, n: int, text: str) -> list[tuple[str, bool, int]]:
+    """Words, '=' and quoted texts of one line as (text, quoted, line); `;` and ` $` start a comment."""
+    out = []
+    i = 0
+    while i < len(text):
+        c = text[i]
+        if c.isspace():
+            i += 1
+        elif c == ";" or (c == "$" and (i == 0 or text[i - 1].isspace())):
+            break
+        elif c == "=":
+            out.append(("=", False, n))
+            i += 1
+        elif c in _CLOSE:
+            j = text.find(_CLOSE[c], i + 1)
+            if j < 0:
+                raise KitError(f"{path.name} line {n}: the quote {c} at column {i + 1} does not close "
+                               f"({path})")
+            out.append((text[i + 1:j], True, n))
+            i = j + 1
+        else:
+            m = re.match(r"[^\s=;'\"{]+", text[i:])
+            out.append((m.group(0), False, n))
+            i += m.end()
+    return out
+
+
+def _card(path: Path, parts: list[tuple[int, str]]) -> ModelCard:
+    line = parts[0][0]
+    toks = [t for n, s in parts for t in _tokens(path, n, s)]
+    where = f"{path.name} line {line}"
+    if len(toks) < 2 or toks[1][1] or toks[1][0] == "=":
+        raise KitError(f"{where}: .model without a card name ({path})")
+    name = toks[1][0]
+    if len(toks) < 3 or toks[2][1] or toks[2][0] == "=" or (len(toks) > 3 and toks[3][0] == "="
+                                                           and not toks[3][1]):
+        raise KitError(f"{where}: .model {name} has no level ({path})")
+    level = toks[2][0]
+    params: dict[str, str] = {}
+    rest = toks[3:]
+    i = 0
+    while i < len(rest):
+        key, eq, val = (rest[i:i + 3] + [("", False, rest[-1][2])] * 3)[:3]
+        if (key[1] or not _KEY.match(key[0]) or eq[0] != "=" or eq[1]
+                or (val[0] == "=" and not val[1]) or not val[0].strip()):
+            raise KitError(f"{path.name} line {key[2]}: card {name}: {key[0]!r} is not key = value "
+                           f"({path})")
+        k = key[0].lower()
+        if k in params:
+            raise KitError(f"{path.name} line {key[2]}: card {name}: {k} given twice ({path})")
+        params[k] = val[0].strip()
+        i += 3
+    if "type" not in params:
+        raise KitError(f"{where}: card {name} has no type ({path})")
+    try:
+        tv = float(params["type"])
+    except ValueError:
+        tv = None
+    if tv not in (1.0, -1.0):
+        raise KitError(f"{where}: card {name}: type = {params['type']} is not +1 or -1 ({path})")
+    if level.lower().startswith("psp") and "swigate" not in params:
+        raise KitError(f"{where}: PSP card {name} has no swigate: its gate current is not stated "
+                       f"({path})")
+    return ModelCard(name, level, int(tv), params, Path(path), line)
+
+
+def _cards_of_lines(path: Path, numbered: list[tuple[int, str]]) -> dict[str, ModelCard]:
+    cards: dict[str, ModelCard] = {}
+    for parts in _logical_lines(numbered):
+        if parts[0][1].split()[0].lower() != ".model":
+            continue
+        card = _card(path, parts)
+        key = card.name.lower()
+        if key in cards:
+            raise KitError(f"{path.name} line {card.line}: card {card.name} twice "
+                           f"(first at line {cards[key].line}) ({path})")
+        cards[key] = card
+    return cards
+
+
+def read_model_cards(path: Path) -> dict[str, ModelCard]:
+    """Every `.model` card of a file, by lower-case name. A file without a card is an error."""
+    path = Path(path)
+    cards = _cards_of_lines(path, list(enumerate(_read_lines(path), start=1)))
+    if not cards:
+        raise KitError(f"{path}: no .model card")
+    return cards
+
+
+def _section_lines(kit: Kit, section: str, path: Path) -> list[tuple[int, str]]:
+    """The numbered lines of a model file; of cornerMOSlv.lib, only those of the section."""
+    lines = list(enumerate(_read_lines(path), start=1))
+    if path != kit.corner_lib:
+        return lines
+    out, inside = [], False
+    for n, s in lines:
+        words = s.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1] == section:
+            inside = True
+        elif inside and words and words[0].lower() == ".endl":
+            break
+        elif inside:
+            out.append((n, s))
+    return out
+
+
+def _cond(text: str) -> str:
+    """The condition of a `.if`/`.elseif`, spaces out, outer parentheses off, lower case."""
+    c = re.sub(r"\s+", "", text).lower()
+    while c.startswith("(") and c.endswith(")"):
+        depth = 0
+        for i, ch in enumerate(c):
+            depth += ch == "("
+            depth -= ch == ")"
+            if depth == 0 and i < len(c) - 1:
+                return c
+        c = c[1:-1]
+    return c
+
+
+def _subckt_cards(path: Path, numbered: list[tuple[int, str]]) -> dict[str, list[tuple[str, str, int]]]:
+    """subckt -> [(element, card, line)] of the PSP element lines (N...) that rfmode = 0 selects."""
+    logical = _logical_lines(numbered)
+    heads = []                                   # (line, word, condition) of .if/.elseif/.else/.endif
+    for parts in logical:
+        words = parts[0][1].split(None, 1)
+        w = words[0].lower()
+        if w in (".if", ".elseif", ".else", ".endif"):
+            c = _cond(" ".join(p for _, p in parts)[len(words[0]):])
+            if w in (".if", ".elseif") and not c:
+                raise KitError(f"{path.name} line {parts[0][0]}: {w} without a condition ({path})")
+            heads.append((parts[0][0], w, c))
+    # which .if chains test rfmode: the chain of each .if, by the line of its .if
+    chains: dict[int, list[str]] = {}
+    stack: list[int] = []
+    for n, w, c in heads:
+        if w == ".if":
+            stack.append(n)
+            chains[n] = [c]
+        elif not stack:
+            raise KitError(f"{path.name} line {n}: {w} without .if ({path})")
+        elif w == ".elseif":
+            chains[stack[-1]].append(c)
+        elif w == ".endif":
+            stack.pop()
+    if stack:
+        raise KitError(f"{path.name} line {stack[-1]}: .if without .endif ({path})")
+
+    out: dict[str, list[tuple[str, str, int]]] = {}
+    seen: dict[str, int] = {}                    # PSP element lines of each subckt, in any branch
+    frames: list[tuple[bool, str]] = []          # (chain tests rfmode, condition of this branch or 'else')
+    sub = None
+    conds = {n: c for n, w, c in heads}
+    for parts in logical:
+        n = parts[0][0]
+        words = parts[0][1].split(None, 1)
+        w = words[0].lower()
+        if w == ".if":
+            frames.append((any(re.search(r"\brfmode\b", c) for c in chains[n]), conds[n]))
+        elif w == ".elseif":
+            frames[-1] = (frames[-1][0], conds[n])
+        elif w == ".else":
+            frames[-1] = (frames[-1][0], "else")
+        elif w == ".endif":
+            frames.pop()
+        elif w == ".subckt":
+            if sub is not None:
+                raise KitError(f"{path.name} line {n}: .subckt inside subckt {sub} ({path})")
+            name = words[1].split()[0] if len(words) > 1 else ""
+            if not name:
+                raise KitError(f"{path.name} line {n}: .subckt without a name ({path})")
+            if name in out:
+                raise KitError(f"{path.name} line {n}: subckt {name} twice ({path})")
+            sub = name
+            out[sub] = []
+        elif w == ".ends":
+            sub = None
+        elif sub is not None and w[0] == "n":
+            seen[sub] = seen.get(sub, 0) + 1
+            if not all(c == "rfmode==0" for tests, c in frames if tests):
+                continue
+            toks = [t for m, s in parts for t in _tokens(path, m, s)]
+            pos = []
+            for i, t in enumerate(toks):
+                if t[1] or t[0] == "=" or (i + 1 < len(toks) and toks[i + 1][0] == "="):
+                    break
+                pos.append(t[0])
+            if len(pos) != 6:
+                raise KitError(f"{path.name} line {n}: subckt {sub}: cannot read PSP element line "
+                               f"{parts[0][1]!r}: it needs a name, d g s b and a card ({path})")
+            out[sub].append((pos[0], pos[5], n))
+    if sub is not None:
+        raise KitError(f"{path.name}: subckt {sub} has no .ends ({path})")
+    for s, els in out.items():
+        if seen.get(s) and not els:
+            raise KitError(f"{path.name}: subckt {s} has {seen[s]} PSP element lines and none in a "
+                           f"branch whose condition is rfmode == 0 ({path})")
+    return {s: els for s, els in out.items() if els}
+
+
+def device_models(kit: Kit, section: str) -> dict[str, DeviceModel]:
+    """Each subckt of the section's model files that holds PSP element lines, with the card its
+    rfmode = 0 branch names. Two cards in that branch, or a card not in the model files, is an error."""
+    files = model_files(kit, section)
+    cards: dict[str, ModelCard] = {}
+    subs: dict[str, tuple[Path, list[tuple[str, str, int]]]] = {}
+    for p in files:
+        numbered = _section_lines(kit, section, p)
+        for key, card in _cards_of_lines(p, numbered).items():
+            if key in cards:
+                first = cards[key]
+                raise KitError(f"{section}: card {card.name} twice: {first.path.name} line {first.line} "
+                               f"and {p.name} line {card.line}")
+            cards[key] = card
+        for name, els in _subckt_cards(p, numbered).items():
+            if name in subs:
+                raise KitError(f"{section}: subckt {name} twice: in {subs[name][0].name} and {p.name}")
+            subs[name] = (p, els)
+    out = {}
+    for name, (p, els) in subs.items():
+        names = sorted({c.lower() for _, c, _ in els})
+        if len(names) != 1:
+            raise KitError(f"{p.name}: subckt {name}: its rfmode == 0 branch names {len(names)} cards "
+                           f"({', '.join(names)}); it must name one")
+        elements = sorted({e for e, _, _ in els})
+        if len(elements) != 1:
+            raise KitError(f"{p.name}: subckt {name}: its rfmode == 0 branch names elements "
+                           f"{', '.join(elements)}; it must name one")
+        element, card, line = els[0]
+        if card.lower() not in cards:
+            raise KitError(f"{p.name} line {line}: subckt {name} names card {card}, which is in none of "
+                           f"the model files of {section}: {', '.join(f.name for f in files)}")
+        out[name] = DeviceModel(name, element, cards[card.lower()])
+    return out
+
+
+def psp_statement(kit: Kit, section: str, subckts=("sg13_lv_nmos", "sg13_lv_pmos")) -> list[str]:
+    """One line a device: subckt, card, type, swigate and the gate current parameters as the card
+    gives them, and the file and line of the card."""
+    models = device_models(kit, section)
+    out = []
+    for name in subckts:
+        dm = models.get(name)
+        if dm is None:
+            raise KitError(f"{section}: no subckt {name} with a PSP element; subckts: {', '.join(models)}")
+        c = dm.card
+        if not c.level.lower().startswith("psp"):
+            raise KitError(f"{c.path.name} line {c.line}: card {c.name} is {c.level}, not a PSP card")
+        vals = []
+        for k in GATE_CURRENT_PARAMS:
+            v = c.params.get(k)
+            v = "absent" if v is None else (f"'{v}'" if re.search(r"\s", v) else v)
+            vals.append(f"{k}={v}")
+        out.append(f"{name}: {c.name} type {c.type:+d} " + " ".join(vals) + f" ({c.path.name} line {c.line})")
+    return out
+
+
+def psp_table(kit: Kit, section: str, subckts=("sg13_lv_nmos", "sg13_lv_pmos")) -> list[list[str]]:
+    """The PSP statement as a table: a header row (parameter, then each subckt and its card), then a
+    row for type, each parameter of GATE_CURRENT_PARAMS as the card gives it ('absent' where it is
+    not on the card), and the file and line of each card."""
+    models = device_models(kit, section)
+    cards = []
+    for name in subckts:
+        dm = models.get(name)
+        if dm is None:
+            raise KitError(f"{section}: no subckt {name} with a PSP element; subckts: {', '.join(models)}")
+        if not dm.card.level.lower().startswith("psp"):
+            raise KitError(f"{dm.card.path.name} line {dm.card.line}: card {dm.card.name} is {dm.card.level}, "
+                           f"not a PSP card")
+        cards.append(dm.card)
+    rows = [["parameter"] + [f"{n} ({c.name})" for n, c in zip(subckts, cards)],
+            ["type"] + [f"{c.type:+d}" for c in cards]]
+    for k in GATE_CURRENT_PARAMS:
+        rows.append([k] + [c.params.get(k, "absent") for c in cards])
+    rows.append(["card at"] + [f"{c.path.name} line {c.line}" for c in cards])
+    return rows
 
 
 # ---------------------------------------------------------------- corners and shipped Liberty

@@ -11,6 +11,7 @@ import os
 import re
 import shutil
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -18,6 +19,10 @@ from liberty.types import Attribute, EscapedString, Group
 
 from . import cells as cellsmod
 from . import kit as kitmod
+
+
+# What cell_group reads of each state besides the store's required numbers (store.load's `need`).
+STATE_NEEDS = ("i_vss_A", "pins_A")
 
 
 class LibertyError(Exception):
@@ -118,8 +123,100 @@ def _num(x: float) -> float:
     return float(f"{x:.6g}")
 
 
+def _when_levels(when: str) -> dict[str, int] | None:
+    """The levels a `when` string that is a conjunction of literals ("!D&GATE&!Q", or with the kit's "*"
+    for "&") gives its pins: pin -> 0 or 1. None for any other expression."""
+    out = {}
+    for term in re.split(r"[&*]", when):
+        m = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", term)
+        if not m:
+            return None
+        level = 0 if m.group(1) else 1
+        if out.setdefault(m.group(2), level) != level:
+            return None
+    return out
+
+
+def _amps(v, at: str, key: str) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise LibertyError(f"{at}: {key} is {v!r}, not a finite number of amperes")
+    return float(v)
+
+
+def _state_currents(rec: dict) -> list[tuple[str, float, float, list[tuple[str, int, float]]]]:
+    """Of each state of a record: (when, i_vdd_A, i_vss_A, [(input, level, current into the cell A)]),
+    inputs in the record's order. The level of an input is the state's `vector` when the record has
+    one, else the literal of the `when` string; the two must agree where both give it."""
+    cell = rec.get("cell", "?")
+    inputs = rec.get("inputs")
+    if not isinstance(inputs, list) or not inputs:
+        raise LibertyError(f"{cell}: no inputs in the results")
+    out = []
+    for s in rec["states"]:
+        when = s.get("when")
+        at = f"{cell}: state {when}"
+        for k in ("i_vdd_A", "i_vss_A", "pins_A"):
+            if k not in s:
+                raise LibertyError(f"{at}: no {k} in the results")
+        i_vdd, i_vss = _amps(s["i_vdd_A"], at, "i_vdd_A"), _amps(s["i_vss_A"], at, "i_vss_A")
+        pins, vector = s["pins_A"], s.get("vector")
+        if not isinstance(pins, dict):
+            raise LibertyError(f"{at}: pins_A is not a record of input currents")
+        if vector is not None and not isinstance(vector, dict):
+            raise LibertyError(f"{at}: vector is not a record of input levels")
+        literals = _when_levels(when) if isinstance(when, str) else None
+        gates = []
+        for p in inputs:
+            if p not in pins:
+                raise LibertyError(f"{at}: no pins_A {p} in the results")
+            amps = _amps(pins[p], at, f"pins_A {p}")
+            lit = None if literals is None else literals.get(p)
+            if vector is not None:
+                level = vector.get(p)
+                if type(level) is not int or level not in (0, 1):
+                    raise LibertyError(f"{at}: vector {p} is {level!r}, not 0 or 1")
+                if lit is not None and lit != level:
+                    raise LibertyError(f"{at}: vector has {p} {level}, the when string has {p} {lit}")
+            elif lit is None:
+                raise LibertyError(f"{at}: no vector in the results and no literal of {p} in the when string")
+            else:
+                level = lit
+            gates.append((p, level, amps))
+        out.append((when, i_vdd, i_vss, gates))
+    return out
+
+
+def _leakage_current_groups(rec: dict, i_unit: float) -> list[Group]:
+    """One leakage_current group a state: the .op current into the cell at VDD, at VSS and at each
+    input, in the header's current_unit, signs as measured."""
+    groups = []
+    for when, i_vdd, i_vss, gates in _state_currents(rec):
+        sub = [Group("pg_current", ["VDD"], [Attribute("value", _num(i_vdd / i_unit))]),
+               Group("pg_current", ["VSS"], [Attribute("value", _num(i_vss / i_unit))])]
+        for p, level, amps in gates:
+            name = "input_high_value" if level else "input_low_value"
+            sub.append(Group("gate_leakage", [p], [Attribute(name, _num(amps / i_unit))]))
+        groups.append(Group("leakage_current", [], [Attribute("when", EscapedString(when))], sub))
+    return groups
+
+
+def unexpected_signs(rec: dict) -> list[str]:
+    """The inputs whose .op current has the sign Liberty does not expect of a gate_leakage: a low input
+    with current into the cell (input_low_value above 0), a high input with current out of it
+    (input_high_value below 0). Such values are written as measured; this names them."""
+    out = []
+    for when, _, _, gates in _state_currents(rec):
+        for p, level, amps in gates:
+            if (amps > 0 and not level) or (amps < 0 and level):
+                name = "input_high_value" if level else "input_low_value"
+                out.append(f"{when}: {p} {'high' if level else 'low'}, {amps * 1e12:+.6g} pA into the cell "
+                           f"({name} {'below' if level else 'above'} 0)")
+    return out
+
+
 def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) -> Group:
-    """The cell group of one results-store record, values in the header's units."""
+    """The cell group of one results-store record, values in the header's units: leakage_power and
+    leakage_current of each state, the sequential group, the pins with their capacitance."""
     p_unit, c_unit = scale["power"], scale["cap"]
     attrs = [Attribute("area", _num(rec["area_um2"]))]
     states = rec["states"]
@@ -133,6 +230,7 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
         groups.append(Group("leakage_power", [], [Attribute("related_pg_pin", "VDD"),
                                                   Attribute("when", EscapedString(s["when"])),
                                                   Attribute("value", _num(s["leakage_power_W"] / p_unit))]))
+    groups += _leakage_current_groups(rec, scale["current"])
     seq = []
     if cf.kind == "ff":
         seq.append(Attribute("clocked_on", EscapedString(cf.clock.text)))
@@ -221,6 +319,7 @@ def write_corner(out_dir: Path, corner: str, jobs: list[tuple[dict, cellsmod.Cel
     were."""
     out_dir = Path(out_dir)
     final = out_dir / corner
+    made = not out_dir.exists()
     out_dir.mkdir(parents=True, exist_ok=True)
     stage = Path(tempfile.mkdtemp(prefix=f".{corner}.new.", dir=out_dir))
     old = None
@@ -239,6 +338,8 @@ def write_corner(out_dir: Path, corner: str, jobs: list[tuple[dict, cellsmod.Cel
         shutil.rmtree(stage, ignore_errors=True)
         if old is not None:
             shutil.rmtree(old, ignore_errors=True)
+        if made and not any(out_dir.iterdir()):
+            out_dir.rmdir()                     # a folder this call made and left empty
     return [final / n for n in names]
 
 
@@ -305,4 +406,52 @@ def leakage_by_when(cell: Group, scale_power: float, source: Path | str = "") ->
         if w in out:
             raise LibertyError(f"{where}: two leakage_power groups when {w}")
         out[w] = number(g, "value", f"{where}: leakage_power when {w}") * scale_power
+    return out
+
+
+@dataclass
+class LeakageCurrent:
+    """A leakage_current group read back, in amperes: pg (pg pin -> pg_current value) and gate (input
+    -> (input_low_value or input_high_value, the value))."""
+    pg: dict[str, float]
+    gate: dict[str, tuple[str, float]]
+
+
+def _pin_of(g: Group, at: str) -> str:
+    if len(g.args) != 1:
+        raise LibertyError(f"{at}: a {g.group_name} group names {len(g.args)} pins, not one")
+    return str(_plain(g.args[0]))
+
+
+def leakage_currents_by_when(cell: Group, scale_current: float,
+                             source: Path | str = "") -> dict[str, LeakageCurrent]:
+    """The `leakage_current` groups of a cell: when -> LeakageCurrent in amperes. Errors name `source`
+    (the file), the cell, the `when` and the attribute."""
+    where = f"{source}: cell {_plain(cell.args[0]) if cell.args else '?'}".lstrip(": ")
+    out = {}
+    for k, g in enumerate(cell.get_groups("leakage_current")):
+        w = attribute(g, "when")
+        if w is None:
+            raise LibertyError(f"{where}: leakage_current group {k + 1} has no when")
+        w = _plain(w)
+        if w in out:
+            raise LibertyError(f"{where}: two leakage_current groups when {w}")
+        at = f"{where}: leakage_current when {w}"
+        lc = LeakageCurrent({}, {})
+        for sub in g.get_groups("pg_current"):
+            pin = _pin_of(sub, at)
+            if pin in lc.pg:
+                raise LibertyError(f"{at}: two pg_current ({pin}) groups")
+            lc.pg[pin] = number(sub, "value", f"{at}: pg_current ({pin})") * scale_current
+        for sub in g.get_groups("gate_leakage"):
+            pin = _pin_of(sub, at)
+            if pin in lc.gate:
+                raise LibertyError(f"{at}: two gate_leakage ({pin}) groups")
+            names = [n for n in ("input_low_value", "input_high_value") if attribute(sub, n) is not None]
+            if len(names) == 2:
+                raise LibertyError(f"{at}: gate_leakage ({pin}) has both input_low_value and input_high_value")
+            if not names:
+                raise LibertyError(f"{at}: gate_leakage ({pin}) has neither input_low_value nor input_high_value")
+            lc.gate[pin] = (names[0], number(sub, names[0], f"{at}: gate_leakage ({pin})") * scale_current)
+        out[w] = lc
     return out

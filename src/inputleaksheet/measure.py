@@ -1,11 +1,13 @@
-"""Numbers from raw files: tail means, the settling rule, state leakage, pin capacitance.
+"""Numbers from raw files: tail means, the settling rule, state leakage, pin capacitance, gate current
+and tunneling capacitance, the power of a transistor.
 
 Signs: ngspice reports a voltage source's current flowing into its + terminal, so the current a source
 delivers into the cell is minus that. Every current here is the one delivered into the cell.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -183,3 +185,135 @@ def rail_check(values: dict[str, float], want: dict[str, int], vdd: float, frac:
         if abs(v - target) > frac * vdd:
             bad.append(f"{n} = {v:.4f} V (wants {target:.2f} V)")
     return bad
+
+
+# ---------------------------------------------------------------- gate current and tunneling capacitance
+
+@dataclass(frozen=True)
+class PinGate:
+    """Gate current of an input pin over the states of its cell, and the tunneling capacitance it gives.
+
+    Currents are the ones the pin's source delivers into the cell, sign kept (into the cell positive).
+    """
+    pin: str
+    i_tun_A: float          # mean over states of |I_pin(s)|: the state-independent average
+    i_max_A: float          # greatest I_pin(s)
+    i_max_when: str         # the state it comes from
+    i_min_A: float          # least I_pin(s)
+    i_min_when: str
+    c_tun_F: float          # |I_max - I_min| / VDD * t_r
+    t_r_s: float            # 0-100% time of the pin-capacitance ramp
+    c_F: float              # pin capacitance
+    c_plus_ctun_F: float    # C + C_tun
+    n_states: int
+
+    def record(self) -> dict:
+        """The fields, for the results store."""
+        return {f.name: getattr(self, f.name) for f in fields(self)}
+
+
+def _finite(x, what: str) -> float:
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {x!r}") from None
+    if not math.isfinite(v):
+        raise MeasureError(f"{what} is not finite: {v!r}")
+    return v
+
+
+def _positive(x, what: str) -> float:
+    v = _finite(x, what)
+    if not v > 0:
+        raise MeasureError(f"{what} must be positive, not {v!r}")
+    return v
+
+
+def c_tun(i_max: float, i_min: float, vdd: float, t_r: float) -> float:
+    """Tunneling capacitance, C_tun = |I_max - I_min| / VDD * t_r (the paper's equation 2), in F."""
+    i_max = _finite(i_max, "I_max")
+    i_min = _finite(i_min, "I_min")
+    vdd = _positive(vdd, "VDD")
+    t_r = _positive(t_r, "ramp time t_r")
+    return abs(i_max - i_min) / vdd * t_r
+
+
+def pin_gate(pin: str, currents: list[tuple[str, float]], vdd: float, t_r: float, c: float) -> PinGate:
+    """I_tun, I_max, I_min, C_tun and C + C_tun of `pin` from its current in every state.
+
+    `currents` holds (when, A) over the states, in state order. A tie for I_max or I_min takes the
+    first state in that order.
+    """
+    if not isinstance(pin, str) or not pin:
+        raise MeasureError(f"pin name must be a non-empty string, not {pin!r}")
+    vdd = _positive(vdd, f"VDD for pin {pin}")
+    t_r = _positive(t_r, f"ramp time t_r for pin {pin}")
+    c = _positive(c, f"pin capacitance of {pin}")
+    if not currents:
+        raise MeasureError(f"pin {pin}: no state to take a gate current from")
+    seen: set[str] = set()
+    rows: list[tuple[str, float]] = []
+    for k, item in enumerate(currents):
+        try:
+            when, i = item
+        except (TypeError, ValueError):
+            raise MeasureError(f"pin {pin}: state {k} is not a (when, current) pair: {item!r}") from None
+        if not isinstance(when, str) or not when:
+            raise MeasureError(f"pin {pin}: state {k} has no when string: {when!r}")
+        if when in seen:
+            raise MeasureError(f"pin {pin}: state {when} is given twice")
+        seen.add(when)
+        rows.append((when, _finite(i, f"pin {pin}: current in state {when}")))
+    hi = lo = rows[0]
+    for row in rows[1:]:
+        if row[1] > hi[1]:
+            hi = row
+        if row[1] < lo[1]:
+            lo = row
+    i_tun = sum(abs(i) for _, i in rows) / len(rows)
+    ct = c_tun(hi[1], lo[1], vdd, t_r)
+    return PinGate(pin, i_tun, hi[1], hi[0], lo[1], lo[0], ct, t_r, c, c + ct, len(rows))
+
+
+# ---------------------------------------------------------------- power of a transistor
+
+TERMINALS = ("d", "g", "s", "b")
+
+
+def transistor_power(volts: dict[str, float], currents: dict[str, float]) -> float:
+    """p_i = sum over d, g, s, b of V * I, currents into the transistor, in W.
+
+    The source current, if not given, is -(I_d + I_g + I_b) (Kirchhoff).
+    """
+    for name, d in (("voltage", volts), ("current", currents)):
+        extra = sorted(set(d) - set(TERMINALS))
+        if extra:
+            raise MeasureError(f"{name} of an unknown terminal: {', '.join(map(str, extra))} (terminals are d, g, s, b)")
+    v = {}
+    for t in TERMINALS:
+        if t not in volts:
+            raise MeasureError(f"no voltage for terminal {t}")
+        v[t] = _finite(volts[t], f"voltage of terminal {t}")
+    i = {}
+    for t in ("d", "g", "b"):
+        if t not in currents:
+            raise MeasureError(f"no current for terminal {t}")
+        i[t] = _finite(currents[t], f"current into terminal {t}")
+    if "s" in currents:
+        i["s"] = _finite(currents["s"], "current into terminal s")
+    else:
+        i["s"] = -(i["d"] + i["g"] + i["b"])
+    return sum(v[t] * i[t] for t in TERMINALS)
+
+
+def dominant(p: dict[str, float], total: float) -> tuple[str, float]:
+    """The transistor with the largest p_i and its share p_i / total; a tie takes the first."""
+    if not p:
+        raise MeasureError("no transistor power to pick the dominant one from")
+    total = _positive(total, "total power")
+    best, best_p = None, None
+    for name, pi in p.items():
+        pi = _finite(pi, f"power of transistor {name}")
+        if best_p is None or pi > best_p:
+            best, best_p = name, pi
+    return best, best_p / total

@@ -1,16 +1,18 @@
-"""Characterisation of cells at a corner: settle runs, the bank .op, pin capacitance.
+"""Characterisation of cells at a corner: settle runs, the bank .op, pin capacitance, replays.
 
 Everything runs through the runner (one ngspice process a deck, cached by key); this module turns
 raw files into the numbers of the results store.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from typing import Callable
 
 from . import cells as cellsmod
 from . import decks
 from . import kit as kitmod
 from . import measure
+from . import netlist
 from .run import Runner
 
 
@@ -29,9 +31,15 @@ def _final(plot, name):
     return float(plot[name][-1])
 
 
+HELD = {"settle": decks.settle, "replay": decks.replay}    # the decks that hold a state until it settles
+
+
 def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
-                 state: cellsmod.State, b: Bounds, first_hold_s: float | None = None) -> dict:
+                 state: cellsmod.State, b: Bounds, first_hold_s: float | None = None,
+                 kind: str = "settle") -> dict:
     """A state's sequence, then a hold doubled until the power and every saved node have settled.
+
+    kind "settle" is settle.sp; "replay" is replay.sp, which saves I(VSS) too (i_vss_A in the result).
 
     The first hold is decks.FIRST_HOLD_S (at least b.min_hold_s); each of at most b.max_doublings
     doublings is a new deck. Settled: measure.settling, the rule of spec/bounds.toml [settle] on the
@@ -46,7 +54,7 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
     for doubling in range(b.max_doublings + 1):
         if doubling:
             runner.plan(1)             # one more deck than planned: the progress total says so
-        deck, info = decks.settle(corner, cf, sub, state, hold)
+        deck, info = HELD[kind](corner, cf, sub, state, hold)
         key = runner.key(deck)
         plot = runner.run(deck)[0]
         t = plot["time"]
@@ -71,13 +79,16 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
             t0 = stop - (stop - start) / 10
             nodes = {p.lower(): _final(plot, f"v({decks.node(p)})") for p in cf.ports}
             nodes.update({f"x1.{n}": _final(plot, f"v(x1.{n})") for n in sub.internal_nets})
-            return {
+            out = {
                 "key": key, "hold_s": hold, "doublings": doubling,
                 "power_W": measure.time_mean(t, power, t0, stop),
                 "i_vdd_A": measure.time_mean(t, i_vdd, t0, stop),
                 "pins_A": {p: measure.time_mean(t, i_pins[p], t0, stop) for p in cf.inputs},
                 "tenths_agree": tl.agree, "remaining_drift": tl.remaining,
                 "outputs_V": outs, "nodes_V": nodes, "history": history}
+            if "i(vss)" in plot:
+                out["i_vss_A"] = measure.time_mean(t, -plot["i(vss)"], t0, stop)
+            return out
         hold *= 2
     raise StateError(f"{cf.name} {state.when}: not settled after {b.max_doublings} doublings: "
                      + "; ".join(f"hold {h['hold_s'] * 1e6:g} us: power tenths agree {h['agree'] * 100:.3g}%, "
@@ -87,12 +98,39 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
                      + f" (bound {b.tenths_agree_rel * 100:g}%)")
 
 
+def transistors(plot, k: int, sub: kitmod.Subckt, devices: dict[str, kitmod.DeviceModel]) -> dict[str, dict]:
+    """Per-transistor figures of instance X<k> of a bank .op through the rewritten copy.
+
+    Currents into the transistor: ig, id, ib from the zero-volt sources, is by Kirchhoff; p_i over
+    the four terminals (measure.transistor_power); PSP's igs, igd, igb as reported (n-type sense), and
+    psp_ig = type * (igs + igd + igb), the card's type read by kit.device_models (design review,
+    finding 2: on a PMOS PSP's sign is the opposite of the terminal current).
+    """
+    out = {}
+    for d in sub.devices:
+        dm = devices[d.model]
+        cur = {t: float(plot[decks.probe_vector(k, d.name, t)][0]) for t in netlist.PROBED}
+        cur["s"] = -(cur["g"] + cur["d"] + cur["b"])
+        volts = {t: float(plot[decks.net_vector(k, n, sub)][0]) for t, n in zip(netlist.TERMINALS, d.nets)}
+        ops = {v: float(plot[decks.op_vector(s)][0]) for v, s in decks.op_saves(k, d.name, dm.element).items()}
+        out[d.name] = {"ig_A": cur["g"], "id_A": cur["d"], "ib_A": cur["b"], "is_A": cur["s"],
+                       "p_W": measure.transistor_power(volts, cur),
+                       "igs_A": ops["igs"], "igd_A": ops["igd"], "igb_A": ops["igb"],
+                       "psp_ig_A": dm.card.type * (ops["igs"] + ops["igd"] + ops["igb"])}
+    return out
+
+
 def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
-         states: list[cellsmod.State], settles: list[dict], vdd: float | None = None) -> dict:
-    """One .op of all states; every instance must hold the rails its settle run held."""
+         states: list[cellsmod.State], settles: list[dict], vdd: float | None = None,
+         devices: dict[str, kitmod.DeviceModel] | None = None) -> dict:
+    """One .op of all states; every instance must hold the rails its settle run held.
+
+    With `devices` the instances are of the rewritten copy and each row has its transistors' figures,
+    the dominant transistor and its share of P(s).
+    """
     vdd = corner.vdd if vdd is None else vdd
     nodesets = [s["nodes_V"] for s in settles]
-    deck = decks.bank_op(corner, cf, sub, states, nodesets, vdd)
+    deck = decks.bank_op(corner, cf, sub, states, nodesets, vdd, devices)
     key = runner.key(deck)
     plot = runner.run(deck)[0]
     rows = []
@@ -119,9 +157,14 @@ def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: k
             raise StateError(f"{cf.name} {s.when}: the bank .op left its rails (instance X{k}; nodes named as "
                              f"in its settle run): " + "; ".join(bad)
                              + f" (deck {key[:12]})")
-        rows.append({"i_vdd_A": i_vdd, "i_vss_A": i_vss, "pins_A": pins, "pin_volts_V": volts,
-                     "power_W": measure.state_power(vdd, i_vdd, {p: (volts[p], pins[p]) for p in cf.inputs}),
-                     "outputs_V": {p: seen[p.lower()] for p in cf.outputs}})
+        power = measure.state_power(vdd, i_vdd, {p: (volts[p], pins[p]) for p in cf.inputs})
+        row = {"i_vdd_A": i_vdd, "i_vss_A": i_vss, "pins_A": pins, "pin_volts_V": volts, "power_W": power,
+               "outputs_V": {p: seen[p.lower()] for p in cf.outputs}}
+        if devices is not None:
+            row["transistors"] = transistors(plot, k, sub, devices)
+            name, share = measure.dominant({n: f["p_W"] for n, f in row["transistors"].items()}, power)
+            row["dominant"] = {"transistor": name, "share": share}
+        rows.append(row)
     return {"key": key, "vdd": vdd, "rows": rows}
 
 
@@ -144,31 +187,89 @@ def pin_capacitance(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunct
             "ramp_s": info["ramp"], "window_s": info["window"], "tmax_s": tmax_s}
 
 
+def replay(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
+           state: cellsmod.State, b: Bounds) -> dict:
+    """A settled replay of a state on the kit's subckt as shipped (replay.sp)."""
+    return settle_state(runner, corner, cf, sub, state, b, kind="replay")
+
+
+@dataclass(frozen=True)
+class Procedure:
+    """One kind of deck: what a job of it takes, what it returns, and the function that runs it."""
+    needs: str
+    returns: str
+    fn: Callable
+
+
+PROCEDURES = {
+    "settle": Procedure("a cell, its subckt and a state", "the settled tail of settle.sp: power, I(VDD), "
+                        "input currents, outputs, every node voltage", settle_state),
+    "pincap": Procedure("a cell, its subckt, an input pin and a side state", "rise and fall capacitance "
+                        "from pincap.sp, with the ramp", pin_capacitance),
+    "bank": Procedure("a cell, its subckt, all its states and their settle results", "the .op of "
+                      "bank_op.sp: each state's currents and, through the rewritten copy, its transistors",
+                      bank),
+    "replay": Procedure("a cell, its subckt and a state", "the settled tail of replay.sp on the kit's "
+                        "subckt: power, I(VDD), I(VSS), input currents", replay),
+}
+
+
+@dataclass(frozen=True)
+class Job:
+    procedure: str          # a key of PROCEDURES
+    args: tuple             # its arguments after the runner and the corner
+    kwargs: dict = field(default_factory=dict)
+
+
+def run_jobs(runner: Runner, corner: decks.Corner, jobs: list[Job]) -> list:
+    """Every job on the runner's pool; results in order."""
+    for j in jobs:
+        if j.procedure not in PROCEDURES:
+            raise ValueError(f"no procedure {j.procedure!r}; procedures: {', '.join(PROCEDURES)}")
+    return runner.map(lambda j: PROCEDURES[j.procedure].fn(runner, corner, *j.args, **j.kwargs), jobs)
+
+
+def pin_figures(cf: cellsmod.CellFunction, states: list[dict], caps: dict[str, list[dict]],
+                vdd: float) -> dict[str, dict]:
+    """Each input's capacitance and gate-current figures: I_tun, I_max and I_min with their states,
+    C_tun, t_r (the 0-100% time of the pin-capacitance ramp), C + C_tun."""
+    out = {}
+    for p in cf.inputs:
+        sides = caps[p]
+        summ = measure.summarise_capacitance([r["c_rise_F"] for r in sides], [r["c_fall_F"] for r in sides])
+        ramps = {r["ramp_s"] for r in sides}
+        if len(ramps) != 1:
+            raise measure.MeasureError(f"{cf.name} pin {p}: side states with different ramps {sorted(ramps)}")
+        gate = measure.pin_gate(p, [(s["when"], s["pins_A"][p]) for s in states], vdd, ramps.pop(),
+                                summ["capacitance"])
+        out[p] = {**{k + ("" if k.endswith("range") else "_F"): v for k, v in summ.items()},
+                  "side_states": sides, "gate": gate.record()}
+    return out
+
+
 def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFunction],
                  b: Bounds) -> dict[str, dict]:
     """Every state and pin of the cells; returns the results-store record of each cell."""
     kit = corner.kit
     subs = {cf.name: kitmod.read_subckt(kit.stdcell_spice, cf.name) for cf in funcs}
-    settle_jobs = [(cf, s) for cf in funcs for s in cf.states()]
-    cap_jobs = [(cf, p, s) for cf in funcs for p in cf.inputs for s in cf.side_states(p)]
+    devices = kitmod.device_models(kit, corner.section)
+    settle_jobs = [Job("settle", (cf, subs[cf.name], s, b)) for cf in funcs for s in cf.states()]
+    cap_jobs = [Job("pincap", (cf, subs[cf.name], p, s)) for cf in funcs for p in cf.inputs
+                for s in cf.side_states(p)]
     runner.plan(len(settle_jobs) + len(cap_jobs) + len(funcs))
+    results = run_jobs(runner, corner, settle_jobs + cap_jobs)
+    settled = {(j.args[0].name, j.args[2].when): r for j, r in zip(settle_jobs, results)}
+    caps: dict[tuple[str, str], list[dict]] = {}
+    for j, r in zip(cap_jobs, results[len(settle_jobs):]):
+        caps.setdefault((j.args[0].name, j.args[2]), []).append(r)
 
-    def job(item):
-        if len(item) == 2:
-            cf, s = item
-            return settle_state(runner, corner, cf, subs[cf.name], s, b)
-        cf, p, s = item
-        return pin_capacitance(runner, corner, cf, subs[cf.name], p, s)
-
-    results = runner.map(job, settle_jobs + cap_jobs)
-    settled = dict(zip([(cf.name, s.when) for cf, s in settle_jobs], results[:len(settle_jobs)]))
-    caps = list(zip(cap_jobs, results[len(settle_jobs):]))
-
-    banks = runner.map(lambda cf: bank(runner, corner, cf, subs[cf.name], cf.states(),
-                                       [settled[(cf.name, s.when)] for s in cf.states()]), funcs)
+    bank_jobs = [Job("bank", (cf, subs[cf.name], cf.states(), [settled[(cf.name, s.when)] for s in cf.states()]),
+                     {"devices": devices}) for cf in funcs]
+    banks = run_jobs(runner, corner, bank_jobs)
     out = {}
     for cf, bk in zip(funcs, banks):
         macro = kitmod.read_lef_macro(kit.lef, cf.name)
+        sub = subs[cf.name]
         states = []
         for s, row in zip(cf.states(), bk["rows"]):
             st = settled[(cf.name, s.when)]
@@ -177,16 +278,15 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                            "leakage_power_W": row["power_W"], "i_vdd_A": row["i_vdd_A"],
                            "i_vss_A": row["i_vss_A"], "pins_A": row["pins_A"],
                            "pin_volts_V": row["pin_volts_V"], "outputs_V": row["outputs_V"],
+                           "transistors": row["transistors"], "dominant": row["dominant"],
                            "bank_key": bk["key"],
                            "settle": {k: v for k, v in st.items() if k != "nodes_V"}})
-        pins = {}
-        for p in cf.inputs:
-            sides = [r for (c, pp, s), r in caps if c.name == cf.name and pp == p]
-            summ = measure.summarise_capacitance([r["c_rise_F"] for r in sides], [r["c_fall_F"] for r in sides])
-            pins[p] = {**{k + ("" if k.endswith("range") else "_F"): v for k, v in summ.items()},
-                       "side_states": sides}
+        pins = pin_figures(cf, states, {p: caps[(cf.name, p)] for p in cf.inputs}, corner.vdd)
+        devs = {d.name: {**dict(zip(netlist.TERMINALS, d.nets)), "model": d.model,
+                         "card": devices[d.model].card.name, "type": devices[d.model].card.type}
+                for d in sub.devices}
         out[cf.name] = {"cell": cf.name, "corner": corner.name, "section": corner.section,
                         "process": corner.process, "vdd_V": corner.vdd, "temp_C": corner.temp,
                         "area_um2": macro.area, "inputs": cf.inputs, "outputs": cf.outputs,
-                        "states": states, "pins": pins}
+                        "devices": devs, "states": states, "pins": pins}
     return out

@@ -38,9 +38,17 @@ SETTLE_NUMBERS = ("power_W", "i_vdd_A", "hold_s")
 # Of each input pin: read by lib.
 PIN_NUMBERS = ("capacitance_F", "rise_capacitance_F", "fall_capacitance_F")
 PIN_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
-# Of each state, written by sim and read by `states` (pins_A) and the check report (bank_key); judged
-# when present, and required by the readers that name them in `need`.
-STATE_OPTIONAL = ("pins_A", "bank_key")
+# Written by sim; judged when present, and required by the readers that name them in `need`.
+# Of each state: read by `states`, `lib`, `pins` and the checks.
+STATE_OPTIONAL = ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
+# Of the record: each transistor's nets, subckt, card and type (pin-sum, gate-model).
+RECORD_OPTIONAL = ("devices",)
+# Of each input pin: the gate-current figures (measure.PinGate.record()).
+PIN_OPTIONAL = ("gate",)
+TRANSISTOR_NUMBERS = ("ig_A", "id_A", "ib_A", "is_A", "p_W", "igs_A", "igd_A", "igb_A", "psp_ig_A")
+GATE_NUMBERS = ("i_tun_A", "i_max_A", "i_min_A", "c_tun_F", "t_r_s", "c_F", "c_plus_ctun_F")
+GATE_STATES = ("i_max_when", "i_min_when")
+DEVICE_NETS = ("d", "g", "s", "b")
 
 
 def _finite(v) -> bool:
@@ -78,6 +86,25 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
         if not _names(rec[k]) or not rec[k]:
             bad("", k, rec[k], "a list of distinct pin names")
     inputs = rec["inputs"]
+    unknown = [k for k in need if k not in STATE_OPTIONAL + RECORD_OPTIONAL + PIN_OPTIONAL]
+    if unknown:
+        raise ValueError(f"store.validate: no optional field {unknown}")
+    lacks = [k for k in need if k in RECORD_OPTIONAL and k not in rec]
+    if lacks:
+        raise StoreError(f"{p}: cell {cell}: lacks {', '.join(lacks)}")
+    devices = rec.get("devices")
+    if devices is not None:
+        if not isinstance(devices, dict) or not devices:
+            bad("", "devices", devices, "a record of transistors")
+        for name, d in devices.items():
+            at = f", transistor {name}"
+            if not isinstance(d, dict):
+                bad(at, "the transistor", d, "a record")
+            for k in DEVICE_NETS + ("model", "card"):
+                if not (isinstance(d.get(k), str) and d[k]):
+                    bad(at, k, d.get(k), "a name")
+            if d.get("type") not in (1, -1):
+                bad(at, "type", d.get("type"), "+1 or -1")
     states = rec["states"]
     if not isinstance(states, list) or not states:
         bad("", "states", states, "a list of states")
@@ -92,7 +119,8 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
             bad(f", state {i} ({when})", "when", when, "a state of its own (it appears twice)")
         seen.add(when)
         at = f", state {i} ({when})"
-        lacks = [k for k in STATE_NUMBERS + ("settle",) + tuple(need) if k not in s]
+        lacks = [k for k in STATE_NUMBERS + ("settle",) + tuple(n for n in need if n in STATE_OPTIONAL)
+                 if k not in s]
         if lacks:
             raise StoreError(f"{p}: cell {cell}{at}: lacks {', '.join(lacks)}")
         for k in STATE_NUMBERS:
@@ -118,6 +146,30 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
                     bad(at, f"pins_A.{k}", v, "a finite number")
         if "bank_key" in s and not (isinstance(s["bank_key"], str) and s["bank_key"]):
             bad(at, "bank_key", s["bank_key"], "a deck key")
+        if "i_vss_A" in s and not _finite(s["i_vss_A"]):
+            bad(at, "i_vss_A", s["i_vss_A"], "a finite number")
+        if "vector" in s:
+            vec = s["vector"]
+            if not (isinstance(vec, dict) and sorted(vec) == sorted(inputs)
+                    and all(v in (0, 1) and not isinstance(v, bool) for v in vec.values())):
+                bad(at, "vector", vec, f"a level 0 or 1 for each input ({', '.join(inputs)})")
+        if "transistors" in s:
+            tr = s["transistors"]
+            if not isinstance(tr, dict) or not tr:
+                bad(at, "transistors", tr, "a record of transistors")
+            if devices is not None and sorted(tr) != sorted(devices):
+                bad(at, "transistors", sorted(tr), f"the transistors of devices ({', '.join(sorted(devices))})")
+            for name, f in tr.items():
+                if not isinstance(f, dict):
+                    bad(at, f"transistors.{name}", f, "a record")
+                for k in TRANSISTOR_NUMBERS:
+                    if not _finite(f.get(k)):
+                        bad(at, f"transistors.{name}.{k}", f.get(k), "a finite number")
+        if "dominant" in s:
+            dm = s["dominant"]
+            if not (isinstance(dm, dict) and isinstance(dm.get("transistor"), str) and _finite(dm.get("share"))
+                    and ("transistors" not in s or dm["transistor"] in s["transistors"])):
+                bad(at, "dominant", dm, "a transistor of the state and its share")
     pins = rec["pins"]
     if not isinstance(pins, dict):
         bad("", "pins", pins, "a record of input pins")
@@ -138,6 +190,18 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
             r = c[k]
             if not (isinstance(r, list) and len(r) == 2 and all(_finite(x) for x in r) and r[0] <= r[1]):
                 bad(at, k, r, "a range [low, high] of finite numbers")
+        if "gate" in need and "gate" not in c:
+            raise StoreError(f"{p}: cell {cell}{at}: lacks gate")
+        if "gate" in c:
+            g = c["gate"]
+            if not isinstance(g, dict):
+                bad(at, "gate", g, "a record")
+            for k in GATE_NUMBERS:
+                if not _finite(g.get(k)):
+                    bad(at, f"gate.{k}", g.get(k), "a finite number")
+            for k in GATE_STATES:
+                if g.get(k) not in seen:
+                    bad(at, f"gate.{k}", g.get(k), "a `when` of the record's states")
     return rec
 
 

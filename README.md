@@ -1,8 +1,10 @@
 # inputleaksheet
 
 inputleaksheet characterises the IHP SG13G2 sequential cells from the kit's transistor netlists with
-ngspice. For each cell and corner it measures the leakage of every input-and-stored state and the pin
-capacitance of every input, and writes a Liberty view. Every number comes from the project's own
+ngspice. For each cell and corner it measures the leakage of every input-and-stored state, the gate
+current at every input in every state (and of every transistor), the pin capacitance of every input,
+and the effective tunnelling capacitance C_tun of the paper "Effective Tunneling Capacitance", and
+writes a Liberty view with `leakage_power` and `leakage_current` groups. Every number comes from the project's own
 ngspice runs; the kit's shipped Liberty gives units, thresholds and nominal conditions, and its tables
 are read for comparison only.
 
@@ -30,11 +32,17 @@ CI runs `.ci/run`: a fresh .venv, `make test`, then the pending list.
 ## Commands
 
     inputleaksheet sim --kit ihp-sg13g2 --corner mos_tt --temp 25 --cells sg13g2_dlhq_1,sg13g2_dfrbp_1
-    inputleaksheet states sg13g2_dfrbp_1     # one row per input-and-stored state
+    inputleaksheet states sg13g2_dfrbp_1     # one row per input-and-stored state, with its dominant transistor
+    inputleaksheet pins sg13g2_dlhq_1        # per input: I_tun, I_max and I_min with their states, C_tun, t_r, C, C + C_tun
     inputleaksheet lib --out build/lib       # one Liberty file per cell and corner
     make lib                                 # lib, then the merge: build/lib/inputleaksheet_tt_1p20V_25C.lib
-    inputleaksheet check                     # op-vs-tran, kit-leakage, kit-capacitance; exit 1 on a miss
+    inputleaksheet check                     # op-vs-tran, pin-sum, gate-model, replay, kit-leakage,
+                                             # kit-capacitance; exit 1 on a miss
     make report                              # copy the build's check report into reports/
+
+`pins` and `check` also print the PSP statement: for the NMOS and PMOS cards of the corner's model
+files, `type`, `swigate` and the gate-current parameters as the cards write them. A card without
+`swigate`, or a model file that does not parse, is an error.
 
 `--corner` names a `.LIB` section of the kit's cornerMOSlv.lib. `--vdd` defaults to the process's core
 voltage (tt 1.20 V, ss 1.08 V, ff 1.32 V). `-j N` sets the number of ngspice workers (default: cores).
@@ -75,19 +83,32 @@ in signoff/pending as `project:miss:<test>` with its measured figure.
    tests/test_settle_holds.py settles every state of both cells at tt, ss and ff.
 3. The bank deck (bank_op.sp) holds every state of a cell as its own instance, with `.nodeset` from
    its settle run, and solves one `.op`. Every instance must keep the rails its settle run held:
-   outputs and storage nodes within 10% of VDD.
-4. The pin-capacitance deck (pincap.sp) ramps each input up and down (31 ps, 0-100%) in every side
+   outputs and storage nodes within 10% of VDD. The instances are of the rewritten copy of the cell
+   (`netlist.py`): the kit's subckt with zero-volt sources VG_, VD_, VB_ in series with each
+   transistor's gate, drain and bulk, and nothing else changed (tests/test_netlist.py holds every
+   state's `.op` through the copy to the `.op` through the kit's subckt). From the same `.op`: each
+   input's current I_pin(s), each transistor's terminal currents and p_i(s) (the dominant transistor
+   of a state has the largest), and PSP's igs, igd, igb times the card's `type` (PSP reports them in
+   the n-type sense).
+4. Per input, over the states (`measure.pin_gate`): I_tun, the mean of |I_pin(s)|; I_max and I_min
+   with their states; C_tun = |I_max - I_min| / VDD * t_r, t_r the 0-100% time of the
+   pin-capacitance ramp (31 ps); C + C_tun. C_tun is about 1 zF against C of 1.5 to 4 fF.
+5. The pin-capacitance deck (pincap.sp) ramps each input up and down (31 ps, 0-100%) in every side
    state whose ramp switches no output. C is the charge over the ramp and 2 ns of settling, less the
    baseline, divided by VDD.
-5. The runner keys each deck by sha256 of its text, every file it reads and `ngspice -v`. It runs it
+6. The runner keys each deck by sha256 of its text, every file it reads and `ngspice -v`. It runs it
    in its own folder under build/runs, with ngspice's `strict_errorhandling` set before the deck is
    parsed and the log checked for errors. It publishes the raw file into build/cache and removes the
    folder; a failed run keeps its folder and the error names it. A raw file is read back with its data
    checked: time starts at 0, rises strictly and ends at the deck's stop time, every value finite. A
    cache entry that fails the check is evicted and run again.
-6. `lib` writes Liberty from build/results, all files of a corner or none. `check` reads the written
-   files back, compares them with the settle tails and the kit's tables, and writes its report into
-   the build folder it read (build/reports).
+7. `lib` writes Liberty from build/results, all files of a corner or none: per state a
+   `leakage_power` and a `leakage_current` group with `pg_current (VDD)`, `pg_current (VSS)` and a
+   `gate_leakage` per input (input_low_value or input_high_value, as the pin sits in that state), in
+   the header's current unit, currents into the cell positive. `check` reads the written files back,
+   scaled by their header's units, and compares them with the settle tails, with a replay of each
+   `when` on the kit's subckt as shipped (replay.sp, never the rewritten copy) and with the kit's
+   tables; it writes its report into the build folder it read (build/reports).
 
 Figures of the last check run: reports/check_tt_1p20V_25C.md (it names the run that made it).
 

@@ -3,15 +3,15 @@
 One row per finding of the design review of the plan ("Design review of the plan", findings 1 to 10,
 and finding 11 of its second round; findings 12 to 15 get their rows with the issues that build them).
 Each row gives the failing case, what covers it here, and the state. Test names are pytest node names
-under tests/. "Next issue" means the issue on gate currents, I_tun, C_tun and the replay check.
+under tests/.
 
 | # | finding | failing case | what covers it | state |
 |---|---|---|---|---|
 | 1 | the settle tail is an artefact and not settled | sg13g2_dlhq_1 `!D&!GATE&Q`: `.op` 264.5 pA, 200 ns tail +27%; trapezoidal tails swing by 1.15 uA | the settle deck runs `method=gear` and holds at least 5 us, with the step free to grow (tmax hold/100); tails are trapezoid means; `measure.tail` adds the extrapolated drift to the two-tenths rule (test_measure.py tail tests); doubling: test_second_sim.py::test_settling_rule_doubles_a_short_hold; `inputleaksheet check` op-vs-tran on all 18 states (reports/check_tt_1p20V_25C.md) | built |
-| 2 | PSP op variables have the opposite sign on PMOS | XP7 of sg13g2_dlhq_1: zero-volt source -17.65 pA, igs+igd+igb +17.65 pA | next issue (rewritten netlist copy, gate-model check, one NMOS and one PMOS test) | not built (pending: project:sim:gate-currents) |
-| 3 | the I_max/I_min swap cannot fail a C_tun test | sg13g2_dlhq_1 D: +14.35 pA and -13.44 pA give one C_tun either way | next issue (C_tun tests on unequal currents in both orders; the imax-imin fault) | not built (pending: project:method:c-tun, project:proof:ctun-order, project:fault:imax-imin) |
+| 2 | PSP op variables have the opposite sign on PMOS | XP7 of sg13g2_dlhq_1: zero-volt source -17.65 pA, igs+igd+igb +17.65 pA | the rewritten copy (`netlist.probed_copy`) puts zero-volt sources on every gate, drain and bulk; the bank `.op` saves PSP's igs, igd, igb of every transistor, and `sim.transistors` multiplies their sum by the card's `type` read from the model file (`kit.device_models`, test_kit.py card tests); test_netlist.py::test_psp_gate_current_times_type_against_the_zero_volt_source (XP7 of sg13g2_dlhq_1 in `!D&GATE&!Q`: zero-volt -17.65 pA, igs+igd+igb +17.65 pA, times type -17.65 pA; XN0: +20.23 pA, no flip); `inputleaksheet check` gate-model on all 516 transistor-states of the two cells (reports/check_tt_1p20V_25C.md) | built |
+| 3 | the I_max/I_min swap cannot fail a C_tun test | sg13g2_dlhq_1 D: +14.35 pA and -13.44 pA give one C_tun either way | `measure.pin_gate` reports I_max and I_min with their states; tests/test_ctun.py asserts I_max >= I_min, both values and both states on unequal currents in both orders, and C_tun against the formula written out (0.718 zF for dlhq_1 D); the imax_imin fault (tests/faults/imax_imin.patch) fails 11 of its tests in signoff's faults item | built |
 | 4 | two shipped Liberty files per process and temperature | `--corner mos_ff --temp -40` with no `--vdd` picks fast_1p65V_m40C | `kit.shipped_liberty` takes exactly one file by process word, voltage and temperature; `kit.core_voltage` is the lower voltage of the process word; test_kit.py::test_ff_1p32V_maps_to_fast_1p32V_not_1p65V, test_two_matching_liberty_files_fail, test_no_shipped_liberty_for_the_corner_fails, test_core_voltage_is_the_lower_whatever_the_file_order | built |
-| 5 | the written gate currents are checked by nothing | a `gate_leakage` in pA under `current_unit : "1uA"` is off by 10^6 | here, for leakage: check kit-leakage reads `leakage_power` back from the written file, scaled by its header's units; the leakage_units fault (tests/faults/leakage_units.patch) fails it in signoff's faults item, and test_check.py::test_kit_leakage_fails_on_leakage_units_off_by_1000; gate_leakage and the replay check: next issue | leakage built; gate_leakage not built (pending: project:lib:gate-leakage) |
+| 5 | the written gate currents are checked by nothing | a `gate_leakage` in pA under `current_unit : "1uA"` is off by 10^6 | `liberty.cell_group` writes `leakage_current` groups in the header's current unit; test_liberty.py reads each `pg_current` and `gate_leakage` back in A; `inputleaksheet check` replay reads every written `leakage_power`, `pg_current` and `gate_leakage` back, scaled by the header's units, against a settled replay of its `when` on the kit's subckt as shipped (replay.sp): test_replay.py (passes as written; fails on two `when` strings exchanged and on one gate_leakage 1000 times too large); the gate_leakage_units and channel_length faults fail check replay, and the leakage_units fault fails check kit-leakage, in signoff's faults item | built |
 | 6 | concurrent runs and a stale cache | two runs on one key share build/runs/<key>/; the key missed model files, .spiceinit and OSDI binaries | run.py: one folder per attempt, a lock per key, publication by `os.link`, the key over the deck, every file it reads and `ngspice -v`, a cache hit read back and checked; test_run.py::test_key_follows_each_kit_file, test_two_runs_of_one_deck_at_once, test_first_writer_wins, test_garbled_cache_entry_is_evicted_and_run_again, test_cache_entry_without_a_needed_vector_is_run_again | built |
 | 7 | every side state at every grid point is too dear | 3,430 transients on 7x7 | timing tables are not built; the slowest side state at a table's corners and centre comes with them | not built (pending: project:lib:clock-to-q) |
 | 8 | CI over its budget | sim and check 27 min, signoff 10, the units fault through signoff arcs 7 | the leakage_units fault re-writes Liberty from the results store and runs `inputleaksheet check --only kit-leakage` (seconds, no ngspice); CI builds tt only; CI time is measured in each issue's closing note | built for this issue's scope |
