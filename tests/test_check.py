@@ -507,8 +507,20 @@ def test_replay_passes_at_equality(bounds, case, funcs):
     r = check.replay_compare([plan], replays, bounds)
     assert r.passed
     assert r.summary == ("30 written figures of 6 `when` strings, bound 5% or 1 pA (1 pA x VDD on power)")
-    assert len(r.lines) == 2 + 6 and all(ln.endswith("| pass |") for ln in r.lines[2:])
+    assert len(r.lines) == 2 + 6 + 2 and all(ln.endswith("| pass |") for ln in r.lines[2:8])
     assert r.lines[2].startswith(f"| {DLHQ} | `!D&!GATE&!Q` | 312.5 | 312.5 | 5 | ")
+    assert r.lines[-1].endswith("as measured: none")
+
+
+def test_replay_names_a_gate_current_of_the_sign_liberty_does_not_expect(bounds, case, funcs):
+    """A low input with current into the cell is written as measured and named in the report."""
+    plan, replays = replay_case(case, funcs)
+    s = plan.rec["states"][0]
+    low = next(p for p, v in s["vector"].items() if v == 0)
+    s["pins_A"][low] = abs(s["pins_A"][low])
+    r = check.replay_compare([plan], replays, bounds)
+    assert r.lines[-2].endswith("as measured: 1")
+    assert r.lines[-1].startswith(f"- {DLHQ} {s['when']}: {low} low, +")
 
 
 # Replayed figures of D&!GATE&!Q: 405 pW, 330 pA at VDD, -330.7158 pA at VSS (5% bounds of 20.25 pW,

@@ -359,9 +359,13 @@ def replay_compare(plans: list[ReplayPlan], replays: dict[tuple[str, str], dict]
                          f"{'pass' if all(measure.within(a, c, rel, d) for _, a, c, d in figs) else 'MISS'} |")
     if n == 0:
         raise CheckError("replay: nothing written to replay")
+    signs = [f"- {pl.rec['cell']} {u}" for pl in plans for u in libmod.unexpected_signs(pl.rec)]
+    misses_or_none = (["", f"Misses ({len(misses)}):"] + misses) if misses else []
+    note = ["", "Gate currents written with the sign Liberty does not expect of a gate_leakage (input_low_value "
+            "above 0 A, input_high_value below 0 A), as measured: " + (f"{len(signs)}" if signs else "none")] + signs
     head = ["| cell | written when | leakage_power (pW) | replay P (pW) | figures | worst figure: error | hold (us) | |",
             "|---|---|---|---|---|---|---|---|"]
-    tail = (["", f"Misses ({len(misses)}):"] + misses) if misses else []
+    tail = misses_or_none + note
     return Result("replay", ok, f"{n} written figures of {len(lines)} `when` strings, bound {rel * 100:g}% or "
                   f"{abs_a * 1e12:g} pA ({abs_a * 1e12:g} pA x VDD on power)", head + lines + tail)
 

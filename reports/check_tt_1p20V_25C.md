@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check` on 2026-12-20 04:07 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks 3198e0915b93, f0efe1590a2c) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check` on 2026-12-20 04:17 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dlhq_1; bank decks 3198e0915b93, f0efe1590a2c) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
@@ -81,6 +81,8 @@ Written by `inputleaksheet check` on 2026-12-20 04:07 UTC; generated, do not edi
 | sg13g2_dlhq_1 | `D&!GATE&!Q` | 395 | 395 | 5 | leakage_power: 9.03e-05%, 1.81e-05 of the bound | 320 | pass |
 | sg13g2_dlhq_1 | `D&!GATE&Q` | 328.7 | 328.7 | 5 | pg_current (VSS): 0.000169%, 3.38e-05 of the bound | 320 | pass |
 | sg13g2_dlhq_1 | `D&GATE&Q` | 347.3 | 347.3 | 5 | gate_leakage (GATE): 0.000342%, 6.85e-05 of the bound | 320 | pass |
+
+Gate currents written with the sign Liberty does not expect of a gate_leakage (input_low_value above 0 A, input_high_value below 0 A), as measured: none
 
 ## kit-leakage: PASS
 
