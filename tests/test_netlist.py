@@ -59,12 +59,6 @@ def test_copy_of_a_cell_with_two_devices_of_one_name_fails():
         netlist.probed_copy(Subckt("c", ["A", "Y", "VDD", "VSS"], [d, d]))
 
 
-def test_terminals_on_a_net_ignore_case(kit):
-    sub = kitmod.read_subckt(kit.stdcell_spice, "sg13g2_dlhq_1")
-    on = {(t.inst, t.terminal) for t in netlist.terminals_on(sub, "gate")}
-    assert on == {("XN0", "g"), ("XP0", "g")}
-
-
 def test_bank_deck_through_the_copy_holds_no_include_of_the_kit_netlist(kit, funcs):
     cf = funcs["sg13g2_dlhq_1"]
     sub = kitmod.read_subckt(kit.stdcell_spice, cf.name)

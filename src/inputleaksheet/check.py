@@ -497,8 +497,8 @@ def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds:
         raise CheckError(f"no results for corner {corner} in {Path(build) / 'results'}")
     records = [store.load(build, corner, c) for c in cells]     # every record judged whole first
     need = tuple(dict.fromkeys(k for n in names for k in NEEDS.get(n, ())))
-    if need:
-        records = [store.load(build, corner, c, need=need) for c in cells]
+    if need:                                                    # then what the checks read, in memory
+        records = [store.validate(r, store.path(build, corner, c), corner, c, need) for r, c in zip(records, cells)]
     vdd, temp, process = records[0]["vdd_V"], records[0]["temp_C"], records[0]["process"]
     shipped = kitmod.shipped_liberty(kit, process, vdd, temp)
     out = []
@@ -534,9 +534,8 @@ def report_cannot_run(corner: str, records_note: str, command: str, reason: str)
                         "## FAIL: the checks could not run", "", reason]) + "\n"
 
 
-def psp_lines(kit: kitmod.Kit, section: str) -> list[str]:
-    """The PSP statement of a section as a Markdown table (kit.psp_table)."""
-    rows = kitmod.psp_table(kit, section)
+def psp_lines(rows: list[list[str]]) -> list[str]:
+    """The PSP statement (the rows of kit.psp_table) as a Markdown table."""
     out = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
     out += ["| " + " | ".join(f"`{v}`" if i else v for i, v in enumerate(r)) + " |" for r in rows[1:]]
     return out

@@ -271,11 +271,12 @@ def cmd_check(a) -> int:
                 missed.append(reason)
                 continue
             section = store.load(a.build, corner, store.cells(a.build, corner)[0])["section"]
-            statement = checkmod.psp_lines(kit, section)
+            psp = kitmod.psp_table(kit, section)
+            statement = checkmod.psp_lines(psp)
             passed = all(r.passed for r in results)
             write_report(corner, checkmod.report(results, corner, note, cmd, statement, section), passed)
             print(f"PSP gate current, as read from the model files of {section}:")
-            _print_table(kitmod.psp_table(kit, section))
+            _print_table(psp)
             for r in results:
                 print(f"{r.name} {corner}: {'PASS' if r.passed else 'FAIL'}: {r.summary}")
             missed += [f"{r.name} {corner} ({r.summary})" for r in results if not r.passed]

@@ -157,8 +157,7 @@ def probe_vector(k: int, inst: str, terminal: str) -> str:
 
 def net_vector(k: int, net: str, sub: kitmod.Subckt) -> str:
     """The raw vector of a net of instance X<k>: a port is a top-level node, any other net an inner one."""
-    ports = {p.lower(): p for p in sub.ports}
-    if net.lower() in ports:
+    if net.lower() in {p.lower() for p in sub.ports}:
         return f"v({net.lower()}_{k})"
     return f"v(x{k}.{net.lower()})"
 

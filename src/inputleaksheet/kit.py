@@ -433,9 +433,9 @@ def device_models(kit: Kit, section: str) -> dict[str, DeviceModel]:
     return out
 
 
-def psp_statement(kit: Kit, section: str, subckts=("sg13_lv_nmos", "sg13_lv_pmos")) -> list[str]:
-    """One line a device: subckt, card, type, swigate and the gate current parameters as the card
-    gives them, and the file and line of the card."""
+def _psp_cards(kit: Kit, section: str, subckts) -> list[tuple[str, ModelCard]]:
+    """(subckt, its PSP card) for each subckt named; a subckt without a PSP element in the section, or
+    a card of another kind, is an error."""
     models = device_models(kit, section)
     out = []
     for name in subckts:
@@ -445,6 +445,15 @@ def psp_statement(kit: Kit, section: str, subckts=("sg13_lv_nmos", "sg13_lv_pmos
         c = dm.card
         if not c.level.lower().startswith("psp"):
             raise KitError(f"{c.path.name} line {c.line}: card {c.name} is {c.level}, not a PSP card")
+        out.append((name, c))
+    return out
+
+
+def psp_statement(kit: Kit, section: str, subckts=("sg13_lv_nmos", "sg13_lv_pmos")) -> list[str]:
+    """One line a device: subckt, card, type, swigate and the gate current parameters as the card
+    gives them, and the file and line of the card."""
+    out = []
+    for name, c in _psp_cards(kit, section, subckts):
         vals = []
         for k in GATE_CURRENT_PARAMS:
             v = c.params.get(k)
@@ -458,17 +467,9 @@ def psp_table(kit: Kit, section: str, subckts=("sg13_lv_nmos", "sg13_lv_pmos")) 
     """The PSP statement as a table: a header row (parameter, then each subckt and its card), then a
     row for type, each parameter of GATE_CURRENT_PARAMS as the card gives it ('absent' where it is
     not on the card), and the file and line of each card."""
-    models = device_models(kit, section)
-    cards = []
-    for name in subckts:
-        dm = models.get(name)
-        if dm is None:
-            raise KitError(f"{section}: no subckt {name} with a PSP element; subckts: {', '.join(models)}")
-        if not dm.card.level.lower().startswith("psp"):
-            raise KitError(f"{dm.card.path.name} line {dm.card.line}: card {dm.card.name} is {dm.card.level}, "
-                           f"not a PSP card")
-        cards.append(dm.card)
-    rows = [["parameter"] + [f"{n} ({c.name})" for n, c in zip(subckts, cards)],
+    named = _psp_cards(kit, section, subckts)
+    cards = [c for _, c in named]
+    rows = [["parameter"] + [f"{n} ({c.name})" for n, c in named],
             ["type"] + [f"{c.type:+d}" for c in cards]]
     for k in GATE_CURRENT_PARAMS:
         rows.append([k] + [c.params.get(k, "absent") for c in cards])

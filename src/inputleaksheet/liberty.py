@@ -396,16 +396,27 @@ def merge(files: list[Path], out: Path) -> Path:
 def leakage_by_when(cell: Group, scale_power: float, source: Path | str = "") -> dict[str, float]:
     """The `leakage_power` groups of a cell: when -> watts. Errors name `source` (the file), the cell
     and the attribute."""
-    where = f"{source}: cell {_plain(cell.args[0]) if cell.args else '?'}".lstrip(": ")
+    where = _where(cell, source)
+    return {w: number(g, "value", f"{where}: leakage_power when {w}") * scale_power
+            for w, g in _groups_by_when(cell, "leakage_power", where).items()}
+
+
+def _where(cell: Group, source: Path | str) -> str:
+    return f"{source}: cell {_plain(cell.args[0]) if cell.args else '?'}".lstrip(": ")
+
+
+def _groups_by_when(cell: Group, name: str, where: str) -> dict[str, Group]:
+    """The groups `name` of a cell by their `when`; a group without one, or two with one `when`, is an
+    error naming `where` (file and cell)."""
     out = {}
-    for k, g in enumerate(cell.get_groups("leakage_power")):
+    for k, g in enumerate(cell.get_groups(name)):
         w = attribute(g, "when")
         if w is None:
-            raise LibertyError(f"{where}: leakage_power group {k + 1} has no when")
+            raise LibertyError(f"{where}: {name} group {k + 1} has no when")
         w = _plain(w)
         if w in out:
-            raise LibertyError(f"{where}: two leakage_power groups when {w}")
-        out[w] = number(g, "value", f"{where}: leakage_power when {w}") * scale_power
+            raise LibertyError(f"{where}: two {name} groups when {w}")
+        out[w] = g
     return out
 
 
@@ -427,15 +438,9 @@ def leakage_currents_by_when(cell: Group, scale_current: float,
                              source: Path | str = "") -> dict[str, LeakageCurrent]:
     """The `leakage_current` groups of a cell: when -> LeakageCurrent in amperes. Errors name `source`
     (the file), the cell, the `when` and the attribute."""
-    where = f"{source}: cell {_plain(cell.args[0]) if cell.args else '?'}".lstrip(": ")
+    where = _where(cell, source)
     out = {}
-    for k, g in enumerate(cell.get_groups("leakage_current")):
-        w = attribute(g, "when")
-        if w is None:
-            raise LibertyError(f"{where}: leakage_current group {k + 1} has no when")
-        w = _plain(w)
-        if w in out:
-            raise LibertyError(f"{where}: two leakage_current groups when {w}")
+    for w, g in _groups_by_when(cell, "leakage_current", where).items():
         at = f"{where}: leakage_current when {w}"
         lc = LeakageCurrent({}, {})
         for sub in g.get_groups("pg_current"):

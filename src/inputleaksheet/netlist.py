@@ -11,8 +11,6 @@ source terminal has no source: its current is minus the sum of the other three (
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 from . import kit as kitmod
 
 TERMINALS = ("d", "g", "s", "b")     # the order of a transistor's nets on its instance line
@@ -31,23 +29,6 @@ def source_name(inst: str, terminal: str) -> str:
 def inner_node(inst: str, terminal: str) -> str:
     """The node between a zero-volt source and the transistor's terminal: XP7_g."""
     return f"{inst}_{terminal}"
-
-
-@dataclass(frozen=True)
-class Terminal:
-    inst: str          # XP7
-    terminal: str      # d, g, s or b
-    net: str           # the cell's net on that terminal, as in the kit's subckt
-
-
-def terminals(sub: kitmod.Subckt) -> list[Terminal]:
-    """Every terminal of every transistor of the subckt, in device order, d g s b."""
-    return [Terminal(d.name, t, n) for d in sub.devices for t, n in zip(TERMINALS, d.nets)]
-
-
-def terminals_on(sub: kitmod.Subckt, net: str) -> list[Terminal]:
-    """The terminals wired to a net (names compared as ngspice does, without case)."""
-    return [t for t in terminals(sub) if t.net.lower() == net.lower()]
 
 
 def probed_copy(sub: kitmod.Subckt) -> str:
