@@ -92,7 +92,8 @@ in signoff/pending as `project:miss:<test>` with its measured figure.
    the n-type sense).
 4. Per input, over the states (`measure.pin_gate`): I_tun, the mean of |I_pin(s)|; I_max and I_min
    with their states; C_tun = |I_max - I_min| / VDD * t_r, t_r the 0-100% time of the
-   pin-capacitance ramp (31 ps); C + C_tun. C_tun is about 1 zF against C of 1.5 to 4 fF.
+   pin-capacitance ramp (31 ps); C + C_tun. At tt C_tun is 0.403 to 1.18 zF against C of 1.47 to
+   4.02 fF (`inputleaksheet pins` on the build whose check report is reports/check_tt_1p20V_25C.md).
 5. The pin-capacitance deck (pincap.sp) ramps each input up and down (31 ps, 0-100%) in every side
    state whose ramp switches no output. C is the charge over the ramp and 2 ns of settling, less the
    baseline, divided by VDD.
