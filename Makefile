@@ -1,5 +1,5 @@
 # inputleaksheet: the main job and the tests.
-#   make run      create .venv and install the project when it is missing, then characterise the two
+#   make run      create .venv and install the project when it is missing, then characterise the six
 #                 cells at tt, print their states and pins, write and merge Liberty, check
 #   make test     make run, then pytest, then signoff (the README's test command)
 #   make report   copy the check report of the build into reports/ (the committed short report)
@@ -9,7 +9,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER_SECTION ?= mos_tt
 TEMP ?= 25
 CORNER ?= tt_1p20V_25C
-CELLS ?= sg13g2_dlhq_1,sg13g2_dfrbp_1
+CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfbbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_dfrbpq_1
 JOBS ?=
 BUILD ?= build
 ILS = $(PYTHON) -m inputleaksheet --build $(BUILD)

@@ -107,9 +107,38 @@ def test_satisfiable():
 
 # ---------------------------------------------------------------- states and `when` strings
 
+SIX = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
+       "sg13g2_dfrbpq_1")
+
+
 def test_state_counts(funcs):
-    assert len(funcs["sg13g2_dlhq_1"].states()) == 6
-    assert len(funcs["sg13g2_dfrbp_1"].states()) == 12
+    counts = {c: len(funcs[c].states()) for c in SIX}
+    assert counts == {"sg13g2_dfrbp_1": 12, "sg13g2_dfrbp_2": 12, "sg13g2_sdfbbp_1": 80, "sg13g2_dlhq_1": 6,
+                      "sg13g2_dllrq_1": 10, "sg13g2_dfrbpq_1": 12}
+    assert sum(counts.values()) == 132
+
+
+def test_inputs_of_the_four_cells(funcs):
+    sd, dl, dq = funcs["sg13g2_sdfbbp_1"], funcs["sg13g2_dllrq_1"], funcs["sg13g2_dfrbpq_1"]
+    assert (sd.inputs, sd.outputs) == (["CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"], ["Q", "Q_N"])
+    assert (sd.clock_pins, sd.async_pins, sd.data_pins) == (["CLK"], ["RESET_B", "SET_B"], ["D", "SCD", "SCE"])
+    assert sd.nextstate_type == {"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}
+    assert (dl.inputs, dl.outputs, dl.clock_pins, dl.async_pins) == (["D", "GATE_N", "RESET_B"], ["Q"],
+                                                                     ["GATE_N"], ["RESET_B"])
+    assert (dq.inputs, dq.outputs) == (["CLK", "D", "RESET_B"], ["Q"])
+    assert sum(len(funcs[c].inputs) for c in SIX) == 20
+
+
+def test_kit_when_strings_have_an_equal_state(funcs, kit, typ_lib):
+    """Each `when` of the kit's leakage_power groups is logically equivalent to one state of ours, but
+    one of sg13g2_sdfbbp_1 that no state can hold (clear active and Q high). sg13g2_sdfbbp_1's kit
+    table has 21 states, ours 80."""
+    shipped = kitmod.liberty_cells(typ_lib, list(SIX))
+    for c in SIX:
+        ours = [s.when for s in funcs[c].states()]
+        kit_whens = [str(g["when"]).strip('"') for g in shipped[c].get_groups("leakage_power")]
+        alone = [k for k in kit_whens if not any(cellsmod.equivalent(w, k) for w in ours)]
+        assert alone == (["!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N"] if c == "sg13g2_sdfbbp_1" else []), c
 
 
 def test_inputs_outputs_in_port_order(funcs):
@@ -162,18 +191,27 @@ def test_state_by_unknown_when_fails(funcs):
 # ---------------------------------------------------------------- initialising sequences
 
 def reference_step(cell: str, old: dict, new: dict, q):
-    """The two cells' behaviour, written out in the test: a D latch open high, a D flip-flop on the
-    rising clock with an active-low clear."""
+    """The six cells' behaviour, written out in the test: a D latch open high; a D latch open low with an
+    active-low clear; D flip-flops on the rising clock with an active-low clear; the scan flop (SCE
+    picks SCD over D) with an active-low clear and preset, the preset winning when both are active."""
     if cell == "sg13g2_dlhq_1":
         return new["D"] if new["GATE"] else q
+    if cell == "sg13g2_dllrq_1":
+        if not new["RESET_B"]:
+            return 0
+        return new["D"] if not new["GATE_N"] else q
+    if cell == "sg13g2_sdfbbp_1" and not new["SET_B"]:
+        return 1
     if not new["RESET_B"]:
         return 0
     if not old["CLK"] and new["CLK"]:
+        if cell == "sg13g2_sdfbbp_1":
+            return old["SCD"] if old["SCE"] else old["D"]
         return old["D"]
     return q
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+@pytest.mark.parametrize("cell", SIX)
 def test_each_sequence_ends_at_its_state(funcs, cell):
     cf = funcs[cell]
     for s in cf.states():
@@ -193,7 +231,7 @@ def test_each_sequence_ends_at_its_state(funcs, cell):
         assert q == s.stored, s.when
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+@pytest.mark.parametrize("cell", SIX)
 def test_no_step_moves_a_clock_with_another_input(funcs, cell):
     cf = funcs[cell]
     clk = [cf.inputs.index(p) for p in cf.clock_pins]
@@ -208,6 +246,51 @@ def test_output_levels(funcs):
     df = funcs["sg13g2_dfrbp_1"]
     assert df.output_levels(1) == {"Q": 1, "Q_N": 0}
     assert df.output_levels(0) == {"Q": 0, "Q_N": 1}
+
+
+def test_sdfbbp_1_clear_and_preset_both_active(funcs):
+    """RESET_B and SET_B low: Q takes clear_preset_var1 (H), Q_N clear_preset_var2 (L); 16 such states."""
+    sd = funcs["sg13g2_sdfbbp_1"]
+    both = [s for s in sd.states() if s.vector[2] == 0 and s.vector[5] == 0]
+    assert len(both) == 16 and all(s.forced and s.stored == 1 for s in both)
+    assert all(sd.output_levels(s.stored, s.vector) == {"Q": 1, "Q_N": 0} for s in both)
+    assert all(s.when.endswith("&!SET_B&Q&!Q_N") for s in both)
+
+
+SR = {"kind": "ff", "clocked_on": "C", "next_state": "D", "clear": "!R", "preset": "!S",
+      "outputs": {"Q": "IQ", "QN": "IQN"}}
+SR_PORTS = ["Q", "QN", "C", "D", "R", "S"]
+
+
+def test_outputs_of_clear_preset_vars_that_are_not_complements():
+    """clear_preset_var1 and 2 both L: both outputs low while clear and preset are active; the state's
+    `when` says so. Both H: both high. Any other vector keeps Q_N the complement of Q."""
+    lo = CellFunction("c", {**SR, "clear_preset_var1": "L", "clear_preset_var2": "L"}, SR_PORTS)
+    hi = CellFunction("c", {**SR, "clear_preset_var1": "H", "clear_preset_var2": "H"}, SR_PORTS)
+    assert lo.output_levels(0, (0, 0, 0, 0)) == {"Q": 0, "QN": 0}
+    assert hi.output_levels(1, (0, 0, 0, 0)) == {"Q": 1, "QN": 1}
+    assert lo.when((0, 0, 0, 0), 0) == "!C&!D&!R&!S&!Q&!QN"
+    assert hi.when((0, 0, 0, 0), 1) == "!C&!D&!R&!S&Q&QN"
+    assert lo.output_levels(0, (0, 0, 0, 1)) == {"Q": 0, "QN": 1}     # clear alone
+    assert hi.output_levels(1, (0, 0, 1, 0)) == {"Q": 1, "QN": 0}     # preset alone
+
+
+@pytest.mark.parametrize("extra, match", [
+    ({"clear_preset_var1": "N"}, "clear_preset_var1 'N' is not one of L, H"),
+    ({"clear_preset_var1": "H", "clear_preset_var2": "X"}, "clear_preset_var2 'X' is not one of L, H"),
+    ({"nextstate_type": {"D": "scan"}}, "nextstate_type 'scan' of D is not one of"),
+    ({"nextstate_type": {"R": "clear"}}, "nextstate_type names R, which next_state does not read"),
+    ({"nextstate_type": "data"}, "nextstate_type must map input pins"),
+])
+def test_garbled_clear_preset_var_or_nextstate_type_fails(extra, match):
+    with pytest.raises(CellError, match=match):
+        CellFunction("c", {**SR, **extra}, SR_PORTS)
+
+
+def test_clear_preset_var_without_a_preset_fails():
+    spec = {k: v for k, v in SR.items() if k != "preset"}
+    with pytest.raises(CellError, match="clear_preset_var1 without both clear and preset"):
+        CellFunction("c", {**spec, "clear_preset_var1": "H"}, SR_PORTS)
 
 
 # ---------------------------------------------------------------- side states
@@ -313,7 +396,7 @@ def test_cell_not_in_the_kit_fails(tmp_path, kit):
 
 def test_the_project_cells_file_loads_against_the_kit(kit):
     got = cellsmod.load_cells(CELLS_FILE, kit)
-    assert sorted(got) == ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
+    assert sorted(got) == sorted(SIX)
     assert isinstance(got["sg13g2_dfrbp_1"], CellFunction)
     assert got["sg13g2_dfrbp_1"].kind == "ff" and got["sg13g2_dlhq_1"].kind == "latch"
 
@@ -328,3 +411,16 @@ def test_clear_and_preset_both_active_needs_clear_preset_var1():
     assert cf2.forced_value((0, 0, 0, 0)) == 1
     cf3 = CellFunction("c", {**spec, "clear_preset_var1": "L"}, ["Q", "C", "D", "R", "S"])
     assert cf3.forced_value((0, 0, 0, 0)) == 0
+
+
+def test_side_state_counts_of_the_six_cells(funcs):
+    """257 pin-capacitance runs over the 20 input pins (a side state holds its pin low; its rise and fall
+    switch no output)."""
+    got = {c: {p: len(funcs[c].side_states(p)) for p in funcs[c].inputs} for c in SIX}
+    assert got["sg13g2_sdfbbp_1"] == {"CLK": 32, "D": 40, "RESET_B": 32, "SCD": 40, "SCE": 40, "SET_B": 16}
+    assert got["sg13g2_dllrq_1"] == {"D": 4, "GATE_N": 4, "RESET_B": 3}
+    assert got["sg13g2_dfrbp_2"] == got["sg13g2_dfrbpq_1"] == got["sg13g2_dfrbp_1"] == {"CLK": 4, "D": 6,
+                                                                                          "RESET_B": 4}
+    assert sum(sum(v.values()) for v in got.values()) == 257
+    # RESET_B of the latch: raising it from a cleared state whose GATE_N is low would load D = 1
+    assert "D&!GATE_N&!RESET_B&!Q" not in {s.when for s in funcs["sg13g2_dllrq_1"].side_states("RESET_B")}

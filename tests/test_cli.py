@@ -129,7 +129,8 @@ def test_lib_writes_a_file_per_cell_with_the_currents_of_each_state(tmp_path):
 
 def test_lib_then_check_passes_and_reports(tmp_path, tt_build):
     """A whole check on the two cells as the project's flow characterised them: their results copied,
-    the cache linked; the replay runs its 18 decks (one a state) on 2 workers, and no other deck runs."""
+    the cache linked. The replay of each of the 18 `when` strings is the settle deck of its state, which
+    the cache holds: no deck runs, and check prints no CPU line."""
     build = real_build(tt_build["build"], tmp_path / "build")
     out = ils(build, "lib")
     assert out.returncode == 0 and out.stderr == "", out.stderr
@@ -137,8 +138,9 @@ def test_lib_then_check_passes_and_reports(tmp_path, tt_build):
     assert sorted(p.name for p in (build / "lib").iterdir()) == [CORNER]
     out = ils(build, "check", "-j", "2")
     assert out.returncode == 0, out.stdout + out.stderr
-    assert re.fullmatch(r"(\[([1-9]|1[0-8])/18\] sg13g2_(dlhq|dfrbp)_1 state 0x[0-9a-f]{2} replay\n){18}",
+    assert re.fullmatch(r"(\[([1-9]|1[0-8])/18\] sg13g2_(dlhq|dfrbp)_1 state 0x[0-9a-f]{2} settle \(cached\)\n){18}",
                         out.stderr), out.stderr
+    assert " decks run, " not in out.stdout
     lines = out.stdout.splitlines()
     assert lines[0] == f"wrote {build / 'reports' / f'check_{CORNER}.md'}"
     assert lines[1] == "PSP gate current, as read from the model files of mos_tt:"
@@ -374,7 +376,8 @@ def test_lib_of_a_corner_without_results_fails(tmp_path):
     (["--cells", ""], "--cells '' names no cell"),
     (["--cells", "sg13g2_dlhq_1,sg13g2_dlhq_1"], "--cells 'sg13g2_dlhq_1,sg13g2_dlhq_1' names sg13g2_dlhq_1 twice"),
     (["--cells", "sg13g2_dfrbq_1"], "--cells: sg13g2_dfrbq_1 not in the cells file; "
-                                    "cells: sg13g2_dlhq_1, sg13g2_dfrbp_1"),
+                                    "cells: sg13g2_dlhq_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, "
+                                    "sg13g2_dllrq_1, sg13g2_dfrbpq_1"),
 ], ids=["j0", "j-1", "vdd0", "vdd-1", "temp-nan", "cells-empty", "cell-twice", "cell-unknown"])
 def test_sim_with_an_argument_it_cannot_use_fails_before_any_run(tmp_path, args, says):
     base = {"--corner": "mos_tt", "--temp": "25", "--cells": "sg13g2_dlhq_1"}

@@ -74,7 +74,8 @@ def test_package_data_is_found_from_another_folder(installed, tmp_path):
     out = subprocess.run([str(py), "-c", code], cwd=tmp_path, capture_output=True, text=True, env=_env(),
                          timeout=120)
     assert out.returncode == 0, out.stderr
-    assert out.stdout.strip() == "['sg13g2_dfrbp_1', 'sg13g2_dlhq_1']"
+    assert out.stdout.strip() == ("['sg13g2_dfrbp_1', 'sg13g2_dfrbp_2', 'sg13g2_dfrbpq_1', 'sg13g2_dlhq_1', "
+                                  "'sg13g2_dllrq_1', 'sg13g2_sdfbbp_1']")
 
 
 def test_states_reads_a_build_made_here(installed, tt_build, tmp_path):

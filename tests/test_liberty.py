@@ -623,3 +623,36 @@ def test_yosys_reads_a_written_library_with_no_message(merged):
         assert out.returncode == 0, text
         assert not re.search(r"warning|error", text, flags=re.I), text
         assert f"Imported {2 if f == lib else 1} cell types from liberty file." in text
+
+
+# ---------------------------------------------------------------- the scan flop
+
+def test_test_cell_of_sdfbbp_1(funcs):
+    """The test_cell group: the ff with the scan mux taken out (next_state D), signal_type on SCD, SCE, Q
+    and Q_N, none on the other inputs."""
+    g = libmod._test_cell(funcs["sg13g2_sdfbbp_1"])
+    assert g.group_name == "test_cell"
+    sig = {plain(p.args[0]): [plain(a.value) for a in p.attributes if a.name == "signal_type"]
+           for p in g.get_groups("pin")}
+    assert sig == {"CLK": [], "D": [], "RESET_B": [], "SCD": ["test_scan_in"], "SCE": ["test_scan_enable"],
+                   "SET_B": [], "Q": ["test_scan_out"], "Q_N": ["test_scan_out_inverted"]}
+    [ff] = g.get_groups("ff")
+    got = {a.name: plain(a.value) for a in ff.attributes}
+    assert got == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B", "preset": "!SET_B",
+                   "clear_preset_var1": "H", "clear_preset_var2": "L"}
+
+
+def test_no_test_cell_without_a_scan_pin(funcs):
+    assert all(libmod._test_cell(funcs[c]) is None
+               for c in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"))
+
+
+@pytest.mark.parametrize("types", [{"D": "data", "SCD": "scan_in"}, {"SCD": "scan_in", "SCE": "scan_enable"},
+                                   {"D": "data", "SCD": "scan_in", "SCE": "data"}])
+def test_scan_cell_without_one_data_and_one_scan_enable_fails(types):
+    from inputleaksheet.cells import CellFunction
+    spec = {"kind": "ff", "clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "nextstate_type": types,
+            "outputs": {"Q": "IQ"}}
+    cf = CellFunction("c", spec, ["Q", "CLK", "D", "SCD", "SCE"])
+    with pytest.raises(LibertyError, match="a scan cell needs an ff with one data, one scan_in and one scan_enable"):
+        libmod._test_cell(cf)

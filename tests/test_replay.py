@@ -2,8 +2,8 @@
 `lib` writes it passes; the same file with two `when` strings exchanged, or with one gate_leakage 1000
 times too large, fails.
 
-The replays (replay.sp, the kit's subckt as shipped) run once through the test run's runner and come
-from its cache after that.
+The replays (the settle decks of the states the `when` strings name, on the kit's subckt as shipped) come
+from the test run's cache.
 """
 from __future__ import annotations
 

@@ -573,11 +573,33 @@ def test_decks_of_the_project_carry_their_stop_time(sg13g2):
     sub = kitmod.read_subckt(sg13g2.stdcell_spice, cf.name)
     corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
     settle, sinfo = decks.settle(corner, cf, sub, cf.state_by_when("!D&!GATE&Q"), 1e-6)
-    pincap, pinfo = decks.pincap(corner, cf, sub, "D", cf.side_states("D")[0])
+    pincap, pinfo = decks.pincap(corner, cf, sub, "D", cf.side_states("D")[0],
+                                 {n: 0.0 for n in decks.settle_nodes(cf, sub)})
     bank = decks.bank_op(corner, cf, sub, cf.states()[:1], [{}])
     assert settle.tstop == sinfo["tstop"] and f" {decks.fmt(settle.tstop)} 0 " in settle.text
     assert pincap.tstop == pinfo["tstop"] and f" {decks.fmt(pincap.tstop)} 0 " in pincap.text
     assert bank.tstop is None
+
+
+def test_pincap_deck_starts_from_the_settled_nodes(sg13g2):
+    """The pin-capacitance deck sets every output and inner net to its settled voltage; a node without
+    one, or a side state whose pin is high, fails."""
+    cf = cellsmod.load_cells(CELLS_FILE, sg13g2)["sg13g2_dlhq_1"]
+    sub = kitmod.read_subckt(sg13g2.stdcell_spice, cf.name)
+    corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
+    nodes = {n: 0.6 for n in decks.settle_nodes(cf, sub)}
+    side = cf.side_states("D")[0]
+    deck, info = decks.pincap(corner, cf, sub, "D", side, nodes)
+    sets = " ".join(ln for ln in deck.text.splitlines() if ln.startswith(".nodeset "))
+    assert sorted(re.findall(r"v\(([^)]+)\)=0\.6", sets)) == sorted(nodes)
+    assert info["t_rise"] == decks.PINCAP_LEAD_S > decks.PINCAP_BASELINE_S == info["baseline"]
+    short = dict(nodes)
+    short.pop("q")
+    with pytest.raises(ValueError, match="no settled voltage for q"):
+        decks.pincap(corner, cf, sub, "D", side, short)
+    high = cf.state_by_when("D&!GATE&Q")
+    with pytest.raises(ValueError, match="D is high"):
+        decks.pincap(corner, cf, sub, "D", high, nodes)
 
 
 # ---------------------------------------------------------------- run folders
@@ -728,3 +750,48 @@ def test_interrupt_of_map_ends_its_processes_and_reaches_the_caller(sg13g2, tmp_
     assert list(r.cache.iterdir()) == []
     with pytest.raises(run.Interrupted):
         r.run(op_deck())
+
+
+# ---------------------------------------------------------------- CPU tally
+
+def test_cpu_tally_counts_the_process_cpu_of_fresh_runs(sg13g2, tmp_path):
+    exe = executable_copy("fake_ngspice_spin.sh", tmp_path)
+    r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=1, quiet=True, ngspice=exe)
+    t0 = time.monotonic()
+    r.run(op_deck(kind="op"))
+    wall = time.monotonic() - t0
+    [(kind, (n, cpu))] = r.cpu.items()
+    print(f"spin stand-in: {cpu:.3f} s CPU, {wall:.3f} s wall")
+    assert (kind, n) == ("op", 1)
+    assert 0.1 < cpu <= wall + 0.05
+    r.run(op_deck(kind="op"))                   # a cache hit costs nothing and is not counted
+    assert r.cpu == {"op": [1, cpu]}
+    assert r.cpu_lines() == [f"op: 1 decks run, {cpu:.1f} s CPU"]
+
+
+def test_cpu_tally_is_cpu_not_wall_time(sg13g2, tmp_path):
+    exe = executable_copy("fake_ngspice_sleep.sh", tmp_path)
+    r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=1, quiet=True, ngspice=exe)
+    t0 = time.monotonic()
+    r.run(op_deck())
+    wall = time.monotonic() - t0
+    [(kind, (n, cpu))] = r.cpu.items()
+    print(f"sleep stand-in: {cpu:.3f} s CPU, {wall:.3f} s wall")
+    assert (kind, n) == ("other", 1)             # a deck without a kind
+    assert wall >= 1.0 and cpu < 0.5
+
+
+def test_progress_lines_of_many_workers_never_mix(sg13g2, tmp_path, capfd):
+    """Sixty-four cache hits on eight workers: one whole line each, counts 1 to 64 in some order."""
+    texts = [OP_DECK.replace("V1 a 0 1", f"V1 a 0 {1 + k / 100:g}") for k in range(64)]
+    warm = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=8, quiet=True)
+    warm.map(lambda t: warm.run(op_deck(t)), texts)
+    r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=8)
+    r.plan(64)
+    capfd.readouterr()
+    r.map(lambda t: r.run(op_deck(t)), texts)
+    lines = capfd.readouterr().err.split("\n")
+    assert lines[-1] == "" and len(lines) == 65
+    got = [re.fullmatch(r"\[(\d+)/64\] 1 V across 1 kOhm \.op \(cached\)", ln) for ln in lines[:-1]]
+    assert all(got), lines
+    assert sorted(int(m.group(1)) for m in got) == list(range(1, 65))

@@ -3,7 +3,9 @@
 1. P(s) of sg13g2_dlhq_1 `D&GATE&Q` at tt against a one-instance .op written here.
 2. Pin capacitance of sg13g2_dlhq_1 D, side state `!D&!GATE&!Q`, against the integral of the AC
    capacitance C(V) over the DC level of D.
-3. The pincap step (design review, finding 9): 5 ps against 1.25 ps, and 20 ps against 5 ps.
+3. The pincap step (design review, finding 9): 5 ps against 1.25 ps, and 20 ps against 5 ps; the
+   settling window after each ramp (2 ns against 4 ns) and the lead from the .op to the first ramp
+   (0.3 ns against 1 ns).
 4. Settling at mos_ff, -40 C, 1.32 V (second review, case 3), and the settling rule, on the power and
    every node (second review, finding 11), against longer holds.
 5. The bank .op that leaves its rails (second review, case 2) fails with the state's name.
@@ -132,11 +134,12 @@ AC_POINTS = 121                 # DC levels of D, 10 mV apart
 AC_FREQ_HZ = 1e5
 
 
-def test_pin_capacitance_against_ac_charge(tt, dlhq, tmp_path):
+def test_pin_capacitance_against_ac_charge(tt, dlhq, spec_bounds, tmp_path):
     cf, sub = dlhq
     corner = tt["corner"]
     state = cf.state_by_when("!D&!GATE&!Q")
-    proj = sim.pin_capacitance(tt["runner"], corner, cf, sub, "D", state)
+    settled = sim.settle_state(tt["runner"], corner, cf, sub, state, spec_bounds)
+    proj = sim.pin_capacitance(tt["runner"], corner, cf, sub, "D", state, settled)
 
     v = corner.vdd
     levels = np.linspace(0.0, v, AC_POINTS)
@@ -184,12 +187,13 @@ set appendwrite
 
 # ---------------------------------------------------------------- 3. the pincap step
 
-def test_pincap_step(tt, dlhq):
+def test_pincap_step(tt, dlhq, spec_bounds):
     cf, sub = dlhq
     state = cf.state_by_when("!D&!GATE&!Q")
+    settled = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
     step = decks.PINCAP_TMAX_S
     assert step == 5e-12
-    c = {t: sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, "GATE", state, t)
+    c = {t: sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, "GATE", state, settled, t)
          for t in (step / 4, step, step * 4)}
     for t, res in c.items():
         print(f"GATE tmax {t * 1e12:g} ps: rise {res['c_rise_F'] * 1e15:.4f} fF, fall {res['c_fall_F'] * 1e15:.4f} fF")
@@ -197,6 +201,49 @@ def test_pincap_step(tt, dlhq):
         assert rel(c[step][edge], c[step / 4][edge]) < 0.01
     # four times coarser moves C by more than 1% on at least one edge: 5 ps is the coarsest
     assert max(rel(c[step * 4][e], c[step][e]) for e in ("c_rise_F", "c_fall_F")) > 0.01
+
+
+def _pincap_with(monkeypatch, tt, spec_bounds, cell, pin, when, **consts):
+    """Rise and fall C of one side state with the given decks constants (PINCAP_WINDOW_S, PINCAP_LEAD_S)."""
+    cf = cellsmod.load_cells(None, tt["corner"].kit)[cell]
+    sub = kitmod.read_subckt(tt["corner"].kit.stdcell_spice, cell)
+    state = cf.state_by_when(when)
+    settled = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
+    out = {}
+    for name, values in consts.items():
+        for v in values:
+            with monkeypatch.context() as m:
+                m.setattr(decks, name, v)
+                out[(name, v)] = sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, pin, state, settled)
+    return out
+
+
+def test_pincap_window_settles_the_charge(tt, spec_bounds, monkeypatch):
+    """The 2 ns window after each ramp against 4 ns, on the side state where the charge settles slowest of
+    those tried (sg13g2_dfrbp_1 D, clear active): under 1%; 1 ns is not (above 1% on the rise)."""
+    w = decks.PINCAP_WINDOW_S
+    assert w == 2e-9
+    c = _pincap_with(monkeypatch, tt, spec_bounds, "sg13g2_dfrbp_1", "D", "!CLK&!D&!RESET_B&!Q&Q_N",
+                     PINCAP_WINDOW_S=(w / 2, w, 2 * w))
+    for (_, v), res in c.items():
+        print(f"D window {v * 1e9:g} ns: rise {res['c_rise_F'] * 1e15:.4f} fF, fall {res['c_fall_F'] * 1e15:.4f} fF")
+    ref = c[("PINCAP_WINDOW_S", 2 * w)]
+    edges = ("c_rise_F", "c_fall_F")
+    assert max(rel(c[("PINCAP_WINDOW_S", w)][e], ref[e]) for e in edges) < 0.01
+    assert max(rel(c[("PINCAP_WINDOW_S", w / 2)][e], ref[e]) for e in edges) > 0.01
+
+
+def test_pincap_lead_from_the_op_does_not_move_c(tt, spec_bounds, monkeypatch):
+    """The run starts at the side state's .op: 0.3 ns or 1 ns before the first ramp give one C (under
+    0.01%)."""
+    lead = decks.PINCAP_LEAD_S
+    assert lead == 0.3e-9
+    c = _pincap_with(monkeypatch, tt, spec_bounds, "sg13g2_dfrbp_1", "RESET_B", "!CLK&D&!RESET_B&!Q&Q_N",
+                     PINCAP_LEAD_S=(lead, 1e-9))
+    a, b = c[("PINCAP_LEAD_S", lead)], c[("PINCAP_LEAD_S", 1e-9)]
+    print(f"RESET_B lead 0.3 ns: rise {a['c_rise_F'] * 1e15:.5f} fF; 1 ns: {b['c_rise_F'] * 1e15:.5f} fF")
+    for e in ("c_rise_F", "c_fall_F"):
+        assert rel(a[e], b[e]) < 1e-4
 
 
 # ---------------------------------------------------------------- 4. settling

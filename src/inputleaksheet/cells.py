@@ -161,6 +161,13 @@ def satisfiable(a: str) -> bool:
 
 # ---------------------------------------------------------------- cell functions and states
 
+# clear_preset_var1/2 values that give an output a level (Liberty also has N, T and X, which leave a
+# state's outputs undefined; states need them defined)
+CLEAR_PRESET_LEVELS = {"L": 0, "H": 1}
+
+# Liberty's nextstate_type values of an input pin that next_state reads
+NEXTSTATE_TYPES = ("data", "preset", "clear", "load", "scan_in", "scan_enable")
+
 @dataclass(frozen=True)
 class State:
     vector: tuple[int, ...]      # input levels in port order
@@ -184,7 +191,7 @@ class CellFunction:
         if key_clock not in spec or key_data not in spec:
             raise CellError(f"{name}: a {self.kind} needs {key_clock} and {key_data}")
         known = {"kind", key_clock, key_data, "clear", "preset", "clear_preset_var1", "clear_preset_var2",
-                 "outputs"}
+                 "nextstate_type", "outputs"}
         extra = set(spec) - known
         if extra:
             raise CellError(f"{name}: unknown keys {sorted(extra)}")
@@ -194,6 +201,12 @@ class CellFunction:
         self.preset = Expr(spec["preset"]) if "preset" in spec else None
         self.cpv1 = spec.get("clear_preset_var1")
         self.cpv2 = spec.get("clear_preset_var2")
+        for key, v in (("clear_preset_var1", self.cpv1), ("clear_preset_var2", self.cpv2)):
+            if v is not None and v not in CLEAR_PRESET_LEVELS:
+                raise CellError(f"{name}: {key} {v!r} is not one of {', '.join(CLEAR_PRESET_LEVELS)} (a state "
+                                f"with clear and preset both active needs a level on each output)")
+            if v is not None and (self.clear is None or self.preset is None):
+                raise CellError(f"{name}: {key} without both clear and preset")
         outs = spec.get("outputs")
         if not isinstance(outs, dict) or not outs:
             raise CellError(f"{name}: outputs must map output pins to IQ or IQN")
@@ -212,6 +225,15 @@ class CellFunction:
                 used |= set(e.variables())
         if not used <= set(self.inputs):
             raise CellError(f"{name}: function names {sorted(used - set(self.inputs))}, not inputs of the subckt")
+        nst = spec.get("nextstate_type", {})
+        if not isinstance(nst, dict):
+            raise CellError(f"{name}: nextstate_type must map input pins to Liberty's nextstate_type values")
+        for pin, t in nst.items():
+            if pin not in self.data.variables():
+                raise CellError(f"{name}: nextstate_type names {pin}, which {key_data} does not read")
+            if t not in NEXTSTATE_TYPES:
+                raise CellError(f"{name}: nextstate_type {t!r} of {pin} is not one of {', '.join(NEXTSTATE_TYPES)}")
+        self.nextstate_type = dict(nst)
         self.clock_pins = self.clock.variables()
         self.async_pins = [p for p in self.inputs
                            if any(e is not None and p in e.variables() for e in (self.clear, self.preset))]
@@ -250,12 +272,20 @@ class CellFunction:
                 return self.data(self._vals(old_vector))
         return stored
 
-    def output_levels(self, stored: int) -> dict[str, int]:
-        return {p: (stored if f == "IQ" else 1 - stored) for p, f in self.output_function.items()}
+    def output_levels(self, stored: int, vector=None) -> dict[str, int]:
+        """Output levels of a stored bit; with the input vector, a vector that holds clear and preset
+        both active gives IQ the level of clear_preset_var1 and IQN that of clear_preset_var2."""
+        iq, iqn = stored, 1 - stored
+        if vector is not None and self.cpv1 is not None:
+            v = self._vals(vector)
+            if self.clear(v) and self.preset(v):
+                iq = CLEAR_PRESET_LEVELS[self.cpv1]
+                iqn = CLEAR_PRESET_LEVELS[self.cpv2] if self.cpv2 is not None else 1 - iq
+        return {p: (iq if f == "IQ" else iqn) for p, f in self.output_function.items()}
 
     def when(self, vector, stored: int) -> str:
         terms = [("" if b else "!") + p for p, b in zip(self.inputs, vector)]
-        terms += [("" if b else "!") + p for p, b in self.output_levels(stored).items()]
+        terms += [("" if b else "!") + p for p, b in self.output_levels(stored, vector).items()]
         return "&".join(terms)
 
     def states(self) -> list[State]:

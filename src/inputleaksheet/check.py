@@ -6,8 +6,9 @@ pin-sum         each input's current vs the sum of the currents of the transisto
 gate-model      each transistor's gate current: its zero-volt source vs PSP's igs+igd+igb times the
                 card's type, from the same .op
 replay          each written leakage_power, pg_current and gate_leakage, read back from the written file
-                and scaled by its header's units, vs a settled replay of its `when` (replay.sp) on the
-                kit's subckt as shipped, never the rewritten copy
+                and scaled by its header's units, vs a settled replay of its `when` on the kit's
+                subckt as shipped, never the rewritten copy (the settle deck of the state that `when`
+                names: after `sim` the cache holds it)
 kit-leakage     written leakage_power, read back from the Liberty file and scaled by its header's
                 units, vs the shipped tables: median over matched states
 kit-capacitance written pin capacitance, read back likewise, vs the shipped tables: median over pins
@@ -269,7 +270,8 @@ def replay_plans(records: list[dict], lib_dir: Path, kit: kitmod.Kit) -> list[Re
 
 def replay(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for) -> Result:
     """Each written leakage_power, pg_current (VDD, VSS) and gate_leakage vs a settled replay of its
-    `when` on the kit's subckt as shipped (replay.sp); `runner_for(section)` gives the runner."""
+    `when` on the kit's subckt as shipped (the settle deck of the state that `when` names);
+    `runner_for(section)` gives the runner."""
     _bound(b, "replay")
     sb = settle_bounds(b)
     plans = replay_plans(records, lib_dir, kit)

@@ -94,6 +94,8 @@ def cmd_sim(a) -> int:
         print(f"wrote {p}")
     print(f"{corner.name}: {len(names)} cells, {sum(len(r['states']) for r in recs.values())} states; "
           f"{runner.fresh} decks run, {runner.done - runner.fresh} from the cache")
+    for line in runner.cpu_lines():
+        print(f"  {line}")
     return 0
 
 
@@ -291,6 +293,9 @@ def cmd_check(a) -> int:
                 except Exception:
                     pass
         raise
+    for section, r in runners.items():
+        for line in r.cpu_lines():
+            print(f"check {section} {line}")
     if missed:
         raise Failed("; ".join(missed))
     print("check: PASS")

@@ -19,7 +19,11 @@ RAMP_S = 31e-12              # 0-100%; 20-80% is 18.6 ps
 STEP_RAMPS = 64              # steps of an initialising sequence: 64 ramps (1.984 ns) apart
 PINCAP_WINDOW_S = 2e-9       # settling after each pin-capacitance ramp
 PINCAP_TMAX_S = 5e-12        # the coarsest step that moves C by under 1% against 1.25 ps (tests)
-PINCAP_LEAD_S = 20e-9        # from the end of the initialising sequence to the rising ramp
+PINCAP_BASELINE_S = 0.2e-9   # before each ramp: the steady current taken off the pin current
+PINCAP_LEAD_S = 0.3e-9       # from the .op of the side state (t = 0) to the rising ramp; longer than
+                             # the baseline; 1 ns moves C by under 0.01% (tests/test_second_sim.py)
+BANK_STATES = 16             # the most states in one bank .op deck: 80 in one took 70.8 s CPU, 16 took
+                             # 3.66 s (sg13g2_sdfbbp_1 at tt)
 FIRST_HOLD_S = 320e-6        # first hold of settle.sp; 4 doublings reach 5.12 ms (tests/test_settle_holds.py)
 
 
@@ -118,21 +122,18 @@ def _held(kind: str, corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subc
         **_common(corner, cf), when=state.when, hold_ns=fmt(hold_s * 1e9), sources="\n".join(sources),
         nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(RAMP_S), tstop=fmt(tstop), tmax=fmt(hold_s / 100))
     deck = Deck(text, f"{cf.name} state {state.hexcode} {kind}", ["time"] + [raw_name(s) for s in sv],
-                tstop=tstop)
+                tstop=tstop, kind=kind)
     return deck, {"hold_start": end, "tstop": tstop}
 
 
 def settle(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
            hold_s: float) -> tuple[Deck, dict]:
-    """The initialising sequence of a state, then its final input vector held for hold_s."""
-    return _held("settle", corner, cf, sub, state, hold_s, [])
+    """The initialising sequence of a state, then its final input vector held for hold_s, on the kit's
+    subckt as shipped (never the rewritten copy), with the currents of VDD, VSS and every input saved.
 
-
-def replay(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
-           hold_s: float) -> tuple[Deck, dict]:
-    """The state of a written `when`, on the kit's subckt as shipped (never the rewritten copy): its
-    initialising sequence and a hold, with the currents of VDD, VSS and every input saved."""
-    return _held("replay", corner, cf, sub, state, hold_s, ["i(VSS)"])
+    check replay runs this deck for the state a written `when` names: after `sim` the cache holds it.
+    """
+    return _held("settle", corner, cf, sub, state, hold_s, ["i(VSS)"])
 
 
 PSP_GATE_OPS = ("igs", "igd", "igb")
@@ -184,12 +185,8 @@ def bank_op(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state
             lines.append(f"{source_name(p)}_{k} {node(p)}_{k} 0 {fmt(b * vdd)}")
         nodes = " ".join(f"{node(p)}_{k}" if p not in ("VDD", "VSS") else f"{p.lower()}_{k}" for p in sub.ports)
         lines.append(f"X{k} {nodes} {cf.name}")
-        sets = []
-        for n, v in ns.items():
-            name = f"x{k}.{n[3:]}" if n.startswith("x1.") else f"{n}_{k}"
-            sets.append(f"v({name})={fmt(v * scale)}")
-        for i in range(0, len(sets), 6):
-            lines.append(".nodeset " + " ".join(sets[i:i + 6]))
+        lines += nodeset_lines(ns, lambda n, k=k: f"x{k}.{n[3:]}" if n.startswith("x1.") else f"{n}_{k}",
+                               scale)
         blocks.append("\n".join(lines))
     needs = []
     for k in range(len(states)):
@@ -215,32 +212,52 @@ def bank_op(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state
     fields = {**_common(corner, cf), "netlist": net_text}
     text = template("bank_op.sp").format(**fields, nstates=len(states), what=what, saves=saves,
                                          instances="\n\n".join(blocks))
-    return Deck(text, f"{cf.name} bank .op ({len(states)} states)", sorted(set(needs)))
+    return Deck(text, f"{cf.name} bank .op ({len(states)} states)", sorted(set(needs)), kind="bank")
+
+
+def nodeset_lines(nodes: dict[str, float], name_of, scale: float = 1.0) -> list[str]:
+    """`.nodeset` lines, six nodes a line; name_of maps a settle-run node name ('q', 'x1.qint') to the
+    deck's node name."""
+    sets = [f"v({name_of(n)})={fmt(v * scale)}" for n, v in nodes.items()]
+    return [".nodeset " + " ".join(sets[i:i + 6]) for i in range(0, len(sets), 6)]
 
 
 def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str, state: cellsmod.State,
-           tmax_s: float = PINCAP_TMAX_S) -> tuple[Deck, dict]:
-    """The side state's sequence, then a rising and a falling ramp on `pin`."""
-    seq = cf.init_sequence(state)
-    first, step, end = sequence_times(len(seq))
-    t_rise = end + PINCAP_LEAD_S
+           nodes: dict[str, float], tmax_s: float = PINCAP_TMAX_S) -> tuple[Deck, dict]:
+    """The side state from its .op, then a rising and a falling ramp on `pin`.
+
+    The inputs sit at the side state's vector from t = 0; `nodes` (the settle run's final node
+    voltages of that state) set the outputs and inner nets for the .op, so the run starts settled.
+    """
+    if PINCAP_LEAD_S <= PINCAP_BASELINE_S:
+        raise ValueError(f"pincap lead {PINCAP_LEAD_S * 1e9:g} ns is not longer than the baseline before the "
+                         f"ramp ({PINCAP_BASELINE_S * 1e9:g} ns)")
+    need = set(settle_nodes(cf, sub))
+    lacks = sorted(need - set(nodes))
+    if lacks:
+        raise ValueError(f"{cf.name} {state.when}: no settled voltage for {', '.join(lacks)}")
+    t_rise = PINCAP_LEAD_S
     t_fall = t_rise + RAMP_S + PINCAP_WINDOW_S
     tstop = float(fmt(t_fall + RAMP_S + PINCAP_WINDOW_S))    # as the deck prints it
-    i_pin = cf.inputs.index(pin)
     sources = []
-    for i, p in enumerate(cf.inputs):
-        src = pwl([v[i] for v in seq], corner.vdd, first, step, RAMP_S)
-        if i == i_pin:
-            v0 = fmt(0.0)
-            src = src[:-1] + (f" {fmt(t_rise)} {v0} {fmt(t_rise + RAMP_S)} {fmt(corner.vdd)}"
-                              f" {fmt(t_fall)} {fmt(corner.vdd)} {fmt(t_fall + RAMP_S)} {v0})")
+    for p, b in zip(cf.inputs, state.vector):
+        if p == pin:
+            if b != 0:
+                raise ValueError(f"{cf.name} {state.when}: {pin} is high; a side state holds its pin low")
+            v0, v1 = fmt(0.0), fmt(corner.vdd)
+            src = (f"pwl(0 {v0} {fmt(t_rise)} {v0} {fmt(t_rise + RAMP_S)} {v1}"
+                   f" {fmt(t_fall)} {v1} {fmt(t_fall + RAMP_S)} {v0})")
+        else:
+            src = fmt(b * corner.vdd)
         sources.append(f"{source_name(p)} {node(p)} 0 {src}")
+    sets = nodeset_lines({n: nodes[n] for n in settle_nodes(cf, sub)}, lambda n: n)
     sv = ["i(VDD)", f"i({source_name(pin)})"] + [f"v({node(p)})" for p in cf.inputs + cf.outputs]
     text = template("pincap.sp").format(
         **_common(corner, cf), pin=pin, when=state.when, ramp_ps=fmt(RAMP_S * 1e12),
-        window_ns=fmt(PINCAP_WINDOW_S * 1e9), tmax_ps=fmt(tmax_s * 1e12), sources="\n".join(sources),
-        nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(tmax_s), tstop=fmt(tstop), tmax=fmt(tmax_s))
+        lead_ns=fmt(PINCAP_LEAD_S * 1e9), window_ns=fmt(PINCAP_WINDOW_S * 1e9), tmax_ps=fmt(tmax_s * 1e12),
+        sources="\n".join(sources), nodesets="\n".join(sets), nodes=_ports(sub), saves=" ".join(sv),
+        tstep=fmt(tmax_s), tstop=fmt(tstop), tmax=fmt(tmax_s))
     deck = Deck(text, f"{cf.name} pin {pin} side {state.hexcode} pincap", ["time"] + [raw_name(s) for s in sv],
-                tstop=tstop)
+                tstop=tstop, kind="pincap")
     return deck, {"t_rise": t_rise, "t_fall": t_fall, "tstop": tstop, "ramp": RAMP_S,
-                  "window": PINCAP_WINDOW_S, "lead": PINCAP_LEAD_S}
+                  "window": PINCAP_WINDOW_S, "lead": PINCAP_LEAD_S, "baseline": PINCAP_BASELINE_S}

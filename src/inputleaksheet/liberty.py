@@ -238,15 +238,10 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
     else:
         seq.append(Attribute("enable", EscapedString(cf.clock.text)))
         seq.append(Attribute("data_in", EscapedString(cf.data.text)))
-    if cf.clear is not None:
-        seq.append(Attribute("clear", EscapedString(cf.clear.text)))
-    if cf.preset is not None:
-        seq.append(Attribute("preset", EscapedString(cf.preset.text)))
-    for name, v in (("clear_preset_var1", cf.cpv1), ("clear_preset_var2", cf.cpv2)):
-        if v is not None:
-            seq.append(Attribute(name, v))
+    seq += _clear_preset(cf)
     groups.append(Group(cf.kind, ["IQ", "IQN"], seq))
     pins = rec["pins"]
+    scan = _test_cell(cf)
     for p in cf.inputs:
         if p not in pins:
             raise LibertyError(f"{rec['cell']}: no capacitance for input {p} in the results")
@@ -255,6 +250,8 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
               Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
         if p in cf.clock_pins:
             pa.append(Attribute("clock", "true"))
+        if p in cf.nextstate_type:
+            pa.append(Attribute("nextstate_type", cf.nextstate_type[p]))
         pa += [Attribute("capacitance", _num(c["capacitance_F"] / c_unit)),
                Attribute("rise_capacitance", _num(c["rise_capacitance_F"] / c_unit)),
                Attribute("fall_capacitance", _num(c["fall_capacitance_F"] / c_unit)),
@@ -266,7 +263,48 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
                                          Attribute("function", EscapedString(cf.output_function[p])),
                                          Attribute("related_power_pin", "VDD"),
                                          Attribute("related_ground_pin", "VSS")]))
+    if scan is not None:
+        groups.append(scan)
     return Group("cell", [rec["cell"]], attrs, groups)
+
+
+def _clear_preset(cf: cellsmod.CellFunction) -> list[Attribute]:
+    """clear, preset, clear_preset_var1 and clear_preset_var2 of a sequential group, those the cell has."""
+    out = [Attribute(name, EscapedString(e.text)) for name, e in (("clear", cf.clear), ("preset", cf.preset))
+           if e is not None]
+    return out + [Attribute(name, v) for name, v in (("clear_preset_var1", cf.cpv1), ("clear_preset_var2", cf.cpv2))
+                  if v is not None]
+
+
+# signal_type in a test_cell: of an input by its nextstate_type, of an output by its function
+_SIGNAL_TYPE = {"scan_in": "test_scan_in", "scan_enable": "test_scan_enable",
+                "IQ": "test_scan_out", "IQN": "test_scan_out_inverted"}
+
+
+def _test_cell(cf: cellsmod.CellFunction) -> Group | None:
+    """The test_cell group of a scan flop (an input whose nextstate_type is scan_in): the cell's
+    function with the scan mux taken out (next_state is the pin whose nextstate_type is data), and
+    signal_type on the scan pins and the outputs. None for a cell without scan."""
+    types = cf.nextstate_type
+    if "scan_in" not in types.values():
+        return None
+    data = [p for p, t in types.items() if t == "data"]
+    if cf.kind != "ff" or len(data) != 1 or list(types.values()).count("scan_enable") != 1:
+        raise LibertyError(f"{cf.name}: a scan cell needs an ff with one data, one scan_in and one "
+                           f"scan_enable pin in nextstate_type, not {types}")
+    pins = []
+    for p in cf.inputs:
+        pa = [Attribute("direction", "input")]
+        if types.get(p) in _SIGNAL_TYPE:
+            pa.append(Attribute("signal_type", _SIGNAL_TYPE[types[p]]))
+        pins.append(Group("pin", [p], pa))
+    for p in cf.outputs:
+        f = cf.output_function[p]
+        pins.append(Group("pin", [p], [Attribute("direction", "output"), Attribute("function", EscapedString(f)),
+                                       Attribute("signal_type", _SIGNAL_TYPE[f])]))
+    seq = [Attribute("clocked_on", EscapedString(cf.clock.text)), Attribute("next_state", EscapedString(data[0]))]
+    seq += _clear_preset(cf)
+    return Group("test_cell", [], [], pins + [Group("ff", ["IQ", "IQN"], seq)])
 
 
 def header_group(corner: str, vdd: float, temp: float, header: list[Attribute]) -> Group:

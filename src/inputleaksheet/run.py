@@ -26,6 +26,7 @@ import subprocess
 import sys
 import tempfile
 import threading
+import time
 from concurrent.futures import Executor, ThreadPoolExecutor
 from concurrent.futures import wait as wait_futures
 from dataclasses import dataclass, field
@@ -69,6 +70,7 @@ class Deck:
     files: list[Path] = field(default_factory=list)   # every file the deck reads, besides the kit's
     plots: int | None = 1
     tstop: float | None = None         # a transient's stop time (s) as the deck prints it; None for .op
+    kind: str = ""                     # the template: settle, replay, bank, pincap (the CPU tally's key)
 
 
 def cores() -> int:
@@ -86,6 +88,23 @@ def ngspice_version(ngspice: str = "ngspice") -> str:
     if out.returncode != 0 or "ngspice" not in out.stdout:
         raise RunError(f"`{ngspice} -v` failed: {out.stdout}{out.stderr}")
     return out.stdout
+
+
+def _wait(proc: subprocess.Popen, timeout: float) -> float:
+    """Wait for an ngspice process at most `timeout` seconds; its CPU seconds, user and system, from
+    wait4. Sets proc.returncode; raises subprocess.TimeoutExpired and leaves the process running."""
+    deadline = time.monotonic() + timeout
+    delay = 0.0005
+    while True:
+        pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+        if pid:
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        left = deadline - time.monotonic()
+        if left <= 0:
+            raise subprocess.TimeoutExpired(proc.args, timeout)
+        time.sleep(min(delay, left, 0.05))
+        delay *= 2
 
 
 def log_errors(text: str) -> list[str]:
@@ -119,6 +138,7 @@ class Runner:
         self.done = 0
         self.total = 0
         self.fresh = 0
+        self.cpu: dict[str, list] = {}           # deck kind -> [decks run, CPU seconds], fresh runs only
 
     # -- keys
     def _file_digest(self, p: Path) -> str:
@@ -153,8 +173,9 @@ class Runner:
             if self.done > self.total:
                 self.total = self.done
             line = f"[{self.done}/{self.total}] {label}" + ("" if how == "run" else f" ({how})")
-        if not self.quiet:
-            print(line, file=sys.stderr, flush=True)
+            if not self.quiet:                  # one write under the lock: lines of two workers never mix
+                sys.stderr.write(line + "\n")
+                sys.stderr.flush()
 
     # -- processes
     def pids(self) -> list[int]:
@@ -233,7 +254,7 @@ class Runner:
                 self._live[proc.pid] = proc
                 self._started.append(proc.pid)
             try:
-                proc.wait(timeout=HANG_GUARD_S)
+                cpu = _wait(proc, HANG_GUARD_S)
             except subprocess.TimeoutExpired as e:
                 self._end(proc)
                 proc.wait()
@@ -256,9 +277,20 @@ class Runner:
         if errs:
             raise RunError(f"{deck.label}: ngspice printed an error: {folder}\n" + "\n".join(errs[:10]))
         try:
-            return rawmod.check_raw(folder / RAW_NAME, deck.needs, deck.plots, deck.tstop)
+            plots = rawmod.check_raw(folder / RAW_NAME, deck.needs, deck.plots, deck.tstop)
         except rawmod.RawError as e:
             raise RunError(f"{deck.label}: {e}: {folder}") from e
+        with self._lock:
+            tally = self.cpu.setdefault(deck.kind or "other", [0, 0.0])
+            tally[0] += 1
+            tally[1] += cpu
+        return plots
+
+    def cpu_lines(self) -> list[str]:
+        """One line a deck kind run here: its count and CPU seconds (user + system, from the kernel)."""
+        with self._lock:
+            items = sorted(self.cpu.items())
+        return [f"{kind}: {n} decks run, {sec:.1f} s CPU" for kind, (n, sec) in items]
 
     # -- many
     def map(self, fn, items):

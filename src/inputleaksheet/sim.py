@@ -31,15 +31,10 @@ def _final(plot, name):
     return float(plot[name][-1])
 
 
-HELD = {"settle": decks.settle, "replay": decks.replay}    # the decks that hold a state until it settles
-
-
 def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
-                 state: cellsmod.State, b: Bounds, first_hold_s: float | None = None,
-                 kind: str = "settle") -> dict:
-    """A state's sequence, then a hold doubled until the power and every saved node have settled.
-
-    kind "settle" is settle.sp; "replay" is replay.sp, which saves I(VSS) too (i_vss_A in the result).
+                 state: cellsmod.State, b: Bounds, first_hold_s: float | None = None) -> dict:
+    """A state's sequence, then a hold doubled until the power and every saved node have settled
+    (settle.sp on the kit's subckt as shipped).
 
     The first hold is decks.FIRST_HOLD_S (at least b.min_hold_s); each of at most b.max_doublings
     doublings is a new deck. Settled: measure.settling, the rule of spec/bounds.toml [settle] on the
@@ -54,12 +49,12 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
     for doubling in range(b.max_doublings + 1):
         if doubling:
             runner.plan(1)             # one more deck than planned: the progress total says so
-        deck, info = HELD[kind](corner, cf, sub, state, hold)
+        deck, info = decks.settle(corner, cf, sub, state, hold)
         key = runner.key(deck)
         plot = runner.run(deck)[0]
         t = plot["time"]
         outs = {p: _final(plot, f"v({decks.node(p)})") for p in cf.outputs}
-        bad = measure.rail_check(outs, cf.output_levels(state.stored), corner.vdd)
+        bad = measure.rail_check(outs, cf.output_levels(state.stored, state.vector), corner.vdd)
         if bad:
             raise StateError(f"{cf.name} {state.when}: after its sequence, outputs off their rails: "
                              + "; ".join(bad) + f" (deck {key[:12]})")
@@ -83,11 +78,10 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
                 "key": key, "hold_s": hold, "doublings": doubling,
                 "power_W": measure.time_mean(t, power, t0, stop),
                 "i_vdd_A": measure.time_mean(t, i_vdd, t0, stop),
+                "i_vss_A": measure.time_mean(t, -plot["i(vss)"], t0, stop),
                 "pins_A": {p: measure.time_mean(t, i_pins[p], t0, stop) for p in cf.inputs},
                 "tenths_agree": tl.agree, "remaining_drift": tl.remaining,
                 "outputs_V": outs, "nodes_V": nodes, "history": history}
-            if "i(vss)" in plot:
-                out["i_vss_A"] = measure.time_mean(t, -plot["i(vss)"], t0, stop)
             return out
         hold *= 2
     raise StateError(f"{cf.name} {state.when}: not settled after {b.max_doublings} doublings: "
@@ -123,7 +117,8 @@ def transistors(plot, k: int, sub: kitmod.Subckt, devices: dict[str, kitmod.Devi
 def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
          states: list[cellsmod.State], settles: list[dict], vdd: float | None = None,
          devices: dict[str, kitmod.DeviceModel] | None = None) -> dict:
-    """One .op of all states; every instance must hold the rails its settle run held.
+    """One .op of the given states (at most decks.BANK_STATES); every instance must hold the rails its
+    settle run held.
 
     With `devices` the instances are of the rewritten copy and each row has its transistors' figures,
     the dominant transistor and its share of P(s).
@@ -149,7 +144,7 @@ def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: k
             if frac < 0.1 or frac > 0.9:
                 want[n] = int(frac > 0.5)
                 seen[n] = float(plot[name][0])
-        for p, lev in cf.output_levels(s.stored).items():
+        for p, lev in cf.output_levels(s.stored, s.vector).items():
             want[p.lower()] = lev
             seen[p.lower()] = float(plot[f"v({decks.node(p)}_{k})"][0])
         bad = measure.rail_check(seen, want, vdd)
@@ -169,28 +164,33 @@ def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: k
 
 
 def pin_capacitance(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
-                    pin: str, state: cellsmod.State, tmax_s: float = decks.PINCAP_TMAX_S) -> dict:
-    deck, info = decks.pincap(corner, cf, sub, pin, state, tmax_s)
+                    pin: str, state: cellsmod.State, settled: dict,
+                    tmax_s: float = decks.PINCAP_TMAX_S) -> dict:
+    """Rise and fall capacitance of `pin` in a side state, from the state's .op (`settled`: its settle
+    result, whose final node voltages set the .op)."""
+    deck, info = decks.pincap(corner, cf, sub, pin, state, settled["nodes_V"], tmax_s)
     key = runner.key(deck)
     plot = runner.run(deck)[0]
     t = plot["time"]
-    for when_t in (info["t_fall"], info["tstop"]):
+    for when_t in (info["t_rise"], info["t_fall"], info["tstop"]):     # the .op, then after each ramp
         idx = int(min(len(t) - 1, max(0, t.searchsorted(when_t) - 1)))
         outs = {p: float(plot[f"v({decks.node(p)})"][idx]) for p in cf.outputs}
-        bad = measure.rail_check(outs, cf.output_levels(state.stored), corner.vdd)
+        bad = measure.rail_check(outs, cf.output_levels(state.stored, state.vector), corner.vdd)
         if bad:
-            raise StateError(f"{cf.name} pin {pin} side state {state.when}: the ramp switched an output: "
+            raise StateError(f"{cf.name} pin {pin} side state {state.when}: an output is off its rail at "
+                             f"{when_t * 1e9:.4g} ns (the .op, or after a ramp): "
                              + "; ".join(bad) + f" (deck {key[:12]})")
     ch = measure.pin_charge(t, -plot[f"i({decks.source_name(pin).lower()})"], corner.vdd, info["t_rise"],
-                            info["t_fall"], info["ramp"], info["window"], before=info["window"] / 10)
+                            info["t_fall"], info["ramp"], info["window"], before=info["baseline"])
     return {"when": state.when, "key": key, "c_rise_F": ch.c_rise, "c_fall_F": ch.c_fall,
             "ramp_s": info["ramp"], "window_s": info["window"], "tmax_s": tmax_s}
 
 
 def replay(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
            state: cellsmod.State, b: Bounds) -> dict:
-    """A settled replay of a state on the kit's subckt as shipped (replay.sp)."""
-    return settle_state(runner, corner, cf, sub, state, b, kind="replay")
+    """A settled replay of a state on the kit's subckt as shipped: the settle deck of the state (so a
+    build's cache serves it), judged by the same rule."""
+    return settle_state(runner, corner, cf, sub, state, b)
 
 
 @dataclass(frozen=True)
@@ -204,13 +204,14 @@ class Procedure:
 PROCEDURES = {
     "settle": Procedure("a cell, its subckt and a state", "the settled tail of settle.sp: power, I(VDD), "
                         "input currents, outputs, every node voltage", settle_state),
-    "pincap": Procedure("a cell, its subckt, an input pin and a side state", "rise and fall capacitance "
-                        "from pincap.sp, with the ramp", pin_capacitance),
-    "bank": Procedure("a cell, its subckt, all its states and their settle results", "the .op of "
+    "pincap": Procedure("a cell, its subckt, an input pin, a side state and its settle result", "rise and "
+                        "fall capacitance from pincap.sp, with the ramp", pin_capacitance),
+    "bank": Procedure("a cell, its subckt, up to decks.BANK_STATES of its states and their settle results",
+                      "the .op of "
                       "bank_op.sp: each state's currents and, through the rewritten copy, its transistors",
                       bank),
-    "replay": Procedure("a cell, its subckt and a state", "the settled tail of replay.sp on the kit's "
-                        "subckt: power, I(VDD), I(VSS), input currents", replay),
+    "replay": Procedure("a cell, its subckt and a state (from a written `when`)", "the settled tail of "
+                        "settle.sp on the kit's subckt: power, I(VDD), I(VSS), input currents", replay),
 }
 
 
@@ -254,24 +255,31 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
     subs = {cf.name: kitmod.read_subckt(kit.stdcell_spice, cf.name) for cf in funcs}
     devices = kitmod.device_models(kit, corner.section)
     settle_jobs = [Job("settle", (cf, subs[cf.name], s, b)) for cf in funcs for s in cf.states()]
-    cap_jobs = [Job("pincap", (cf, subs[cf.name], p, s)) for cf in funcs for p in cf.inputs
-                for s in cf.side_states(p)]
-    runner.plan(len(settle_jobs) + len(cap_jobs) + len(funcs))
-    results = run_jobs(runner, corner, settle_jobs + cap_jobs)
+    sides = [(cf, p, s) for cf in funcs for p in cf.inputs for s in cf.side_states(p)]
+    runner.plan(len(settle_jobs) + len(sides) + len(funcs))
+    results = run_jobs(runner, corner, settle_jobs)
     settled = {(j.args[0].name, j.args[2].when): r for j, r in zip(settle_jobs, results)}
-    caps: dict[tuple[str, str], list[dict]] = {}
-    for j, r in zip(cap_jobs, results[len(settle_jobs):]):
-        caps.setdefault((j.args[0].name, j.args[2]), []).append(r)
 
-    bank_jobs = [Job("bank", (cf, subs[cf.name], cf.states(), [settled[(cf.name, s.when)] for s in cf.states()]),
-                     {"devices": devices}) for cf in funcs]
-    banks = run_jobs(runner, corner, bank_jobs)
+    # the banks and the pin-capacitance runs start from the settled states: one pool, banks first
+    chunks = [(cf, cf.states()[i:i + decks.BANK_STATES]) for cf in funcs
+              for i in range(0, len(cf.states()), decks.BANK_STATES)]
+    bank_jobs = [Job("bank", (cf, subs[cf.name], sts, [settled[(cf.name, s.when)] for s in sts]),
+                     {"devices": devices}) for cf, sts in chunks]
+    cap_jobs = [Job("pincap", (cf, subs[cf.name], p, s, settled[(cf.name, s.when)])) for cf, p, s in sides]
+    runner.plan(len(bank_jobs) - len(funcs))
+    results = run_jobs(runner, corner, bank_jobs + cap_jobs)
+    rows: dict[str, list] = {cf.name: [] for cf in funcs}
+    for (cf, _), bk in zip(chunks, results[:len(bank_jobs)]):
+        rows[cf.name] += [(bk["key"], row) for row in bk["rows"]]
+    caps: dict[tuple[str, str], list[dict]] = {}
+    for (cf, p, _), r in zip(sides, results[len(bank_jobs):]):
+        caps.setdefault((cf.name, p), []).append(r)
     out = {}
-    for cf, bk in zip(funcs, banks):
+    for cf in funcs:
         macro = kitmod.read_lef_macro(kit.lef, cf.name)
         sub = subs[cf.name]
         states = []
-        for s, row in zip(cf.states(), bk["rows"]):
+        for s, (bank_key, row) in zip(cf.states(), rows[cf.name]):
             st = settled[(cf.name, s.when)]
             states.append({"when": s.when, "code": s.hexcode,
                            "vector": dict(zip(cf.inputs, s.vector)), "stored": s.stored,
@@ -279,7 +287,7 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                            "i_vss_A": row["i_vss_A"], "pins_A": row["pins_A"],
                            "pin_volts_V": row["pin_volts_V"], "outputs_V": row["outputs_V"],
                            "transistors": row["transistors"], "dominant": row["dominant"],
-                           "bank_key": bk["key"],
+                           "bank_key": bank_key,
                            "settle": {k: v for k, v in st.items() if k != "nodes_V"}})
         pins = pin_figures(cf, states, {p: caps[(cf.name, p)] for p in cf.inputs}, corner.vdd)
         devs = {d.name: {**dict(zip(netlist.TERMINALS, d.nets)), "model": d.model,

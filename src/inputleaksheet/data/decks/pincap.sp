@@ -1,6 +1,7 @@
 * inputleaksheet pincap.sp: {cell} pin {pin}, side state {when}, at {corner}
-* The side state's initialising sequence, then a rising and a falling ramp of {ramp_ps} ps (0-100%)
-* on {pin}, each followed by {window_ns} ns of settling. Step at most {tmax_ps} ps.
+* The side state's input vector and .op, its outputs and inner nets set to their settled voltages;
+* {lead_ns} ns later a rising and a falling ramp of {ramp_ps} ps (0-100%) on {pin}, each followed by
+* {window_ns} ns of settling. Step at most {tmax_ps} ps.
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .temp {temp}
@@ -9,6 +10,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 {sources}
 X1 {nodes} {cell}
+{nodesets}
 .control
 pre_set strict_errorhandling
 set num_threads=1

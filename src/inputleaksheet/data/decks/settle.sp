@@ -1,5 +1,6 @@
 * inputleaksheet settle.sp: {cell} {when} at {corner}
-* The state's initialising sequence, then its final input vector held for {hold_ns} ns.
+* The state's initialising sequence, then its final input vector held for {hold_ns} ns, on the kit's
+* subckt as shipped. check replay runs the same deck for the state a written `when` names.
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .temp {temp}

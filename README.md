@@ -8,8 +8,10 @@ writes a Liberty view with `leakage_power` and `leakage_current` groups. Every n
 ngspice runs; the kit's shipped Liberty gives units, thresholds and nominal conditions, and its tables
 are read for comparison only.
 
-Built so far: sg13g2_dlhq_1 (6 states) and sg13g2_dfrbp_1 (12 states) at tt_1p20V_25C (mos_tt,
-1.20 V, 25 C). What is not built yet stands in signoff/pending, a row each.
+Built so far: six cells at tt_1p20V_25C (mos_tt, 1.20 V, 25 C), 132 states and 20 input pins:
+sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 (12 states each), sg13g2_sdfbbp_1 (the scan flop,
+80 states), sg13g2_dlhq_1 (6 states) and sg13g2_dllrq_1 (10 states). What is not built yet stands in
+signoff/pending, a row each.
 
 ## Set-up
 
@@ -19,7 +21,7 @@ models, OpenSTA (`sta`), Yosys, GNU make, and `signoff`, the project's sign-off 
 sets `PDK` itself).
 
 Two commands, from the project root. The first creates .venv and installs the project into it when it
-is missing, then runs the main job on the two cells (sim, states, lib, check):
+is missing, then runs the main job on the six cells (sim, states, pins, lib, check):
 
     make run
 
@@ -31,14 +33,16 @@ CI runs `.ci/run`: a fresh .venv, `make test`, then the pending list.
 
 ## Commands
 
-    inputleaksheet sim --kit ihp-sg13g2 --corner mos_tt --temp 25 --cells sg13g2_dlhq_1,sg13g2_dfrbp_1
-    inputleaksheet states sg13g2_dfrbp_1     # one row per input-and-stored state, with its dominant transistor
+    inputleaksheet sim --kit ihp-sg13g2 --corner mos_tt --temp 25 \
+        --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfbbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_dfrbpq_1
+    inputleaksheet states sg13g2_sdfbbp_1    # one row per input-and-stored state, with its dominant transistor
     inputleaksheet pins sg13g2_dlhq_1        # per input: I_tun, I_max and I_min with their states, C_tun, t_r, C, C + C_tun
     inputleaksheet lib --out build/lib       # one Liberty file per cell and corner
     make lib                                 # lib, then the merge: build/lib/inputleaksheet_tt_1p20V_25C.lib
     inputleaksheet check                     # op-vs-tran, pin-sum, gate-model, replay, kit-leakage,
                                              # kit-capacitance; exit 1 on a miss
     make report                              # copy the build's check report into reports/
+    yosys -s synth/map_regs.ys               # dfflibmap of tests/cases/regs.v on the merged library
 
 `pins` and `check` also print the PSP statement: for the NMOS and PMOS cards of the corner's model
 files, `type`, `swigate` and the gate-current parameters as the cards write them. A card without
@@ -47,9 +51,12 @@ files, `type`, `swigate` and the gate-current parameters as the cards write them
 `--corner` names a `.LIB` section of the kit's cornerMOSlv.lib. `--vdd` defaults to the process's core
 voltage (tt 1.20 V, ss 1.08 V, ff 1.32 V). `-j N` sets the number of ngspice workers (default: cores).
 `--build DIR` (before the command) names the build folder (default: build).
-`sim` prints one line per finished deck, such as `[7/38] sg13g2_dlhq_1 pin D side 0x00 pincap`; the
+`sim` prints one line per finished deck, such as `[7/399] sg13g2_dlhq_1 pin D side 0x00 pincap`; the
 count holds every deck planned from the first line, and a settle hold that doubles adds one deck and
-says so on its line.
+says so on its line. At the end it prints, per deck kind (settle, bank, pincap), the decks it ran and
+their CPU seconds (user and system, as the kernel counts them for each ngspice process); `check`
+prints the same for the replays it had to run. Decks served from the cache cost nothing and are not
+counted.
 
 The commands run from the project root: `sim` and `check` read the specification's bounds from
 spec/bounds.toml there. The deck templates and the cell functions are package data
@@ -73,16 +80,22 @@ in signoff/pending as `project:miss:<test>` with its measured figure.
 ## How it works
 
 1. src/inputleaksheet/data/cells/sg13g2.toml holds each cell's function (ff or latch group).
-   `cells.py` enumerates its states and builds an initialising sequence for each.
+   `cells.py` enumerates its states and builds an initialising sequence for each. The scan flop
+   sg13g2_sdfbbp_1 has the scan mux as next_state, `nextstate_type` on D, SCD and SCE, and
+   clear_preset_var1 H, clear_preset_var2 L: with RESET_B and SET_B both low its settle runs end at Q
+   high and Q_N low (tests/test_four_cells.py prints the 16 states). Its Liberty cell carries a
+   `test_cell` with `signal_type` on the scan pins and outputs.
 2. The settle deck (data/decks/settle.sp) runs each state's sequence and holds its final vector
    (gear integration, time-weighted tail means). The first hold is 320 us, at least the 5 us of
    spec/bounds.toml. A tail is settled when the power and every node of the cell that the deck saves
    meet the settling rule of spec/bounds.toml [settle]: the last two tenths agree within 1%, and the
    drift still to come, extrapolated, is under 1% too; a node's drift is measured against VDD. An
    unsettled hold is doubled, at most 4 times; a state still unsettled fails with its figures.
-   tests/test_settle_holds.py settles every state of both cells at tt, ss and ff.
-3. The bank deck (bank_op.sp) holds every state of a cell as its own instance, with `.nodeset` from
-   its settle run, and solves one `.op`. Every instance must keep the rails its settle run held:
+   tests/test_settle_holds.py settles every state of sg13g2_dlhq_1 and sg13g2_dfrbp_1 at tt, ss and
+   ff. The deck runs the kit's subckt as shipped and saves I(VDD), I(VSS) and every input current.
+3. The bank deck (bank_op.sp) holds up to 16 states of a cell, each as its own instance, with
+   `.nodeset` from its settle run, and solves one `.op` (sg13g2_sdfbbp_1 takes five decks: its 80
+   states in one deck took 70.8 s CPU, 16 took 3.66 s, 8 took 1.54 s). Every instance must keep the rails its settle run held:
    outputs and storage nodes within 10% of VDD. The instances are of the rewritten copy of the cell
    (`netlist.py`): the kit's subckt with zero-volt sources VG_, VD_, VB_ in series with each
    transistor's gate, drain and bulk, and nothing else changed (tests/test_netlist.py holds every
@@ -92,11 +105,15 @@ in signoff/pending as `project:miss:<test>` with its measured figure.
    the n-type sense).
 4. Per input, over the states (`measure.pin_gate`): I_tun, the mean of |I_pin(s)|; I_max and I_min
    with their states; C_tun = |I_max - I_min| / VDD * t_r, t_r the 0-100% time of the
-   pin-capacitance ramp (31 ps); C + C_tun. At tt C_tun is 0.403 to 1.18 zF against C of 1.47 to
-   4.02 fF (`inputleaksheet pins` on the build whose check report is reports/check_tt_1p20V_25C.md).
+   pin-capacitance ramp (31 ps); C + C_tun. At tt C_tun is 0.403 to 1.67 zF against C of 1.48 to
+   4.92 fF over the 20 input pins (`inputleaksheet pins` on the build whose check report is
+   reports/check_tt_1p20V_25C.md).
 5. The pin-capacitance deck (pincap.sp) ramps each input up and down (31 ps, 0-100%) in every side
-   state whose ramp switches no output. C is the charge over the ramp and 2 ns of settling, less the
-   baseline, divided by VDD.
+   state whose ramp switches no output (257 side states over the 20 pins). The run starts from the
+   side state's `.op`, its outputs and inner nets set by `.nodeset` to the end of its settle run, and
+   the first ramp comes 0.3 ns later. C is the charge over the ramp and 2 ns of settling, less the
+   baseline, divided by VDD. tests/test_second_sim.py holds the step (5 ps), the window (2 ns against
+   4 ns: under 1%) and the lead (0.3 ns against 1 ns: under 0.01%).
 6. The runner keys each deck by sha256 of its text, every file it reads and `ngspice -v`. It runs it
    in its own folder under build/runs, with ngspice's `strict_errorhandling` set before the deck is
    parsed and the log checked for errors. It publishes the raw file into build/cache and removes the
@@ -108,8 +125,15 @@ in signoff/pending as `project:miss:<test>` with its measured figure.
    `gate_leakage` per input (input_low_value or input_high_value, as the pin sits in that state), in
    the header's current unit, currents into the cell positive. `check` reads the written files back,
    scaled by their header's units, and compares them with the settle tails, with a replay of each
-   `when` on the kit's subckt as shipped (replay.sp, never the rewritten copy) and with the kit's
-   tables; it writes its report into the build folder it read (build/reports).
+   `when` on the kit's subckt as shipped (the settle deck of the state it names, never the rewritten
+   copy: after `sim` the cache holds it) and with the kit's tables; it writes its report into the
+   build folder it read (build/reports).
+8. synth/map_regs.ys maps tests/cases/regs.v with Yosys dfflibmap on the merged library: the
+   flip-flops with an asynchronous active-low reset become sg13g2_dfrbpq_1, the latch open on high
+   sg13g2_dlhq_1, the latch open on low with a reset sg13g2_dllrq_1 (tests/test_dfflibmap.py).
+   dfflibmap uses no cell for a flip-flop with asynchronous set and reset: it skips sg13g2_sdfbbp_1,
+   whose next_state is the scan mux ("Inference failed on expression '(SCE&SCD)|(!SCE&D)' in
+   next_state attribute of cell 'sg13g2_sdfbbp_1' because it does not contain ff output 'IQ'").
 
 Figures of the last check run: reports/check_tt_1p20V_25C.md (it names the run that made it).
 
