@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import json
+import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -14,7 +16,10 @@ REPO = TESTS.parent
 CASES = TESTS / "cases"
 CELLS_FILE = cellsmod.cells_file()
 BOUNDS_FILE = REPO / "spec" / "bounds.toml"
-TT_CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")     # the cells of the tt build of the test run
+# the cells of the tt build of the test run: the six of the handoff (the timed path maps its design
+# onto sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_dllrq_1)
+TT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
+            "sg13g2_dfrbpq_1")
 
 
 @pytest.fixture(scope="module")
@@ -34,15 +39,24 @@ def typ_lib(kit) -> Path:
 
 @pytest.fixture(scope="session")
 def tt_build(tmp_path_factory):
-    """sg13g2_dlhq_1 and sg13g2_dfrbp_1 characterised at mos_tt, 25 C, 1.20 V by the project's own flow
-    into a build folder of the test run, their records saved in the results store:
-    {build, runner, corner, records: {cell: record}}."""
+    """The six cells characterised at mos_tt, 25 C, 1.20 V by the project's own flow into a build folder
+    of the test run, their records saved in the results store: {build, runner, corner, records: {cell:
+    record}}. The raw files of `make run`'s cache (build/cache), when there are any, are hard-linked
+    into the test run's cache first: a deck whose key is there is read back and checked, not run."""
     from inputleaksheet import decks, run, sim, store
     from inputleaksheet.check import load_bounds, settle_bounds
     kit = kitmod.open_kit("ihp-sg13g2")
     funcs = cellsmod.load_cells(None, kit)
     bounds = settle_bounds(load_bounds(BOUNDS_FILE))
     build = tmp_path_factory.mktemp("build_tt")
+    made = REPO / "build" / "cache"
+    if made.is_dir():
+        (build / "cache").mkdir()
+        for f in made.glob("*.raw"):
+            try:
+                os.link(f, build / "cache" / f.name)
+            except OSError:                  # another file system
+                shutil.copy2(f, build / "cache" / f.name)
     runner = run.Runner(kit, build, "mos_tt", jobs=run.cores(), quiet=True)
     corner = decks.Corner(kit, "mos_tt", "tt", 1.2, 25.0)
     records = sim.characterise(runner, corner, [funcs[c] for c in TT_CELLS], bounds)

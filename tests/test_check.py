@@ -1021,7 +1021,7 @@ def test_run_checks_only_one(tmp_path, kit, records, bounds, funcs, header):
 
 def test_run_checks_unknown_check_fails(tmp_path, kit, bounds):
     with pytest.raises(CheckError, match="unknown checks"):
-        check.run_checks(kit, tmp_path, tmp_path, CORNER, bounds, only=["timed-path"])
+        check.run_checks(kit, tmp_path, tmp_path, CORNER, bounds, only=["timed-paths"])
 
 
 def test_run_checks_without_results_fails(tmp_path, kit, bounds):

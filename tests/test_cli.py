@@ -6,7 +6,7 @@ hand-made ones of tests/cases (cli_results_*.json: results_*.json with what sim 
 its bank deck key, input currents, I(VSS), vector and dominant transistor, and each input's gate
 record; no transistors, no devices); each broken input is its own file tests/cases/cli_*. A whole
 `check` needs the transistors of each state and settled replays that agree with the written values:
-it runs on the tt build of the test run of both cells (conftest.tt_build), copied.
+it runs on the tt build of the test run of the six cells (conftest.tt_build), copied.
 """
 from __future__ import annotations
 
@@ -20,12 +20,15 @@ from pathlib import Path
 
 import pytest
 
+from conftest import TT_CELLS
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CORNER = "tt_1p20V_25C"
 CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
 STATES = {"sg13g2_dlhq_1": 6, "sg13g2_dfrbp_1": 12}
-CHECKS = ("op-vs-tran", "pin-sum", "gate-model", "replay", "kit-leakage", "kit-capacitance")
+CHECKS = ("op-vs-tran", "pin-sum", "gate-model", "replay", "kit-leakage", "kit-capacitance", "unseen-points",
+          "timed-path")
 
 
 def ils(build: Path, *args: str, cwd: Path = ROOT, env: dict | None = None, timeout: float = 300):
@@ -62,7 +65,7 @@ def real_build(src: Path, build: Path, parts=("results",)) -> Path:
 
 @pytest.fixture(scope="module")
 def checked(tt_build, tmp_path_factory) -> Path:
-    """The tt build of both cells of the test run after `lib` and a whole `check -j 2`, which passes; its
+    """The tt build of the six cells of the test run after `lib` and a whole `check -j 2`, which passes; its
     cache holds the replay decks too."""
     build = real_build(tt_build["build"], tmp_path_factory.mktemp("checked") / "build")
     assert ils(build, "lib").returncode == 0
@@ -128,31 +131,42 @@ def test_lib_writes_a_file_per_cell_with_the_currents_of_each_state(tmp_path):
 
 
 def test_lib_then_check_passes_and_reports(tmp_path, tt_build):
-    """A whole check on the two cells as the project's flow characterised them: their results copied,
-    the cache linked. The replay of each of the 18 `when` strings is the settle deck of its state, which
-    the cache holds: no deck runs, and check prints no CPU line."""
+    """A whole check on the six cells as the project's flow characterised them: their results copied,
+    the cache linked. The replay of each of the 132 `when` strings is the settle deck of its state, which
+    the cache holds; unseen-points and timed-path run their own decks (and only those, unless the cache
+    holds them), and check prints their CPU line when it ran any."""
     build = real_build(tt_build["build"], tmp_path / "build")
     out = ils(build, "lib")
     assert out.returncode == 0 and out.stderr == "", out.stderr
-    assert out.stdout.splitlines() == [f"wrote {build / 'lib' / CORNER / c}.lib" for c in sorted(CELLS)]
+    assert out.stdout.splitlines() == [f"wrote {build / 'lib' / CORNER / c}.lib" for c in sorted(TT_CELLS)]
     assert sorted(p.name for p in (build / "lib").iterdir()) == [CORNER]
     out = ils(build, "check", "-j", "2")
     assert out.returncode == 0, out.stdout + out.stderr
-    assert re.fullmatch(r"(\[([1-9]|1[0-8])/18\] sg13g2_(dlhq|dfrbp)_1 state 0x[0-9a-f]{2} settle \(cached\)\n){18}",
-                        out.stderr), out.stderr
-    assert " decks run, " not in out.stdout
+    progress = out.stderr.splitlines()
+    assert progress and all(re.fullmatch(r"\[\d+/\d+\] (sg13g2_\w+|timed path) .*", ln) for ln in progress), out.stderr
+    runs = [ln for ln in progress if not ln.endswith("(cached)")]
+    assert all(ln.endswith(" arc") or "] timed path " in ln for ln in runs), out.stderr
+    assert sum(ln.endswith(" settle (cached)") for ln in progress) >= 132
     lines = out.stdout.splitlines()
     assert lines[0] == f"wrote {build / 'reports' / f'check_{CORNER}.md'}"
     assert lines[1] == "PSP gate current, as read from the model files of mos_tt:"
-    table = lines[2:-len(CHECKS) - 1]                   # the PSP statement, after the report's line
+    results = [ln for ln in lines if ln.split(": ")[0] in {f"{c} {CORNER}" for c in CHECKS}]
+    assert [ln.split(": ")[:2] for ln in results] == [[f"{c} {CORNER}", "PASS"] for c in CHECKS]
+    table = lines[2:lines.index(results[0])]            # the PSP statement, after the report's line
     assert all(ln.startswith("  ") for ln in table) and any(ln.split()[0] == "swigate" for ln in table)
-    assert [ln.split(": ")[:2] for ln in lines[-len(CHECKS) - 1:-1]] == [[f"{c} {CORNER}", "PASS"] for c in CHECKS]
+    assert all(re.fullmatch(r"check mos_tt \w+: \d+ decks run, [\d.]+ s CPU", ln)
+               for ln in lines[lines.index(results[-1]) + 1:-1]), lines
     assert lines[-1] == "check: PASS"
     text = report(build)
-    assert re.search(rf"Made from {re.escape(str(build / 'results' / CORNER))} \(sg13g2_dfrbp_1, sg13g2_dlhq_1; "
-                     rf"bank decks [0-9a-f]{{12}}, [0-9a-f]{{12}}\) and the Liberty files in "
+    assert re.search(rf"Made from {re.escape(str(build / 'results' / CORNER))} \({', '.join(sorted(TT_CELLS))}; "
+                     rf"bank decks [0-9a-f]{{12}}(, [0-9a-f]{{12}}){{9}}\) and the Liberty files in "
                      rf"{re.escape(str(build / 'lib' / CORNER))}\.", text)
     assert all(f"| {c} | PASS |" in text for c in CHECKS) and "FAIL" not in text
+    unseen = json.loads((build / "reports" / f"unseen_{CORNER}.json").read_text())
+    assert len(unseen) == 22 and all(u["share"] <= 1 for u in unseen)
+    out = ils(build, "arcs", "sg13g2_dfrbp_1")
+    assert out.returncode == 0 and out.stderr == "", out.stderr
+    assert out.stdout.count("  unseen points: worst ") == 4, out.stdout
 
 
 # ---------------------------------------------------------------- pins
@@ -278,7 +292,7 @@ def test_check_on_records_without_transistors_cannot_run(tmp_path):
     neither, and the check that cannot run fails."""
     build = records(tmp_path / "build")
     assert ils(build, "lib").returncode == 0
-    reason = f"{CORNER} cannot run: {_rec(build, 'sg13g2_dfrbp_1')}: cell sg13g2_dfrbp_1: lacks devices"
+    reason = f"{CORNER} cannot run: {_rec(build, 'sg13g2_dfrbp_1')}: cell sg13g2_dfrbp_1: lacks devices, tables"
     fails(ils(build, "check"), f"check: FAIL: {reason}")
     text = report(build)
     assert f"| all | FAIL | {reason} |" in text and "PASS" not in text
@@ -455,8 +469,8 @@ def test_check_only_that_misses_replaces_a_passing_report(tmp_path, checked):
     assert "| op-vs-tran | PASS |" in report(build)
     shutil.copy(CASES / "cli_op_miss_sg13g2_dlhq_1.json", _rec(build, "sg13g2_dlhq_1"))
     out = ils(build, "check", "--only", "op-vs-tran")
-    fails(out, f"check: FAIL: op-vs-tran {CORNER} (18 states, bound 5% or 1 pA (1 pA x VDD on power))")
-    assert out.stdout.splitlines()[-1] == (f"op-vs-tran {CORNER}: FAIL: 18 states, bound 5% or 1 pA "
+    fails(out, f"check: FAIL: op-vs-tran {CORNER} (132 states, bound 5% or 1 pA (1 pA x VDD on power))")
+    assert out.stdout.splitlines()[-1] == (f"op-vs-tran {CORNER}: FAIL: 132 states, bound 5% or 1 pA "
                                            f"(1 pA x VDD on power)")
     text = report(build)
     assert "Written by `inputleaksheet check --only op-vs-tran`" in text
@@ -472,12 +486,13 @@ def test_check_only_that_passes_leaves_the_whole_runs_report(tmp_path, checked):
     assert report(build) == whole
 
 
-@pytest.mark.parametrize("only", ["timed-path", "", "op-vs-tran,"])
+@pytest.mark.parametrize("only", ["timed-paths", "", "op-vs-tran,"])
 def test_check_only_of_an_unknown_check_fails_and_leaves_the_report(tmp_path, checked, only):
     build = real_build(checked, tmp_path / "build", ("results", "lib", "reports"))
     whole = report(build)
     fails(ils(build, "check", "--only", only), f"check: FAIL: --only {only!r}: checks are op-vs-tran, pin-sum, "
-                                               f"gate-model, replay, kit-leakage, kit-capacitance")
+                                               f"gate-model, replay, kit-leakage, kit-capacitance, unseen-points, "
+                                               f"timed-path")
     assert report(build) == whole
 
 
@@ -581,3 +596,9 @@ def test_ctrl_c_during_sim_ends_its_ngspice_processes_and_exits_130(tmp_path):
     assert len(list((build / "runs").glob("*/pid"))) == 2      # no deck started after the interrupt
     assert list((build / "cache").iterdir()) == []              # the cache holds no entry
     assert not (build / "results").exists()
+
+
+def test_arcs_of_a_record_without_tables_fails(tmp_path):
+    build = records(tmp_path / "build")
+    fails(ils(build, "arcs", "sg13g2_dlhq_1"),
+          f"arcs: FAIL: {_rec(build, 'sg13g2_dlhq_1')}: cell sg13g2_dlhq_1: lacks tables")

@@ -1,6 +1,6 @@
 """netlist.py: the rewritten copy with zero-volt sources, and what the bank .op measures through it.
 
-The ngspice tests use the tt build of the test run of both cells (conftest.tt_build): its settle runs
+The ngspice tests use sg13g2_dlhq_1 and sg13g2_dfrbp_1 of the tt build of the test run (conftest.tt_build): its settle runs
 and its bank decks through the copy come from the cache; the bank decks through the kit's subckt run.
 """
 from __future__ import annotations

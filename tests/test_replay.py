@@ -31,7 +31,7 @@ def bounds():
 def lib_dir(tt_build, funcs, tmp_path, typ_lib):
     rec = tt_build["records"]["sg13g2_dlhq_1"]
     header = libmod.header_from_shipped(typ_lib, rec["vdd_V"], rec["temp_C"])
-    libmod.write_cell(tmp_path / "lib", rec, funcs[CELL], header)
+    libmod.write_cell(tmp_path / "lib", rec, funcs[CELL], header, libmod.templates_of([rec], libmod.scales(header)))
     return tmp_path / "lib"
 
 

@@ -42,7 +42,7 @@ def test_a_record_with_every_field_loads_with_every_need(tmp_path, case):
 
 def test_the_optional_fields_are_the_ones_sim_writes():
     assert store.STATE_OPTIONAL == ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
-    assert store.RECORD_OPTIONAL == ("devices",)
+    assert store.RECORD_OPTIONAL == ("devices", "tables")
     assert store.PIN_OPTIONAL == ("gate",)
     assert store.TRANSISTOR_NUMBERS == ("ig_A", "id_A", "ib_A", "is_A", "p_W", "igs_A", "igd_A", "igb_A", "psp_ig_A")
     assert store.GATE_NUMBERS == ("i_tun_A", "i_max_A", "i_min_A", "c_tun_F", "t_r_s", "c_F", "c_plus_ctun_F")

@@ -181,6 +181,36 @@ class State:
         return f"0x{self.code:02x}"
 
 
+EDGES = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc as Liberty writes it: output pin, related pin, timing_type, timing_sense."""
+    pin: str
+    related_pin: str
+    timing_type: str        # rising_edge, falling_edge, combinational
+    timing_sense: str       # non_unate, positive_unate, negative_unate
+
+    def related_edge(self, out_edge: str) -> str:
+        """The related pin's edge that moves the output in `out_edge` ("rise" or "fall")."""
+        if out_edge not in EDGES:
+            raise CellError(f"output edge {out_edge!r} is not rise or fall")
+        if self.timing_type == "rising_edge":
+            return "rise"
+        if self.timing_type == "falling_edge":
+            return "fall"
+        if self.timing_sense == "positive_unate":
+            return out_edge
+        if self.timing_sense == "negative_unate":
+            return "fall" if out_edge == "rise" else "rise"
+        raise CellError(f"arc {self.related_pin} to {self.pin}: {self.timing_type} {self.timing_sense} "
+                        f"has no one related edge")
+
+    def name(self, out_edge: str) -> str:
+        return f"{self.related_pin} {self.related_edge(out_edge)} to {self.pin} {out_edge}"
+
+
 class CellFunction:
     def __init__(self, name: str, spec: dict, ports: list[str]):
         self.name = name
@@ -369,6 +399,57 @@ class CellFunction:
             if not (self.clear and self.clear(vals)) and not (self.preset and self.preset(vals)):
                 return dict(zip(names, bits))
         raise CellError(f"{self.name}: clear and preset cannot both be inactive")
+
+    # -- timing arcs
+    def _active_edge(self, expr: Expr, pin: str) -> str:
+        """The edge of `pin` that makes `expr` (a clock or enable of one pin) go from 0 to 1."""
+        if expr.variables() != [pin]:
+            raise CellError(f"{self.name}: {expr.text} is not a function of {pin} alone; arcs need one pin")
+        lo, hi = expr({pin: 0}), expr({pin: 1})
+        if lo == hi:
+            raise CellError(f"{self.name}: {expr.text} does not depend on {pin}")
+        return "rise" if hi else "fall"
+
+    def arcs(self) -> list[Arc]:
+        """The arcs the project writes: a flip-flop's clock to each output (rising_edge or falling_edge,
+        non_unate); a latch's enable to each output, and its data to each output while transparent
+        (combinational; positive_unate to IQ, negative_unate to IQN). Clear and preset arcs are not
+        among them (signoff/pending)."""
+        out = []
+        clk = self.clock_pins[0]
+        edge = self._active_edge(self.clock, clk)
+        kind = "rising_edge" if edge == "rise" else "falling_edge"
+        for o in self.outputs:
+            out.append(Arc(o, clk, kind, "non_unate"))
+        if self.kind == "latch":
+            if self.data.variables() != [self.data.text.strip()]:
+                raise CellError(f"{self.name}: data_in {self.data.text} is not one pin; arcs need one")
+            [d] = self.data.variables()
+            for o in self.outputs:
+                sense = "positive_unate" if self.output_function[o] == "IQ" else "negative_unate"
+                out.append(Arc(o, d, "combinational", sense))
+        return out
+
+    def arc_side_states(self, arc: Arc, out_edge: str) -> list[State]:
+        """The states from which the related pin's edge moves the arc's output in `out_edge` ("rise"
+        or "fall"): the related pin before its edge, the output at the other rail, and the function
+        taking it to `out_edge`'s rail."""
+        i = self.inputs.index(arc.related_pin)
+        before = 0 if arc.related_edge(out_edge) == "rise" else 1
+        want_before, want_after = (0, 1) if out_edge == "rise" else (1, 0)
+        out = []
+        for s in self.states():
+            if s.vector[i] != before:
+                continue
+            new = tuple(1 - b if k == i else b for k, b in enumerate(s.vector))
+            q1 = self.next_stored(s.vector, new, s.stored)
+            if q1 is None:
+                continue
+            o0 = self.output_levels(s.stored, s.vector)[arc.pin]
+            o1 = self.output_levels(q1, new)[arc.pin]
+            if (o0, o1) == (want_before, want_after):
+                out.append(s)
+        return out
 
     # -- pin-capacitance side states
     def side_states(self, pin: str) -> list[State]:

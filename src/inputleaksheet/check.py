@@ -12,8 +12,14 @@ replay          each written leakage_power, pg_current and gate_leakage, read ba
 kit-leakage     written leakage_power, read back from the Liberty file and scaled by its header's
                 units, vs the shipped tables: median over matched states
 kit-capacitance written pin capacitance, read back likewise, vs the shipped tables: median over pins
+unseen-points   each written NLDM table, read back, at points it never saw (nldm.unseen_points) as
+                OpenSTA interpolates it (nldm.interpolate) vs arc.sp run there in the slowest side state
+                of the table at that point; an accuracy gate
+timed-path      tests/cases/regs.v mapped by Yosys dfflibmap onto the corner's written cells (merged),
+                timed by OpenSTA from clk through a flip-flop's CLK to Q and an open latch's D to Q,
+                vs ngspice on the same netlist of the kit's subckts (path.py); an accuracy gate
 
-Bounds come from spec/bounds.toml. Kit states are matched by logical equivalence of `when` strings.
+Bounds come from spec/bounds.toml; unseen-points takes signoff's arc limits (UNSEEN_REL, UNSEEN_ABS_S). Kit states are matched by logical equivalence of `when` strings.
 """
 from __future__ import annotations
 
@@ -32,9 +38,15 @@ from . import measure
 from . import sim
 from . import store
 
-CHECKS = ("op-vs-tran", "pin-sum", "gate-model", "replay", "kit-leakage", "kit-capacitance")
+CHECKS = ("op-vs-tran", "pin-sum", "gate-model", "replay", "kit-leakage", "kit-capacitance", "unseen-points",
+          "timed-path")
+# unseen-points: signoff's limits arc_error_pct 5 and arc_error_ps 2 (`signoff help limits`), the bound of a
+# Liberty delay or slew against ngspice, at and between grid points
+UNSEEN_REL = 0.05
+UNSEEN_ABS_S = 2e-12
 # What each check reads of a record besides the store's required fields (store.load's `need`).
-NEEDS = {"pin-sum": ("devices", "pins_A", "transistors"), "gate-model": ("devices", "transistors")}
+NEEDS = {"pin-sum": ("devices", "pins_A", "transistors"), "gate-model": ("devices", "transistors"),
+         "unseen-points": ("tables",)}
 
 
 class CheckError(Exception):
@@ -47,6 +59,7 @@ class Result:
     passed: bool
     summary: str
     lines: list[str] = field(default_factory=list)
+    data: list = field(default_factory=list)       # figures a command reads back (unseen-points: per table)
 
 
 def load_bounds(path: Path) -> dict:
@@ -481,6 +494,142 @@ def _histogram_png(path: Path, errs: list[float], bound: float, title: str) -> N
     plt.close(fig)
 
 
+# ---------------------------------------------------------------- unseen points
+
+@dataclass
+class UnseenPlan:
+    """One written table pair (delay and transition of one output edge) and its unseen points."""
+    rec: dict
+    cf: cellsmod.CellFunction
+    table: dict                      # the record's table (side states, edges)
+    delay: "nldm.Table"              # as written, read back (s, F)
+    transition: "nldm.Table"
+    points: list[tuple[str, float, float]]
+
+    @property
+    def name(self) -> str:
+        t = self.table
+        return f"{self.cf.name} {t['related_pin']} {t['related_edge']} to {t['pin']} {t['out_edge']}"
+
+
+def unseen_plans(records: list[dict], lib_dir: Path, kit: kitmod.Kit) -> list[UnseenPlan]:
+    """Each record's tables, read back from its written file; a table of the record that is not
+    written, or a cell without tables, is an error."""
+    from . import nldm
+    funcs = cellsmod.load_cells(None, kit)
+    plans = []
+    for rec in records:
+        if not rec.get("tables"):
+            raise CheckError(f"unseen-points: {rec['cell']}: no timing tables in the results (run `inputleaksheet sim`)")
+        cf = funcs[rec["cell"]]
+        cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
+        written = libmod.timing_tables(cell, sc, path)
+        for t in rec["tables"]:
+            got = []
+            for kind in (f"cell_{t['out_edge']}", f"{t['out_edge']}_transition"):
+                k = (t["pin"], t["related_pin"], t["timing_type"], kind)
+                if k not in written:
+                    raise CheckError(f"unseen-points: {path}: {rec['cell']} pin {t['pin']} related_pin "
+                                     f"{t['related_pin']} {t['timing_type']}: no {kind}")
+                got.append(written[k])
+            plans.append(UnseenPlan(rec, cf, t, got[0], got[1], nldm.unseen_points(got[0].index_1, got[0].index_2)))
+    return plans
+
+
+def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for) -> Result:
+    """Each written table at its unseen points vs arc.sp run there in each side state of the table,
+    the slowest taken (its delay and transition): worst error at most UNSEEN_REL or UNSEEN_ABS_S."""
+    sb = settle_bounds(b)
+    plans = unseen_plans(records, lib_dir, kit)
+    settle_jobs, arc_keys = {}, []
+    corners = {}
+    for pl in plans:
+        rec = pl.rec
+        corner = corners.setdefault(rec["cell"], decks.Corner(kit, rec["section"], rec["process"], rec["vdd_V"],
+                                                              rec["temp_C"]))
+        sub = kitmod.read_subckt(kit.stdcell_spice, pl.cf.name)
+        for w in pl.table["side_states"]:
+            st = _state_of(pl.cf, w, f"unseen-points: {pl.name}")
+            settle_jobs.setdefault((pl.cf.name, st.when), (corner, sim.Job("settle", (pl.cf, sub, st, sb))))
+    settled = {}
+    for section in dict.fromkeys(c.section for c, _ in settle_jobs.values()):
+        keys = [k for k, (c, _) in settle_jobs.items() if c.section == section]
+        runner = runner_for(section)
+        runner.plan(len(keys))
+        corner = settle_jobs[keys[0]][0]
+        for k, r in zip(keys, sim.run_jobs(runner, corner, [settle_jobs[k][1] for k in keys])):
+            settled[k] = r
+    jobs = []
+    for n, pl in enumerate(plans):
+        corner = corners[pl.rec["cell"]]
+        th = sim.thresholds_of(corner)
+        sub = kitmod.read_subckt(kit.stdcell_spice, pl.cf.name)
+        a = cellsmod.Arc(pl.table["pin"], pl.table["related_pin"], pl.table["timing_type"], pl.table["timing_sense"])
+        slews = {}
+        for name, x1, x2 in pl.points:
+            slews.setdefault(x1, []).append(x2)
+        for w in pl.table["side_states"]:
+            st = pl.cf.state_by_when(w)
+            for x1, loads in slews.items():
+                arc_keys.append((n, w, x1))
+                jobs.append((corner, sim.Job("arc", (pl.cf, sub, a, pl.table["out_edge"], st,
+                                                     settled[(pl.cf.name, w)], x1, sorted(loads), th))))
+    runs = {}
+    for section in dict.fromkeys(c.section for c, _ in jobs):
+        part = [i for i, (c, _) in enumerate(jobs) if c.section == section]
+        runner = runner_for(section)
+        runner.plan(len(part))
+        for i, r in zip(part, sim.run_jobs(runner, jobs[part[0]][0], [jobs[i][1] for i in part])):
+            runs[arc_keys[i]] = r
+    return unseen_compare(plans, runs)
+
+
+def unseen_compare(plans: list[UnseenPlan], runs: dict[tuple, dict]) -> Result:
+    """The written tables at their unseen points vs the runs, keyed (plan index, side state, slew): each
+    run holds loads_F and points (delay_s, transition_s). At each point the slowest side state counts."""
+    from . import nldm
+    rows, pairs, worst_tables = [], [], []
+    for n, pl in enumerate(plans):
+        mine = []
+        for name, x1, x2 in pl.points:
+            cands = []
+            for w in pl.table["side_states"]:
+                r = runs.get((n, w, x1))
+                if r is None or x2 not in r["loads_F"]:
+                    raise CheckError(f"unseen-points: {pl.name}: no run of side state {w} at "
+                                     f"{x1 * 1e9:.4g} ns, {x2 * 1e12:.4g} pF")
+                cands.append((w, r["points"][r["loads_F"].index(x2)]))
+            w, pt = max(cands, key=lambda c: c[1]["delay_s"])
+            label = f"{pl.name}, {name} ({x1 * 1e9:.4g} ns, {x2 * 1e12:.4g} pF)"
+            d_int, t_int = nldm.interpolate(pl.delay, x1, x2), nldm.interpolate(pl.transition, x1, x2)
+            for what, sim_v, int_v in (("delay", pt["delay_s"], d_int), ("transition", pt["transition_s"], t_int)):
+                mine.append((f"{label} {what}", sim_v, int_v, w))
+        (wn, ws), shares = nldm.worst_error([(m[0], m[1], m[2]) for m in mine], UNSEEN_REL, UNSEEN_ABS_S)
+        pairs += [(m, sh) for m, (_, sh) in zip(mine, shares)]
+        k = [m[0] for m in mine].index(wn)
+        wm = mine[k]
+        worst_tables.append({"table": pl.name, "side_states": sorted({m[3] for m in mine}), "worst": wn,
+                             "share": ws, "simulated_s": wm[1], "interpolated_s": wm[2]})
+        rows.append(f"| {pl.name} | {', '.join(f'`{x}`' for x in sorted({m[3] for m in mine}))} | "
+                    f"{wn.split(', ', 1)[1]} | {wm[1] * 1e12:.2f} | {wm[2] * 1e12:.2f} | "
+                    f"{(wm[2] - wm[1]) / wm[1] * 100:+.2f}% | {ws:.2f} | {'pass' if ws <= 1 else 'MISS'} |")
+    if not pairs:
+        raise CheckError("unseen-points: no table to check")
+    (m, share) = max(pairs, key=lambda p: p[1])
+    misses = [(mm, sh) for mm, sh in pairs if sh > 1]
+    ok = not misses
+    head = ["| table | slowest side state at the points | worst point | ngspice (ps) | table (ps) | error | "
+            "share of the bound | |", "|---|---|---|---|---|---|---|---|"]
+    lines = head + rows
+    if misses:
+        lines += ["", f"Misses ({len(misses)}):"] + [
+            f"- {mm[0]}: ngspice {mm[1] * 1e12:.3f} ps, table {mm[2] * 1e12:.3f} ps ({sh:.2f} of the bound)"
+            for mm, sh in misses]
+    summary = (f"{len(pairs)} figures at {len(pairs) // 2} unseen points of {len(plans)} tables, bound "
+               f"{UNSEEN_REL * 100:g}% or {UNSEEN_ABS_S * 1e12:g} ps; worst {share:.2f} of the bound ({m[0]})")
+    return Result("unseen-points", ok, summary, lines, worst_tables)
+
+
 # ---------------------------------------------------------------- the report
 
 def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds: dict, only=None,
@@ -520,7 +669,47 @@ def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds:
             out.append(kit_leakage(records, bounds, lib_dir, shipped, png))
         elif n == "kit-capacitance":
             out.append(kit_capacitance(records, bounds, lib_dir, shipped))
+        elif n == "unseen-points":
+            if runner_for is None:
+                raise CheckError("unseen-points cannot run: no ngspice runner was given")
+            out.append(unseen_points(records, bounds, lib_dir, kit, runner_for))
+        elif n == "timed-path":
+            if runner_for is None:
+                raise CheckError("timed-path cannot run: no ngspice runner was given")
+            out.append(timed_path(records, bounds, lib_dir, kit, runner_for, png_dir))
     return out
+
+
+def timed_path(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for,
+               out_dir: Path | None) -> Result:
+    """The corner's per-cell files merged (as `make lib` merges them) into the work folder
+    (out_dir/timed_path_<corner>, or a temporary one), then path.timed_path on it; bound: spec/bounds.toml
+    [timed_path] rel."""
+    import tempfile
+    from . import path as pathmod
+    try:
+        rel = float(b["timed_path"]["rel"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise CheckError(f"bounds file: [timed_path] lacks or garbles {e}") from e
+    r0 = records[0]
+    corner = decks.Corner(kit, r0["section"], r0["process"], r0["vdd_V"], r0["temp_C"])
+    files = sorted((Path(lib_dir) / r0["corner"]).glob("*.lib"))
+    with tempfile.TemporaryDirectory(prefix="timed_path.") as tmp:
+        work = Path(out_dir) / f"timed_path_{r0['corner']}" if out_dir is not None else Path(tmp)
+        if work.exists():
+            import shutil
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+        lib = libmod.merge(files, work / f"{libmod.library_name(r0['corner'])}.lib")
+        try:
+            res = pathmod.timed_path(lib, work, runner_for(corner.section), corner, pathmod.CLK_SLEW_S,
+                                     pathmod.LOADS_F, rel)
+        except pathmod.PathError as e:
+            raise CheckError(f"timed-path: {e}") from None
+    summary = (f"arrival at {pathmod.END}: OpenSTA {res.sta_s * 1e12:.2f} ps, ngspice {res.spice_s * 1e12:.2f} ps, "
+               f"error {res.error * 100:+.2f}%, bound {rel * 100:g}%")
+    return Result("timed-path", res.passed, summary, res.lines[2:] if res.lines[:1] and res.lines[0].startswith("## ")
+                  else res.lines)
 
 
 def _report_head(corner: str, records_note: str, command: str) -> list[str]:

@@ -7,6 +7,7 @@ exit 141. Usage errors of the argument parser exit 2.
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -149,6 +150,39 @@ def cmd_pins(a) -> int:
     return 0
 
 
+def cmd_arcs(a) -> int:
+    corner = _corner_of(a.build, a.corner)
+    rec = store.load(a.build, corner, a.cell, need=("tables",))
+    if not rec["tables"]:
+        raise store.StoreError(f"{store.path(a.build, corner, a.cell)}: no timing tables")
+    unseen = Path(a.build) / "reports" / f"unseen_{corner}.json"
+    worst = {}
+    if unseen.exists():
+        try:
+            worst = {t["table"]: t for t in json.loads(unseen.read_text())}
+        except (json.JSONDecodeError, TypeError, KeyError) as e:
+            raise store.StoreError(f"{unseen} is garbled: {e}") from None
+    print(f"{a.cell} at {corner}: {len(rec['tables'])} tables (delay 50% to 50%, transition 20% to 80% by the "
+          f"header's thresholds); other outputs unloaded")
+    for t in rec["tables"]:
+        name = f"{a.cell} {t['related_pin']} {t['related_edge']} to {t['pin']} {t['out_edge']}"
+        s1, s2 = t["index_1_s"], t["index_2_F"]
+        d = t["delay_s"]
+        print(f"{t['related_pin']} {t['related_edge']} to {t['pin']} {t['out_edge']} ({t['timing_type']}, "
+              f"{t['timing_sense']}), {t['template']} {len(s1)}x{len(s2)}: slew {s1[0] * 1e9:g} to "
+              f"{s1[-1] * 1e9:g} ns, load {s2[0] * 1e12:g} to {s2[-1] * 1e12:g} pF; delay "
+              f"{d[0][0] * 1e12:.2f} to {d[-1][-1] * 1e12:.2f} ps")
+        won = sorted({w for row in t["winner"] for w in row})
+        print(f"  side states: {len(t['side_states'])}; swept: {', '.join(t['swept'])}; slowest at some point: "
+              f"{', '.join(won)}")
+        u = worst.get(name)
+        print("  unseen points: " + (f"worst {u['share']:.2f} of the bound ({u['worst'].split(', ', 1)[1]}: "
+                                     f"ngspice {u['simulated_s'] * 1e12:.2f} ps, table "
+                                     f"{u['interpolated_s'] * 1e12:.2f} ps)" if u else
+                                     f"not run (`inputleaksheet check` writes {unseen})"))
+    return 0
+
+
 def _print_table(rows: list[list[str]]) -> None:
     widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
     for r in rows:
@@ -181,9 +215,10 @@ def cmd_lib(a) -> int:
                                            f"one corner, one header")
         shipped = kitmod.shipped_liberty(kit, r0["process"], r0["vdd_V"], r0["temp_C"])
         header = libmod.header_from_shipped(shipped, r0["vdd_V"], r0["temp_C"])
-        plans.append((corner, [(rec, funcs[rec["cell"]]) for rec in recs], header))
-    for corner, jobs, header in plans:
-        for p in libmod.write_corner(out, corner, jobs, header):
+        templates = libmod.templates_of(recs, libmod.scales(header))
+        plans.append((corner, [(rec, funcs[rec["cell"]]) for rec in recs], header, templates))
+    for corner, jobs, header, templates in plans:
+        for p in libmod.write_corner(out, corner, jobs, header, templates):
             _progress.setdefault("wrote", []).append(p)
             print(f"wrote {p}")
     return 0
@@ -281,6 +316,10 @@ def cmd_check(a) -> int:
             _print_table(psp)
             for r in results:
                 print(f"{r.name} {corner}: {'PASS' if r.passed else 'FAIL'}: {r.summary}")
+                if r.name == "unseen-points":
+                    out = Path(a.build) / "reports" / f"unseen_{corner}.json"
+                    out.parent.mkdir(parents=True, exist_ok=True)
+                    out.write_text(json.dumps(r.data, indent=1) + "\n")
             missed += [f"{r.name} {corner} ({r.summary})" for r in results if not r.passed]
     except BaseException as e:
         why = "interrupted" if isinstance(e, KeyboardInterrupt) else _one_line(e)
@@ -379,6 +418,11 @@ def main(argv=None) -> int:
     s.add_argument("--kit", default="ihp-sg13g2")
     s.add_argument("--corner")
     s.set_defaults(fn=cmd_pins)
+
+    s = sub.add_parser("arcs", help="each timing table: its side states, grid, worst unseen-point error")
+    s.add_argument("cell")
+    s.add_argument("--corner")
+    s.set_defaults(fn=cmd_arcs)
 
     a = ap.parse_args(argv)
     _progress.clear()

@@ -261,3 +261,67 @@ def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: s
                 tstop=tstop, kind="pincap")
     return deck, {"t_rise": t_rise, "t_fall": t_fall, "tstop": tstop, "ramp": RAMP_S,
                   "window": PINCAP_WINDOW_S, "lead": PINCAP_LEAD_S, "baseline": PINCAP_BASELINE_S}
+
+
+# ---------------------------------------------------------------- timing arcs
+
+ARC_STEP = "reltol=1e-4 trtol=0.1 method=gear"   # the coarsest step control within 1% or 0.5 ps of a step
+                                                 # four times finer (tests/test_arc_step.py)
+ARC_TMAX_S = 100e-12         # a cap on the step; the truncation-error control sets it near the edges
+ARC_TSTEP_S = 1e-12
+ARC_FIRST_LOAD_POINTS = 1    # points added inside the first load interval of the kit's grid (design review,
+                             # finding 14: the worst interpolation error sits there)
+ARC_TIE_S = 0.5e-12          # side states whose delays at a probe point lie this close count as equally slow
+ARC_LEAD_S = 0.1e-9          # from the .op of the side state (t = 0) to the start of the input ramp
+ARC_WINDOW_S = 1e-9          # after the input ramp, besides ARC_WINDOW_S_PER_F times the largest load
+ARC_WINDOW_S_PER_F = 10e-9 / 1e-12     # 10 ns a pF
+
+
+def split_first_interval(loads: list[float], n: int | None = None) -> list[float]:
+    """The loads with n points (default ARC_FIRST_LOAD_POINTS) spaced evenly inside the first interval."""
+    n = ARC_FIRST_LOAD_POINTS if n is None else n
+    a, b = loads[0], loads[1]
+    return [a] + [float(fmt(a + (b - a) * k / (n + 1))) for k in range(1, n + 1)] + list(loads[1:])
+
+
+def arc(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, a: cellsmod.Arc, out_edge: str,
+        state: cellsmod.State, nodes: dict[str, float], slew_s: float, loads_F: list[float],
+        ramp_s: float) -> tuple[Deck, dict]:
+    """One input slew of an arc's output edge, from a side state's .op, one transient a load.
+
+    slew_s is the table's index_1 value (between the slew thresholds); ramp_s the rail-to-rail time of
+    the straight ramp that gives it (measure.Thresholds.ramp). The related pin moves from the level the
+    side state holds; every other input stays at its level.
+    """
+    need = set(settle_nodes(cf, sub))
+    lacks = sorted(need - set(nodes))
+    if lacks:
+        raise ValueError(f"{cf.name} {state.when}: no settled voltage for {', '.join(lacks)}")
+    if not loads_F or any(not c > 0 for c in loads_F):
+        raise ValueError(f"{cf.name} {a.name(out_edge)}: loads {loads_F} are not a list of capacitances above 0")
+    edge = a.related_edge(out_edge)
+    i = cf.inputs.index(a.related_pin)
+    before = 0 if edge == "rise" else 1
+    if state.vector[i] != before:
+        raise ValueError(f"{cf.name} {state.when}: {a.related_pin} is not at the level its {edge} starts from")
+    v0, v1 = fmt(before * corner.vdd), fmt((1 - before) * corner.vdd)
+    sources = []
+    for p, b in zip(cf.inputs, state.vector):
+        src = (f"pwl(0 {v0} {fmt(ARC_LEAD_S)} {v0} {fmt(ARC_LEAD_S + ramp_s)} {v1})" if p == a.related_pin
+               else fmt(b * corner.vdd))
+        sources.append(f"{source_name(p)} {node(p)} 0 {src}")
+    sets = nodeset_lines({n: nodes[n] for n in settle_nodes(cf, sub)}, lambda n: n)
+    tstop = float(fmt(ARC_LEAD_S + ramp_s + ARC_WINDOW_S + ARC_WINDOW_S_PER_F * max(loads_F)))
+    sv = [f"v({node(a.related_pin)})", f"v({node(a.pin)})"]
+    name = a.name(out_edge)
+    text = template("arc.sp").format(
+        **_common(corner, cf), arc=name, when=state.when, lead_ns=fmt(ARC_LEAD_S * 1e9), related=a.related_pin,
+        slew_ns=fmt(slew_s * 1e9), ramp_ns=fmt(ramp_s * 1e9), out=a.pin,
+        loads=", ".join(f"{fmt(c * 1e12)} pF" for c in loads_F), step=ARC_STEP, sources="\n".join(sources),
+        nodes=_ports(sub), out_node=node(a.pin), first_load=fmt(loads_F[0]), nodesets="\n".join(sets),
+        saves=" ".join(sv), load_list=" ".join(fmt(c) for c in loads_F), tstep=fmt(ARC_TSTEP_S),
+        tstop=fmt(tstop), tmax=fmt(ARC_TMAX_S))
+    deck = Deck(text, f"{cf.name} {name} side {state.hexcode} slew {fmt(slew_s * 1e9)} ns arc",
+                ["time"] + [raw_name(s) for s in sv], plots=len(loads_F), tstop=tstop, kind="arc")
+    return deck, {"t_start": ARC_LEAD_S, "ramp": ramp_s, "tstop": tstop, "in": raw_name(sv[0]),
+                  "out": raw_name(sv[1]), "edge": edge}

@@ -6,6 +6,7 @@ comparison only: no shipped table value goes into a written file).
 """
 from __future__ import annotations
 
+import functools
 import os
 import re
 from dataclasses import dataclass, field
@@ -667,3 +668,64 @@ def liberty_cells(path: Path, cells: list[str]):
     except Exception as e:
         raise KitError(f"{path}: does not parse: {e}") from e
     return {c: lib.get_group("cell", c) for c in cells}
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The index values of a shipped timing table (index values only: no table value is taken), in
+    the shipped file's time and capacitance units, and the template it names with its variables."""
+    template: str
+    variable_1: str
+    variable_2: str
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+
+
+def _floats(v, where: str) -> tuple[float, ...]:
+    text = ",".join(str(x) for x in v) if isinstance(v, (list, tuple)) else str(v)
+    try:
+        out = tuple(float(x) for x in text.replace('"', "").split(","))
+    except ValueError:
+        raise KitError(f"{where}: index {text!r} is not a list of numbers") from None
+    if len(out) < 2 or any(b <= a for a, b in zip(out, out[1:])):
+        raise KitError(f"{where}: index {text!r} does not rise strictly over two or more points")
+    return out
+
+
+@functools.lru_cache(maxsize=64)
+def _cell_and_header(path: Path, cell: str):
+    return liberty_cells(path, [cell])[cell], liberty_header(path)
+
+
+def shipped_grid(path: Path, cell: str, pin: str, related_pin: str, timing_type: str, table: str) -> Grid:
+    """The grid of one table (cell_rise, cell_fall, rise_transition, fall_transition) of the shipped
+    timing group of (pin, related_pin, timing_type): its own index_1/index_2 where it has them, else its
+    template's. None or two such groups with different grids is an error."""
+    g, head = _cell_and_header(Path(path), cell)
+    found = []
+    for p in g.get_groups("pin"):
+        if str(p.args[0]).strip('"') != pin:
+            continue
+        for t in p.get_groups("timing"):
+            rp = str(t["related_pin"]).strip('"') if t["related_pin"] is not None else None
+            tt = str(t["timing_type"]).strip('"') if t["timing_type"] is not None else "combinational"
+            if rp != related_pin or tt != timing_type:
+                continue
+            for tab in t.get_groups(table):
+                name = str(tab.args[0]).strip('"')
+                where = f"{path.name}: {cell} pin {pin} {table} related_pin {related_pin}"
+                tmpl = [x for x in head.get_groups("lu_table_template") if str(x.args[0]).strip('"') == name]
+                if len(tmpl) != 1:
+                    raise KitError(f"{where}: template {name} is defined {len(tmpl)} times")
+                i1 = tab["index_1"] if tab["index_1"] is not None else tmpl[0]["index_1"]
+                i2 = tab["index_2"] if tab["index_2"] is not None else tmpl[0]["index_2"]
+                if i1 is None or i2 is None:
+                    raise KitError(f"{where}: no index_1 or index_2")
+                found.append(Grid(name, str(tmpl[0]["variable_1"]), str(tmpl[0]["variable_2"]),
+                                  _floats(i1, where), _floats(i2, where)))
+    if not found:
+        raise KitError(f"{path.name}: {cell} has no {table} for pin {pin} related_pin {related_pin} {timing_type}")
+    if len(set(found)) != 1:
+        raise KitError(f"{path.name}: {cell} pin {pin} related_pin {related_pin} {timing_type}: "
+                       f"{len(set(found))} different grids of {table}")
+    return found[0]

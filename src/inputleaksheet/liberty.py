@@ -115,6 +115,30 @@ def header_from_shipped(shipped: Path, corner_vdd: float, corner_temp: float) ->
     return out
 
 
+def thresholds(header: list[Attribute]) -> "measure.Thresholds":
+    """The trip points of a header (input, output and slew thresholds in percent, and
+    slew_derate_from_library) as measure.Thresholds; a missing or garbled one is an error."""
+    from . import measure
+    h = Group("library", ["header"], list(header))
+    pct = {n: number(h, f"{n}", "header") / 100.0 for n in (
+        "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+        "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+        "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")}
+    for n, v in pct.items():
+        if not 0.0 < v < 1.0:
+            raise LibertyError(f"header: {n} {v * 100:g} is not between 0 and 100")
+    for e in ("rise", "fall"):
+        if pct[f"slew_lower_threshold_pct_{e}"] >= pct[f"slew_upper_threshold_pct_{e}"]:
+            raise LibertyError(f"header: slew_lower_threshold_pct_{e} is not below slew_upper_threshold_pct_{e}")
+    derate = number(h, "slew_derate_from_library", "header")
+    if not derate > 0:
+        raise LibertyError(f"header: slew_derate_from_library {derate:g} is not positive")
+    return measure.Thresholds(
+        pct["input_threshold_pct_rise"], pct["input_threshold_pct_fall"], pct["output_threshold_pct_rise"],
+        pct["output_threshold_pct_fall"], pct["slew_lower_threshold_pct_rise"], pct["slew_upper_threshold_pct_rise"],
+        pct["slew_lower_threshold_pct_fall"], pct["slew_upper_threshold_pct_fall"], derate)
+
+
 def library_name(corner: str) -> str:
     return f"inputleaksheet_{corner}"
 
@@ -258,14 +282,70 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
                Attribute("rise_capacitance_range", [_num(x / c_unit) for x in c["rise_capacitance_range"]]),
                Attribute("fall_capacitance_range", [_num(x / c_unit) for x in c["fall_capacitance_range"]])]
         groups.append(Group("pin", [p], pa))
+    tables = rec.get("tables", [])
     for p in cf.outputs:
-        groups.append(Group("pin", [p], [Attribute("direction", "output"),
-                                         Attribute("function", EscapedString(cf.output_function[p])),
-                                         Attribute("related_power_pin", "VDD"),
-                                         Attribute("related_ground_pin", "VSS")]))
+        pa = [Attribute("direction", "output"), Attribute("function", EscapedString(cf.output_function[p])),
+              Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
+        mine = [t for t in tables if t["pin"] == p]
+        if mine:
+            # the largest load every table of the pin was characterised at
+            pa.append(Attribute("max_capacitance", _num(min(t["index_2_F"][-1] for t in mine) / c_unit)))
+        groups.append(Group("pin", [p], pa, _timing_groups(mine, scale, rec["cell"])))
     if scan is not None:
         groups.append(scan)
     return Group("cell", [rec["cell"]], attrs, groups)
+
+
+def _values(rows, unit: float) -> list:
+    return [EscapedString(", ".join(f"{_num(x / unit):g}" for x in r)) for r in rows]
+
+
+def _timing_groups(tables: list[dict], scale: dict[str, float], cell: str) -> list[Group]:
+    """One timing group per related pin and timing_type of an output pin: cell_rise and rise_transition
+    from the table of the output's rising edge, cell_fall and fall_transition from its falling edge,
+    each with its own index_1 (input transition) and index_2 (load) in the header's units."""
+    t_unit, c_unit = scale["time"], scale["cap"]
+    by: dict[tuple, dict] = {}
+    for t in tables:
+        k = (t["related_pin"], t["timing_type"], t["timing_sense"])
+        if t["out_edge"] in by.setdefault(k, {}):
+            raise LibertyError(f"{cell}: two {t['out_edge']} tables of {t['related_pin']} to {t['pin']}")
+        by[k][t["out_edge"]] = t
+    out = []
+    for (rp, tt, ts), edges in by.items():
+        attrs = [Attribute("related_pin", EscapedString(rp)), Attribute("timing_sense", ts),
+                 Attribute("timing_type", tt)]
+        sub = []
+        for edge in ("rise", "fall"):
+            t = edges.get(edge)
+            if t is None:
+                continue
+            ix = [Attribute("index_1", [EscapedString(", ".join(f"{_num(x / t_unit):g}" for x in t["index_1_s"]))]),
+                  Attribute("index_2", [EscapedString(", ".join(f"{_num(x / c_unit):g}" for x in t["index_2_F"]))])]
+            for name, key in ((f"cell_{edge}", "delay_s"), (f"{edge}_transition", "transition_s")):
+                sub.append(Group(name, [t["template"]], ix + [Attribute("values", _values(t[key], t_unit))]))
+        out.append(Group("timing", [], attrs, sub))
+    return out
+
+
+def templates_of(records: list[dict], scale: dict[str, float]) -> list[Group]:
+    """One lu_table_template for each template name the records' tables use: its variables, and as its
+    index values those of the first table that names it (each table writes its own index_1 and index_2
+    too). Two tables of one name with grids of other sizes, or other variables, are an error."""
+    first: dict[str, dict] = {}
+    for rec in sorted(records, key=lambda r: r["cell"]):
+        for t in rec.get("tables", []):
+            f = first.setdefault(t["template"], t)
+            if ((len(f["index_1_s"]), len(f["index_2_F"]), f["variable_1"], f["variable_2"])
+                    != (len(t["index_1_s"]), len(t["index_2_F"]), t["variable_1"], t["variable_2"])):
+                raise LibertyError(f"{rec['cell']}: template {t['template']} names grids of two sizes or variables")
+    out = []
+    for name, t in sorted(first.items()):
+        out.append(Group("lu_table_template", [name], [
+            Attribute("variable_1", t["variable_1"]), Attribute("variable_2", t["variable_2"]),
+            Attribute("index_1", [EscapedString(", ".join(f"{_num(x / scale['time']):g}" for x in t["index_1_s"]))]),
+            Attribute("index_2", [EscapedString(", ".join(f"{_num(x / scale['cap']):g}" for x in t["index_2_F"]))])]))
+    return out
 
 
 def _clear_preset(cf: cellsmod.CellFunction) -> list[Attribute]:
@@ -307,11 +387,12 @@ def _test_cell(cf: cellsmod.CellFunction) -> Group | None:
     return Group("test_cell", [], [], pins + [Group("ff", ["IQ", "IQN"], seq)])
 
 
-def header_group(corner: str, vdd: float, temp: float, header: list[Attribute]) -> Group:
+def header_group(corner: str, vdd: float, temp: float, header: list[Attribute],
+                 templates: list[Group] = ()) -> Group:
     attrs = list(header)
     attrs.append(Attribute("default_operating_conditions", corner))
     groups = [Group("operating_conditions", [corner], [Attribute("process", 1), Attribute("temperature", temp),
-                                                       Attribute("voltage", vdd)])]
+                                                       Attribute("voltage", vdd)])] + list(templates)
     lib = Group("library", [library_name(corner)], attrs, groups)
     lib.attributes.insert(0, Attribute("comment", EscapedString(
         "Written by inputleaksheet from its own ngspice runs (build/results); see build/reports/")))
@@ -340,9 +421,13 @@ def render(lib: Group, vdd: float) -> str:
     return text[:i] + _voltage_maps(vdd) + text[i:] + "\n"
 
 
-def write_cell(out_dir: Path, rec: dict, cf: cellsmod.CellFunction, header: list[Attribute]) -> Path:
+def write_cell(out_dir: Path, rec: dict, cf: cellsmod.CellFunction, header: list[Attribute],
+               templates: list[Group] = ()) -> Path:
     corner = rec["corner"]
-    lib = header_group(corner, rec["vdd_V"], rec["temp_C"], header)
+    named = sorted({t["template"] for t in rec.get("tables", [])} - {_plain(g.args[0]) for g in templates})
+    if named:
+        raise LibertyError(f"{rec['cell']}: tables name {', '.join(named)}, which the header does not define")
+    lib = header_group(corner, rec["vdd_V"], rec["temp_C"], header, templates)
     lib.groups.append(cell_group(rec, cf, scales(header)))
     p = Path(out_dir) / corner / f"{rec['cell']}.lib"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -351,7 +436,7 @@ def write_cell(out_dir: Path, rec: dict, cf: cellsmod.CellFunction, header: list
 
 
 def write_corner(out_dir: Path, corner: str, jobs: list[tuple[dict, cellsmod.CellFunction]],
-                 header: list[Attribute]) -> list[Path]:
+                 header: list[Attribute], templates: list[Group] = ()) -> list[Path]:
     """All per-cell files of a corner, or none: each file is written into a folder beside
     <out_dir>/<corner>, then that folder replaces the old one. A failure leaves the old files as they
     were."""
@@ -362,7 +447,7 @@ def write_corner(out_dir: Path, corner: str, jobs: list[tuple[dict, cellsmod.Cel
     stage = Path(tempfile.mkdtemp(prefix=f".{corner}.new.", dir=out_dir))
     old = None
     try:
-        names = [write_cell(stage, rec, cf, header).name for rec, cf in jobs]
+        names = [write_cell(stage, rec, cf, header, templates).name for rec, cf in jobs]
         if final.exists():
             old = Path(tempfile.mkdtemp(prefix=f".{corner}.old.", dir=out_dir))
             os.replace(final, old / corner)
@@ -497,4 +582,42 @@ def leakage_currents_by_when(cell: Group, scale_current: float,
                 raise LibertyError(f"{at}: gate_leakage ({pin}) has neither input_low_value nor input_high_value")
             lc.gate[pin] = (names[0], number(sub, names[0], f"{at}: gate_leakage ({pin})") * scale_current)
         out[w] = lc
+    return out
+
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def timing_tables(cell: Group, scale: dict[str, float], source: Path | str = "") -> dict[tuple, "nldm.Table"]:
+    """The NLDM tables of a cell's timing groups, in seconds and farads:
+    (pin, related_pin, timing_type, table kind) -> nldm.Table. A table that is garbled, or two with one
+    key, is an error naming the file, cell, pin and table."""
+    from . import nldm
+    where = _where(cell, source)
+    out = {}
+    for p in cell.get_groups("pin"):
+        pin = str(_plain(p.args[0]))
+        for t in p.get_groups("timing"):
+            rp, tt = attribute(t, "related_pin"), attribute(t, "timing_type")
+            if rp is None:
+                raise LibertyError(f"{where}: pin {pin}: a timing group has no related_pin")
+            rp, tt = str(_plain(rp)), str(_plain(tt)) if tt is not None else "combinational"
+            for kind in TABLE_KINDS:
+                for g in t.get_groups(kind):
+                    at = f"{where}: pin {pin} related_pin {rp} {tt} {kind}"
+                    key = (pin, rp, tt, kind)
+                    if key in out:
+                        raise LibertyError(f"{at}: written twice")
+                    try:
+                        i1 = g.get_array("index_1")
+                        i2 = g.get_array("index_2")
+                        v = g.get_array("values")
+                    except Exception as e:  # liberty-parser raises several types on a garbled array
+                        raise LibertyError(f"{at}: cannot read index_1, index_2 and values: {e}") from None
+                    if i1.shape[0] != 1 or i2.shape[0] != 1:
+                        raise LibertyError(f"{at}: index_1 or index_2 is not one list")
+                    try:
+                        out[key] = nldm.Table.of(i1[0] * scale["time"], i2[0] * scale["cap"], v * scale["time"])
+                    except nldm.TableError as e:
+                        raise LibertyError(f"{at}: {e}") from None
     return out

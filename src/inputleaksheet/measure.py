@@ -317,3 +317,76 @@ def dominant(p: dict[str, float], total: float) -> tuple[str, float]:
         if best_p is None or pi > best_p:
             best, best_p = name, pi
     return best, best_p / total
+
+
+# ---------------------------------------------------------------- delay and transition
+
+@dataclass(frozen=True)
+class Thresholds:
+    """The library's trip points as fractions of VDD, and slew_derate_from_library (header_from_shipped
+    reads them; liberty.thresholds builds this)."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    derate: float
+
+    def ramp(self, slew: float, edge: str) -> float:
+        """The rail-to-rail time of a straight ramp whose time between the slew thresholds is
+        slew * derate (slew: a table's index value in seconds)."""
+        lo, hi = ((self.slew_lower_rise, self.slew_upper_rise) if edge == "rise"
+                  else (self.slew_lower_fall, self.slew_upper_fall))
+        return slew * self.derate / (hi - lo)
+
+
+def crossing(t, v, level: float, edge: str, after: float = -math.inf) -> float:
+    """The time of the last crossing of `level` in the direction of `edge` ("rise" or "fall") after
+    `after`, linearly interpolated between points; none is an error."""
+    t = np.asarray(t, dtype=float)
+    s = np.asarray(v, dtype=float) - level
+    if edge == "rise":
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    elif edge == "fall":
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"edge {edge!r} is not rise or fall")
+    idx = idx[t[idx + 1] > after]
+    if not len(idx):
+        raise MeasureError(f"no {edge} crossing of {level:.4g} V after {after:.4g} s")
+    i = int(idx[-1])
+    return float(t[i] + (t[i + 1] - t[i]) * (0.0 - s[i]) / (s[i + 1] - s[i]))
+
+
+@dataclass(frozen=True)
+class Edge:
+    delay: float          # s, input threshold to output threshold
+    transition: float     # s, between the slew thresholds, divided by the derate
+
+
+def arc_timing(t, v_in, v_out, vdd: float, th: Thresholds, in_edge: str, out_edge: str, t_start: float,
+               settle_frac: float = 0.02) -> Edge:
+    """Delay and transition of one output edge: the input's crossing of its threshold to the output's
+    last crossing of its own; the output's last crossings of the slew thresholds; crossings after
+    t_start, where the input's ramp starts (with a slow input the output can cross before the input's
+    own threshold). The output must start within 10% of the rail it leaves and end within settle_frac
+    of the rail it reaches."""
+    v_out = np.asarray(v_out, dtype=float)
+    start, end = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+    if abs(v_out[0] - start) > 0.1 * vdd:
+        raise MeasureError(f"the output starts at {v_out[0]:.4f} V, not within 10% of {start:g} V")
+    if abs(v_out[-1] - end) > settle_frac * vdd:
+        raise MeasureError(f"the output ends at {v_out[-1]:.4f} V, not within {settle_frac:.0%} of {end:g} V: "
+                           f"the window is too short")
+    t_in = crossing(t, v_in, (th.input_rise if in_edge == "rise" else th.input_fall) * vdd, in_edge, t_start)
+    t_out = crossing(t, v_out, (th.output_rise if out_edge == "rise" else th.output_fall) * vdd, out_edge, t_start)
+    if out_edge == "rise":
+        t_a = crossing(t, v_out, th.slew_lower_rise * vdd, "rise", t_start)
+        t_b = crossing(t, v_out, th.slew_upper_rise * vdd, "rise", t_start)
+    else:
+        t_a = crossing(t, v_out, th.slew_upper_fall * vdd, "fall", t_start)
+        t_b = crossing(t, v_out, th.slew_lower_fall * vdd, "fall", t_start)
+    return Edge(t_out - t_in, (t_b - t_a) / th.derate)

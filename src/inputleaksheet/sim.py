@@ -186,6 +186,27 @@ def pin_capacitance(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunct
             "ramp_s": info["ramp"], "window_s": info["window"], "tmax_s": tmax_s}
 
 
+def arc_points(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
+               a: cellsmod.Arc, out_edge: str, state: cellsmod.State, settled: dict, slew_s: float,
+               loads_F: list[float], th: measure.Thresholds) -> dict:
+    """Delay and transition of an arc's output edge at one input slew and each load, in a side state
+    (arc.sp from the state's .op; `settled` is its settle result)."""
+    ramp = th.ramp(slew_s, a.related_edge(out_edge))
+    deck, info = decks.arc(corner, cf, sub, a, out_edge, state, settled["nodes_V"], slew_s, loads_F, ramp)
+    key = runner.key(deck)
+    plots = runner.run(deck)
+    out = []
+    for c, plot in zip(loads_F, plots):
+        try:
+            e = measure.arc_timing(plot["time"], plot[info["in"]], plot[info["out"]], corner.vdd, th,
+                                   info["edge"], out_edge, info["t_start"])
+        except measure.MeasureError as err:
+            raise StateError(f"{cf.name} {a.name(out_edge)} side state {state.when}, slew {slew_s * 1e9:g} ns, "
+                             f"load {c * 1e12:g} pF: {err} (deck {key[:12]})") from None
+        out.append({"delay_s": e.delay, "transition_s": e.transition})
+    return {"key": key, "when": state.when, "slew_s": slew_s, "loads_F": list(loads_F), "points": out}
+
+
 def replay(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
            state: cellsmod.State, b: Bounds) -> dict:
     """A settled replay of a state on the kit's subckt as shipped: the settle deck of the state (so a
@@ -210,6 +231,8 @@ PROCEDURES = {
                       "the .op of "
                       "bank_op.sp: each state's currents and, through the rewritten copy, its transistors",
                       bank),
+    "arc": Procedure("a cell, its subckt, an arc, an output edge, a side state, its settle result, an input "
+                     "slew, loads and the thresholds", "delay and transition at each load (arc.sp)", arc_points),
     "replay": Procedure("a cell, its subckt and a state (from a written `when`)", "the settled tail of "
                         "settle.sp on the kit's subckt: power, I(VDD), I(VSS), input currents", replay),
 }
@@ -248,6 +271,153 @@ def pin_figures(cf: cellsmod.CellFunction, states: list[dict], caps: dict[str, l
     return out
 
 
+@dataclass
+class TablePlan:
+    """One output edge of one arc of a cell: its grid (index values of the shipped table of the same
+    arc, in seconds and farads), its side states, and the runs that fill it.
+
+    One side state: every slew is swept (one arc deck a slew, one transient a load). Several: each is
+    first run at the table's four corners and centre (design review, findings 7 and 15); every side
+    state that is slowest at one of those points is swept, and each point takes the slowest of them.
+    """
+    cf: cellsmod.CellFunction
+    arc: cellsmod.Arc
+    out_edge: str
+    grid: kitmod.Grid
+    slews: list[float]
+    loads: list[float]
+    sides: list[cellsmod.State]
+    probes: list[dict] = field(default_factory=list)
+    swept: list[cellsmod.State] = field(default_factory=list)
+
+    def probe_runs(self) -> list[tuple[cellsmod.State, float, list[float]]]:
+        """(side state, slew, loads) of the probe decks: the first and last slew at the first and last
+        load, the middle slew at the middle load. None for a table of one side state."""
+        if len(self.sides) == 1:
+            return []
+        s, c = self.slews, self.loads
+        runs = [(s[0], [c[0], c[-1]]), (s[-1], [c[0], c[-1]]), (s[len(s) // 2], [c[len(c) // 2]])]
+        return [(st, slew, loads) for st in self.sides for slew, loads in runs]
+
+    def take_probes(self, results: list[dict]) -> None:
+        """Keep the probe results and choose the side states to sweep. At a probe point every side state
+        within decks.ARC_TIE_S of the slowest counts as slowest (the step control's own tolerance); the
+        fewest side states that hold a slowest one at every probe point are swept, taken greedily, most
+        points first, then in the order of the cell's states."""
+        self.probes = [{"when": r["when"], "slew_s": r["slew_s"], "load_F": c, **pt}
+                       for r in results for c, pt in zip(r["loads_F"], r["points"])]
+        points = sorted({(p["slew_s"], p["load_F"]) for p in self.probes})
+        order = [st.when for st in self.sides]
+        slowest = {}
+        for pt in points:
+            cands = {p["when"]: p["delay_s"] for p in self.probes if (p["slew_s"], p["load_F"]) == pt}
+            if sorted(cands) != sorted(order):
+                raise StateError(f"{self.cf.name} {self.arc.name(self.out_edge)}: probe point "
+                                 f"{pt[0] * 1e9:g} ns, {pt[1] * 1e12:g} pF lacks a side state")
+            top = max(cands.values())
+            slowest[pt] = {w for w, d in cands.items() if d >= top - decks.ARC_TIE_S}
+        chosen, left = [], set(points)
+        while left:
+            best = max(order, key=lambda w: (sum(w in slowest[pt] for pt in left), -order.index(w)))
+            chosen.append(best)
+            left = {pt for pt in left if best not in slowest[pt]}
+        self.swept = [st for st in self.sides if st.when in chosen]
+
+    def sweep_runs(self) -> list[tuple[cellsmod.State, float, list[float]]]:
+        states = self.sides if len(self.sides) == 1 else self.swept
+        if not states:
+            raise StateError(f"{self.cf.name} {self.arc.name(self.out_edge)}: no side state chosen to sweep")
+        return [(st, slew, list(self.loads)) for st in states for slew in self.slews]
+
+    def table(self, results: list[dict]) -> dict:
+        """The table record: at each point the slowest swept side state, its delay and transition."""
+        by = {(r["when"], r["slew_s"]): r for r in results}
+        states = [st.when for st in (self.sides if len(self.sides) == 1 else self.swept)]
+        delay, trans, winner = [], [], []
+        for slew in self.slews:
+            row_d, row_t, row_w = [], [], []
+            for j, _ in enumerate(self.loads):
+                best = max(states, key=lambda w: (by[(w, slew)]["points"][j]["delay_s"], -states.index(w)))
+                pt = by[(best, slew)]["points"][j]
+                row_d.append(pt["delay_s"])
+                row_t.append(pt["transition_s"])
+                row_w.append(best)
+            delay.append(row_d)
+            trans.append(row_t)
+            winner.append(row_w)
+        return {"pin": self.arc.pin, "related_pin": self.arc.related_pin, "timing_type": self.arc.timing_type,
+                "timing_sense": self.arc.timing_sense, "out_edge": self.out_edge,
+                "related_edge": self.arc.related_edge(self.out_edge),
+                "template": f"inputleaksheet_{len(self.slews)}x{len(self.loads)}", "kit_template": self.grid.template,
+                "variable_1": self.grid.variable_1, "variable_2": self.grid.variable_2,
+                "index_1_s": list(self.slews), "index_2_F": list(self.loads), "delay_s": delay,
+                "transition_s": trans, "winner": winner, "side_states": [st.when for st in self.sides],
+                "swept": states, "probes": self.probes, "keys": sorted({r["key"] for r in results})}
+
+
+def table_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> list[TablePlan]:
+    """A plan for each output edge of each arc of the cells, on the grid of the shipped table of the
+    same arc (kit.shipped_grid: index values only), scaled by the shipped header's units, with the
+    first load interval split (decks.split_first_interval)."""
+    from . import liberty as libmod
+    shipped = kitmod.shipped_liberty(corner.kit, corner.process, corner.vdd, corner.temp)
+    sc = libmod.scales(libmod.header_from_shipped(shipped, corner.vdd, corner.temp))
+    extra = grid_points()
+    plans = []
+    for cf in funcs:
+        for a in cf.arcs():
+            for e in cellsmod.EDGES:
+                sides = cf.arc_side_states(a, e)
+                if not sides:
+                    continue
+                g = kitmod.shipped_grid(shipped, cf.name, a.pin, a.related_pin, a.timing_type,
+                                        "cell_rise" if e == "rise" else "cell_fall")
+                loads = [x * sc["cap"] for x in g.index_2]
+                n = extra.pop(f"{cf.name} {a.related_pin} to {a.pin} {e}", decks.ARC_FIRST_LOAD_POINTS)
+                plans.append(TablePlan(cf, a, e, g, [x * sc["time"] for x in g.index_1],
+                                       decks.split_first_interval(loads, n), sides))
+    names = {cf.name for cf in funcs}
+    unknown = [k for k in extra if k.split()[0] in names]
+    if unknown:
+        raise cellsmod.CellError(f"{GRIDS_FILE}: {', '.join(unknown)} name no table of the cells")
+    return plans
+
+
+GRIDS_FILE = "data/cells/grids.toml"
+
+
+def grid_points(text: str | None = None) -> dict[str, int]:
+    """The tables of the grids file (package data, data/cells/grids.toml) and the points each adds
+    inside its first load interval: "cell related_pin to pin out_edge" -> count."""
+    import tomllib
+    from importlib import resources
+    if text is None:
+        text = resources.files("inputleaksheet").joinpath("data", "cells", "grids.toml").read_text()
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise cellsmod.CellError(f"{GRIDS_FILE} does not parse: {e}") from e
+    out = {}
+    for k, v in data.items():
+        parts = k.split()
+        if not (len(parts) == 5 and parts[2] == "to" and parts[4] in cellsmod.EDGES):
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k!r} is not \"cell related_pin to pin rise|fall\"")
+        if not isinstance(v, dict) or set(v) != {"first_load_points"}:
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: the one key is first_load_points")
+        n = v["first_load_points"]
+        if isinstance(n, bool) or not isinstance(n, int) or not 0 <= n <= 9:
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: first_load_points {n!r} is not a count from 0 to 9")
+        out[k] = n
+    return out
+
+
+def thresholds_of(corner: decks.Corner) -> measure.Thresholds:
+    """The trip points of the shipped Liberty of the corner (its header, read, not assumed)."""
+    from . import liberty as libmod
+    shipped = kitmod.shipped_liberty(corner.kit, corner.process, corner.vdd, corner.temp)
+    return libmod.thresholds(libmod.header_from_shipped(shipped, corner.vdd, corner.temp))
+
+
 def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFunction],
                  b: Bounds) -> dict[str, dict]:
     """Every state and pin of the cells; returns the results-store record of each cell."""
@@ -266,14 +436,44 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
     bank_jobs = [Job("bank", (cf, subs[cf.name], sts, [settled[(cf.name, s.when)] for s in sts]),
                      {"devices": devices}) for cf, sts in chunks]
     cap_jobs = [Job("pincap", (cf, subs[cf.name], p, s, settled[(cf.name, s.when)])) for cf, p, s in sides]
-    runner.plan(len(bank_jobs) - len(funcs))
-    results = run_jobs(runner, corner, bank_jobs + cap_jobs)
+
+    # the arc decks start from the settled side states too: probes and one-side-state sweeps here
+    th = thresholds_of(corner)
+    plans = table_plans(corner, funcs)
+
+    def arc_jobs(plan, runs):
+        return [Job("arc", (plan.cf, subs[plan.cf.name], plan.arc, plan.out_edge, st,
+                            settled[(plan.cf.name, st.when)], slew, loads, th)) for st, slew, loads in runs]
+    first = [(pl, arc_jobs(pl, pl.probe_runs() or pl.sweep_runs())) for pl in plans]
+    arc_first = [j for _, js in first for j in js]
+    runner.plan(len(bank_jobs) - len(funcs) + len(arc_first))
+    results = run_jobs(runner, corner, bank_jobs + cap_jobs + arc_first)
     rows: dict[str, list] = {cf.name: [] for cf in funcs}
     for (cf, _), bk in zip(chunks, results[:len(bank_jobs)]):
         rows[cf.name] += [(bk["key"], row) for row in bk["rows"]]
     caps: dict[tuple[str, str], list[dict]] = {}
-    for (cf, p, _), r in zip(sides, results[len(bank_jobs):]):
+    for (cf, p, _), r in zip(sides, results[len(bank_jobs):len(bank_jobs) + len(cap_jobs)]):
         caps.setdefault((cf.name, p), []).append(r)
+    k = len(bank_jobs) + len(cap_jobs)
+    swept: dict[int, list] = {}
+    second = []
+    for n, (pl, js) in enumerate(first):
+        part = results[k:k + len(js)]
+        k += len(js)
+        if len(pl.sides) == 1:
+            swept[n] = part
+        else:
+            pl.take_probes(part)
+            second.append((n, arc_jobs(pl, pl.sweep_runs())))
+    runner.plan(sum(len(js) for _, js in second))
+    results = run_jobs(runner, corner, [j for _, js in second for j in js])
+    k = 0
+    for n, js in second:
+        swept[n] = results[k:k + len(js)]
+        k += len(js)
+    tables: dict[str, list] = {cf.name: [] for cf in funcs}
+    for n, pl in enumerate(plans):
+        tables[pl.cf.name].append(pl.table(swept[n]))
     out = {}
     for cf in funcs:
         macro = kitmod.read_lef_macro(kit.lef, cf.name)
@@ -296,5 +496,5 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
         out[cf.name] = {"cell": cf.name, "corner": corner.name, "section": corner.section,
                         "process": corner.process, "vdd_V": corner.vdd, "temp_C": corner.temp,
                         "area_um2": macro.area, "inputs": cf.inputs, "outputs": cf.outputs,
-                        "devices": devs, "states": states, "pins": pins}
+                        "devices": devs, "states": states, "pins": pins, "tables": tables[cf.name]}
     return out

@@ -42,13 +42,17 @@ PIN_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 # Of each state: read by `states`, `lib`, `pins` and the checks.
 STATE_OPTIONAL = ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
 # Of the record: each transistor's nets, subckt, card and type (pin-sum, gate-model).
-RECORD_OPTIONAL = ("devices",)
+RECORD_OPTIONAL = ("devices", "tables")
 # Of each input pin: the gate-current figures (measure.PinGate.record()).
 PIN_OPTIONAL = ("gate",)
 TRANSISTOR_NUMBERS = ("ig_A", "id_A", "ib_A", "is_A", "p_W", "igs_A", "igd_A", "igb_A", "psp_ig_A")
 GATE_NUMBERS = ("i_tun_A", "i_max_A", "i_min_A", "c_tun_F", "t_r_s", "c_F", "c_plus_ctun_F")
 GATE_STATES = ("i_max_when", "i_min_when")
 DEVICE_NETS = ("d", "g", "s", "b")
+# Of each timing table (sim.TablePlan.table): read by lib, arcs and check.
+TABLE_NAMES = ("pin", "related_pin", "timing_type", "timing_sense", "out_edge", "related_edge", "template",
+               "variable_1", "variable_2")
+TABLE_GRIDS = ("delay_s", "transition_s")
 
 
 def _finite(v) -> bool:
@@ -170,6 +174,8 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
             if not (isinstance(dm, dict) and isinstance(dm.get("transistor"), str) and _finite(dm.get("share"))
                     and ("transistors" not in s or dm["transistor"] in s["transistors"])):
                 bad(at, "dominant", dm, "a transistor of the state and its share")
+    if "tables" in rec:
+        _validate_tables(rec["tables"], rec, seen, bad)
     pins = rec["pins"]
     if not isinstance(pins, dict):
         bad("", "pins", pins, "a record of input pins")
@@ -203,6 +209,47 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
                 if g.get(k) not in seen:
                     bad(at, f"gate.{k}", g.get(k), "a `when` of the record's states")
     return rec
+
+
+def _validate_tables(tables, rec: dict, whens: set, bad) -> None:
+    if not isinstance(tables, list):
+        bad("", "tables", tables, "a list of timing tables")
+    seen = set()
+    for n, t in enumerate(tables):
+        if not isinstance(t, dict):
+            bad(f", table {n}", "the table", t, "a record")
+        at = f", table {n} ({t.get('related_pin')} to {t.get('pin')} {t.get('out_edge')})"
+        for k in TABLE_NAMES:
+            if not (isinstance(t.get(k), str) and t[k]):
+                bad(at, k, t.get(k), "a name")
+        if t["pin"] not in rec["outputs"] or t["related_pin"] not in rec["inputs"]:
+            bad(at, "pin", [t["pin"], t["related_pin"]], "an output and an input of the cell")
+        if t["out_edge"] not in ("rise", "fall") or t["related_edge"] not in ("rise", "fall"):
+            bad(at, "out_edge", [t["out_edge"], t["related_edge"]], "rise or fall")
+        key = (t["pin"], t["related_pin"], t["timing_type"], t["out_edge"])
+        if key in seen:
+            bad(at, "the table", list(key), "a table of its own (it appears twice)")
+        seen.add(key)
+        for k in ("index_1_s", "index_2_F"):
+            ix = t.get(k)
+            if not (isinstance(ix, list) and len(ix) >= 2 and all(_finite(x) and x > 0 for x in ix)
+                    and all(b > a for a, b in zip(ix, ix[1:]))):
+                bad(at, k, ix, "two or more values above 0, rising")
+        shape = (len(t["index_1_s"]), len(t["index_2_F"]))
+        for k in TABLE_GRIDS:
+            g = t.get(k)
+            if not (isinstance(g, list) and len(g) == shape[0]
+                    and all(isinstance(r, list) and len(r) == shape[1] and all(_finite(x) for x in r) for r in g)):
+                bad(at, k, g, f"a {shape[0]} x {shape[1]} grid of finite numbers")
+        if any(x <= 0 for r in t["transition_s"] for x in r):
+            bad(at, "transition_s", t["transition_s"], "transitions above 0")
+        sides = t.get("side_states")
+        if not (_names(sides) and sides and set(sides) <= whens):
+            bad(at, "side_states", sides, "`when` strings of the record's states")
+        w = t.get("winner")
+        if not (isinstance(w, list) and len(w) == shape[0]
+                and all(isinstance(r, list) and len(r) == shape[1] and all(x in sides for x in r) for r in w)):
+            bad(at, "winner", w, "a side state at each point")
 
 
 def load(build: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -> dict:

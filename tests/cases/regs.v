@@ -17,9 +17,11 @@ module regs (
         if (!rst_n) q_ff <= 3'b000;
         else        q_ff <= d;
 
-    // q_lat: a latch transparent while en is high, no reset
+    // q_lat: a latch transparent while en is high, no reset; its data is q_ff[0], so that a path runs
+    // from clk through the flip-flop's CLK to Q and the latch's D to Q to the port q_lat
+    // (src/inputleaksheet/path.py)
     always @*
-        if (en) q_lat = d[0];
+        if (en) q_lat = q_ff[0];
 
     // q_latn: a latch transparent while en_n is low, asynchronous active-low reset rst_n (to 0)
     always @*

@@ -8,7 +8,8 @@ writes a Liberty view with `leakage_power` and `leakage_current` groups. Every n
 ngspice runs; the kit's shipped Liberty gives units, thresholds and nominal conditions, and its tables
 are read for comparison only.
 
-Built so far: six cells at tt_1p20V_25C (mos_tt, 1.20 V, 25 C), 132 states and 20 input pins:
+Built so far: six cells at tt_1p20V_25C (mos_tt, 1.20 V, 25 C), 132 states, 20 input pins and 22
+NLDM delay and transition tables (clock to Q and Q_N, latch enable to Q, latch D to Q):
 sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 (12 states each), sg13g2_sdfbbp_1 (the scan flop,
 80 states), sg13g2_dlhq_1 (6 states) and sg13g2_dllrq_1 (10 states). What is not built yet stands in
 signoff/pending, a row each.
@@ -37,10 +38,11 @@ CI runs `.ci/run`: a fresh .venv, `make test`, then the pending list.
         --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfbbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_dfrbpq_1
     inputleaksheet states sg13g2_sdfbbp_1    # one row per input-and-stored state, with its dominant transistor
     inputleaksheet pins sg13g2_dlhq_1        # per input: I_tun, I_max and I_min with their states, C_tun, t_r, C, C + C_tun
+    inputleaksheet arcs sg13g2_dfrbp_1       # each timing table: side states, grid, worst unseen-point error
     inputleaksheet lib --out build/lib       # one Liberty file per cell and corner
     make lib                                 # lib, then the merge: build/lib/inputleaksheet_tt_1p20V_25C.lib
     inputleaksheet check                     # op-vs-tran, pin-sum, gate-model, replay, kit-leakage,
-                                             # kit-capacitance; exit 1 on a miss
+                                             # kit-capacitance, unseen-points; exit 1 on a miss
     make report                              # copy the build's check report into reports/
     yosys -s synth/map_regs.ys               # dfflibmap of tests/cases/regs.v on the merged library
 
@@ -55,7 +57,7 @@ voltage (tt 1.20 V, ss 1.08 V, ff 1.32 V). `-j N` sets the number of ngspice wor
 count holds every deck planned from the first line, and a settle hold that doubles adds one deck and
 says so on its line. At the end it prints, per deck kind (settle, bank, pincap), the decks it ran and
 their CPU seconds (user and system, as the kernel counts them for each ngspice process); `check`
-prints the same for the replays it had to run. Decks served from the cache cost nothing and are not
+prints the same for the decks it had to run (replays, unseen points). Decks served from the cache cost nothing and are not
 counted.
 
 The commands run from the project root: `sim` and `check` read the specification's bounds from
@@ -128,7 +130,37 @@ in signoff/pending as `project:miss:<test>` with its measured figure.
    `when` on the kit's subckt as shipped (the settle deck of the state it names, never the rewritten
    copy: after `sim` the cache holds it) and with the kit's tables; it writes its report into the
    build folder it read (build/reports).
-8. synth/map_regs.ys maps tests/cases/regs.v with Yosys dfflibmap on the merged library: the
+8. Timing arcs (arc.sp): flip-flops CLK to Q and Q_N (rising_edge, non_unate), latches the enable to
+   Q (rising_edge; falling_edge for GATE_N of sg13g2_dllrq_1) and D to Q while transparent
+   (combinational, positive_unate): 22 output edges over the six cells. Each table's grid is the
+   shipped table's of the same arc (index values only), with the midpoint of the first load interval
+   added (three points for the Q_N fall tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2,
+   data/cells/grids.toml). An arc deck starts from the side state's `.op` (data set long before the
+   edge), drives the related pin with a straight ramp whose 20-80% time is the index value (the
+   shipped header's thresholds and slew_derate_from_library, read), and runs one transient a load
+   (`alter` on CL); the other outputs are unloaded. Delay is 50% to 50%, transition 20% to 80%.
+   Step control: `reltol=1e-4 trtol=0.1 method=gear`, the coarsest that stays within 1% or 0.5 ps of
+   a step four times finer at the table's smallest and largest point (tests/test_arc_step.py;
+   `trtol=0.4` misses there). A table with several side states (sg13g2_sdfbbp_1: four) runs each at
+   the four corners and the centre; the fewest that hold one within 0.5 ps of the slowest at every
+   such point are swept, and each point takes the slowest of them. `lib` writes the tables
+   (lu_table_template, timing groups with related_pin, timing_type, timing_sense, cell_rise,
+   cell_fall, rise_transition, fall_transition) and max_capacitance from the grid's last load.
+   `check` unseen-points reads each written table back and compares it, as OpenSTA interpolates it
+   (`nldm.interpolate`, held to OpenSTA's own lookup by tests/test_nldm.py), with arc.sp run at six
+   points the table never saw, in every side state, the slowest taken: the middle of the first load
+   interval at the first, the middle and the last slew interval, the middle of the last interval in
+   both axes, and two interior cells. The bound is signoff's for arcs, 5% or 2 ps. The clear and
+   preset arcs, setup, hold, recovery, removal and pulse width are not written (signoff/pending).
+9. `check` timed-path (an accuracy gate; path.py, sta/timed_path.tcl, data/decks/path.sp) maps
+   tests/cases/regs.v onto the corner's written cells (merged as `make lib` merges them) with
+   synth/map_regs.ys and times, in OpenSTA, the path from the rising edge of clk through
+   sg13g2_dfrbpq_1 CLK to Q and the open latch sg13g2_dlhq_1's D to Q to the port q_lat (clock slew
+   0.15 ns, 0.05 pF on q_lat, 0.02 pF on the other outputs: off the tables' grids). ngspice runs the
+   same mapped netlist of the kit's subckts with the same loads; the two arrivals at q_lat agree
+   within 10% (spec/bounds.toml [timed_path]). tests/test_path.py adds up the two table delays
+   at that point against OpenSTA's arrival (0.5 ps), and the same sum with cell_fall misses.
+10. synth/map_regs.ys maps tests/cases/regs.v with Yosys dfflibmap on the merged library: the
    flip-flops with an asynchronous active-low reset become sg13g2_dfrbpq_1, the latch open on high
    sg13g2_dlhq_1, the latch open on low with a reset sg13g2_dllrq_1 (tests/test_dfflibmap.py).
    dfflibmap uses no cell for a flip-flop with asynchronous set and reset: it skips sg13g2_sdfbbp_1,

@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check` on 2026-12-20 04:59 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check` on 2026-12-20 05:56 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
@@ -10,6 +10,8 @@ Written by `inputleaksheet check` on 2026-12-20 04:59 UTC; generated, do not edi
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 6.6% over 72 matched states, bound 40% |
 | kit-capacitance | PASS | median error 20.9% over 20 pins, bound 25% |
+| unseen-points | PASS | 264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition) |
+| timed-path | PASS | arrival at q_lat: OpenSTA 599.10 ps, ngspice 602.45 ps, error -0.56%, bound 10% |
 
 ## op-vs-tran: PASS
 
@@ -509,6 +511,49 @@ median error 20.9% over 20 pins, bound 25%
 | sg13g2_sdfbbp_1 SCD | 1.761 | 1.977 | -10.9% |
 | sg13g2_sdfbbp_1 SCE | 3.605 | 3.542 | +1.8% |
 | sg13g2_sdfbbp_1 SET_B | 4.918 | 5.246 | -6.3% |
+
+## unseen-points: PASS
+
+264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition)
+
+| table | slowest side state at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 37.60 | 39.05 | +3.87% | 0.73 | pass |
+| sg13g2_dfrbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 446.34 | 440.08 | -1.40% | 0.28 | pass |
+| sg13g2_dfrbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 48.35 | 47.16 | -2.46% | 0.49 | pass |
+| sg13g2_dfrbp_1 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0038 pF) transition | 44.40 | 43.18 | -2.75% | 0.55 | pass |
+| sg13g2_dfrbp_2 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) transition | 38.63 | 39.82 | +3.09% | 0.60 | pass |
+| sg13g2_dfrbp_2 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) delay | 478.87 | 471.26 | -1.59% | 0.32 | pass |
+| sg13g2_dfrbp_2 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, middle slew interval (0.4851 ns, 0.01245 pF) transition | 48.27 | 46.78 | -3.08% | 0.62 | pass |
+| sg13g2_dfrbp_2 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.006725 pF) transition | 45.53 | 44.08 | -3.17% | 0.63 | pass |
+| sg13g2_dfrbpq_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 36.94 | 38.11 | +3.16% | 0.58 | pass |
+| sg13g2_dfrbpq_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 425.42 | 419.30 | -1.44% | 0.29 | pass |
+| sg13g2_dlhq_1 GATE rise to Q rise | `D&!GATE&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 37.13 | 38.19 | +2.84% | 0.53 | pass |
+| sg13g2_dlhq_1 GATE rise to Q fall | `!D&!GATE&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 384.36 | 378.14 | -1.62% | 0.32 | pass |
+| sg13g2_dlhq_1 D rise to Q rise | `!D&GATE&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 36.50 | 37.39 | +2.44% | 0.45 | pass |
+| sg13g2_dlhq_1 D fall to Q fall | `D&GATE&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 373.26 | 367.50 | -1.54% | 0.31 | pass |
+| sg13g2_dllrq_1 GATE_N fall to Q rise | `D&GATE_N&RESET_B&!Q` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) delay | 337.95 | 333.33 | -1.37% | 0.27 | pass |
+| sg13g2_dllrq_1 GATE_N fall to Q fall | `!D&GATE_N&RESET_B&Q` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) delay | 297.04 | 292.45 | -1.55% | 0.31 | pass |
+| sg13g2_dllrq_1 D rise to Q rise | `!D&!GATE_N&RESET_B&!Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 217.68 | 214.58 | -1.42% | 0.28 | pass |
+| sg13g2_dllrq_1 D fall to Q fall | `D&!GATE_N&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 381.88 | 375.97 | -1.55% | 0.31 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 37.88 | 39.10 | +3.22% | 0.61 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 535.69 | 529.00 | -1.25% | 0.25 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 500.99 | 492.49 | -1.70% | 0.34 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q_N fall | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 50.51 | 48.65 | -3.67% | 0.73 | pass |
+
+## timed-path: PASS
+
+arrival at q_lat: OpenSTA 599.10 ps, ngspice 602.45 ps, error -0.56%, bound 10%
+
+Path: clk rising, q_ff[0]_reg (sg13g2_dfrbpq_1) CLK to Q, q_lat_reg (sg13g2_dlhq_1) D to Q, q_lat rising. Latch enable en held at 1.
+Clock slew 0.1500 ns (20-80%); loads: q_ff[0] 0.02 pF, q_ff[1] 0.02 pF, q_ff[2] 0.02 pF, q_lat 0.05 pF, q_latn 0.02 pF.
+
+| stage | input slew (ns) | load (pF) | OpenSTA delay (ns) | OpenSTA slew (ns) | ngspice delay (ns) | ngspice slew (ns) |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbpq_1 CLK to Q | 0.1500 | 0.022781 | 0.2610 | 0.0999 | 0.2602 | 0.1007 |
+| sg13g2_dlhq_1 D to Q | 0.0999 | 0.050000 | 0.3381 | 0.2086 | 0.3423 | 0.2082 |
+
+Arrival at q_lat: OpenSTA 0.5991 ns, ngspice 0.6025 ns; error -0.56% (bound 10%): pass.
 
 ## PSP gate current as read from the model files of mos_tt
 
