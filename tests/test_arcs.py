@@ -430,3 +430,26 @@ def test_unseen_without_a_run_fails(funcs):
     runs.pop(next(iter(runs)))
     with pytest.raises(checkmod.CheckError, match="no run of side state"):
         checkmod.unseen_compare([pl], runs)
+
+
+def test_arc_timing_settle_limit_just_inside_and_just_past():
+    t = np.linspace(0, 2e-9, 20001)
+    vin = ramp(t, 0.1e-9, 0.1e-9, 0.0, 1.2)
+    inside = ramp(t, 0.2e-9, 0.2e-9, 0.0, 1.2 * 0.981)
+    past = ramp(t, 0.2e-9, 0.2e-9, 0.0, 1.2 * 0.979)
+    measure.arc_timing(t, vin, inside, 1.2, TH, "rise", "rise", 0.1e-9)
+    with pytest.raises(measure.MeasureError, match="ends at"):
+        measure.arc_timing(t, vin, past, 1.2, TH, "rise", "rise", 0.1e-9)
+
+
+def test_shipped_grid_of_an_arc_the_kit_does_not_have_fails(typ_lib):
+    with pytest.raises(kitmod.KitError, match="has no cell_rise for pin Q related_pin CLK"):
+        kitmod.shipped_grid(typ_lib, "sg13g2_dlhq_1", "Q", "CLK", "rising_edge", "cell_rise")
+    g = kitmod.shipped_grid(typ_lib, "sg13g2_dlhq_1", "Q", "GATE", "rising_edge", "cell_rise")
+    assert g.index_1[0] == 0.0186 and g.index_2[-1] == 0.3 and len(g.index_1) == len(g.index_2) == 7
+
+
+@pytest.mark.parametrize("text", ["0.1, 0.1", "0.2, 0.1", "0.1", "0.1, x"])
+def test_garbled_shipped_index_fails(text):
+    with pytest.raises(kitmod.KitError, match="index"):
+        kitmod._floats(text, "case")

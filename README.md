@@ -45,6 +45,8 @@ CI runs `.ci/run`: a fresh .venv, `make test`, then the pending list.
                                              # kit-capacitance, unseen-points; exit 1 on a miss
     make report                              # copy the build's check report into reports/
     yosys -s synth/map_regs.ys               # dfflibmap of tests/cases/regs.v on the merged library
+    inputleaksheet check --only timed-path   # the mapped design timed by OpenSTA (sta/timed_path.tcl) and ngspice;
+                                             # build/reports/timed_path_tt_1p20V_25C holds the netlist and report
 
 `pins` and `check` also print the PSP statement: for the NMOS and PMOS cards of the corner's model
 files, `type`, `swigate` and the gate-current parameters as the cards write them. A card without
