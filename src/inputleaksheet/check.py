@@ -296,15 +296,20 @@ def replay(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_
         for st in dict.fromkeys(pl.states.values()):
             keys.append((pl.cf.name, st.when))
             jobs.append((corner, sim.Job("replay", (pl.cf, sub, st, sb))))
-    replays = {}
+    return replay_compare(plans, dict(zip(keys, _run_by_section(runner_for, jobs))), b)
+
+
+def _run_by_section(runner_for, jobs: list[tuple[decks.Corner, sim.Job]]) -> list:
+    """Each (corner, job) on the runner of its corner's section (`runner_for(section)`); results in
+    the order of the jobs."""
+    out = [None] * len(jobs)
     for section in dict.fromkeys(c.section for c, _ in jobs):
         part = [i for i, (c, _) in enumerate(jobs) if c.section == section]
         runner = runner_for(section)
         runner.plan(len(part))
-        corner = jobs[part[0]][0]
-        for i, r in zip(part, sim.run_jobs(runner, corner, [jobs[i][1] for i in part])):
-            replays[keys[i]] = r
-    return replay_compare(plans, replays, b)
+        for i, r in zip(part, sim.run_jobs(runner, jobs[part[0]][0], [jobs[i][1] for i in part])):
+            out[i] = r
+    return out
 
 
 def replay_compare(plans: list[ReplayPlan], replays: dict[tuple[str, str], dict], b: dict) -> Result:
@@ -541,29 +546,24 @@ def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, 
     the slowest taken (its delay and transition): worst error at most UNSEEN_REL or UNSEEN_ABS_S."""
     sb = settle_bounds(b)
     plans = unseen_plans(records, lib_dir, kit)
-    settle_jobs, arc_keys = {}, []
-    corners = {}
+    corners, subs, ths = {}, {}, {}
+    settle_jobs = {}
     for pl in plans:
         rec = pl.rec
         corner = corners.setdefault(rec["cell"], decks.Corner(kit, rec["section"], rec["process"], rec["vdd_V"],
                                                               rec["temp_C"]))
-        sub = kitmod.read_subckt(kit.stdcell_spice, pl.cf.name)
+        sub = subs.setdefault(pl.cf.name, kitmod.read_subckt(kit.stdcell_spice, pl.cf.name))
         for w in pl.table["side_states"]:
             st = _state_of(pl.cf, w, f"unseen-points: {pl.name}")
             settle_jobs.setdefault((pl.cf.name, st.when), (corner, sim.Job("settle", (pl.cf, sub, st, sb))))
-    settled = {}
-    for section in dict.fromkeys(c.section for c, _ in settle_jobs.values()):
-        keys = [k for k, (c, _) in settle_jobs.items() if c.section == section]
-        runner = runner_for(section)
-        runner.plan(len(keys))
-        corner = settle_jobs[keys[0]][0]
-        for k, r in zip(keys, sim.run_jobs(runner, corner, [settle_jobs[k][1] for k in keys])):
-            settled[k] = r
-    jobs = []
+    settled = dict(zip(settle_jobs, _run_by_section(runner_for, list(settle_jobs.values()))))
+    jobs, arc_keys = [], []
     for n, pl in enumerate(plans):
         corner = corners[pl.rec["cell"]]
-        th = sim.thresholds_of(corner)
-        sub = kitmod.read_subckt(kit.stdcell_spice, pl.cf.name)
+        if corner.name not in ths:                      # the shipped header, read once a corner
+            ths[corner.name] = sim.thresholds_of(corner)
+        th = ths[corner.name]
+        sub = subs[pl.cf.name]
         a = cellsmod.Arc(pl.table["pin"], pl.table["related_pin"], pl.table["timing_type"], pl.table["timing_sense"])
         slews = {}
         for name, x1, x2 in pl.points:
@@ -574,14 +574,7 @@ def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, 
                 arc_keys.append((n, w, x1))
                 jobs.append((corner, sim.Job("arc", (pl.cf, sub, a, pl.table["out_edge"], st,
                                                      settled[(pl.cf.name, w)], x1, sorted(loads), th))))
-    runs = {}
-    for section in dict.fromkeys(c.section for c, _ in jobs):
-        part = [i for i, (c, _) in enumerate(jobs) if c.section == section]
-        runner = runner_for(section)
-        runner.plan(len(part))
-        for i, r in zip(part, sim.run_jobs(runner, jobs[part[0]][0], [jobs[i][1] for i in part])):
-            runs[arc_keys[i]] = r
-    return unseen_compare(plans, runs)
+    return unseen_compare(plans, dict(zip(arc_keys, _run_by_section(runner_for, jobs))))
 
 
 def unseen_compare(plans: list[UnseenPlan], runs: dict[tuple, dict]) -> Result:
@@ -685,6 +678,7 @@ def timed_path(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, run
     """The corner's per-cell files merged (as `make lib` merges them) into the work folder
     (out_dir/timed_path_<corner>, or a temporary one), then path.timed_path on it; bound: spec/bounds.toml
     [timed_path] rel."""
+    import shutil
     import tempfile
     from . import path as pathmod
     try:
@@ -694,22 +688,22 @@ def timed_path(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, run
     r0 = records[0]
     corner = decks.Corner(kit, r0["section"], r0["process"], r0["vdd_V"], r0["temp_C"])
     files = sorted((Path(lib_dir) / r0["corner"]).glob("*.lib"))
-    with tempfile.TemporaryDirectory(prefix="timed_path.") as tmp:
-        work = Path(out_dir) / f"timed_path_{r0['corner']}" if out_dir is not None else Path(tmp)
-        if work.exists():
-            import shutil
-            shutil.rmtree(work)
+    tmp = tempfile.TemporaryDirectory(prefix="timed_path.") if out_dir is None else None
+    work = Path(tmp.name) if tmp is not None else Path(out_dir) / f"timed_path_{r0['corner']}"
+    try:
+        shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
         lib = libmod.merge(files, work / f"{libmod.library_name(r0['corner'])}.lib")
-        try:
-            res = pathmod.timed_path(lib, work, runner_for(corner.section), corner, pathmod.CLK_SLEW_S,
-                                     pathmod.LOADS_F, rel)
-        except pathmod.PathError as e:
-            raise CheckError(f"timed-path: {e}") from None
+        res = pathmod.timed_path(lib, work, runner_for(corner.section), corner, pathmod.CLK_SLEW_S,
+                                 pathmod.LOADS_F, rel)
+    except pathmod.PathError as e:
+        raise CheckError(f"timed-path: {e}") from None
+    finally:
+        if tmp is not None:
+            tmp.cleanup()
     summary = (f"arrival at {pathmod.END}: OpenSTA {res.sta_s * 1e12:.2f} ps, ngspice {res.spice_s * 1e12:.2f} ps, "
                f"error {res.error * 100:+.2f}%, bound {rel * 100:g}%")
-    return Result("timed-path", res.passed, summary, res.lines[2:] if res.lines[:1] and res.lines[0].startswith("## ")
-                  else res.lines)
+    return Result("timed-path", res.passed, summary, res.lines)
 
 
 def _report_head(corner: str, records_note: str, command: str) -> list[str]:

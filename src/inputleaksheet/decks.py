@@ -22,8 +22,8 @@ PINCAP_TMAX_S = 5e-12        # the coarsest step that moves C by under 1% agains
 PINCAP_BASELINE_S = 0.2e-9   # before each ramp: the steady current taken off the pin current
 PINCAP_LEAD_S = 0.3e-9       # from the .op of the side state (t = 0) to the rising ramp; longer than
                              # the baseline; 1 ns moves C by under 0.01% (tests/test_second_sim.py)
-BANK_STATES = 16             # the most states in one bank .op deck: 80 in one took 70.8 s CPU, 16 took
-                             # 3.66 s (sg13g2_sdfbbp_1 at tt)
+BANK_STATES = 16             # the most states in one bank .op deck: sg13g2_sdfbbp_1's bank deck run alone
+                             # with `ngspice -b` at tt took 70.8 s CPU for 80 states, 3.66 s for 16
 FIRST_HOLD_S = 320e-6        # first hold of settle.sp; 4 doublings reach 5.12 ms (tests/test_settle_holds.py)
 
 

@@ -296,8 +296,9 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
     return Group("cell", [rec["cell"]], attrs, groups)
 
 
-def _values(rows, unit: float) -> list:
-    return [EscapedString(", ".join(f"{_num(x / unit):g}" for x in r)) for r in rows]
+def _numbers(xs, unit: float) -> EscapedString:
+    """A quoted Liberty list of numbers in `unit`, six significant figures: "0.0186, 0.0966"."""
+    return EscapedString(", ".join(f"{_num(x / unit):g}" for x in xs))
 
 
 def _timing_groups(tables: list[dict], scale: dict[str, float], cell: str) -> list[Group]:
@@ -320,10 +321,11 @@ def _timing_groups(tables: list[dict], scale: dict[str, float], cell: str) -> li
             t = edges.get(edge)
             if t is None:
                 continue
-            ix = [Attribute("index_1", [EscapedString(", ".join(f"{_num(x / t_unit):g}" for x in t["index_1_s"]))]),
-                  Attribute("index_2", [EscapedString(", ".join(f"{_num(x / c_unit):g}" for x in t["index_2_F"]))])]
+            ix = [Attribute("index_1", [_numbers(t["index_1_s"], t_unit)]),
+                  Attribute("index_2", [_numbers(t["index_2_F"], c_unit)])]
             for name, key in ((f"cell_{edge}", "delay_s"), (f"{edge}_transition", "transition_s")):
-                sub.append(Group(name, [t["template"]], ix + [Attribute("values", _values(t[key], t_unit))]))
+                sub.append(Group(name, [t["template"]],
+                                 ix + [Attribute("values", [_numbers(r, t_unit) for r in t[key]])]))
         out.append(Group("timing", [], attrs, sub))
     return out
 
@@ -343,8 +345,8 @@ def templates_of(records: list[dict], scale: dict[str, float]) -> list[Group]:
     for name, t in sorted(first.items()):
         out.append(Group("lu_table_template", [name], [
             Attribute("variable_1", t["variable_1"]), Attribute("variable_2", t["variable_2"]),
-            Attribute("index_1", [EscapedString(", ".join(f"{_num(x / scale['time']):g}" for x in t["index_1_s"]))]),
-            Attribute("index_2", [EscapedString(", ".join(f"{_num(x / scale['cap']):g}" for x in t["index_2_F"]))])]))
+            Attribute("index_1", [_numbers(t["index_1_s"], scale["time"])]),
+            Attribute("index_2", [_numbers(t["index_2_F"], scale["cap"])])]))
     return out
 
 

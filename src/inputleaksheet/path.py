@@ -426,7 +426,7 @@ class PathResult:
     passed: bool
     sta: dict = field(repr=False)
     spice: dict = field(repr=False)
-    lines: list[str] = field(repr=False, default_factory=list)   # a short Markdown report
+    lines: list[str] = field(repr=False, default_factory=list)   # a short Markdown report, no heading
 
 
 def judge(sta_s: float, spice_s: float, rel: float) -> tuple[float, bool]:
@@ -465,8 +465,7 @@ def timed_path(lib: Path, work: Path, runner, corner: decks.Corner, clk_slew_s: 
                         f"{len(PATH_NETS) - 1} ({' -> '.join(PATH_NETS)})")
     a, b = sta["arrival_s"], spice["arrival_s"]
     err, ok = judge(a, b, rel)
-    lines = [f"## Timed path at {corner.name}", "",
-             f"Path: {CLK} rising, " + ", ".join(f"{s['inst']} ({s['cell']}) {s['from']} to {s['to']}"
+    lines = [f"Path at {corner.name}: {CLK} rising, " + ", ".join(f"{s['inst']} ({s['cell']}) {s['from']} to {s['to']}"
                                                  for s in sta["stages"])
              + f", {END} rising. Latch enable {', '.join(OPEN)} held at 1.",
              f"Clock slew {_ns(clk_slew_s)} ns (20-80%); loads: "

@@ -70,7 +70,7 @@ class Deck:
     files: list[Path] = field(default_factory=list)   # every file the deck reads, besides the kit's
     plots: int | None = 1
     tstop: float | None = None         # a transient's stop time (s) as the deck prints it; None for .op
-    kind: str = ""                     # the template: settle, replay, bank, pincap (the CPU tally's key)
+    kind: str = ""                     # the template: settle, bank, pincap, arc, path (the CPU tally's key)
 
 
 def cores() -> int:

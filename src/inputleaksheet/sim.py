@@ -277,8 +277,9 @@ class TablePlan:
     arc, in seconds and farads), its side states, and the runs that fill it.
 
     One side state: every slew is swept (one arc deck a slew, one transient a load). Several: each is
-    first run at the table's four corners and centre (design review, findings 7 and 15); every side
-    state that is slowest at one of those points is swept, and each point takes the slowest of them.
+    first run at the table's four corners and centre (design review, findings 7 and 15); side states
+    are swept until each of those points holds one within decks.ARC_TIE_S of its slowest (take_probes),
+    and each point takes the slowest of them.
     """
     cf: cellsmod.CellFunction
     arc: cellsmod.Arc
@@ -301,9 +302,9 @@ class TablePlan:
 
     def take_probes(self, results: list[dict]) -> None:
         """Keep the probe results and choose the side states to sweep. At a probe point every side state
-        within decks.ARC_TIE_S of the slowest counts as slowest (the step control's own tolerance); the
-        fewest side states that hold a slowest one at every probe point are swept, taken greedily, most
-        points first, then in the order of the cell's states."""
+        within decks.ARC_TIE_S of the slowest counts as slowest (the step control's own tolerance). Side
+        states are taken one at a time, the one slowest at most of the points not yet held first (ties
+        in the order of the cell's states), until every probe point holds one."""
         self.probes = [{"when": r["when"], "slew_s": r["slew_s"], "load_F": c, **pt}
                        for r in results for c, pt in zip(r["loads_F"], r["points"])]
         points = sorted({(p["slew_s"], p["load_F"]) for p in self.probes})
@@ -323,8 +324,13 @@ class TablePlan:
             left = {pt for pt in left if best not in slowest[pt]}
         self.swept = [st for st in self.sides if st.when in chosen]
 
+    @property
+    def chosen(self) -> list[cellsmod.State]:
+        """The side states the table is swept in: its one, or those take_probes chose."""
+        return self.sides if len(self.sides) == 1 else self.swept
+
     def sweep_runs(self) -> list[tuple[cellsmod.State, float, list[float]]]:
-        states = self.sides if len(self.sides) == 1 else self.swept
+        states = self.chosen
         if not states:
             raise StateError(f"{self.cf.name} {self.arc.name(self.out_edge)}: no side state chosen to sweep")
         return [(st, slew, list(self.loads)) for st in states for slew in self.slews]
@@ -332,7 +338,7 @@ class TablePlan:
     def table(self, results: list[dict]) -> dict:
         """The table record: at each point the slowest swept side state, its delay and transition."""
         by = {(r["when"], r["slew_s"]): r for r in results}
-        states = [st.when for st in (self.sides if len(self.sides) == 1 else self.swept)]
+        states = [st.when for st in self.chosen]
         delay, trans, winner = [], [], []
         for slew in self.slews:
             row_d, row_t, row_w = [], [], []

@@ -98,8 +98,8 @@ in signoff/pending as `project:miss:<test>` with its measured figure.
    tests/test_settle_holds.py settles every state of sg13g2_dlhq_1 and sg13g2_dfrbp_1 at tt, ss and
    ff. The deck runs the kit's subckt as shipped and saves I(VDD), I(VSS) and every input current.
 3. The bank deck (bank_op.sp) holds up to 16 states of a cell, each as its own instance, with
-   `.nodeset` from its settle run, and solves one `.op` (sg13g2_sdfbbp_1 takes five decks: its 80
-   states in one deck took 70.8 s CPU, 16 took 3.66 s, 8 took 1.54 s). Every instance must keep the rails its settle run held:
+   `.nodeset` from its settle run, and solves one `.op` (sg13g2_sdfbbp_1 takes five decks: its bank
+   deck run alone with `ngspice -b` at tt took 70.8 s CPU for 80 states, 3.66 s for 16, 1.54 s for 8). Every instance must keep the rails its settle run held:
    outputs and storage nodes within 10% of VDD. The instances are of the rewritten copy of the cell
    (`netlist.py`): the kit's subckt with zero-volt sources VG_, VD_, VB_ in series with each
    transistor's gate, drain and bulk, and nothing else changed (tests/test_netlist.py holds every
