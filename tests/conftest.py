@@ -11,6 +11,18 @@ import pytest
 from inputleaksheet import cells as cellsmod
 from inputleaksheet import kit as kitmod
 
+# pytest.approx takes 1e-12 as its absolute tolerance when none is given, which passes any two figures in
+# pF, fF, pA or zF. The tests compare SI values of that size, so no absolute part is taken unless a test
+# names one; the relative part stays pytest's 1e-6 unless named.
+_approx = pytest.approx
+
+
+def _approx_without_floor(expected, rel=None, abs=None, nan_ok=False):
+    return _approx(expected, rel=1e-6 if rel is None else rel, abs=0.0 if abs is None else abs, nan_ok=nan_ok)
+
+
+pytest.approx = _approx_without_floor
+
 TESTS = Path(__file__).resolve().parent
 REPO = TESTS.parent
 CASES = TESTS / "cases"

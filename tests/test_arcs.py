@@ -453,3 +453,31 @@ def test_shipped_grid_of_an_arc_the_kit_does_not_have_fails(typ_lib):
 def test_garbled_shipped_index_fails(text):
     with pytest.raises(kitmod.KitError, match="index"):
         kitmod._floats(text, "case")
+
+
+# ---------------------------------------------------------------- the pin-capacitance slews
+
+def _plans(*axes):
+    from types import SimpleNamespace
+    return [SimpleNamespace(slews=list(a)) for a in axes]
+
+
+def test_pincap_slews_are_the_first_middle_and_last_of_the_axis():
+    axis = [18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1263e-12, 2507.4e-12]
+    got = sim.pincap_slews(_plans(axis, axis), TH)
+    assert [x.slew_s for x in got] == [axis[0], axis[3], axis[-1]]
+    assert [x.ramp_rise_s for x in got] == pytest.approx([31e-12, 549e-12, 4179e-12])
+    assert [x.ramp_fall_s for x in got] == [x.ramp_rise_s for x in got]
+    # other thresholds on the fall: its ramp follows them
+    th = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.1, 0.9, 1.0)
+    assert sim.pincap_slews(_plans(axis), th)[0].ramp_fall_s == pytest.approx(18.6e-12 / 0.8)
+
+
+def test_pincap_slews_of_tables_that_disagree_or_of_a_short_axis_fail():
+    axis = [18.6e-12, 96.6e-12, 174e-12, 329.4e-12]
+    with pytest.raises(sim.StateError, match="2 input slew axes"):
+        sim.pincap_slews(_plans(axis, axis[:-1] + [330e-12]), TH)
+    with pytest.raises(sim.StateError, match="fewer than three"):
+        sim.pincap_slews(_plans(axis[:2]), TH)
+    with pytest.raises(sim.StateError, match="0 input slew axes"):
+        sim.pincap_slews([], TH)

@@ -869,6 +869,27 @@ def test_kit_capacitance_fails_on_capacitance_in_the_wrong_unit(tmp_path, record
     assert not check.kit_capacitance(records, bounds, lib_dir, typ_lib).passed
 
 
+def test_kit_capacitance_prints_the_post_ramp_and_full_swing_charge(tmp_path, records, bounds, funcs, header,
+                                                                    typ_lib):
+    """Each pin's row holds its post-ramp charge (mean of rise and fall) and the full swing, C + post-ramp,
+    and their ratio; sg13g2_dlhq_1 D: 2.5 fF and 0.75 fF give 3.25 fF, 1.3 times."""
+    lib_dir = write_libs(tmp_path / "lib", records, funcs, header)
+    r = check.kit_capacitance(records, bounds, lib_dir, typ_lib)
+    print("\n".join(r.lines))
+    [row] = [ln for ln in r.lines if ln.startswith("| sg13g2_dlhq_1 D |")]
+    cells = [c.strip() for c in row.strip("|").split("|")]
+    assert cells[4:] == ["0.750", "3.250", "1.300"]
+    assert any(ln.startswith("Median error of the full swing against the kit: ") or
+               "Median error of the full swing against the kit: " in ln for ln in r.lines)
+
+
+def test_kit_capacitance_without_the_post_ramp_charge_fails(tmp_path, records, bounds, funcs, header, typ_lib):
+    lib_dir = write_libs(tmp_path / "lib", records, funcs, header)
+    del records[0]["pins"]["GATE"]["post_ramp"]
+    with pytest.raises(CheckError, match="sg13g2_dlhq_1 pin GATE: no post_ramp in the results"):
+        check.kit_capacitance(records, bounds, lib_dir, typ_lib)
+
+
 def test_kit_capacitance_without_the_written_liberty_fails(tmp_path, records, bounds, typ_lib):
     with pytest.raises(CheckError, match="missing"):
         check.kit_capacitance(records, bounds, tmp_path / "lib", typ_lib)

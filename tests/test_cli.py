@@ -195,7 +195,19 @@ def test_pins_prints_one_row_per_input_and_the_psp_statement(tmp_path, cell):
                               f"{g['i_min_A'] * 1e12:.3f}", g["i_min_when"], *PIN_CTUN[cell][pin].split(), "31",
                               f"{g['c_F'] * 1e15:.6f}", f"{g['c_plus_ctun_F'] * 1e15:.6f}",
                               f"{g['c_tun_F'] / g['c_F']:.3g}"]
-    rest = lines[3 + len(rec["inputs"]):]
+    caps = lines[3 + len(rec["inputs"]):]
+    assert caps[0].startswith("Pin capacitance: the charge over the ramp alone / VDD at the first slew; range: "
+                              "least and greatest over the side states and the slews (0.0186 ns, 0.3294 ns, "
+                              "2.5074 ns); post-ramp")
+    assert caps[1].split()[:3] == ["pin", "C_rise", "(fF)"] and caps[1].split()[-2:] == ["swing", "(fF)"]
+    for ln, pin in zip(caps[2:], rec["inputs"]):
+        c = rec["pins"][pin]
+        rr, fr, post = c["rise_capacitance_range"], c["fall_capacitance_range"], c["post_ramp"]
+        full = 0.5 * (c["rise_capacitance_F"] + post["rise_F"] + c["fall_capacitance_F"] + post["fall_F"])
+        assert ln.split() == [pin, f"{c['rise_capacitance_F'] * 1e15:.4f}", f"{c['fall_capacitance_F'] * 1e15:.4f}",
+                              f"{rr[0] * 1e15:.4f}-{rr[1] * 1e15:.4f}", f"{fr[0] * 1e15:.4f}-{fr[1] * 1e15:.4f}",
+                              f"{post['rise_F'] * 1e15:.4f}", f"{post['fall_F'] * 1e15:.4f}", f"{full * 1e15:.4f}"]
+    rest = caps[2 + len(rec["inputs"]):]
     assert rest[0] == "PSP gate current, as read from the model files of mos_tt:"
     assert rest[1].split()[:5] == ["parameter", "sg13_lv_nmos", "(sg13g2_lv_nmos_psp)", "sg13_lv_pmos",
                                    "(sg13g2_lv_pmos_psp)"]

@@ -69,3 +69,36 @@ def test_merged_leakage_power_groups_name_their_pg_pin(merged):
         for g in groups:
             assert "      related_pg_pin : VDD;\n" in g, (name, g)
         assert "    pg_pin (VDD) {" in text, name
+
+
+def test_opensta_applies_the_written_capacitance_range(merged):
+    """OpenSTA's `report_net` on each input of tests/cases/pin_cap.v gives the written range: from the
+    least to the greatest of rise_capacitance_range and fall_capacitance_range (design review, third
+    round, finding 18), not `capacitance`."""
+    from inputleaksheet import liberty as libmod
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "sta" / "pin_cap.tcl")],
+                         env={**os.environ, "LIB": str(merged), "DESIGN": str(ROOT / "tests" / "cases" / "pin_cap.v")},
+                         capture_output=True, text=True, timeout=120)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    got = dict(re.findall(r"^Net (\S+)\n Pin capacitance: ([\d.]+-[\d.]+)$", text, flags=re.M))
+    lib = libmod.read(merged)
+    n = 0
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            p = str(pin.args[0]).strip('"')
+            if libmod.attribute(pin, "direction") != "input":
+                continue
+            ranges = [libmod.attribute(pin, k) for k in ("rise_capacitance_range", "fall_capacitance_range")]
+            lo = min(float(r[0]) for r in ranges)
+            hi = max(float(r[1]) for r in ranges)
+            c = libmod.number(pin, "capacitance", f"{merged}: {name} {p}")
+            net = f"{name.replace('sg13g2_', 'u_')}_{p.lower()}"
+            sta_lo, sta_hi = (float(x) for x in got[net].split("-"))
+            print(f"{name} {p}: written range {lo:.6f}-{hi:.6f} pF, capacitance {c:.6f} pF; "
+                  f"report_net {sta_lo:.6f}-{sta_hi:.6f} pF")
+            assert abs(sta_lo - lo) <= 0.501e-6 and abs(sta_hi - hi) <= 0.501e-6     # report_net prints 6 digits
+            assert lo < c < hi
+            n += 1
+    assert n == 20 and len(got) == 20

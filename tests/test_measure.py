@@ -349,59 +349,103 @@ T_STOP = T_FALL + RAMP + WINDOW
 BASE = 2e-12                  # 2 pA of gate leakage at the pin
 
 
-def pin_current(c_rise: float, c_fall: float, base_after: float = BASE):
-    """A pA baseline with a triangle of charge c_rise*VDD after the rising ramp and -c_fall*VDD after
-    the falling one, each 0.4 ns wide; knots on a 1 ps grid."""
+def pin_current(c_rise: float, c_fall: float, post_rise: float = 0.0, post_fall: float = 0.0):
+    """A pA baseline; over each ramp a flat current carrying c*VDD, and after it a triangle 0.4 ns wide
+    carrying post*VDD (negative on the falling ramp); knots on a 1 ps grid."""
     t = np.arange(0, round(T_STOP * 1e12) + 1) * 1e-12
     i = np.full(t.size, BASE)
-    for start, q in ((T_RISE, c_rise * VDD), (T_FALL, -c_fall * VDD)):
-        peak = 2 * q / 0.4e-9
-        i += np.interp(t, [start, start + 0.2e-9, start + 0.4e-9], [0.0, peak, 0.0], left=0.0, right=0.0)
+    for start, q, qp in ((T_RISE, c_rise * VDD, post_rise * VDD), (T_FALL, -c_fall * VDD, -post_fall * VDD)):
+        top = start + RAMP
+        i += np.where((t > start + 0.5e-12) & (t < top - 0.5e-12), q / (RAMP - 1e-12), 0.0)
+        i += np.interp(t, [top, top + 0.2e-9, top + 0.4e-9], [0.0, qp / 0.2e-9, 0.0], left=0.0, right=0.0)
     return t, i
 
 
-def test_pin_charge_gives_C_from_a_known_charge():
-    t, i = pin_current(3.0e-15, 2.5e-15)
-    ch = measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
-    assert ch.q_rise == pytest.approx(3.6e-15, rel=1e-6)          # 3 fF x 1.2 V
-    assert ch.q_fall == pytest.approx(-3.0e-15, rel=1e-6)
-    assert ch.c_rise == pytest.approx(3.0e-15, rel=1e-6)
-    assert ch.c_fall == pytest.approx(2.5e-15, rel=1e-6)
+def charge(t, i):
+    return measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, RAMP, WINDOW, BEFORE)
+
+
+def test_pin_charge_gives_C_from_the_ramp_and_the_post_ramp_charge_apart():
+    t, i = pin_current(3.0e-15, 2.5e-15, 1.0e-15, 0.8e-15)
+    ch = charge(t, i)
+    print(f"C rise {ch.c_rise * 1e15:.6f} fF, fall {ch.c_fall * 1e15:.6f} fF; post-ramp rise "
+          f"{ch.post_rise * 1e15:.6f} fF, fall {ch.post_fall * 1e15:.6f} fF")
+    assert ch.q_rise == pytest.approx(3.6e-15, rel=1e-3)          # 3 fF x 1.2 V
+    assert ch.q_fall == pytest.approx(-3.0e-15, rel=1e-3)
+    assert ch.c_rise == pytest.approx(3.0e-15, rel=1e-3)
+    assert ch.c_fall == pytest.approx(2.5e-15, rel=1e-3)
+    assert ch.post_rise == pytest.approx(1.0e-15, rel=1e-3)
+    assert ch.post_fall == pytest.approx(0.8e-15, rel=1e-3)
 
 
 def test_pin_charge_subtracts_the_baseline():
-    # 2 pA over 2.031 ns is 4.06 aC, 0.1% of the pulse: it must not appear in C
+    # 50 pA more over the whole run is 1.6 aC over a ramp and 0.1 fC over a window: none of it in C
+    t, i = pin_current(3.0e-15, 2.5e-15, 1.0e-15, 0.8e-15)
+    a = charge(t, i)
+    b = charge(t, i + 50e-12)
+    for k in ("c_rise", "c_fall", "post_rise", "post_fall"):
+        assert getattr(b, k) == pytest.approx(getattr(a, k), rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_charge_window_ends_at_the_ramps_end(edge):
+    """A pulse of 0.5 fC ending 1 ps before the ramp's end counts in C; the same pulse starting 1 ps after
+    it counts in the post-ramp charge and not in C."""
+    q = 0.5e-15
+    start = T_RISE if edge == "rise" else T_FALL
+    top = start + RAMP
+    sign = 1 if edge == "rise" else -1
     t, i = pin_current(3.0e-15, 2.5e-15)
-    t2, i2 = t, i + 50e-12
-    a = measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
-    b = measure.pin_charge(t2, i2, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
-    assert b.c_rise == pytest.approx(a.c_rise, rel=1e-9)
-    assert b.c_fall == pytest.approx(a.c_fall, rel=1e-9)
+    got = {}
+    for where, (a, b) in (("inside", (top - 3e-12, top - 1e-12)), ("past", (top + 1e-12, top + 3e-12))):
+        pulse = np.interp(t, [a, 0.5 * (a + b), b], [0.0, sign * 2 * q / (b - a), 0.0], left=0.0, right=0.0)
+        got[where] = charge(t, i + pulse)
+    base = charge(t, i)
+    c, post = f"c_{edge}", f"post_{edge}"
+    for where, ch in got.items():
+        print(f"{edge}, pulse {where} the ramp's end: C {getattr(ch, c) * 1e15:.6f} fF, post-ramp "
+              f"{getattr(ch, post) * 1e15:.6f} fF")
+    assert getattr(got["inside"], c) - getattr(base, c) == pytest.approx(q / VDD, rel=1e-6)
+    assert getattr(got["inside"], post) == pytest.approx(getattr(base, post), abs=1e-21)
+    assert getattr(got["past"], c) == pytest.approx(getattr(base, c), rel=1e-12)
+    assert getattr(got["past"], post) - getattr(base, post) == pytest.approx(q / VDD, rel=1e-3)
 
 
 @pytest.mark.parametrize("c_rise,c_fall", [(-3.0e-15, 2.5e-15), (3.0e-15, -2.5e-15)])
 def test_pin_charge_of_the_wrong_sign_fails(c_rise, c_fall):
     t, i = pin_current(c_rise, c_fall)
     with pytest.raises(MeasureError, match="sign"):
-        measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, WINDOW, BEFORE)
+        charge(t, i)
 
 
 def test_pin_charge_window_past_the_run_fails():
     t, i = pin_current(3.0e-15, 2.5e-15)
     with pytest.raises(MeasureError, match="window"):
-        measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, 2 * WINDOW, BEFORE)
+        measure.pin_charge(t, i, VDD, T_RISE, T_FALL, RAMP, RAMP, 2 * WINDOW, BEFORE)
+
+
+def test_pin_charge_of_a_ramp_of_no_length_fails():
+    t, i = pin_current(3.0e-15, 2.5e-15)
+    with pytest.raises(MeasureError, match="must be above 0"):
+        measure.pin_charge(t, i, VDD, T_RISE, T_FALL, 0.0, RAMP, WINDOW, BEFORE)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summarise_capacitance_ranges(order):
+    """Rise and fall are the means of the first slew's side states; the ranges the least and greatest of
+    every side state and slew, in either order of the values."""
     rise = [3.1e-15, 2.9e-15, 3.4e-15][::order]
     fall = [2.2e-15, 2.6e-15][::order]
-    s = measure.summarise_capacitance(rise, fall)
-    assert s["rise_capacitance_range"] == [2.9e-15, 3.4e-15]
-    assert s["fall_capacitance_range"] == [2.2e-15, 2.6e-15]
+    rise_all = (rise + [3.7e-15, 2.8e-15])[::order]
+    fall_all = (fall + [2.1e-15, 2.9e-15])[::order]
+    s = measure.summarise_capacitance(rise, fall, rise_all, fall_all)
+    assert s["rise_capacitance_range"] == [2.8e-15, 3.7e-15]
+    assert s["fall_capacitance_range"] == [2.1e-15, 2.9e-15]
     assert s["rise_capacitance"] == pytest.approx(3.1333333e-15, rel=1e-7)
     assert s["fall_capacitance"] == pytest.approx(2.4e-15, rel=1e-12)
     assert s["capacitance"] == pytest.approx(0.5 * (3.1333333e-15 + 2.4e-15), rel=1e-7)
+    alone = measure.summarise_capacitance(rise, fall)
+    assert alone["rise_capacitance_range"] == [2.9e-15, 3.4e-15]
 
 
 def test_summarise_capacitance_without_side_states_fails():
@@ -409,6 +453,14 @@ def test_summarise_capacitance_without_side_states_fails():
         measure.summarise_capacitance([], [2e-15])
     with pytest.raises(MeasureError):
         measure.summarise_capacitance([2e-15], [])
+    with pytest.raises(MeasureError):
+        measure.summarise_capacitance([2e-15], [2e-15], [], [2e-15])
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), 0.0, -1e-15])
+def test_summarise_capacitance_of_a_garbled_value_fails(bad):
+    with pytest.raises(MeasureError, match="not a finite number above 0"):
+        measure.summarise_capacitance([2e-15], [2e-15], [2e-15, bad], [2e-15])
 
 
 # ---------------------------------------------------------------- rails

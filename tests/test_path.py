@@ -67,15 +67,20 @@ def test_timed_path_passes_the_bound(merged, tmp_path):
 
 
 def test_sum_of_the_table_delays_is_openstas_arrival(sta, tables):
-    """Stage 1: sg13g2_dfrbpq_1 CLK to Q at (clk slew, 0.02 pF + the latch D pin's rise_capacitance);
-    stage 2: sg13g2_dlhq_1 D to Q at (stage 1's rise_transition, q_lat's load). OpenSTA loads the net
-    q_ff[0] with rise_capacitance for the rising edge, not capacitance (0.00278634 pF)."""
+    """Stage 1: sg13g2_dfrbpq_1 CLK to Q at (clk slew, 0.02 pF + the greatest of the latch D pin's
+    rise_capacitance_range); stage 2: sg13g2_dlhq_1 D to Q at (stage 1's rise_transition, q_lat's load).
+    In its max (setup) analysis OpenSTA loads the net q_ff[0] with the top of the range for the rising
+    edge, not rise_capacitance or capacitance (design review, third round, finding 18)."""
     ff, lat, d_pin, sc = tables
     c_rise = liberty.number(d_pin, "rise_capacitance", "sg13g2_dlhq_1 D") * sc["cap"]
     c_mean = liberty.number(d_pin, "capacitance", "sg13g2_dlhq_1 D") * sc["cap"]
-    load1 = LOADS_F["q_ff[0]"] + c_rise
+    c_top = float(liberty.attribute(d_pin, "rise_capacitance_range")[1]) * sc["cap"]
+    load1 = LOADS_F["q_ff[0]"] + c_top
     s1_load = sta["stages"][0]["load_F"]
+    print(f"\nq_ff[0] load: OpenSTA {s1_load * 1e15:.4f} fF; 20 fF + range top {load1 * 1e15:.4f} fF, + rise "
+          f"{(LOADS_F['q_ff[0]'] + c_rise) * 1e15:.4f} fF, + capacitance {(LOADS_F['q_ff[0]'] + c_mean) * 1e15:.4f} fF")
     assert abs(s1_load - load1) < 1e-18                               # 0.001 fF
+    assert abs(s1_load - (LOADS_F["q_ff[0]"] + c_rise)) > 5e-18
     assert abs(s1_load - (LOADS_F["q_ff[0]"] + c_mean)) > 5e-18
     clk_q = {k: ff[("Q", "CLK", "rising_edge", k)] for k in liberty.TABLE_KINDS}
     d_q = {k: lat[("Q", "D", "combinational", k)] for k in liberty.TABLE_KINDS}

@@ -335,3 +335,19 @@ def test_op_plot_has_no_time_check(tmp_path):
     p.write_bytes(plot_bytes(["v(q_0)", "i(vdd_0)"], np.array([[1.19999, -2.77e-10]]),
                              plotname="Operating Point", types=["voltage", "current"]))
     assert len(rawmod.check_raw(p, ["v(q_0)"], plots=1)) == 1
+
+
+def test_a_stop_time_a_plot(tmp_path):
+    """Two transients of other lengths in one file: each plot meets its own stop time; the stop times in
+    the other order, or one too few, fail."""
+    names, data = transient()
+    longer = data.copy()
+    longer[:, 0] *= 2
+    p = tmp_path / "out.raw"
+    p.write_bytes(plot_bytes(names, data) + plot_bytes(names, longer))
+    a, b = rawmod.check_raw(p, ["time"], plots=2, tstop=[TSTOP, 2 * TSTOP])
+    assert (a["time"][-1], b["time"][-1]) == (TSTOP, 2 * TSTOP)
+    with pytest.raises(RawError, match="time ends at"):
+        rawmod.check_raw(p, ["time"], plots=2, tstop=[2 * TSTOP, TSTOP])
+    with pytest.raises(RawError, match="2 plots, 1 stop times"):
+        rawmod.check_raw(p, ["time"], plots=2, tstop=[TSTOP])

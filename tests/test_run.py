@@ -573,12 +573,42 @@ def test_decks_of_the_project_carry_their_stop_time(sg13g2):
     sub = kitmod.read_subckt(sg13g2.stdcell_spice, cf.name)
     corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
     settle, sinfo = decks.settle(corner, cf, sub, cf.state_by_when("!D&!GATE&Q"), 1e-6)
-    pincap, pinfo = decks.pincap(corner, cf, sub, "D", cf.side_states("D")[0],
-                                 {n: 0.0 for n in decks.settle_nodes(cf, sub)})
+    pincap, runs = decks.pincap(corner, cf, sub, "D", cf.side_states("D")[0],
+                                {n: 0.0 for n in decks.settle_nodes(cf, sub)}, SLEWS)
     bank = decks.bank_op(corner, cf, sub, cf.states()[:1], [{}])
     assert settle.tstop == sinfo["tstop"] and f" {decks.fmt(settle.tstop)} 0 " in settle.text
-    assert pincap.tstop == pinfo["tstop"] and f" {decks.fmt(pincap.tstop)} 0 " in pincap.text
+    assert pincap.tstop == [r["tstop"] for r in runs] and pincap.plots == 3
+    for r in runs:
+        assert f" {decks.fmt(r['tstop'])} 0 " in pincap.text
     assert bank.tstop is None
+
+
+# the kit's first, middle and last input slew (ns) and their 0-100% ramps at 20-80% thresholds
+SLEWS = [decks.PinSlew(x * 1e-9, x * 1e-9 / 0.6, x * 1e-9 / 0.6) for x in (0.0186, 0.3294, 2.5074)]
+
+
+def test_pincap_deck_runs_one_transient_a_slew(sg13g2):
+    """One transient a slew: the pin's PWL altered before each later one, the first slew's step at most
+    PINCAP_TMAX_S and the others' their ramp over PINCAP_RAMP_STEPS; one stop time a plot."""
+    cf = cellsmod.load_cells(CELLS_FILE, sg13g2)["sg13g2_dlhq_1"]
+    sub = kitmod.read_subckt(sg13g2.stdcell_spice, cf.name)
+    corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
+    deck, runs = decks.pincap(corner, cf, sub, "GATE", cf.side_states("GATE")[0],
+                              {n: 0.0 for n in decks.settle_nodes(cf, sub)}, SLEWS)
+    trans = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck.text, flags=re.M)
+    print("\n".join(f"tran step {a} stop {b} cap {c}" for a, b, c in trans))
+    assert [float(c) for _, _, c in trans] == [r["tmax"] for r in runs]
+    assert runs[0]["tmax"] == decks.PINCAP_TMAX_S
+    for r in runs[1:]:
+        assert r["tmax"] == pytest.approx(r["ramp_rise"] / decks.PINCAP_RAMP_STEPS, rel=1e-8)
+    assert deck.text.count("alter @VP_GATE[pwl] = [") == 2
+    assert deck.text.count("write out.raw ") == 3
+    for r in runs:
+        assert r["t_fall"] == pytest.approx(r["t_rise"] + r["ramp_rise"] + decks.PINCAP_WINDOW_S)
+        assert r["tstop"] == pytest.approx(r["t_fall"] + r["ramp_fall"] + decks.PINCAP_WINDOW_S)
+    with pytest.raises(ValueError, match="not a list of ramps"):
+        decks.pincap(corner, cf, sub, "GATE", cf.side_states("GATE")[0],
+                     {n: 0.0 for n in decks.settle_nodes(cf, sub)}, [])
 
 
 def test_pincap_deck_starts_from_the_settled_nodes(sg13g2):
@@ -589,17 +619,18 @@ def test_pincap_deck_starts_from_the_settled_nodes(sg13g2):
     corner = decks.Corner(sg13g2, "mos_tt", "tt", 1.2, 25.0)
     nodes = {n: 0.6 for n in decks.settle_nodes(cf, sub)}
     side = cf.side_states("D")[0]
-    deck, info = decks.pincap(corner, cf, sub, "D", side, nodes)
+    deck, runs = decks.pincap(corner, cf, sub, "D", side, nodes, SLEWS)
     sets = " ".join(ln for ln in deck.text.splitlines() if ln.startswith(".nodeset "))
     assert sorted(re.findall(r"v\(([^)]+)\)=0\.6", sets)) == sorted(nodes)
-    assert info["t_rise"] == decks.PINCAP_LEAD_S > decks.PINCAP_BASELINE_S == info["baseline"]
+    for info in runs:
+        assert info["t_rise"] == decks.PINCAP_LEAD_S > decks.PINCAP_BASELINE_S == info["baseline"]
     short = dict(nodes)
     short.pop("q")
     with pytest.raises(ValueError, match="no settled voltage for q"):
-        decks.pincap(corner, cf, sub, "D", side, short)
+        decks.pincap(corner, cf, sub, "D", side, short, SLEWS)
     high = cf.state_by_when("D&!GATE&Q")
     with pytest.raises(ValueError, match="D is high"):
-        decks.pincap(corner, cf, sub, "D", high, nodes)
+        decks.pincap(corner, cf, sub, "D", high, nodes, SLEWS)
 
 
 # ---------------------------------------------------------------- run folders

@@ -1,11 +1,12 @@
 """Figures that signoff does not re-simulate, each against a second simulation or a sum of its own terms.
 
 1. P(s) of sg13g2_dlhq_1 `D&GATE&Q` at tt against a one-instance .op written here.
-2. Pin capacitance of sg13g2_dlhq_1 D, side state `!D&!GATE&!Q`, against the integral of the AC
-   capacitance C(V) over the DC level of D.
-3. The pincap step (design review, finding 9): 5 ps against 1.25 ps, and 20 ps against 5 ps; the
-   settling window after each ramp (2 ns against 4 ns) and the lead from the .op to the first ramp
-   (0.3 ns against 1 ns).
+2. Pin capacitance of sg13g2_dfrbp_1 CLK against the small-signal (.ac) capacitance at the pin's two
+   levels, and the full-swing charge (the ramp's and the post-ramp charge) of sg13g2_dlhq_1 D against the
+   integral of the AC capacitance C(V) over the DC level of D.
+3. The pincap step (design review, findings 9 and 16): at the first slew 5 ps against 1.25 ps and 20 ps;
+   at the last slew the ramp over 50 steps against 200 and 12; the settling window after each ramp
+   (2 ns against 4 ns) and the lead from the .op to the first ramp (0.3 ns against 1 ns).
 4. Settling at mos_ff, -40 C, 1.32 V (second review, case 3), and the settling rule, on the power and
    every node (second review, finding 11), against longer holds.
 5. The bank .op that leaves its rails (second review, case 2) fails with the state's name.
@@ -56,6 +57,14 @@ def dlhq(sg13g2):
     assert m and m.group(1).split() == PORTS, "the one-instance decks here assume the kit's port order"
     cf = cellsmod.load_cells(None, sg13g2)[CELL]
     return cf, kitmod.read_subckt(sg13g2.stdcell_spice, CELL)
+
+
+@pytest.fixture(scope="module")
+def slews(tt_build) -> list[decks.PinSlew]:
+    """The first, middle and last input slew of the kit's tables at tt, as `sim` takes them."""
+    corner = tt_build["corner"]
+    funcs = cellsmod.load_cells(None, corner.kit)
+    return sim.pincap_slews(sim.table_plans(corner, [funcs[CELL]]), sim.thresholds_of(corner))
 
 
 @pytest.fixture(scope="module")
@@ -134,12 +143,60 @@ AC_POINTS = 121                 # DC levels of D, 10 mV apart
 AC_FREQ_HZ = 1e5
 
 
-def test_pin_capacitance_against_ac_charge(tt, dlhq, spec_bounds, tmp_path):
+def ac_at_levels(runner: Runner, corner: decks.Corner, cf, sub, pin: str, states, settles) -> list[float]:
+    """The small-signal capacitance of `pin` (Im of its current at 100 kHz over 2 pi f) at the .op of each
+    state, its outputs and inner nets set by nodesets from the state's settle run."""
+    out = []
+    for st, settled in zip(states, settles):
+        srcs = [f"v{p.lower()} {p.lower()} 0 dc {b * corner.vdd:g}" + (" ac 1" if p == pin else "")
+                for p, b in zip(cf.inputs, st.vector)]
+        sets = decks.nodeset_lines({n: settled["nodes_V"][n] for n in decks.settle_nodes(cf, sub)}, lambda n: n)
+        text = "\n".join([f"* inputleaksheet test: {cf.name} {pin} small-signal capacitance in {st.when}",
+                          f".lib cornerMOSlv.lib {corner.section}", f".include {corner.kit.stdcell_spice.name}",
+                          f".temp {corner.temp:g}", ".options gmin=1e-15 abstol=1e-15 reltol=1e-4",
+                          f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", *srcs,
+                          f"x1 {' '.join(p.lower() for p in sub.ports)} {cf.name}", *sets,
+                          ".control", "set num_threads=1", "set filetype=binary", "set appendwrite", "op",
+                          f"write out.raw i(v{pin.lower()})", f"ac lin 1 {AC_FREQ_HZ:g} {AC_FREQ_HZ:g}",
+                          f"write out.raw i(v{pin.lower()})", ".endc", ".end", ""])
+        op, ac = runner.run(Deck(text, f"{cf.name} {pin} .ac in {st.when}", [f"i(v{pin.lower()})"], plots=2))
+        assert not op.complex and ac.complex
+        out.append(float(np.imag(-ac[f"i(v{pin.lower()})"][0]) / (2 * math.pi * AC_FREQ_HZ)))
+    return out
+
+
+def test_pin_capacitance_against_ac_at_the_two_levels(tt, spec_bounds, tmp_path):
+    """sg13g2_dfrbp_1 CLK: the written rise and fall capacitance (the ramp's charge) within 15% of the mean
+    of the small-signal capacitance with CLK low and with CLK high; the full-swing charge, which counts
+    the post-ramp charge again (about +35% on CLK), is not."""
+    cell, pin = "sg13g2_dfrbp_1", "CLK"
+    corner = tt["corner"]
+    cf = cellsmod.load_cells(None, corner.kit)[cell]
+    sub = kitmod.read_subckt(corner.kit.stdcell_spice, cell)
+    low = cf.state_by_when("!CLK&!D&RESET_B&!Q&Q_N")
+    high = cf.state_by_when("CLK&!D&RESET_B&!Q&Q_N")
+    settles = [sim.settle_state(tt["runner"], corner, cf, sub, st, spec_bounds) for st in (low, high)]
+    r = Runner(corner.kit, tmp_path / "build", corner.section, jobs=1, quiet=True)
+    c_low, c_high = ac_at_levels(r, corner, cf, sub, pin, (low, high), settles)
+    c_ac = 0.5 * (c_low + c_high)
+    rec = tt["records"][cell]["pins"][pin]
+    full = {e: rec[f"{e}_capacitance_F"] + rec["post_ramp"][f"{e}_F"] for e in ("rise", "fall")}
+    print(f"{cell} {pin}: .ac {c_low * 1e15:.4f} fF low, {c_high * 1e15:.4f} fF high, mean {c_ac * 1e15:.4f} fF; "
+          f"written rise {rec['rise_capacitance_F'] * 1e15:.4f} fF, fall {rec['fall_capacitance_F'] * 1e15:.4f} fF; "
+          f"full swing rise {full['rise'] * 1e15:.4f} fF, fall {full['fall'] * 1e15:.4f} fF")
+    for e in ("rise", "fall"):
+        assert rel(rec[f"{e}_capacitance_F"], c_ac) < 0.15
+        assert rel(full[e], c_ac) > 0.15
+
+
+def test_full_swing_charge_against_ac_charge(tt, dlhq, spec_bounds, slews, tmp_path):
+    """sg13g2_dlhq_1 D: the charge over the ramp and the post-ramp charge together, over VDD, within 5% of
+    the integral of the quasi-static C(V) over the level of D, which counts every inner node's charge."""
     cf, sub = dlhq
     corner = tt["corner"]
     state = cf.state_by_when("!D&!GATE&!Q")
     settled = sim.settle_state(tt["runner"], corner, cf, sub, state, spec_bounds)
-    proj = sim.pin_capacitance(tt["runner"], corner, cf, sub, "D", state, settled)
+    proj = sim.pin_capacitance(tt["runner"], corner, cf, sub, "D", state, settled, slews)
 
     v = corner.vdd
     levels = np.linspace(0.0, v, AC_POINTS)
@@ -179,21 +236,23 @@ set appendwrite
     assert np.all(c > 0)
     q = float(np.trapezoid(c, levels))
     c_qs = q / v
+    full = {e: proj[f"c_{e}_F"] + proj[f"post_{e}_F"] for e in ("rise", "fall")}
     print(f"D: C(V) {c.min() * 1e15:.3f} to {c.max() * 1e15:.3f} fF; Q/VDD {c_qs * 1e15:.4f} fF; "
-          f"project rise {proj['c_rise_F'] * 1e15:.4f} fF, fall {proj['c_fall_F'] * 1e15:.4f} fF")
-    assert rel(proj["c_rise_F"], c_qs) < 0.05
-    assert rel(proj["c_fall_F"], c_qs) < 0.05
+          f"project ramp rise {proj['c_rise_F'] * 1e15:.4f} fF, fall {proj['c_fall_F'] * 1e15:.4f} fF; full swing "
+          f"rise {full['rise'] * 1e15:.4f} fF, fall {full['fall'] * 1e15:.4f} fF")
+    assert rel(full["rise"], c_qs) < 0.05
+    assert rel(full["fall"], c_qs) < 0.05
 
 
 # ---------------------------------------------------------------- 3. the pincap step
 
-def test_pincap_step(tt, dlhq, spec_bounds):
+def test_pincap_step(tt, dlhq, spec_bounds, slews):
     cf, sub = dlhq
     state = cf.state_by_when("!D&!GATE&!Q")
     settled = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
     step = decks.PINCAP_TMAX_S
     assert step == 5e-12
-    c = {t: sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, "GATE", state, settled, t)
+    c = {t: sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, "GATE", state, settled, slews[:1], t)
          for t in (step / 4, step, step * 4)}
     for t, res in c.items():
         print(f"GATE tmax {t * 1e12:g} ps: rise {res['c_rise_F'] * 1e15:.4f} fF, fall {res['c_fall_F'] * 1e15:.4f} fF")
@@ -203,34 +262,60 @@ def test_pincap_step(tt, dlhq, spec_bounds):
     assert max(rel(c[step * 4][e], c[step][e]) for e in ("c_rise_F", "c_fall_F")) > 0.01
 
 
+def test_pincap_step_at_the_last_slew(tt, dlhq, spec_bounds, slews):
+    """The last slew's step, its ramp over PINCAP_RAMP_STEPS (50), against four times finer: under 1%; four
+    times coarser (12) moves C by more than 1% on at least one edge, so 50 is the coarsest of the three."""
+    cf, sub = dlhq
+    state = cf.state_by_when("!D&!GATE&!Q")
+    settled = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
+    n = decks.PINCAP_RAMP_STEPS
+    assert n == 50
+    last = {k: sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, "GATE", state, settled, slews,
+                                   ramp_steps=k)["slews"][-1] for k in (n // 4, n, n * 4)}
+    for k, x in last.items():
+        print(f"GATE slew {x['slew_s'] * 1e9:g} ns, step {x['tmax_s'] * 1e12:.4g} ps (ramp / {k}): rise "
+              f"{x['c_rise_F'] * 1e15:.4f} fF, fall {x['c_fall_F'] * 1e15:.4f} fF")
+    assert last[n]["slew_s"] == slews[-1].slew_s
+    for edge in ("c_rise_F", "c_fall_F"):
+        assert rel(last[n][edge], last[4 * n][edge]) < 0.01
+    assert max(rel(last[n // 4][e], last[n][e]) for e in ("c_rise_F", "c_fall_F")) > 0.01
+
+
 def _pincap_with(monkeypatch, tt, spec_bounds, cell, pin, when, **consts):
     """Rise and fall C of one side state with the given decks constants (PINCAP_WINDOW_S, PINCAP_LEAD_S)."""
     cf = cellsmod.load_cells(None, tt["corner"].kit)[cell]
     sub = kitmod.read_subckt(tt["corner"].kit.stdcell_spice, cell)
     state = cf.state_by_when(when)
     settled = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
+    first = sim.pincap_slews(sim.table_plans(tt["corner"], [cf]), sim.thresholds_of(tt["corner"]))[:1]
     out = {}
     for name, values in consts.items():
         for v in values:
             with monkeypatch.context() as m:
                 m.setattr(decks, name, v)
-                out[(name, v)] = sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, pin, state, settled)
+                out[(name, v)] = sim.pin_capacitance(tt["runner"], tt["corner"], cf, sub, pin, state, settled, first)
     return out
 
 
 def test_pincap_window_settles_the_charge(tt, spec_bounds, monkeypatch):
     """The 2 ns window after each ramp against 4 ns, on the side state where the charge settles slowest of
-    those tried (sg13g2_dfrbp_1 D, clear active): under 1%; 1 ns is not (above 1% on the rise)."""
+    those tried (sg13g2_dfrbp_1 D, clear active): the charge over the ramp and the post-ramp charge each
+    move by under 1%, so the next ramp starts from rest; with 1 ns the post-ramp charge has not settled."""
     w = decks.PINCAP_WINDOW_S
     assert w == 2e-9
     c = _pincap_with(monkeypatch, tt, spec_bounds, "sg13g2_dfrbp_1", "D", "!CLK&!D&!RESET_B&!Q&Q_N",
                      PINCAP_WINDOW_S=(w / 2, w, 2 * w))
     for (_, v), res in c.items():
-        print(f"D window {v * 1e9:g} ns: rise {res['c_rise_F'] * 1e15:.4f} fF, fall {res['c_fall_F'] * 1e15:.4f} fF")
+        print(f"D window {v * 1e9:g} ns: ramp rise {res['c_rise_F'] * 1e15:.4f} fF, fall {res['c_fall_F'] * 1e15:.4f} "
+              f"fF; post-ramp rise {res['post_rise_F'] * 1e15:.4f} fF, fall {res['post_fall_F'] * 1e15:.4f} fF")
     ref = c[("PINCAP_WINDOW_S", 2 * w)]
-    edges = ("c_rise_F", "c_fall_F")
-    assert max(rel(c[("PINCAP_WINDOW_S", w)][e], ref[e]) for e in edges) < 0.01
-    assert max(rel(c[("PINCAP_WINDOW_S", w / 2)][e], ref[e]) for e in edges) > 0.01
+
+    def full(r, e):
+        return r[f"c_{e}_F"] + r[f"post_{e}_F"]
+    for e in ("rise", "fall"):
+        assert rel(c[("PINCAP_WINDOW_S", w)][f"c_{e}_F"], ref[f"c_{e}_F"]) < 0.01
+        assert rel(full(c[("PINCAP_WINDOW_S", w)], e), full(ref, e)) < 0.01
+    assert max(rel(full(c[("PINCAP_WINDOW_S", w / 2)], e), full(ref, e)) for e in ("rise", "fall")) > 0.01
 
 
 def test_pincap_lead_from_the_op_does_not_move_c(tt, spec_bounds, monkeypatch):

@@ -43,7 +43,7 @@ def test_a_record_with_every_field_loads_with_every_need(tmp_path, case):
 def test_the_optional_fields_are_the_ones_sim_writes():
     assert store.STATE_OPTIONAL == ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
     assert store.RECORD_OPTIONAL == ("devices", "tables")
-    assert store.PIN_OPTIONAL == ("gate",)
+    assert store.PIN_OPTIONAL == ("gate", "post_ramp", "slews_s")
     assert store.TRANSISTOR_NUMBERS == ("ig_A", "id_A", "ib_A", "is_A", "p_W", "igs_A", "igd_A", "igb_A", "psp_ig_A")
     assert store.GATE_NUMBERS == ("i_tun_A", "i_max_A", "i_min_A", "c_tun_F", "t_r_s", "c_F", "c_plus_ctun_F")
 
@@ -81,12 +81,19 @@ NAN = float("nan")
      'pin D: gate.i_max_when is "D&GATE&!Q", not a `when` of the record\'s states'),
     (lambda r: r["pins"]["GATE"]["gate"].update(i_min_when=None),
      "pin GATE: gate.i_min_when is null, not a `when` of the record's states"),
+    (lambda r: r["pins"]["D"]["post_ramp"].update(rise_F=NAN), "pin D: post_ramp.rise_F is NaN, not a finite number"),
+    (lambda r: r["pins"]["GATE"]["post_ramp"].pop("fall_F"), "pin GATE: post_ramp.fall_F is null, not a finite number"),
+    (lambda r: r["pins"]["GATE"].update(post_ramp=[1e-15, 1e-15]), "pin GATE: post_ramp is [1e-15, 1e-15], not a record"),
+    (lambda r: r["pins"]["D"].update(slews_s=[3e-10, 2e-11]), "pin D: slews_s is [3e-10, 2e-11], not one or more "
+     "slews above 0 s, rising"),
+    (lambda r: r["pins"]["D"].update(slews_s=[]), "pin D: slews_s is [], not one or more slews above 0 s, rising"),
     (lambda r: r["devices"]["XN2"].update(type=0), "transistor XN2: type is 0, not +1 or -1"),
     (lambda r: r["devices"]["XP2"].update(g=""), 'transistor XP2: g is "", not a name'),
     (lambda r: r["devices"]["XP0"].pop("card"), "transistor XP0: card is null, not a name"),
 ], ids=["transistor-nan", "transistor-inf", "transistor-no-is", "transistor-missing", "transistors-empty",
         "dominant-not-in-state", "dominant-share-nan", "vector-2", "vector-true", "vector-no-pin", "i_vss-string",
-        "gate-nan", "gate-no-i_max", "i_max_when-no-state", "i_min_when-null", "device-type-0", "device-no-net",
+        "gate-nan", "gate-no-i_max", "i_max_when-no-state", "i_min_when-null", "post-ramp-nan", "post-ramp-no-fall",
+        "post-ramp-list", "slews-falling", "slews-empty", "device-type-0", "device-no-net",
         "device-no-card"])
 def test_a_field_of_a_wrong_value_fails_naming_file_cell_where_and_key(tmp_path, case, change, says):
     rec = case(ALL_FIELDS)
@@ -124,6 +131,15 @@ def test_a_needed_field_that_is_missing_fails(tmp_path, case, need, says):
     rec = case(f"results_{CELL}.json")                    # no gate, devices, transistors, dominant, bank_key
     msg, p = load_fails(tmp_path, rec, need)
     assert msg == f"{p}: {says}"
+
+
+def test_need_of_post_ramp_on_one_pin_without_it_fails(tmp_path, case):
+    rec = case(ALL_FIELDS)
+    del rec["pins"]["D"]["post_ramp"]
+    saved(tmp_path, rec)
+    assert store.load(tmp_path, CORNER, CELL)["cell"] == CELL
+    msg, p = load_fails(tmp_path, rec, ("post_ramp",))
+    assert msg == f"{p}: cell {CELL}, pin D: lacks post_ramp"
 
 
 def test_need_of_gate_on_one_pin_without_it_fails(tmp_path, case):

@@ -46,7 +46,7 @@ UNSEEN_REL = 0.05
 UNSEEN_ABS_S = 2e-12
 # What each check reads of a record besides the store's required fields (store.load's `need`).
 NEEDS = {"pin-sum": ("devices", "pins_A", "transistors"), "gate-model": ("devices", "transistors"),
-         "unseen-points": ("tables",)}
+         "unseen-points": ("tables",), "kit-capacitance": ("post_ramp",)}
 
 
 class CheckError(Exception):
@@ -461,10 +461,13 @@ def kit_leakage(records: list[dict], b: dict, lib_dir: Path, shipped: Path, png:
 
 
 def kit_capacitance(records: list[dict], b: dict, lib_dir: Path, shipped: Path) -> Result:
+    """Written pin capacitance, read back, vs the shipped tables: median over pins. Beside each pin the
+    post-ramp charge from the results store and the full-swing charge (C + post-ramp, both over VDD),
+    the figure signoff's arcs item reads as pin capacitance."""
     bound = b["kit_capacitance"]["median_rel"]
     kit_cells = kitmod.liberty_cells(shipped, [r["cell"] for r in records])
     kit_c = _kit_scale(shipped, "capacitive_load_unit", "F")
-    pairs = []
+    pairs, posts = [], []
     for rec in records:
         cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
         for p in rec["inputs"]:
@@ -474,10 +477,28 @@ def kit_capacitance(records: list[dict], b: dict, lib_dir: Path, shipped: Path) 
                 raise CheckError(f"{rec['cell']} pin {p}: {len(ours)} written, {len(theirs)} in the kit")
             c_o = libmod.number(ours[0], "capacitance", f"{path}: cell {rec['cell']} pin {p}")
             c_k = libmod.number(theirs[0], "capacitance", f"{shipped}: cell {rec['cell']} pin {p}")
+            post = rec["pins"][p].get("post_ramp")
+            if post is None:
+                raise CheckError(f"kit-capacitance: {rec['cell']} pin {p}: no post_ramp in the results "
+                                 f"(run `inputleaksheet sim`)")
             pairs.append((f"{rec['cell']} {p}", c_o * sc["cap"], c_k * kit_c))
+            posts.append(0.5 * (post["rise_F"] + post["fall_F"]))
     med, errs = median_error(pairs)
-    lines = ["| pin | ours (fF) | kit (fF) | error |", "|---|---|---|---|"]
-    lines += [f"| {n} | {o * 1e15:.3f} | {k * 1e15:.3f} | {(o - k) / k * 100:+.1f}% |" for n, o, k in pairs]
+    lines = ["| pin | ours (fF) | kit (fF) | error | post-ramp (fF) | full swing (fF) | full swing / ours |",
+             "|---|---|---|---|---|---|---|"]
+    for (n, o, k), q in zip(pairs, posts):
+        lines.append(f"| {n} | {o * 1e15:.3f} | {k * 1e15:.3f} | {(o - k) / k * 100:+.1f}% | {q * 1e15:.3f} | "
+                     f"{(o + q) * 1e15:.3f} | {(o + q) / o:.3f} |")
+    full_med, _ = median_error([(n, o + q, k) for (n, o, k), q in zip(pairs, posts)])
+    lines += ["", "Ours is the charge over the input ramp alone at the first slew, over VDD (mean of rise and "
+              "fall, over the side states). The post-ramp charge flows after the ramp while the first inner "
+              "stage switches; the full swing counts both, the figure signoff's arcs item reads as pin "
+              f"capacitance. Median error of the full swing against the kit: {full_med * 100:.1f}%."]
+    low = [(n, o, k, q) for (n, o, k), q in zip(pairs, posts) if n.endswith(" RESET_B") and o < k and o + q < k]
+    if low:
+        lines.append("Below the kit by both figures: " + "; ".join(
+            f"{n} {(o - k) / k * 100:+.1f}% (full swing {(o + q - k) / k * 100:+.1f}%)" for n, o, k, q in low)
+            + ". No definition is tuned for these pins.")
     return Result("kit-capacitance", med <= bound,
                   f"median error {med * 100:.1f}% over {len(pairs)} pins, bound {bound * 100:g}%", lines)
 

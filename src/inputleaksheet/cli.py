@@ -130,7 +130,7 @@ def _zf(c: float) -> str:
 
 def cmd_pins(a) -> int:
     corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, a.cell, need=("gate",))
+    rec = store.load(a.build, corner, a.cell, need=("gate", "post_ramp", "slews_s"))
     kit = kitmod.open_kit(a.kit)
     print(f"{a.cell} at {corner} ({rec['section']}, {rec['vdd_V']:g} V, {rec['temp_C']:g} C): gate current at "
           f"each input over {len(rec['states'])} states, currents into the cell")
@@ -145,6 +145,22 @@ def cmd_pins(a) -> int:
               f"{g['i_min_A'] * 1e12:>10.3f} {g['i_min_when']:<28} {_zf(g['c_tun_F']):>9} "
               f"{g['t_r_s'] * 1e12:>8.3g} {g['c_F'] * 1e15:>10.6f} {g['c_plus_ctun_F'] * 1e15:>12.6f} "
               f"{g['c_tun_F'] / g['c_F']:>9.3g}")
+
+    # capacitance: the ramp's charge, its range, and the charge that flows after the ramp
+    slews = ", ".join(f"{x * 1e9:g} ns" for x in rec["pins"][rec["inputs"][0]]["slews_s"])
+    print(f"Pin capacitance: the charge over the ramp alone / VDD at the first slew; range: least and greatest "
+          f"over the side states and the slews ({slews}); post-ramp: the charge after the first "
+          f"slew's ramp while the first stage switches / VDD, not counted in C; full swing: C + post-ramp")
+    print(f"{'pin':<8} {'C_rise (fF)':>11} {'C_fall (fF)':>11} {'rise range (fF)':>17} {'fall range (fF)':>17} "
+          f"{'post rise (fF)':>14} {'post fall (fF)':>14} {'full swing (fF)':>15}")
+    for p in rec["inputs"]:
+        c = rec["pins"][p]
+        post = c["post_ramp"]
+        full = 0.5 * (c["rise_capacitance_F"] + post["rise_F"] + c["fall_capacitance_F"] + post["fall_F"])
+        rr, fr = c["rise_capacitance_range"], c["fall_capacitance_range"]
+        print(f"{p:<8} {c['rise_capacitance_F'] * 1e15:>11.4f} {c['fall_capacitance_F'] * 1e15:>11.4f} "
+              f"{rr[0] * 1e15:>8.4f}-{rr[1] * 1e15:<8.4f} {fr[0] * 1e15:>8.4f}-{fr[1] * 1e15:<8.4f} "
+              f"{post['rise_F'] * 1e15:>14.4f} {post['fall_F'] * 1e15:>14.4f} {full * 1e15:>15.4f}")
     print(f"PSP gate current, as read from the model files of {rec['section']}:")
     _print_table(kitmod.psp_table(kit, rec["section"]))
     return 0

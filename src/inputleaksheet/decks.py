@@ -18,7 +18,10 @@ from .run import Deck
 RAMP_S = 31e-12              # 0-100%; 20-80% is 18.6 ps
 STEP_RAMPS = 64              # steps of an initialising sequence: 64 ramps (1.984 ns) apart
 PINCAP_WINDOW_S = 2e-9       # settling after each pin-capacitance ramp
-PINCAP_TMAX_S = 5e-12        # the coarsest step that moves C by under 1% against 1.25 ps (tests)
+PINCAP_TMAX_S = 5e-12        # step cap at the first slew: the coarsest that moves C by under 1% against
+                             # 1.25 ps (tests/test_second_sim.py)
+PINCAP_RAMP_STEPS = 50       # the other slews: the step cap is the ramp over this count, the coarsest that
+                             # moves C at the last slew by under 1% against four times finer (tests)
 PINCAP_BASELINE_S = 0.2e-9   # before each ramp: the steady current taken off the pin current
 PINCAP_LEAD_S = 0.3e-9       # from the .op of the side state (t = 0) to the rising ramp; longer than
                              # the baseline; 1 ns moves C by under 0.01% (tests/test_second_sim.py)
@@ -222,45 +225,77 @@ def nodeset_lines(nodes: dict[str, float], name_of, scale: float = 1.0) -> list[
     return [".nodeset " + " ".join(sets[i:i + 6]) for i in range(0, len(sets), 6)]
 
 
+@dataclass(frozen=True)
+class PinSlew:
+    """One input slew of the pin-capacitance deck: the table's index value and the rail-to-rail times
+    of the straight rising and falling ramps that give it (measure.Thresholds.ramp)."""
+    slew_s: float
+    ramp_rise_s: float
+    ramp_fall_s: float
+
+
+def pincap_step(k: int, ramp_s: float, tmax_s: float = PINCAP_TMAX_S, ramp_steps: int = PINCAP_RAMP_STEPS) -> float:
+    """The step cap of the transient of slew k: tmax_s at the first slew; the rising ramp over ramp_steps
+    at the others, where the first stage switches inside the ramp (design review, finding 16: the first
+    slew's step on the slow ramps would triple the deck's cost)."""
+    return tmax_s if k == 0 else float(fmt(ramp_s / ramp_steps))
+
+
 def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str, state: cellsmod.State,
-           nodes: dict[str, float], tmax_s: float = PINCAP_TMAX_S) -> tuple[Deck, dict]:
-    """The side state from its .op, then a rising and a falling ramp on `pin`.
+           nodes: dict[str, float], slews: list[PinSlew], tmax_s: float = PINCAP_TMAX_S,
+           ramp_steps: int = PINCAP_RAMP_STEPS) -> tuple[Deck, list[dict]]:
+    """The side state from its .op, then a rising and a falling ramp on `pin`: one transient a slew, the
+    first slew's step at most tmax_s and the others' their ramp over ramp_steps (pincap_step).
 
     The inputs sit at the side state's vector from t = 0; `nodes` (the settle run's final node
-    voltages of that state) set the outputs and inner nets for the .op, so the run starts settled.
+    voltages of that state) set the outputs and inner nets for the .op, so each transient starts settled.
     """
     if PINCAP_LEAD_S <= PINCAP_BASELINE_S:
         raise ValueError(f"pincap lead {PINCAP_LEAD_S * 1e9:g} ns is not longer than the baseline before the "
                          f"ramp ({PINCAP_BASELINE_S * 1e9:g} ns)")
+    if not slews or any(not (x.ramp_rise_s > 0 and x.ramp_fall_s > 0) for x in slews):
+        raise ValueError(f"{cf.name} pin {pin}: slews {slews} are not a list of ramps above 0 s")
     need = set(settle_nodes(cf, sub))
     lacks = sorted(need - set(nodes))
     if lacks:
         raise ValueError(f"{cf.name} {state.when}: no settled voltage for {', '.join(lacks)}")
-    t_rise = PINCAP_LEAD_S
-    t_fall = t_rise + RAMP_S + PINCAP_WINDOW_S
-    tstop = float(fmt(t_fall + RAMP_S + PINCAP_WINDOW_S))    # as the deck prints it
+    i = cf.inputs.index(pin)
+    if state.vector[i] != 0:
+        raise ValueError(f"{cf.name} {state.when}: {pin} is high; a side state holds its pin low")
+    v0, v1 = fmt(0.0), fmt(corner.vdd)
+
+    # one transient a slew, each with its own ramps and step
+    runs, waves = [], []
+    for k, x in enumerate(slews):
+        t_rise = PINCAP_LEAD_S
+        t_fall = t_rise + x.ramp_rise_s + PINCAP_WINDOW_S
+        tstop = float(fmt(t_fall + x.ramp_fall_s + PINCAP_WINDOW_S))    # as the deck prints it
+        tmax = pincap_step(k, x.ramp_rise_s, tmax_s, ramp_steps)
+        waves.append(f"0 {v0} {fmt(t_rise)} {v0} {fmt(t_rise + x.ramp_rise_s)} {v1} {fmt(t_fall)} {v1} "
+                     f"{fmt(t_fall + x.ramp_fall_s)} {v0}")
+        runs.append({"slew_s": x.slew_s, "t_rise": t_rise, "t_fall": t_fall, "tstop": tstop,
+                     "ramp_rise": x.ramp_rise_s, "ramp_fall": x.ramp_fall_s, "tmax": tmax,
+                     "window": PINCAP_WINDOW_S, "lead": PINCAP_LEAD_S, "baseline": PINCAP_BASELINE_S})
     sources = []
     for p, b in zip(cf.inputs, state.vector):
-        if p == pin:
-            if b != 0:
-                raise ValueError(f"{cf.name} {state.when}: {pin} is high; a side state holds its pin low")
-            v0, v1 = fmt(0.0), fmt(corner.vdd)
-            src = (f"pwl(0 {v0} {fmt(t_rise)} {v0} {fmt(t_rise + RAMP_S)} {v1}"
-                   f" {fmt(t_fall)} {v1} {fmt(t_fall + RAMP_S)} {v0})")
-        else:
-            src = fmt(b * corner.vdd)
+        src = f"pwl({waves[0]})" if p == pin else fmt(b * corner.vdd)
         sources.append(f"{source_name(p)} {node(p)} 0 {src}")
     sets = nodeset_lines({n: nodes[n] for n in settle_nodes(cf, sub)}, lambda n: n)
     sv = ["i(VDD)", f"i({source_name(pin)})"] + [f"v({node(p)})" for p in cf.inputs + cf.outputs]
+    control = []
+    for k, (r, wave) in enumerate(zip(runs, waves)):
+        if k:
+            control.append(f"alter @{source_name(pin)}[pwl] = [ {wave} ]")
+        control += [f"tran {fmt(r['tmax'])} {fmt(r['tstop'])} 0 {fmt(r['tmax'])}", f"write out.raw {' '.join(sv)}"]
+    described = ", ".join(f"{fmt(x.slew_s * 1e9)} ns ({fmt(x.ramp_rise_s * 1e12)} ps rail to rail, step at most "
+                          f"{fmt(r['tmax'] * 1e12)} ps)" for x, r in zip(slews, runs))
     text = template("pincap.sp").format(
-        **_common(corner, cf), pin=pin, when=state.when, ramp_ps=fmt(RAMP_S * 1e12),
-        lead_ns=fmt(PINCAP_LEAD_S * 1e9), window_ns=fmt(PINCAP_WINDOW_S * 1e9), tmax_ps=fmt(tmax_s * 1e12),
-        sources="\n".join(sources), nodesets="\n".join(sets), nodes=_ports(sub), saves=" ".join(sv),
-        tstep=fmt(tmax_s), tstop=fmt(tstop), tmax=fmt(tmax_s))
+        **_common(corner, cf), pin=pin, when=state.when, lead_ns=fmt(PINCAP_LEAD_S * 1e9),
+        window_ns=fmt(PINCAP_WINDOW_S * 1e9), slews=described, sources="\n".join(sources),
+        nodesets="\n".join(sets), nodes=_ports(sub), saves=" ".join(sv), runs="\n".join(control))
     deck = Deck(text, f"{cf.name} pin {pin} side {state.hexcode} pincap", ["time"] + [raw_name(s) for s in sv],
-                tstop=tstop, kind="pincap")
-    return deck, {"t_rise": t_rise, "t_fall": t_fall, "tstop": tstop, "ramp": RAMP_S,
-                  "window": PINCAP_WINDOW_S, "lead": PINCAP_LEAD_S, "baseline": PINCAP_BASELINE_S}
+                plots=len(runs), tstop=[r["tstop"] for r in runs], kind="pincap")
+    return deck, runs
 
 
 # ---------------------------------------------------------------- timing arcs

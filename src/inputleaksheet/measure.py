@@ -129,49 +129,70 @@ def within(a: float, b: float, rel: float, abs_: float) -> bool:
 
 @dataclass
 class Charge:
+    """The charge of a rising and a falling ramp of one run, less the baseline, as capacitances
+    (charge / VDD): over the ramp alone (c_rise, c_fall), and after it while the cell settles
+    (post_rise, post_fall)."""
     c_rise: float       # F
     c_fall: float       # F
-    q_rise: float       # C, less the baseline
+    post_rise: float    # F
+    post_fall: float    # F
+    q_rise: float       # C over the ramp, less the baseline
     q_fall: float
 
 
-def _steady(t, i, t0, t1):
-    return time_mean(t, i, t0, t1)
+def ramp_charge(t, i, t_ramp: float, ramp: float, window: float, before: float) -> tuple[float, float]:
+    """Charge into the pin over a ramp, and over the settling window after it, each less the baseline.
 
-
-def ramp_charge(t, i, t_ramp: float, ramp: float, window: float, before: float) -> float:
-    """Charge into the pin over a ramp and its settling window, less the baseline.
-
-    The baseline is the straight line between the steady current before the ramp (mean over the
-    `before` seconds ending at the ramp) and after it (mean over the last tenth of the window).
+    The baseline is the straight line from the steady current before the ramp (mean over the `before`
+    seconds ending at the ramp) at its start to the steady current at the end of the window (mean over
+    the window's last tenth). The ramp's charge ends exactly where the ramp ends; what flows later, while
+    inner stages switch, is the post-ramp charge.
     """
-    t_end = t_ramp + ramp + window
-    i0 = _steady(t, i, t_ramp - before, t_ramp)
-    i1 = _steady(t, i, t_end - window / 10, t_end)
-    q = time_integral(t, i, t_ramp, t_end)
-    q_base = 0.5 * (i0 + i1) * (t_end - t_ramp)
-    return q - q_base
+    if not ramp > 0 or not window > 0 or not before > 0:
+        raise MeasureError(f"ramp {ramp:g} s, window {window:g} s and baseline {before:g} s must be above 0")
+    t_top = t_ramp + ramp
+    t_end = t_top + window
+    i0 = time_mean(t, i, t_ramp - before, t_ramp)
+    i1 = time_mean(t, i, t_end - window / 10, t_end)
+    slope = (i1 - i0) / (t_end - t_ramp)
+
+    # trapezoids of the baseline over each part
+    def base(a, b):
+        return (b - a) * (i0 + slope * (0.5 * (a + b) - t_ramp))
+    q_ramp = time_integral(t, i, t_ramp, t_top) - base(t_ramp, t_top)
+    q_post = time_integral(t, i, t_top, t_end) - base(t_top, t_end)
+    return q_ramp, q_post
 
 
-def pin_charge(t, i_pin, vdd: float, t_rise: float, t_fall: float, ramp: float, window: float,
-               before: float) -> Charge:
-    """Rise and fall capacitance from the charge of a rising and a falling ramp of one run."""
-    q_r = ramp_charge(t, i_pin, t_rise, ramp, window, before)
-    q_f = ramp_charge(t, i_pin, t_fall, ramp, window, before)
+def pin_charge(t, i_pin, vdd: float, t_rise: float, t_fall: float, ramp_rise: float, ramp_fall: float,
+               window: float, before: float) -> Charge:
+    """Rise and fall capacitance from the charge over a rising and a falling ramp of one run, and the
+    post-ramp charge after each."""
+    q_r, post_r = ramp_charge(t, i_pin, t_rise, ramp_rise, window, before)
+    q_f, post_f = ramp_charge(t, i_pin, t_fall, ramp_fall, window, before)
     if q_r <= 0 or q_f >= 0:
         raise MeasureError(f"pin charge has the wrong sign: rise {q_r:.3e} C, fall {q_f:.3e} C")
-    return Charge(q_r / vdd, -q_f / vdd, q_r, q_f)
+    return Charge(q_r / vdd, -q_f / vdd, post_r / vdd, -post_f / vdd, q_r, q_f)
 
 
-def summarise_capacitance(rise: list[float], fall: list[float]) -> dict:
-    """Liberty's figures from the side states of a pin: means, ranges, and their mean."""
-    if not rise or not fall:
+def summarise_capacitance(rise: list[float], fall: list[float], rise_all: list[float] | None = None,
+                          fall_all: list[float] | None = None) -> dict:
+    """Liberty's figures of a pin: rise and fall capacitance, the means of `rise` and `fall` (its side
+    states at the first slew); their ranges, the least and greatest of `rise_all` and `fall_all` (every
+    side state at every slew; by default the same lists); capacitance, the mean of rise and fall."""
+    rise_all = rise if rise_all is None else rise_all
+    fall_all = fall if fall_all is None else fall_all
+    if not rise or not fall or not rise_all or not fall_all:
         raise MeasureError("no side state to take a capacitance from")
+    for name, xs in (("rise", rise_all), ("fall", fall_all)):
+        if not all(math.isfinite(x) and x > 0 for x in xs):
+            raise MeasureError(f"a {name} capacitance that is not a finite number above 0: {xs}")
     r = float(np.mean(rise))
     f = float(np.mean(fall))
+    lo_r, hi_r = float(min(rise_all)), float(max(rise_all))
+    lo_f, hi_f = float(min(fall_all)), float(max(fall_all))
     return {"rise_capacitance": r, "fall_capacitance": f, "capacitance": 0.5 * (r + f),
-            "rise_capacitance_range": [float(min(rise)), float(max(rise))],
-            "fall_capacitance_range": [float(min(fall)), float(max(fall))]}
+            "rise_capacitance_range": [lo_r, hi_r], "fall_capacitance_range": [lo_f, hi_f]}
 
 
 def rail_check(values: dict[str, float], want: dict[str, int], vdd: float, frac: float = 0.10) -> list[str]:

@@ -148,18 +148,22 @@ def check_time(path: str | Path, plot: Plot, tstop: float) -> None:
 
 
 def check_raw(path: str | Path, needs: list[str], plots: int | None = None,
-              tstop: float | None = None) -> list[Plot]:
+              tstop: float | list[float] | None = None) -> list[Plot]:
     """Read a raw file and require every vector in `needs` in every plot (and the plot count).
 
-    With tstop (a transient deck's stop time, s), every plot's time vector is checked by check_time.
+    With tstop (a transient deck's stop time, s, or a list of one a plot), every plot's time vector is
+    checked by check_time.
     """
     ps = read_raw(path)
     if plots is not None and len(ps) != plots:
         raise RawError(f"{path}: {len(ps)} plots, {plots} expected")
-    for p in ps:
+    stops = tstop if isinstance(tstop, (list, tuple)) else [tstop] * len(ps)
+    if len(stops) != len(ps):
+        raise RawError(f"{path}: {len(ps)} plots, {len(stops)} stop times")
+    for p, stop in zip(ps, stops):
         missing = [n for n in needs if n not in p]
         if missing:
             raise RawError(f"{path}: plot {p.name!r} lacks {', '.join(missing)}")
-        if tstop is not None:
-            check_time(path, p, tstop)
+        if stop is not None:
+            check_time(path, p, stop)
     return ps

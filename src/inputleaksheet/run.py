@@ -69,7 +69,8 @@ class Deck:
     needs: list[str]                   # vectors the raw file must hold
     files: list[Path] = field(default_factory=list)   # every file the deck reads, besides the kit's
     plots: int | None = 1
-    tstop: float | None = None         # a transient's stop time (s) as the deck prints it; None for .op
+    tstop: float | list[float] | None = None   # a transient's stop time (s) as the deck prints it, or one a
+                                               # plot; None for .op
     kind: str = ""                     # the template: settle, bank, pincap, arc, path (the CPU tally's key)
 
 

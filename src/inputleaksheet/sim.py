@@ -8,6 +8,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import Callable
 
+import numpy as np
+
 from . import cells as cellsmod
 from . import decks
 from . import kit as kitmod
@@ -164,26 +166,36 @@ def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: k
 
 
 def pin_capacitance(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
-                    pin: str, state: cellsmod.State, settled: dict,
-                    tmax_s: float = decks.PINCAP_TMAX_S) -> dict:
-    """Rise and fall capacitance of `pin` in a side state, from the state's .op (`settled`: its settle
-    result, whose final node voltages set the .op)."""
-    deck, info = decks.pincap(corner, cf, sub, pin, state, settled["nodes_V"], tmax_s)
+                    pin: str, state: cellsmod.State, settled: dict, slews: list[decks.PinSlew],
+                    tmax_s: float = decks.PINCAP_TMAX_S, ramp_steps: int = decks.PINCAP_RAMP_STEPS) -> dict:
+    """Rise and fall capacitance of `pin` in a side state at each slew, from the state's .op (`settled`:
+    its settle result, whose final node voltages set the .op): the charge over each ramp alone, and the
+    post-ramp charge after it. The record's c_rise_F, c_fall_F and ramp_s are the first slew's."""
+    deck, runs = decks.pincap(corner, cf, sub, pin, state, settled["nodes_V"], slews, tmax_s, ramp_steps)
     key = runner.key(deck)
-    plot = runner.run(deck)[0]
-    t = plot["time"]
-    for when_t in (info["t_rise"], info["t_fall"], info["tstop"]):     # the .op, then after each ramp
-        idx = int(min(len(t) - 1, max(0, t.searchsorted(when_t) - 1)))
-        outs = {p: float(plot[f"v({decks.node(p)})"][idx]) for p in cf.outputs}
-        bad = measure.rail_check(outs, cf.output_levels(state.stored, state.vector), corner.vdd)
-        if bad:
-            raise StateError(f"{cf.name} pin {pin} side state {state.when}: an output is off its rail at "
-                             f"{when_t * 1e9:.4g} ns (the .op, or after a ramp): "
-                             + "; ".join(bad) + f" (deck {key[:12]})")
-    ch = measure.pin_charge(t, -plot[f"i({decks.source_name(pin).lower()})"], corner.vdd, info["t_rise"],
-                            info["t_fall"], info["ramp"], info["window"], before=info["baseline"])
-    return {"when": state.when, "key": key, "c_rise_F": ch.c_rise, "c_fall_F": ch.c_fall,
-            "ramp_s": info["ramp"], "window_s": info["window"], "tmax_s": tmax_s}
+    plots = runner.run(deck)
+    out = []
+    for r, plot in zip(runs, plots):
+        t = plot["time"]
+
+        # outputs on their rails at the .op and after each ramp's window
+        for when_t in (r["t_rise"], r["t_fall"], r["tstop"]):
+            idx = int(min(len(t) - 1, max(0, t.searchsorted(when_t) - 1)))
+            outs = {p: float(plot[f"v({decks.node(p)})"][idx]) for p in cf.outputs}
+            bad = measure.rail_check(outs, cf.output_levels(state.stored, state.vector), corner.vdd)
+            if bad:
+                raise StateError(f"{cf.name} pin {pin} side state {state.when}, slew {r['slew_s'] * 1e9:g} ns: an "
+                                 f"output is off its rail at {when_t * 1e9:.4g} ns (the .op, or after a ramp): "
+                                 + "; ".join(bad) + f" (deck {key[:12]})")
+        ch = measure.pin_charge(t, -plot[f"i({decks.source_name(pin).lower()})"], corner.vdd, r["t_rise"],
+                                r["t_fall"], r["ramp_rise"], r["ramp_fall"], r["window"], r["baseline"])
+        out.append({"slew_s": r["slew_s"], "ramp_rise_s": r["ramp_rise"], "ramp_fall_s": r["ramp_fall"],
+                    "tmax_s": r["tmax"], "c_rise_F": ch.c_rise, "c_fall_F": ch.c_fall,
+                    "post_rise_F": ch.post_rise, "post_fall_F": ch.post_fall})
+    first = out[0]
+    return {"when": state.when, "key": key, "c_rise_F": first["c_rise_F"], "c_fall_F": first["c_fall_F"],
+            "post_rise_F": first["post_rise_F"], "post_fall_F": first["post_fall_F"],
+            "ramp_s": first["ramp_rise_s"], "window_s": runs[0]["window"], "tmax_s": first["tmax_s"], "slews": out}
 
 
 def arc_points(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
@@ -225,8 +237,9 @@ class Procedure:
 PROCEDURES = {
     "settle": Procedure("a cell, its subckt and a state", "the settled tail of settle.sp: power, I(VDD), "
                         "input currents, outputs, every node voltage", settle_state),
-    "pincap": Procedure("a cell, its subckt, an input pin, a side state and its settle result", "rise and "
-                        "fall capacitance from pincap.sp, with the ramp", pin_capacitance),
+    "pincap": Procedure("a cell, its subckt, an input pin, a side state, its settle result and the slews",
+                        "rise and fall capacitance over each ramp and the post-ramp charge, a slew each "
+                        "(pincap.sp)", pin_capacitance),
     "bank": Procedure("a cell, its subckt, up to decks.BANK_STATES of its states and their settle results",
                       "the .op of "
                       "bank_op.sp: each state's currents and, through the rewritten copy, its transistors",
@@ -255,20 +268,45 @@ def run_jobs(runner: Runner, corner: decks.Corner, jobs: list[Job]) -> list:
 
 def pin_figures(cf: cellsmod.CellFunction, states: list[dict], caps: dict[str, list[dict]],
                 vdd: float) -> dict[str, dict]:
-    """Each input's capacitance and gate-current figures: I_tun, I_max and I_min with their states,
-    C_tun, t_r (the 0-100% time of the pin-capacitance ramp), C + C_tun."""
+    """Each input's capacitance and gate-current figures.
+
+    rise and fall capacitance: the mean over the side states of the charge over the first slew's ramp;
+    their ranges: the least and greatest over the side states and every slew run; post_ramp: the mean
+    post-ramp charge at the first slew, over VDD. Gate current: I_tun, I_max and I_min with their
+    states, C_tun, t_r (the 0-100% time of the first slew's rising ramp), C + C_tun.
+    """
     out = {}
     for p in cf.inputs:
         sides = caps[p]
-        summ = measure.summarise_capacitance([r["c_rise_F"] for r in sides], [r["c_fall_F"] for r in sides])
+        every = [x for r in sides for x in r["slews"]]
+        summ = measure.summarise_capacitance([r["c_rise_F"] for r in sides], [r["c_fall_F"] for r in sides],
+                                             [x["c_rise_F"] for x in every], [x["c_fall_F"] for x in every])
         ramps = {r["ramp_s"] for r in sides}
         if len(ramps) != 1:
             raise measure.MeasureError(f"{cf.name} pin {p}: side states with different ramps {sorted(ramps)}")
         gate = measure.pin_gate(p, [(s["when"], s["pins_A"][p]) for s in states], vdd, ramps.pop(),
                                 summ["capacitance"])
+        post = {"rise_F": float(np.mean([r["post_rise_F"] for r in sides])),
+                "fall_F": float(np.mean([r["post_fall_F"] for r in sides]))}
         out[p] = {**{k + ("" if k.endswith("range") else "_F"): v for k, v in summ.items()},
+                  "post_ramp": post, "slews_s": sorted({x["slew_s"] for x in every}),
                   "side_states": sides, "gate": gate.record()}
     return out
+
+
+def pincap_slews(plans: list["TablePlan"], th: measure.Thresholds) -> list[decks.PinSlew]:
+    """The input slews of the pin-capacitance decks: the first, middle and last index_1 value of the kit's
+    tables of the cells (every table must have the same axis), each with its rising and falling ramp. The
+    first slew's ramp is the t_r of C_tun."""
+    axes = {tuple(pl.slews) for pl in plans}
+    if len(axes) != 1:
+        raise StateError(f"the kit's tables of the cells have {len(axes)} input slew axes; the pin-capacitance "
+                         f"slews need exactly one")
+    axis = axes.pop()
+    if len(axis) < 3:
+        raise StateError(f"the kit's input slew axis {[x * 1e9 for x in axis]} ns has fewer than three values")
+    picks = [axis[0], axis[len(axis) // 2], axis[-1]]
+    return [decks.PinSlew(x, th.ramp(x, "rise"), th.ramp(x, "fall")) for x in picks]
 
 
 @dataclass
@@ -441,11 +479,13 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
               for i in range(0, len(cf.states()), decks.BANK_STATES)]
     bank_jobs = [Job("bank", (cf, subs[cf.name], sts, [settled[(cf.name, s.when)] for s in sts]),
                      {"devices": devices}) for cf, sts in chunks]
-    cap_jobs = [Job("pincap", (cf, subs[cf.name], p, s, settled[(cf.name, s.when)])) for cf, p, s in sides]
 
     # the arc decks start from the settled side states too: probes and one-side-state sweeps here
     th = thresholds_of(corner)
     plans = table_plans(corner, funcs)
+    slews = pincap_slews(plans, th)
+    cap_jobs = [Job("pincap", (cf, subs[cf.name], p, s, settled[(cf.name, s.when)], slews))
+                for cf, p, s in sides]
 
     def arc_jobs(plan, runs):
         return [Job("arc", (plan.cf, subs[plan.cf.name], plan.arc, plan.out_edge, st,

@@ -43,8 +43,10 @@ PIN_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 STATE_OPTIONAL = ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
 # Of the record: each transistor's nets, subckt, card and type (pin-sum, gate-model).
 RECORD_OPTIONAL = ("devices", "tables")
-# Of each input pin: the gate-current figures (measure.PinGate.record()).
-PIN_OPTIONAL = ("gate",)
+# Of each input pin: the gate-current figures (measure.PinGate.record()), the post-ramp charge over VDD and
+# the slews the capacitance was measured at.
+PIN_OPTIONAL = ("gate", "post_ramp", "slews_s")
+POST_RAMP_NUMBERS = ("rise_F", "fall_F")
 TRANSISTOR_NUMBERS = ("ig_A", "id_A", "ib_A", "is_A", "p_W", "igs_A", "igd_A", "igb_A", "psp_ig_A")
 GATE_NUMBERS = ("i_tun_A", "i_max_A", "i_min_A", "c_tun_F", "t_r_s", "c_F", "c_plus_ctun_F")
 GATE_STATES = ("i_max_when", "i_min_when")
@@ -196,8 +198,21 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
             r = c[k]
             if not (isinstance(r, list) and len(r) == 2 and all(_finite(x) for x in r) and r[0] <= r[1]):
                 bad(at, k, r, "a range [low, high] of finite numbers")
-        if "gate" in need and "gate" not in c:
-            raise StoreError(f"{p}: cell {cell}{at}: lacks gate")
+        for k in PIN_OPTIONAL:
+            if k in need and k not in c:
+                raise StoreError(f"{p}: cell {cell}{at}: lacks {k}")
+        if "slews_s" in c:
+            sl = c["slews_s"]
+            if not (isinstance(sl, list) and sl and all(_finite(x) and x > 0 for x in sl)
+                    and all(b > a for a, b in zip(sl, sl[1:]))):
+                bad(at, "slews_s", sl, "one or more slews above 0 s, rising")
+        if "post_ramp" in c:
+            pr = c["post_ramp"]
+            if not isinstance(pr, dict):
+                bad(at, "post_ramp", pr, "a record")
+            for k in POST_RAMP_NUMBERS:
+                if not _finite(pr.get(k)):
+                    bad(at, f"post_ramp.{k}", pr.get(k), "a finite number")
         if "gate" in c:
             g = c["gate"]
             if not isinstance(g, dict):

@@ -1,7 +1,7 @@
 * inputleaksheet pincap.sp: {cell} pin {pin}, side state {when}, at {corner}
 * The side state's input vector and .op, its outputs and inner nets set to their settled voltages;
-* {lead_ns} ns later a rising and a falling ramp of {ramp_ps} ps (0-100%) on {pin}, each followed by
-* {window_ns} ns of settling. Step at most {tmax_ps} ps.
+* {lead_ns} ns later a rising and a falling ramp on {pin}, each followed by {window_ns} ns of settling.
+* One transient a slew: {slews}.
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .temp {temp}
@@ -15,8 +15,8 @@ X1 {nodes} {cell}
 pre_set strict_errorhandling
 set num_threads=1
 set filetype=binary
+set appendwrite
 save {saves}
-tran {tstep} {tstop} 0 {tmax}
-write out.raw
+{runs}
 .endc
 .end
