@@ -105,6 +105,106 @@ def test_satisfiable():
     assert not satisfiable("A&!A")
 
 
+# ---------------------------------------------------------------- truth tables and the `when` index
+
+def brute_equivalent(a: str, b: str) -> bool:
+    """Equivalence by evaluating both expressions at every assignment of the union of their variables."""
+    ea, eb = Expr(a), Expr(b)
+    names = sorted(set(ea.variables()) | set(eb.variables()))
+    return all(ea(dict(zip(names, bits))) == eb(dict(zip(names, bits)))
+               for bits in itertools.product((0, 1), repeat=len(names)))
+
+
+DFRBP_STATE = "!CLK&D&RESET_B&Q&!Q_N"
+
+
+def test_truth_table_bit_order():
+    # bit i holds the value where variable j is (i >> j) & 1
+    assert cellsmod.truth_table("A&!B", ("A", "B")) == 0b0010
+    assert cellsmod.truth_table("A&!B", ("B", "A")) == 0b0100
+    assert cellsmod.truth_table("A|B", ("A", "B", "C")) == 0b11101110
+    assert cellsmod.truth_table("1", ()) == 1 and cellsmod.truth_table("0", ("A",)) == 0
+
+
+def test_truth_table_without_a_variable_fails():
+    with pytest.raises(CellError, match="no value for B"):
+        cellsmod.truth_table("A&B", ("A",))
+
+
+def test_truth_table_just_past_its_variable_count_fails():
+    names = tuple(f"V{k}" for k in range(cellsmod.MAX_TABLE_VARIABLES + 1))
+    assert satisfiable("&".join(names[:-1]))
+    with pytest.raises(CellError, match=f"{len(names)} variables, more than the {len(names) - 1}"):
+        satisfiable("&".join(names))
+
+
+@pytest.mark.parametrize("when", ["RESET_B*D*!CLK*Q*!Q_N", "Q_N'&Q&RESET_B&D&CLK'", "!CLK D RESET_B Q !Q_N",
+                                  f"{DFRBP_STATE}&(CLK|!CLK)", f"({DFRBP_STATE})|(D&!D)"],
+                         ids=["star-reordered", "quote-not", "juxtaposed", "redundant-and", "redundant-or"])
+def test_when_in_another_spelling_matches_its_state(funcs, when):
+    states = funcs["sg13g2_dfrbp_1"].states()
+    index = cellsmod.WhenIndex(s.when for s in states)
+    assert [states[i].when for i in index.matches(when)] == [DFRBP_STATE]
+    assert equivalent(when, DFRBP_STATE) and brute_equivalent(when, DFRBP_STATE)
+
+
+@pytest.mark.parametrize("k", range(5))
+def test_when_one_literal_off_does_not_match_its_state(funcs, k):
+    terms = DFRBP_STATE.split("&")
+    terms[k] = terms[k][1:] if terms[k].startswith("!") else "!" + terms[k]
+    when = "&".join(terms)
+    states = funcs["sg13g2_dfrbp_1"].states()
+    hits = [states[i].when for i in cellsmod.WhenIndex(s.when for s in states).matches(when)]
+    assert DFRBP_STATE not in hits
+    assert hits == [s.when for s in states if brute_equivalent(when, s.when)]
+    assert not equivalent(when, DFRBP_STATE)
+
+
+@pytest.mark.parametrize("when,hit", [
+    ("!CLK&D&RESET_B&Q", False),                     # Q_N left out: implied by the state, not equivalent
+    ("D&RESET_B&Q&!Q_N", False),                     # CLK left out
+    (f"{DFRBP_STATE}&(SE|!SE)", True),               # a variable the states do not read, on which it does not depend
+    (f"{DFRBP_STATE}&SE", False),                    # one on which it depends
+    (f"{DFRBP_STATE}&(SE^TE|SE^!TE)", True),         # two of them
+])
+def test_when_over_other_variables_matches_by_equivalence_over_the_union(funcs, when, hit):
+    states = funcs["sg13g2_dfrbp_1"].states()
+    index = cellsmod.WhenIndex(s.when for s in states)
+    assert [states[i].when for i in index.matches(when)] == ([DFRBP_STATE] if hit else [])
+    assert equivalent(when, DFRBP_STATE) is hit and brute_equivalent(when, DFRBP_STATE) is hit
+
+
+def test_index_over_whens_of_other_variables():
+    # the indexed expressions read variables the looked-up one does not, and the other way round
+    index = cellsmod.WhenIndex(["A&B", "A&!B", "C", "A|!A"])
+    assert index.names == ("A", "B", "C")
+    assert index.matches("B*A") == [0]
+    assert index.matches("A&!B&(Z|!Z)") == [1]
+    assert index.matches("A") == []
+    assert index.matches("1") == [3]
+    assert index.matches("C&(A|!A)") == [2]
+
+
+@pytest.mark.parametrize("when", ["!CLK&&D", "!CLK&D)", "!CLK&D$Q", ""])
+def test_garbled_when_fails_as_the_expression_does(funcs, when):
+    with pytest.raises(CellError) as expected:
+        Expr(when)
+    index = cellsmod.WhenIndex(s.when for s in funcs["sg13g2_dfrbp_1"].states())
+    with pytest.raises(CellError) as got:
+        index.matches(when)
+    assert str(got.value) == str(expected.value)
+    with pytest.raises(CellError) as got:
+        equivalent(when, DFRBP_STATE)
+    assert str(got.value) == str(expected.value)
+
+
+@pytest.mark.parametrize("whens", [["A&B", "B*A", "!A"], ["B*A", "A&B", "!A"]], ids=["and-first", "star-first"])
+def test_index_gives_every_equivalent_expression_in_the_order_given(whens):
+    index = cellsmod.WhenIndex(whens)
+    assert [whens[i] for i in index.matches("A B")] == [w for w in whens if w != "!A"]
+    assert index.matches("A'") == [2]
+
+
 # ---------------------------------------------------------------- states and `when` strings
 
 SIX = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
@@ -139,6 +239,18 @@ def test_kit_when_strings_have_an_equal_state(funcs, kit, typ_lib):
         kit_whens = [str(g["when"]).strip('"') for g in shipped[c].get_groups("leakage_power")]
         alone = [k for k in kit_whens if not any(cellsmod.equivalent(w, k) for w in ours)]
         assert alone == (["!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N"] if c == "sg13g2_sdfbbp_1" else []), c
+
+
+def test_index_agrees_with_enumeration_on_the_kits_whens(funcs, kit, typ_lib):
+    """Every kit `when` of the six cells against every state of its cell: the index and the enumeration
+    of every assignment give the same states."""
+    shipped = kitmod.liberty_cells(typ_lib, list(SIX))
+    for c in SIX:
+        states = funcs[c].states()
+        index = cellsmod.WhenIndex(s.when for s in states)
+        for g in shipped[c].get_groups("leakage_power"):
+            k = str(g["when"]).strip('"')
+            assert [states[i] for i in index.matches(k)] == [s for s in states if brute_equivalent(k, s.when)], k
 
 
 def test_inputs_outputs_in_port_order(funcs):

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from inputleaksheet import cells as cellsmod
 from inputleaksheet import check
 from inputleaksheet import kit as kitmod
 from inputleaksheet import liberty as libmod
@@ -158,9 +159,31 @@ def test_match_states_with_nothing_in_common():
     assert pairs == [] and ours_left == ["A&B"] and len(kit_left) == 2
 
 
-def test_state_matching_two_kit_states_fails():
-    with pytest.raises(CheckError, match="2 kit states"):
-        check.match_states({"A&B": 1.0}, {"A&B": 1.0, "B*A": 2.0})
+@pytest.mark.parametrize("kit", [{"A&B": 1.0, "B*A": 2.0}, {"B*A": 2.0, "A&B": 1.0}], ids=["and-first", "star-first"])
+def test_state_matching_two_kit_states_fails(kit):
+    with pytest.raises(CheckError, match=r"state A&B matches 2 kit states: \['" + list(kit)[0].replace("*", r"\*")):
+        check.match_states({"A&B": 1.0}, kit)
+
+
+@pytest.mark.parametrize("ours", [{"A&B": 1.0, "B A": 2.0}, {"B A": 2.0, "A&B": 1.0}],
+                         ids=["and-first", "juxtaposed-first"])
+def test_two_of_our_states_on_one_kit_state_pair_the_first(ours):
+    first, second = list(ours)
+    pairs, ours_left, kit_left = check.match_states(ours, {"B*A": 3.0, "!A": 4.0})
+    assert (pairs, ours_left, kit_left) == ([(first, "B*A")], [second], ["!A"])
+
+
+def test_match_states_over_other_variables():
+    # the kit's state reads no SE; ours does, without depending on it
+    pairs, ours_left, kit_left = check.match_states({"A&!B&(SE|!SE)": 1.0, "A&B&SE": 2.0}, {"A&!B": 1.0, "A&B": 2.0})
+    assert (pairs, ours_left, kit_left) == ([("A&!B&(SE|!SE)", "A&!B")], ["A&B&SE"], ["A&B"])
+
+
+def test_match_states_of_a_garbled_when_fails():
+    with pytest.raises(cellsmod.CellError, match="cannot read expression 'A&&B'"):
+        check.match_states({"A&B": 1.0}, {"A&&B": 1.0})
+    with pytest.raises(cellsmod.CellError, match="cannot read expression 'A&&B'"):
+        check.match_states({"A&&B": 1.0}, {"A&B": 1.0})
 
 
 # ---------------------------------------------------------------- op-vs-tran
@@ -689,6 +712,16 @@ def test_replay_plans_of_a_when_that_names_no_state_cannot_run(tmp_path, kit, ca
     with pytest.raises(CheckError) as e:
         check.replay_plans([rec], lib_dir, kit)
     assert str(e.value) == f"{p}: cell {DLHQ}: when {when!r} names {count} states of {DLHQ} (exactly one must)"
+
+
+@pytest.mark.parametrize("when", ["D&&GATE&Q", "D&(GATE&Q"])
+def test_replay_plans_of_a_garbled_when_cannot_run(tmp_path, kit, case, funcs, header, when):
+    rec, lib_dir, p = dlhq_written(tmp_path, case, funcs, header, {5: when})
+    with pytest.raises(CheckError) as e:
+        check.replay_plans([rec], lib_dir, kit)
+    with pytest.raises(cellsmod.CellError) as reading:
+        cellsmod.Expr(when)
+    assert str(e.value) == f"{p}: cell {DLHQ}: when {when!r} does not read: {reading.value}"
 
 
 def test_replay_plans_of_a_when_that_names_two_states_cannot_run(tmp_path, kit, case, funcs, header, monkeypatch):

@@ -6,6 +6,7 @@ inputs in port order, then the outputs.
 """
 from __future__ import annotations
 
+import functools
 import itertools
 import os
 import re
@@ -13,6 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
+from typing import Iterable
 
 from . import kit as kitmod
 
@@ -142,21 +144,94 @@ class Expr:
         return ev(self.tree)
 
 
+# A truth table holds an expression's value at every assignment of an ordered list of variables, as the
+# bits of an integer: bit i is the value where variable j has the level (i >> j) & 1.
+MAX_TABLE_VARIABLES = 20
+
+
+@functools.lru_cache(maxsize=None)
+def parse(text: str) -> Expr:
+    """Expr(text), read once a text; a text that does not read raises CellError at every call."""
+    return Expr(text)
+
+
+def _variable_table(j: int, count: int) -> int:
+    """The table of variable j over `count` variables."""
+    half = 1 << j
+    block = ((1 << half) - 1) << half
+    table, width = block, 2 * half
+    while width < (1 << count):
+        table |= table << width
+        width *= 2
+    return table
+
+
+@functools.lru_cache(maxsize=4096)
+def truth_table(text: str, names: tuple[str, ...]) -> int:
+    """The truth table of an expression over NAMES, which must hold every variable it reads."""
+    e = parse(text)
+    lacks = [v for v in e.variables() if v not in names]
+    if lacks:
+        raise CellError(f"expression {e.text!r}: no value for {', '.join(lacks)}")
+    if len(names) > MAX_TABLE_VARIABLES:
+        raise CellError(f"expression {e.text!r}: {len(names)} variables, more than the {MAX_TABLE_VARIABLES} "
+                        f"a truth table holds")
+    full = (1 << (1 << len(names))) - 1
+    var = {v: _variable_table(j, len(names)) for j, v in enumerate(names)}
+
+    def ev(n):
+        k = n[0]
+        if k == "var":
+            return var[n[1]]
+        if k == "const":
+            return full if n[1] else 0
+        if k == "not":
+            return full ^ ev(n[1])
+        a, b = ev(n[1]), ev(n[2])
+        return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
+    return ev(e.tree)
+
+
 def equivalent(a: str, b: str) -> bool:
     """Logical equivalence of two expressions over the union of their variables."""
-    ea, eb = Expr(a), Expr(b)
-    names = sorted(set(ea.variables()) | set(eb.variables()))
-    for bits in itertools.product((0, 1), repeat=len(names)):
-        v = dict(zip(names, bits))
-        if ea(v) != eb(v):
-            return False
-    return True
+    names = tuple(sorted(set(parse(a).variables()) | set(parse(b).variables())))
+    return truth_table(a, names) == truth_table(b, names)
 
 
 def satisfiable(a: str) -> bool:
-    e = Expr(a)
-    names = e.variables()
-    return any(e(dict(zip(names, bits))) for bits in itertools.product((0, 1), repeat=len(names)))
+    return truth_table(a, tuple(parse(a).variables())) != 0
+
+
+class WhenIndex:
+    """Expressions (such as the `when` strings of a cell's states) by their truth tables, so that the
+    ones equivalent to another expression are found by one lookup.
+
+    The tables are over the variables of the indexed expressions, in the order first read. An
+    expression that reads other variables as well can only be equivalent to one of them when its value
+    does not depend on those, and it is then looked up by its table with them at 0.
+    """
+
+    def __init__(self, whens: Iterable[str]):
+        self.whens = list(whens)
+        self.names = tuple(dict.fromkeys(v for w in self.whens for v in parse(w).variables()))
+        self._rows: dict[int, list[int]] = {}
+        for i, w in enumerate(self.whens):
+            self._rows.setdefault(truth_table(w, self.names), []).append(i)
+
+    def matches(self, when: str) -> list[int]:
+        """The positions of the indexed expressions equivalent to WHEN, in the order given."""
+        extra = tuple(v for v in parse(when).variables() if v not in self.names)
+        if not extra:
+            return list(self._rows.get(truth_table(when, self.names), []))
+        table = truth_table(when, self.names + extra)
+        width = 1 << len(self.names)
+        low = table & ((1 << width) - 1)
+
+        # compare each assignment of the extra variables with the first
+        for k in range(1, 1 << len(extra)):
+            if (table >> (k * width)) & ((1 << width) - 1) != low:
+                return []
+        return list(self._rows.get(low, []))
 
 
 # ---------------------------------------------------------------- cell functions and states

@@ -240,14 +240,23 @@ def gate_model(records: list[dict], b: dict) -> Result:
                   head + lines + tail)
 
 
-def _state_of(cf: cellsmod.CellFunction, when: str, where: str) -> cellsmod.State:
+def _states_of(cf: cellsmod.CellFunction, whens: list[str], where: str) -> dict[str, cellsmod.State]:
+    """The one state of the cell that each `when` names (logical equivalence), by `when`."""
+    states = cf.states()
     try:
-        hits = [s for s in cf.states() if cellsmod.equivalent(when, s.when)]
+        index = cellsmod.WhenIndex(s.when for s in states)
     except cellsmod.CellError as e:
-        raise CheckError(f"{where}: when {when!r} does not read: {e}") from e
-    if len(hits) != 1:
-        raise CheckError(f"{where}: when {when!r} names {len(hits)} states of {cf.name} (exactly one must)")
-    return hits[0]
+        raise CheckError(f"{where}: the states of {cf.name} do not read: {e}") from e
+    out = {}
+    for when in whens:
+        try:
+            hits = index.matches(when)
+        except cellsmod.CellError as e:
+            raise CheckError(f"{where}: when {when!r} does not read: {e}") from e
+        if len(hits) != 1:
+            raise CheckError(f"{where}: when {when!r} names {len(hits)} states of {cf.name} (exactly one must)")
+        out[when] = states[hits[0]]
+    return out
 
 
 @dataclass
@@ -277,7 +286,7 @@ def replay_plans(records: list[dict], lib_dir: Path, kit: kitmod.Kit) -> list[Re
         whens = list(dict.fromkeys(list(leak) + list(cur)))
         if not whens:
             raise CheckError(f"replay: {where}: no leakage_power or leakage_current group")
-        plans.append(ReplayPlan(rec, cf, leak, cur, whens, {w: _state_of(cf, w, where) for w in whens}))
+        plans.append(ReplayPlan(rec, cf, leak, cur, whens, _states_of(cf, whens, where)))
     return plans
 
 
@@ -416,8 +425,10 @@ def _kit_scale(shipped: Path, name: str, kind: str) -> float:
 def match_states(ours: dict[str, float], kit: dict[str, float]) -> tuple[list[tuple[str, str]], list[str], list[str]]:
     """Pairs (our when, kit when) by logical equivalence; our states and kit states with no match."""
     pairs, used = [], set()
+    names = list(kit)
+    index = cellsmod.WhenIndex(names)
     for w in ours:
-        hit = [k for k in kit if k not in used and cellsmod.equivalent(w, k)]
+        hit = [names[i] for i in index.matches(w) if names[i] not in used]
         if len(hit) > 1:
             raise CheckError(f"state {w} matches {len(hit)} kit states: {hit}")
         if hit:
@@ -553,8 +564,8 @@ def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, 
         corner = corners.setdefault(rec["cell"], decks.Corner(kit, rec["section"], rec["process"], rec["vdd_V"],
                                                               rec["temp_C"]))
         sub = subs.setdefault(pl.cf.name, kitmod.read_subckt(kit.stdcell_spice, pl.cf.name))
-        for w in pl.table["side_states"]:
-            st = _state_of(pl.cf, w, f"unseen-points: {pl.name}")
+        side = _states_of(pl.cf, pl.table["side_states"], f"unseen-points: {pl.name}")
+        for w, st in side.items():
             settle_jobs.setdefault((pl.cf.name, st.when), (corner, sim.Job("settle", (pl.cf, sub, st, sb))))
     settled = dict(zip(settle_jobs, _run_by_section(runner_for, list(settle_jobs.values()))))
     jobs, arc_keys = [], []
