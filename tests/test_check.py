@@ -1052,6 +1052,62 @@ def test_run_checks_only_one(tmp_path, kit, records, bounds, funcs, header):
     assert [r.name for r in results] == ["kit-leakage"]
 
 
+def no_runner(section):
+    raise AssertionError(f"a runner for {section} was asked for")
+
+
+def test_timed_path_of_a_build_without_its_cells_fails_alone_naming_them(tmp_path, kit, records, bounds, funcs,
+                                                                         header):
+    """The hand-made build holds sg13g2_dlhq_1 and sg13g2_dfrbp_1: timed-path fails before Yosys runs,
+    naming sg13g2_dfrbpq_1 and sg13g2_dllrq_1, and the other checks keep their results."""
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    reports = build / "reports"
+    stale = reports / f"timed_path_{CORNER}"
+    stale.mkdir(parents=True)
+    (stale / "regs_mapped.v").write_text("module regs; endmodule\n")
+    names = ON_HAND_MADE + ("timed-path",)
+    results = check.run_checks(kit, build, lib_dir, CORNER, bounds, only=names, png_dir=reports,
+                               runner_for=no_runner)
+    assert [r.name for r in results] == list(names)
+    assert all(r.passed for r in results[:-1])
+    tp = results[-1]
+    print(f"\n{tp.name}: {tp.summary}")
+    assert not tp.passed
+    assert tp.summary == (f"cannot run: the written cells in {lib_dir / CORNER} lack sg13g2_dfrbpq_1, "
+                          f"sg13g2_dllrq_1; the timed path needs sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1")
+    assert not stale.exists()
+    text = check.report(results, CORNER, "2 cells", "inputleaksheet check")
+    for r in results[:-1]:
+        assert f"| {r.name} | PASS | {r.summary} |" in text
+    assert f"| timed-path | FAIL | {tp.summary} |" in text and "| all |" not in text
+
+
+def test_timed_path_that_cannot_run_its_tools_is_a_fail_row(tmp_path, kit, records, bounds, funcs, header,
+                                                            monkeypatch):
+    """A path.PathError inside timed-path (here a stand-in for a missing Yosys, on two lines) is one
+    FAIL row with the reason on one line; the other checks keep their results."""
+    from inputleaksheet import path as pathmod
+
+    def fails(*args, **kwargs):
+        raise pathmod.PathError("yosys is not on PATH\nsecond line")
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    monkeypatch.setattr(pathmod, "MAPPED_CELLS", ("sg13g2_dlhq_1",))
+    monkeypatch.setattr(pathmod, "timed_path", fails)
+    names = ("timed-path",) + ON_HAND_MADE
+    results = check.run_checks(kit, build, lib_dir, CORNER, bounds, only=names, runner_for=lambda section: None)
+    assert [(r.name, r.passed) for r in results] == [("timed-path", False)] + [(n, True) for n in ON_HAND_MADE]
+    assert results[0].summary == "cannot run: yosys is not on PATH; second line"
+
+
+def test_timed_path_with_a_garbled_bound_still_cannot_run_the_corner(tmp_path, kit, records, bounds, funcs,
+                                                                    header):
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    garbled = {**bounds, "timed_path": {"rel": "ten"}}
+    with pytest.raises(CheckError, match=r"bounds file: \[timed_path\] lacks or garbles"):
+        check.run_checks(kit, build, lib_dir, CORNER, garbled, only=("op-vs-tran", "timed-path"),
+                         runner_for=no_runner)
+
+
 def test_run_checks_unknown_check_fails(tmp_path, kit, bounds):
     with pytest.raises(CheckError, match="unknown checks"):
         check.run_checks(kit, tmp_path, tmp_path, CORNER, bounds, only=["timed-paths"])

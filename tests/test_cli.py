@@ -464,6 +464,29 @@ def test_sim_without_a_good_bounds_file_fails_before_any_run(tmp_path, bounds, s
 
 # ---------------------------------------------------------------- check: a miss leaves a report that says FAIL
 
+def test_check_of_a_build_without_a_cell_of_the_timed_path_reports_every_check(tmp_path, checked):
+    """The tt build without sg13g2_dfrbpq_1 (its record and its Liberty file): timed-path fails alone,
+    naming the cell, before Yosys runs; every other check runs and keeps its row in the report."""
+    build = real_build(checked, tmp_path / "build", ("results", "lib"))
+    _rec(build, "sg13g2_dfrbpq_1").unlink()
+    (build / "lib" / CORNER / "sg13g2_dfrbpq_1.lib").unlink()
+    out = ils(build, "check", "-j", "2")
+    reason = (f"cannot run: the written cells in {build / 'lib' / CORNER} lack sg13g2_dfrbpq_1; the timed path "
+              f"needs sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1")
+    print(out.stderr.splitlines()[-1])
+    assert out.returncode == 1 and "Traceback" not in out.stdout + out.stderr, out.stdout + out.stderr
+    line = out.stderr.splitlines()[-1]
+    assert line.startswith("check: FAIL: ") and line.endswith(f"timed-path {CORNER} ({reason})"), line
+    assert f"timed-path {CORNER}: FAIL: {reason}" in out.stdout.splitlines()
+    assert "] timed path " not in out.stderr
+    text = report(build)
+    assert f"| timed-path | FAIL | {reason} |" in text and "| all |" not in text
+    assert "| op-vs-tran | PASS | 120 states," in text
+    for name in CHECKS[:-1]:
+        assert re.search(rf"^\| {name} \| (PASS|FAIL) \| (?!cannot run)", text, flags=re.M), name
+    assert not (build / "reports" / f"timed_path_{CORNER}").exists()
+
+
 def test_check_only_that_misses_replaces_a_passing_report(tmp_path, checked):
     build = real_build(checked, tmp_path / "build", ("results", "lib", "reports"))
     assert "| op-vs-tran | PASS |" in report(build)
@@ -475,6 +498,15 @@ def test_check_only_that_misses_replaces_a_passing_report(tmp_path, checked):
     text = report(build)
     assert "Written by `inputleaksheet check --only op-vs-tran`" in text
     assert "| op-vs-tran | FAIL |" in text and "PASS" not in text.split("## op-vs-tran")[0]
+
+
+def test_check_of_the_timed_path_in_a_build_folder_whose_path_holds_a_space(tmp_path, checked):
+    build = real_build(checked, tmp_path / "with space" / "build", ("results", "lib"))
+    out = ils(build, "check", "--only", "timed-path", "-j", "1")
+    assert out.returncode == 0 and "Traceback" not in out.stderr, out.stdout + out.stderr
+    assert out.stdout.splitlines()[-1] == "check: PASS"
+    ys = (build / "reports" / f"timed_path_{CORNER}" / "map_regs.ys").read_text().splitlines()
+    assert ys[-1] == f'write_verilog -noattr "{build.resolve() / "reports" / f"timed_path_{CORNER}" / "regs_mapped.v"}"'
 
 
 def test_check_only_that_passes_leaves_the_whole_runs_report(tmp_path, checked):

@@ -200,3 +200,55 @@ def test_garbled_netlist_fails(tmp_path):
         pathmod.read_netlist(bad)
     with pytest.raises(PathError, match=r"cannot read the netlist .*none\.v"):
         pathmod.read_netlist(tmp_path / "none.v")
+
+
+@pytest.mark.parametrize("cell", pathmod.MAPPED_CELLS)
+def test_missing_cells_names_the_one_left_out(cell):
+    others = [c for c in pathmod.MAPPED_CELLS if c != cell] + ["sg13g2_dfrbp_1"]
+    assert pathmod.missing_cells(others) == [cell]
+    assert pathmod.missing_cells(list(pathmod.MAPPED_CELLS) + ["sg13g2_dfrbp_1"]) == []
+    assert pathmod.missing_cells([]) == list(pathmod.MAPPED_CELLS)
+
+
+def test_library_without_a_mapped_cell_fails_before_yosys_runs(merged, tmp_path):
+    """The corner's per-cell files but sg13g2_dfrbpq_1, merged: timed_path names the cell, and Yosys
+    leaves no log."""
+    folder = merged.parent / "tt_1p20V_25C"
+    files = [f for f in sorted(folder.glob("*.lib")) if f.stem != "sg13g2_dfrbpq_1"]
+    assert len(files) == 5
+    lib = liberty.merge(files, tmp_path / "five.lib")
+    with pytest.raises(PathError, match=r"five\.lib lacks sg13g2_dfrbpq_1; the timed path needs sg13g2_dfrbpq_1, "
+                                        r"sg13g2_dlhq_1, sg13g2_dllrq_1$"):
+        pathmod.timed_path(lib, tmp_path / "work", None, None, CLK_SLEW_S, LOADS_F, 0.1)
+    assert not (tmp_path / "work" / "yosys.log").exists()
+
+
+def test_script_quotes_paths_that_hold_a_space(merged, sta, tmp_path):
+    """The script written into a folder whose path holds a space quotes every path it names; Yosys maps
+    the design there and OpenSTA times it to the same arrival."""
+    folder = tmp_path / "with space"
+    work = folder / "work dir"
+    work.mkdir(parents=True)
+    lib = folder / "merged lib.lib"
+    lib.write_bytes(merged.read_bytes())
+    out = work / pathmod.MAPPED_NAME
+    text = pathmod._script_copy(lib, work, out).read_text()
+    lines = text.splitlines()
+    assert f'read_verilog "{ROOT / "tests" / "cases" / "regs.v"}"' in lines
+    assert f'debug dfflibmap -liberty "{lib}"' in lines
+    assert lines[-1] == f'write_verilog -noattr "{out}"'
+    netlist = pathmod.map_design(lib, work)
+    assert netlist == out.resolve()
+    assert sorted(i.cell for i in pathmod.read_netlist(netlist).instances) == [
+        "sg13g2_dfrbpq_1"] * 3 + ["sg13g2_dlhq_1", "sg13g2_dllrq_1"]
+    again = pathmod.sta_arrival(lib, netlist, work, CLK_SLEW_S, LOADS_F)
+    print(f"\nin {folder}: OpenSTA {again['arrival_s'] * 1e12:.3f} ps")
+    assert again["arrival_s"] == sta["arrival_s"]
+
+
+@pytest.mark.parametrize("name", ['a"b', "a\nb"], ids=["quote", "line-break"])
+def test_script_refuses_a_path_it_cannot_quote(merged, tmp_path, name):
+    work = tmp_path / name
+    work.mkdir()
+    with pytest.raises(PathError, match="holds a double quote or a line break"):
+        pathmod._script_copy(merged, work, work / pathmod.MAPPED_NAME)

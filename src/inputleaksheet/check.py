@@ -17,9 +17,12 @@ unseen-points   each written NLDM table, read back, at points it never saw (nldm
                 of the table at that point; an accuracy gate
 timed-path      tests/cases/regs.v mapped by Yosys dfflibmap onto the corner's written cells (merged),
                 timed by OpenSTA from clk through a flip-flop's CLK to Q and an open latch's D to Q,
-                vs ngspice on the same netlist of the kit's subckts (path.py); an accuracy gate
+                vs ngspice on the same netlist of the kit's subckts (path.py); an accuracy gate. A corner
+                without the cells of path.MAPPED_CELLS, or a map or timing run that fails, gives a FAIL
+                row of its own and the other checks still run
 
-Bounds come from spec/bounds.toml; unseen-points takes signoff's arc limits (UNSEEN_REL, UNSEEN_ABS_S). Kit states are matched by logical equivalence of `when` strings.
+Bounds come from spec/bounds.toml; unseen-points takes signoff's arc limits (UNSEEN_REL, UNSEEN_ABS_S). Kit states are matched by logical equivalence of `when` strings
+(their truth tables, cells.WhenIndex).
 """
 from __future__ import annotations
 
@@ -51,6 +54,11 @@ NEEDS = {"pin-sum": ("devices", "pins_A", "transistors"), "gate-model": ("device
 
 class CheckError(Exception):
     """A check that cannot run: a missing or garbled input."""
+
+
+class CannotRun(CheckError):
+    """A check whose own run failed (its tool, its script, a cell it needs), while its inputs are good:
+    run_checks reports it as a FAIL row with this reason, and the other checks still run."""
 
 
 @dataclass
@@ -641,7 +649,8 @@ def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds:
     """The checks named in `only` (default: all) on a corner's results and written files.
 
     `runner_for(section)` gives the runner of the checks that simulate (replay); without it they
-    cannot run, which is an error, never a pass.
+    cannot run, which is an error, never a pass. A check whose own run fails (CannotRun) gives a FAIL
+    result with its reason, and the others still run; a missing or garbled input raises.
     """
     names = list(only) if only else list(CHECKS)
     bad = [n for n in names if n not in CHECKS]
@@ -658,37 +667,48 @@ def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds:
     shipped = kitmod.shipped_liberty(kit, process, vdd, temp)
     out = []
     for n in names:
-        if n == "op-vs-tran":
-            out.append(op_vs_tran(records, bounds))
-        elif n == "pin-sum":
-            out.append(pin_sum(records, bounds))
-        elif n == "gate-model":
-            out.append(gate_model(records, bounds))
-        elif n == "replay":
-            if runner_for is None:
-                raise CheckError("replay cannot run: no ngspice runner was given")
-            out.append(replay(records, bounds, lib_dir, kit, runner_for))
-        elif n == "kit-leakage":
-            png = (png_dir / f"kit_leakage_{corner}.png") if png_dir else None
-            out.append(kit_leakage(records, bounds, lib_dir, shipped, png))
-        elif n == "kit-capacitance":
-            out.append(kit_capacitance(records, bounds, lib_dir, shipped))
-        elif n == "unseen-points":
-            if runner_for is None:
-                raise CheckError("unseen-points cannot run: no ngspice runner was given")
-            out.append(unseen_points(records, bounds, lib_dir, kit, runner_for))
-        elif n == "timed-path":
-            if runner_for is None:
-                raise CheckError("timed-path cannot run: no ngspice runner was given")
-            out.append(timed_path(records, bounds, lib_dir, kit, runner_for, png_dir))
+        try:
+            out.append(_run_check(n, kit, records, lib_dir, corner, bounds, shipped, png_dir, runner_for))
+        except CannotRun as e:
+            reason = "; ".join(ln.strip() for ln in str(e).splitlines() if ln.strip())
+            out.append(Result(n, False, f"cannot run: {reason}"))
     return out
+
+
+def _run_check(n: str, kit: kitmod.Kit, records: list[dict], lib_dir: Path, corner: str, bounds: dict,
+               shipped: Path, png_dir: Path | None, runner_for) -> Result:
+    if n == "op-vs-tran":
+        return op_vs_tran(records, bounds)
+    if n == "pin-sum":
+        return pin_sum(records, bounds)
+    if n == "gate-model":
+        return gate_model(records, bounds)
+    if n == "replay":
+        if runner_for is None:
+            raise CheckError("replay cannot run: no ngspice runner was given")
+        return replay(records, bounds, lib_dir, kit, runner_for)
+    if n == "kit-leakage":
+        png = (png_dir / f"kit_leakage_{corner}.png") if png_dir else None
+        return kit_leakage(records, bounds, lib_dir, shipped, png)
+    if n == "kit-capacitance":
+        return kit_capacitance(records, bounds, lib_dir, shipped)
+    if n == "unseen-points":
+        if runner_for is None:
+            raise CheckError("unseen-points cannot run: no ngspice runner was given")
+        return unseen_points(records, bounds, lib_dir, kit, runner_for)
+    if n == "timed-path":
+        if runner_for is None:
+            raise CheckError("timed-path cannot run: no ngspice runner was given")
+        return timed_path(records, bounds, lib_dir, kit, runner_for, png_dir)
+    raise CheckError(f"unknown check {n!r}")
 
 
 def timed_path(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for,
                out_dir: Path | None) -> Result:
     """The corner's per-cell files merged (as `make lib` merges them) into the work folder
     (out_dir/timed_path_<corner>, or a temporary one), then path.timed_path on it; bound: spec/bounds.toml
-    [timed_path] rel."""
+    [timed_path] rel. A corner without one of path.MAPPED_CELLS fails, naming it, before Yosys runs;
+    a map, OpenSTA or path deck that fails raises CannotRun."""
     import shutil
     import tempfile
     from . import path as pathmod
@@ -698,17 +718,26 @@ def timed_path(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, run
         raise CheckError(f"bounds file: [timed_path] lacks or garbles {e}") from e
     r0 = records[0]
     corner = decks.Corner(kit, r0["section"], r0["process"], r0["vdd_V"], r0["temp_C"])
-    files = sorted((Path(lib_dir) / r0["corner"]).glob("*.lib"))
+    folder = Path(lib_dir) / r0["corner"]
+    files = sorted(folder.glob("*.lib"))
+    if out_dir is not None:
+        shutil.rmtree(Path(out_dir) / f"timed_path_{r0['corner']}", ignore_errors=True)
+
+    # refuse a corner without the mapped cells before Yosys runs
+    lacks = pathmod.missing_cells(f.stem for f in files)
+    if lacks:
+        return Result("timed-path", False, f"cannot run: the written cells in {folder} lack {', '.join(lacks)}; "
+                      f"the timed path needs {', '.join(pathmod.MAPPED_CELLS)}")
+
     tmp = tempfile.TemporaryDirectory(prefix="timed_path.") if out_dir is None else None
     work = Path(tmp.name) if tmp is not None else Path(out_dir) / f"timed_path_{r0['corner']}"
     try:
-        shutil.rmtree(work, ignore_errors=True)
-        work.mkdir(parents=True)
+        work.mkdir(parents=True, exist_ok=True)
         lib = libmod.merge(files, work / f"{libmod.library_name(r0['corner'])}.lib")
         res = pathmod.timed_path(lib, work, runner_for(corner.section), corner, pathmod.CLK_SLEW_S,
                                  pathmod.LOADS_F, rel)
     except pathmod.PathError as e:
-        raise CheckError(f"timed-path: {e}") from None
+        raise CannotRun(str(e)) from None
     finally:
         if tmp is not None:
             tmp.cleanup()

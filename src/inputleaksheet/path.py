@@ -50,6 +50,10 @@ TCL = ROOT / "sta" / "timed_path.tcl"
 MAPPED_NAME = "regs_mapped.v"
 
 TOP = "regs"
+# the written cells dfflibmap maps regs onto: q_ff[2:0], q_lat (with the flip-flops, the path's two
+# stages) and q_latn. Without one of them Yosys maps its register onto another cell with plain logic
+# around it (assign statements), which OpenSTA cannot read, so such a library is refused before Yosys runs.
+MAPPED_CELLS = ("sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
 CLK = "clk"                  # launches the path on its rising edge
 RESET = "rst_n"              # low from t = 0, high from RESET_AT_S
 OPEN = ("en",)               # latch enables held at 1 (q_lat_reg open)
@@ -88,6 +92,22 @@ class PathError(Exception):
 
 # ---------------------------------------------------------------- mapping
 
+def missing_cells(cells) -> list[str]:
+    """The cells of MAPPED_CELLS that are not among CELLS, in the order of MAPPED_CELLS."""
+    have = set(cells)
+    return [c for c in MAPPED_CELLS if c not in have]
+
+
+def _quoted(path: Path) -> str:
+    """A path as a Yosys script argument: in double quotes, so that a space does not split it. A path
+    that holds a double quote or a line break is refused, not escaped."""
+    text = str(path)
+    if '"' in text or "\n" in text or "\r" in text:
+        raise PathError(f"the path {text!r} holds a double quote or a line break, which a Yosys script "
+                        f"cannot quote")
+    return f'"{text}"'
+
+
 def _script_copy(lib: Path, work: Path, out: Path, script: Path = SCRIPT) -> Path:
     """synth/map_regs.ys written into WORK: the design read from the project, dfflibmap on LIB, and a
     last line that writes the mapped netlist OUT."""
@@ -95,14 +115,14 @@ def _script_copy(lib: Path, work: Path, out: Path, script: Path = SCRIPT) -> Pat
         text = script.read_text()
     except OSError as e:
         raise PathError(f"cannot read {script}: {e}") from None
-    edits = ((r"^read_verilog (\S+)$", lambda m: f"read_verilog {ROOT / m.group(1)}"),
-             (r"^(debug dfflibmap -liberty) (\S+)$", lambda m: f"{m.group(1)} {lib}"))
+    edits = ((r"^read_verilog (\S+)$", lambda m: f"read_verilog {_quoted(ROOT / m.group(1))}"),
+             (r"^(debug dfflibmap -liberty) (\S+)$", lambda m: f"{m.group(1)} {_quoted(lib)}"))
     for pattern, repl in edits:
         text, n = re.subn(pattern, repl, text, flags=re.M)
         if n != 1:
             raise PathError(f"{script}: {n} lines match {pattern!r}, not one")
     path = work / "map_regs.ys"
-    path.write_text(text.rstrip("\n") + f"\nwrite_verilog -noattr {out}\n")
+    path.write_text(text.rstrip("\n") + f"\nwrite_verilog -noattr {_quoted(out)}\n")
     return path
 
 
@@ -452,9 +472,13 @@ def timed_path(lib: Path, work: Path, runner, corner: decks.Corner, clk_slew_s: 
     if not lib.is_file():
         raise PathError(f"library {lib} is missing")
     try:
-        th = libmod.thresholds(list(libmod.read(lib).attributes))
+        library = libmod.read(lib)
+        th = libmod.thresholds(list(library.attributes))
     except libmod.LibertyError as e:
         raise PathError(f"{lib}: {e}") from None
+    lacks = missing_cells(str(c.args[0]).strip('"') for c in library.get_groups("cell") if c.args)
+    if lacks:
+        raise PathError(f"{lib} lacks {', '.join(lacks)}; the timed path needs {', '.join(MAPPED_CELLS)}")
     work = Path(work)
     netlist = map_design(lib, work)
     sta = sta_arrival(lib, netlist, work, clk_slew_s, loads_F)
