@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from inputleaksheet import cells as cellsmod
 from inputleaksheet import check
 from inputleaksheet import kit as kitmod
 from inputleaksheet import liberty as libmod
@@ -158,9 +159,31 @@ def test_match_states_with_nothing_in_common():
     assert pairs == [] and ours_left == ["A&B"] and len(kit_left) == 2
 
 
-def test_state_matching_two_kit_states_fails():
-    with pytest.raises(CheckError, match="2 kit states"):
-        check.match_states({"A&B": 1.0}, {"A&B": 1.0, "B*A": 2.0})
+@pytest.mark.parametrize("kit", [{"A&B": 1.0, "B*A": 2.0}, {"B*A": 2.0, "A&B": 1.0}], ids=["and-first", "star-first"])
+def test_state_matching_two_kit_states_fails(kit):
+    with pytest.raises(CheckError, match=r"state A&B matches 2 kit states: \['" + list(kit)[0].replace("*", r"\*")):
+        check.match_states({"A&B": 1.0}, kit)
+
+
+@pytest.mark.parametrize("ours", [{"A&B": 1.0, "B A": 2.0}, {"B A": 2.0, "A&B": 1.0}],
+                         ids=["and-first", "juxtaposed-first"])
+def test_two_of_our_states_on_one_kit_state_pair_the_first(ours):
+    first, second = list(ours)
+    pairs, ours_left, kit_left = check.match_states(ours, {"B*A": 3.0, "!A": 4.0})
+    assert (pairs, ours_left, kit_left) == ([(first, "B*A")], [second], ["!A"])
+
+
+def test_match_states_over_other_variables():
+    # the kit's state reads no SE; ours does, without depending on it
+    pairs, ours_left, kit_left = check.match_states({"A&!B&(SE|!SE)": 1.0, "A&B&SE": 2.0}, {"A&!B": 1.0, "A&B": 2.0})
+    assert (pairs, ours_left, kit_left) == ([("A&!B&(SE|!SE)", "A&!B")], ["A&B&SE"], ["A&B"])
+
+
+def test_match_states_of_a_garbled_when_fails():
+    with pytest.raises(cellsmod.CellError, match="cannot read expression 'A&&B'"):
+        check.match_states({"A&B": 1.0}, {"A&&B": 1.0})
+    with pytest.raises(cellsmod.CellError, match="cannot read expression 'A&&B'"):
+        check.match_states({"A&&B": 1.0}, {"A&B": 1.0})
 
 
 # ---------------------------------------------------------------- op-vs-tran
@@ -691,6 +714,16 @@ def test_replay_plans_of_a_when_that_names_no_state_cannot_run(tmp_path, kit, ca
     assert str(e.value) == f"{p}: cell {DLHQ}: when {when!r} names {count} states of {DLHQ} (exactly one must)"
 
 
+@pytest.mark.parametrize("when", ["D&&GATE&Q", "D&(GATE&Q"])
+def test_replay_plans_of_a_garbled_when_cannot_run(tmp_path, kit, case, funcs, header, when):
+    rec, lib_dir, p = dlhq_written(tmp_path, case, funcs, header, {5: when})
+    with pytest.raises(CheckError) as e:
+        check.replay_plans([rec], lib_dir, kit)
+    with pytest.raises(cellsmod.CellError) as reading:
+        cellsmod.Expr(when)
+    assert str(e.value) == f"{p}: cell {DLHQ}: when {when!r} does not read: {reading.value}"
+
+
 def test_replay_plans_of_a_when_that_names_two_states_cannot_run(tmp_path, kit, case, funcs, header, monkeypatch):
     # a cells file whose function gave two states equivalent `when` strings
     rec, lib_dir, p = dlhq_written(tmp_path, case, funcs, header)
@@ -1038,6 +1071,62 @@ def test_run_checks_only_one(tmp_path, kit, records, bounds, funcs, header):
     build, lib_dir = saved_build(tmp_path, records, funcs, header)
     results = check.run_checks(kit, build, lib_dir, CORNER, bounds, only=["kit-leakage"])
     assert [r.name for r in results] == ["kit-leakage"]
+
+
+def no_runner(section):
+    raise AssertionError(f"a runner for {section} was asked for")
+
+
+def test_timed_path_of_a_build_without_its_cells_fails_alone_naming_them(tmp_path, kit, records, bounds, funcs,
+                                                                         header):
+    """The hand-made build holds sg13g2_dlhq_1 and sg13g2_dfrbp_1: timed-path fails before Yosys runs,
+    naming sg13g2_dfrbpq_1 and sg13g2_dllrq_1, and the other checks keep their results."""
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    reports = build / "reports"
+    stale = reports / f"timed_path_{CORNER}"
+    stale.mkdir(parents=True)
+    (stale / "regs_mapped.v").write_text("module regs; endmodule\n")
+    names = ON_HAND_MADE + ("timed-path",)
+    results = check.run_checks(kit, build, lib_dir, CORNER, bounds, only=names, png_dir=reports,
+                               runner_for=no_runner)
+    assert [r.name for r in results] == list(names)
+    assert all(r.passed for r in results[:-1])
+    tp = results[-1]
+    print(f"\n{tp.name}: {tp.summary}")
+    assert not tp.passed
+    assert tp.summary == (f"cannot run: the written cells in {lib_dir / CORNER} lack sg13g2_dfrbpq_1, "
+                          f"sg13g2_dllrq_1; the timed path needs sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1")
+    assert not stale.exists()
+    text = check.report(results, CORNER, "2 cells", "inputleaksheet check")
+    for r in results[:-1]:
+        assert f"| {r.name} | PASS | {r.summary} |" in text
+    assert f"| timed-path | FAIL | {tp.summary} |" in text and "| all |" not in text
+
+
+def test_timed_path_that_cannot_run_its_tools_is_a_fail_row(tmp_path, kit, records, bounds, funcs, header,
+                                                            monkeypatch):
+    """A path.PathError inside timed-path (here a stand-in for a missing Yosys, on two lines) is one
+    FAIL row with the reason on one line; the other checks keep their results."""
+    from inputleaksheet import path as pathmod
+
+    def fails(*args, **kwargs):
+        raise pathmod.PathError("yosys is not on PATH\nsecond line")
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    monkeypatch.setattr(pathmod, "MAPPED_CELLS", ("sg13g2_dlhq_1",))
+    monkeypatch.setattr(pathmod, "timed_path", fails)
+    names = ("timed-path",) + ON_HAND_MADE
+    results = check.run_checks(kit, build, lib_dir, CORNER, bounds, only=names, runner_for=lambda section: None)
+    assert [(r.name, r.passed) for r in results] == [("timed-path", False)] + [(n, True) for n in ON_HAND_MADE]
+    assert results[0].summary == "cannot run: yosys is not on PATH; second line"
+
+
+def test_timed_path_with_a_garbled_bound_still_cannot_run_the_corner(tmp_path, kit, records, bounds, funcs,
+                                                                    header):
+    build, lib_dir = saved_build(tmp_path, records, funcs, header)
+    garbled = {**bounds, "timed_path": {"rel": "ten"}}
+    with pytest.raises(CheckError, match=r"bounds file: \[timed_path\] lacks or garbles"):
+        check.run_checks(kit, build, lib_dir, CORNER, garbled, only=("op-vs-tran", "timed-path"),
+                         runner_for=no_runner)
 
 
 def test_run_checks_unknown_check_fails(tmp_path, kit, bounds):
