@@ -1,7 +1,8 @@
 # inputleaksheet: the main job and the tests.
 #   make run      create .venv and install the project when it is missing, then characterise the six
 #                 cells at tt, print their states and pins, write and merge Liberty, check
-#   make test     make run, then pytest, then signoff (the README's test command)
+#   make test     make run, then pytest on every core (TEST_WORKERS=auto), then signoff (the README's
+#                 test command)
 #   make report   copy the check report of the build into reports/ (the committed short report)
 PY ?= python3
 VENV ?= .venv
@@ -11,6 +12,7 @@ TEMP ?= 25
 CORNER ?= tt_1p20V_25C
 CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfbbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_dfrbpq_1
 JOBS ?=
+TEST_WORKERS ?= auto
 BUILD ?= build
 ILS = $(PYTHON) -m inputleaksheet --build $(BUILD)
 
@@ -49,8 +51,14 @@ lib: venv
 check: venv
 	$(ILS) check --lib $(BUILD)/lib
 
+# pytest-xdist workers, each with its own build folder and its share of the cores for ngspice.
+# loadgroup hands out one test at a time, so the long tests do not queue on one worker, and keeps
+# the tests of a costly fixture together. A venv made before pytest-xdist joined the test extra
+# lacks it.
 pytest: venv
-	$(PYTHON) -m pytest -q
+	@$(PYTHON) -c 'import xdist' 2>/dev/null || \
+	  { echo "pytest: FAIL: pytest-xdist is missing: $(PYTHON) -m pip install -e '.[test]'"; exit 1; }
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadgroup
 
 # the faults' commands run `python`: the venv's, first on PATH
 signoff:

@@ -10,6 +10,7 @@ import pytest
 
 from inputleaksheet import cells as cellsmod
 from inputleaksheet import kit as kitmod
+from inputleaksheet import run as runmod
 
 TESTS = Path(__file__).resolve().parent
 REPO = TESTS.parent
@@ -20,6 +21,31 @@ BOUNDS_FILE = REPO / "spec" / "bounds.toml"
 # onto sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_dllrq_1)
 TT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
             "sg13g2_dfrbpq_1")
+
+
+def worker_jobs() -> int:
+    """ngspice workers for a runner of this pytest process: the cores shared out evenly among the
+    pytest-xdist workers (PYTEST_XDIST_WORKER_COUNT, 1 without xdist), at least one."""
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    return max(1, runmod.cores() // max(1, workers))
+
+
+# module fixtures that take tens of seconds: under `--dist loadgroup` their tests go to one worker
+SHARED_SETUP = ("checked", "installed")
+
+
+def pytest_collection_modifyitems(config, items):
+    if not os.environ.get("PYTEST_XDIST_WORKER"):
+        return
+
+    # start the long tests first, so that no worker is left with one at the end
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)
+
+    # group the tests of each costly fixture
+    for item in items:
+        for name in SHARED_SETUP:
+            if name in item.fixturenames:
+                item.add_marker(pytest.mark.xdist_group(name))
 
 
 @pytest.fixture(scope="module")
@@ -42,8 +68,9 @@ def tt_build(tmp_path_factory):
     """The six cells characterised at mos_tt, 25 C, 1.20 V by the project's own flow into a build folder
     of the test run, their records saved in the results store: {build, runner, corner, records: {cell:
     record}}. The raw files of `make run`'s cache (build/cache), when there are any, are hard-linked
-    into the test run's cache first: a deck whose key is there is read back and checked, not run."""
-    from inputleaksheet import decks, run, sim, store
+    into the test run's cache first: a deck whose key is there is read back and checked, not run. Under
+    pytest-xdist every worker makes its own, in its own temporary folder."""
+    from inputleaksheet import decks, sim, store
     from inputleaksheet.check import load_bounds, settle_bounds
     kit = kitmod.open_kit("ihp-sg13g2")
     funcs = cellsmod.load_cells(None, kit)
@@ -57,7 +84,7 @@ def tt_build(tmp_path_factory):
                 os.link(f, build / "cache" / f.name)
             except OSError:                  # another file system
                 shutil.copy2(f, build / "cache" / f.name)
-    runner = run.Runner(kit, build, "mos_tt", jobs=run.cores(), quiet=True)
+    runner = runmod.Runner(kit, build, "mos_tt", jobs=worker_jobs(), quiet=True)
     corner = decks.Corner(kit, "mos_tt", "tt", 1.2, 25.0)
     records = sim.characterise(runner, corner, [funcs[c] for c in TT_CELLS], bounds)
     for rec in records.values():

@@ -1,6 +1,6 @@
 """The first hold and its doublings reach what every state needs at the three signoff corners.
 
-Each state of both cells is settled by the project's own rule (spec/bounds.toml [settle]: the power
+Each state of the six cells is settled by the project's own rule (spec/bounds.toml [settle]: the power
 and every saved node, measured against VDD) at tt 1.20 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C,
 from decks.FIRST_HOLD_S with at most max_doublings doublings. A state that does not settle fails the
 test with its figures (sim.StateError). The table of the holds each state needed is printed.
@@ -17,7 +17,9 @@ from inputleaksheet import sim
 from inputleaksheet.check import load_bounds
 from inputleaksheet.run import Runner
 
-from conftest import BOUNDS_FILE
+from conftest import BOUNDS_FILE, worker_jobs
+
+pytestmark = pytest.mark.long
 
 CORNERS = {"tt": ("mos_tt", 1.20, 25.0), "ss": ("mos_ss", 1.08, 125.0), "ff": ("mos_ff", 1.32, -40.0)}
 
@@ -30,7 +32,7 @@ def test_every_state_settles_within_the_doublings(name, tmp_path):
     b = load_bounds(BOUNDS_FILE)["settle"]
     bounds = sim.Bounds(b["min_hold_s"], b["tenths_agree_rel"], int(b["max_doublings"]))
     corner = decks.Corner(kit, section, name, vdd, temp)
-    runner = Runner(kit, tmp_path / "build", section, jobs=2, quiet=True)
+    runner = Runner(kit, tmp_path / "build", section, jobs=worker_jobs(), quiet=True)
     jobs = [(cf, kitmod.read_subckt(kit.stdcell_spice, cf.name), s) for cf in funcs.values() for s in cf.states()]
     got = runner.map(lambda j: sim.settle_state(runner, corner, j[0], j[1], j[2], bounds), jobs)
     print(f"\n{corner.name}: first hold {decks.FIRST_HOLD_S * 1e6:g} us, at most {bounds.max_doublings} doublings")
