@@ -14,8 +14,10 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -29,6 +31,10 @@ CELLS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
 STATES = {"sg13g2_dlhq_1": 6, "sg13g2_dfrbp_1": 12}
 CHECKS = ("op-vs-tran", "pin-sum", "gate-model", "replay", "kit-leakage", "kit-capacitance", "unseen-points",
           "timed-path")
+CELLS_FILE = ("sg13g2_dlhq_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1, "
+              "sg13g2_dfrbpq_1")
+SHIPPED = ("mos_tt 1.20 V 25 C, mos_tt 1.50 V 25 C, mos_ss 1.08 V 125 C, mos_ss 1.35 V 125 C, "
+           "mos_ff 1.32 V -40 C, mos_ff 1.65 V -40 C")
 
 
 def ils(build: Path, *args: str, cwd: Path = ROOT, env: dict | None = None, timeout: float = 300):
@@ -214,8 +220,8 @@ def test_pins_of_a_record_without_a_pins_gate_fails(tmp_path):
 
 def test_pins_of_a_cell_without_results_fails(tmp_path):
     build = records(tmp_path / "build")
-    fails(ils(build, "pins", "sg13g2_dfrbq_1"),
-          f"pins: FAIL: no results for sg13g2_dfrbq_1 at {CORNER}: {_rec(build, 'sg13g2_dfrbq_1')} is missing "
+    fails(ils(build, "pins", "sg13g2_dfrbp_2"),
+          f"pins: FAIL: no results for sg13g2_dfrbp_2 at {CORNER}: {_rec(build, 'sg13g2_dfrbp_2')} is missing "
           f"(run `inputleaksheet sim`)")
 
 
@@ -325,9 +331,46 @@ def test_check_on_a_written_value_that_is_not_a_number_fails(tmp_path):
 
 def test_states_of_a_cell_without_results_fails(tmp_path):
     build = records(tmp_path / "build")
-    fails(ils(build, "states", "sg13g2_dfrbq_1"),
-          f"states: FAIL: no results for sg13g2_dfrbq_1 at {CORNER}: {_rec(build, 'sg13g2_dfrbq_1')} is missing "
+    fails(ils(build, "states", "sg13g2_dfrbp_2"),
+          f"states: FAIL: no results for sg13g2_dfrbp_2 at {CORNER}: {_rec(build, 'sg13g2_dfrbp_2')} is missing "
           f"(run `inputleaksheet sim`)")
+
+
+# ---------------------------------------------------------------- the cell a command names
+
+@pytest.mark.parametrize("cmd", ["states", "pins", "arcs"])
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_dfrbq_1", " sg13g2_inv_1 "])
+def test_a_cell_not_in_the_cells_file_is_refused_with_the_cells_there(tmp_path, cmd, cell):
+    """sg13g2_dfrbq_1 has a record in the build (the case of a cell not in the cells file); sim would
+    refuse both cells, so the line names the cells there instead of suggesting sim."""
+    build = records(tmp_path / "build")
+    shutil.copy(CASES / "cli_not_in_cells_sg13g2_dfrbq_1.json", _rec(build, "sg13g2_dfrbq_1"))
+    before = tree(build)
+    fails(ils(build, cmd, cell), f"{cmd}: FAIL: {cell.strip()} not in the cells file; cells: {CELLS_FILE}")
+    assert tree(build) == before
+
+
+@pytest.mark.parametrize("cmd", ["states", "pins", "arcs"])
+def test_an_empty_cell_name_is_refused(tmp_path, cmd):
+    fails(ils(records(tmp_path / "build"), cmd, "  "), f"{cmd}: FAIL: '  ' names no cell")
+
+
+@pytest.mark.parametrize("cmd", ["states", "pins"])
+@pytest.mark.parametrize("cell", [" sg13g2_dlhq_1", "sg13g2_dlhq_1 ", "\tsg13g2_dlhq_1\n"])
+def test_spaces_around_a_cell_name_are_stripped(tmp_path, cmd, cell):
+    build = records(tmp_path / "build")
+    plain = ils(build, cmd, "sg13g2_dlhq_1")
+    assert plain.returncode == 0 and plain.stderr == "", plain.stderr
+    out = ils(build, cmd, cell)
+    assert out.returncode == 0 and out.stderr == "", out.stderr
+    assert out.stdout == plain.stdout
+
+
+def test_spaces_around_the_cell_of_arcs_are_stripped(tmp_path):
+    """The hand-made records have no tables: arcs reads the record of the stripped name and says so."""
+    build = records(tmp_path / "build")
+    fails(ils(build, "arcs", " sg13g2_dlhq_1 "),
+          f"arcs: FAIL: {_rec(build, 'sg13g2_dlhq_1')}: cell sg13g2_dlhq_1: lacks tables")
 
 
 @pytest.mark.parametrize("cmd,says", [
@@ -347,6 +390,18 @@ def test_lib_on_a_record_of_a_cell_not_in_the_cells_file_fails(tmp_path):
     shutil.copy(CASES / "cli_not_in_cells_sg13g2_dfrbq_1.json", _rec(build, "sg13g2_dfrbq_1"))
     fails(ils(build, "lib"), f"lib: FAIL: {_rec(build, 'sg13g2_dfrbq_1')}: cell sg13g2_dfrbq_1 is not in the "
                              f"cells file")
+    assert not (build / "lib").exists()
+
+
+@pytest.mark.parametrize("case,says", [
+    ("cli_state_missing_sg13g2_dfrbp_1.json", "its 11 states are not the 12 of its function: "
+                                              "missing !CLK&!D&RESET_B&Q&!Q_N"),
+    ("cli_state_extra_sg13g2_dfrbp_1.json", "its 13 states are not the 12 of its function: "
+                                            "extra !CLK&!D&!RESET_B&Q&!Q_N"),
+], ids=["missing", "extra"])
+def test_lib_on_a_record_whose_states_are_not_the_cells_fails_and_writes_nothing(tmp_path, case, says):
+    build = records(tmp_path / "build", sg13g2_dfrbp_1=case)
+    fails(ils(build, "lib"), f"lib: FAIL: {_rec(build, 'sg13g2_dfrbp_1')}: cell sg13g2_dfrbp_1: {says}")
     assert not (build / "lib").exists()
 
 
@@ -389,16 +444,76 @@ def test_lib_of_a_corner_without_results_fails(tmp_path):
     (["--temp", "nan"], "--temp nan C: the temperature must be finite and above -273.15 C"),
     (["--cells", ""], "--cells '' names no cell"),
     (["--cells", "sg13g2_dlhq_1,sg13g2_dlhq_1"], "--cells 'sg13g2_dlhq_1,sg13g2_dlhq_1' names sg13g2_dlhq_1 twice"),
-    (["--cells", "sg13g2_dfrbq_1"], "--cells: sg13g2_dfrbq_1 not in the cells file; "
-                                    "cells: sg13g2_dlhq_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, "
-                                    "sg13g2_dllrq_1, sg13g2_dfrbpq_1"),
-], ids=["j0", "j-1", "vdd0", "vdd-1", "temp-nan", "cells-empty", "cell-twice", "cell-unknown"])
+    (["--cells", "sg13g2_dfrbq_1"], f"--cells: sg13g2_dfrbq_1 not in the cells file; cells: {CELLS_FILE}"),
+    (["--cells", " sg13g2_dfrbq_1,sg13g2_inv_1 ,sg13g2_dlhq_1"],
+     f"--cells: sg13g2_dfrbq_1, sg13g2_inv_1 not in the cells file; cells: {CELLS_FILE}"),
+    (["--cells", ",".join(f"sg13g2_nocell_{k}" for k in range(5))],
+     "--cells: sg13g2_nocell_0, sg13g2_nocell_1, sg13g2_nocell_2, sg13g2_nocell_3, sg13g2_nocell_4 "
+     f"not in the cells file; cells: {CELLS_FILE}"),
+    (["--cells", ",".join(f"sg13g2_nocell_{k}" for k in range(6))],
+     "--cells: 6 names (sg13g2_nocell_0, sg13g2_nocell_1, sg13g2_nocell_2, sg13g2_nocell_3, sg13g2_nocell_4 "
+     f"and 1 more) not in the cells file; cells: {CELLS_FILE}"),
+], ids=["j0", "j-1", "vdd0", "vdd-1", "temp-nan", "cells-empty", "cell-twice", "cell-unknown", "two-unknown",
+        "five-unknown", "six-unknown"])
 def test_sim_with_an_argument_it_cannot_use_fails_before_any_run(tmp_path, args, says):
     base = {"--corner": "mos_tt", "--temp": "25", "--cells": "sg13g2_dlhq_1"}
     given = dict(zip(args[::2], args[1::2]))
     argv = [x for k, v in {**base, **given}.items() for x in (k, v)]
     fails(ils(tmp_path / "build", "sim", *argv), f"sim: FAIL: {says}")
     assert not (tmp_path / "build").exists()
+
+
+def test_sim_with_3000_unknown_cells_fails_in_one_short_line(tmp_path):
+    names = [f"sg13g2_nocell_{k}" for k in range(3000)]
+    out = ils(tmp_path / "build", "sim", "--corner", "mos_tt", "--temp", "25", "--cells", ",".join(names))
+    fails(out, "sim: FAIL: --cells: 3000 names (sg13g2_nocell_0, sg13g2_nocell_1, sg13g2_nocell_2, "
+               "sg13g2_nocell_3, sg13g2_nocell_4 and 2995 more) not in the cells file; "
+               f"cells: {CELLS_FILE}")
+    print(f"3000 unknown cells: a line of {len(out.stderr)} characters")
+    assert not (tmp_path / "build").exists()
+
+
+def test_sim_with_3000_names_twice_fails_in_one_short_line(tmp_path):
+    names = [f"sg13g2_nocell_{k}" for k in range(3000)] * 2
+    out = ils(tmp_path / "build", "sim", "--corner", "mos_tt", "--temp", "25", "--cells", ",".join(names))
+    text = ",".join(names)
+    fails(out, f"sim: FAIL: --cells {text[:40]!r}... ({len(text)} characters) names sg13g2_nocell_0, "
+               "sg13g2_nocell_1, sg13g2_nocell_10, sg13g2_nocell_100, sg13g2_nocell_1000 and 2995 more twice")
+    assert not (tmp_path / "build").exists()
+
+
+REFUSE = CASES / "fake_ngspice_refuse_bin"
+
+
+@pytest.mark.parametrize("args,asked", [
+    (["--corner", "mos_tt", "--temp", "30"], "mos_tt at 1.20 V 30 C"),
+    (["--corner", "mos_tt", "--temp", "25", "--vdd", "1.3"], "mos_tt at 1.30 V 25 C"),
+    (["--corner", "mos_tt", "--temp", "25", "--vdd", "1.32"], "mos_tt at 1.32 V 25 C"),
+    (["--corner", "mos_ss", "--temp", "25"], "mos_ss at 1.08 V 25 C"),
+    (["--corner", "mos_ff", "--temp", "25"], "mos_ff at 1.32 V 25 C"),
+    (["--corner", "mos_sf", "--temp", "25"], "mos_sf"),
+    (["--corner", "mos_sf", "--temp", "25", "--vdd", "1.2"], "mos_sf"),
+    (["--corner", "mos_fs", "--temp", "25"], "mos_fs"),
+    (["--corner", "mos_fs", "--temp", "-40", "--vdd", "1.32"], "mos_fs"),
+], ids=["tt-30C", "tt-1p30V", "tt-1p32V", "ss-25C", "ff-25C", "sf", "sf-vdd", "fs", "fs-vdd"])
+def test_sim_at_a_corner_without_a_shipped_liberty_fails_before_any_deck(tmp_path, args, asked):
+    """The stand-in ngspice first on PATH fails every deck: a deck that ran would change the line and
+    leave the build folder."""
+    out = ils(tmp_path / "build", "sim", *args, "--cells", "sg13g2_dlhq_1", "-j", "1",
+              env={"PATH": f"{REFUSE}:{os.environ['PATH']}"})
+    fails(out, f"sim: FAIL: the kit ships no Liberty for {asked}; the corners are {SHIPPED}")
+    assert not (tmp_path / "build").exists()
+
+
+def test_sim_at_a_shipped_corner_reaches_the_stand_in(tmp_path):
+    """The other side of the test above: at tt 1.20 V 25 C the decks start, and the stand-in fails them."""
+    out = ils(tmp_path / "build", "sim", "--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1", "-j", "1",
+              env={"PATH": f"{REFUSE}:{os.environ['PATH']}"})
+    assert out.returncode == 1 and "Traceback" not in out.stderr, out.stderr
+    (line,) = out.stderr.splitlines()
+    assert re.fullmatch(r"sim: FAIL: sg13g2_dlhq_1 state 0x\w+ settle: ngspice exited 1: .*; "
+                        r"Error: the stand-in runs no deck", line), line
+    assert (tmp_path / "build" / "runs").is_dir()
 
 
 def test_sim_without_ngspice_fails(tmp_path):
@@ -558,44 +673,99 @@ def test_ctrl_c_inside_sim_is_one_line_and_exit_130(tmp_path):
                          env={**os.environ, "PDK": "ihp-sg13g2"})
     assert out.returncode == 130
     assert out.stderr.splitlines() == ["sim: FAIL: interrupted after 0 of 0 decks (0 run, 0 from the cache); "
-                                       "nothing written"]
+                                       f"nothing written; no run folder left in {tmp_path / 'build' / 'runs'}"]
 
 
-def test_ctrl_c_during_sim_ends_its_ngspice_processes_and_exits_130(tmp_path):
-    """A real SIGINT to `inputleaksheet sim` with a stand-in ngspice that sleeps: the queued decks are not
-    started, the processes started are ended, the cache holds no entry, one line, exit 130."""
-    import signal
-    import time
-    build = tmp_path / "build"
-    fake = ROOT / "tests" / "cases" / "fake_ngspice_bin"
-    env = {**os.environ, "PDK": "ihp-sg13g2", "PATH": f"{fake}:{os.environ['PATH']}"}
+def sim_on_stand_in(build: Path, pids: Path) -> tuple[subprocess.Popen, list[int]]:
+    """`inputleaksheet sim` on sg13g2_dlhq_1 with 2 workers and the stand-in ngspice that sleeps (it adds
+    its process id to the file `pids`), once both workers have started a deck; SIGINT as in a terminal."""
+    env = {**os.environ, "PDK": "ihp-sg13g2", "PATH": f"{CASES / 'fake_ngspice_bin'}:{os.environ['PATH']}",
+           "STAND_IN_PIDS": str(pids)}
     proc = subprocess.Popen([sys.executable, "-m", "inputleaksheet", "--build", str(build), "sim", "--corner",
                              "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1", "-j", "2"],
                             cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
-    pidfiles = []
+    started = []
     for _ in range(600):                       # until both workers have started a deck (at most 60 s)
-        pidfiles = list((build / "runs").glob("*/pid")) if (build / "runs").exists() else []
-        if len(pidfiles) >= 2 and all(p.read_text().strip() for p in pidfiles):
+        started = pids.read_text().split() if pids.exists() else []
+        if len(started) >= 2:
             break
         time.sleep(0.1)
-    assert len(pidfiles) == 2, "the stand-in ngspice did not start on both workers"
-    pids = [int(p.read_text()) for p in pidfiles]
+    if len(started) != 2:
+        proc.kill()
+        proc.communicate()
+        raise AssertionError(f"the stand-in ngspice started {len(started)} decks, not one on each worker")
+    return proc, [int(x) for x in started]
+
+
+def running(pid: int) -> bool:
+    """A process that has not ended: a zombie, dead and not yet reaped, has ended."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except FileNotFoundError:
+        return False
+    return stat.rsplit(")", 1)[1].split()[0] != "Z"
+
+
+def run_folders(build: Path) -> list[Path]:
+    return sorted(p for p in (build / "runs").iterdir() if p.is_dir())
+
+
+def test_ctrl_c_during_sim_ends_its_ngspice_processes_and_exits_130(tmp_path):
+    """A real SIGINT to `inputleaksheet sim` with a stand-in ngspice that sleeps: the queued decks are not
+    started, the processes started are ended and their run folders removed, the cache holds no entry,
+    one line that says so, exit 130."""
+    build = tmp_path / "build"
+    proc, pids = sim_on_stand_in(build, tmp_path / "pids")
+    assert len(run_folders(build)) == 2
     proc.send_signal(signal.SIGINT)
     out, err = proc.communicate(timeout=60)
     assert proc.returncode == 130, out + err
     lines = err.splitlines()
-    assert lines[-1].startswith("sim: FAIL: interrupted after 0 of 11 decks"), err
+    assert lines[-1] == ("sim: FAIL: interrupted after 0 of 11 decks (0 run, 0 from the cache); nothing written; "
+                         "ended 2 ngspice runs and removed their folders"), err
     assert not any(ln.startswith(("Traceback", "sim: FAIL")) for ln in lines[:-1]), err
     for pid in pids:                            # each stand-in process has ended (by its id)
-        try:
-            os.kill(pid, 0)
-        except ProcessLookupError:
-            continue
-        raise AssertionError(f"process {pid} is still running")
-    assert len(list((build / "runs").glob("*/pid"))) == 2      # no deck started after the interrupt
+        assert not running(pid), f"process {pid} is still running"
+    assert len((tmp_path / "pids").read_text().split()) == 2     # no deck started after the interrupt
+    assert run_folders(build) == []
     assert list((build / "cache").iterdir()) == []              # the cache holds no entry
     assert not (build / "results").exists()
+
+
+def test_kill_9_of_sim_ends_its_ngspice_and_the_next_sim_removes_the_folders(tmp_path):
+    """SIGKILL to `inputleaksheet sim` while two stand-ins sleep: the kernel kills both (parent-death
+    signal), their folders stay, and the next `sim` on the build removes them before its first deck.
+    That `sim` runs the stand-in that fails every deck, whose folders it keeps as failed."""
+    build = tmp_path / "build"
+    proc, pids = sim_on_stand_in(build, tmp_path / "pids")
+    abandoned = run_folders(build)
+    assert len(abandoned) == 2
+    proc.kill()
+    proc.communicate(timeout=60)
+    assert proc.returncode == -signal.SIGKILL
+    try:
+        deadline = time.monotonic() + 10.0
+        while any(running(p) for p in pids) and time.monotonic() < deadline:
+            time.sleep(0.05)
+        outlived = [p for p in pids if running(p)]
+        assert not outlived, f"stand-in ngspice {outlived} outlived the killed sim"
+    finally:
+        for p in pids:                         # a stand-in that outlived it is ended by its id
+            if running(p):
+                os.kill(p, signal.SIGKILL)
+    assert run_folders(build) == abandoned
+    print(f"killed sim; stand-ins {pids} ended; left {', '.join(f.name for f in abandoned)}")
+
+    out = ils(build, "sim", "--corner", "mos_tt", "--temp", "25", "--cells", "sg13g2_dlhq_1", "-j", "1",
+              env={"PATH": f"{REFUSE}:{os.environ['PATH']}"})
+    assert out.returncode == 1 and "Traceback" not in out.stderr, out.stderr
+    lines = out.stderr.splitlines()
+    assert lines[0] == f"removed 2 abandoned run folders from {build / 'runs'} (no process held their key)"
+    assert lines[-1].startswith("sim: FAIL: sg13g2_dlhq_1 state "), lines
+    left = run_folders(build)
+    assert not set(left) & set(abandoned)
+    assert len(left) == 6 and all((f / "failed").is_file() for f in left)   # the failed settle decks, kept
 
 
 def test_arcs_of_a_record_without_tables_fails(tmp_path):

@@ -134,15 +134,41 @@ def test_ss_maps_to_slow_1p08V_125C(kit):
     assert kitmod.shipped_liberty(kit, "ss", 1.08, 125).name == "sg13g2_stdcell_slow_1p08V_125C.lib"
 
 
-@pytest.mark.parametrize("process,vdd,temp", [("tt", 1.00, 25), ("ff", 1.32, 25), ("ss", 1.08, -40)])
+# the corners of the kit's shipped Liberty files, as an error names them
+SHIPPED = ("mos_tt 1.20 V 25 C, mos_tt 1.50 V 25 C, mos_ss 1.08 V 125 C, mos_ss 1.35 V 125 C, mos_ff 1.32 V -40 C, mos_ff 1.65 V -40 C")
+
+
+def test_shipped_corners_are_those_of_the_liberty_files(kit):
+    assert kitmod.shipped_corners(kit) == [("tt", 1.20, 25.0), ("tt", 1.50, 25.0), ("ss", 1.08, 125.0),
+                                           ("ss", 1.35, 125.0), ("ff", 1.32, -40.0), ("ff", 1.65, -40.0)]
+
+
+def test_shipped_corners_follow_the_files_not_a_list(tmp_path):
+    k = fake_kit(tmp_path, ["sg13g2_stdcell_fast_1p32V_m40C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib",
+                            "sg13g2_stdcell_typ_1p20V_25C.lib.orig", "sg13g2_stdcell_odd_1p20V_25C.lib"])
+    assert kitmod.shipped_corners(k) == [("tt", 1.20, 25.0), ("ff", 1.32, -40.0)]
+    with pytest.raises(KitError) as e:
+        kitmod.shipped_liberty(k, "ss", 1.08, 125)
+    assert str(e.value) == ("the kit ships no Liberty for mos_ss at 1.08 V 125 C; the corners are "
+                            "mos_tt 1.20 V 25 C, mos_ff 1.32 V -40 C")
+    with pytest.raises(KitError, match="the corners are none"):
+        kitmod.shipped_liberty(fake_kit(tmp_path / "empty"), "tt", 1.20, 25)
+
+
+@pytest.mark.parametrize("process,vdd,temp", [("tt", 1.00, 25), ("ff", 1.32, 25), ("ss", 1.08, -40),
+                                              ("tt", 1.20, 30), ("tt", 1.20, 24.999)])
 def test_no_shipped_liberty_for_the_corner_fails(kit, process, vdd, temp):
-    with pytest.raises(KitError, match="0 shipped Liberty files match"):
+    with pytest.raises(KitError) as e:
         kitmod.shipped_liberty(kit, process, vdd, temp)
+    assert str(e.value) == (f"the kit ships no Liberty for mos_{process} at {vdd:.2f} V {temp:g} C; "
+                            f"the corners are {SHIPPED}")
 
 
-def test_process_without_a_liberty_word_fails(kit):
-    with pytest.raises(KitError, match="sf"):
-        kitmod.shipped_liberty(kit, "sf", 1.20, 25)
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_process_without_a_liberty_word_fails(kit, process):
+    with pytest.raises(KitError) as e:
+        kitmod.shipped_liberty(kit, process, 1.20, 25)
+    assert str(e.value) == f"the kit ships no Liberty for mos_{process}; the corners are {SHIPPED}"
 
 
 def test_two_matching_liberty_files_fail(tmp_path):
@@ -189,9 +215,11 @@ def test_core_voltage_is_the_lower_whatever_the_file_order(tmp_path):
     assert kitmod.core_voltage(k2, "ff") == 1.32
 
 
-def test_core_voltage_of_a_process_without_liberty_fails(kit):
-    with pytest.raises(KitError, match="--vdd"):
-        kitmod.core_voltage(kit, "fs")
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_core_voltage_of_a_process_without_liberty_fails(kit, process):
+    with pytest.raises(KitError) as e:
+        kitmod.core_voltage(kit, process)
+    assert str(e.value) == f"the kit ships no Liberty for mos_{process}; the corners are {SHIPPED}"
 
 
 @pytest.mark.parametrize("args,name", [(("ff", 1.32, -40), "ff_1p32V_m40C"), (("tt", 1.2, 25), "tt_1p20V_25C"),

@@ -231,6 +231,67 @@ def test_record_without_states_fails(tmp_path, funcs, header, case):
         libmod.write_cell(tmp_path, rec, funcs["sg13g2_dlhq_1"], header)
 
 
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+def test_a_state_missing_from_the_record_is_named(funcs, case, cell):
+    """lib refuses such a record (test_cli.py); write_cell itself does not, so that the checks can be
+    tried on a written file whose `when` names no state."""
+    rec = case(f"results_{cell}.json")
+    want = [s.when for s in funcs[cell].states()]
+    for k in (0, len(want) - 1):                         # the first state, and the last
+        cut = copy.deepcopy(rec)
+        gone = cut["states"].pop(k)["when"]
+        assert libmod.states_misfit(cut, funcs[cell]) == (
+            f"cell {cell}: its {len(want) - 1} states are not the {len(want)} of its function: missing {gone}")
+    assert libmod.states_misfit(rec, funcs[cell]) is None
+
+
+def test_a_state_not_of_the_function_fails_and_names_it(funcs, case):
+    rec = case("results_sg13g2_dlhq_1.json")
+    n = len(rec["states"])
+    extra = copy.deepcopy(rec)
+    extra["states"].append({**extra["states"][0], "when": "D&GATE&!Q&Q"})
+    assert libmod.states_misfit(extra, funcs["sg13g2_dlhq_1"]) == (
+        f"cell sg13g2_dlhq_1: its {n + 1} states are not the {n} of its function: extra D&GATE&!Q&Q")
+    swapped = copy.deepcopy(rec)
+    first = swapped["states"][0]["when"]
+    swapped["states"][0]["when"] = "D&GATE&!Q&Q"
+    assert libmod.states_misfit(swapped, funcs["sg13g2_dlhq_1"]) == (
+        f"cell sg13g2_dlhq_1: its {n} states are not the {n} of its function: missing {first}; extra D&GATE&!Q&Q")
+
+
+def test_a_state_given_twice_in_another_order_fails(funcs, case):
+    rec = case("results_sg13g2_dlhq_1.json")
+    n = len(rec["states"])
+    first = rec["states"][0]["when"]
+    again = "&".join(reversed(first.split("&")))
+    rec["states"].append({**rec["states"][0], "when": again})
+    assert libmod.states_misfit(rec, funcs["sg13g2_dlhq_1"]) == (
+        f"cell sg13g2_dlhq_1: its {n + 1} states are not the {n} of its function: twice {again}")
+
+
+def test_states_are_matched_by_their_literals(funcs, case):
+    """The order of the literals and the kit's "*" for "&" do not set a state apart."""
+    rec = case("results_sg13g2_dlhq_1.json")
+    for s in rec["states"]:
+        s["when"] = "*".join(reversed(s["when"].split("&")))
+    assert libmod.states_misfit(rec, funcs["sg13g2_dlhq_1"]) is None
+
+
+def test_many_missing_states_are_named_by_the_first_five_and_a_count(funcs, case):
+    rec = case("results_sg13g2_dfrbp_1.json")
+    want = [s.when for s in funcs["sg13g2_dfrbp_1"].states()]
+    rec["states"] = rec["states"][:3]
+    assert libmod.states_misfit(rec, funcs["sg13g2_dfrbp_1"]) == (
+        f"cell sg13g2_dfrbp_1: its 3 states are not the 12 of its function: missing {', '.join(want[3:8])} "
+        f"and 4 more")
+
+
+@pytest.mark.parametrize("names,text", [([], ""), (["a"], "a"), (list("abcde"), "a, b, c, d, e"),
+                                        (list("abcdef"), "a, b, c, d, e and 1 more")])
+def test_listing(names, text):
+    assert libmod.listing(names) == text
+
+
 def test_record_without_a_pin_capacitance_fails(tmp_path, funcs, header, case):
     rec = case("results_sg13g2_dfrbp_1.json")
     del rec["pins"]["RESET_B"]

@@ -6,6 +6,8 @@ Every test has its own build folder under tmp_path; at most two ngspice processe
 """
 from __future__ import annotations
 
+import fcntl
+import functools
 import os
 import re
 import shutil
@@ -612,7 +614,7 @@ def test_published_run_folder_is_removed(runner):
     assert (runner.cache / f"{key}.raw").stat().st_nlink == 1
 
 
-def test_failed_run_keeps_its_folder(runner):
+def test_failed_run_keeps_its_folder(runner, sg13g2):
     deck = op_deck(needs=["v(a)", "v(nosuch)"])
     key = runner.key(deck)
     with pytest.raises(RunError) as e:
@@ -622,6 +624,77 @@ def test_failed_run_keeps_its_folder(runner):
     assert (folder / "deck.sp").read_text() == deck.text
     assert "binary raw file" in (folder / "run.log").read_text()
     assert (folder / run.RAW_NAME).is_file()
+    assert (folder / run.FAILED_NAME).read_text() == f"{e.value}\n"
+    assert runner.failed == [folder]
+    later = Runner(sg13g2, runner.build, "mos_tt", jobs=1, quiet=True)   # a later run keeps it
+    assert later.swept == [] and folders(later, key) == [folder]
+
+
+def abandoned_folder(r: Runner, key: str) -> Path:
+    """A run folder as a process killed during its run leaves it: deck, log, part of a raw file."""
+    folder = r.runs / f"{key}.k1lled_0"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(OP_DECK)
+    (folder / "run.log").write_text("")
+    (folder / run.RAW_NAME).write_bytes(b"Title: cut short\n")
+    return folder
+
+
+def test_a_later_runner_removes_an_abandoned_run_folder(runner, sg13g2, capfd):
+    key = runner.key(op_deck())
+    folder = abandoned_folder(runner, key)
+    (runner.runs / "notes").mkdir()                    # not a run folder: left alone
+    (runner.runs / f"{key}.lock").unlink(missing_ok=True)
+    capfd.readouterr()
+    later = Runner(sg13g2, runner.build, "mos_tt", jobs=1)
+    assert later.swept == [folder] and not folder.exists()
+    assert (runner.runs / "notes").is_dir()
+    assert capfd.readouterr().err == f"removed 1 abandoned run folder from {runner.runs} (no process held their key)\n"
+    check_op(later.run(op_deck()))                    # the key runs as before
+    assert later.fresh == 1 and folders(later, key) == []
+
+
+def test_a_run_folder_whose_key_is_locked_is_not_abandoned(runner, sg13g2):
+    """A live attempt holds its key's lock for the whole run: its folder stays until the lock is free."""
+    key = runner.key(op_deck())
+    folder = abandoned_folder(runner, key)
+    with open(runner.runs / f"{key}.lock", "w") as lockf:
+        fcntl.flock(lockf, fcntl.LOCK_EX)
+        assert Runner(sg13g2, runner.build, "mos_tt", jobs=1, quiet=True).swept == []
+        assert folder.is_dir()
+    assert Runner(sg13g2, runner.build, "mos_tt", jobs=1, quiet=True).swept == [folder]
+    assert not folder.exists()
+
+
+# ---------------------------------------------------------------- the parent-death signal
+
+def test_parent_death_signal_follows_the_thread_that_started_the_process():
+    """Linux sends PR_SET_PDEATHSIG when the thread that forked the child ends, though the process
+    lives on: a child started from a thread that then ends is killed at once, and one whose thread
+    lives (as the runner's thread waits for its ngspice) runs to its end."""
+    started = {}
+
+    def start(name: str, seconds: str, hold: threading.Event | None = None):
+        started[name] = subprocess.Popen(["sleep", seconds],
+                                         preexec_fn=functools.partial(run._die_with_parent, os.getpid()))
+        if hold is not None:
+            hold.wait()
+
+    gone = threading.Thread(target=start, args=("gone", "30"))
+    gone.start()
+    gone.join()
+    assert started["gone"].wait(timeout=10) == -signal.SIGKILL
+
+    hold = threading.Event()
+    alive_thread = threading.Thread(target=start, args=("held", "0.5", hold))
+    alive_thread.start()
+    try:
+        while "held" not in started:
+            time.sleep(0.01)
+        assert started["held"].wait(timeout=10) == 0
+    finally:
+        hold.set()
+        alive_thread.join()
 
 
 # ---------------------------------------------------------------- strict_errorhandling
@@ -748,6 +821,9 @@ def test_interrupt_of_map_ends_its_processes_and_reaches_the_caller(sg13g2, tmp_
     assert len(pids) < len(many)
     assert not any(alive(p) for p in pids)
     assert list(r.cache.iterdir()) == []
+    assert [p for p in r.runs.iterdir() if p.is_dir()] == []    # the ended runs' folders are removed
+    assert len(r.ended) == 2 and r.failed == []
+    assert r.left_on_disk() == "ended 2 ngspice runs and removed their folders"
     with pytest.raises(run.Interrupted):
         r.run(op_deck())
 

@@ -11,6 +11,7 @@ import json
 import math
 import os
 import sys
+import tomllib
 import traceback
 from pathlib import Path
 
@@ -50,16 +51,48 @@ def _corner_of(build: Path, corner: str | None) -> str:
     return have[0]
 
 
+def _shown(text: str) -> str:
+    """An argument as typed, quoted, and cut short when it is long."""
+    return repr(text) if len(text) <= 60 else f"{text[:40]!r}... ({len(text)} characters)"
+
+
 def _cell_names(text: str) -> list[str]:
     names = [c.strip() for c in text.split(",")]
     if not text.strip():
-        raise UsageError(f"--cells {text!r} names no cell")
+        raise UsageError(f"--cells {_shown(text)} names no cell")
     if "" in names:
-        raise UsageError(f"--cells {text!r}: an empty cell name")
-    twice = sorted({c for c in names if names.count(c) > 1})
+        raise UsageError(f"--cells {_shown(text)}: an empty cell name")
+    counts: dict[str, int] = {}
+    for c in names:
+        counts[c] = counts.get(c, 0) + 1
+    twice = sorted(c for c, n in counts.items() if n > 1)
     if twice:
-        raise UsageError(f"--cells {text!r} names {', '.join(twice)} twice")
+        raise UsageError(f"--cells {_shown(text)} names {libmod.listing(twice)} twice")
     return names
+
+
+def _unknown_cells(names: list[str], known: list[str]) -> UsageError | None:
+    """The error for the names that are not in the cells file, or None when every one is."""
+    missing = [c for c in names if c not in known]
+    if not missing:
+        return None
+    what = libmod.listing(missing) if len(missing) <= 5 else f"{len(missing)} names ({libmod.listing(missing)})"
+    return UsageError(f"{what} not in the cells file; cells: {', '.join(known)}")
+
+
+def _cell(text: str) -> str:
+    """The cell a command names, spaces stripped; one that is not in the cells file is refused."""
+    name = text.strip()
+    try:
+        known = list(tomllib.loads(cellsmod.cells_file().read_text()))
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise cellsmod.CellError(f"cells file {cellsmod.cells_file()} cannot be read: {e}") from e
+    if not name:
+        raise UsageError(f"{_shown(text)} names no cell")
+    error = _unknown_cells([name], known)
+    if error:
+        raise error
+    return name
 
 
 def cmd_sim(a) -> int:
@@ -76,11 +109,14 @@ def cmd_sim(a) -> int:
     section = kitmod.check_section(kit, a.corner)
     process = kitmod.process_of_section(section)
     vdd = a.vdd if a.vdd is not None else kitmod.core_voltage(kit, process)
+
+    # refuse a corner without its shipped Liberty now, not after the settle decks
+    kitmod.shipped_liberty(kit, process, vdd, a.temp)
     corner = decks.Corner(kit, section, process, vdd, a.temp)
     funcs = cellsmod.load_cells(None, kit)
-    missing = [c for c in names if c not in funcs]
-    if missing:
-        raise UsageError(f"--cells: {', '.join(missing)} not in the cells file; cells: {', '.join(funcs)}")
+    error = _unknown_cells(names, list(funcs))
+    if error:
+        raise UsageError(f"--cells: {error}")
     b = checkmod.load_bounds(BOUNDS_FILE)
     try:
         bounds = checkmod.settle_bounds(b)
@@ -101,10 +137,11 @@ def cmd_sim(a) -> int:
 
 
 def cmd_states(a) -> int:
+    cell = _cell(a.cell)
     corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, a.cell, need=("pins_A", "bank_key", "dominant"))
+    rec = store.load(a.build, corner, cell, need=("pins_A", "bank_key", "dominant"))
     pins = rec["inputs"]
-    print(f"{a.cell} at {corner}: {len(rec['states'])} states; currents into the cell; bank deck "
+    print(f"{cell} at {corner}: {len(rec['states'])} states; currents into the cell; bank deck "
           f"{rec['states'][0]['bank_key'][:12]}; dominant: the transistor with the largest p_i and its share of P")
     head = (f"{'when':<28} {'P (pW)':>9} {'I(VDD) (pA)':>12} " + " ".join(f"{'I(' + p + ') (pA)':>14}" for p in pins)
             + f" {'dominant':>9} {'share':>6}")
@@ -129,10 +166,11 @@ def _zf(c: float) -> str:
 
 
 def cmd_pins(a) -> int:
+    cell = _cell(a.cell)
     corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, a.cell, need=("gate",))
+    rec = store.load(a.build, corner, cell, need=("gate",))
     kit = kitmod.open_kit(a.kit)
-    print(f"{a.cell} at {corner} ({rec['section']}, {rec['vdd_V']:g} V, {rec['temp_C']:g} C): gate current at "
+    print(f"{cell} at {corner} ({rec['section']}, {rec['vdd_V']:g} V, {rec['temp_C']:g} C): gate current at "
           f"each input over {len(rec['states'])} states, currents into the cell")
     print("I_tun: mean of |I_pin| over the states; C_tun = |I_max - I_min| / VDD * t_r, t_r the 0-100% time "
           "of the pin-capacitance ramp; C: the pin capacitance (mean of rise and fall)")
@@ -151,10 +189,11 @@ def cmd_pins(a) -> int:
 
 
 def cmd_arcs(a) -> int:
+    cell = _cell(a.cell)
     corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, a.cell, need=("tables",))
+    rec = store.load(a.build, corner, cell, need=("tables",))
     if not rec["tables"]:
-        raise store.StoreError(f"{store.path(a.build, corner, a.cell)}: no timing tables")
+        raise store.StoreError(f"{store.path(a.build, corner, cell)}: no timing tables")
     unseen = Path(a.build) / "reports" / f"unseen_{corner}.json"
     worst = {}
     if unseen.exists():
@@ -162,10 +201,10 @@ def cmd_arcs(a) -> int:
             worst = {t["table"]: t for t in json.loads(unseen.read_text())}
         except (json.JSONDecodeError, TypeError, KeyError) as e:
             raise store.StoreError(f"{unseen} is garbled: {e}") from None
-    print(f"{a.cell} at {corner}: {len(rec['tables'])} tables (delay 50% to 50%, transition 20% to 80% by the "
+    print(f"{cell} at {corner}: {len(rec['tables'])} tables (delay 50% to 50%, transition 20% to 80% by the "
           f"header's thresholds); other outputs unloaded")
     for t in rec["tables"]:
-        name = f"{a.cell} {t['related_pin']} {t['related_edge']} to {t['pin']} {t['out_edge']}"
+        name = f"{cell} {t['related_pin']} {t['related_edge']} to {t['pin']} {t['out_edge']}"
         s1, s2 = t["index_1_s"], t["index_2_F"]
         d = t["delay_s"]
         print(f"{t['related_pin']} {t['related_edge']} to {t['pin']} {t['out_edge']} ({t['timing_type']}, "
@@ -209,6 +248,9 @@ def cmd_lib(a) -> int:
             where = store.path(a.build, corner, rec["cell"])
             if rec["cell"] not in funcs:
                 raise cellsmod.CellError(f"{where}: cell {rec['cell']} is not in the cells file")
+            misfit = libmod.states_misfit(rec, funcs[rec["cell"]])
+            if misfit:
+                raise libmod.LibertyError(f"{where}: {misfit}")
             for k in ("process", "vdd_V", "temp_C"):
                 if rec[k] != r0[k]:
                     raise store.StoreError(f"{where}: {k} {rec[k]} differs from {r0[k]} of {r0['cell']}; "
@@ -356,14 +398,17 @@ def _one_line(e: BaseException) -> str:
 
 
 def _interrupted() -> str:
-    """What an interrupted command had done."""
+    """What an interrupted command had done, and what it left in the build folder."""
     head = "interrupted"
     r = _progress.get("runner")
     if r is not None:
         done, total, fresh = getattr(r, "done", 0), getattr(r, "total", 0), getattr(r, "fresh", 0)
         head += f" after {done} of {total} decks ({fresh} run, {done - fresh} from the cache)"
     wrote = _progress.get("wrote", [])
-    return f"{head}; " + (f"wrote {', '.join(str(p) for p in wrote)}" if wrote else "nothing written")
+    line = f"{head}; " + (f"wrote {', '.join(str(p) for p in wrote)}" if wrote else "nothing written")
+    if r is not None:
+        line += f"; {r.left_on_disk()}"
+    return line
 
 
 def _stdout_gone() -> None:

@@ -502,26 +502,41 @@ def shipped_liberties(kit: Kit) -> list[tuple[str, float, float, Path]]:
     return out
 
 
+def shipped_corners(kit: Kit) -> list[tuple[str, float, float]]:
+    """(process, voltage V, temperature C) of each shipped stdcell Liberty file, once each, in the
+    order tt, ss, ff and then by voltage: the corners that can be characterised."""
+    process_of_word = {w: p for p, w in PROCESS_WORDS.items()}
+    found = {(process_of_word[w], v, t) for w, v, t, _ in shipped_liberties(kit) if w in process_of_word}
+    order = list(PROCESS_WORDS)
+    return sorted(found, key=lambda c: (order.index(c[0]), c[1], c[2]))
+
+
+def _no_liberty(kit: Kit, asked: str) -> KitError:
+    have = ", ".join(f"mos_{p} {v:.2f} V {t:g} C" for p, v, t in shipped_corners(kit)) or "none"
+    return KitError(f"the kit ships no Liberty for {asked}; the corners are {have}")
+
+
 def shipped_liberty(kit: Kit, process: str, vdd: float, temp: float) -> Path:
-    """The one shipped Liberty of a process, voltage and temperature; none or two is an error."""
+    """The one shipped Liberty of a process, voltage and temperature. None is an error that names
+    the corners the kit ships a Liberty for; two is an error that names the files."""
     word = PROCESS_WORDS.get(process)
     if word is None:
-        raise KitError(f"the kit ships no Liberty for process {process!r}")
+        raise _no_liberty(kit, f"mos_{process}")
     hits = [p for w, v, t, p in shipped_liberties(kit)
             if w == word and abs(v - vdd) < 1e-6 and abs(t - temp) < 1e-6]
+    if not hits:
+        raise _no_liberty(kit, f"mos_{process} at {vdd:.2f} V {temp:g} C")
     if len(hits) != 1:
-        have = ", ".join(p.name for *_, p in shipped_liberties(kit)) or "none"
         raise KitError(f"{len(hits)} shipped Liberty files match {word} {vdd:.2f} V {temp:g} C "
-                       f"(exactly one must); files: {have}")
+                       f"(exactly one must): {', '.join(p.name for p in hits)}")
     return hits[0]
 
 
 def core_voltage(kit: Kit, process: str) -> float:
     """The process's core voltage: the lower of the shipped Liberty voltages of its process word."""
-    word = PROCESS_WORDS.get(process)
-    volts = sorted({v for w, v, t, p in shipped_liberties(kit) if w == word})
+    volts = sorted({v for p, v, t in shipped_corners(kit) if p == process})
     if not volts:
-        raise KitError(f"no shipped Liberty for process {process!r}: give --vdd")
+        raise _no_liberty(kit, f"mos_{process}")
     return volts[0]
 
 

@@ -238,6 +238,42 @@ def unexpected_signs(rec: dict) -> list[str]:
     return out
 
 
+def listing(names: list[str], first: int = 5) -> str:
+    """Names joined by commas; past `first` of them, the first few and the count of the rest."""
+    if len(names) <= first:
+        return ", ".join(names)
+    return f"{', '.join(names[:first])} and {len(names) - first} more"
+
+
+def _state_key(when: str):
+    """A `when` as its pin levels when it is a conjunction of literals, so that the order of the
+    literals and "*" for "&" do not matter; any other expression as written."""
+    levels = _when_levels(when)
+    return when if levels is None else frozenset(levels.items())
+
+
+def states_misfit(rec: dict, cf: cellsmod.CellFunction) -> str | None:
+    """What sets a record's states apart from those of its cell's function, by `when`: the states
+    missing, the states extra and the states given twice. None when they are the same."""
+    want = [s.when for s in cf.states()]
+    have = [s["when"] for s in rec["states"]]
+    want_keys = {_state_key(w) for w in want}
+    have_keys: set = set()
+    twice = []
+    for w in have:
+        if _state_key(w) in have_keys:
+            twice.append(w)
+        have_keys.add(_state_key(w))
+    missing = [w for w in want if _state_key(w) not in have_keys]
+    extra = [w for w in have if _state_key(w) not in want_keys]
+    if not missing and not extra and not twice:
+        return None
+    parts = [f"{what} {listing(names)}" for what, names in (("missing", missing), ("extra", extra),
+                                                            ("twice", twice)) if names]
+    return (f"cell {rec['cell']}: its {len(have)} states are not the {len(want)} of its function: "
+            + "; ".join(parts))
+
+
 def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) -> Group:
     """The cell group of one results-store record, values in the header's units: leakage_power and
     leakage_current of each state, the sequential group, the pins with their capacitance."""

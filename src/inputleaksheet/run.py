@@ -5,18 +5,25 @@ model files its section includes, .spiceinit, the OSDI binaries) and of `ngspice
 its own folder build/runs/<key>.<unique>/ and holds a lock on its key. A run that exits non-zero,
 prints an error, lacks a vector or leaves a short, garbled or bad raw file (raw.check_raw: values not
 finite; a transient's time not from 0 to the deck's stop time, rising strictly) fails with its
-folder's path, keeps its folder and is never cached. A good raw file is published into
-build/cache/<key>.raw by an exclusive link, and then its run folder is removed; a cache hit is read
-back and checked the same way, and a bad entry is evicted and run again.
+folder's path, keeps its folder with the error in its file `failed`, and is never cached. A good raw
+file is published into build/cache/<key>.raw by an exclusive link, and then its run folder is removed;
+a cache hit is read back and checked the same way, and a bad entry is evicted and run again.
 
-Each ngspice process is started in its own session (process group) and tracked by its process id.
-An interrupt (Ctrl-C) during Runner.map starts no more decks, ends every ngspice process the runner
-started, waits for the pool, and then raises KeyboardInterrupt to the caller. Publishing is one link,
-so the cache never holds a partial entry.
+Each ngspice process is started in its own session (process group), tracked by its process id, and
+killed by the kernel when the thread that started it ends (a parent-death signal), so a `sim` killed
+with SIGKILL leaves no ngspice running. An interrupt (Ctrl-C) during Runner.map starts no more decks,
+ends every ngspice process the runner started, removes their run folders, waits for the pool, and
+then raises KeyboardInterrupt to the caller. Publishing is one link, so the cache never holds a
+partial entry.
+
+A new Runner removes the abandoned run folders of its build: those without `failed` whose key lock
+it can take, so that no live attempt holds them (a process killed mid-run leaves such a folder).
 """
 from __future__ import annotations
 
+import ctypes
 import fcntl
+import functools
 import hashlib
 import os
 import re
@@ -40,6 +47,40 @@ from . import raw as rawmod
 HANG_GUARD_S = 1800
 
 RAW_NAME = "out.raw"
+
+# A failed run's folder holds this file, with the error; a later Runner keeps such a folder.
+FAILED_NAME = "failed"
+
+# An attempt's folder: build/runs/<key>.<unique>, the unique part from tempfile.mkdtemp.
+_RUN_FOLDER = re.compile(r"([0-9a-f]{64})\.\w+")
+
+# prctl option of Linux (linux/prctl.h)
+_PR_SET_PDEATHSIG = 1
+_SIGKILL = int(signal.SIGKILL)
+
+
+def _libc_prctl():
+    try:
+        return ctypes.CDLL(None, use_errno=True).prctl
+    except (OSError, AttributeError):
+        return None
+
+
+_PRCTL = _libc_prctl()
+
+
+def _die_with_parent(parent: int) -> None:
+    """Between fork and exec of an ngspice process: ask for SIGKILL when the thread that forked it
+    ends, and end at once when the parent has already gone.
+
+    This runs in the child of a process with threads, so it calls prctl (looked up before the fork)
+    and getppid and nothing that takes a lock. The kernel sends the signal when the forking thread
+    ends, not the process: the runner starts each ngspice in the thread that then waits for it.
+    """
+    if _PRCTL(_PR_SET_PDEATHSIG, _SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
 
 # The deck templates set ngspice's strict_errorhandling before the circuit is parsed: `pre_set
 # strict_errorhandling` in .control. Run with ngspice 45 (test_run.py, test_strict_errorhandling_*):
@@ -125,6 +166,8 @@ class Runner:
         self.quiet = quiet
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
+        if _PRCTL is None:
+            raise RunError("this system has no prctl, which ends ngspice with its parent (Linux only)")
         self._version = ngspice_version(ngspice)     # before any folder is made: a missing ngspice leaves none
         self.cache.mkdir(parents=True, exist_ok=True)
         self.runs.mkdir(parents=True, exist_ok=True)
@@ -139,6 +182,46 @@ class Runner:
         self.total = 0
         self.fresh = 0
         self.cpu: dict[str, list] = {}           # deck kind -> [decks run, CPU seconds], fresh runs only
+        self.ended: list[Path] = []              # run folders of the decks an interrupt ended
+        self.failed: list[Path] = []             # run folders of failed decks, kept
+        self.swept = self._sweep()               # abandoned run folders removed
+        if self.swept and not quiet:
+            sys.stderr.write(f"removed {len(self.swept)} abandoned run folder{'s' if len(self.swept) > 1 else ''} "
+                             f"from {self.runs} (no process held their key)\n")
+            sys.stderr.flush()
+
+    # -- abandoned run folders
+    def _sweep(self) -> list[Path]:
+        """Remove every run folder without FAILED_NAME whose key lock can be taken at once: no attempt
+        holds it, so its process has died. A folder whose lock is held belongs to a live run."""
+        removed = []
+        for folder in sorted(self.runs.iterdir()):
+            m = _RUN_FOLDER.fullmatch(folder.name)
+            if not m or not folder.is_dir() or (folder / FAILED_NAME).exists():
+                continue
+            with open(self.runs / f"{m.group(1)}.lock", "a") as lockf:
+                try:
+                    fcntl.flock(lockf, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    continue
+                if folder.is_dir() and not (folder / FAILED_NAME).exists():
+                    shutil.rmtree(folder, ignore_errors=True)
+                    removed.append(folder)
+        return removed
+
+    def left_on_disk(self) -> str:
+        """What this runner's interrupted or failed decks left under build/runs."""
+        gone = [f for f in self.ended if not f.exists()]
+        stayed = [f for f in self.ended if f.exists()]
+        parts = []
+        if gone:
+            parts.append(f"ended {len(gone)} ngspice run{'s' if len(gone) > 1 else ''} and removed "
+                         f"{'their folders' if len(gone) > 1 else 'its folder'}")
+        if stayed:
+            parts.append(f"left {', '.join(str(f) for f in stayed)} (a later run removes it)")
+        if self.failed:
+            parts.append(f"kept {', '.join(str(f) for f in self.failed)} of a failed deck")
+        return "; ".join(parts) or f"no run folder left in {self.runs}"
 
     # -- keys
     def _file_digest(self, p: Path) -> str:
@@ -230,7 +313,16 @@ class Runner:
                 except rawmod.RawError:
                     cached.unlink()            # bad entry: evict and run again
             folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=self.runs))
-            plots = self._attempt(deck, folder)
+            try:
+                plots = self._attempt(deck, folder)
+            except Interrupted:
+                raise
+            except RunError as e:
+                # mark the folder while the key is locked: a later Runner keeps it
+                (folder / FAILED_NAME).write_text(f"{e}\n")
+                with self._lock:
+                    self.failed.append(folder)
+                raise
             try:
                 os.link(folder / RAW_NAME, cached)
             except FileExistsError:
@@ -250,7 +342,8 @@ class Runner:
                     shutil.rmtree(folder)      # nothing ran in it
                     raise Interrupted(f"{deck.label}: not started: the run was interrupted")
                 proc = subprocess.Popen([self.ngspice, "-b", "deck.sp"], cwd=folder, env=self.kit.env(),
-                                        stdout=lf, stderr=subprocess.STDOUT, start_new_session=True)
+                                        stdout=lf, stderr=subprocess.STDOUT, start_new_session=True,
+                                        preexec_fn=functools.partial(_die_with_parent, os.getpid()))
                 self._live[proc.pid] = proc
                 self._started.append(proc.pid)
             try:
@@ -263,12 +356,14 @@ class Runner:
             except BaseException:              # an interrupt in the thread that waits: end the process
                 self._end(proc)
                 proc.wait()
+                self._drop(folder)
                 raise
             finally:
                 with self._lock:
                     self._live.pop(proc.pid, None)
         if self._stop.is_set():
-            raise Interrupted(f"{deck.label}: ended by an interrupt (exit {proc.returncode}): {folder}")
+            self._drop(folder)
+            raise Interrupted(f"{deck.label}: ended by an interrupt (exit {proc.returncode})")
         text = log.read_text(errors="replace")
         if proc.returncode != 0:
             raise RunError(f"{deck.label}: ngspice exited {proc.returncode}: {folder}\n"
@@ -285,6 +380,12 @@ class Runner:
             tally[0] += 1
             tally[1] += cpu
         return plots
+
+    def _drop(self, folder: Path) -> None:
+        """Remove the folder of a run an interrupt ended; it holds nothing worth keeping."""
+        shutil.rmtree(folder, ignore_errors=True)
+        with self._lock:
+            self.ended.append(folder)
 
     def cpu_lines(self) -> list[str]:
         """One line a deck kind run here: its count and CPU seconds (user + system, from the kernel)."""
