@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check` on 2026-12-20 05:56 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check` on 2026-12-20 09:35 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
@@ -9,9 +9,9 @@ Written by `inputleaksheet check` on 2026-12-20 05:56 UTC; generated, do not edi
 | gate-model | PASS | 5348 transistor-states, bound 5% or 1 pA |
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 6.6% over 72 matched states, bound 40% |
-| kit-capacitance | PASS | median error 20.9% over 20 pins, bound 25% |
+| kit-capacitance | PASS | median error 12.0% over 20 pins, bound 25% |
 | unseen-points | PASS | 264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition) |
-| timed-path | PASS | arrival at q_lat: OpenSTA 599.10 ps, ngspice 602.45 ps, error -0.56%, bound 10% |
+| timed-path | PASS | arrival at q_lat: OpenSTA 599.15 ps, ngspice 602.45 ps, error -0.55%, bound 10% |
 
 ## op-vs-tran: PASS
 
@@ -487,30 +487,33 @@ Plot: build/reports/kit_leakage_tt_1p20V_25C.png
 
 ## kit-capacitance: PASS
 
-median error 20.9% over 20 pins, bound 25%
+median error 12.0% over 20 pins, bound 25%
 
-| pin | ours (fF) | kit (fF) | error |
-|---|---|---|---|
-| sg13g2_dfrbp_1 CLK | 3.738 | 2.796 | +33.7% |
-| sg13g2_dfrbp_1 D | 1.479 | 1.550 | -4.6% |
-| sg13g2_dfrbp_1 RESET_B | 4.079 | 5.133 | -20.5% |
-| sg13g2_dfrbp_2 CLK | 3.738 | 2.806 | +33.2% |
-| sg13g2_dfrbp_2 D | 1.479 | 1.553 | -4.8% |
-| sg13g2_dfrbp_2 RESET_B | 4.079 | 5.184 | -21.3% |
-| sg13g2_dfrbpq_1 CLK | 3.738 | 2.770 | +34.9% |
-| sg13g2_dfrbpq_1 D | 1.479 | 1.420 | +4.2% |
-| sg13g2_dfrbpq_1 RESET_B | 4.079 | 5.087 | -19.8% |
-| sg13g2_dlhq_1 D | 2.786 | 2.283 | +22.1% |
-| sg13g2_dlhq_1 GATE | 3.212 | 2.283 | +40.7% |
-| sg13g2_dllrq_1 D | 2.785 | 2.039 | +36.6% |
-| sg13g2_dllrq_1 GATE_N | 3.211 | 2.171 | +47.9% |
-| sg13g2_dllrq_1 RESET_B | 2.646 | 2.985 | -11.4% |
-| sg13g2_sdfbbp_1 CLK | 3.737 | 3.021 | +23.7% |
-| sg13g2_sdfbbp_1 D | 1.690 | 1.978 | -14.6% |
-| sg13g2_sdfbbp_1 RESET_B | 2.128 | 1.739 | +22.4% |
-| sg13g2_sdfbbp_1 SCD | 1.761 | 1.977 | -10.9% |
-| sg13g2_sdfbbp_1 SCE | 3.605 | 3.542 | +1.8% |
-| sg13g2_sdfbbp_1 SET_B | 4.918 | 5.246 | -6.3% |
+| pin | ours (fF) | kit (fF) | error | post-ramp (fF) | full swing (fF) | full swing / ours |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK | 2.763 | 2.796 | -1.2% | 0.975 | 3.738 | 1.353 |
+| sg13g2_dfrbp_1 D | 1.148 | 1.550 | -25.9% | 0.331 | 1.479 | 1.288 |
+| sg13g2_dfrbp_1 RESET_B | 3.795 | 5.133 | -26.1% | 0.284 | 4.079 | 1.075 |
+| sg13g2_dfrbp_2 CLK | 2.762 | 2.806 | -1.6% | 0.976 | 3.738 | 1.353 |
+| sg13g2_dfrbp_2 D | 1.148 | 1.553 | -26.1% | 0.331 | 1.479 | 1.288 |
+| sg13g2_dfrbp_2 RESET_B | 3.795 | 5.184 | -26.8% | 0.284 | 4.079 | 1.075 |
+| sg13g2_dfrbpq_1 CLK | 2.764 | 2.770 | -0.2% | 0.974 | 3.738 | 1.352 |
+| sg13g2_dfrbpq_1 D | 1.148 | 1.420 | -19.1% | 0.331 | 1.479 | 1.288 |
+| sg13g2_dfrbpq_1 RESET_B | 3.795 | 5.087 | -25.4% | 0.284 | 4.079 | 1.075 |
+| sg13g2_dlhq_1 D | 2.091 | 2.283 | -8.4% | 0.696 | 2.786 | 1.333 |
+| sg13g2_dlhq_1 GATE | 2.392 | 2.283 | +4.8% | 0.819 | 3.212 | 1.342 |
+| sg13g2_dllrq_1 D | 2.096 | 2.039 | +2.8% | 0.689 | 2.785 | 1.329 |
+| sg13g2_dllrq_1 GATE_N | 2.400 | 2.171 | +10.5% | 0.811 | 3.211 | 1.338 |
+| sg13g2_dllrq_1 RESET_B | 2.596 | 2.985 | -13.0% | 0.050 | 2.646 | 1.019 |
+| sg13g2_sdfbbp_1 CLK | 2.768 | 3.021 | -8.4% | 0.969 | 3.737 | 1.350 |
+| sg13g2_sdfbbp_1 D | 1.291 | 1.978 | -34.7% | 0.398 | 1.690 | 1.308 |
+| sg13g2_sdfbbp_1 RESET_B | 1.554 | 1.739 | -10.6% | 0.574 | 2.128 | 1.370 |
+| sg13g2_sdfbbp_1 SCD | 1.576 | 1.977 | -20.3% | 0.186 | 1.761 | 1.118 |
+| sg13g2_sdfbbp_1 SCE | 3.043 | 3.542 | -14.1% | 0.562 | 3.605 | 1.185 |
+| sg13g2_sdfbbp_1 SET_B | 4.669 | 5.246 | -11.0% | 0.250 | 4.918 | 1.053 |
+
+Ours is the charge over the input ramp alone at the first slew, over VDD (mean of rise and fall, over the side states). The post-ramp charge flows after the ramp while the first inner stage switches; the full swing counts both, the figure signoff's arcs item reads as pin capacitance. Median error of the full swing against the kit: 20.9%.
+Below the kit by both figures: sg13g2_dfrbp_1 RESET_B -26.1% (full swing -20.5%); sg13g2_dfrbp_2 RESET_B -26.8% (full swing -21.3%); sg13g2_dfrbpq_1 RESET_B -25.4% (full swing -19.8%); sg13g2_dllrq_1 RESET_B -13.0% (full swing -11.4%). No definition is tuned for these pins.
 
 ## unseen-points: PASS
 
@@ -543,17 +546,17 @@ median error 20.9% over 20 pins, bound 25%
 
 ## timed-path: PASS
 
-arrival at q_lat: OpenSTA 599.10 ps, ngspice 602.45 ps, error -0.56%, bound 10%
+arrival at q_lat: OpenSTA 599.15 ps, ngspice 602.45 ps, error -0.55%, bound 10%
 
-Path: clk rising, q_ff[0]_reg (sg13g2_dfrbpq_1) CLK to Q, q_lat_reg (sg13g2_dlhq_1) D to Q, q_lat rising. Latch enable en held at 1.
+Path at tt_1p20V_25C: clk rising, q_ff[0]_reg (sg13g2_dfrbpq_1) CLK to Q, q_lat_reg (sg13g2_dlhq_1) D to Q, q_lat rising. Latch enable en held at 1.
 Clock slew 0.1500 ns (20-80%); loads: q_ff[0] 0.02 pF, q_ff[1] 0.02 pF, q_ff[2] 0.02 pF, q_lat 0.05 pF, q_latn 0.02 pF.
 
 | stage | input slew (ns) | load (pF) | OpenSTA delay (ns) | OpenSTA slew (ns) | ngspice delay (ns) | ngspice slew (ns) |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbpq_1 CLK to Q | 0.1500 | 0.022781 | 0.2610 | 0.0999 | 0.2602 | 0.1007 |
-| sg13g2_dlhq_1 D to Q | 0.0999 | 0.050000 | 0.3381 | 0.2086 | 0.3423 | 0.2082 |
+| sg13g2_dfrbpq_1 CLK to Q | 0.1500 | 0.022796 | 0.2610 | 0.1000 | 0.2602 | 0.1007 |
+| sg13g2_dlhq_1 D to Q | 0.1000 | 0.050000 | 0.3381 | 0.2086 | 0.3423 | 0.2082 |
 
-Arrival at q_lat: OpenSTA 0.5991 ns, ngspice 0.6025 ns; error -0.56% (bound 10%): pass.
+Arrival at q_lat: OpenSTA 0.5992 ns, ngspice 0.6025 ns; error -0.55% (bound 10%): pass.
 
 ## PSP gate current as read from the model files of mos_tt
 
