@@ -1,78 +1,225 @@
-Second review of the plan: the cases that held
-================================================
+Design review
+=============
 
-Cases from the second review of the plan ("Cases from a second review of the plan"), each tried with
-the shortest simulation that shows it. Only the cases that held are entered here. Every figure names
-the run or test that made it. The probe runs named below are one-off ngspice decks run once, on
-2026-12-19, outside the test suite; their decks are not in the repository, and each is described
-where it is cited. The tests named below re-run the part of each probe that gates CI.
+Each row below is a case in which inputleaksheet, as planned or as built, would give a wrong result or
+miss a check. Rows 1 to 19 are the findings of "Design review of the plan" (its first round, "Second
+round" and "Third round"). C1 to C3 are the cases of "Cases from a second review of the plan", and P1
+is the settling charge found in the pin capacitance. Severity is high when the case puts a wrong
+figure into the written Liberty or the check report or turns CI red, medium when it costs run time or
+lets a check miss, and low when it touches only wording or reporting.
 
-Case 1: CI cannot hold all six cells at three corners
------------------------------------------------------
+Tests are named as file::test under tests/, and a name that starts with :: is in the file named before
+it. *Run a6144ac* is ``make test`` on commit a6144ac, whose ``make run`` wrote the committed sample and
+check report.
 
-Status: not built yet; the rule stands in the pending row ``inputleaksheet:liberty:ss/present``.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
 
-The plan's own figures give it. sim takes about 20 core-minutes per corner and signoff about 10 minutes
-per corner (architecture, section 11). Three corners then take about 60 minutes before install, pytest
-and the project's checks, and the bound is 60 minutes. No run shows it yet: ss and ff are not built.
+   * - row
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - The settle tail is a simulator artefact: sg13g2_dlhq_1 ``!D&!GATE&Q`` reads 27% above its
+       ``.op`` after 200 ns, and the trapezoidal tail of sg13g2_dfrbp_1 swings by 1.15 uA.
+     - high
+     - Gear integration, a hold of at least 5 us, time-weighted tail means, and the extrapolated drift
+       added to the two-tenths rule (``measure.tail``).
+     - test_measure.py tail tests; test_second_sim.py::test_settling_rule_doubles_a_short_hold; check
+       op-vs-tran on 132 states (run a6144ac)
+   * - 2
+     - PSP reports gate current in the n-type sense, so a PMOS reads with the wrong sign (XP7 of
+       sg13g2_dlhq_1: -17.65 pA at a zero-volt source, +17.65 pA from igs+igd+igb).
+     - high
+     - ``sim.transistors`` multiplies by the card's ``type`` from the model file
+       (``kit.device_models``). The rewritten copy puts zero-volt sources on every gate, drain and bulk.
+     - test_netlist.py::test_psp_gate_current_times_type_against_the_zero_volt_source; test_kit.py card
+       tests; check gate-model on 5348 transistor-states (run a6144ac)
+   * - 3
+     - I_max and I_min exchanged cannot fail a C_tun test, since C_tun is symmetric (sg13g2_dlhq_1 D:
+       +14.35 pA and -13.44 pA).
+     - medium
+     - ``measure.pin_gate`` reports both with their states. Tests assert I_max >= I_min, the values and
+       the states in both orders, and C_tun against the formula written out (0.718 zF for dlhq_1 D).
+     - test_ctun.py::test_ctun_imax_imin_unequal_currents_in_both_orders,
+       ::test_ctun_same_in_both_orders_and_equal_to_the_written_out_figure; fault imax_imin in
+       signoff's faults item
+   * - 4
+     - Two shipped Liberty files per process and temperature: ``--corner mos_ff --temp -40`` without
+       ``--vdd`` can pick fast_1p65V_m40C.
+     - high
+     - ``kit.shipped_liberty`` takes exactly one file by process word, voltage and temperature.
+       ``kit.core_voltage`` is the lower voltage.
+     - test_kit.py::test_ff_1p32V_maps_to_fast_1p32V_not_1p65V, ::test_two_matching_liberty_files_fail,
+       ::test_no_shipped_liberty_for_the_corner_fails,
+       ::test_core_voltage_is_the_lower_whatever_the_file_order
+   * - 5
+     - Nothing reads the written gate currents back: a ``gate_leakage`` in pA under
+       ``current_unit : "1uA"`` is off by 10^6.
+     - high
+     - check replay reads every written ``leakage_power``, ``pg_current`` and ``gate_leakage`` back in
+       the header's units against a replay of its ``when`` on the kit's subckt as shipped.
+     - test_replay.py; test_liberty.py::test_leakage_current_follows_the_headers_current_unit; faults
+       gate_leakage_units, channel_length and when_swap (check replay) and leakage_units (check
+       kit-leakage)
+   * - 6
+     - Two runs of one deck share a folder, and the cache key misses the model files, .spiceinit and the
+       OSDI binaries.
+     - high
+     - One folder per attempt, a lock per key, publication by ``os.link``, a key over the deck, every
+       file it reads and ``ngspice -v``, and a cache hit read back and checked.
+     - test_run.py::test_key_follows_each_kit_file, ::test_two_runs_of_one_deck_at_once,
+       ::test_first_writer_wins, ::test_garbled_cache_entry_is_evicted_and_run_again,
+       ::test_cache_entry_without_a_needed_vector_is_run_again
+   * - 7
+     - Every side state at every grid point costs 3,430 transients on a 7x7 table.
+     - medium
+     - ``sim.TablePlan`` runs each side state at the table's corners and centre and sweeps only the
+       slowest (row 15).
+     - test_arcs.py::test_the_slowest_side_state_is_swept_in_either_order
+   * - 8
+     - CI over its budget: sim and check 27 min, signoff about 10, the units fault through signoff arcs
+       about 7.
+     - medium
+     - The leakage_units fault re-writes Liberty from the results store and runs ``check --only
+       kit-leakage`` without ngspice. CI builds tt only.
+     - fault leakage_units; pending rows inputleaksheet:liberty:ss/present and ff/present
+   * - 9
+     - Pin capacitance on every pin, edge and side state: 630 runs, 660 core-seconds at a 20 ps step.
+       tmax 200 ps moved C(D) of sdfbbp_1 by -2.9%.
+     - medium
+     - Rise and fall in one run, no side state whose ramp switches an output, and the coarsest step
+       within 1% of one four times finer (5 ps at the first slew).
+     - test_cells.py::test_side_state_counts_of_the_six_cells (257 side states);
+       test_second_sim.py::test_pincap_step (dlhq_1 GATE: 5 ps is within 0.197% of 1.25 ps, 20 ps is
+       1.90% off 5 ps)
+   * - 10
+     - A stuck run holds CI to its 120-minute limit with no deck named.
+     - medium
+     - ``HANG_GUARD_S`` (1800 s) in run.py fails the run with its folder.
+     - test_run.py::test_hang_guard_fails_a_stuck_run_with_its_folder
+   * - 11
+     - Settling on the nodes needs a longer first hold: net4 of sg13g2_dlhq_1 in ``!D&!GATE&!Q``
+       settles only at 80 us at tt and near 1.3 ms at ff -40 C, and a 200 ns hold doubled four times
+       ends at 3.2 us while net9 still moves.
+     - high
+     - ``measure.settling`` holds the power and every saved node to the rule, a node's drift against
+       VDD. The first hold is 320 us (``decks.FIRST_HOLD_S``), so four doublings reach 5.12 ms.
+     - test_measure.py::test_node_that_drifts_while_the_power_is_flat_is_not_settled,
+       ::test_node_drift_just_inside_and_just_past_the_bound,
+       ::test_settling_names_the_node_that_drifts_most_in_either_order; test_settle_holds.py (six cells at tt,
+       ss, ff); test_second_sim.py::test_settled_tail_holds_on_a_longer_hold
+   * - 12
+     - The four-cell budget was twice the plan's: 40 core-minutes for tt alone.
+     - medium
+     - Pincap from the side state's ``.op``, banks of at most 16 states, replay from the cache of
+       ``sim``, and CPU printed per deck kind. Cold ``sim`` of six cells at tt on two cores: 425.9 s
+       CPU for 399 decks at commit 27f2333, and 402.8 s plus 339.9 s of arcs for 601 decks at
+       f580a27 (bound 600 s without arcs).
+     - test_second_sim.py::test_pincap_lead_from_the_op_does_not_move_c,
+       ::test_pincap_window_settles_the_charge; test_cli.py::test_lib_then_check_passes_and_reports
+       (no deck runs); test_run.py::test_cpu_tally_counts_the_process_cpu_of_fresh_runs,
+       ::test_cpu_tally_is_cpu_not_wall_time
+   * - 13
+     - The arc set grew without a budget: 32 output-edge sweeps of 49 points, about 39 core-minutes at
+       tt.
+     - medium
+     - 22 output-edge sweeps of 56 points (70 for the two Q_N fall tables). The clear and preset arcs
+       are left for later.
+     - test_arcs.py::test_arcs_of_the_six_cells; pending rows project:omitted:clear-arcs and
+       project:omitted:preset-arcs
+   * - 14
+     - The unseen points miss the first load interval, where the worst error lies (4.2%, 0.84 of the
+       bound). Measured in the project on the kit's grid, the Q_N fall tables of sg13g2_dfrbp_1 and
+       sg13g2_dfrbp_2 missed at 1.60 of the bound.
+     - high
+     - Six unseen points a table, three of them in the first load interval, and three grid points in
+       that interval for those two tables (data/cells/grids.toml).
+     - check unseen-points, worst 0.73 of the bound over 264 figures (run a6144ac);
+       test_nldm.py::test_unseen_points_on_the_kit_grid, ::test_sta_looks_up_like_interpolate
+   * - 15
+     - One side state per table: sg13g2_sdfbbp_1 CLK to Q has four, and a table swept in one can be too
+       fast in another.
+     - high
+     - The fewest side states within 0.5 ps (``decks.ARC_TIE_S``) of the slowest at the corners and
+       centre are swept, and each point takes the slowest. Unseen points run every side state.
+     - test_arcs.py::test_the_slowest_side_state_is_swept_in_either_order,
+       ::test_side_states_within_the_tie_are_one_and_beyond_it_both,
+       ::test_each_point_takes_the_slowest_swept_side_state
+   * - 16
+     - Three slews at a 5 ps step triple the pincap budget (sg13g2_dfrbp_1 CLK: 2.24 s to 4.82 s a
+       deck).
+     - medium
+     - The middle and last slews step at their ramp over 50 (10.98 ps and 83.58 ps). Pincap of a cold
+       tt run costs about 1.7 times as much: 258.6 s CPU for 257 decks (``make run`` of adf20b2, machine
+       otherwise idle) against 455.2 s for 256 decks (``make run`` of 4b66fd9, other work running).
+     - test_second_sim.py::test_pincap_step_at_the_last_slew (dlhq_1 GATE rise at 2.5074 ns: 3.1601,
+       3.2048 and 3.2237 fF at ramp/12, /50 and /200)
+   * - 17
+     - A cell left out of a corner's library and listed on pending would make the datasheet's
+       ``sheet`` fail.
+     - high
+     - Not built: there is no datasheet yet. The fix (cells taken from each corner's written Liberty, a
+       missing one shown with its pending row) applies when it is built.
+     - pending row project:sheet:datasheet
+   * - 18
+     - OpenSTA applies the capacitance range, not ``capacitance``, and the guide did not say so.
+     - low
+     - The user guide says which figure OpenSTA applies. ``pins`` and the check report print the range
+       and the post-ramp charge beside C. The datasheet part waits for the datasheet (row 17).
+     - test_flow.py::test_opensta_applies_the_written_capacitance_range (20 pins);
+       test_path.py::test_sum_of_the_table_delays_is_openstas_arrival
+   * - 19
+     - A corner without a shipped Liberty (mos_sf, mos_fs) would borrow the typical header.
+     - high
+     - The corners are those the kit ships a Liberty for. ``sim`` refuses any other before the first
+       deck, naming the corners.
+     - test_cli.py::test_sim_at_a_corner_without_a_shipped_liberty_fails_before_any_deck;
+       test_kit.py::test_shipped_corners_are_those_of_the_liberty_files,
+       ::test_no_shipped_liberty_for_the_corner_fails
+   * - C1
+     - CI cannot hold six cells at three corners: about 20 core-minutes of sim and 10 minutes of signoff
+       a corner exceed the 60-minute bound.
+     - medium
+     - Not built: ss and ff are not characterised. Their rule is six cells at tt, ss and ff within 60
+       minutes of CI, signoff included.
+     - pending row inputleaksheet:liberty:ss/present
+   * - C2
+     - A bank ``.op`` can solve an instance to the wrong stored bit, and still report success (with
+       ``.options noopiter``, sg13g2_dlhq_1 ``!D&!GATE&Q`` flips to Q=0 at 1.20 V).
+     - high
+     - ``sim.bank`` fails the cell when an instance's outputs, or a node that sat within 10% of a rail
+       after its settle run, sit further than 10% of VDD from that rail. Nodesets scale with VDD. The
+       check for variation samples is not built.
+     - test_second_sim.py::test_bank_that_leaves_its_rails_fails; pending row project:vary:monte-carlo
+   * - C3
+     - The two-tenths rule can pass a drifting tail: sg13g2_dlhq_1 ``D&GATE&Q`` at ff -40 C, 1.32 V,
+       5 us tail 1.73% above its ``.op`` with the tenths within 0.24%.
+     - high
+     - ``measure.tail`` also requires the extrapolated drift under 1%. A drift that does not slow is
+       never settled unless a tenth moves by less than the decks' reltol of 1e-4.
+     - test_measure.py::test_second_review_case_3_is_not_settled,
+       ::test_slow_decay_with_drift_far_above_the_bound_is_not_settled,
+       ::test_linear_drift_is_not_settled_above_the_decks_reltol;
+       test_second_sim.py::test_settled_tail_at_ff_m40_against_its_op,
+       ::test_settling_rule_doubles_a_short_hold (from 400 ns to 6.4 us, 667.843 pW against an ``.op``
+       of 666.274 pW)
+   * - P1
+     - The settling charge was counted as pin capacitance. C held the ramp and 2 ns after it, so
+       sg13g2_dfrbp_1 CLK read 3.7317 fF (rise) against 2.6718 fF from a small-signal ``.ac``, and
+       kit-capacitance stood at a median of 20.9% (check report at adf20b2).
+     - high
+     - C is the charge while the ramp runs. The post-ramp charge is kept beside it. dfrbp_1 CLK rise
+       now reads 2.7979 fF and the median is 12.0% (run a6144ac).
+     - test_second_sim.py::test_pin_capacitance_against_ac_at_the_two_levels,
+       ::test_full_swing_charge_against_ac_charge;
+       test_measure.py::test_pin_charge_window_ends_at_the_ramps_end; fault settling_charge
 
-Rule for the corners issue: CI holds all six cells at tt, ss and ff, signoff included, within 60
-minutes. The count of decks per table and per state is cut until the sum fits. The issue restates the
-sum from measured times.
-
-Case 2: a bank .op can solve an instance to the wrong stored bit
-----------------------------------------------------------------
-
-Status: fixed for bank_op.sp; the part for variation samples is not built yet (pending row
-``project:vary:monte-carlo``).
-
-The bank probe ran sg13g2_dlhq_1 at mos_tt 25 C: six instances in one bank, with nodesets from 1.20 V runs,
-at VDD 0.95, 0.80 and 0.70 V. With default options every instance held its bit, and ngspice printed
-nothing about stepping. When ngspice steps gmin or the source, the case holds:
-
-- ``.options noopiter`` flips ``!D&!GATE&Q`` and ``D&!GATE&Q`` to Q=0, even at 1.20 V. I(VDD) then
-  reads 2.7% to 25.5% off.
-- ``.options noopiter gminsteps=0`` leaves two instances at the metastable point, with Q = 0.70 V and
-  I(VDD) = 5.72 uA at 0.95 V.
-- In every such run the ``.op`` still reports success.
-
-Fix: sim.bank checks every instance of the bank. Its outputs, and every node that sat within 10% of a
-rail at the end of its settle run, must sit within 10% of that rail; otherwise the cell fails with the
-voltages seen. The nodesets scale with the bank's VDD. tests/test_second_sim.py adds
-``.options noopiter`` to a copy of the bank deck and asserts the failure.
-
-Rule for the variation study: each sample's bank keeps this check, so that a sample that lands on the
-wrong bit fails and is never counted.
-
-Case 3: the two-tenths rule can pass a tail that is still drifting
-------------------------------------------------------------------
-
-Status: fixed.
-
-The settle probe ran sg13g2_dlhq_1 at mos_ff, -40 C, 1.32 V: each state stored with GATE high,
-then GATE and D moved to their targets (31 ps ramps, 2 ns apart; D last), then holds of 5, 20 and
-80 us (gear, tmax 50 ns). In state
-``D&GATE&Q`` the 5 us tail sits 1.73% above its ``.op``, while the last two tenths agree within
-0.24%. No state is more than 5% off, and the 20% of the case does not appear.
-
-Fix: a tail counts as settled only when two conditions hold. Its last two tenths must agree within
-1% (spec/bounds.toml). The drift still to come, extrapolated from the decay over the last three
-tenths, must also be under 1% (``measure.tail``). A drift that does not slow down is never settled,
-unless each tenth moves by less than the decks' reltol of 1e-4.
-
-Tests:
-
-- tests/test_measure.py holds the case's own figures (27% excess, 20 us time constant, 5 us hold)
-  and a slower one whose last tenth sits 4.0% above final. Neither counts as settled.
-- In the project's own sequence, ``D&GATE&Q`` starts at its ``.op``, because its vectors never move.
-  tests/test_second_sim.py asserts that its settled tail at ff -40 C is within 1% of the ``.op``.
-- tests/test_second_sim.py starts ``!D&!GATE&Q`` at ff -40 C with a 400 ns hold. The rule, on the
-  power and every node, doubles the hold four times, to 6.4 us, and the tail ends at 667.843 pW
-  against an ``.op`` of 666.274 pW (+0.235%, bound 2%). From 200 ns, 4 doublings reach only 3.2 us,
-  where net9 still moves (second round of the design review, finding 11).
-
-The case once listed open here is fixed: at tt, state ``!D&!GATE&!Q``, the two-tenths rule on the
-power alone settled at 5 us on a tail 3.8% below the ``.op``, while stack node net4 still moved (0.65 V
-at 5 us, 1.16 V at 80 us). The rule now holds every saved node too, with its drift measured against
-VDD, and the first hold is 320 us. tests/test_second_sim.py::test_settled_tail_holds_on_a_longer_hold
-shows that state's 320 us tail (332.489 pW, net4 at 1.157 V) equal to a 5.12 ms tail within 0.001 pW.
+Figures of the failing cases in rows 1 to 19 are the review's own, quoted from "Design review of the
+plan", except where a row says they were measured in the project. Those of C1 come from the plan's own
+estimates, and those of C2 and C3 from one-off probe decks run on 2026-12-19 outside the test suite,
+whose decks are not in the repository. The figures of P1's failing case, the C_tun of row 3, the step
+figures of rows 9 and 16 and the figures of C3's last test are printed by the tests named beside them.
+Every other figure names its run.

@@ -1,0 +1,117 @@
+Method
+======
+
+Every figure in a written Liberty file is measured by ngspice on the kit's own netlists, in the ten
+steps below. Figures marked *run a6144ac* come from ``make test`` on commit a6144ac, whose
+``make run`` wrote the committed sample library and check report.
+
+1. Cell functions and states
+----------------------------
+
+src/inputleaksheet/data/cells/sg13g2.toml holds each cell's function as a Liberty ff or latch group.
+``cells.py`` enumerates the input-and-stored states and builds an initialising sequence for each. The
+scan flop sg13g2_sdfbbp_1 has the scan mux as next_state and clear_preset_var1 H, clear_preset_var2 L,
+so with RESET_B and SET_B both low it settles at Q high and Q_N low (tests/test_four_cells.py prints
+those 16 states). Its Liberty cell carries a ``test_cell``.
+
+2. Settling
+-----------
+
+The settle deck (settle.sp) runs a state's sequence on the kit's subckt as shipped, holds the final
+vector with gear integration and takes time-weighted tail means. The first hold is 320 us, above the
+5 us minimum of spec/bounds.toml. A tail is settled when the power and every saved node meet the rule
+of spec/bounds.toml [settle]. The last two tenths must agree within 1%, and the drift still to come,
+extrapolated, must be under 1% too, a node's drift being measured against VDD. An unsettled hold is
+doubled, at most four times, and a state still unsettled fails with its figures.
+tests/test_settle_holds.py settles every state of the six cells at tt, ss and ff.
+
+3. The bank ``.op``
+-------------------
+
+The bank deck (bank_op.sp) holds up to 16 states of a cell as separate instances, with ``.nodeset``
+from their settle runs, and solves one ``.op``. sg13g2_sdfbbp_1's bank deck run alone with
+``ngspice -b`` at tt took 70.8 s CPU for 80 states and 3.66 s for 16. Every instance must keep the
+rails its settle run held (outputs and storage nodes within 10% of VDD), or the cell fails with the
+voltages seen.
+
+The instances use a rewritten copy of the cell (``netlist.py``), the kit's subckt with zero-volt
+sources VG\_, VD\_ and VB\_ in series with each transistor's gate, drain and bulk.
+tests/test_netlist.py holds every state's ``.op`` through the copy to the ``.op`` through the kit's
+subckt. The ``.op`` gives each input's current I_pin(s), each transistor's terminal currents and power
+p_i(s), and PSP's igs, igd and igb times the card's ``type``, because PSP reports them in the n-type
+sense. The dominant transistor of a state has the largest p_i.
+
+4. Gate current and C_tun
+-------------------------
+
+Per input (``measure.pin_gate``), I_tun is the mean of \|I_pin(s)\| over the states, and I_max and
+I_min come with their states. C_tun = \|I_max - I_min\| / VDD * t_r, with t_r the 31 ps
+ramp of step 5. Over the 20 inputs C_tun was 0.403 to 1.67 zF (``inputleaksheet pins`` on the
+build whose check report was committed at 27f2333), against C of 1.15 to 4.67 fF (run a6144ac).
+
+5. Pin capacitance
+------------------
+
+The pincap deck (pincap.sp) ramps the input up and down from a side state's ``.op``, at the first
+(0.0186 ns), middle (0.3294 ns) and last (2.5074 ns) slew of the kit's delay tables. It runs the 257
+side states whose ramp switches no output. C_rise and C_fall are the charge delivered during the first
+slew's 31 ps ramp, less the baseline, over VDD, averaged over the side states. The later charge is
+kept apart as the post-ramp charge. The ranges span the side states and slews. The step is 5 ps at
+the first slew and the ramp over 50 at the others.
+
+6. Runs and the cache
+---------------------
+
+The runner keys each deck by sha256 of its text, every file it reads and ``ngspice -v``. It runs the
+deck in its own folder under build/runs, with ``strict_errorhandling`` set before parsing, checks the
+log for errors, publishes the raw file into build/cache and removes the folder. A failed run keeps its
+folder. Every raw file is read back with its data checked (time starts at 0, rises strictly and ends
+at the stop time, every value finite), and a cache entry that fails is evicted and run again.
+
+7. Liberty and the checks
+-------------------------
+
+``lib`` writes all files of a corner or none. Each state gets a ``leakage_power`` and a
+``leakage_current`` group with ``pg_current`` for VDD and VSS and a ``gate_leakage`` per input, in
+the header's current unit, currents into the cell positive. ``check`` reads the files back, scaled by
+their units, and compares them with the settle tails, with a replay of each ``when`` (the settle deck
+of its state, on the kit's subckt) and with the kit's tables. Each ``when`` is read once into its
+truth table over the cell's pins, so any spelling matches its state. A kit string over other pins
+matches only when it does not depend on them.
+
+8. Timing arcs
+--------------
+
+Flip-flops get CLK to Q and Q_N (rising_edge), latches the enable to Q and D to Q while transparent
+(combinational). Each grid is the shipped table's, with the midpoint of the first load interval added
+(three points for the Q_N fall tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, data/cells/grids.toml).
+The arc deck (arc.sp) starts from the side state's ``.op``, drives the related pin with a ramp whose
+20-80% time is the index value, and runs one transient a load. Delay is measured 50% to 50% and
+transition 20% to 80%. ``reltol=1e-4 trtol=0.1 method=gear`` stays within 1% or 0.5 ps of a step four
+times finer at the table's extremes (tests/test_arc_step.py, where ``trtol=0.4`` misses).
+
+Each side state runs at the table's four corners and centre. The fewest that hold one within 0.5 ps of
+the slowest are swept, and each point takes the slowest of them. The unseen-points check compares each
+table, interpolated as OpenSTA does (``nldm.interpolate``, held to OpenSTA by tests/test_nldm.py), with
+arc.sp at six points the grid never saw, in every side state. The clear and preset arcs and the
+constraints are not written (signoff/pending).
+
+9. The timed path
+-----------------
+
+``check`` timed-path maps tests/cases/regs.v onto the corner's written cells with synth/map_regs.ys
+and times, in OpenSTA (sta/timed_path.tcl), the path from clk through sg13g2_dfrbpq_1 CLK to Q and the
+open latch sg13g2_dlhq_1 D to Q to the port q_lat. The clock slew is 0.15 ns, q_lat carries 0.05 pF and
+the other outputs 0.02 pF, all off the tables' grids. ngspice runs the same netlist of the kit's
+subckts (path.sp). In run a6144ac the arrivals were 599.15 ps (OpenSTA) and 602.45 ps (ngspice), an
+error of -0.55% against a bound of 10%. tests/test_path.py holds the sum of the two table delays to
+OpenSTA's arrival within 0.5 ps.
+
+10. Mapping with Yosys
+----------------------
+
+synth/map_regs.ys maps tests/cases/regs.v with Yosys dfflibmap on the merged library. Flip-flops with
+an asynchronous active-low reset become sg13g2_dfrbpq_1, the latch open on high sg13g2_dlhq_1 and the
+latch open on low with a reset sg13g2_dllrq_1 (tests/test_dfflibmap.py). dfflibmap uses no cell for a
+flip-flop with asynchronous set and reset, because it cannot infer sg13g2_sdfbbp_1, whose next_state
+is the scan mux.
