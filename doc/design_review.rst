@@ -153,8 +153,8 @@ check report.
        deck).
      - medium
      - The middle and last slews step at their ramp over 50 (10.98 ps and 83.58 ps). Pincap of a cold
-       tt run costs about 1.7 times as much: 258.6 s CPU for 257 decks (``make run`` of adf20b2, machine
-       otherwise idle) against 455.2 s for 256 decks (``make run`` of 4b66fd9, other work running).
+       tt run costs 1.71 times as much: 258.6 s CPU for 257 decks (``make run`` of adf20b2) against
+       443.1 s for 257 decks (the clean-clone CI run of d4afc3d).
      - test_second_sim.py::test_pincap_step_at_the_last_slew (dlhq_1 GATE rise at 2.5074 ns: 3.1601,
        3.2048 and 3.2237 fF at ramp/12, /50 and /200)
    * - 17

@@ -189,7 +189,6 @@ signoff's arcs item reads pin capacitance as the charge over the whole swing, se
 signoff/inputleaksheet.toml therefore declares capacitance as differing (`[models] differs`), signoff
 prints it as not compared, and the project's own checks and tests carry it.
 
-In run a6144ac signoff passed its lock, reference, arcs (111 of 111), logic (9 of 9) and faults (6 of
-6) items. Its liberty item was open on ss/present and ff/present. Its rebuilt item failed because the
-committed sample still held the previous capacitance, and the sample has been rebuilt since (commit
-d4afc3d).
+In the clean-clone CI run of commit d4afc3d (`.ci/run`, 6 min 36 s on 8 cores) signoff passed its
+rebuilt, reference, arcs (111 of 111), logic (9 of 9) and faults (6 of 6) items. Its liberty item was
+open on ss/present and ff/present, both pending, and its last line read `SIGNOFF OPEN`.
