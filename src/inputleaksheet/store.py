@@ -206,20 +206,16 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
             if not (isinstance(sl, list) and sl and all(_finite(x) and x > 0 for x in sl)
                     and all(b > a for a, b in zip(sl, sl[1:]))):
                 bad(at, "slews_s", sl, "one or more slews above 0 s, rising")
-        if "post_ramp" in c:
-            pr = c["post_ramp"]
-            if not isinstance(pr, dict):
-                bad(at, "post_ramp", pr, "a record")
-            for k in POST_RAMP_NUMBERS:
-                if not _finite(pr.get(k)):
-                    bad(at, f"post_ramp.{k}", pr.get(k), "a finite number")
+        for name, numbers in (("post_ramp", POST_RAMP_NUMBERS), ("gate", GATE_NUMBERS)):
+            if name not in c:
+                continue
+            if not isinstance(c[name], dict):
+                bad(at, name, c[name], "a record")
+            for k in numbers:
+                if not _finite(c[name].get(k)):
+                    bad(at, f"{name}.{k}", c[name].get(k), "a finite number")
         if "gate" in c:
             g = c["gate"]
-            if not isinstance(g, dict):
-                bad(at, "gate", g, "a record")
-            for k in GATE_NUMBERS:
-                if not _finite(g.get(k)):
-                    bad(at, f"gate.{k}", g.get(k), "a finite number")
             for k in GATE_STATES:
                 if g.get(k) not in seen:
                     bad(at, f"gate.{k}", g.get(k), "a `when` of the record's states")
