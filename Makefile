@@ -1,15 +1,16 @@
 # inputleaksheet: the main job and the tests.
 #   make run      create .venv and install the project when it is missing, then characterise the six
-#                 cells at tt, print their states and pins, write and merge Liberty, check
+#                 cells at each corner of CORNERS (tt, ss, ff), print their states and pins, write and
+#                 merge Liberty, check
 #   make test     make run, then pytest on every core (TEST_WORKERS=auto), then signoff (the README's
 #                 test command)
-#   make report   copy the check report of the build into reports/ (the committed short report)
+#   make report   copy the check report of each corner of the build into reports/ (the committed short
+#                 reports)
 PY ?= python3
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
-CORNER_SECTION ?= mos_tt
-TEMP ?= 25
-CORNER ?= tt_1p20V_25C
+# the corners of the handoff, as section:temperature; VDD is each process's core voltage
+CORNERS ?= mos_tt:25 mos_ss:125 mos_ff:-40
 CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfbbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_dfrbpq_1
 JOBS ?=
 TEST_WORKERS ?= auto
@@ -34,7 +35,10 @@ venv:
 	fi
 
 sim: venv
-	$(ILS) sim --kit ihp-sg13g2 --corner $(CORNER_SECTION) --temp $(TEMP) --cells $(CELLS) $(if $(JOBS),-j $(JOBS))
+	@for c in $(CORNERS); do \
+	  echo "$(ILS) sim --kit ihp-sg13g2 --corner $${c%%:*} --temp $${c#*:} --cells $(CELLS) $(if $(JOBS),-j $(JOBS))"; \
+	  $(ILS) sim --kit ihp-sg13g2 --corner $${c%%:*} --temp $${c#*:} --cells $(CELLS) $(if $(JOBS),-j $(JOBS)) || exit 1; \
+	done
 
 states: venv
 	@for c in $$(echo $(CELLS) | tr , ' '); do $(ILS) states $$c || exit 1; done
@@ -67,7 +71,7 @@ signoff:
 test: run pytest signoff
 
 report:
-	cp $(BUILD)/reports/check_$(CORNER).md reports/check_$(CORNER).md
+	@for f in $(BUILD)/reports/check_*.md; do echo "cp $$f reports/"; cp $$f reports/ || exit 1; done
 
 pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"; cat signoff/pending

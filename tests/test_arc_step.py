@@ -34,7 +34,7 @@ def setup(tt_build, funcs):
     sub = kitmod.read_subckt(tt_build["corner"].kit.stdcell_spice, CELL)
     rec = tt_build["records"][CELL]
     bounds = checkmod.settle_bounds(checkmod.load_bounds(BOUNDS_FILE))
-    return cf, sub, rec, bounds, sim.thresholds_of(tt_build["corner"])
+    return cf, sub, rec, bounds, tt_build["corner"].thresholds
 
 
 def run_point(tt_build, setup, pin, out_edge, slew, load, monkeypatch, step=None, tmax=None):
@@ -87,3 +87,35 @@ def test_trtol_four_times_larger_misses_at_one_point(tt_build, setup, monkeypatc
               f"finer {f.transition * 1e12:.3f} ps; delay {e.delay * 1e12:.3f}, finer {f.delay * 1e12:.3f} ps")
         missed.append(not (close(e.delay, f.delay) and close(e.transition, f.transition)))
     assert any(missed)
+
+
+# ---------------------------------------------------------------- the window after the ramp
+
+def test_a_window_the_output_misses_is_doubled(tt_build, setup, monkeypatch):
+    """CLK to Q rise at the smallest slew and the largest load with a first window of 0.2 ns and 1 ns a
+    pF, too short for the output to reach its rail: sim.arc_points doubles the window until it does, and
+    the delay and transition equal those of the default window within 0.1 ps. With no doubling allowed the
+    same run fails, naming the load and the output's last voltage."""
+    cf, sub, rec, bounds, th = setup
+    runner, corner = tt_build["runner"], tt_build["corner"]
+    a = next(x for x in cf.arcs() if x.pin == "Q" and x.related_pin == "CLK")
+    [state] = cf.arc_side_states(a, "rise")
+    settled = sim.settle_state(runner, corner, cf, sub, state, bounds)
+    slew, loads = 0.0186e-9, [0.0066e-12, 0.3e-12]
+    ref = sim.arc_points(runner, corner, cf, sub, a, "rise", state, settled, slew, loads, th)
+    with monkeypatch.context() as m:
+        m.setattr(decks, "ARC_WINDOW_S", 0.2e-9)
+        m.setattr(decks, "ARC_WINDOW_S_PER_F", 1e-9 / 1e-12)
+        done_before = runner.done
+        got = sim.arc_points(runner, corner, cf, sub, a, "rise", state, settled, slew, loads, th)
+        runs = runner.done - done_before
+        m.setattr(decks, "ARC_WINDOW_DOUBLINGS", 0)
+        with pytest.raises(sim.StateError, match=r"after 0 doublings of the window .*: 0.3 pF at 0\.\d+ V") as e:
+            sim.arc_points(runner, corner, cf, sub, a, "rise", state, settled, slew, loads, th)
+    print(f"decks run with a 1 ns/pF window: {runs}; {e.value}")
+    for r, g in zip(ref["points"], got["points"]):
+        print(f"delay {r['delay_s'] * 1e12:.3f} / {g['delay_s'] * 1e12:.3f} ps, transition "
+              f"{r['transition_s'] * 1e12:.3f} / {g['transition_s'] * 1e12:.3f} ps")
+        assert abs(r["delay_s"] - g["delay_s"]) < 0.1e-12
+        assert abs(r["transition_s"] - g["transition_s"]) < 0.1e-12
+    assert runs >= 2

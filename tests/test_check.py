@@ -5,6 +5,7 @@ from __future__ import annotations
 import copy
 import dataclasses
 import json
+import re
 import shutil
 import statistics
 import types
@@ -912,8 +913,29 @@ def test_kit_capacitance_prints_the_post_ramp_and_full_swing_charge(tmp_path, re
     [row] = [ln for ln in r.lines if ln.startswith("| sg13g2_dlhq_1 D |")]
     cells = [c.strip() for c in row.strip("|").split("|")]
     assert cells[4:] == ["0.750", "3.250", "1.300"]
-    assert any(ln.startswith("Median error of the full swing against the kit: ") or
-               "Median error of the full swing against the kit: " in ln for ln in r.lines)
+    assert any("Median error of the full swing against the typical tables: " in ln for ln in r.lines)
+
+
+def test_kit_capacitance_gates_on_the_typical_tables_and_reports_the_corners_own(tmp_path, records, bounds, funcs,
+                                                                                  header, kit, typ_lib):
+    """At another corner the gate stays the median against the typical tables; the median against that
+    corner's own shipped tables (here slow_1p08V_125C) is printed beside it and decides nothing. Read with
+    the two files in the other order, the gate moves to the other file's median."""
+    lib_dir = write_libs(tmp_path / "lib", records, funcs, header)
+    slow = kitmod.shipped_liberty(kit, "ss", 1.08, 125)
+    both = check.kit_capacitance(records, bounds, lib_dir, typ_lib, slow)
+    alone = check.kit_capacitance(records, bounds, lib_dir, typ_lib)
+    swapped = check.kit_capacitance(records, bounds, lib_dir, slow, typ_lib)
+    print(both.summary)
+    print(swapped.summary)
+    assert both.summary.startswith(alone.summary + "; ")
+    assert both.summary.endswith(f"against {slow.stem}, reported")
+    assert both.passed is alone.passed
+    typ_med = float(re.search(r"median error ([\d.]+)%", both.summary).group(1))
+    slow_med = float(re.search(r"; ([\d.]+)% against", both.summary).group(1))
+    assert swapped.summary.startswith(f"median error {slow_med:.1f}% ") and f"; {typ_med:.1f}% against" in swapped.summary
+    assert typ_med != slow_med
+    assert both.lines[0].endswith(f"kit, {slow.stem} (fF) | error |")
 
 
 def test_kit_capacitance_without_the_post_ramp_charge_fails(tmp_path, records, bounds, funcs, header, typ_lib):

@@ -816,3 +816,39 @@ def test_arcs_of_a_record_without_tables_fails(tmp_path):
     build = records(tmp_path / "build")
     fails(ils(build, "arcs", "sg13g2_dlhq_1"),
           f"arcs: FAIL: {_rec(build, 'sg13g2_dlhq_1')}: cell sg13g2_dlhq_1: lacks tables")
+
+
+# ---------------------------------------------------------------- a build of two corners
+
+def two_corners(build: Path) -> Path:
+    """The two good records at tt, and sg13g2_dlhq_1's record again as ss_1p08V_125C (mos_ss, 1.08 V, 125 C)."""
+    records(build)
+    rec = json.loads((CASES / "cli_results_sg13g2_dlhq_1.json").read_text())
+    rec.update(corner="ss_1p08V_125C", section="mos_ss", process="ss", vdd_V=1.08, temp_C=125.0)
+    d = build / "results" / "ss_1p08V_125C"
+    d.mkdir(parents=True)
+    (d / "sg13g2_dlhq_1.json").write_text(json.dumps(rec))
+    return build
+
+
+@pytest.mark.parametrize("command", ["states", "pins"])
+def test_a_command_without_corner_prints_every_corner_of_the_build(tmp_path, command):
+    build = two_corners(tmp_path / "build")
+    out = ils(build, command, "sg13g2_dlhq_1")
+    assert out.returncode == 0 and out.stderr == "", out.stderr
+    heads = [ln.split(":")[0] for ln in out.stdout.splitlines() if ln.startswith("sg13g2_dlhq_1 at ")]
+    print("\n".join(heads))
+    assert [h.split()[2] for h in heads] == ["ss_1p08V_125C", CORNER]
+    one = ils(build, command, "sg13g2_dlhq_1", "--corner", "ss_1p08V_125C")
+    assert one.returncode == 0 and one.stdout in out.stdout
+    assert [ln.split(":")[0].split()[2] for ln in one.stdout.splitlines()
+            if ln.startswith("sg13g2_dlhq_1 at ")] == ["ss_1p08V_125C"]
+
+
+@pytest.mark.parametrize("command", ["states", "pins", "arcs", "lib", "check"])
+def test_a_corner_the_build_does_not_hold_fails_naming_those_it_holds(tmp_path, command):
+    build = two_corners(tmp_path / "build")
+    args = [command] + (["sg13g2_dlhq_1"] if command in ("states", "pins", "arcs") else [])
+    fails(ils(build, *args, "--corner", "tt_1p50V_25C"),
+          f"{command}: FAIL: no results for corner tt_1p50V_25C in {build / 'results'}; "
+          f"have: ss_1p08V_125C, {CORNER}")

@@ -182,7 +182,7 @@ def test_linear_drift_is_not_settled_above_the_decks_reltol(agree, settled):
     if settled:
         assert tl.remaining == pytest.approx(tl.agree, rel=1e-9)
     else:
-        assert tl.remaining == float("inf")
+        assert tl.remaining is None and tl.drift == "not slowing" and tl.worst == float("inf")
     assert tl.settled is settled
 
 
@@ -193,7 +193,7 @@ def test_accelerating_drift_is_not_settled():
     d1, d2 = tl.means[1] - tl.means[0], tl.means[2] - tl.means[1]
     assert d2 / d1 > 1
     assert tl.agree < REL
-    assert tl.remaining == float("inf")
+    assert tl.remaining is None and tl.drift == "not slowing"
     assert not tl.settled
 
 
@@ -478,3 +478,65 @@ def test_rail_check_at_10_percent_of_vdd(v, level, bad):
 def test_rail_check_names_every_node_off_its_rail():
     got = measure.rail_check({"q": 0.6, "q_n": 1.19, "x1.qint": 0.5}, {"q": 1, "q_n": 1, "x1.qint": 0}, 1.2)
     assert [g.split(" ")[0] for g in got] == ["q", "x1.qint"]
+
+
+# ---------------------------------------------------------------- a hold whose drift does not slow
+
+class WrittenOutRunner:
+    """A runner whose settle decks return written-out plots: the first hold's I(VDD) drifts faster and
+    faster (about 1% over its last tenth, never slowing), every later hold is flat; nodes sit at their
+    rails."""
+
+    def __init__(self, cf, sub, state, vdd):
+        self.cf, self.sub, self.state, self.vdd = cf, sub, state, vdd
+        self.decks = []
+
+    def plan(self, n):
+        pass
+
+    def key(self, deck):
+        return f"{len(self.decks):064x}"
+
+    def run(self, deck):
+        from inputleaksheet import decks
+        from inputleaksheet.raw import Plot
+        self.decks.append(deck)
+        t = np.linspace(0.0, deck.tstop, 4001)
+        data = {"time": t}
+        drift = 0.05 if len(self.decks) == 1 else 0.0
+        data["i(vdd)"] = -300e-12 * (1 + drift * (t / deck.tstop) ** 2)
+        data["i(vss)"] = 300e-12 * np.ones_like(t)
+        for p in self.cf.inputs:
+            data[f"i({decks.source_name(p).lower()})"] = np.full_like(t, 10e-12)
+        levels = self.cf.output_levels(self.state.stored, self.state.vector)
+        for p in self.cf.ports:
+            level = levels.get(p, dict(zip(self.cf.inputs, self.state.vector)).get(p, 0))
+            data[f"v({decks.node(p)})"] = np.full_like(t, level * self.vdd)
+        for n in self.sub.internal_nets:
+            data[f"v(x1.{n.lower()})"] = np.full_like(t, 0.0)
+        return [Plot("written out", "Transient Analysis", False, list(data), data)]
+
+
+def test_a_hold_whose_drift_does_not_slow_is_doubled_and_kept_in_finite_figures():
+    """The ff corner's settle runs met drifts that do not slow down: the hold is doubled, its history says
+    "not slowing" with no infinite figure, the record saves as JSON, and the doubled deck's progress line
+    names its hold."""
+    import json
+    from inputleaksheet import cells as cellsmod
+    from inputleaksheet import decks, sim
+    from inputleaksheet import kit as kitmod
+    kit = kitmod.open_kit("ihp-sg13g2")
+    cf = cellsmod.load_cells(None, kit)["sg13g2_dlhq_1"]
+    sub = kitmod.read_subckt(kit.stdcell_spice, cf.name)
+    corner = decks.Corner(kit, "mos_ff", "ff", 1.32, -40.0)
+    state = cf.state_by_when("!D&!GATE&!Q")
+    runner = WrittenOutRunner(cf, sub, state, corner.vdd)
+    got = sim.settle_state(runner, corner, cf, sub, state, sim.Bounds(5e-6, 0.01, 4))
+    first, last = got["history"]
+    print(first, last, [d.label for d in runner.decks], sep="\n")
+    assert got["doublings"] == 1 and got["hold_s"] == 2 * decks.FIRST_HOLD_S
+    assert first["remaining"] is None and first["drift"] == "not slowing" and first["agree"] < 0.01
+    assert last["remaining"] is not None and last["drift"].endswith("% to come")
+    json.dumps(got, allow_nan=False)
+    assert [d.label for d in runner.decks] == ["sg13g2_dlhq_1 state 0x00 settle",
+                                               "sg13g2_dlhq_1 state 0x00 settle (hold 640 us)"]

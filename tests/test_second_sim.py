@@ -64,7 +64,7 @@ def slews(tt_build) -> list[decks.PinSlew]:
     """The first, middle and last input slew of the kit's tables at tt, as `sim` takes them."""
     corner = tt_build["corner"]
     funcs = cellsmod.load_cells(None, corner.kit)
-    return sim.pincap_slews(sim.table_plans(corner, [funcs[CELL]]), sim.thresholds_of(corner))
+    return sim.pincap_slews(sim.table_plans(corner, [funcs[CELL]]), corner.thresholds)
 
 
 @pytest.fixture(scope="module")
@@ -287,7 +287,7 @@ def _pincap_with(monkeypatch, tt, spec_bounds, cell, pin, when, **consts):
     sub = kitmod.read_subckt(tt["corner"].kit.stdcell_spice, cell)
     state = cf.state_by_when(when)
     settled = sim.settle_state(tt["runner"], tt["corner"], cf, sub, state, spec_bounds)
-    first = sim.pincap_slews(sim.table_plans(tt["corner"], [cf]), sim.thresholds_of(tt["corner"]))[:1]
+    first = sim.pincap_slews(sim.table_plans(tt["corner"], [cf]), tt["corner"].thresholds)[:1]
     out = {}
     for name, values in consts.items():
         for v in values:
@@ -374,15 +374,16 @@ def test_settling_rule_doubles_a_short_hold(sg13g2, dlhq, tmp_path):
     hist = st["history"]
     print(f"ff -40 C !D&!GATE&Q from {first * 1e9:g} ns: {st['doublings']} doublings to {st['hold_s'] * 1e6:g} us, "
           f"tail {st['power_W'] * 1e12:.3f} pW, .op {op['p'] * 1e12:.3f} pW; "
-          + ", ".join(f"{h['hold_s'] * 1e9:g} ns: power {h['agree'] * 100:.2f}%/{h['remaining'] * 100:.2f}%, "
-                      f"{h['node']} {h['node_agree'] * 100:.2f}%/{h['node_remaining'] * 100:.2f}% of VDD"
+          + ", ".join(f"{h['hold_s'] * 1e9:g} ns: power {h['agree'] * 100:.2f}%/{h['drift']}, "
+                      f"{h['node']} {h['node_agree'] * 100:.2f}%/{h['node_drift']} of VDD"
                       for h in hist))
     assert st["doublings"] >= 1
     assert len(hist) == st["doublings"] + 1
     assert [h["hold_s"] for h in hist] == [first * 2 ** k for k in range(len(hist))]
 
     def done(h):
-        return max(h["agree"], h["remaining"], h["node_agree"], h["node_remaining"]) <= b.tenths_agree_rel
+        figures = (h["agree"], h["remaining"], h["node_agree"], h["node_remaining"])
+        return None not in figures and max(figures) <= b.tenths_agree_rel
     assert not any(done(h) for h in hist[:-1])
     assert done(hist[-1])
     # within 2% of the .op: 1% for the last two tenths and 1% for the drift still to come

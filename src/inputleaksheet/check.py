@@ -298,33 +298,34 @@ def replay_plans(records: list[dict], lib_dir: Path, kit: kitmod.Kit) -> list[Re
     return plans
 
 
-def replay(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for) -> Result:
+def replay(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for,
+           corner: decks.Corner | None = None) -> Result:
     """Each written leakage_power, pg_current (VDD, VSS) and gate_leakage vs a settled replay of its
     `when` on the kit's subckt as shipped (the settle deck of the state that `when` names);
-    `runner_for(section)` gives the runner."""
+    `runner_for(section)` gives the runner, `corner` the records' corner (default: read from each)."""
     _bound(b, "replay")
     sb = settle_bounds(b)
     plans = replay_plans(records, lib_dir, kit)
     jobs, keys = [], []
     for pl in plans:
         rec = pl.rec
-        corner = decks.Corner(kit, rec["section"], rec["process"], rec["vdd_V"], rec["temp_C"])
+        c = corner or decks.Corner.of_record(kit, rec)
         sub = kitmod.read_subckt(kit.stdcell_spice, pl.cf.name)
         for st in dict.fromkeys(pl.states.values()):
             keys.append((pl.cf.name, st.when))
-            jobs.append((corner, sim.Job("replay", (pl.cf, sub, st, sb))))
+            jobs.append((c, sim.Job("replay", (pl.cf, sub, st, sb))))
     return replay_compare(plans, dict(zip(keys, _run_by_section(runner_for, jobs))), b)
 
 
 def _run_by_section(runner_for, jobs: list[tuple[decks.Corner, sim.Job]]) -> list:
-    """Each (corner, job) on the runner of its corner's section (`runner_for(section)`); results in
-    the order of the jobs."""
+    """Each (corner, job) on the runner of its corner's section (`runner_for(section)`), the jobs of one
+    corner together; results in the order of the jobs."""
     out = [None] * len(jobs)
-    for section in dict.fromkeys(c.section for c, _ in jobs):
-        part = [i for i, (c, _) in enumerate(jobs) if c.section == section]
-        runner = runner_for(section)
+    for corner in dict.fromkeys(c for c, _ in jobs):
+        part = [i for i, (c, _) in enumerate(jobs) if c == corner]
+        runner = runner_for(corner.section)
         runner.plan(len(part))
-        for i, r in zip(part, sim.run_jobs(runner, jobs[part[0]][0], [jobs[i][1] for i in part])):
+        for i, r in zip(part, sim.run_jobs(runner, corner, [jobs[i][1] for i in part])):
             out[i] = r
     return out
 
@@ -479,47 +480,80 @@ def kit_leakage(records: list[dict], b: dict, lib_dir: Path, shipped: Path, png:
                   f"bound {bound * 100:g}%", head + lines + tail)
 
 
-def kit_capacitance(records: list[dict], b: dict, lib_dir: Path, shipped: Path) -> Result:
-    """Written pin capacitance, read back, vs the shipped tables: median over pins. Beside each pin the
-    post-ramp charge from the results store and the full-swing charge (C + post-ramp, both over VDD),
-    the figure signoff's arcs item reads as pin capacitance."""
-    bound = b["kit_capacitance"]["median_rel"]
+TYPICAL = ("tt", 25.0)      # the typical corner of the kit's tables: process word and temperature
+
+
+def typical_liberty(kit: kitmod.Kit) -> Path:
+    """The shipped Liberty of the typical corner at its core voltage, whose tables the kit-capacitance
+    gate reads at every corner (spec/bounds.toml [kit_capacitance])."""
+    process, temp = TYPICAL
+    return kitmod.shipped_liberty(kit, process, kitmod.core_voltage(kit, process), temp)
+
+
+def _kit_capacitances(shipped: Path, records: list[dict]) -> dict[tuple[str, str], float]:
+    """The `capacitance` of each input of the records' cells in a shipped Liberty, in farads."""
     kit_cells = kitmod.liberty_cells(shipped, [r["cell"] for r in records])
-    kit_c = _kit_scale(shipped, "capacitive_load_unit", "F")
-    pairs, posts = [], []
+    scale = _kit_scale(shipped, "capacitive_load_unit", "F")
+    out = {}
+    for rec in records:
+        for p in rec["inputs"]:
+            theirs = kit_cells[rec["cell"]].get_groups("pin", p)
+            if len(theirs) != 1:
+                raise CheckError(f"{shipped}: cell {rec['cell']}: {len(theirs)} pin groups {p}")
+            out[(rec["cell"], p)] = libmod.number(theirs[0], "capacitance", f"{shipped}: cell {rec['cell']} pin {p}") * scale
+    return out
+
+
+def kit_capacitance(records: list[dict], b: dict, lib_dir: Path, shipped: Path, own: Path | None = None) -> Result:
+    """Written pin capacitance, read back, vs the shipped typical-corner tables (`shipped`): median over
+    pins, the gate. With `own`, the corner's own shipped Liberty when it is another file, the median
+    against its tables is reported beside the gate. Beside each pin the post-ramp charge from the results
+    store and the full-swing charge (C + post-ramp, both over VDD), the figure signoff's arcs item reads as
+    pin capacitance."""
+    bound = b["kit_capacitance"]["median_rel"]
+    typ = _kit_capacitances(shipped, records)
+    other = _kit_capacitances(own, records) if own is not None and Path(own) != Path(shipped) else None
+    pairs, posts, names = [], [], []
     for rec in records:
         cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
         for p in rec["inputs"]:
             ours = cell.get_groups("pin", p)
-            theirs = kit_cells[rec["cell"]].get_groups("pin", p)
-            if len(ours) != 1 or len(theirs) != 1:
-                raise CheckError(f"{rec['cell']} pin {p}: {len(ours)} written, {len(theirs)} in the kit")
+            if len(ours) != 1:
+                raise CheckError(f"{path}: cell {rec['cell']}: {len(ours)} pin groups {p}")
             c_o = libmod.number(ours[0], "capacitance", f"{path}: cell {rec['cell']} pin {p}")
-            c_k = libmod.number(theirs[0], "capacitance", f"{shipped}: cell {rec['cell']} pin {p}")
             post = rec["pins"][p].get("post_ramp")
             if post is None:
                 raise CheckError(f"kit-capacitance: {rec['cell']} pin {p}: no post_ramp in the results "
                                  f"(run `inputleaksheet sim`)")
-            pairs.append((f"{rec['cell']} {p}", c_o * sc["cap"], c_k * kit_c))
+            pairs.append((f"{rec['cell']} {p}", c_o * sc["cap"], typ[(rec["cell"], p)]))
             posts.append(0.5 * (post["rise_F"] + post["fall_F"]))
+            names.append((rec["cell"], p))
     med, errs = median_error(pairs)
-    lines = ["| pin | ours (fF) | kit (fF) | error | post-ramp (fF) | full swing (fF) | full swing / ours |",
-             "|---|---|---|---|---|---|---|"]
-    for (n, o, k), q in zip(pairs, posts):
-        lines.append(f"| {n} | {o * 1e15:.3f} | {k * 1e15:.3f} | {(o - k) / k * 100:+.1f}% | {q * 1e15:.3f} | "
-                     f"{(o + q) * 1e15:.3f} | {(o + q) / o:.3f} |")
+    head = "| pin | ours (fF) | kit, typical (fF) | error | post-ramp (fF) | full swing (fF) | full swing / ours |"
+    if other is not None:
+        head += f" kit, {Path(own).stem} (fF) | error |"
+    lines = [head, "|" + "---|" * (head.count("|") - 1)]
+    for (n, o, k), q, key in zip(pairs, posts, names):
+        row = (f"| {n} | {o * 1e15:.3f} | {k * 1e15:.3f} | {(o - k) / k * 100:+.1f}% | {q * 1e15:.3f} | "
+               f"{(o + q) * 1e15:.3f} | {(o + q) / o:.3f} |")
+        if other is not None:
+            row += f" {other[key] * 1e15:.3f} | {(o - other[key]) / other[key] * 100:+.1f}% |"
+        lines.append(row)
     full_med, _ = median_error([(n, o + q, k) for (n, o, k), q in zip(pairs, posts)])
     lines += ["", "Ours is the charge over the input ramp alone at the first slew, over VDD (mean of rise and "
               "fall, over the side states). The post-ramp charge flows after the ramp while the first inner "
               "stage switches; the full swing counts both, the figure signoff's arcs item reads as pin "
-              f"capacitance. Median error of the full swing against the kit: {full_med * 100:.1f}%."]
-    low = [(n, o, k, q) for (n, o, k), q in zip(pairs, posts) if n.endswith(" RESET_B") and o < k and o + q < k]
+              f"capacitance. Median error of the full swing against the typical tables: {full_med * 100:.1f}%."]
+    low = [(n, o, k, q) for (n, o, k), q in zip(pairs, posts) if o < k and o + q < k]
     if low:
-        lines.append("Below the kit by both figures: " + "; ".join(
+        lines.append("Below the typical tables by both figures: " + "; ".join(
             f"{n} {(o - k) / k * 100:+.1f}% (full swing {(o + q - k) / k * 100:+.1f}%)" for n, o, k, q in low)
             + ". No definition is tuned for these pins.")
-    return Result("kit-capacitance", med <= bound,
-                  f"median error {med * 100:.1f}% over {len(pairs)} pins, bound {bound * 100:g}%", lines)
+    summary = f"median error {med * 100:.1f}% over {len(pairs)} pins against the typical tables, bound {bound * 100:g}%"
+    if other is not None:
+        own_med, _ = median_error([(n, o, other[key]) for (n, o, _), key in zip(pairs, names)])
+        summary += f"; {own_med * 100:.1f}% against {Path(own).stem}, reported"
+    return Result("kit-capacitance", med <= bound, summary, lines)
 
 
 def _histogram_png(path: Path, errs: list[float], bound: float, title: str) -> None:
@@ -581,28 +615,27 @@ def unseen_plans(records: list[dict], lib_dir: Path, kit: kitmod.Kit) -> list[Un
     return plans
 
 
-def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for) -> Result:
+def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for,
+                  corner: decks.Corner | None = None) -> Result:
     """Each written table at its unseen points vs arc.sp run there in each side state of the table,
-    the slowest taken (its delay and transition): worst error at most UNSEEN_REL or UNSEEN_ABS_S."""
+    the slowest taken (its delay and transition): worst error at most UNSEEN_REL or UNSEEN_ABS_S.
+    `corner`: the records' corner (default: read from each)."""
     sb = settle_bounds(b)
     plans = unseen_plans(records, lib_dir, kit)
-    corners, subs, ths = {}, {}, {}
+    corners, subs = {}, {}
     settle_jobs = {}
     for pl in plans:
         rec = pl.rec
-        corner = corners.setdefault(rec["cell"], decks.Corner(kit, rec["section"], rec["process"], rec["vdd_V"],
-                                                              rec["temp_C"]))
+        c = corners.setdefault(rec["cell"], corner or decks.Corner.of_record(kit, rec))
         sub = subs.setdefault(pl.cf.name, kitmod.read_subckt(kit.stdcell_spice, pl.cf.name))
         side = _states_of(pl.cf, pl.table["side_states"], f"unseen-points: {pl.name}")
         for w, st in side.items():
-            settle_jobs.setdefault((pl.cf.name, st.when), (corner, sim.Job("settle", (pl.cf, sub, st, sb))))
+            settle_jobs.setdefault((pl.cf.name, st.when), (c, sim.Job("settle", (pl.cf, sub, st, sb))))
     settled = dict(zip(settle_jobs, _run_by_section(runner_for, list(settle_jobs.values()))))
     jobs, arc_keys = [], []
     for n, pl in enumerate(plans):
-        corner = corners[pl.rec["cell"]]
-        if corner.name not in ths:                      # the shipped header, read once a corner
-            ths[corner.name] = sim.thresholds_of(corner)
-        th = ths[corner.name]
+        c = corners[pl.rec["cell"]]
+        th = c.thresholds
         sub = subs[pl.cf.name]
         a = cellsmod.Arc(pl.table["pin"], pl.table["related_pin"], pl.table["timing_type"], pl.table["timing_sense"])
         slews = {}
@@ -612,7 +645,7 @@ def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, 
             st = pl.cf.state_by_when(w)
             for x1, loads in slews.items():
                 arc_keys.append((n, w, x1))
-                jobs.append((corner, sim.Job("arc", (pl.cf, sub, a, pl.table["out_edge"], st,
+                jobs.append((c, sim.Job("arc", (pl.cf, sub, a, pl.table["out_edge"], st,
                                                      settled[(pl.cf.name, w)], x1, sorted(loads), th))))
     return unseen_compare(plans, dict(zip(arc_keys, _run_by_section(runner_for, jobs))))
 
@@ -684,20 +717,23 @@ def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds:
     need = tuple(dict.fromkeys(k for n in names for k in NEEDS.get(n, ())))
     if need:                                                    # then what the checks read, in memory
         records = [store.validate(r, store.path(build, corner, c), corner, c, need) for r, c in zip(records, cells)]
-    vdd, temp, process = records[0]["vdd_V"], records[0]["temp_C"], records[0]["process"]
-    shipped = kitmod.shipped_liberty(kit, process, vdd, temp)
+    c = decks.Corner.of_record(kit, records[0])
+    for rec in records[1:]:
+        if decks.Corner.of_record(kit, rec) != c:
+            raise CheckError(f"{store.path(build, corner, rec['cell'])}: {rec['section']} {rec['vdd_V']} V "
+                             f"{rec['temp_C']} C differs from {c.section} {c.vdd} V {c.temp} C of {records[0]['cell']}")
     out = []
     for n in names:
         try:
-            out.append(_run_check(n, kit, records, lib_dir, corner, bounds, shipped, png_dir, runner_for))
+            out.append(_run_check(n, kit, records, lib_dir, c, bounds, png_dir, runner_for))
         except CannotRun as e:
             reason = "; ".join(ln.strip() for ln in str(e).splitlines() if ln.strip())
             out.append(Result(n, False, f"cannot run: {reason}"))
     return out
 
 
-def _run_check(n: str, kit: kitmod.Kit, records: list[dict], lib_dir: Path, corner: str, bounds: dict,
-               shipped: Path, png_dir: Path | None, runner_for) -> Result:
+def _run_check(n: str, kit: kitmod.Kit, records: list[dict], lib_dir: Path, corner: decks.Corner, bounds: dict,
+               png_dir: Path | None, runner_for) -> Result:
     if n == "op-vs-tran":
         return op_vs_tran(records, bounds)
     if n == "pin-sum":
@@ -707,25 +743,25 @@ def _run_check(n: str, kit: kitmod.Kit, records: list[dict], lib_dir: Path, corn
     if n == "replay":
         if runner_for is None:
             raise CheckError("replay cannot run: no ngspice runner was given")
-        return replay(records, bounds, lib_dir, kit, runner_for)
+        return replay(records, bounds, lib_dir, kit, runner_for, corner)
     if n == "kit-leakage":
-        png = (png_dir / f"kit_leakage_{corner}.png") if png_dir else None
-        return kit_leakage(records, bounds, lib_dir, shipped, png)
+        png = (png_dir / f"kit_leakage_{corner.name}.png") if png_dir else None
+        return kit_leakage(records, bounds, lib_dir, corner.shipped, png)
     if n == "kit-capacitance":
-        return kit_capacitance(records, bounds, lib_dir, shipped)
+        return kit_capacitance(records, bounds, lib_dir, typical_liberty(kit), corner.shipped)
     if n == "unseen-points":
         if runner_for is None:
             raise CheckError("unseen-points cannot run: no ngspice runner was given")
-        return unseen_points(records, bounds, lib_dir, kit, runner_for)
+        return unseen_points(records, bounds, lib_dir, kit, runner_for, corner)
     if n == "timed-path":
         if runner_for is None:
             raise CheckError("timed-path cannot run: no ngspice runner was given")
-        return timed_path(records, bounds, lib_dir, kit, runner_for, png_dir)
+        return timed_path(records, bounds, lib_dir, kit, runner_for, png_dir, corner)
     raise CheckError(f"unknown check {n!r}")
 
 
 def timed_path(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for,
-               out_dir: Path | None) -> Result:
+               out_dir: Path | None, corner: decks.Corner | None = None) -> Result:
     """The corner's per-cell files merged (as `make lib` merges them) into the work folder
     (out_dir/timed_path_<corner>, or a temporary one), then path.timed_path on it; bound: spec/bounds.toml
     [timed_path] rel. A corner without one of path.MAPPED_CELLS fails, naming it, before Yosys runs;
@@ -738,7 +774,7 @@ def timed_path(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, run
     except (KeyError, TypeError, ValueError) as e:
         raise CheckError(f"bounds file: [timed_path] lacks or garbles {e}") from e
     r0 = records[0]
-    corner = decks.Corner(kit, r0["section"], r0["process"], r0["vdd_V"], r0["temp_C"])
+    corner = corner or decks.Corner.of_record(kit, r0)
     folder = Path(lib_dir) / r0["corner"]
     files = sorted(folder.glob("*.lib"))
     if out_dir is not None:

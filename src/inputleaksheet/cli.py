@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import cells as cellsmod
 from . import check as checkmod
+from . import decks
 from . import kit as kitmod
 from . import liberty as libmod
 from . import store
@@ -37,18 +38,17 @@ class Failed(Exception):
 _progress: dict = {}
 
 
-def _corner_of(build: Path, corner: str | None) -> str:
+def _corners_of(build: Path, corner: str | None) -> list[str]:
+    """The corner named, which the build must hold, or without one every corner of the build."""
     have = store.corners(build)
     if corner:
         if corner not in have:
             raise store.StoreError(f"no results for corner {corner} in {Path(build) / 'results'}; "
                                    f"have: {', '.join(have) or 'none'}")
-        return corner
+        return [corner]
     if not have:
         raise store.StoreError(f"no results in {Path(build) / 'results'} (run `inputleaksheet sim`)")
-    if len(have) != 1:
-        raise store.StoreError(f"give --corner; {Path(build) / 'results'} holds: {', '.join(have)}")
-    return have[0]
+    return have
 
 
 def _shown(text: str) -> str:
@@ -104,15 +104,9 @@ def cmd_sim(a) -> int:
     if not (math.isfinite(a.temp) and a.temp > -273.15):
         raise UsageError(f"--temp {a.temp:g} C: the temperature must be finite and above -273.15 C")
     names = _cell_names(a.cells)
-    from . import decks, run, sim
+    from . import run, sim
     kit = kitmod.open_kit(a.kit)
-    section = kitmod.check_section(kit, a.corner)
-    process = kitmod.process_of_section(section)
-    vdd = a.vdd if a.vdd is not None else kitmod.core_voltage(kit, process)
-
-    # refuse a corner without its shipped Liberty now, not after the settle decks
-    kitmod.shipped_liberty(kit, process, vdd, a.temp)
-    corner = decks.Corner(kit, section, process, vdd, a.temp)
+    corner = decks.corner(kit, a.corner, a.temp, a.vdd)
     funcs = cellsmod.load_cells(None, kit)
     error = _unknown_cells(names, list(funcs))
     if error:
@@ -122,7 +116,7 @@ def cmd_sim(a) -> int:
         bounds = checkmod.settle_bounds(b)
     except checkmod.CheckError as e:
         raise checkmod.CheckError(f"{BOUNDS_FILE}: {e}") from e
-    runner = run.Runner(kit, a.build, section, jobs=a.jobs)
+    runner = run.Runner(kit, a.build, corner.section, jobs=a.jobs)
     _progress["runner"] = runner
     recs = sim.characterise(runner, corner, [funcs[c] for c in names], bounds)
     for rec in recs.values():
@@ -138,8 +132,15 @@ def cmd_sim(a) -> int:
 
 def cmd_states(a) -> int:
     cell = _cell(a.cell)
-    corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, cell, need=("pins_A", "bank_key", "dominant"))
+    for k, corner in enumerate(_corners_of(a.build, a.corner)):
+        if k:
+            print()
+        _states_at(a.build, corner, cell)
+    return 0
+
+
+def _states_at(build: Path, corner: str, cell: str) -> None:
+    rec = store.load(build, corner, cell, need=("pins_A", "bank_key", "dominant"))
     pins = rec["inputs"]
     print(f"{cell} at {corner}: {len(rec['states'])} states; currents into the cell; bank deck "
           f"{rec['states'][0]['bank_key'][:12]}; dominant: the transistor with the largest p_i and its share of P")
@@ -151,7 +152,6 @@ def cmd_states(a) -> int:
         print(f"{s['when']:<28} {s['leakage_power_W'] * 1e12:>9.2f} {s['i_vdd_A'] * 1e12:>12.2f} "
               + " ".join(f"{s['pins_A'][p] * 1e12:>14.3f}" for p in pins)
               + f" {d['transistor']:>9} {d['share'] * 100:>5.1f}%")
-    return 0
 
 
 def sig3(x: float) -> str:
@@ -167,9 +167,17 @@ def _zf(c: float) -> str:
 
 def cmd_pins(a) -> int:
     cell = _cell(a.cell)
-    corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, cell, need=("gate", "post_ramp", "slews_s"))
+    corners = _corners_of(a.build, a.corner)
     kit = kitmod.open_kit(a.kit)
+    for k, corner in enumerate(corners):
+        if k:
+            print()
+        _pins_at(a.build, corner, cell, kit)
+    return 0
+
+
+def _pins_at(build: Path, corner: str, cell: str, kit: kitmod.Kit) -> None:
+    rec = store.load(build, corner, cell, need=("gate", "post_ramp", "slews_s"))
     print(f"{cell} at {corner} ({rec['section']}, {rec['vdd_V']:g} V, {rec['temp_C']:g} C): gate current at "
           f"each input over {len(rec['states'])} states, currents into the cell")
     print("I_tun: mean of |I_pin| over the states; C_tun = |I_max - I_min| / VDD * t_r, t_r the 0-100% time "
@@ -200,17 +208,23 @@ def cmd_pins(a) -> int:
               f"{rr[0] * 1e15:>8.4f}-{rr[1] * 1e15:<8.4f} {fr[0] * 1e15:>8.4f}-{fr[1] * 1e15:<8.4f} "
               f"{post['rise_F'] * 1e15:>14.4f} {post['fall_F'] * 1e15:>14.4f} {full * 1e15:>15.4f}")
     print(f"PSP gate current, as read from the model files of {rec['section']}:")
-    _print_table(kitmod.psp_table(kit, rec["section"]))
-    return 0
+    _print_table(decks.Corner.of_record(kit, rec).psp)
 
 
 def cmd_arcs(a) -> int:
     cell = _cell(a.cell)
-    corner = _corner_of(a.build, a.corner)
-    rec = store.load(a.build, corner, cell, need=("tables",))
+    for k, corner in enumerate(_corners_of(a.build, a.corner)):
+        if k:
+            print()
+        _arcs_at(a.build, corner, cell)
+    return 0
+
+
+def _arcs_at(build: Path, corner: str, cell: str) -> None:
+    rec = store.load(build, corner, cell, need=("tables",))
     if not rec["tables"]:
-        raise store.StoreError(f"{store.path(a.build, corner, cell)}: no timing tables")
-    unseen = Path(a.build) / "reports" / f"unseen_{corner}.json"
+        raise store.StoreError(f"{store.path(build, corner, cell)}: no timing tables")
+    unseen = Path(build) / "reports" / f"unseen_{corner}.json"
     worst = {}
     if unseen.exists():
         try:
@@ -235,7 +249,6 @@ def cmd_arcs(a) -> int:
                                      f"ngspice {u['simulated_s'] * 1e12:.2f} ps, table "
                                      f"{u['interpolated_s'] * 1e12:.2f} ps)" if u else
                                      f"not run (`inputleaksheet check` writes {unseen})"))
-    return 0
 
 
 def _print_table(rows: list[list[str]]) -> None:
@@ -250,7 +263,7 @@ def cmd_lib(a) -> int:
     out = a.out if a.out is not None else Path(a.build) / "lib"
     kit = kitmod.open_kit(a.kit)
     funcs = cellsmod.load_cells(None, kit)
-    corners = [_corner_of(a.build, a.corner)] if a.corner else store.corners(a.build)
+    corners = _corners_of(a.build, a.corner) if a.corner else store.corners(a.build)
     if not corners:
         raise store.StoreError(f"no results in {Path(a.build) / 'results'} (run `inputleaksheet sim` first)")
     plans = []
@@ -271,8 +284,7 @@ def cmd_lib(a) -> int:
                 if rec[k] != r0[k]:
                     raise store.StoreError(f"{where}: {k} {rec[k]} differs from {r0[k]} of {r0['cell']}; "
                                            f"one corner, one header")
-        shipped = kitmod.shipped_liberty(kit, r0["process"], r0["vdd_V"], r0["temp_C"])
-        header = libmod.header_from_shipped(shipped, r0["vdd_V"], r0["temp_C"])
+        header = decks.Corner.of_record(kit, r0).header
         templates = libmod.templates_of(recs, libmod.scales(header))
         plans.append((corner, [(rec, funcs[rec["cell"]]) for rec in recs], header, templates))
     for corner, jobs, header, templates in plans:
@@ -348,7 +360,7 @@ def cmd_check(a) -> int:
     try:
         kit = kitmod.open_kit(a.kit)
         bounds = checkmod.load_bounds(BOUNDS_FILE)
-        corners = [_corner_of(a.build, a.corner)] if a.corner else store.corners(a.build)
+        corners = _corners_of(a.build, a.corner) if a.corner else store.corners(a.build)
         if not corners:
             raise checkmod.CheckError(f"no results to check in {Path(a.build) / 'results'} "
                                       f"(run `inputleaksheet sim`)")
@@ -365,8 +377,8 @@ def cmd_check(a) -> int:
                                                                 cmd, reason), False)
                 missed.append(reason)
                 continue
-            section = store.load(a.build, corner, store.cells(a.build, corner)[0])["section"]
-            psp = kitmod.psp_table(kit, section)
+            c = decks.Corner.of_record(kit, store.load(a.build, corner, store.cells(a.build, corner)[0]))
+            section, psp = c.section, c.psp
             statement = checkmod.psp_lines(psp)
             passed = all(r.passed for r in results)
             write_report(corner, checkmod.report(results, corner, note, cmd, statement, section), passed)

@@ -7,8 +7,10 @@ VP_<pin>, so that no source name can meet VDD or VSS.
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass
 from importlib import resources
+from pathlib import Path
 
 from . import cells as cellsmod
 from . import kit as kitmod
@@ -41,6 +43,10 @@ def template(name: str) -> str:
 
 @dataclass(frozen=True)
 class Corner:
+    """A corner, read once: its .LIB section, process word, VDD and temperature, and, each read on first
+    use and kept, the shipped Liberty it maps to, that file's header, units and thresholds, the grid of
+    each shipped timing table, the model cards of its section and the PSP statement. sim, lib, check and
+    path take this record."""
     kit: kitmod.Kit
     section: str       # mos_tt
     process: str       # tt
@@ -50,6 +56,57 @@ class Corner:
     @property
     def name(self) -> str:
         return kitmod.corner_name(self.process, self.vdd, self.temp)
+
+    @classmethod
+    def of_record(cls, kit: kitmod.Kit, rec: dict) -> "Corner":
+        """The corner of a results-store record."""
+        return cls(kit, rec["section"], rec["process"], rec["vdd_V"], rec["temp_C"])
+
+    @functools.cached_property
+    def shipped(self) -> Path:
+        return kitmod.shipped_liberty(self.kit, self.process, self.vdd, self.temp)
+
+    @functools.cached_property
+    def header(self) -> list:
+        """The header attributes of the shipped Liberty (liberty.header_from_shipped)."""
+        from . import liberty as libmod
+        return libmod.header_from_shipped(self.shipped, self.vdd, self.temp)
+
+    @functools.cached_property
+    def scales(self) -> dict[str, float]:
+        from . import liberty as libmod
+        return libmod.scales(self.header)
+
+    @functools.cached_property
+    def thresholds(self):
+        """The trip points of the shipped header (measure.Thresholds), read, not assumed."""
+        from . import liberty as libmod
+        return libmod.thresholds(self.header)
+
+    @functools.cached_property
+    def devices(self) -> dict[str, kitmod.DeviceModel]:
+        return kitmod.device_models(self.kit, self.section)
+
+    @functools.cached_property
+    def psp(self) -> list[list[str]]:
+        return kitmod.psp_table(self.kit, self.section)
+
+    def grid(self, cell: str, pin: str, related_pin: str, timing_type: str, table: str) -> kitmod.Grid:
+        """The index values of a shipped timing table (kit.shipped_grid, which keeps each parsed cell)."""
+        return kitmod.shipped_grid(self.shipped, cell, pin, related_pin, timing_type, table)
+
+
+def corner(kit: kitmod.Kit, section: str, temp: float, vdd: float | None = None) -> Corner:
+    """The corner of a .LIB section at a temperature and VDD (default: the process's core voltage); the
+    shipped Liberty is matched here, so a corner the kit ships none for fails before any deck."""
+    section = kitmod.check_section(kit, section)
+    process = kitmod.process_of_section(section)
+    vdd = kitmod.core_voltage(kit, process) if vdd is None else vdd
+    c = Corner(kit, section, process, vdd, temp)
+
+    # match the shipped Liberty now, so that a corner without one fails before any deck
+    c.shipped
+    return c
 
 
 def fmt(x: float) -> str:
@@ -124,8 +181,9 @@ def _held(kind: str, corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subc
     text = template(f"{kind}.sp").format(
         **_common(corner, cf), when=state.when, hold_ns=fmt(hold_s * 1e9), sources="\n".join(sources),
         nodes=_ports(sub), saves=" ".join(sv), tstep=fmt(RAMP_S), tstop=fmt(tstop), tmax=fmt(hold_s / 100))
-    deck = Deck(text, f"{cf.name} state {state.hexcode} {kind}", ["time"] + [raw_name(s) for s in sv],
-                tstop=tstop, kind=kind)
+    # name a hold other than the first one on the progress line, so that a doubled hold reads as such
+    label = f"{cf.name} state {state.hexcode} {kind}" + ("" if hold_s == FIRST_HOLD_S else f" (hold {fmt(hold_s * 1e6)} us)")
+    deck = Deck(text, label, ["time"] + [raw_name(s) for s in sv], tstop=tstop, kind=kind)
     return deck, {"hold_start": end, "tstop": tstop}
 
 
@@ -310,6 +368,7 @@ ARC_TIE_S = 0.5e-12          # side states whose delays at a probe point lie thi
 ARC_LEAD_S = 0.1e-9          # from the .op of the side state (t = 0) to the start of the input ramp
 ARC_WINDOW_S = 1e-9          # after the input ramp, besides ARC_WINDOW_S_PER_F times the largest load
 ARC_WINDOW_S_PER_F = 10e-9 / 1e-12     # 10 ns a pF
+ARC_WINDOW_DOUBLINGS = 3     # a window the output does not arrive within is doubled at most this many times
 
 
 def split_first_interval(loads: list[float], n: int | None = None) -> list[float]:
@@ -319,14 +378,20 @@ def split_first_interval(loads: list[float], n: int | None = None) -> list[float
     return [a] + [float(fmt(a + (b - a) * k / (n + 1))) for k in range(1, n + 1)] + list(loads[1:])
 
 
+def arc_window(loads_F: list[float]) -> float:
+    """The first window after an arc's input ramp: ARC_WINDOW_S and ARC_WINDOW_S_PER_F of the largest load."""
+    return ARC_WINDOW_S + ARC_WINDOW_S_PER_F * max(loads_F)
+
+
 def arc(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, a: cellsmod.Arc, out_edge: str,
         state: cellsmod.State, nodes: dict[str, float], slew_s: float, loads_F: list[float],
-        ramp_s: float) -> tuple[Deck, dict]:
+        ramp_s: float, window_s: float | None = None) -> tuple[Deck, dict]:
     """One input slew of an arc's output edge, from a side state's .op, one transient a load.
 
     slew_s is the table's index_1 value (between the slew thresholds); ramp_s the rail-to-rail time of
-    the straight ramp that gives it (measure.Thresholds.ramp). The related pin moves from the level the
-    side state holds; every other input stays at its level.
+    the straight ramp that gives it (measure.Thresholds.ramp); window_s the time after the ramp (default
+    arc_window). The related pin moves from the level the side state holds; every other input stays at
+    its level.
     """
     need = set(settle_nodes(cf, sub))
     lacks = sorted(need - set(nodes))
@@ -346,7 +411,9 @@ def arc(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, a: cellsm
                else fmt(b * corner.vdd))
         sources.append(f"{source_name(p)} {node(p)} 0 {src}")
     sets = nodeset_lines({n: nodes[n] for n in settle_nodes(cf, sub)}, lambda n: n)
-    tstop = float(fmt(ARC_LEAD_S + ramp_s + ARC_WINDOW_S + ARC_WINDOW_S_PER_F * max(loads_F)))
+    first = arc_window(loads_F)
+    window_s = first if window_s is None else window_s
+    tstop = float(fmt(ARC_LEAD_S + ramp_s + window_s))
     sv = [f"v({node(a.related_pin)})", f"v({node(a.pin)})"]
     name = a.name(out_edge)
     text = template("arc.sp").format(
@@ -356,7 +423,9 @@ def arc(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, a: cellsm
         nodes=_ports(sub), out_node=node(a.pin), first_load=fmt(loads_F[0]), nodesets="\n".join(sets),
         saves=" ".join(sv), load_list=" ".join(fmt(c) for c in loads_F), tstep=fmt(ARC_TSTEP_S),
         tstop=fmt(tstop), tmax=fmt(ARC_TMAX_S))
-    deck = Deck(text, f"{cf.name} {name} side {state.hexcode} slew {fmt(slew_s * 1e9)} ns arc",
-                ["time"] + [raw_name(s) for s in sv], plots=len(loads_F), tstop=tstop, kind="arc")
+    label = f"{cf.name} {name} side {state.hexcode} slew {fmt(slew_s * 1e9)} ns arc"
+    if window_s != first:
+        label += f" (window {fmt(window_s * 1e9)} ns)"
+    deck = Deck(text, label, ["time"] + [raw_name(s) for s in sv], plots=len(loads_F), tstop=tstop, kind="arc")
     return deck, {"t_start": ARC_LEAD_S, "ramp": ramp_s, "tstop": tstop, "in": raw_name(sv[0]),
                   "out": raw_name(sv[1]), "edge": edge}

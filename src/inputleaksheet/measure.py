@@ -46,8 +46,18 @@ def time_mean(t, y, t0: float, t1: float) -> float:
 class Tail:
     means: list[float]      # time-weighted means of the last three tenths of the hold, oldest first
     agree: float            # |m10 - m9| / |m10|
-    remaining: float        # extrapolated drift still to come, over |m10|
+    remaining: float | None     # extrapolated drift still to come, over |m10|; None: the drift does not slow
     settled: bool
+
+    @property
+    def drift(self) -> str:
+        """The drift still to come in words: its share, or that it does not slow down."""
+        return "not slowing" if self.remaining is None else f"{self.remaining * 100:.3g}% to come"
+
+    @property
+    def worst(self) -> float:
+        """The larger of the two figures; a drift that does not slow counts above any figure."""
+        return float("inf") if self.remaining is None else max(self.agree, self.remaining)
 
 
 NOISE_REL = 1e-4   # the decks' reltol: a change of a tenth's mean below this share is numerical, not drift
@@ -59,7 +69,8 @@ def tail(t, y, hold_start: float, hold_stop: float, rel: float, ref: float | Non
     Settled when the time-weighted means of the last two tenths agree within rel, and the drift still
     to come, extrapolated from the decay over the last three tenths, is below rel too. With tenth means
     m8, m9, m10, d1 = m9 - m8 and d2 = m10 - m9, the drift decays by r = d2/d1 a tenth and what is
-    left is d2 * r / (1 - r). A drift that does not slow down (r >= 1) has no end in sight: not settled.
+    left is d2 * r / (1 - r). A drift that does not slow down (r >= 1) has no end in sight: its
+    remaining drift is None, and it is not settled.
     A d2 within NOISE_REL of the reference, or tenths that do not drift one way (r <= 0), leave |d2|.
 
     Both figures are shares of the reference: |m10| for a power or a current, VDD for a node voltage
@@ -78,13 +89,12 @@ def tail(t, y, hold_start: float, hold_stop: float, rel: float, ref: float | Non
         raise MeasureError(f"the reference of a drift must be positive, not {ref!r}")
     d1, d2 = m[1] - m[0], m[2] - m[1]
     if abs(d2) <= NOISE_REL * ref or d1 == 0.0 or d2 / d1 <= 0:
-        rem = abs(d2)
+        remaining = abs(d2) / ref
     else:
         r = d2 / d1
-        rem = abs(d2) * r / (1 - r) if r < 1 else float("inf")
+        remaining = abs(d2) * r / (1 - r) / ref if r < 1 else None
     agree = abs(d2) / ref
-    remaining = rem / ref
-    return Tail(m, agree, remaining, agree <= rel and remaining <= rel)
+    return Tail(m, agree, remaining, agree <= rel and remaining is not None and remaining <= rel)
 
 
 @dataclass
@@ -108,7 +118,7 @@ def settling(t, power, nodes: dict, hold_start: float, hold_stop: float, rel: fl
     for name, v in nodes.items():
         nt = tail(t, v, hold_start, hold_stop, rel, ref=vdd)
         ok &= nt.settled
-        if worst is None or max(nt.agree, nt.remaining) > max(worst.agree, worst.remaining):
+        if worst is None or nt.worst > worst.worst:
             worst_name, worst = name, nt
     return Settling(p, worst_name, worst, ok)
 
@@ -388,8 +398,17 @@ class Edge:
     transition: float     # s, between the slew thresholds, divided by the derate
 
 
+ARC_SETTLE_FRAC = 0.02     # an arc's output must end within this share of VDD of the rail it reaches
+
+
+def output_arrived(v_out, vdd: float, out_edge: str, settle_frac: float = ARC_SETTLE_FRAC) -> bool:
+    """Whether an output's last point lies within settle_frac of VDD of the rail its edge reaches."""
+    end = vdd if out_edge == "rise" else 0.0
+    return abs(float(np.asarray(v_out, dtype=float)[-1]) - end) <= settle_frac * vdd
+
+
 def arc_timing(t, v_in, v_out, vdd: float, th: Thresholds, in_edge: str, out_edge: str, t_start: float,
-               settle_frac: float = 0.02) -> Edge:
+               settle_frac: float = ARC_SETTLE_FRAC) -> Edge:
     """Delay and transition of one output edge: the input's crossing of its threshold to the output's
     last crossing of its own; the output's last crossings of the slew thresholds; crossings after
     t_start, where the input's ramp starts (with a slow input the output can cross before the input's
@@ -399,7 +418,7 @@ def arc_timing(t, v_in, v_out, vdd: float, th: Thresholds, in_edge: str, out_edg
     start, end = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
     if abs(v_out[0] - start) > 0.1 * vdd:
         raise MeasureError(f"the output starts at {v_out[0]:.4f} V, not within 10% of {start:g} V")
-    if abs(v_out[-1] - end) > settle_frac * vdd:
+    if not output_arrived(v_out, vdd, out_edge, settle_frac):
         raise MeasureError(f"the output ends at {v_out[-1]:.4f} V, not within {settle_frac:.0%} of {end:g} V: "
                            f"the window is too short")
     t_in = crossing(t, v_in, (th.input_rise if in_edge == "rise" else th.input_fall) * vdd, in_edge, t_start)

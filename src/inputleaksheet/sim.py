@@ -69,9 +69,9 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
         rule = measure.settling(t, power, {n: plot[v] for n, v in vecs.items()}, start, stop,
                                 b.tenths_agree_rel, corner.vdd)
         tl, worst = rule.power, rule.node_tail
-        history.append({"hold_s": hold, "key": key, "agree": tl.agree, "remaining": tl.remaining,
+        history.append({"hold_s": hold, "key": key, "agree": tl.agree, "remaining": tl.remaining, "drift": tl.drift,
                         "node": rule.node, "node_agree": worst.agree, "node_remaining": worst.remaining,
-                        "node_V": float(plot[vecs[rule.node]][-1])})
+                        "node_drift": worst.drift, "node_V": float(plot[vecs[rule.node]][-1])})
         if rule.settled:
             t0 = stop - (stop - start) / 10
             nodes = {p.lower(): _final(plot, f"v({decks.node(p)})") for p in cf.ports}
@@ -88,9 +88,9 @@ def settle_state(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction
         hold *= 2
     raise StateError(f"{cf.name} {state.when}: not settled after {b.max_doublings} doublings: "
                      + "; ".join(f"hold {h['hold_s'] * 1e6:g} us: power tenths agree {h['agree'] * 100:.3g}%, "
-                                 f"drift to come {h['remaining'] * 100:.3g}%; worst node {h['node']} "
-                                 f"({h['node_V']:.4f} V) tenths agree {h['node_agree'] * 100:.3g}% of VDD, "
-                                 f"drift to come {h['node_remaining'] * 100:.3g}% of VDD" for h in history)
+                                 f"drift {h['drift']}; worst node {h['node']} ({h['node_V']:.4f} V) tenths "
+                                 f"agree {h['node_agree'] * 100:.3g}% of VDD, drift {h['node_drift']} of VDD"
+                                 for h in history)
                      + f" (bound {b.tenths_agree_rel * 100:g}%)")
 
 
@@ -204,9 +204,28 @@ def arc_points(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, 
     """Delay and transition of an arc's output edge at one input slew and each load, in a side state
     (arc.sp from the state's .op; `settled` is its settle result)."""
     ramp = th.ramp(slew_s, a.related_edge(out_edge))
-    deck, info = decks.arc(corner, cf, sub, a, out_edge, state, settled["nodes_V"], slew_s, loads_F, ramp)
-    key = runner.key(deck)
-    plots = runner.run(deck)
+    window = decks.arc_window(loads_F)
+
+    # run on, doubling the window after the ramp, until every load's output has reached its rail
+    for doubling in range(decks.ARC_WINDOW_DOUBLINGS + 1):
+        if doubling:
+            runner.plan(1)             # one more deck than planned: the progress total says so
+        deck, info = decks.arc(corner, cf, sub, a, out_edge, state, settled["nodes_V"], slew_s, loads_F, ramp,
+                               window)
+        key = runner.key(deck)
+        plots = runner.run(deck)
+        short = [c for c, plot in zip(loads_F, plots)
+                 if not measure.output_arrived(plot[info["out"]], corner.vdd, out_edge)]
+        if not short:
+            break
+        window *= 2
+    else:
+        ends = ", ".join(f"{c * 1e12:g} pF at {float(plot[info['out']][-1]):.4f} V" for c, plot in zip(loads_F, plots)
+                         if c in short)
+        raise StateError(f"{cf.name} {a.name(out_edge)} side state {state.when}, slew {slew_s * 1e9:g} ns: the "
+                         f"output does not reach within {measure.ARC_SETTLE_FRAC:.0%} of its rail after "
+                         f"{decks.ARC_WINDOW_DOUBLINGS} doublings of the window ({info['tstop'] * 1e9:g} ns): {ends} "
+                         f"(deck {key[:12]})")
     out = []
     for c, plot in zip(loads_F, plots):
         try:
@@ -403,9 +422,7 @@ def table_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
     """A plan for each output edge of each arc of the cells, on the grid of the shipped table of the
     same arc (kit.shipped_grid: index values only), scaled by the shipped header's units, with the
     first load interval split (decks.split_first_interval)."""
-    from . import liberty as libmod
-    shipped = kitmod.shipped_liberty(corner.kit, corner.process, corner.vdd, corner.temp)
-    sc = libmod.scales(libmod.header_from_shipped(shipped, corner.vdd, corner.temp))
+    sc = corner.scales
     extra = grid_points()
     plans = []
     for cf in funcs:
@@ -414,8 +431,8 @@ def table_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
                 sides = cf.arc_side_states(a, e)
                 if not sides:
                     continue
-                g = kitmod.shipped_grid(shipped, cf.name, a.pin, a.related_pin, a.timing_type,
-                                        "cell_rise" if e == "rise" else "cell_fall")
+                g = corner.grid(cf.name, a.pin, a.related_pin, a.timing_type,
+                                "cell_rise" if e == "rise" else "cell_fall")
                 loads = [x * sc["cap"] for x in g.index_2]
                 n = extra.pop(f"{cf.name} {a.related_pin} to {a.pin} {e}", decks.ARC_FIRST_LOAD_POINTS)
                 plans.append(TablePlan(cf, a, e, g, [x * sc["time"] for x in g.index_1],
@@ -455,19 +472,12 @@ def grid_points(text: str | None = None) -> dict[str, int]:
     return out
 
 
-def thresholds_of(corner: decks.Corner) -> measure.Thresholds:
-    """The trip points of the shipped Liberty of the corner (its header, read, not assumed)."""
-    from . import liberty as libmod
-    shipped = kitmod.shipped_liberty(corner.kit, corner.process, corner.vdd, corner.temp)
-    return libmod.thresholds(libmod.header_from_shipped(shipped, corner.vdd, corner.temp))
-
-
 def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFunction],
                  b: Bounds) -> dict[str, dict]:
     """Every state and pin of the cells; returns the results-store record of each cell."""
     kit = corner.kit
     subs = {cf.name: kitmod.read_subckt(kit.stdcell_spice, cf.name) for cf in funcs}
-    devices = kitmod.device_models(kit, corner.section)
+    devices = corner.devices
     settle_jobs = [Job("settle", (cf, subs[cf.name], s, b)) for cf in funcs for s in cf.states()]
     sides = [(cf, p, s) for cf in funcs for p in cf.inputs for s in cf.side_states(p)]
     runner.plan(len(settle_jobs) + len(sides) + len(funcs))
@@ -481,7 +491,7 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                      {"devices": devices}) for cf, sts in chunks]
 
     # the arc decks start from the settled side states too: probes and one-side-state sweeps here
-    th = thresholds_of(corner)
+    th = corner.thresholds
     plans = table_plans(corner, funcs)
     slews = pincap_slews(plans, th)
     cap_jobs = [Job("pincap", (cf, subs[cf.name], p, s, settled[(cf.name, s.when)], slews))

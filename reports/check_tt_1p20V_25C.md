@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check` on 2026-12-20 09:35 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check` on 2026-12-20 10:15 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
@@ -9,7 +9,7 @@ Written by `inputleaksheet check` on 2026-12-20 09:35 UTC; generated, do not edi
 | gate-model | PASS | 5348 transistor-states, bound 5% or 1 pA |
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 6.6% over 72 matched states, bound 40% |
-| kit-capacitance | PASS | median error 12.0% over 20 pins, bound 25% |
+| kit-capacitance | PASS | median error 12.0% over 20 pins against the typical tables, bound 25% |
 | unseen-points | PASS | 264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition) |
 | timed-path | PASS | arrival at q_lat: OpenSTA 599.15 ps, ngspice 602.45 ps, error -0.55%, bound 10% |
 
@@ -487,9 +487,9 @@ Plot: build/reports/kit_leakage_tt_1p20V_25C.png
 
 ## kit-capacitance: PASS
 
-median error 12.0% over 20 pins, bound 25%
+median error 12.0% over 20 pins against the typical tables, bound 25%
 
-| pin | ours (fF) | kit (fF) | error | post-ramp (fF) | full swing (fF) | full swing / ours |
+| pin | ours (fF) | kit, typical (fF) | error | post-ramp (fF) | full swing (fF) | full swing / ours |
 |---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 CLK | 2.763 | 2.796 | -1.2% | 0.975 | 3.738 | 1.353 |
 | sg13g2_dfrbp_1 D | 1.148 | 1.550 | -25.9% | 0.331 | 1.479 | 1.288 |
@@ -512,8 +512,8 @@ median error 12.0% over 20 pins, bound 25%
 | sg13g2_sdfbbp_1 SCE | 3.043 | 3.542 | -14.1% | 0.562 | 3.605 | 1.185 |
 | sg13g2_sdfbbp_1 SET_B | 4.669 | 5.246 | -11.0% | 0.250 | 4.918 | 1.053 |
 
-Ours is the charge over the input ramp alone at the first slew, over VDD (mean of rise and fall, over the side states). The post-ramp charge flows after the ramp while the first inner stage switches; the full swing counts both, the figure signoff's arcs item reads as pin capacitance. Median error of the full swing against the kit: 20.9%.
-Below the kit by both figures: sg13g2_dfrbp_1 RESET_B -26.1% (full swing -20.5%); sg13g2_dfrbp_2 RESET_B -26.8% (full swing -21.3%); sg13g2_dfrbpq_1 RESET_B -25.4% (full swing -19.8%); sg13g2_dllrq_1 RESET_B -13.0% (full swing -11.4%). No definition is tuned for these pins.
+Ours is the charge over the input ramp alone at the first slew, over VDD (mean of rise and fall, over the side states). The post-ramp charge flows after the ramp while the first inner stage switches; the full swing counts both, the figure signoff's arcs item reads as pin capacitance. Median error of the full swing against the typical tables: 20.9%.
+Below the typical tables by both figures: sg13g2_dfrbp_1 D -25.9% (full swing -4.6%); sg13g2_dfrbp_1 RESET_B -26.1% (full swing -20.5%); sg13g2_dfrbp_2 D -26.1% (full swing -4.8%); sg13g2_dfrbp_2 RESET_B -26.8% (full swing -21.3%); sg13g2_dfrbpq_1 RESET_B -25.4% (full swing -19.8%); sg13g2_dllrq_1 RESET_B -13.0% (full swing -11.4%); sg13g2_sdfbbp_1 D -34.7% (full swing -14.6%); sg13g2_sdfbbp_1 SCD -20.3% (full swing -10.9%); sg13g2_sdfbbp_1 SET_B -11.0% (full swing -6.3%). No definition is tuned for these pins.
 
 ## unseen-points: PASS
 
