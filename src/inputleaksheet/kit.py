@@ -648,8 +648,10 @@ def _group_text(text: str, start: int) -> str:
     raise KitError("unbalanced braces in a Liberty group")
 
 
+@functools.lru_cache(maxsize=16)
 def liberty_header(path: Path):
-    """The library group of a shipped Liberty with its attributes and templates, without cells."""
+    """The library group of a shipped Liberty with its attributes and templates, without cells; parsed
+    once a file and kept (callers only read it)."""
     from liberty.parser import parse_liberty
     try:
         text = Path(path).read_text()
@@ -671,15 +673,16 @@ def liberty_cells(path: Path, cells: list[str]):
     m = re.search(r"^\s*cell\s*\(", text, flags=re.M)
     if not m:
         raise KitError(f"{path}: no cell group")
-    head = text[:m.start()]
     body = []
     for cell in cells:
         cm = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text, flags=re.M)
         if not cm:
             raise KitError(f"{path}: no cell {cell}")
         body.append(_group_text(text, cm.start()))
+
+    # parse the cell groups alone: the header is liberty_header's, parsed once a file
     try:
-        lib = parse_liberty(head + "\n".join(body) + "\n}\n")
+        lib = parse_liberty("library (cells) {\n" + "\n".join(body) + "\n}\n")
     except Exception as e:
         raise KitError(f"{path}: does not parse: {e}") from e
     return {c: lib.get_group("cell", c) for c in cells}
