@@ -3,14 +3,15 @@ Design review
 
 Each row below is a case in which inputleaksheet, as planned or as built, would give a wrong result or
 miss a check. Rows 1 to 19 are the findings of "Design review of the plan" (its first round, "Second
-round" and "Third round"). C1 to C3 are the cases of "Cases from a second review of the plan", and P1
-is the settling charge found in the pin capacitance. Severity is high when the case puts a wrong
+round" and "Third round"). C1 to C3 are the cases of "Cases from a second review of the plan", P1
+is the settling charge found in the pin capacitance, and F1 and F2 are the two failures of a run of
+the tt-only code at ss and ff, made before the corners were built. Severity is high when the case puts a wrong
 figure into the written Liberty or the check report or turns CI red, medium when it costs run time or
 lets a check miss, and low when it touches only wording or reporting.
 
 Tests are named as file::test under tests/, and a name that starts with :: is in the file named before
-it. *Run a6144ac* is ``make test`` on commit a6144ac, whose ``make run`` wrote the committed sample and
-check report.
+it. *Run a6144ac* is ``make test`` on commit a6144ac (tt alone). *Run 279fc6f* is the ``make run`` of
+the three corners whose samples and check reports were committed in 279fc6f.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +207,26 @@ check report.
        test_second_sim.py::test_settled_tail_at_ff_m40_against_its_op,
        ::test_settling_rule_doubles_a_short_hold (from 400 ns to 6.4 us, 667.843 pW against an ``.op``
        of 666.274 pW)
+   * - F1
+     - The arc window is too short at ss: the window ended 1 ns plus 10 ns a pF after the ramp, and a
+       rising output at 0.3 pF needs about 12.3 ns a pF there (sg13g2_dfrbp_1 CLK to Q ended at
+       1.0385 V, not within 2% of 1.08 V; 43 transients failed ``sim`` in a run of the landed code).
+     - high
+     - ``sim.arc_points`` doubles the window after the ramp until every load's output ends within 2% of
+       its rail, at most three times (``decks.ARC_WINDOW_DOUBLINGS``), and fails with the loads and
+       voltages otherwise. The 2% stays. In run 279fc6f 53 of 255 ss arc decks ran a second time at 8 ns.
+     - test_arc_step.py::test_a_window_the_output_misses_is_doubled; check unseen-points at ss
+       (run 279fc6f)
+   * - F2
+     - An infinite figure reaches the results store at ff: ``measure.tail`` gave an infinite drift to
+       come when a drift does not slow, ``settle_state`` kept it in the history of the doubled hold, and
+       the store refused the record (17 figures in 11 states of five cells).
+     - high
+     - A drift that does not slow has no extrapolated figure: ``Tail.remaining`` is None, its record says
+       "not slowing", and the hold is doubled. A doubled hold's progress line names its hold.
+     - test_measure.py::test_a_hold_whose_drift_does_not_slow_is_doubled_and_kept_in_finite_figures,
+       ::test_accelerating_drift_is_not_settled; test_settle_holds.py at ff (run 279fc6f: 97 states at
+       320 us, 15 at 640 us, 20 at 1280 us)
    * - P1
      - The settling charge was counted as pin capacitance. C held the ramp and 2 ns after it, so
        sg13g2_dfrbp_1 CLK read 3.7317 fF (rise) against 2.6718 fF from a small-signal ``.ac``, and

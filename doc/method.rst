@@ -2,8 +2,11 @@ Method
 ======
 
 Every figure in a written Liberty file is measured by ngspice on the kit's own netlists, in the ten
-steps below. Figures marked *run a6144ac* come from ``make test`` on commit a6144ac, whose
-``make run`` wrote the committed sample library and check report.
+steps below, at each corner of the handoff (tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C). A corner is
+read once into one record (``decks.Corner``): its .LIB section, VDD and temperature, the shipped Liberty
+it maps to with that file's units, thresholds and table grids, and its model cards and PSP statement.
+Figures marked *run a6144ac* come from ``make test`` on commit a6144ac (tt alone), those marked *run
+279fc6f* from the ``make run`` of the three corners whose samples and reports were committed in 279fc6f.
 
 1. Cell functions and states
 ----------------------------
@@ -22,8 +25,11 @@ vector with gear integration and takes time-weighted tail means. The first hold 
 5 us minimum of spec/bounds.toml. A tail is settled when the power and every saved node meet the rule
 of spec/bounds.toml [settle]. The last two tenths must agree within 1%, and the drift still to come,
 extrapolated, must be under 1% too, a node's drift being measured against VDD. An unsettled hold is
-doubled, at most four times, and a state still unsettled fails with its figures.
-tests/test_settle_holds.py settles every state of the six cells at tt, ss and ff.
+doubled, at most four times, and a state still unsettled fails with its figures. A drift that does not
+slow down has no extrapolated figure: the hold's record says "not slowing" and the hold is doubled. In
+run 279fc6f every state settled in its first 320 us hold at tt and ss, and at ff 35 of 132 needed one or
+two doublings (15 at 640 us, 20 at 1280 us). tests/test_settle_holds.py reads and prints these holds
+from the results of ``make run``.
 
 3. The bank ``.op``
 -------------------
@@ -86,7 +92,10 @@ Flip-flops get CLK to Q and Q_N (rising_edge), latches the enable to Q and D to 
 (combinational). Each grid is the shipped table's, with the midpoint of the first load interval added
 (three points for the Q_N fall tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, data/cells/grids.toml).
 The arc deck (arc.sp) starts from the side state's ``.op``, drives the related pin with a ramp whose
-20-80% time is the index value, and runs one transient a load. Delay is measured 50% to 50% and
+20-80% time is the index value, and runs one transient a load. The window after the ramp starts at
+1 ns plus 10 ns a pF of the largest load. When an output has not reached within 2% of its rail at the
+end, the window is doubled and the deck run again, at most three times (at ss, rising outputs at 0.3 pF
+need about 12.3 ns a pF: 53 of 255 arc decks ran twice in run 279fc6f). Delay is measured 50% to 50% and
 transition 20% to 80%. ``reltol=1e-4 trtol=0.1 method=gear`` stays within 1% or 0.5 ps of a step four
 times finer at the table's extremes (tests/test_arc_step.py, where ``trtol=0.4`` misses).
 
@@ -103,8 +112,9 @@ constraints are not written (signoff/pending).
 and times, in OpenSTA (sta/timed_path.tcl), the path from clk through sg13g2_dfrbpq_1 CLK to Q and the
 open latch sg13g2_dlhq_1 D to Q to the port q_lat. The clock slew is 0.15 ns, q_lat carries 0.05 pF and
 the other outputs 0.02 pF, all off the tables' grids. ngspice runs the same netlist of the kit's
-subckts (path.sp). In run a6144ac the arrivals were 599.15 ps (OpenSTA) and 602.45 ps (ngspice), an
-error of -0.55% against a bound of 10%. tests/test_path.py holds the sum of the two table delays to
+subckts (path.sp). In run 279fc6f the arrivals were 599.15 ps (OpenSTA) and 602.45 ps (ngspice) at tt,
+918.76 ps and 925.38 ps at ss, 395.40 ps and 398.74 ps at ff: errors of -0.55%, -0.72% and -0.84%
+against a bound of 10%. tests/test_path.py holds the sum of the two table delays to
 OpenSTA's arrival within 0.5 ps.
 
 10. Mapping with Yosys

@@ -448,6 +448,9 @@ def _stdout_gone() -> None:
         pass
 
 
+CORNER_HELP = "a corner of the build, such as ss_1p08V_125C (default: every corner of the build)"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="inputleaksheet", description=__doc__)
     ap.add_argument("--build", type=Path, default=Path("build"), help="build folder (default: build)")
@@ -464,13 +467,13 @@ def main(argv=None) -> int:
 
     s = sub.add_parser("states", help="one row per input-and-stored state")
     s.add_argument("cell")
-    s.add_argument("--corner")
+    s.add_argument("--corner", help=CORNER_HELP)
     s.set_defaults(fn=cmd_states)
 
     s = sub.add_parser("lib", help="one Liberty file per cell and corner")
     s.add_argument("--kit", default="ihp-sg13g2")
     s.add_argument("--out", type=Path, help="Liberty folder (default: <build>/lib)")
-    s.add_argument("--corner")
+    s.add_argument("--corner", help=CORNER_HELP)
     s.set_defaults(fn=cmd_lib)
 
     s = sub.add_parser("merge", help="merge a corner's per-cell Liberty files (make lib)")
@@ -481,7 +484,7 @@ def main(argv=None) -> int:
     s = sub.add_parser("check", help="the project's own proofs; exit 1 on a miss")
     s.add_argument("--kit", default="ihp-sg13g2")
     s.add_argument("--lib", type=Path, help="Liberty folder (default: <build>/lib)")
-    s.add_argument("--corner")
+    s.add_argument("--corner", help=CORNER_HELP)
     s.add_argument("--only", help=f"comma-separated: {', '.join(checkmod.CHECKS)}")
     s.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers of the replay (default: cores)")
     s.set_defaults(fn=cmd_check)
@@ -489,12 +492,12 @@ def main(argv=None) -> int:
     s = sub.add_parser("pins", help="per input: I_tun, I_max, I_min with their states, C_tun, t_r, C, C + C_tun")
     s.add_argument("cell")
     s.add_argument("--kit", default="ihp-sg13g2")
-    s.add_argument("--corner")
+    s.add_argument("--corner", help=CORNER_HELP)
     s.set_defaults(fn=cmd_pins)
 
     s = sub.add_parser("arcs", help="each timing table: its side states, grid, worst unseen-point error")
     s.add_argument("cell")
-    s.add_argument("--corner")
+    s.add_argument("--corner", help=CORNER_HELP)
     s.set_defaults(fn=cmd_arcs)
 
     a = ap.parse_args(argv)

@@ -9,7 +9,8 @@ and transition tables. Every written figure comes from the project's own ngspice
 shipped Liberty supplies units, thresholds, grids and nominal conditions, and its tables are read for
 comparison only.
 
-These cells are built at tt_1p20V_25C (mos_tt, 1.20 V, 25 C):
+These cells are built at the three corners of the handoff, tt_1p20V_25C (mos_tt, 1.20 V, 25 C),
+ss_1p08V_125C (mos_ss, 1.08 V, 125 C) and ff_1p32V_m40C (mos_ff, 1.32 V, -40 C):
 
 | cell | function | states | inputs | timing tables (output edges) |
 |---|---|---|---|---|
@@ -48,7 +49,7 @@ You run the project from its root:
 
 | command | what it does |
 |---|---|
-| `make run` | characterises the six cells at tt, prints their states and pins, writes and merges Liberty, runs `check` |
+| `make run` | characterises the six cells at tt, ss and ff, prints their states and pins, writes and merges Liberty, runs `check` |
 | `make test` | `make run`, then pytest on every core, then `signoff run signoff/inputleaksheet.toml` |
 | `make report` | copies the build's check report into reports/ |
 | `make pending` | prints signoff/pending |
@@ -90,7 +91,11 @@ file. The corners are read from the file names in the kit's sg13g2_stdcell/lib:
 
 mos_sf and mos_fs have model sections but no Liberty. `sim` refuses them, and any other voltage or
 temperature, before it makes a folder or runs a deck, with a line that names the corners above.
-`make run` builds tt_1p20V_25C only, and ss and ff stand in signoff/pending.
+`make run` builds the corners of its CORNERS variable, `mos_tt:25 mos_ss:125 mos_ff:-40` by default
+(section and temperature, VDD the process's core voltage), into one build folder with one results
+folder a corner. `states`, `pins`, `arcs`, `lib` and `check` take `--corner NAME` (such as
+ss_1p08V_125C) and, without it, work on every corner of the build. A name the build does not hold is
+refused with one line that names the corners it holds.
 
 ### While a command runs
 
@@ -114,8 +119,8 @@ folder under build/runs, with the error in a file `failed`.
 | build/lib/inputleaksheet_CORNER.lib | the merged library of the corner |
 | build/reports/check_CORNER.md | the check report, with its plot and the timed path's netlist and OpenSTA report beside it |
 | build/cache, build/runs | raw files by deck key, and the folders of running or failed decks |
-| liberty/inputleaksheet_tt_1p20V_25C.lib | the committed sample library |
-| reports/check_tt_1p20V_25C.md | the committed check report |
+| liberty/inputleaksheet_CORNER.lib | the committed sample library of each corner |
+| reports/check_CORNER.md | the committed check report of each corner |
 
 ## How to read it
 
@@ -153,27 +158,39 @@ committed sample (22.7956 fF = 20 fF + 2.79559 fF).
 
 ### The check report
 
-`inputleaksheet check` writes build/reports/check_CORNER.md. Its first table has one row per check,
-with the bounds of spec/bounds.toml:
+`inputleaksheet check` writes build/reports/check_CORNER.md for each corner, and every check runs at
+every corner against that corner's shipped tables. Its first table has one row per check, with the
+bounds of spec/bounds.toml. The figures below are those of the `make run` whose reports and samples
+were committed in 279fc6f (run 279fc6f):
 
-| check | compares | bound | run a6144ac |
-|---|---|---|---|
-| op-vs-tran | each state's `.op` against its settled tail | 5% or 1 pA | 132 states pass |
-| pin-sum | each input current against the terminal currents on its net | 5% or 1 pA | 630 pin-states pass |
-| gate-model | the gate current at the zero-volt sources against PSP's | 5% or 1 pA | 5348 transistor-states pass |
-| replay | each written leakage figure against a replay of its `when` | 5% or 1 pA | 1026 figures pass |
-| kit-leakage | median error against the kit's leakage | 40% | 6.6% over 72 states |
-| kit-capacitance | median error of C against the kit's | 25% | 12.0% over 20 pins |
-| unseen-points | each table, interpolated as OpenSTA does, against ngspice at six points off its grid | 5% or 2 ps | worst 0.73 of the bound |
-| timed-path | OpenSTA's arrival at q_lat against ngspice | 10% | 599.15 ps against 602.45 ps, -0.55% |
+| check | compares | bound | tt | ss | ff |
+|---|---|---|---|---|---|
+| op-vs-tran | each state's `.op` against its settled tail | 5% or 1 pA | 132 states pass | 132 | 132 |
+| pin-sum | each input current against the terminal currents on its net | 5% or 1 pA | 630 pin-states pass | 630 | 630 |
+| gate-model | the gate current at the zero-volt sources against PSP's | 5% or 1 pA | 5348 transistor-states pass | 5348 | 5348 |
+| replay | each written leakage figure against a replay of its `when` | 5% or 1 pA | 1026 figures pass | 1026 | 1026 |
+| kit-leakage | median error against the corner's shipped leakage, 72 states | 40% | 6.6% | 1.2% | 3.9% |
+| kit-capacitance | median error of C against the typical tables, 20 pins | 25% | 12.0% | 18.7% | 12.1% |
+| unseen-points | each table, interpolated as OpenSTA does, against ngspice at six points off its grid | 5% or 2 ps | worst 0.73 of the bound | 0.72 | 0.73 |
+| timed-path | OpenSTA's arrival at q_lat against ngspice | 10% | 599 ps against 602 ps, -0.55% | 919 against 925 ps, -0.72% | 395 against 399 ps, -0.84% |
+
+The kit-capacitance gate reads the typical corner's tables at every corner, as the specification
+words it. At ss and ff the median against that corner's own tables is printed beside it (12.4% against
+slow_1p08V_125C, 12.3% against fast_1p32V_m40C in run 279fc6f) and decides nothing.
 
 A section per check follows. The kit-capacitance section lists each pin's post-ramp and full-swing
-charge and the median of the full swing against the kit (20.9% in run a6144ac). It also names the
-pins below the kit by both figures. In run a6144ac these are RESET_B of
-sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dllrq_1 (-26.1%, -26.8%, -25.4% and
--13.0%), and no definition is tuned for them. A check that cannot run fails with its own row while the
-others still run. A missing or garbled input (a record, a written Liberty file, the bounds file) stops
-the corner with one `| all | FAIL |` row.
+charge, the median of the full swing against the typical tables (20.9%, 18.1% and 15.3% at tt, ss and
+ff in run 279fc6f), and the pins below the typical tables by both figures. RESET_B of sg13g2_dfrbp_1,
+sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dllrq_1 is among them at every corner (-26.1%, -26.8%,
+-25.4% and -13.0% at tt), and no definition is tuned for it. A check that cannot run fails with its own
+row while the others still run. A missing or garbled input (a record, a written Liberty file, the
+bounds file) stops the corner with one `| all | FAIL |` row.
+
+tests/test_corners.py reads the written files of the three corners: at every grid point of every
+delay table ss > tt > ff, and every state's leakage at ss 125 C is above its tt figure (4.11 to 5.61
+times in run 279fc6f). tests/test_settle_holds.py prints the hold each of the 132 states needed at
+each corner, read from the results: at ff 97 states settled at 320 us, 15 at 640 us and 20 at
+1280 us, at tt and ss all at 320 us.
 
 ### Sign-off and the pending list
 
@@ -189,6 +206,7 @@ signoff's arcs item reads pin capacitance as the charge over the whole swing, se
 signoff/inputleaksheet.toml therefore declares capacitance as differing (`[models] differs`), signoff
 prints it as not compared, and the project's own checks and tests carry it.
 
-In the clean-clone CI run of commit d4afc3d (`.ci/run`, 6 min 36 s on 8 cores) signoff passed its
-rebuilt, reference, arcs (111 of 111), logic (9 of 9) and faults (6 of 6) items. Its liberty item was
-open on ss/present and ff/present, both pending, and its last line read `SIGNOFF OPEN`.
+In run 279fc6f signoff passed every item at the three corners: lock, rebuilt (3 samples), liberty
+(66 of 66), reference, logic (27 of 27), arcs (333 of 333) and faults (6 of 6), and its last line read
+`SIGNOFF PASS`. signoff/pending still holds the parts not built yet (the clear, preset and constraint
+arcs, the datasheet, the variation study and the next release), so nothing here is released.

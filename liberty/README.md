@@ -2,10 +2,18 @@
 
 These files are generated and committed as samples of what the project writes. Do not edit them.
 
-inputleaksheet_tt_1p20V_25C.lib holds the six cells at tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2,
-sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1), merged from the per-cell files
-that `make run` writes. The committed file was written by `make run` on commit a6144ac. To rebuild it:
+Each holds the six cells (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1,
+sg13g2_dlhq_1 and sg13g2_dllrq_1) at one corner, merged from the per-cell files that `make run` writes:
 
-    make run && cp build/lib/inputleaksheet_tt_1p20V_25C.lib liberty/
+| file | corner |
+|---|---|
+| inputleaksheet_tt_1p20V_25C.lib | mos_tt, 1.20 V, 25 C |
+| inputleaksheet_ss_1p08V_125C.lib | mos_ss, 1.08 V, 125 C |
+| inputleaksheet_ff_1p32V_m40C.lib | mos_ff, 1.32 V, -40 C |
 
-signoff's rebuilt item holds the committed file to the one the run builds (figures within 1%).
+The committed files were written by the `make run` of the three corners committed in 279fc6f. To rebuild
+them:
+
+    make run && cp build/lib/inputleaksheet_*.lib liberty/
+
+signoff's rebuilt item holds each committed file to the one the run builds (figures within 1%).
