@@ -116,9 +116,9 @@ the three corners whose samples and check reports were committed in 279fc6f.
      - The four-cell budget was twice the plan's: 40 core-minutes for tt alone.
      - medium
      - Pincap from the side state's ``.op``, banks of at most 16 states, replay from the cache of
-       ``sim``, and CPU printed per deck kind. Cold ``sim`` of six cells at tt on two cores: 425.9 s
-       CPU for 399 decks at commit 27f2333, and 402.8 s plus 339.9 s of arcs for 601 decks at
-       f580a27 (bound 600 s without arcs).
+       ``sim``, and CPU printed per deck kind. Cold ``sim`` of the six cells on two cores
+       (``taskset -c 0,1``, commit 84b425f): tt 440 s wall for 601 decks, ss 450 s for 654, ff 438 s
+       for 656.
      - test_second_sim.py::test_pincap_lead_from_the_op_does_not_move_c,
        ::test_pincap_window_settles_the_charge; test_cli.py::test_lib_then_check_passes_and_reports
        (no deck runs); test_run.py::test_cpu_tally_counts_the_process_cpu_of_fresh_runs,
@@ -184,9 +184,10 @@ the three corners whose samples and check reports were committed in 279fc6f.
      - CI cannot hold six cells at three corners: about 20 core-minutes of sim and 10 minutes of signoff
        a corner exceed the 60-minute bound.
      - medium
-     - Not built: ss and ff are not characterised. Their rule is six cells at tt, ss and ff within 60
-       minutes of CI, signoff included.
-     - pending row inputleaksheet:liberty:ss/present
+     - CI builds and checks the six cells at tt, ss and ff, signoff included. Repeated work is cut, never
+       a check or a corner: the settle holds are read from the results instead of settling again, and
+       pytest runs on every core.
+     - the clean-clone CI run of 84b425f: 10 min 24 s on 8 cores, ``SIGNOFF PASS`` (bound 60 min)
    * - C2
      - A bank ``.op`` can solve an instance to the wrong stored bit, and still report success (with
        ``.options noopiter``, sg13g2_dlhq_1 ``!D&!GATE&Q`` flips to Q=0 at 1.20 V).
