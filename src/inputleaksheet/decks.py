@@ -356,6 +356,75 @@ def pincap(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: s
     return deck, runs
 
 
+# ---------------------------------------------------------------- the switching cycle
+
+CYCLE_HOLD_S = 1e-6          # each steady region of the cycle deck, at first; sim.cycle doubles it while
+                             # a region's tunnelling current is off the bank .op's
+CYCLE_HOLD_DOUBLINGS = 4     # at most this many doublings of the steady regions
+CYCLE_REGIONS = ("OFF", "LH", "ON", "HL", "OFF")     # the paper's regions of a switching cycle
+
+
+def gate_transistors(sub: kitmod.Subckt, pin: str) -> list[kitmod.Device]:
+    """The transistors of the subckt whose gate is on the net of `pin`."""
+    return [d for d in sub.devices if d.nets[netlist.TERMINALS.index("g")].lower() == pin.lower()]
+
+
+def cycle(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str, state: cellsmod.State,
+          nodes: dict[str, float], slew: PinSlew, hold_s: float = CYCLE_HOLD_S) -> tuple[Deck, dict]:
+    """The rewritten copy of the cell from a side state's .op (`nodes`: its settle run's final voltages),
+    `pin` low, rising, high, falling and low again with the ramps of `slew` (the first slew of the
+    pin-capacitance deck, whose rising ramp is the t_r of C_tun), each steady region hold_s long. The
+    deck saves the pin's source current, its voltage and PSP's igs, igd and igb of every transistor whose
+    gate is on the pin (instance X1)."""
+    need = set(settle_nodes(cf, sub))
+    lacks = sorted(need - set(nodes))
+    if lacks:
+        raise ValueError(f"{cf.name} {state.when}: no settled voltage for {', '.join(lacks)}")
+    if state.vector[cf.inputs.index(pin)] != 0:
+        raise ValueError(f"{cf.name} {state.when}: {pin} is high; a cycle starts with its pin low")
+    if not hold_s > 0:
+        raise ValueError(f"cycle hold {hold_s!r} s is not above 0 s")
+    gates = gate_transistors(sub, pin)
+    if not gates:
+        raise ValueError(f"{cf.name}: no transistor has its gate on {pin}")
+    devices = corner.devices
+    lacking = sorted({d.model for d in gates} - set(devices))
+    if lacking:
+        raise kitmod.KitError(f"{cf.name}: {', '.join(lacking)} is not a PSP device of the model files of {corner.section}")
+
+    # the edges: OFF, LH, ON, HL, OFF
+    t_rise = hold_s
+    t_high = t_rise + slew.ramp_rise_s
+    t_fall = t_high + hold_s
+    t_low = t_fall + slew.ramp_fall_s
+    tstop = float(fmt(t_low + hold_s))
+    v0, v1 = fmt(0.0), fmt(corner.vdd)
+    sources = []
+    for p, b in zip(cf.inputs, state.vector):
+        src = (f"pwl(0 {v0} {fmt(t_rise)} {v0} {fmt(t_high)} {v1} {fmt(t_fall)} {v1} {fmt(t_low)} {v0})"
+               if p == pin else fmt(b * corner.vdd))
+        sources.append(f"{source_name(p)} {node(p)} 0 {src}")
+    sets = nodeset_lines({n: nodes[n] for n in settle_nodes(cf, sub)}, lambda n: n)
+    ops = {d.name: op_saves(1, d.name, devices[d.model].element) for d in gates}
+    sv = [f"i({source_name(pin)})", f"v({node(pin)})"] + [x for o in ops.values() for x in o.values()]
+    saves = "\n".join("save " + " ".join(sv[i:i + 8]) for i in range(0, len(sv), 8))
+    tmax = hold_s / 100
+    text = template("cycle.sp").format(
+        **{**_common(corner, cf), "netlist": netlist.probed_copy(sub)}, pin=pin, when=state.when,
+        hold_us=fmt(hold_s * 1e6), ramp_rise_ps=fmt(slew.ramp_rise_s * 1e12), ramp_fall_ps=fmt(slew.ramp_fall_s * 1e12),
+        ntrans=len(gates), tmax_ns=fmt(tmax * 1e9), sources="\n".join(sources), nodes=_ports(sub),
+        nodesets="\n".join(sets), saves=saves, tstep=fmt(1e-12), tstop=fmt(tstop), tmax=fmt(tmax))
+    label = f"{cf.name} pin {pin} side {state.hexcode} cycle" + ("" if hold_s == CYCLE_HOLD_S else
+                                                                 f" (hold {fmt(hold_s * 1e6)} us)")
+    needs = ["time", raw_name(sv[0]), raw_name(sv[1])] + [op_vector(x) for o in ops.values() for x in o.values()]
+    deck = Deck(text, label, needs, tstop=tstop, kind="cycle")
+    edges = [("OFF", 0.0, t_rise), ("LH", t_rise, t_high), ("ON", t_high, t_fall), ("HL", t_fall, t_low),
+             ("OFF", t_low, tstop)]
+    return deck, {"edges": edges, "tstop": tstop, "hold_s": hold_s, "in": raw_name(sv[0]), "v": raw_name(sv[1]),
+                  "ops": {name: {k: op_vector(v) for k, v in o.items()} for name, o in ops.items()},
+                  "types": {d.name: devices[d.model].card.type for d in gates}}
+
+
 # ---------------------------------------------------------------- timing arcs
 
 ARC_STEP = "reltol=1e-4 trtol=0.1 method=gear"   # the coarsest step control within 1% or 0.5 ps of a step

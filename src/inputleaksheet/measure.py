@@ -306,6 +306,46 @@ def pin_gate(pin: str, currents: list[tuple[str, float]], vdd: float, t_r: float
     return PinGate(pin, i_tun, hi[1], hi[0], lo[1], lo[0], ct, t_r, c, c + ct, len(rows))
 
 
+# ---------------------------------------------------------------- the switching cycle
+
+@dataclass(frozen=True)
+class Steady:
+    """One steady region of a switching cycle against the bank .op: the tunnelling current of the pin
+    (time-weighted mean over the region's last tenth) and the bank's gate current of the state."""
+    region: str             # OFF or ON
+    when: str               # the state the cell is in
+    t0: float
+    t1: float
+    tunnel_A: float
+    bank_A: float
+    share: float            # |tunnel - bank| over the two-part bound; above 1 is a miss
+
+    @property
+    def passed(self) -> bool:
+        return self.share <= 1.0
+
+
+def cycle_check(t, tunnel, regions: list[tuple[str, str, float, float]], bank: dict[str, float], rel: float,
+                abs_: float) -> list[Steady]:
+    """Each steady region (name, state's when, start, end) of a cycle: the tunnelling current's mean
+    over the region's last tenth against the bank .op's gate current of that state (`bank`: when -> A),
+    as a share of the bound max(rel * |bank|, abs)."""
+    if not regions:
+        raise MeasureError("a cycle with no steady region")
+    if not (rel > 0 and abs_ > 0):
+        raise MeasureError(f"the bound {rel!r}, {abs_!r} A is not above 0")
+    out = []
+    for name, when, t0, t1 in regions:
+        if when not in bank:
+            raise MeasureError(f"no bank .op current for state {when}")
+        b = _finite(bank[when], f"bank current of {when}")
+        m = time_mean(t, tunnel, t1 - (t1 - t0) / 10, t1)
+        if not math.isfinite(m):
+            raise MeasureError(f"the tunnelling current of region {name} is not finite")
+        out.append(Steady(name, when, t0, t1, m, b, abs(m - b) / max(rel * abs(b), abs_)))
+    return out
+
+
 # ---------------------------------------------------------------- power of a transistor
 
 TERMINALS = ("d", "g", "s", "b")

@@ -238,6 +238,64 @@ def arc_points(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, 
     return {"key": key, "when": state.when, "slew_s": slew_s, "loads_F": list(loads_F), "points": out}
 
 
+def cycle_states(cf: cellsmod.CellFunction, pin: str, side: cellsmod.State) -> tuple[cellsmod.State, cellsmod.State]:
+    """The states of a switching cycle of `pin` from a side state: OFF (the side state) and ON (the pin
+    high, the same stored bit: a side state's edges switch no output)."""
+    i = cf.inputs.index(pin)
+    hi = tuple(1 if k == i else b for k, b in enumerate(side.vector))
+    on = [s for s in cf.states() if s.vector == hi and s.stored == side.stored]
+    if len(on) != 1:
+        raise StateError(f"{cf.name} pin {pin} from {side.when}: {len(on)} states with the pin high and the same "
+                         f"stored bit")
+    return side, on[0]
+
+
+def cycle(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str,
+          state: cellsmod.State, settled: dict, slew: decks.PinSlew, bank: dict[str, float], rel: float,
+          abs_: float) -> dict:
+    """The switching cycle of `pin` from side state `state` (cycle.sp), its steady regions checked against
+    the bank .op's gate current of their states (`bank`: when -> A) within max(rel * |bank|, abs_). A
+    region whose tunnelling current is off doubles every steady region, at most
+    decks.CYCLE_HOLD_DOUBLINGS times; then the cycle fails with its figures.
+
+    The record holds the traces: time, the pin voltage, the current the pin's source delivers, the
+    tunnelling current (the sum over the transistors whose gate is on the pin of type * (igs + igd + igb))
+    and its igs, igd and igb parts, and the displacement current (the source's current less the
+    tunnelling current); and the steady regions with their figures."""
+    off, on = cycle_states(cf, pin, state)
+    hold = decks.CYCLE_HOLD_S
+    for doubling in range(decks.CYCLE_HOLD_DOUBLINGS + 1):
+        if doubling:
+            runner.plan(1)             # one more deck than planned: the progress total says so
+        deck, info = decks.cycle(corner, cf, sub, pin, state, settled["nodes_V"], slew, hold)
+        key = runner.key(deck)
+        [plot] = runner.run(deck)
+        t = plot["time"]
+        parts = {v: sum(info["types"][n] * plot[o[v]] for n, o in info["ops"].items()) for v in decks.PSP_GATE_OPS}
+        tunnel = parts["igs"] + parts["igd"] + parts["igb"]
+        (_, _, t1), _, (_, t2, t3), _, (_, t4, t5) = info["edges"]
+        regions = [("OFF", off.when, 0.0, t1), ("ON", on.when, t2, t3), ("OFF", off.when, t4, t5)]
+        steady = measure.cycle_check(t, tunnel, regions, bank, rel, abs_)
+        if all(x.passed for x in steady):
+            break
+        hold *= 2
+    else:
+        raise StateError(f"{cf.name} pin {pin} cycle from {state.when}: the tunnelling current is off the bank "
+                         f".op after {decks.CYCLE_HOLD_DOUBLINGS} doublings of its {decks.CYCLE_HOLD_S * 1e6:g} us "
+                         f"regions: " + "; ".join(f"{x.region} ({x.when}) {x.tunnel_A * 1e12:.4g} pA against "
+                                                  f"{x.bank_A * 1e12:.4g} pA" for x in steady if not x.passed)
+                         + f" (bound {rel * 100:g}% or {abs_ * 1e12:g} pA; deck {key[:12]})")
+    i_pin = -plot[info["in"]]
+    return {"pin": pin, "key": key, "hold_s": hold, "doublings": doubling, "t_r_s": slew.ramp_rise_s,
+            "edges": [{"region": n, "t0_s": a, "t1_s": b_} for n, a, b_ in info["edges"]],
+            "steady": [{"region": x.region, "when": x.when, "t0_s": x.t0, "t1_s": x.t1, "tunnel_A": x.tunnel_A,
+                        "bank_A": x.bank_A, "share": x.share} for x in steady],
+            "transistors": sorted(info["ops"]),
+            "time_s": t.tolist(), "v_pin_V": plot[info["v"]].tolist(), "i_pin_A": i_pin.tolist(),
+            "tunnel_A": tunnel.tolist(), **{f"{v}_A": parts[v].tolist() for v in decks.PSP_GATE_OPS},
+            "displacement_A": (i_pin - tunnel).tolist()}
+
+
 def replay(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
            state: cellsmod.State, b: Bounds) -> dict:
     """A settled replay of a state on the kit's subckt as shipped: the settle deck of the state (so a
@@ -265,6 +323,9 @@ PROCEDURES = {
                       bank),
     "arc": Procedure("a cell, its subckt, an arc, an output edge, a side state, its settle result, an input "
                      "slew, loads and the thresholds", "delay and transition at each load (arc.sp)", arc_points),
+    "cycle": Procedure("a cell, its subckt, an input pin, a side state, its settle result, the first slew, the "
+                       "bank .op's pin currents by state and the bound", "the pin's source current, tunnelling "
+                       "current and its parts over a switching cycle, steady regions checked (cycle.sp)", cycle),
     "replay": Procedure("a cell, its subckt and a state (from a written `when`)", "the settled tail of "
                         "settle.sp on the kit's subckt: power, I(VDD), I(VSS), input currents", replay),
 }
@@ -553,4 +614,25 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                         "process": corner.process, "vdd_V": corner.vdd, "temp_C": corner.temp,
                         "area_um2": macro.area, "inputs": cf.inputs, "outputs": cf.outputs,
                         "devices": devs, "states": states, "pins": pins, "tables": tables[cf.name]}
+    return out
+
+
+def cycles(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFunction], records: dict[str, dict],
+           b: Bounds, rel: float, abs_: float) -> dict[str, dict[str, dict]]:
+    """The switching cycle of every input of the cells (`records`: their results-store records at the
+    corner), each from the pin's first side state, with the first slew of the pin-capacitance deck: cell ->
+    pin -> sim.cycle's record. The side states' settle runs come from the cache of `sim`."""
+    subs = {cf.name: kitmod.read_subckt(corner.kit.stdcell_spice, cf.name) for cf in funcs}
+    slew = pincap_slews(table_plans(corner, funcs), corner.thresholds)[0]
+    sides = [(cf, p, cf.side_states(p)[0]) for cf in funcs for p in cf.inputs]
+    settle_jobs = {(cf.name, s.when): Job("settle", (cf, subs[cf.name], s, b)) for cf, _, s in sides}
+    runner.plan(len(settle_jobs) + len(sides))
+    settled = dict(zip(settle_jobs, run_jobs(runner, corner, list(settle_jobs.values()))))
+    jobs = []
+    for cf, p, s in sides:
+        bank = {st["when"]: st["pins_A"][p] for st in records[cf.name]["states"]}
+        jobs.append(Job("cycle", (cf, subs[cf.name], p, s, settled[(cf.name, s.when)], slew, bank, rel, abs_)))
+    out: dict[str, dict[str, dict]] = {cf.name: {} for cf in funcs}
+    for (cf, p, _), r in zip(sides, run_jobs(runner, corner, jobs)):
+        out[cf.name][p] = r
     return out
