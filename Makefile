@@ -2,8 +2,8 @@
 #   make run      create .venv and install the project when it is missing, then characterise the six
 #                 cells at each corner of CORNERS (tt, ss, ff), print their states and pins, write and
 #                 merge Liberty, check
-#   make test     make run, then pytest on every core (TEST_WORKERS=auto), then signoff (the README's
-#                 test command)
+#   make test     make run, the variation study's fixed draw, pytest on every core (TEST_WORKERS=auto),
+#                 then signoff (the README's test command)
 #   make report   copy the check report of each corner of the build into reports/ (the committed short
 #                 reports)
 PY ?= python3
@@ -20,7 +20,7 @@ ILS = $(PYTHON) -m inputleaksheet --build $(BUILD)
 # every ngspice process needs the kit named; the runner sets it too
 export PDK = ihp-sg13g2
 
-.PHONY: venv run sim states pins lib check pytest signoff test report pending clean
+.PHONY: venv run sim states pins lib check vary pytest signoff test report pending clean
 
 run: sim states pins lib check
 
@@ -55,6 +55,12 @@ lib: venv
 check: venv
 	$(ILS) check --lib $(BUILD)/lib
 
+# the variation study: CI runs a fixed draw on two cells, and the full study is run with
+# make vary VARY_ARGS="--samples 100 --seed 7"
+VARY_ARGS ?= --samples 10 --seed 7 --cells sg13g2_dlhq_1,sg13g2_dfrbp_1
+vary: venv
+	$(ILS) vary $(VARY_ARGS) $(if $(JOBS),-j $(JOBS))
+
 # pytest-xdist workers, each with its own build folder and its share of the cores for ngspice.
 # loadgroup hands out one test at a time, so the long tests do not queue on one worker, and keeps
 # the tests of a costly fixture together. A venv made before pytest-xdist joined the test extra
@@ -68,7 +74,7 @@ pytest: venv
 signoff:
 	PATH="$(abspath $(dir $(PYTHON))):$$PATH" signoff run signoff/inputleaksheet.toml
 
-test: run pytest signoff
+test: run vary pytest signoff
 
 report:
 	@for f in $(BUILD)/reports/check_*.md; do echo "cp $$f reports/"; cp $$f reports/ || exit 1; done

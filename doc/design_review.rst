@@ -192,10 +192,12 @@ the three corners whose samples and check reports were committed in 279fc6f.
      - A bank ``.op`` can solve an instance to the wrong stored bit, and still report success (with
        ``.options noopiter``, sg13g2_dlhq_1 ``!D&!GATE&Q`` flips to Q=0 at 1.20 V).
      - high
-     - ``sim.bank`` fails the cell when an instance's outputs, or a node that sat within 10% of a rail
-       after its settle run, sit further than 10% of VDD from that rail. Nodesets scale with VDD. The
-       check for variation samples is not built.
-     - test_second_sim.py::test_bank_that_leaves_its_rails_fails; pending row project:vary:monte-carlo
+     - ``sim.bank_rows`` fails the cell when an instance's outputs, or a node that sat within 10% of a
+       rail after its settle run, sit further than 10% of VDD from that rail. Nodesets scale with VDD. A
+       variation sample keeps the same check at its own VDD and fails the study, named with its draw and
+       state (``vary.run_sample``); no sample is dropped.
+     - test_second_sim.py::test_bank_that_leaves_its_rails_fails;
+       test_vary.py::test_a_sample_with_an_instance_off_its_rails_fails_naming_sample_and_state
    * - C3
      - The two-tenths rule can pass a drifting tail: sg13g2_dlhq_1 ``D&GATE&Q`` at ff -40 C, 1.32 V,
        5 us tail 1.73% above its ``.op`` with the tenths within 0.24%.

@@ -1,7 +1,7 @@
 Method
 ======
 
-Every figure in a written Liberty file is measured by ngspice on the kit's own netlists, in the ten
+Every figure in a written Liberty file is measured by ngspice on the kit's own netlists, in the
 steps below, at each corner of the handoff (tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C). A corner is
 read once into one record (``decks.Corner``): its .LIB section, VDD and temperature, the shipped Liberty
 it maps to with that file's units, thresholds and table grids, and its model cards and PSP statement.
@@ -125,3 +125,41 @@ an asynchronous active-low reset become sg13g2_dfrbpq_1, the latch open on high 
 latch open on low with a reset sg13g2_dllrq_1 (tests/test_dfflibmap.py). dfflibmap uses no cell for a
 flip-flop with asynchronous set and reset, because it cannot infer sg13g2_sdfbbp_1, whose next_state
 is the scan mux.
+
+11. The switching cycle
+-----------------------
+
+``sim.cycle`` runs cycle.sp on the rewritten copy for each input from its first side state's ``.op``: the
+pin stays low 1 us (OFF), rises in the first slew's ramp (LH, 31 ps), stays high 1 us (ON), falls (HL)
+and stays low 1 us (OFF). The deck saves the pin's source current and PSP's igs, igd and igb of every
+transistor whose gate is on the pin. The tunnelling current is the sum over those transistors of type x
+(igs + igd + igb). The source's current less the tunnelling current is the displacement current of the
+ramps, some hundred microamperes, and is kept apart. In each steady region the tunnelling current (mean
+over the region's last tenth) must meet the bank ``.op``'s gate current of the state the cell is in,
+within the bound of spec/bounds.toml [gate_model] (5% or 1 pA). A region that misses doubles every steady
+region, at most four times, and a cycle still off fails. tests/test_cycle.py holds the check at both
+parts of its bound and runs sg13g2_dlhq_1 D at tt, where the tunnelling current meets the bank within
+2.5e-05 of the bound and the displacement current peaks at 108 uA.
+
+12. The variation study
+-----------------------
+
+``inputleaksheet vary`` draws, with numpy's ``default_rng(seed)``, VDD ~ N(nominal, 10%) and then the
+oxide multiplier ~ N(1, 10%) for each sample (the sigmas of spec/bounds.toml [vary]). The multiplier
+scales the kit's four oxide parameters (``sg13g2_lv_nmos_toxo``, ``sg13g2_lv_nmos_toxovo`` and the PMOS
+pair, set by ``.param`` after the ``.lib`` line) of both cards together. One deck holds a sample: every
+state of every cell, as banks of at most 16 instances of the kit's subckt, each bank a circuit of its own
+in the same ngspice run (``source`` of part files), nodesets scaled with the sample's VDD. Banks are kept
+apart because ngspice loads each nodeset by scanning every node of the circuit at every iteration, so one
+circuit's ``.op`` costs about the square of its instance count: sg13g2_sdfbbp_1's 80 states in one circuit
+took 56.5 s CPU against 2.54 s for 16 (the rewritten copy), 13.4 s against 1.80 s (the kit's subckt), and
+ngspice's ``rusage`` put 22.7 s of the 80-state run in matrix loading for 6 iterations. Every instance
+must keep its rails at the sample's VDD, or the study fails with the sample's draw and the state.
+
+Each sample gives every state's leakage and pin currents, and per pin I_tun, I_max, I_min and
+C_tun = \|I_max - I_min\| / VDD x t_r at the sample's VDD. The sweeps (oxide multiplier 0.7 to 1.3 at
+nominal VDD, VDD 0.8 to 1.5 V at the nominal oxide) are fitted with lmfit on relative residuals to the
+paper's forms alpha / T^2 exp(-beta T), T the NMOS card's toxo (2.2404 nm) times the multiplier, and
+alpha V exp(-beta / V). A form misses where its worst residual exceeds 5% of the value. Over the samples,
+Shapiro-Wilk on the logs, the skewness and sigma / mean tell how far each figure is lognormal. The paper's
+constants are printed beside ours and decide nothing.

@@ -411,6 +411,97 @@ def cmd_check(a) -> int:
     return 0
 
 
+def cmd_vary(a) -> int:
+    """The variation study of cells at a corner of the build (default: its typical corner, tt)."""
+    import subprocess
+    from . import run, sim
+    from . import vary as varymod
+    if a.jobs is not None and a.jobs < 1:
+        raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
+    bounds = checkmod.load_bounds(BOUNDS_FILE)
+    try:
+        vb = bounds["vary"]
+        n = a.samples if a.samples is not None else int(vb["samples"])
+        seed = a.seed if a.seed is not None else int(vb["seed"])
+        sigma_vdd, sigma_oxide = float(vb["sigma_rel_vdd"]), float(vb["sigma_rel_tox"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise checkmod.CheckError(f"{BOUNDS_FILE}: [vary] lacks or garbles {e}") from None
+    kit = kitmod.open_kit(a.kit)
+    have = store.corners(a.build)
+    typical = [c for c in have if c.startswith("tt_")]
+    corner_name = a.corner or (typical[0] if len(typical) == 1 else None)
+    if corner_name is None or corner_name not in have:
+        raise store.StoreError(f"give --corner a corner of the build ({', '.join(have) or 'none'}); "
+                               f"{len(typical)} typical corners held")
+    funcs = cellsmod.load_cells(None, kit)
+    names = _cell_names(a.cells) if a.cells else store.cells(a.build, corner_name)
+    error = _unknown_cells(names, list(funcs))
+    if error:
+        raise UsageError(f"--cells: {error}")
+    records = {c: store.load(a.build, corner_name, c, need=("gate",)) for c in names}
+    corner = decks.Corner.of_record(kit, records[names[0]])
+    t_r = {rec["pins"][p]["gate"]["t_r_s"] for rec in records.values() for p in rec["inputs"]}
+    if len(t_r) != 1:
+        raise store.StoreError(f"the records of {corner_name} hold {len(t_r)} ramp times t_r; one study takes one")
+    t_r = t_r.pop()
+    sb = checkmod.settle_bounds(bounds)
+
+    # the settle runs of `sim` from the cache, then the samples and the sweeps, each on its own count
+    settle = run.Runner(kit, a.build, corner.section, jobs=a.jobs, quiet=True)
+    cells = varymod.study_cells(settle, corner, [funcs[c] for c in names], records, sb)
+    samples, mc = [], None
+    if not a.sweep:
+        points = varymod.draws(n, seed, corner.vdd, sigma_vdd, sigma_oxide)
+        mc = run.Runner(kit, a.build, corner.section, jobs=a.jobs)
+        _progress["runner"] = mc
+        samples = varymod.run_draws(mc, corner, cells, points, t_r)
+    sw = run.Runner(kit, a.build, corner.section, jobs=a.jobs)
+    _progress["runner"] = sw
+    sweep = varymod.run_draws(sw, corner, cells, varymod.sweeps(corner.vdd), t_r)
+    fits = varymod.fit_sweeps(sweep, cells, corner)
+    values = varymod.figures_of(samples, cells) if samples else {}
+    spreads = [varymod.spread(v, k) for k, v in values.items()]
+
+    # the report and its plots
+    out = Path(a.build) / "reports"
+    out.mkdir(parents=True, exist_ok=True)
+    png = {"fits": out / f"vary_{corner_name}_fits.png", "spread": out / f"vary_{corner_name}_spread.png"}
+    t_ox = varymod.oxide_thickness(corner)
+    varymod.plot_fits(png["fits"], fits, {"oxide": [t_ox * m * 1e9 for m in varymod.OXIDE_SWEEP],
+                                          "vdd": list(varymod.VDD_SWEEP_V)})
+    if spreads:
+        varymod.plot_spreads(png["spread"], values, spreads)
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                                timeout=30).stdout.strip() or "none (not a git checkout)"
+    except OSError:
+        commit = "none (git is not on PATH)"
+    runners = ([mc] if samples else []) + [sw]
+    cpu = {}
+    for r in runners:
+        for kind, (k, sec) in r.cpu.items():
+            cpu[kind] = (cpu.get(kind, (0, 0.0))[0] + k, cpu.get(kind, (0, 0.0))[1] + sec)
+    cpu_text = ", ".join(f"{k} {kind} decks {sec:.1f} s" for kind, (k, sec) in cpu.items()) or "every deck from the cache"
+    command = (f"inputleaksheet vary --samples {n} --seed {seed}" + (f" --cells {a.cells}" if a.cells else "")
+               + (" --sweep" if a.sweep else ""))
+    meta = {"command": command, "commit": commit, "samples": len(samples), "seed": seed,
+            "sigma_vdd": sigma_vdd, "sigma_oxide": sigma_oxide, "cpu": cpu_text, "t_r_s": t_r}
+    text = varymod.report(corner, cells, samples, fits, spreads, meta,
+                          {k: v.name for k, v in png.items()})
+    path = out / f"vary_{corner_name}.md"
+    path.write_text(text)
+    _progress.setdefault("wrote", []).append(path)
+    print(f"wrote {path}")
+    for f in fits:
+        print(f"fit {f.what} over {f.form}: alpha {f.alpha:.4g}, beta {f.beta:.4g}, R^2 {f.r2:.5f}, worst residual "
+              f"{f.worst * 100:.3g}%" + (" (misses)" if f.misses else ""))
+    for sp in spreads:
+        print(f"spread {sp.what}: sigma/mean {sp.sigma_over_mean:.3g}, Shapiro-Wilk on logs W {sp.w:.4f} p {sp.p:.3g}")
+    for line in (l for r in runners for l in r.cpu_lines()):
+        print(f"vary {line}")
+    return 0
+
+
 def _known(e: BaseException) -> bool:
     """An error of the project's own (a missing or garbled input, a failed run) or of the system."""
     return type(e).__module__.startswith("inputleaksheet.") or isinstance(e, OSError)
@@ -499,6 +590,16 @@ def main(argv=None) -> int:
     s.add_argument("cell")
     s.add_argument("--corner", help=CORNER_HELP)
     s.set_defaults(fn=cmd_arcs)
+
+    s = sub.add_parser("vary", help="the variation study: Monte Carlo of VDD and oxide, sweeps, fits, lognormality")
+    s.add_argument("--kit", default="ihp-sg13g2")
+    s.add_argument("--corner", help="a corner of the build (default: its typical corner)")
+    s.add_argument("--cells", help="comma-separated cell names (default: every cell of the corner's results)")
+    s.add_argument("--samples", type=int, help="samples (default: spec/bounds.toml [vary])")
+    s.add_argument("--seed", type=int, help="seed of numpy's default_rng (default: spec/bounds.toml [vary])")
+    s.add_argument("--sweep", action="store_true", help="the sweeps and fits alone")
+    s.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores)")
+    s.set_defaults(fn=cmd_vary)
 
     a = ap.parse_args(argv)
     _progress.clear()

@@ -276,6 +276,68 @@ def bank_op(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state
     return Deck(text, f"{cf.name} bank .op ({len(states)} states)", sorted(set(needs)), kind="bank")
 
 
+# ---------------------------------------------------------------- variation samples
+
+# the kit's oxide-thickness multipliers of the PSP cards, set by .param after the .lib line
+OXIDE_PARAMS = ("sg13g2_lv_nmos_toxo", "sg13g2_lv_nmos_toxovo", "sg13g2_lv_pmos_toxo", "sg13g2_lv_pmos_toxovo")
+
+
+def oxide_nominal(corner: Corner) -> dict[str, float]:
+    """The value each oxide multiplier takes in the corner's .LIB section, as its .param line sets it."""
+    import re
+    text = kitmod.section_text(corner.kit.corner_lib, corner.section)
+    out = {}
+    for name in OXIDE_PARAMS:
+        m = re.findall(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", text, flags=re.M | re.I)
+        if len(m) != 1:
+            raise kitmod.KitError(f"{corner.kit.corner_lib.name}: section {corner.section} sets {name} {len(m)} times")
+        out[name] = float(m[0])
+    return out
+
+
+@dataclass(frozen=True)
+class Chunk:
+    """A part of a sample deck: states of one cell, as instances of the kit's subckt, with their nodesets."""
+    cf: cellsmod.CellFunction
+    sub: kitmod.Subckt
+    states: list
+    nodesets: list
+
+
+def sample(corner: Corner, chunks: list[Chunk], vdd: float, oxide: float, label: str) -> Deck:
+    """One deck of a variation sample: every chunk a circuit of its own (a bank of at most BANK_STATES
+    instances of the kit's subckt, nodesets scaled with VDD), at supply `vdd` and with the four oxide
+    multipliers at `oxide` times their section's value, each solved by one .op, one plot a chunk.
+
+    The chunks are circuits of their own because ngspice's nodeset loading costs the number of nodesets
+    times the number of nodes at each iteration: an 80-state circuit took 56.5 s CPU against 2.54 s for
+    16 states.
+    """
+    if not chunks:
+        raise ValueError(f"{label}: a sample deck with no state")
+    if not (vdd > 0 and oxide > 0):
+        raise ValueError(f"{label}: VDD {vdd!r} V and oxide multiplier {oxide!r} must be above 0")
+    params = [f".param {n} = {fmt(v * oxide)}" for n, v in oxide_nominal(corner).items()]
+    parts, control = {}, []
+    for k, c in enumerate(chunks):
+        if len(c.states) > BANK_STATES:
+            raise ValueError(f"{label}: a chunk of {len(c.states)} states; at most {BANK_STATES}")
+        b = bank_op(corner, c.cf, c.sub, c.states, c.nodesets, vdd)
+        net = b.text[:b.text.index(".control")]
+        head = f".lib cornerMOSlv.lib {corner.section}\n"
+        if net.count(head) != 1:
+            raise ValueError(f"{label}: the bank deck has no single .lib line")
+        net = net.replace(head, head + "\n".join(params) + "\n", 1)
+        name = f"part{k}.cir"
+        parts[name] = net + ".end\n"
+        control += [f"source {name}", "op", "write out.raw"]
+    text = "\n".join([f"* inputleaksheet sample: {label}, at {corner.name} with VDD {fmt(vdd)} V and oxide x{fmt(oxide)}",
+                      f"* {len(chunks)} circuits, each a bank .op of one cell's states (part0.cir ...)",
+                      ".control", "pre_set strict_errorhandling", "set num_threads=1", "set filetype=binary",
+                      "set appendwrite", *control, ".endc", ".end", ""])
+    return Deck(text, label, ["i(vdd_0)", "i(vss_0)"], plots=len(chunks), kind="sample", parts=parts)
+
+
 def nodeset_lines(nodes: dict[str, float], name_of, scale: float = 1.0) -> list[str]:
     """`.nodeset` lines, six nodes a line; name_of maps a settle-run node name ('q', 'x1.qint') to the
     deck's node name."""

@@ -113,6 +113,7 @@ class Deck:
     tstop: float | list[float] | None = None   # a transient's stop time (s) as the deck prints it, or one a
                                                # plot; None for .op
     kind: str = ""                     # the template: settle, bank, pincap, arc, path (the CPU tally's key)
+    parts: dict[str, str] = field(default_factory=dict)   # further netlists the deck sources, by file name
 
 
 def cores() -> int:
@@ -241,6 +242,8 @@ class Runner:
     def key(self, deck: Deck) -> str:
         h = hashlib.sha256()
         h.update(deck.text.encode())
+        for name, text in sorted(deck.parts.items()):
+            h.update(b"\0" + name.encode() + b"\0" + text.encode())
         for p in self._base_files + list(deck.files):
             h.update(b"\0" + Path(p).name.encode() + b"\0" + self._file_digest(p).encode())
         h.update(self._version.encode())
@@ -335,6 +338,10 @@ class Runner:
 
     def _attempt(self, deck: Deck, folder: Path) -> list[rawmod.Plot]:
         (folder / "deck.sp").write_text(deck.text)
+        for name, text in deck.parts.items():
+            if Path(name).name != name or name in ("deck.sp", RAW_NAME, ".spiceinit"):
+                raise RunError(f"{deck.label}: part {name!r} is not a plain file name of its own")
+            (folder / name).write_text(text)
         shutil.copy(self.kit.spiceinit, folder / ".spiceinit")
         log = folder / "run.log"
         with open(log, "w") as lf:

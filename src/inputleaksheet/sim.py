@@ -130,6 +130,16 @@ def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: k
     deck = decks.bank_op(corner, cf, sub, states, nodesets, vdd, devices)
     key = runner.key(deck)
     plot = runner.run(deck)[0]
+    return {"key": key, "vdd": vdd, "rows": bank_rows(plot, corner, cf, sub, states, settles, vdd, key, devices)}
+
+
+def bank_rows(plot, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
+              states: list[cellsmod.State], settles: list[dict], vdd: float, key: str,
+              devices: dict[str, kitmod.DeviceModel] | None = None) -> list[dict]:
+    """Each state's row of a bank .op plot (instance X<k> for state k) at supply `vdd`: I(VDD), I(VSS),
+    each input's current, P(s), the outputs; with `devices`, the transistors. An instance whose outputs,
+    or a node that sat within 10% of a rail at the end of its settle run, are not within 10% of that rail
+    (scaled to `vdd`) fails the cell."""
     rows = []
     for k, s in enumerate(states):
         i_vdd = -float(plot[f"i(vdd_{k})"][0])
@@ -162,7 +172,7 @@ def bank(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: k
             name, share = measure.dominant({n: f["p_W"] for n, f in row["transistors"].items()}, power)
             row["dominant"] = {"transistor": name, "share": share}
         rows.append(row)
-    return {"key": key, "vdd": vdd, "rows": rows}
+    return rows
 
 
 def pin_capacitance(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
