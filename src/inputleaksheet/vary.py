@@ -337,7 +337,7 @@ def report(corner: decks.Corner, cells: list[Cell], samples: list[dict], fits: l
         lines += ["", "The paper's Table I (45 nm, its own units), for comparison only:", "",
                   "| the paper's figure | alpha | beta |", "|---|---|---|"]
         lines += [f"| {k} | {a:.3g} | {b:.3g} |" for k, (a, b) in PAPER_FITS.items()]
-        lines += ["", f"Plot: {png['fits']}"]
+        lines += ["", f"Plot of the residuals, written beside this report in the build's reports folder: {png['fits']}"]
     if spreads:
         lines += ["", "## Lognormality over the samples", "",
                   "Shapiro-Wilk on the logs; lognormal kept at the 5% level.", "",
@@ -348,7 +348,9 @@ def report(corner: decks.Corner, cells: list[Cell], samples: list[dict], fits: l
             lines.append(f"| {sp.what} | {sp.mean / scale:.3g} {unit} | {sp.sigma_over_mean:.3g} | {sp.skew:.3g} | "
                          f"{sp.skew_log:.3g} | {sp.w:.4f} | {sp.p:.3g} | {'yes' if sp.lognormal else 'no'} |")
         lines += ["", f"The paper found C_eff^t lognormal with sigma about {PAPER_SIGMA_OVER_MEAN:g} times the mean "
-                  "(its Monte Carlo), for comparison only.", "", f"Plot: {png['spread']}"]
+                  "(its Monte Carlo), for comparison only.", "",
+                  f"Histograms with the fitted lognormal, written beside this report in the build's reports folder: "
+                  f"{png['spread']}"]
         lo = min(samples, key=lambda r: r["vdd_V"])
         hi = max(samples, key=lambda r: r["vdd_V"])
         lines += ["", f"Draws: VDD {lo['vdd_V']:.4f} V (sample {lo['sample']}) to {hi['vdd_V']:.4f} V (sample "
