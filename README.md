@@ -71,6 +71,7 @@ the three corners, signoff included) 1132 tests passed in 49 s.
 | `inputleaksheet arcs CELL` | prints each timing table with its side states and worst unseen-point error |
 | `make lib` | runs `inputleaksheet lib --out build/lib`, then merges one library per corner |
 | `inputleaksheet check [--only timed-path]` | runs the project's checks, or one of them, and exits 1 on a miss |
+| `inputleaksheet vary [--samples 100 --seed 7] [--cells CELL,...] [--sweep]` | the variation study at the typical corner: build/reports/vary_CORNER.md |
 | `yosys -s synth/map_regs.ys` | maps tests/cases/regs.v onto the merged library |
 
 `--build DIR`, before the command, names the build folder (default build). `-j N` sets the number of
@@ -191,6 +192,25 @@ delay table ss > tt > ff, and every state's leakage at ss 125 C is above its tt 
 times in run 279fc6f). tests/test_settle_holds.py prints the hold each of the 132 states needed at
 each corner, read from the results: at ff 97 states settled at 320 us, 15 at 640 us and 20 at
 1280 us, at tt and ss all at 320 us.
+
+### The variation study
+
+`inputleaksheet vary` repeats the paper's section IV on the cells of the build's typical corner. Each of
+its samples draws VDD and then an oxide multiplier, both normal with a sigma of 10% (spec/bounds.toml
+[vary], seed 7 and 100 samples by default), and scales the kit's four oxide parameters of both cards
+together. One deck holds a sample: every state of every cell, each bank of 16 states a circuit of its
+own, every instance held to its rails. Two sweeps (the oxide multiplier from 0.7 to 1.3 at nominal VDD,
+VDD from 0.8 to 1.5 V at the nominal oxide) are fitted to the paper's forms. The report gives each fit's
+alpha, beta, R^2 and worst residual (a form misses past 5%), and for C_tun, I_tun and the mean leakage
+over the samples Shapiro-Wilk on the logs, the skewness and sigma / mean, with the paper's figures
+beside them for comparison only. `make test` runs a fixed draw of 10 samples on sg13g2_dlhq_1 and
+sg13g2_dfrbp_1 with the sweeps; `make vary VARY_ARGS="--samples 100 --seed 7"` runs the full study.
+
+In the full study committed as reports/vary_tt_1p20V_25C.md (six cells at tt, 100 samples, seed 7,
+commit named in it), the oxide form fits every pin's C_tun and I_tun within 4.07% and the VDD form misses
+them by 17.3% to 22.5%. Neither form fits the mean leakage, which tunnelling dominates at thin oxide and
+subthreshold conduction at thick oxide. C_tun and I_tun are lognormal (Shapiro-Wilk on the logs, W 0.993,
+p 0.89) with sigma about 3.9 times the mean; the mean leakage is not (W 0.884 to 0.890).
 
 ### Sign-off and the pending list
 
