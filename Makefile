@@ -1,7 +1,7 @@
 # inputleaksheet: the main job and the tests.
 #   make run      create .venv and install the project when it is missing, then characterise the six
 #                 cells at each corner of CORNERS (tt, ss, ff), print their states and pins, write and
-#                 merge Liberty, check
+#                 merge Liberty, check, and draw the datasheets (build/sheets)
 #   make test     make run, then pytest on every core (TEST_WORKERS=auto), then signoff (the README's
 #                 test command)
 #   make report   copy the check report of each corner of the build into reports/ (the committed short
@@ -20,9 +20,9 @@ ILS = $(PYTHON) -m inputleaksheet --build $(BUILD)
 # every ngspice process needs the kit named; the runner sets it too
 export PDK = ihp-sg13g2
 
-.PHONY: venv run sim states pins lib check pytest signoff test report pending clean
+.PHONY: venv run sim states pins lib check sheet pytest signoff test report pending clean
 
-run: sim states pins lib check
+run: sim states pins lib check sheet
 
 # the venv: made once, from pyproject.toml, when PYTHON is the venv's and it is missing;
 # `make run` and `make test` need nothing typed first
@@ -54,6 +54,10 @@ lib: venv
 
 check: venv
 	$(ILS) check --lib $(BUILD)/lib
+
+# a datasheet of each cell, every corner side by side, and index.pdf; runs the cycle decks it needs
+sheet: venv
+	$(ILS) sheet --all $(if $(JOBS),-j $(JOBS))
 
 # pytest-xdist workers, each with its own build folder and its share of the cores for ngspice.
 # loadgroup hands out one test at a time, so the long tests do not queue on one worker, and keeps

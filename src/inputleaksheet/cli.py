@@ -251,6 +251,74 @@ def _arcs_at(build: Path, corner: str, cell: str) -> None:
                                      f"not run (`inputleaksheet check` writes {unseen})"))
 
 
+def cmd_sheet(a) -> int:
+    """The datasheet of a cell, or of every cell of the build, as PDF and PNG; every corner of the build
+    side by side."""
+    if (a.cell is None) == (not a.all):
+        raise UsageError("name one cell or give --all")
+    if a.jobs is not None and a.jobs < 1:
+        raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
+    cell = _cell(a.cell) if a.cell is not None else None
+    from . import sheet as sheetmod
+    out = a.out if a.out is not None else Path(a.build) / "sheets"
+    command = ["inputleaksheet", "--build", str(a.build), "sheet", cell or "--all"]
+    command += (["--kit", a.kit] if a.kit != "ihp-sg13g2" else []) + (["--out", str(a.out)] if a.out else [])
+    command += ["-j", str(a.jobs)] if a.jobs is not None else []
+    kit = kitmod.open_kit(a.kit)
+    funcs = cellsmod.load_cells(None, kit)
+    corners = sheetmod.build_corners(a.build)
+    if not corners:
+        raise store.StoreError(f"no results in {Path(a.build) / 'results'} (run `inputleaksheet sim`)")
+    names = [cell] if cell else sheetmod.build_cells(a.build, corners)
+    error = _unknown_cells(names, list(funcs))
+    if error:
+        raise error
+    pending = sheetmod.read_pending(sheetmod.PENDING_FILE)
+    bounds = checkmod.load_bounds(BOUNDS_FILE)
+    commit = sheetmod.commit_of(Path.cwd())
+    sheets = [sheetmod.read_sheet(kit, a.build, funcs[n], corners, pending, list(funcs), " ".join(command), commit,
+                                  bounds) for n in names]
+    print(f"sheet: {len(sheets)} cells at {', '.join(corners)}; the cycle decks of their inputs")
+    sheetmod.run_cycles(kit, a.build, sheets, funcs, bounds, a.jobs, print,
+                        on_runner=lambda r: _progress.__setitem__("runner", r))
+
+    # the pages, and the cycle check's worst figure of each cell
+    import matplotlib.pyplot as plt
+    drawn = []
+    for sh in sheets:
+        figs = sheetmod.draw(sh)
+        pdf, png = out / f"{sh.cell}.pdf", out / f"{sh.cell}.png"
+        sheetmod.save(figs, pdf, png, title=f"{sh.cell} datasheet")
+        for p in (pdf, png):
+            _progress.setdefault("wrote", []).append(p)
+        print(f"wrote {pdf} ({len(figs)} page{'s' if len(figs) > 1 else ''}) and {png}")
+        worst = {col.corner: sheetmod.worst_steady(col.cycles) for col in sh.released}
+        top = max(worst, key=lambda c: worst[c][1]["share"])
+        pin, s = worst[top]
+        print(f"  cycle check worst {sheetmod.fig(s['share'])} of the bound at {top}, pin {pin} {s['region']} "
+              f"({s['when']}); " + ", ".join(f"{c} {sheetmod.fig(w[1]['share'])}" for c, w in worst.items()))
+        for col in sh.columns:
+            if not col.released:
+                print(f"  not released at {col.corner}: {col.pending}")
+        if a.all:
+            drawn.append((sh, figs))
+        else:
+            for f in figs:
+                plt.close(f)
+    if a.all:
+        firsts, n = [], 2
+        for sh, figs in drawn:
+            firsts.append(n)
+            n += len(figs)
+        index = out / "index.pdf"
+        sheetmod.save([sheetmod.index_figure(sheets, firsts)] + [f for _, figs in drawn for f in figs], index,
+                      title="inputleaksheet datasheets")
+        _progress.setdefault("wrote", []).append(index)
+        print(f"wrote {index} ({n - 1} pages: contents, then each cell)")
+        plt.close("all")
+    return 0
+
+
 def _print_table(rows: list[list[str]]) -> None:
     widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
     for r in rows:
@@ -499,6 +567,14 @@ def main(argv=None) -> int:
     s.add_argument("cell")
     s.add_argument("--corner", help=CORNER_HELP)
     s.set_defaults(fn=cmd_arcs)
+
+    s = sub.add_parser("sheet", help="the datasheet of a cell (PDF and PNG), every corner of the build side by side")
+    s.add_argument("cell", nargs="?", help="a cell of the cells file")
+    s.add_argument("--all", action="store_true", help="every cell of the build, and index.pdf")
+    s.add_argument("--kit", default="ihp-sg13g2")
+    s.add_argument("--out", type=Path, help="sheets folder (default: <build>/sheets)")
+    s.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers of the cycle decks (default: cores)")
+    s.set_defaults(fn=cmd_sheet)
 
     a = ap.parse_args(argv)
     _progress.clear()

@@ -1,0 +1,794 @@
+"""inputleaksheet sheet: the datasheet of a cell, read back.
+
+The page of sg13g2_dlhq_1 is drawn from a copy of the `make run` build (its cache hard-linked, so the
+cycle decks are read back, not run) and its PDF text is read with pypdf. Every line of the page's
+monospaced text is matched in full by a pattern of its own, and each figure in it is compared with the
+written Liberty, the results store, the kit or the cycle records (sim.cycles on the same build), to
+the last digit printed. A line no pattern matches fails when it holds a number. Text in the plain font
+(titles, axis labels, tick labels, legends) must hold no figure with a unit. Tick labels are scale
+marks and are not compared with anything.
+"""
+from __future__ import annotations
+
+import hashlib
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+from pypdf import PdfReader
+
+from inputleaksheet import cells as cellsmod
+from inputleaksheet import check as checkmod
+from inputleaksheet import decks
+from inputleaksheet import kit as kitmod
+from inputleaksheet import liberty as libmod
+from inputleaksheet import run as runmod
+from inputleaksheet import sheet as sheetmod
+from inputleaksheet import sim, store
+
+from conftest import worker_jobs
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CELL = "sg13g2_dlhq_1"
+CORNERS = ("tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C")
+LEFT_OUT = "ss_1p08V_125C"
+ROW_LEFT_OUT = (f"inputleaksheet:liberty:{CELL}/ss/present   gate-model missed at ss on XP7 of {CELL} "
+                f"(a case of the sheet's tests)")
+UNITS = r"(pW|nW|pA|nA|uA|fF|zF|aF|pF|ps|ns|us|V|C|um2|um|%)"
+NUMBER = re.compile(r"(?<![\w.])[-+]?\.?\d")
+
+
+# ---------------------------------------------------------------- running the command
+
+def ils(build: Path, *args: str, cwd: Path = ROOT) -> subprocess.CompletedProcess:
+    """`python -m inputleaksheet --build BUILD ...` with this checkout's package first on the path."""
+    env = {**os.environ, "PDK": "ihp-sg13g2", "PYTHONPATH": str(ROOT / "src"),
+           "MPLCONFIGDIR": str(build.parent / "mpl")}
+    return subprocess.run([sys.executable, "-m", "inputleaksheet", "--build", str(build), *args], cwd=cwd,
+                          capture_output=True, text=True, timeout=900, env=env)
+
+
+def copy_build(dest: Path) -> Path:
+    """The results and Liberty of `make run`'s build copied, its cache hard-linked."""
+    for part in ("results", "lib"):
+        src = BUILD / part
+        assert src.is_dir(), f"{src} is missing: run `make run` (the three corners) before the tests"
+        shutil.copytree(src, dest / part, ignore=shutil.ignore_patterns(".*"))
+    shutil.copytree(BUILD / "cache", dest / "cache", copy_function=os.link)
+    return dest
+
+
+def fails(out: subprocess.CompletedProcess, says: str) -> None:
+    text = out.stdout + out.stderr
+    assert out.returncode == 1, text
+    assert "Traceback" not in text, text
+    lines = out.stderr.strip().splitlines()
+    assert len(lines) >= 1 and lines[-1].startswith("sheet: FAIL: ") and says in lines[-1], text
+    assert all(ln.startswith("[") for ln in lines[:-1]), text     # progress lines, then the one line
+
+
+def git_commit(root: Path) -> str:
+    out = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
+    return out.stdout.strip() if out.returncode == 0 else "none (not a git checkout)"
+
+
+# ---------------------------------------------------------------- reading the PDF back
+
+@dataclass
+class Run:
+    page: int
+    x: float
+    y: float
+    mono: bool
+    text: str
+
+
+def read_runs(pdf: Path) -> list[Run]:
+    out = []
+    for n, page in enumerate(PdfReader(pdf).pages):
+        def visit(text, cm, tm, font, size, n=n):
+            if text.strip():
+                name = str((font or {}).get("/BaseFont", ""))
+                out.append(Run(n, round(cm[4], 1), round(cm[5], 1), "Mono" in name, text))
+        page.extract_text(visitor_text=visit)
+    return out
+
+
+def logical_lines(runs: list[Run]) -> list[tuple[Run, str]]:
+    """The monospaced lines, a column (page, x) at a time from the top; a run that starts with two
+    spaces continues the line above it."""
+    groups: dict[tuple, list[Run]] = {}
+    for r in runs:
+        if r.mono:
+            groups.setdefault((r.page, r.x), []).append(r)
+    out = []
+    for key in sorted(groups):
+        lines: list[list] = []
+        for r in sorted(groups[key], key=lambda r: -r.y):
+            if r.text.startswith("  ") and lines:
+                lines[-1][1] += " " + r.text.strip()
+            else:
+                lines.append([r, r.text.strip()])
+        out += [(r, t) for r, t in lines]
+    return out
+
+
+def close(printed: str, value: float, what: str, problems: list[str], digits: int = 3) -> None:
+    """A figure as printed against its source: equal to the last digit printed, with at least
+    `digits` significant figures."""
+    try:
+        x = float(printed)
+    except ValueError:
+        problems.append(f"{what}: {printed!r} is not a number")
+        return
+    decimals = len(printed.split(".")[1]) if "." in printed else 0
+    sig = len(re.sub(r"^[-+]?[0.]*", "", printed).replace(".", ""))
+    if sig < digits and not (decimals == 0 and abs(x) >= 10 ** (digits - 1)):
+        problems.append(f"{what}: {printed} has fewer than {digits} significant figures")
+    tol = 0.5 * 10.0 ** -decimals
+    if not abs(x - value) <= tol * (1 + 1e-9) + 1e-12 * abs(value):
+        problems.append(f"{what}: printed {printed}, the source says {value:.6g}")
+
+
+def same(a: str, b: str) -> bool:
+    return " ".join(a.split()) == " ".join(b.split())
+
+
+# ---------------------------------------------------------------- what the page must say
+
+@dataclass
+class Source:
+    """What the page of a cell is read against: the written Liberty, the results store, the kit and the
+    cycle records, of each corner where the cell is released."""
+    cell: str
+    cf: cellsmod.CellFunction
+    corners: list[str]
+    released: dict[str, dict]
+    pending: dict[str, str]
+    command: str
+    commit: str
+    bound: tuple[float, float]
+    kit: kitmod.Kit
+    cells: list[str]
+
+
+def corner_source(kit, build: Path, corner: str, cell: str) -> dict:
+    path = build / "lib" / corner / f"{cell}.lib"
+    lib = libmod.read(path)
+    sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
+    [group] = lib.get_groups("cell", cell)
+    rec = store.load(build, corner, cell, need=("pins_A", "gate", "post_ramp", "slews_s"))
+    c = decks.Corner.of_record(kit, rec)
+    shipped = c.shipped
+    kit_cell = kitmod.liberty_cells(shipped, [cell])[cell]
+    kit_scale = libmod.unit_scale(libmod.attribute(kitmod.liberty_header(shipped), "leakage_power_unit"), "W")
+    return {"path": path, "lib": lib, "group": group, "scales": sc, "rec": rec, "corner": c,
+            "leakage": libmod.leakage_by_when(group, sc["power"], path),
+            "currents": libmod.leakage_currents_by_when(group, sc["current"], path),
+            "tables": libmod.timing_tables(group, sc, path),
+            "kit_leakage": libmod.leakage_by_when(kit_cell, kit_scale, shipped)}
+
+
+def attach_cycles(kit, build: Path, src: Source, funcs) -> None:
+    b = checkmod.load_bounds(ROOT / "spec" / "bounds.toml")
+    rel, abs_ = float(b["gate_model"]["rel"]), float(b["gate_model"]["abs_A"])
+    for corner, d in src.released.items():
+        runner = runmod.Runner(kit, build, d["corner"].section, jobs=worker_jobs(), quiet=True)
+        got = sim.cycles(runner, d["corner"], [funcs[src.cell]], {src.cell: d["rec"]},
+                         checkmod.settle_bounds(b), rel, abs_)
+        d["cycles"] = got[src.cell]
+
+
+def truth_problems(cf: cellsmod.CellFunction, header: list[str], rows: list[list[str]]) -> list[str]:
+    """Each truth row against the cell's function, vector by vector; every level vector covered."""
+    problems = []
+    if header != list(cf.inputs) + ["|"] + list(cf.outputs):
+        return [f"truth table header {header}"]
+    covered = set()
+    for row in rows:
+        ins, outs = row[:len(cf.inputs)], row[len(cf.inputs) + 1:]
+        edges = [i for i, x in enumerate(ins) if x in ("rise", "fall")]
+        choices = [(0, 1) if x == "X" else ((int(x),) if x in ("0", "1") else (None,)) for x in ins]
+        for v in itertools.product(*choices):
+            if edges:
+                [i] = edges
+                after = 1 if ins[i] == "rise" else 0
+                new = tuple(after if k == i else b for k, b in enumerate(v))
+                old = tuple(1 - after if k == i else b for k, b in enumerate(v))
+                if cf.clock(dict(zip(cf.inputs, old))) or not cf.clock(dict(zip(cf.inputs, new))):
+                    problems.append(f"truth row {row}: {ins[i]} is not the clock's active edge")
+                q = cf.next_stored(old, new, None)
+                want = [str(x) for x in cf.output_levels(q, new).values()]
+            else:
+                covered.add(v)
+                f = cf.forced_value(v)
+                want = ([str(x) for x in cf.output_levels(f, v).values()] if f is not None else
+                        ["Q0" if cf.output_function[p] == "IQ" else "!Q0" for p in cf.outputs])
+            if outs != want:
+                problems.append(f"truth row {row}: at {v} the function gives {want}")
+    if len(covered) != 2 ** len(cf.inputs):
+        problems.append(f"the truth table covers {len(covered)} of {2 ** len(cf.inputs)} level vectors")
+    return problems
+
+
+def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
+    """The problems of a page against its sources, and the count of figures compared."""
+    runs = read_runs(pdf)
+    problems: list[str] = []
+    count = [0]
+
+    def fig(printed, value, what, digits=3):
+        count[0] += 1
+        close(printed, value, what, problems, digits)
+
+    def exact(got, want, what):
+        count[0] += 1
+        if got != want:
+            problems.append(f"{what}: page says {got!r}, the source {want!r}")
+
+    # plain text: no figure with a unit
+    for r in runs:
+        if not r.mono and re.search(rf"\d\s*{UNITS}\b", r.text):
+            problems.append(f"a figure in the plain font: {r.text!r}")
+
+    cf, cell = src.cf, src.cell
+    rel_d = src.released
+    first = next(iter(rel_d.values())) if rel_d else None
+    seen = {k: 0 for k in ("corner", "cap", "gate", "leak", "timing", "row", "made", "psp")}
+    cap_header = gate_header = None
+    truth_header, truth_rows = None, []
+    gate_seen: dict[tuple, dict] = {}
+    context = None
+    cycle_rows: list[tuple[Run, str]] = []
+    omitted = []
+    for run, line in logical_lines(runs):
+        tokens = line.split()
+        m = re.fullmatch(rf"(\S+)  (\S+) V  (\S+) C  (mos_\w+)  lib/(\S+)/{cell}\.lib  sha256 ([0-9a-f]{{64}})", line)
+        if m:
+            corner = m.group(1)
+            d = rel_d.get(corner)
+            if d is None or m.group(5) != corner:
+                problems.append(f"header names {corner}, which is not released: {line}")
+                continue
+            seen["corner"] += 1
+            fig(m.group(2), libmod.number(d["lib"], "nom_voltage", "") * d["scales"]["voltage"], f"{corner} VDD")
+            fig(m.group(3), libmod.number(d["lib"], "nom_temperature", ""), f"{corner} temperature")
+            exact(m.group(4), d["rec"]["section"], f"{corner} section")
+            exact(m.group(6), hashlib.sha256(d["path"].read_bytes()).hexdigest(), f"{corner} sha256")
+            continue
+        m = re.fullmatch(r"(\S+)  not released at this corner; signoff/pending: (.+)", line)
+        if m:
+            seen["corner"] += 1
+            key = sheetmod.release_key(cell, m.group(1).split("_")[0])
+            if m.group(1) in rel_d or key not in src.pending or not same(m.group(2), src.pending[key]):
+                problems.append(f"not released line does not quote {key}: {line}")
+            continue
+        m = re.fullmatch(r"models: (\S+) section (.+), reading (.+)", line)
+        if m:
+            for section in m.group(2).split(", "):
+                want = [p.name for p in kitmod.model_files(src.kit, section)]
+                exact([m.group(1)] + m.group(3).split(", "), want, f"model files of {section}")
+            continue
+        m = re.fullmatch(r"PSP at (.+?), as the cards write it: (.+)", line)
+        if m:
+            seen["psp"] += 1
+            for section in m.group(1).split(", "):
+                if not any(same(m.group(2), s) for s in kitmod.psp_statement(src.kit, section)):
+                    problems.append(f"PSP line is not in the statement of {section}: {line}")
+                count[0] += 1
+            continue
+        m = re.fullmatch(r"made by: (.+), at commit (.+)", line)
+        if m:
+            seen["made"] += 1
+            exact(" ".join(m.group(1).split()), src.command, "command")
+            if not m.group(2).startswith(src.commit):
+                problems.append(f"commit {m.group(2)!r}, the checkout's {src.commit!r}")
+            continue
+        m = re.fullmatch(r"Liberty: (ff|latch) \(([^)]*)\) (.+)", line)
+        if m:
+            [seq] = first["group"].get_groups(m.group(1))
+            want = [(a.name, str(a.value).strip('"')) for a in seq.attributes]
+            exact([tuple(x.split(" ", 1)) for x in m.group(3).split(", ")], want, "Liberty function")
+            continue
+        m = re.fullmatch(r"outputs: (.+)", line)
+        if m:
+            for item in m.group(1).split(", "):
+                pin, func = item.split(" = ")
+                [g] = first["group"].get_groups("pin", pin)
+                exact(func, str(libmod.attribute(g, "function")).strip('"'), f"function of {pin}")
+            continue
+        m = re.fullmatch(r"area (\S+) um2 \(Liberty\)", line)
+        if m:
+            fig(m.group(1), libmod.number(first["group"], "area", ""), "area", digits=6)
+            continue
+        m = re.fullmatch(r"W x H (\S+) x (\S+) um \(LEF\)", line)
+        if m:
+            macro = kitmod.read_lef_macro(src.kit.lef, cell)
+            fig(m.group(1), macro.width, "LEF width")
+            fig(m.group(2), macro.height, "LEF height")
+            continue
+        if "|" in tokens:
+            if truth_header is None:
+                truth_header = tokens
+            else:
+                truth_rows.append(tokens)
+            continue
+        if tokens[:2] == ["pin", "corner"]:
+            if "C(fF)" in tokens:
+                cap_header = tokens
+            else:
+                gate_header = tokens
+            context = "cap" if "C(fF)" in tokens else "gate"
+            continue
+        if context in ("cap", "gate") and len(tokens) >= 3 and tokens[0] in cf.inputs and tokens[1] in src.corners:
+            pin, corner = tokens[0], tokens[1]
+            if tokens[2:] == ["not", "released", "at", "this", "corner"]:
+                if corner in rel_d:
+                    problems.append(f"{pin} {corner} said not released")
+                continue
+            d = rel_d.get(corner)
+            if d is None:
+                problems.append(f"figures at {corner}, where {cell} is not released: {line}")
+                continue
+            header = cap_header if context == "cap" else gate_header
+            row = dict(zip(header, tokens))
+            if len(tokens) != len(header):
+                problems.append(f"row of {len(tokens)} fields under a header of {len(header)}: {line}")
+                continue
+            if context == "cap":
+                seen["cap"] += 1
+                [g] = d["group"].get_groups("pin", pin)
+                cap = d["scales"]["cap"]
+                for col, attr in (("C(fF)", "capacitance"), ("C_rise(fF)", "rise_capacitance"),
+                                  ("C_fall(fF)", "fall_capacitance")):
+                    fig(row[col], libmod.number(g, attr, "") * cap * 1e15, f"{pin} {corner} {attr}", digits=6)
+                for col, attr in (("C_rise_range(fF)", "rise_capacitance_range"),
+                                  ("C_fall_range(fF)", "fall_capacitance_range")):
+                    lo, hi = row[col].split("..")
+                    want = libmod.attribute(g, attr)
+                    fig(lo, float(want[0]) * cap * 1e15, f"{pin} {corner} {attr} low", digits=6)
+                    fig(hi, float(want[1]) * cap * 1e15, f"{pin} {corner} {attr} high", digits=6)
+                post = d["rec"]["pins"][pin]["post_ramp"]
+                fig(row["post_rise(fF)"], post["rise_F"] * 1e15, f"{pin} {corner} post-ramp rise")
+                fig(row["post_fall(fF)"], post["fall_F"] * 1e15, f"{pin} {corner} post-ramp fall")
+            else:
+                gate_seen.setdefault((pin, corner), {}).update(row)
+            continue
+        m = re.fullmatch(r"Gate current into the cell: I_tun the mean of \|I_pin\| over the (\d+) states, .* t_r "
+                         r"(\S+) ps \(the rail-to-rail ramp of the first slew\); C_tun and C \+ C_tun are not in "
+                         r"the Liberty\.", line)
+        if m:
+            exact({int(m.group(1))}, {len(d["rec"]["states"]) for d in rel_d.values()}, "state count")
+            for corner, d in rel_d.items():
+                for p in cf.inputs:
+                    fig(m.group(2), d["rec"]["pins"][p]["gate"]["t_r_s"] * 1e12, f"t_r of {p} at {corner}")
+            continue
+        if line in src.corners:
+            context = line
+            continue
+        m = re.fullmatch(r"ours: (\d+) of (\d+) states, mean (\S+) pW", line)
+        if m and context in rel_d:
+            seen["leak"] += 1
+            leak = rel_d[context]["leakage"]
+            exact(int(m.group(1)), len(leak), f"{context} states written")
+            exact(int(m.group(2)), len(cf.states()), f"{context} states of the function")
+            fig(m.group(3), sum(leak.values()) / len(leak) * 1e12, f"{context} mean leakage")
+            continue
+        m = re.fullmatch(r"(min|max) (\S+) pW (\S+)", line)
+        if m and context in rel_d:
+            leak = rel_d[context]["leakage"]
+            pick = min if m.group(1) == "min" else max
+            want = pick(leak, key=lambda w: leak[w])
+            fig(m.group(2), leak[want] * 1e12, f"{context} {m.group(1)} leakage")
+            exact(m.group(3), want, f"{context} state of the {m.group(1)} leakage")
+            continue
+        m = re.fullmatch(r"kit's min/avg/max ([^/]+)/([^/]+)/(\S+) pW, (\d+) states", line)
+        if m and context in rel_d:
+            kit_leak = rel_d[context]["kit_leakage"]
+            vals = list(kit_leak.values())
+            fig(m.group(1), min(vals) * 1e12, f"{context} kit's min")
+            fig(m.group(2), sum(vals) / len(vals) * 1e12, f"{context} kit's avg")
+            fig(m.group(3), max(vals) * 1e12, f"{context} kit's max")
+            exact(int(m.group(4)), len(vals), f"{context} kit's states")
+            continue
+        m = re.fullmatch(r"Each input low, rising, high, falling and low again from its first side state\. .*"
+                         r"\(OFF, ON and OFF (\S+) us each, ramps LH (\S+) ps and HL (\S+) ps\)\. .* linear within "
+                         r"(\S+) pA, .* max\((\S+)% of I_bank, (\S+) pA\), I_bank the bank \.op's current of its "
+                         r"state\.", line)
+        if m:
+            for d in rel_d.values():
+                for p, rec in d["cycles"].items():
+                    e = {x["region"]: x for x in rec["edges"][:4]}
+                    fig(m.group(1), (e["OFF"]["t1_s"] - e["OFF"]["t0_s"]) * 1e6, f"hold of {p}")
+                    fig(m.group(2), (e["LH"]["t1_s"] - e["LH"]["t0_s"]) * 1e12, f"LH of {p}")
+                    fig(m.group(3), (e["HL"]["t1_s"] - e["HL"]["t0_s"]) * 1e12, f"HL of {p}")
+            fig(m.group(4), 1.0, "the linear range of the displacement axis")
+            fig(m.group(5), src.bound[0] * 100, "the cycle check's rel")
+            fig(m.group(6), src.bound[1] * 1e12, "the cycle check's abs")
+            continue
+        m = re.fullmatch(r"(\w+): OFF (\S+), ON (\S+); check (.+)", line)
+        if m and m.group(1) in cf.inputs:
+            seen["row"] += 1
+            cycle_rows.append((run, m.group(1)))
+            pin = m.group(1)
+            checks = dict(x.split(" ") for x in m.group(4).split(", "))
+            exact(sorted(checks), sorted(rel_d), f"{pin} checks' corners")
+            for corner, d in rel_d.items():
+                rec = d["cycles"][pin]
+                exact(m.group(2), rec["steady"][0]["when"], f"{pin} OFF state")
+                exact(m.group(3), rec["steady"][1]["when"], f"{pin} ON state")
+                if corner in checks:
+                    fig(checks[corner], max(s["share"] for s in rec["steady"]), f"{pin} {corner} check")
+            continue
+        m = re.fullmatch(r"(-?[\d.]+) pA", line)
+        if m:
+            continue                                    # a steady level, read below by its place
+        m = re.fullmatch(r"(\S+): slews (\S+) / (\S+) / (\S+) ns", line)
+        if m and m.group(1) in rel_d:
+            seen["timing"] += 1
+            d = rel_d[m.group(1)]
+            for pin, rp, tt, kind in d["tables"]:
+                if rp in cf.clock_pins:
+                    ix = d["tables"][(pin, rp, tt, kind)].index_1
+                    for printed, i in zip(m.group(2, 3, 4), (0, len(ix) // 2, len(ix) - 1)):
+                        fig(printed, ix[i] * 1e9, f"{m.group(1)} {rp} to {pin} {kind} slew {i}")
+            continue
+        m = re.fullmatch(r"left out of the Liberty \(signoff/pending\): (\S+)\s+(.+)", line)
+        if m:
+            omitted.append(m.group(1))
+            if m.group(1) not in src.pending or not same(line.split(": ", 1)[1], src.pending[m.group(1)]):
+                problems.append(f"footer row not as in the pending list: {line}")
+            continue
+        m = re.fullmatch(r"written in the Liberty, not plotted: the tables of (.+)", line)
+        if m:
+            want = sorted({f"{rp} to {pin}" for d in rel_d.values() for (pin, rp, _, _) in d["tables"]
+                           if rp not in cf.clock_pins})
+            exact(m.group(1).split(", "), want, "tables not plotted")
+            continue
+        if NUMBER.search(line):
+            problems.append(f"a line with a number that no pattern reads: {line!r}")
+
+    # the gate-current tables, against the store and against the Liberty's gate_leakage
+    for (pin, corner), row in gate_seen.items():
+        seen["gate"] += 1
+        d = rel_d[corner]
+        g = d["rec"]["pins"][pin]["gate"]
+        fig(row["I_tun(pA)"], g["i_tun_A"] * 1e12, f"{pin} {corner} I_tun")
+        fig(row["I_max(pA)"], g["i_max_A"] * 1e12, f"{pin} {corner} I_max")
+        fig(row["I_min(pA)"], g["i_min_A"] * 1e12, f"{pin} {corner} I_min")
+        exact(row["I_max_state"], g["i_max_when"], f"{pin} {corner} state of I_max")
+        exact(row["I_min_state"], g["i_min_when"], f"{pin} {corner} state of I_min")
+        # the Liberty's six figures can tie states that the store tells apart: the state printed must
+        # hold the written extreme
+        written = {w: lc.gate[pin][1] for w, lc in d["currents"].items()}
+        for col, pick in (("I_max", max), ("I_min", min)):
+            top = pick(written.values())
+            fig(row[f"{col}(pA)"], top * 1e12, f"{pin} {corner} {col} against the Liberty")
+            state = row[f"{col}_state"]
+            count[0] += 1
+            if state not in written or abs(written[state] - top) > 1e-6 * abs(top):
+                problems.append(f"{pin} {corner}: the state of {col}, {state}, does not hold the Liberty's "
+                                f"{col} {top * 1e12:.6g} pA")
+        fig(row["C_tun(zF)"], g["c_tun_F"] * 1e21, f"{pin} {corner} C_tun")
+        fig(row["C+C_tun(fF)"], g["c_plus_ctun_F"] * 1e15, f"{pin} {corner} C + C_tun", digits=6)
+
+    # the steady levels, by row (pin) and then left to right (corner, region)
+    labels = [r for r in runs if r.mono and re.fullmatch(r"-?[\d.]+ pA", r.text.strip())]
+    for k, (run, pin) in enumerate(cycle_rows):
+        below = cycle_rows[k + 1][0].y if k + 1 < len(cycle_rows) else -1.0
+        mine = sorted([r for r in labels if r.page == run.page and below < r.y < run.y], key=lambda r: r.x)
+        want = [(c, s) for c, d in rel_d.items() for s in d["cycles"][pin]["steady"]]
+        exact(len(mine), len(want), f"{pin} steady level labels")
+        for r, (corner, s) in zip(mine, want):
+            fig(r.text.strip().split()[0], s["tunnel_A"] * 1e12, f"{pin} {corner} {s['region']} level")
+
+    # the truth table and the lines every page must hold
+    problems += truth_problems(cf, truth_header or [], truth_rows)
+    count[0] += len(truth_rows)
+    n_rel = len(rel_d)
+    expect = {"corner": len(src.corners), "cap": n_rel * len(cf.inputs), "gate": n_rel * len(cf.inputs),
+              "leak": n_rel, "timing": n_rel, "row": len(cf.inputs), "made": 1, "psp": 2}
+    for k, n in expect.items():
+        if seen[k] < n:
+            problems.append(f"{seen[k]} {k} lines read, {n} expected")
+    shorts = [c.removeprefix("sg13g2_") for c in src.cells]
+    want_omitted = [k for k, row in src.pending.items() if k.startswith("project:omitted:")
+                    and (cell.removeprefix("sg13g2_") in row or not any(s in row for s in shorts))]
+    if sorted(omitted) != sorted(want_omitted):
+        problems.append(f"footer rows {omitted}, expected {want_omitted}")
+    return problems, count[0]
+
+
+def source(kit, build: Path, corners, released, pending, command, funcs) -> Source:
+    b = checkmod.load_bounds(ROOT / "spec" / "bounds.toml")
+    src = Source(CELL, funcs[CELL], list(corners), {c: corner_source(kit, build, c, CELL) for c in released},
+                 pending, command, git_commit(ROOT), (b["gate_model"]["rel"], b["gate_model"]["abs_A"]), kit,
+                 list(funcs))
+    attach_cycles(kit, build, src, funcs)
+    return src
+
+
+# ---------------------------------------------------------------- the page of sg13g2_dlhq_1
+
+@pytest.fixture(scope="module")
+def dlhq(tmp_path_factory, kit, funcs):
+    """The page of sg13g2_dlhq_1 drawn from a copy of the `make run` build: its PDF, PNG and bytes."""
+    base = tmp_path_factory.mktemp("sheet_dlhq")
+    build = copy_build(base / "build")
+    out = base / "sheets"
+    jobs = str(worker_jobs())
+    print(f"\ndrawing {CELL} from a copy of {BUILD}")
+    res = ils(build, "sheet", CELL, "--out", str(out), "-j", jobs)
+    assert res.returncode == 0, res.stdout + res.stderr
+    print(res.stdout)
+    pdf, png = out / f"{CELL}.pdf", out / f"{CELL}.png"
+    command = f"inputleaksheet --build {build} sheet {CELL} --out {out} -j {jobs}"
+    return {"build": build, "out": out, "pdf": pdf, "png": png, "jobs": jobs, "stdout": res.stdout,
+            "bytes": (pdf.read_bytes(), png.read_bytes()),
+            "source": source(kit, build, CORNERS, CORNERS, sheetmod.read_pending(ROOT / "signoff" / "pending"),
+                             command, funcs)}
+
+
+@pytest.mark.xdist_group("sheet_dlhq")
+def test_every_figure_on_the_dlhq_page_is_read_back(dlhq):
+    problems, n = read_back(dlhq["pdf"], dlhq["source"])
+    print(f"{n} figures and names of the page compared with the Liberty, the results store, the kit and the "
+          f"cycle decks; {len(problems)} problems")
+    print("\n".join(problems))
+    assert n > 250
+    assert problems == []
+
+
+@pytest.mark.xdist_group("sheet_dlhq")
+def test_the_page_is_a4_and_one_page_with_its_png(dlhq):
+    reader = PdfReader(dlhq["pdf"])
+    assert len(reader.pages) == 1
+    box = reader.pages[0].mediabox
+    assert (round(float(box.width)), round(float(box.height))) == (595, 842)
+    assert dlhq["png"].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    meta = reader.metadata
+    assert "/CreationDate" not in meta and "/ModDate" not in meta
+
+
+@pytest.mark.xdist_group("sheet_dlhq")
+def test_a_second_run_gives_equal_bytes(dlhq):
+    res = ils(dlhq["build"], "sheet", CELL, "--out", str(dlhq["out"]), "-j", dlhq["jobs"])
+    assert res.returncode == 0, res.stdout + res.stderr
+    pdf, png = dlhq["bytes"]
+    assert dlhq["pdf"].read_bytes() == pdf
+    assert dlhq["png"].read_bytes() == png
+    print(f"two runs: {len(pdf)} bytes of PDF and {len(png)} of PNG, equal")
+
+
+@pytest.mark.xdist_group("sheet_dlhq")
+def test_the_run_prints_the_cycle_decks_and_the_worst_check(dlhq):
+    text = dlhq["stdout"]
+    for corner in CORNERS:
+        assert re.search(rf"^{corner}: 2 cycles; \d+ decks run, \d+ from the cache$", text, re.M), text
+    m = re.search(r"cycle check worst (\S+) of the bound at (\S+), pin (\S+) (OFF|ON)", text)
+    assert m, text
+    src = dlhq["source"]
+    shares = {(c, p): max(s["share"] for s in d["cycles"][p]["steady"]) for c, d in src.released.items()
+              for p in d["cycles"]}
+    worst = max(shares, key=shares.get)
+    assert (m.group(2), m.group(3)) == worst
+    problems = []
+    close(m.group(1), shares[worst], "worst share", problems)
+    assert problems == []
+
+
+# ---------------------------------------------------------------- a cell left out at a corner
+
+def project_root(dest: Path, extra_rows: list[str]) -> Path:
+    """A project root for the command: the bounds file and the pending list with rows added."""
+    (dest / "spec").mkdir(parents=True)
+    shutil.copy(ROOT / "spec" / "bounds.toml", dest / "spec" / "bounds.toml")
+    (dest / "signoff").mkdir()
+    text = (ROOT / "signoff" / "pending").read_text()
+    (dest / "signoff" / "pending").write_text(text + "".join(r + "\n" for r in extra_rows))
+    return dest
+
+
+def test_a_cell_left_out_at_a_corner_gets_a_column_that_quotes_its_pending_row(tmp_path, kit, funcs):
+    build = copy_build(tmp_path / "build")
+    (build / "lib" / LEFT_OUT / f"{CELL}.lib").unlink()
+    root = project_root(tmp_path / "root", [ROW_LEFT_OUT])
+    out = tmp_path / "sheets"
+    res = ils(build, "sheet", CELL, "--out", str(out), "-j", str(worker_jobs()), cwd=root)
+    print(res.stdout)
+    assert res.returncode == 0, res.stdout + res.stderr
+    assert f"not released at {LEFT_OUT}: {ROW_LEFT_OUT}" in res.stdout
+    lines = [t for _, t in logical_lines(read_runs(out / f"{CELL}.pdf"))]
+    assert any(same(t, f"{LEFT_OUT}  not released at this corner; signoff/pending: {ROW_LEFT_OUT}") for t in lines)
+    assert sum(t.split()[1:2] == [LEFT_OUT] and t.endswith("not released at this corner") for t in lines) == 4
+    released = [c for c in CORNERS if c != LEFT_OUT]
+    command = f"inputleaksheet --build {build} sheet {CELL} --out {out} -j {worker_jobs()}"
+    src = source(kit, build, CORNERS, released, sheetmod.read_pending(root / "signoff" / "pending"), command,
+                 funcs)
+    src.commit = "none (not a git checkout)"
+    problems, n = read_back(out / f"{CELL}.pdf", src)
+    print(f"{n} figures compared; {len(problems)} problems")
+    print("\n".join(problems))
+    assert problems == []
+
+
+def test_a_cell_left_out_without_its_pending_row_fails(tmp_path):
+    build = copy_build(tmp_path / "build")
+    lib = build / "lib" / LEFT_OUT / f"{CELL}.lib"
+    lib.unlink()
+    fails(ils(build, "sheet", CELL, "--out", str(tmp_path / "sheets")),
+          f"{lib} is missing and the pending list has no row inputleaksheet:liberty:{CELL}/ss/present")
+    assert not (tmp_path / "sheets").exists()
+
+
+def test_a_liberty_that_does_not_parse_fails_with_one_line(tmp_path):
+    build = copy_build(tmp_path / "build")
+    lib = build / "lib" / "tt_1p20V_25C" / f"{CELL}.lib"
+    lib.write_text(lib.read_text()[:2000])
+    fails(ils(build, "sheet", CELL, "--out", str(tmp_path / "sheets")), f"{lib} does not parse")
+    assert not (tmp_path / "sheets").exists()
+
+
+def test_a_corner_with_no_results_fails_with_one_line(tmp_path):
+    build = copy_build(tmp_path / "build")
+    for f in (build / "results" / "ff_1p32V_m40C").glob("*.json"):
+        f.unlink()
+    fails(ils(build, "sheet", CELL, "--out", str(tmp_path / "sheets")),
+          f"corner ff_1p32V_m40C has no results in {build / 'results' / 'ff_1p32V_m40C'}")
+
+
+def test_a_garbled_pending_list_fails_with_one_line(tmp_path):
+    root = project_root(tmp_path / "root", ["inputleaksheet:liberty:a_row_without_a_reason"])
+    n = len((root / "signoff" / "pending").read_text().splitlines())
+    fails(ils(copy_build(tmp_path / "build"), "sheet", CELL, "--out", str(tmp_path / "sheets"), cwd=root),
+          f"signoff/pending line {n}: not a key and a reason")
+
+
+@pytest.mark.parametrize("args,says", [
+    ([], "name one cell or give --all"),
+    (["sg13g2_dlhq_1", "--all"], "name one cell or give --all"),
+    (["sg13g2_dlhq_1", "-j", "0"], "-j 0: the number of ngspice workers must be 1 or more"),
+    (["nokit_cell"], "nokit_cell not in the cells file"),
+], ids=["none", "both", "jobs", "unknown"])
+def test_usage_errors_fail_with_one_line(tmp_path, args, says):
+    fails(ils(tmp_path / "build", "sheet", *args), says)
+
+
+# ---------------------------------------------------------------- the sheets of `make run`
+
+def test_make_run_drew_every_cell_at_every_corner():
+    folder = BUILD / "sheets"
+    corners = store.corners(BUILD)
+    assert folder.is_dir() and corners, f"{folder} is missing: run `make run` before the tests"
+    cells = sorted({c for k in corners for c in store.cells(BUILD, k)})
+    index = [t for _, t in logical_lines(read_runs(folder / "index.pdf"))]
+    pages = 1
+    for cell in cells:
+        reader = PdfReader(folder / f"{cell}.pdf")
+        text = " ".join(t for _, t in logical_lines(read_runs(folder / f"{cell}.pdf")))
+        missing = [c for c in corners if f"{c}  " not in text]
+        n = len(reader.pages)
+        row = next((t for t in index if t.split()[1:2] == [cell]), "")
+        print(f"{cell}: {n} page(s), first page {row.split()[:1]} of index.pdf, corners missing: {missing}")
+        assert not missing
+        assert n == (2 if cell == "sg13g2_sdfbbp_1" else 1)
+        assert row.split()[0] == str(pages + 1) and row.split()[-1] == f"{cell}.pdf"
+        pages += n
+        png = folder / f"{cell}.png"
+        assert png.read_bytes()[16:24] == (1240).to_bytes(4, "big") + (1753).to_bytes(4, "big")
+    assert len(PdfReader(folder / "index.pdf").pages) == pages
+
+
+# ---------------------------------------------------------------- the parts, without ngspice
+
+@pytest.mark.parametrize("x,text", [(0.000123456, "0.000123"), (1.0, "1.00"), (12.345, "12.3"), (-13.4366, "-13.4"),
+                                    (1234.5, "1234"), (999.96, "1000"), (2.5e-7, "0.000000250"), (0.0, "0")])
+def test_a_figure_keeps_three_significant_figures_and_is_never_rounded_to_zero(x, text):
+    assert sheetmod.fig(x) == text
+
+
+def test_c_tun_is_printed_in_zf_with_three_figures():
+    assert sheetmod.zf(0.7179e-21) == "0.718"
+    assert sheetmod.zf(3.14e-24) == "0.00314"
+    assert sheetmod.zf(4.04e-21) == "4.04"
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_least_and_greatest_leakage_in_both_orders(order):
+    values = {"!D&!GATE&Q": 317e-12, "D&!GATE&!Q": 395e-12, "D&GATE&Q": 350e-12, "!D&GATE&!Q": 340e-12}
+    items = list(values.items()) if order == "forward" else list(values.items())[::-1]
+    lo_w, lo, hi_w, hi = sheetmod.extremes(dict(items))
+    assert (lo_w, lo, hi_w, hi) == ("!D&!GATE&Q", 317e-12, "D&!GATE&!Q", 395e-12)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_the_worst_steady_region_in_both_orders(order):
+    cycles = {"D": {"steady": [{"region": "OFF", "share": 0.01}, {"region": "ON", "share": 0.2},
+                               {"region": "OFF", "share": 0.03}]},
+              "GATE": {"steady": [{"region": "OFF", "share": 0.5}, {"region": "ON", "share": 0.1},
+                                  {"region": "OFF", "share": 0.02}]}}
+    items = list(cycles.items()) if order == "forward" else list(cycles.items())[::-1]
+    pin, s = sheetmod.worst_steady(dict(items))
+    assert (pin, s["region"], s["share"]) == ("GATE", "OFF", 0.5)
+
+
+def test_no_values_to_pick_from_fails():
+    with pytest.raises(sheetmod.SheetError):
+        sheetmod.extremes({})
+    with pytest.raises(sheetmod.SheetError):
+        sheetmod.worst_steady({"D": {"steady": []}})
+
+
+def test_pending_rows_are_read_and_a_garbled_or_missing_list_fails(tmp_path):
+    p = tmp_path / "pending"
+    p.write_text("project:omitted:constraints   setup and hold are not written\n\n")
+    assert sheetmod.read_pending(p) == {"project:omitted:constraints":
+                                        "project:omitted:constraints   setup and hold are not written"}
+    p.write_text("project:omitted:constraints   setup\nproject:lone_key\n")
+    with pytest.raises(sheetmod.SheetError, match="line 2: not a key and a reason"):
+        sheetmod.read_pending(p)
+    p.write_text("a:b   one\na:b   two\n")
+    with pytest.raises(sheetmod.SheetError, match="line 2: a:b twice"):
+        sheetmod.read_pending(p)
+    with pytest.raises(sheetmod.SheetError, match="cannot read the pending list"):
+        sheetmod.read_pending(tmp_path / "nowhere")
+
+
+def test_the_footer_takes_the_rows_that_name_the_cell_or_no_cell():
+    pending = sheetmod.read_pending(ROOT / "tests" / "cases" / "sheet_pending_omitted")
+    cells = ["sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1",
+             "sg13g2_sdfbbp_1"]
+    keys = {c: [r.split()[0] for r in sheetmod.omitted_rows(pending, c, cells)] for c in cells}
+    assert keys["sg13g2_dlhq_1"] == ["project:omitted:constraints"]
+    assert keys["sg13g2_dllrq_1"] == ["project:omitted:clear-arcs", "project:omitted:constraints"]
+    assert keys["sg13g2_dfrbp_1"] == ["project:omitted:clear-arcs", "project:omitted:constraints"]
+    assert keys["sg13g2_dfrbp_2"] == ["project:omitted:constraints"]
+    assert keys["sg13g2_dfrbpq_1"] == ["project:omitted:constraints"]
+    assert keys["sg13g2_sdfbbp_1"] == ["project:omitted:clear-arcs", "project:omitted:preset-arcs",
+                                       "project:omitted:constraints"]
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1",
+                                  "sg13g2_dllrq_1", "sg13g2_dfrbpq_1"])
+def test_each_truth_table_agrees_with_the_function(cell, funcs):
+    cf = funcs[cell]
+    rows = sheetmod.truth_table(cf)
+    header = list(cf.inputs) + ["|"] + list(cf.outputs)
+    problems = truth_problems(cf, header, [list(r.inputs) + ["|"] + list(r.outputs) for r in rows])
+    print(f"{cell}: {len(rows)} rows")
+    assert problems == []
+
+
+def test_the_latch_truth_table_reads_as_a_datasheet_gives_it(funcs):
+    rows = [(r.inputs, r.outputs) for r in sheetmod.truth_table(funcs["sg13g2_dllrq_1"])]
+    assert rows == [(("X", "X", "0"), ("0",)), (("0", "0", "X"), ("0",)), (("1", "0", "1"), ("1",)),
+                    (("X", "1", "1"), ("Q0",))]
+
+
+def test_a_truth_row_that_disagrees_with_the_function_is_found(funcs):
+    cf = funcs["sg13g2_dlhq_1"]
+    good = sheetmod.truth_table(cf)
+    bad = [sheetmod.TruthRow(r.inputs, ("1",) if r.outputs == ("0",) else r.outputs) for r in good]
+    with pytest.raises(sheetmod.SheetError, match="disagrees with the function"):
+        sheetmod._check_truth(cf, bad)
+    with pytest.raises(sheetmod.SheetError, match="leaves 1 input vectors out"):
+        sheetmod._check_truth(cf, [r for r in good if r.inputs != ("0", "1")])
+
+
+def test_the_segmented_axis_gives_each_region_its_own_slice():
+    edges = [{"region": "OFF", "t0_s": 0.0, "t1_s": 1e-6}, {"region": "LH", "t0_s": 1e-6, "t1_s": 1.000031e-6},
+             {"region": "ON", "t0_s": 1.000031e-6, "t1_s": 2.000031e-6}]
+    t = np.array([0.0, 0.5e-6, 1e-6, 1.0000155e-6, 1.000031e-6, 1.500031e-6, 2.000031e-6])
+    xs, idx = sheetmod.segmented(t, edges)
+    assert list(xs) == pytest.approx([0.0, 0.5, 1.0, 1.0, 1.5, 2.0, 2.0, 2.5, 3.0], abs=1e-9)
+    assert list(idx) == [0, 1, 2, 2, 3, 4, 4, 5, 6]
+    with pytest.raises(sheetmod.SheetError, match="is empty"):
+        sheetmod.segmented(t, [{"region": "LH", "t0_s": 1e-6, "t1_s": 1e-6}])

@@ -49,7 +49,7 @@ You run the project from its root:
 
 | command | what it does |
 |---|---|
-| `make run` | characterises the six cells at tt, ss and ff, prints their states and pins, writes and merges Liberty, runs `check` |
+| `make run` | characterises the six cells at tt, ss and ff, prints their states and pins, writes and merges Liberty, runs `check`, draws the datasheets |
 | `make test` | `make run`, then pytest on every core, then `signoff run signoff/inputleaksheet.toml` |
 | `make report` | copies the build's check report into reports/ |
 | `make pending` | prints signoff/pending |
@@ -71,6 +71,7 @@ the three corners, signoff included) 1132 tests passed in 49 s.
 | `inputleaksheet arcs CELL` | prints each timing table with its side states and worst unseen-point error |
 | `make lib` | runs `inputleaksheet lib --out build/lib`, then merges one library per corner |
 | `inputleaksheet check [--only timed-path]` | runs the project's checks, or one of them, and exits 1 on a miss |
+| `inputleaksheet sheet CELL` or `sheet --all` | draws the datasheet of a cell, or of every cell and build/sheets/index.pdf |
 | `yosys -s synth/map_regs.ys` | maps tests/cases/regs.v onto the merged library |
 
 `--build DIR`, before the command, names the build folder (default build). `-j N` sets the number of
@@ -155,6 +156,31 @@ tests/test_flow.py::test_opensta_applies_the_written_capacitance_range holds `re
 written range on all 20 pins. tests/test_path.py::test_sum_of_the_table_delays_is_openstas_arrival
 shows OpenSTA loading the timed path's net with the top of the latch D pin's rise range in the
 committed sample (22.7956 fF = 20 fF + 2.79559 fF).
+
+### The datasheet
+
+`inputleaksheet sheet CELL` draws the datasheet of one cell into build/sheets/CELL.pdf (A4) and a PNG of
+its first page. `inputleaksheet sheet --all`, which `make run` calls, draws every cell of the build and
+build/sheets/index.pdf, a contents page followed by every sheet. A cell of more than four inputs takes
+two pages. Each corner of the build has its own column. The page reads the function, area, pin
+capacitance, leakage by state and timing tables from the written per-cell Liberty, whose sha256 it
+prints. The gate-current figures of each input (I_tun, I_max and I_min with their states, C_tun and
+C + C_tun) and the post-ramp charge come from the results store. A Liberty whose leakage or capacitance
+differs from the results store fails the sheet, so run `inputleaksheet lib` after `sim`. The kit's
+least, mean and greatest leakage come from its shipped Liberty of the corner and are labelled as the
+kit's.
+
+The input-current plots come from the cycle decks, which `sheet` runs through the runner, so a second
+run reads them from the cache. It prints the decks run and their CPU seconds, and for each cell the
+worst steady region of the cycle check as a share of its bound. The time axis gives each region of the
+cycle its own slice, so a ramp is drawn as wide as a steady region, and the displacement current of the
+ramps has its own panel with a symmetric log axis.
+
+A cell whose Liberty is missing at a corner gets a column that says it is not released there and quotes
+its row of signoff/pending, and `sheet` still exits 0. Without that row, or with a Liberty that does not
+parse or a corner without results, `sheet` fails with one line. The PDF and PNG hold no date, so two
+runs give the same bytes. tests/test_sheet.py reads every figure of the sg13g2_dlhq_1 page back from the
+PDF's text and compares it with the written Liberty, the results store, the kit and the cycle decks.
 
 ### The check report
 
