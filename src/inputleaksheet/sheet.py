@@ -740,6 +740,7 @@ def draw_leakage(page: Page, sh: Sheet) -> None:
             _, k_lo, _, k_hi = extremes(col.kit_leakage)
             for v in (k_lo, sum(col.kit_leakage.values()) / len(col.kit_leakage), k_hi):
                 ax.axhline(v * 1e12, color="tab:blue", lw=0.5, ls="--")
+        ax.margins(x=0.04, y=0.15)
         ax.set_xticks([])
         ax.set_xlabel("states, sorted", labelpad=1)
         ax.set_ylabel("pW")
