@@ -990,8 +990,8 @@ def index_figure(sheets: list[Sheet], first_pages: list[int]):
     page = Page("inputleaksheet datasheets", "contents")
     rows = [["page", "cell", "function", "inputs", "released at", "file"]]
     for sh, n in zip(sheets, first_pages):
-        rows.append([str(n), sh.cell, describe(sh.cf).replace(" ", "_"), ",".join(sh.cf.inputs),
-                     ",".join(c.corner for c in sh.released), f"{sh.cell}.pdf"])
+        rows.append([str(n), sh.cell, describe(sh.cf), ", ".join(sh.cf.inputs),
+                     ", ".join(c.corner for c in sh.released), f"{sh.cell}.pdf"])
     page.lines(_table(rows))
     page.y += 4
     for sh in sheets:
