@@ -1,12 +1,6 @@
-"""inputleaksheet sheet: the datasheet of a cell, read back.
+"""inputleaksheet sheet: the datasheet, read back from its PDF.
 
-The page of sg13g2_dlhq_1 is drawn from a copy of the `make run` build (its cache hard-linked, so the
-cycle decks are read back, not run) and its PDF text is read with pypdf. Every line of the page's
-monospaced text is matched in full by a pattern of its own, and each figure in it is compared with the
-written Liberty, the results store, the kit or the cycle records (sim.cycles on the same build), to
-the last digit printed. A line no pattern matches fails when it holds a number. Text in the plain font
-(titles, axis labels, tick labels, legends) must hold no figure with a unit. Tick labels are scale
-marks and are not compared with anything.
+Tick labels are scale marks, and no test compares them with anything.
 """
 from __future__ import annotations
 

@@ -282,7 +282,7 @@ def cmd_sheet(a) -> int:
     sheetmod.run_cycles(kit, a.build, sheets, funcs, bounds, a.jobs, print,
                         on_runner=lambda r: _progress.__setitem__("runner", r))
 
-    # the pages, and the cycle check's worst figure of each cell
+    # draw the pages, and print the cycle check's worst figure of each cell
     import matplotlib.pyplot as plt
     drawn = []
     for sh in sheets:

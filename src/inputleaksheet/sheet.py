@@ -351,7 +351,7 @@ def read_column(kit: kitmod.Kit, build: Path, corner: str, cf: cellsmod.CellFunc
         col.pending = pending[key]
         return col
 
-    # what the Liberty holds
+    # read what the Liberty holds
     group, sc, lib = _written(path, cf.name)
     where = f"{path}: cell {cf.name}"
     col.lib = path
@@ -387,7 +387,7 @@ def read_column(kit: kitmod.Kit, build: Path, corner: str, cf: cellsmod.CellFunc
     col.leakage = libmod.leakage_by_when(group, sc["power"], path)
     col.tables = libmod.timing_tables(group, sc, path)
 
-    # what only the results store holds
+    # take what only the results store holds, and hold the Liberty to it
     rec = store.load(build, corner, cf.name, need=("pins_A", "gate", "post_ramp", "slews_s"))
     col.rec = rec
     if not _agree(rec["vdd_V"], col.vdd) or not _agree(rec["temp_C"], col.temp):
@@ -403,7 +403,7 @@ def read_column(kit: kitmod.Kit, build: Path, corner: str, cf: cellsmod.CellFunc
         raise SheetError(f"{path} disagrees with {store.path(build, corner, cf.name)} at "
                          f"{libmod.listing(stale)} (run `inputleaksheet lib`)")
 
-    # the kit's leakage of the same cell, for comparison
+    # read the kit's leakage of the same cell, for comparison only
     c = decks.Corner.of_record(kit, rec)
     col.section = c.section
     shipped = c.shipped
@@ -428,7 +428,6 @@ class Sheet:
     omitted: list[str]
     command: str
     commit: str
-    build: Path
     bound: tuple[float, float]          # the cycle check's rel and abs (A)
 
     @property
@@ -469,7 +468,7 @@ def read_sheet(kit: kitmod.Kit, build: Path, cf: cellsmod.CellFunction, corners:
             raise SheetError(f"{cf.name}: the function or area written at {c.corner} differs from {first.corner}")
     macro = kitmod.read_lef_macro(kit.lef, cf.name)
     return Sheet(cf.name, cf, macro.width, macro.height, columns, truth_table(cf),
-                 omitted_rows(pending, cf.name, cells), command, commit, Path(build),
+                 omitted_rows(pending, cf.name, cells), command, commit,
                  checkmod._bound(bounds, "gate_model"))
 
 
@@ -821,7 +820,7 @@ def _cycle_axes(page: Page, rec: dict, x: float, w: float, vdd: float) -> None:
     n = len(rec["edges"])
     ht, hd = 30.0, 14.0
 
-    # the tunnelling current, its parts, the steady levels and the pin voltage
+    # draw the tunnelling current, its parts, the steady levels and the pin voltage
     ax = page.axes(x, w, ht, top=page.y + 1)
     for name in ("igs", "igd", "igb", "tunnel"):
         ax.plot(xs, np.asarray(rec[f"{name}_A"])[idx] * 1e12, color=PART_COLOURS[name],
@@ -847,7 +846,7 @@ def _cycle_axes(page: Page, rec: dict, x: float, w: float, vdd: float) -> None:
     twin.yaxis.set_major_formatter(FixedFormatter(["0", f"{vdd:.3g}"]))
     page.y += ht + 4
 
-    # the displacement current on its own axis
+    # draw the displacement current on its own axis
     ad = page.axes(x, w, hd)
     ad.plot(xs, np.asarray(rec["displacement_A"])[idx] * 1e6, color="tab:red", lw=0.6)
     ad.set_yscale("symlog", linthresh=LINTHRESH_A * 1e6)

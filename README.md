@@ -180,7 +180,8 @@ A cell whose Liberty is missing at a corner gets a column that says it is not re
 its row of signoff/pending, and `sheet` still exits 0. Without that row, or with a Liberty that does not
 parse or a corner without results, `sheet` fails with one line. The PDF and PNG hold no date, so two
 runs give the same bytes. tests/test_sheet.py reads every figure of the sg13g2_dlhq_1 page back from the
-PDF's text and compares it with the written Liberty, the results store, the kit and the cycle decks.
+PDF's text and compares it with the written Liberty, the results store, the kit and the cycle decks,
+to the last digit printed. The tick labels of the plots are not compared.
 
 ### The check report
 
