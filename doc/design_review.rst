@@ -162,9 +162,10 @@ the three corners whose samples and check reports were committed in 279fc6f.
      - A cell left out of a corner's library and listed on pending would make the datasheet's
        ``sheet`` fail.
      - high
-     - Not built: there is no datasheet yet. The fix (cells taken from each corner's written Liberty, a
-       missing one shown with its pending row) applies when it is built.
-     - pending row project:sheet:datasheet
+     - ``sheet`` takes each corner's released cells from the written Liberty. A cell missing there gets a
+       column saying it is not released at that corner and quoting its pending row, with no figures,
+       and ``sheet`` exits 0. A cell missing with no row naming it fails with one line.
+     - test_sheet.py::test_a_cell_left_out_at_a_corner_gets_a_column_that_quotes_its_pending_row
    * - 18
      - OpenSTA applies the capacitance range, not ``capacitance``, and the guide did not say so.
      - low

@@ -50,7 +50,7 @@ You run the project from its root:
 | command | what it does |
 |---|---|
 | `make run` | characterises the six cells at tt, ss and ff, prints their states and pins, writes and merges Liberty, runs `check`, draws the datasheets |
-| `make test` | `make run`, then pytest on every core, then `signoff run signoff/inputleaksheet.toml` |
+| `make test` | `make run`, the variation study's fixed draw (`make vary`), pytest on every core, then `signoff run signoff/inputleaksheet.toml` |
 | `make report` | copies the build's check report into reports/ |
 | `make pending` | prints signoff/pending |
 
