@@ -19,9 +19,7 @@ CORNERS = ("ss_1p08V_125C", "tt_1p20V_25C", "ff_1p32V_m40C")     # slowest first
 def written(corner: str, cell: str):
     p = ROOT / "build" / "lib" / corner / f"{cell}.lib"
     assert p.exists(), f"{p} is missing: run `make run` (the three corners) before the tests"
-    lib = libmod.read(p)
-    sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
-    [group] = lib.get_groups("cell", cell)
+    group, sc, _ = libmod.cell_of(p, cell)
     return group, sc, p
 
 

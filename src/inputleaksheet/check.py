@@ -413,15 +413,8 @@ def _written_cell(lib_dir: Path, corner: str, cell: str):
     p = Path(lib_dir) / corner / f"{cell}.lib"
     if not p.exists():
         raise CheckError(f"{p} is missing (run `inputleaksheet lib`)")
-    lib = libmod.read(p)
-    try:
-        sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
-    except libmod.LibertyError as e:
-        raise libmod.LibertyError(f"{p}: {e}") from e
-    groups = lib.get_groups("cell", cell)
-    if len(groups) != 1:
-        raise CheckError(f"{p}: {len(groups)} cell groups named {cell}")
-    return groups[0], sc, p
+    group, sc, _ = libmod.cell_of(p, cell)
+    return group, sc, p
 
 
 def _kit_scale(shipped: Path, name: str, kind: str) -> float:

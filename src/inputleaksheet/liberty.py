@@ -517,6 +517,20 @@ def read(path: Path) -> Group:
         raise LibertyError(f"{path} does not parse: {e}") from e
 
 
+def cell_of(path: Path, cell: str) -> tuple[Group, dict[str, float], Group]:
+    """The cell group of a written per-cell file, its header's unit scales and the library group; a
+    garbled header or not exactly one group of the cell is an error naming the file."""
+    lib = read(path)
+    try:
+        sc = scales([a for a in lib.attributes if a.name in HEADER_ATTRIBUTES])
+    except LibertyError as e:
+        raise LibertyError(f"{path}: {e}") from e
+    groups = lib.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise LibertyError(f"{path}: {len(groups)} cell groups named {cell}")
+    return groups[0], sc, lib
+
+
 def merge(files: list[Path], out: Path) -> Path:
     """One library of the per-cell files of a corner: the first file's header, every cell group.
 

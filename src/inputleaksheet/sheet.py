@@ -314,19 +314,6 @@ def build_cells(build: Path, corners: list[str]) -> list[str]:
     return sorted(names)
 
 
-def _written(path: Path, cell: str):
-    """The cell group of a per-cell Liberty file, its header's unit scales and its header group."""
-    lib = libmod.read(path)
-    try:
-        sc = libmod.scales([a for a in lib.attributes if a.name in libmod.HEADER_ATTRIBUTES])
-    except libmod.LibertyError as e:
-        raise libmod.LibertyError(f"{path}: {e}") from e
-    groups = lib.get_groups("cell", cell)
-    if len(groups) != 1:
-        raise SheetError(f"{path}: {len(groups)} cell groups named {cell}")
-    return groups[0], sc, lib
-
-
 def _plain(v) -> str:
     return str(v).strip('"').strip("'")
 
@@ -352,7 +339,7 @@ def read_column(kit: kitmod.Kit, build: Path, corner: str, cf: cellsmod.CellFunc
         return col
 
     # read what the Liberty holds
-    group, sc, lib = _written(path, cf.name)
+    group, sc, lib = libmod.cell_of(path, cf.name)
     where = f"{path}: cell {cf.name}"
     col.lib = path
     col.sha256 = hashlib.sha256(path.read_bytes()).hexdigest()
