@@ -58,8 +58,9 @@ The test command is `make test`. CI runs `.ci/run`: a fresh .venv, `make test`, 
 
 pytest runs with `-n $(TEST_WORKERS) --dist loadgroup` (TEST_WORKERS defaults to auto). Each worker
 characterises the six cells into its own build folder, with build/cache hard-linked in, on its share
-of the cores. In the clean-clone CI run of commit 84b425f (`.ci/run` on 8 cores, 10 min 24 s for
-the three corners, signoff included) 1132 tests passed in 49 s.
+of the cores. In the clean-clone CI run of commit 1cf011a (`.ci/run` on 8 cores, 13 min 42 s for
+the three corners, the datasheets, the variation study's fixed draw and signoff) 1201 tests passed in
+89 s.
 
 `make run` calls these commands, and you can run each alone:
 
@@ -253,8 +254,7 @@ signoff's arcs item reads pin capacitance as the charge over the whole swing, se
 signoff/inputleaksheet.toml therefore declares capacitance as differing (`[models] differs`), signoff
 prints it as not compared, and the project's own checks and tests carry it.
 
-In the clean-clone CI run of 84b425f signoff passed every item at the three corners: rebuilt (3
-samples), liberty (66 of 66), reference (3 of 3), logic (27 of 27), arcs (333 of 333) and faults (6 of 6),
+In the clean-clone CI run of 1cf011a signoff passed every item at the three corners: rebuilt (3
+samples), liberty (66 of 66), reference (3 of 3), logic (27 of 27), arcs (333 of 333) and faults (8 of 8),
 and its last line read `SIGNOFF PASS`. signoff/pending still holds the parts not built yet (the clear,
-preset and constraint arcs, the datasheet, the variation study and the next release), so nothing here is
-released.
+preset and constraint arcs, and the next release), so nothing here is released.
