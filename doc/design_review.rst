@@ -117,7 +117,7 @@ the three corners whose samples and check reports were committed in 279fc6f.
      - medium
      - Pincap from the side state's ``.op``, banks of at most 16 states, replay from the cache of
        ``sim``, and CPU printed per deck kind. Cold ``sim`` of the six cells on two cores
-       (``taskset -c 0,1``, commit 84b425f): tt 440 s wall for 601 decks, ss 450 s for 654, ff 438 s
+       (``taskset -c 0,1``, the code of 279fc6f): tt 440 s wall for 601 decks, ss 450 s for 654, ff 438 s
        for 656.
      - test_second_sim.py::test_pincap_lead_from_the_op_does_not_move_c,
        ::test_pincap_window_settles_the_charge; test_cli.py::test_lib_then_check_passes_and_reports
