@@ -151,9 +151,10 @@ pair, set by ``.param`` after the ``.lib`` line) of both cards together. One dec
 state of every cell, as banks of at most 16 instances of the kit's subckt, each bank a circuit of its own
 in the same ngspice run (``source`` of part files), nodesets scaled with the sample's VDD. Banks are kept
 apart because ngspice loads each nodeset by scanning every node of the circuit at every iteration, so one
-circuit's ``.op`` costs about the square of its instance count: sg13g2_sdfbbp_1's 80 states in one circuit
-took 56.5 s CPU against 2.54 s for 16 (the rewritten copy), 13.4 s against 1.80 s (the kit's subckt), and
-ngspice's ``rusage`` put 22.7 s of the 80-state run in matrix loading for 6 iterations. Every instance
+circuit's ``.op`` costs about the square of its instance count. Bank decks of sg13g2_sdfbbp_1 at tt,
+written by ``decks.bank_op`` and run once each with ``ngspice -b`` outside the test suite, took 56.5 s CPU
+for 80 states against 2.54 s for 16 (the rewritten copy), and 13.4 s against 1.80 s (the kit's subckt);
+``rusage all`` put 22.7 s of the 80-state run of the copy in matrix loading for 6 iterations. Every instance
 must keep its rails at the sample's VDD, or the study fails with the sample's draw and the state.
 
 Each sample gives every state's leakage and pin currents, and per pin I_tun, I_max, I_min and

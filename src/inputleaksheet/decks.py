@@ -310,8 +310,8 @@ def sample(corner: Corner, chunks: list[Chunk], vdd: float, oxide: float, label:
     multipliers at `oxide` times their section's value, each solved by one .op, one plot a chunk.
 
     The chunks are circuits of their own because ngspice's nodeset loading costs the number of nodesets
-    times the number of nodes at each iteration: an 80-state circuit took 56.5 s CPU against 2.54 s for
-    16 states.
+    times the number of nodes at each iteration: a bank deck of sg13g2_sdfbbp_1 at tt run alone with
+    `ngspice -b` took 56.5 s CPU for 80 states against 2.54 s for 16.
     """
     if not chunks:
         raise ValueError(f"{label}: a sample deck with no state")
