@@ -852,3 +852,49 @@ def test_a_corner_the_build_does_not_hold_fails_naming_those_it_holds(tmp_path, 
     fails(ils(build, *args, "--corner", "tt_1p50V_25C"),
           f"{command}: FAIL: no results for corner tt_1p50V_25C in {build / 'results'}; "
           f"have: ss_1p08V_125C, {CORNER}")
+
+
+# ---------------------------------------------------------------- a corner name padded with spaces
+
+@pytest.mark.parametrize("command", ["states", "pins", "arcs"])
+@pytest.mark.parametrize("padded", [f"{CORNER} ", f" {CORNER}", f"\t{CORNER}  "])
+def test_a_padded_corner_name_is_stripped(tmp_path, command, padded):
+    build = records(tmp_path / "build")
+    plain = ils(build, command, "sg13g2_dlhq_1", "--corner", CORNER)
+    out = ils(build, command, "sg13g2_dlhq_1", "--corner", padded)
+    print(f"{command} --corner {padded!r}: exit {out.returncode}")
+    assert (out.returncode, out.stdout, out.stderr) == (plain.returncode, plain.stdout, plain.stderr)
+
+
+def test_a_padded_section_reaches_the_stand_in(tmp_path):
+    """sim strips --corner too: ' mos_tt ' starts the decks as mos_tt does, and the stand-in fails them."""
+    out = ils(tmp_path / "build", "sim", "--corner", " mos_tt ", "--temp", "25", "--cells", "sg13g2_dlhq_1",
+              "-j", "1", env={"PATH": f"{REFUSE}:{os.environ['PATH']}"})
+    (line,) = out.stderr.splitlines()
+    assert out.returncode == 1 and "the stand-in runs no deck" in line, line
+
+
+@pytest.mark.parametrize("command", ["states", "lib", "check", "vary"])
+def test_a_blank_corner_name_is_refused(tmp_path, command):
+    build = records(tmp_path / "build")
+    args = [command] + (["sg13g2_dlhq_1"] if command == "states" else [])
+    fails(ils(build, *args, "--corner", "  "), f"{command}: FAIL: --corner names no corner")
+
+
+# ---------------------------------------------------------------- the check report names its command
+
+def test_check_report_quotes_a_build_path_with_a_space(tmp_path):
+    """The report's first line gives the command and the folders quoted as a shell reads them back. The
+    build holds no Liberty, so the corner cannot run and its report is written."""
+    import shlex
+    build = records(tmp_path / "my build")
+    out = ils(build, "check", "--only", "kit-leakage", "--corner", CORNER)
+    report = (build / "reports" / f"check_{CORNER}.md").read_text()
+    line = next(ln for ln in report.splitlines() if ln.startswith("Written by"))
+    print(line)
+    command = line.split("`")[1]
+    assert shlex.split(command) == ["inputleaksheet", "--build", str(build), "check", "--corner", CORNER,
+                                    "--only", "kit-leakage"], command
+    assert f"Made from {shlex.quote(str(build / 'results' / CORNER))} (" in line, line
+    assert line.endswith(f"Liberty files in {shlex.quote(str(build / 'lib' / CORNER))}."), line
+    assert out.returncode == 1 and "cannot run" in out.stderr, out.stderr

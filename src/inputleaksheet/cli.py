@@ -10,6 +10,7 @@ import argparse
 import json
 import math
 import os
+import shlex
 import sys
 import tomllib
 import traceback
@@ -381,8 +382,8 @@ def _check_note(build: Path, lib_dir: Path, corner: str, keys: bool) -> str:
         ks = sorted({s["bank_key"][:12] for c in cells
                      for s in store.load(build, corner, c, need=("bank_key",))["states"]})
         decks = f"; bank decks {', '.join(ks)}"
-    return (f"{Path(build) / 'results' / corner} ({', '.join(cells) or 'no cells'}{decks}) and the Liberty "
-            f"files in {Path(lib_dir) / corner}")
+    return (f"{shlex.quote(str(Path(build) / 'results' / corner))} ({', '.join(cells) or 'no cells'}{decks}) "
+            f"and the Liberty files in {shlex.quote(str(Path(lib_dir) / corner))}")
 
 
 def cmd_check(a) -> int:
@@ -398,7 +399,13 @@ def cmd_check(a) -> int:
     only = a.only.split(",") if a.only is not None else None
     if only is not None and (not all(only) or set(only) - set(checkmod.CHECKS)):
         raise UsageError(f"--only {a.only!r}: checks are {', '.join(checkmod.CHECKS)}")
-    cmd = "inputleaksheet check" + (f" --only {a.only}" if a.only else "")
+    # the command as typed back: every argument that differs from its default, quoted
+    words = ["inputleaksheet"] + (["--build", str(a.build)] if Path(a.build) != Path("build") else []) + ["check"]
+    for flag, value in (("--kit", a.kit if a.kit != "ihp-sg13g2" else None), ("--lib", a.lib),
+                        ("--corner", a.corner), ("--only", a.only)):
+        if value is not None:
+            words += [flag, str(value)]
+    cmd = shlex.join(words)
     reported = set()
 
     def write_report(corner: str, text: str, passed: bool) -> None:
@@ -680,6 +687,11 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     _progress.clear()
     try:
+        # strip a corner name as cell names are stripped: scripts and make variables pad them
+        if getattr(a, "corner", None) is not None:
+            a.corner = a.corner.strip()
+            if not a.corner:
+                raise UsageError("--corner names no corner")
         rc = a.fn(a)
         sys.stdout.flush()
         return rc
