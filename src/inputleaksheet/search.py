@@ -1,0 +1,128 @@
+"""The constraint search: bisection between a passing and a failing value."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from typing import Callable
+
+
+class SearchError(Exception):
+    """A search that did not close; the message names its bracket and its evaluations."""
+
+
+@dataclass(frozen=True)
+class Limits:
+    """spec/bounds.toml [constraints]: the search's resolution and the evaluations it may take."""
+    resolution_s: float
+    max_steps: int
+
+    @classmethod
+    def of(cls, bounds: dict) -> "Limits":
+        c = bounds.get("constraints")
+        if not isinstance(c, dict):
+            raise SearchError("the bounds file has no [constraints] section")
+        try:
+            res, steps = float(c["resolution_s"]), c["max_steps"]
+        except (KeyError, TypeError, ValueError) as e:
+            raise SearchError(f"[constraints] lacks a number: {e}") from None
+        if not (math.isfinite(res) and res > 0):
+            raise SearchError(f"[constraints] resolution_s {res!r} is not a time above 0")
+        if isinstance(steps, bool) or not isinstance(steps, int) or steps < 2:
+            raise SearchError(f"[constraints] max_steps {steps!r} is not a count of 2 or more")
+        return cls(res, steps)
+
+
+@dataclass(frozen=True)
+class Evaluation:
+    value: float
+    passed: bool
+    why: str = ""
+
+
+@dataclass
+class Outcome:
+    """A closed search: the least passing value (for a search whose passing side is above) and the
+    failing value next to it, within the resolution, and every evaluation in the order made."""
+    value: float
+    failing: float
+    evaluations: list[Evaluation] = field(default_factory=list)
+
+    def record(self) -> dict:
+        return {"value_s": self.value, "failing_s": self.failing,
+                "evaluations": [{"value_s": e.value, "passed": e.passed, "why": e.why} for e in self.evaluations]}
+
+
+def _describe(evals: list[Evaluation]) -> str:
+    return ", ".join(f"{e.value * 1e12:.4g} ps {'pass' if e.passed else 'fail'}" for e in evals)
+
+
+def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float, limits: Limits,
+           passes_above: bool = True, floor: float | None = None, what: str = "search") -> Outcome:
+    """The boundary between failing and passing values of `judge`, which returns (passed, why).
+
+    The first evaluation is at `seed`. From there the search moves by `step` towards the other side,
+    doubling the step after each evaluation that stays on the seed's side, until a pass and a fail
+    bracket the boundary; then it bisects until they are closer than limits.resolution_s. Every
+    evaluation counts against limits.max_steps, the widening included. With passes_above the passing
+    side is the greater values (a pulse width, a setup time), otherwise the lesser. `floor` is the least
+    value the search may evaluate: a move past it evaluates the floor itself, and a floor on the passing
+    side fails the search, since no failing value lies within its domain.
+    """
+    if not (math.isfinite(seed) and math.isfinite(step) and step > 0):
+        raise SearchError(f"{what}: seed {seed!r} and step {step!r} must be finite, the step above 0")
+    if floor is not None and seed < floor:
+        raise SearchError(f"{what}: seed {seed * 1e12:.4g} ps lies below the floor {floor * 1e12:.4g} ps")
+    evals: list[Evaluation] = []
+
+    def run(x: float) -> bool:
+        if len(evals) >= limits.max_steps:
+            raise SearchError(f"{what}: not closed after {limits.max_steps} evaluations "
+                              f"({_bracket(evals, passes_above)}): {_describe(evals)}")
+        passed, why = judge(x)
+        evals.append(Evaluation(float(x), bool(passed), why))
+        return bool(passed)
+
+    # widen from the seed until a pass and a fail bracket the boundary
+    passing = failing = None
+    x = seed
+    if run(x):
+        passing = x
+    else:
+        failing = x
+    towards_up = (passing is None) == passes_above
+    move = step
+    while passing is None or failing is None:
+        x = x + move if towards_up else x - move
+        if floor is not None and x <= floor:
+            x = floor
+        if run(x):
+            passing = x
+        else:
+            failing = x
+        if passing is None or failing is None:
+            if x == floor:
+                raise SearchError(f"{what}: passes at its floor {floor * 1e12:.4g} ps, so no failing value "
+                                  f"bounds it: {_describe(evals)}")
+            move *= 2
+
+    # bisect the bracket
+    while abs(passing - failing) >= limits.resolution_s:
+        mid = (passing + failing) / 2
+        if run(mid):
+            passing = mid
+        else:
+            failing = mid
+    return Outcome(passing, failing, evals)
+
+
+def _bracket(evals: list[Evaluation], passes_above: bool) -> str:
+    """The tightest bracket the evaluations give, or the side none reached."""
+    ups = [e.value for e in evals if e.passed]
+    downs = [e.value for e in evals if not e.passed]
+    if not ups:
+        return "no value passed"
+    if not downs:
+        return "no value failed"
+    p = min(ups) if passes_above else max(ups)
+    f = max(downs) if passes_above else min(downs)
+    return f"bracket: pass at {p * 1e12:.4g} ps, fail at {f * 1e12:.4g} ps"

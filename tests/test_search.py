@@ -1,0 +1,119 @@
+"""The constraint search without ngspice: bisection on a known boundary, in both senses and from either
+side, its widening, its count of evaluations and its limits."""
+from __future__ import annotations
+
+import math
+import tomllib
+
+import pytest
+
+from inputleaksheet.search import Limits, SearchError, bisect
+
+from conftest import BOUNDS_FILE
+
+PS = 1e-12
+LIMITS = Limits(resolution_s=0.5 * PS, max_steps=24)
+
+
+def step_at(boundary: float, passes_above: bool = True):
+    """A pass function with its boundary at `boundary`: pass at and above it (or at and below)."""
+    calls = []
+
+    def judge(x):
+        calls.append(x)
+        ok = x >= boundary if passes_above else x <= boundary
+        return ok, "above" if x >= boundary else "below"
+    judge.calls = calls
+    return judge
+
+
+@pytest.mark.parametrize("seed", [80 * PS, 150 * PS])
+def test_a_known_boundary_is_found_within_the_resolution(seed):
+    judge = step_at(108.7 * PS)
+    out = bisect(judge, seed, 20 * PS, LIMITS)
+    print(f"seed {seed / PS:g} ps: {out.value / PS:.3f} ps after {len(out.evaluations)} evaluations")
+    assert out.value >= 108.7 * PS > out.failing
+    assert out.value - out.failing < LIMITS.resolution_s
+    assert [e.value for e in out.evaluations] == judge.calls
+    assert all(e.passed == (e.value >= 108.7 * PS) for e in out.evaluations)
+
+
+@pytest.mark.parametrize("seed", [-30 * PS, 40 * PS])
+def test_a_boundary_whose_passing_side_is_below(seed):
+    """A hold-like sense: the lesser values pass. The result is the greatest passing value."""
+    judge = step_at(12.3 * PS, passes_above=False)
+    out = bisect(judge, seed, 10 * PS, LIMITS, passes_above=False)
+    assert out.value <= 12.3 * PS < out.failing
+    assert out.failing - out.value < LIMITS.resolution_s
+
+
+def test_a_negative_boundary_is_found_negative():
+    out = bisect(step_at(-47.2 * PS), 0.0, 10 * PS, LIMITS)
+    print(f"{out.value / PS:.3f} ps")
+    assert -47.2 * PS <= out.value < -46.7 * PS
+
+
+def test_a_bracket_that_does_not_bracket_widens_counted():
+    """From 100 ps with a 1 ps step the search doubles its move until it passes 1 ns: 100, 101, 103, 107,
+    115, 131, 163, 227, 355, 611, 1123 ps; each move counts."""
+    judge = step_at(1000 * PS)
+    out = bisect(judge, 100 * PS, 1 * PS, LIMITS)
+    moves = [round(e.value / PS) for e in out.evaluations[:11]]
+    assert moves == [100, 101, 103, 107, 115, 131, 163, 227, 355, 611, 1123]
+    assert out.value >= 1000 * PS > out.failing
+
+
+def test_widening_that_never_brackets_fails_with_its_evaluations():
+    with pytest.raises(SearchError, match=r"not closed after 24 evaluations \(no value passed\)"):
+        bisect(lambda x: (False, "never"), 100 * PS, 1 * PS, LIMITS)
+
+
+def needed(boundary: float, seed: float, step: float) -> int:
+    """The evaluations a search takes on a boundary, counted without a limit."""
+    return len(bisect(step_at(boundary), seed, step, Limits(LIMITS.resolution_s, 10 ** 6)).evaluations)
+
+
+def test_one_step_more_than_max_steps_fails_and_exactly_max_steps_passes():
+    seed, step = 100 * PS, 1 * PS
+    boundary = 1000.3 * PS
+    n = needed(boundary, seed, step)
+    print(f"the search needs {n} evaluations")
+    out = bisect(step_at(boundary), seed, step, Limits(LIMITS.resolution_s, n))
+    assert len(out.evaluations) == n
+    with pytest.raises(SearchError, match=rf"not closed after {n - 1} evaluations \(bracket: pass at "):
+        bisect(step_at(boundary), seed, step, Limits(LIMITS.resolution_s, n - 1))
+
+
+def test_a_floor_is_evaluated_and_a_pass_there_fails_the_search():
+    judge = step_at(-5 * PS)
+    with pytest.raises(SearchError, match="passes at its floor 1 ps"):
+        bisect(judge, 30 * PS, 10 * PS, LIMITS, floor=1 * PS)
+    assert judge.calls[-1] == 1 * PS
+
+
+def test_a_floor_below_the_boundary_is_only_a_move():
+    out = bisect(step_at(3.2 * PS), 30 * PS, 10 * PS, LIMITS, floor=1 * PS)
+    assert out.value >= 3.2 * PS > out.failing
+
+
+@pytest.mark.parametrize("seed, step", [(math.nan, PS), (10 * PS, 0.0), (10 * PS, -PS), (math.inf, PS)])
+def test_a_garbled_seed_or_step_fails(seed, step):
+    with pytest.raises(SearchError, match="must be finite"):
+        bisect(step_at(0.0), seed, step, LIMITS)
+
+
+@pytest.mark.parametrize("section, match", [
+    ({}, "no \\[constraints\\] section"),
+    ({"constraints": {"resolution_s": 0.5e-12}}, "lacks a number"),
+    ({"constraints": {"resolution_s": -1e-12, "max_steps": 24}}, "not a time above 0"),
+    ({"constraints": {"resolution_s": 0.5e-12, "max_steps": 1}}, "not a count of 2 or more"),
+    ({"constraints": {"resolution_s": 0.5e-12, "max_steps": 2.5}}, "not a count of 2 or more"),
+])
+def test_garbled_limits_fail(section, match):
+    with pytest.raises(SearchError, match=match):
+        Limits.of(section)
+
+
+def test_limits_of_the_bounds_file():
+    lim = Limits.of(tomllib.loads(BOUNDS_FILE.read_text()))
+    assert (lim.resolution_s, lim.max_steps) == (0.5e-12, 24)
