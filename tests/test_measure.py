@@ -540,3 +540,91 @@ def test_a_hold_whose_drift_does_not_slow_is_doubled_and_kept_in_finite_figures(
     json.dumps(got, allow_nan=False)
     assert [d.label for d in runner.decks] == ["sg13g2_dlhq_1 state 0x00 settle",
                                                "sg13g2_dlhq_1 state 0x00 settle (hold 640 us)"]
+
+
+# ---------------------------------------------------------------- pulse widths: taken and kept
+
+def _trace(points):
+    t = np.array([p[0] for p in points])
+    return t, np.array([p[1] for p in points])
+
+
+@pytest.mark.parametrize("level, trace, passed", [
+    (1, [(0, 0.0), (1e-10, 0.0), (2e-10, 1.2), (2e-9, 1.2)], True),
+    (0, [(0, 1.2), (1e-10, 1.2), (2e-10, 0.0), (2e-9, 0.0)], True),
+    # just inside and just past rail_rel (10% of 1.2 V is 0.12 V) at the end
+    (1, [(0, 0.0), (1e-10, 1.0801), (2e-9, 1.0801)], True),
+    (1, [(0, 0.0), (1e-10, 1.0799), (2e-9, 1.0799)], False),
+    (0, [(0, 1.2), (1e-10, 0.1199), (2e-9, 0.1199)], True),
+    (0, [(0, 1.2), (1e-10, 0.1201), (2e-9, 0.1201)], False),
+    # taken, then lost: the feedback of a too short pulse gives the old bit back
+    (1, [(0, 0.0), (1e-10, 1.2), (3e-10, 1.2), (5e-10, 0.0), (2e-9, 0.0)], False),
+    # taken, dipped just past the band, taken again: a value left counts as lost
+    (1, [(0, 0.0), (1e-10, 1.2), (3e-10, 1.05), (5e-10, 1.2), (2e-9, 1.2)], False),
+    # a late arrival that still ends in the band passes
+    (1, [(0, 0.0), (1.5e-9, 0.3), (1.9e-9, 1.15), (2e-9, 1.19)], True),
+])
+def test_taken_and_kept(level, trace, passed):
+    t, v = _trace(trace)
+    ok, why = measure.taken_and_kept(t, v, level, 1.2, 0.10)
+    print(f"level {level}: {'pass' if ok else 'fail'}: {why}")
+    assert ok is passed
+
+
+def test_taken_and_kept_counts_only_after_its_start():
+    """An output already at the level before `after` must take it again after it."""
+    t, v = _trace([(0, 1.2), (1e-10, 1.2), (2e-10, 0.6), (2e-9, 0.6)])
+    assert measure.taken_and_kept(t, v, 1, 1.2, 0.10, after=0.0)[0] is False
+    t, v = _trace([(0, 1.2), (1e-10, 1.2), (2e-9, 1.2)])
+    assert measure.taken_and_kept(t, v, 1, 1.2, 0.10, after=1.5e-10)[0] is True
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.array([0.0, 1e-9]), np.array([0.0, np.nan])),
+    (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 1.2])),
+    (np.array([0.0]), np.array([0.0])),
+])
+def test_taken_and_kept_garbled_trace_fails(t, v):
+    with pytest.raises(measure.MeasureError):
+        measure.taken_and_kept(t, v, 1, 1.2, 0.10)
+
+
+@pytest.mark.parametrize("level", [1, 0])
+@pytest.mark.parametrize("width", [50e-12, 31e-12, 20e-12, 400e-12])
+def test_pulse_points_cross_half_the_rail_a_width_apart(level, width):
+    """Each pulse's 50% crossings lie `width` apart, a narrow one included, and a pulse narrower than its
+    ramp peaks below the rail (by the share width / ramp of the half swing)."""
+    ramp, vdd, t0 = 31e-12, 1.2, 1e-10
+    t, v = _trace(measure.pulse_points(level, width, ramp, ramp, t0, vdd))
+    assert np.all(np.diff(t) > 0)
+    fine = np.linspace(0, t[-1], 200001)
+    wave = np.interp(fine, t, v)
+    up, down = ("rise", "fall") if level else ("fall", "rise")
+    a = measure.crossing(fine, wave, vdd / 2, up)
+    b = measure.crossing(fine, wave, vdd / 2, down)
+    print(f"level {level}, width {width * 1e12:g} ps: crossings {a * 1e12:.3f} and {b * 1e12:.3f} ps")
+    assert b - a == pytest.approx(width, abs=1e-15 * 50)
+    assert a == pytest.approx(t0 + ramp / 2, abs=1e-15 * 50)
+    top = v.max() if level else vdd - v.min()
+    assert top == pytest.approx(vdd * min(1.0, (ramp + width) / (2 * ramp)), rel=1e-12)
+
+
+@pytest.mark.parametrize("width, ramp, t0", [(0.0, 31e-12, 1e-10), (-5e-12, 31e-12, 1e-10),
+                                             (50e-12, 0.0, 1e-10), (50e-12, 31e-12, 0.0)])
+def test_pulse_points_refuse_a_pulse_that_cannot_be_drawn(width, ramp, t0):
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_points(1, width, ramp, ramp, t0, 1.2)
+
+
+@pytest.mark.parametrize("width", [10e-12, 60e-12])
+def test_pulse_points_with_two_ramps_keep_each_edges_slope(width):
+    """Unequal ramps (31 and 52 ps): the 50% crossings lie `width` apart and each edge keeps its slope."""
+    r1, r2, vdd, t0 = 31e-12, 52e-12, 1.2, 1e-10
+    pts = measure.pulse_points(1, width, r1, r2, t0, vdd)
+    t, v = _trace(pts)
+    fine = np.linspace(0, t[-1], 400001)
+    wave = np.interp(fine, t, v)
+    a, b = measure.crossing(fine, wave, vdd / 2, "rise"), measure.crossing(fine, wave, vdd / 2, "fall")
+    assert b - a == pytest.approx(width, abs=1e-15 * 50)
+    assert (v[2] - v[1]) / (t[2] - t[1]) == pytest.approx(vdd / r1, rel=1e-9)
+    assert (v[-1] - v[-2]) / (t[-1] - t[-2]) == pytest.approx(-vdd / r2, rel=1e-9)

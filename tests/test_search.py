@@ -117,3 +117,24 @@ def test_garbled_limits_fail(section, match):
 def test_limits_of_the_bounds_file():
     lim = Limits.of(tomllib.loads(BOUNDS_FILE.read_text()))
     assert (lim.resolution_s, lim.max_steps) == (0.5e-12, 24)
+
+
+def test_a_known_failing_value_starts_the_bracket_and_counts():
+    """Another side state's boundary failed here: the search widens upwards from it, and that
+    evaluation counts among the ones made."""
+    from inputleaksheet.search import Evaluation
+    judge = step_at(130.2 * PS)
+    known = (Evaluation(109.0 * PS, False, "another side state's boundary"),)
+    out = bisect(judge, 0.0, 5 * PS, LIMITS, known=known)
+    assert out.evaluations[0] == known[0] and 109.0 * PS not in judge.calls
+    assert judge.calls[0] == 114.0 * PS
+    assert out.value >= 130.2 * PS > out.failing and out.value - out.failing < LIMITS.resolution_s
+
+
+def test_known_values_on_both_sides_skip_the_widening():
+    from inputleaksheet.search import Evaluation
+    judge = step_at(12.0 * PS)
+    known = (Evaluation(20 * PS, True), Evaluation(4 * PS, False), Evaluation(30 * PS, True))
+    out = bisect(judge, 0.0, 5 * PS, LIMITS, known=known)
+    assert judge.calls[0] == pytest.approx(12 * PS)        # the middle of 4 and 20 ps
+    assert len(out.evaluations) == 3 + len(judge.calls)

@@ -542,6 +542,47 @@ class CellFunction:
         return out
 
 
+    # -- pulse widths
+    def pulses(self) -> list[tuple[str, int]]:
+        """The pulses a min_pulse_width group constrains, as (pin, level during the pulse): a flip-flop's
+        clock high and low, a latch's enable at its open level, and each asynchronous pin at its
+        asserted level."""
+        out = []
+        clk = self.clock_pins[0]
+        if self.kind == "ff":
+            out += [(clk, 1), (clk, 0)]
+        else:
+            out.append((clk, 1 if self._active_edge(self.clock, clk) == "rise" else 0))
+        quiet = {**{q: 0 for q in self.inputs}, **self._assign_async_inactive({q: 0 for q in self.inputs})}
+        for p in self.async_pins:
+            hits = [level for level in (0, 1)
+                    if any(e is not None and e({**quiet, p: level}) for e in (self.clear, self.preset))]
+            if len(hits) != 1:
+                raise CellError(f"{self.name}: {p} has no one asserted level ({hits})")
+            out.append((p, hits[0]))
+        return out
+
+    def pulse_side_states(self, pin: str, level: int) -> list[State]:
+        """The states from which a pulse of `pin` to `level` and back leaves the outputs changed: the
+        pin at the other level, and the stored bit after the pulse, known from the function, unlike the
+        stored bit before. A pulse whose forced value is lost when the pin returns (an open latch that
+        follows D again, or a preset whose clear takes over) leaves the stored bit as it was, so such a
+        state is no side state."""
+        i = self.inputs.index(pin)
+        out = []
+        for s in self.states():
+            if s.vector[i] == level:
+                continue
+            during = tuple(level if k == i else b for k, b in enumerate(s.vector))
+            q1 = self.next_stored(s.vector, during, s.stored)
+            q2 = self.next_stored(during, s.vector, q1)
+            if q2 is None or q2 == s.stored:
+                continue
+            if self.output_levels(q2, s.vector) != self.output_levels(s.stored, s.vector):
+                out.append(s)
+        return out
+
+
 def cells_file():
     """The package's cells file, data/cells/sg13g2.toml (importlib.resources)."""
     return resources.files("inputleaksheet").joinpath("data", "cells", "sg13g2.toml")

@@ -560,3 +560,44 @@ def arc(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, a: cellsm
     deck = Deck(text, label, ["time"] + [raw_name(s) for s in sv], plots=len(loads_F), tstop=tstop, kind="arc")
     return deck, {"t_start": ARC_LEAD_S, "ramp": ramp_s, "tstop": tstop, "in": raw_name(sv[0]),
                   "out": raw_name(sv[1]), "edge": edge}
+
+
+# ---------------------------------------------------------------- searches (pulse widths, constraints)
+
+SEARCH_LEAD_S = 0.1e-9       # from the .op of the side state (t = 0) to the first edge
+SEARCH_WINDOW_S = 2e-9       # after the last edge's ramp: the output must have taken its value and kept it
+
+
+def search(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state: cellsmod.State,
+           nodes: dict[str, float], moving: list[str], out: str, load_F: float, what: str) -> Deck:
+    """A deck that a search drives command by command (search.sp): the side state's .op, the `moving`
+    inputs as PWL sources held at their side-state levels until an evaluation sets them, `out` loaded."""
+    need = set(settle_nodes(cf, sub))
+    lacks = sorted(need - set(nodes))
+    if lacks:
+        raise ValueError(f"{cf.name} {state.when}: no settled voltage for {', '.join(lacks)}")
+    if not load_F > 0:
+        raise ValueError(f"{cf.name} {what}: load {load_F!r} F is not a capacitance above 0")
+    unknown = [p for p in moving if p not in cf.inputs]
+    if unknown or out not in cf.outputs:
+        raise ValueError(f"{cf.name} {what}: {unknown or out} not an input (moving) or an output")
+    sources = []
+    for p, b in zip(cf.inputs, state.vector):
+        level = fmt(b * corner.vdd)
+        src = f"pwl(0 {level} 1 {level})" if p in moving else level
+        sources.append(f"{source_name(p)} {node(p)} 0 {src}")
+    sets = nodeset_lines({n: nodes[n] for n in settle_nodes(cf, sub)}, lambda n: n)
+    text = template("search.sp").format(
+        **_common(corner, cf), what=what, when=state.when, moving=", ".join(moving), out=out,
+        load_ff=fmt(load_F * 1e15), step=ARC_STEP, sources="\n".join(sources), nodes=_ports(sub),
+        out_node=node(out), load=fmt(load_F), nodesets="\n".join(sets))
+    return Deck(text, f"{cf.name} {what} side {state.hexcode} search", ["time"], kind="search")
+
+
+def alter_pwl(pin: str, points: list[tuple[float, float]]) -> str:
+    """The pipe-mode command that sets a moving input's PWL points."""
+    return f"alter @{source_name(pin).lower()}[pwl]=[ " + " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points) + " ]"
+
+
+def search_tran(tstop: float) -> str:
+    return f"tran {fmt(ARC_TSTEP_S)} {fmt(tstop)} 0 {fmt(ARC_TMAX_S)}"

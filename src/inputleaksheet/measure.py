@@ -470,3 +470,45 @@ def arc_timing(t, v_in, v_out, vdd: float, th: Thresholds, in_edge: str, out_edg
         t_a = crossing(t, v_out, th.slew_upper_fall * vdd, "fall", t_start)
         t_b = crossing(t, v_out, th.slew_lower_fall * vdd, "fall", t_start)
     return Edge(t_out - t_in, (t_b - t_a) / th.derate)
+
+
+# ---------------------------------------------------------------- pulse widths and constraints
+
+def taken_and_kept(t, v, level: int, vdd: float, rail_rel: float, after: float = 0.0) -> tuple[bool, str]:
+    """Whether an output has taken `level` (within rail_rel of VDD of its rail) after `after` and kept
+    it to the last point: (passed, why). A value it took and left again counts as lost."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2:
+        raise MeasureError(f"a waveform of {len(t)} times and {len(v)} values is not one trace")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(t))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    rail = level * vdd
+    inside = np.abs(v - rail) <= rail_rel * vdd
+    later = t >= after
+    if not inside[later].any():
+        return False, f"never within {rail_rel:.0%} of {rail:g} V (ends at {v[-1]:.4f} V)"
+    first = int(np.argmax(inside & later))
+    if not inside[first:].all():
+        left = first + int(np.argmin(inside[first:]))
+        return False, f"reached {rail:g} V at {t[first] * 1e9:.4g} ns and left it at {t[left] * 1e9:.4g} ns " \
+                      f"(ends at {v[-1]:.4f} V)"
+    return True, f"at {rail:g} V from {t[first] * 1e9:.4g} ns"
+
+
+def pulse_points(level: int, width: float, ramp_first: float, ramp_second: float, t_first: float,
+                 vdd: float) -> list[tuple[float, float]]:
+    """A pulse to `level` and back, `width` between its two 50% crossings, each edge a straight ramp from
+    rail to rail (ramp_first, then ramp_second), the first starting at t_first. A pulse narrower than its
+    ramps turns back before it reaches the rail: its two edges keep their slopes and meet at its peak."""
+    if not (width > 0 and ramp_first > 0 and ramp_second > 0 and t_first > 0):
+        raise MeasureError(f"a pulse of width {width!r} s, ramps {ramp_first!r} and {ramp_second!r} s from "
+                           f"{t_first!r} s cannot be drawn")
+    rest, swing = ((0.0, vdd) if level else (vdd, -vdd))
+    t_second = t_first + ramp_first / 2 + width - ramp_second / 2       # where a full second edge starts
+    t_end = t_second + ramp_second
+    if t_second > t_first + ramp_first:
+        return [(0.0, rest), (t_first, rest), (t_first + ramp_first, rest + swing), (t_second, rest + swing),
+                (t_end, rest)]
+    peak = (t_first / ramp_first + t_end / ramp_second) / (1 / ramp_first + 1 / ramp_second)
+    return [(0.0, rest), (t_first, rest), (peak, rest + swing * (peak - t_first) / ramp_first), (t_end, rest)]

@@ -25,6 +25,7 @@ import ctypes
 import fcntl
 import functools
 import hashlib
+import json
 import os
 import re
 import shutil
@@ -425,3 +426,186 @@ class Runner:
         if first is not None:
             raise first
         return results
+
+
+# ---------------------------------------------------------------- searches: ngspice driven command by command
+
+# A line ngspice's pipe mode prints after each batch of commands, so that the reader knows the batch
+# has ended; the counter makes every marker its own.
+_MARK = "inputleaksheet-batch-end"
+SESSION_RAW = "eval.raw"
+SEARCH_SUFFIX = ".search.json"
+
+
+class Session:
+    """One ngspice process in pipe mode (`ngspice -p deck.sp`) in a run folder: the deck's models and
+    netlist are loaded once, and each evaluation sends its commands (alter, tran), writes the raw file
+    and reads it back. An error line, a missing vector, a garbled raw file, a process that ends or an
+    evaluation that runs past the hang guard fails with the folder's path."""
+
+    def __init__(self, runner: "Runner", deck: Deck, folder: Path):
+        self.runner = runner
+        self.deck = deck
+        self.folder = folder
+        self.evaluations = 0
+        self.cpu = 0.0
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck.text)
+        shutil.copy(runner.kit.spiceinit, folder / ".spiceinit")
+        self._log = open(folder / "run.log", "w")
+        with runner._lock:
+            if runner._stop.is_set():
+                raise Interrupted(f"{deck.label}: not started: the run was interrupted")
+            self.proc = subprocess.Popen([runner.ngspice, "-p", "deck.sp"], cwd=folder, env=runner.kit.env(),
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                         start_new_session=True, bufsize=0,
+                                         preexec_fn=functools.partial(_die_with_parent, os.getpid()))
+            runner._live[self.proc.pid] = self.proc
+            runner._started.append(self.proc.pid)
+        self._buffer = b""
+        self.batch(["set num_threads=1"])
+
+    def _fail(self, what: str) -> RunError:
+        return RunError(f"{self.deck.label}: {what}: {self.folder}")
+
+    def batch(self, commands: list[str]) -> list[str]:
+        """Send commands and the end marker; the lines ngspice printed for them. A line that reports an
+        error fails the session."""
+        import select
+        mark = f"{_MARK}-{self.evaluations}-{len(commands)}"
+        text = "".join(c + "\n" for c in commands) + f"echo {mark}\n"
+        self._log.write(text)
+        try:
+            self.proc.stdin.write(text.encode())
+        except (BrokenPipeError, OSError) as e:
+            raise self._fail(f"ngspice ended before the commands were sent ({e})") from None
+        deadline = time.monotonic() + HANG_GUARD_S
+        lines = []
+        while True:
+            while b"\n" in self._buffer:
+                raw, self._buffer = self._buffer.split(b"\n", 1)
+                line = raw.decode(errors="replace")
+                self._log.write(line + "\n")
+                if line.strip() == mark:
+                    self._log.flush()
+                    errs = log_errors("\n".join(lines))
+                    if errs:
+                        raise self._fail("ngspice printed an error\n" + "\n".join(errs[:10]))
+                    return lines
+                lines.append(line)
+            if self.runner._stop.is_set():
+                raise Interrupted(f"{self.deck.label}: ended by an interrupt")
+            left = deadline - time.monotonic()
+            if left <= 0:
+                raise self._fail(f"an evaluation ran past the hang guard ({HANG_GUARD_S} s)")
+            ready, _, _ = select.select([self.proc.stdout], [], [], min(left, 0.5))
+            if ready:
+                chunk = os.read(self.proc.stdout.fileno(), 65536)
+                if not chunk:
+                    self._log.flush()
+                    raise self._fail("ngspice ended in the middle of an evaluation\n"
+                                     + "\n".join(lines[-15:]))
+                self._buffer += chunk
+
+    def evaluate(self, commands: list[str], saves: list[str], tstop: float) -> rawmod.Plot:
+        """Run the commands (their last a `tran` to tstop), write the saved vectors and read them back."""
+        self.evaluations += 1
+        out = self.folder / SESSION_RAW
+        out.unlink(missing_ok=True)
+        self.batch(commands + [f"write {SESSION_RAW} {' '.join(saves)}"])
+        try:
+            [plot] = rawmod.check_raw(out, ["time"] + [s.lower() for s in saves], 1, tstop)
+        except rawmod.RawError as e:
+            raise self._fail(f"evaluation {self.evaluations}: {e}") from None
+        return plot
+
+    def close(self) -> float:
+        """End the process (quit, then SIGKILL if it stays); its CPU seconds."""
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write(b"quit\n")
+                self.proc.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+        try:
+            self.cpu = _wait(self.proc, 60)
+        except subprocess.TimeoutExpired:
+            self.runner._end(self.proc)
+            self.cpu = _wait(self.proc, 60)
+        finally:
+            with self.runner._lock:
+                self.runner._live.pop(self.proc.pid, None)
+            self._log.close()
+        return self.cpu
+
+
+def search_key(runner: "Runner", decks: list[Deck], params: dict) -> str:
+    """A search's key: its decks' keys and its parameters (JSON, keys sorted)."""
+    h = hashlib.sha256()
+    for d in decks:
+        h.update(runner.key(d).encode() + b"\0")
+    h.update(json.dumps(params, sort_keys=True).encode())
+    return h.hexdigest()
+
+
+def run_search(runner: "Runner", label: str, decks: list[Deck], params: dict, fn, kind: str = "search") -> dict:
+    """A search over sessions of `decks` (opened as fn asks for them: fn(open) with open(i) -> Session),
+    whose record (a dict that JSON holds) is cached under search_key. A cached record is read back
+    without ngspice. A search that fails keeps its folder with the error in `failed`."""
+    if runner._stop.is_set():
+        raise Interrupted(f"{label}: not started: the run was interrupted")
+    key = search_key(runner, decks, params)
+    cached = runner.cache / f"{key}{SEARCH_SUFFIX}"
+    with open(runner.runs / f"{key}.lock", "w") as lockf:
+        fcntl.flock(lockf, fcntl.LOCK_EX)
+        if cached.exists():
+            try:
+                rec = json.loads(cached.read_text())
+                if not isinstance(rec, dict) or rec.get("key") != key:
+                    raise ValueError("not a search record of this key")
+                runner._progress(label, "cached")
+                return rec
+            except (ValueError, OSError):
+                cached.unlink()            # bad entry: evict and search again
+        folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=runner.runs))
+        sessions: dict[int, Session] = {}
+
+        def open_session(i: int) -> Session:
+            if i not in sessions:
+                sessions[i] = Session(runner, decks[i], folder / f"deck{i}")
+            return sessions[i]
+
+        cpu = 0.0
+        try:
+            try:
+                rec = fn(open_session)
+            finally:
+                for s in sessions.values():
+                    cpu += s.close()
+        except Interrupted:
+            runner._drop(folder)
+            raise
+        except BaseException as e:
+            if isinstance(e, KeyboardInterrupt):
+                runner._drop(folder)
+                raise
+            (folder / FAILED_NAME).write_text(f"{e}\n")
+            with runner._lock:
+                runner.failed.append(folder)
+            if isinstance(e, RunError):
+                raise
+            raise RunError(f"{label}: {e}: {folder}") from e
+        rec = {**rec, "key": key, "evaluations": sum(s.evaluations for s in sessions.values())}
+        (folder / "search.json").write_text(json.dumps(rec, indent=1) + "\n")
+        try:
+            os.link(folder / "search.json", cached)
+        except FileExistsError:
+            pass                                # the first writer wins
+        shutil.rmtree(folder)
+        with runner._lock:
+            runner.fresh += 1
+            tally = runner.cpu.setdefault(kind, [0, 0.0])
+            tally[0] += 1
+            tally[1] += cpu
+        runner._progress(label, "run")
+        return rec

@@ -57,7 +57,8 @@ def _describe(evals: list[Evaluation]) -> str:
 
 
 def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float, limits: Limits,
-           passes_above: bool = True, floor: float | None = None, what: str = "search") -> Outcome:
+           passes_above: bool = True, floor: float | None = None, what: str = "search",
+           known: tuple[Evaluation, ...] = ()) -> Outcome:
     """The boundary between failing and passing values of `judge`, which returns (passed, why).
 
     The first evaluation is at `seed`. From there the search moves by `step` towards the other side,
@@ -66,13 +67,15 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
     evaluation counts against limits.max_steps, the widening included. With passes_above the passing
     side is the greater values (a pulse width, a setup time), otherwise the lesser. `floor` is the least
     value the search may evaluate: a move past it evaluates the floor itself, and a floor on the passing
-    side fails the search, since no failing value lies within its domain.
+    side fails the search, since no failing value lies within its domain. `known` holds evaluations
+    already made on the same judge (another side state's boundary tried here); they count, and the
+    nearest of them on each side starts the bracket.
     """
     if not (math.isfinite(seed) and math.isfinite(step) and step > 0):
         raise SearchError(f"{what}: seed {seed!r} and step {step!r} must be finite, the step above 0")
     if floor is not None and seed < floor:
         raise SearchError(f"{what}: seed {seed * 1e12:.4g} ps lies below the floor {floor * 1e12:.4g} ps")
-    evals: list[Evaluation] = []
+    evals: list[Evaluation] = list(known)
 
     def run(x: float) -> bool:
         if len(evals) >= limits.max_steps:
@@ -82,13 +85,22 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
         evals.append(Evaluation(float(x), bool(passed), why))
         return bool(passed)
 
-    # widen from the seed until a pass and a fail bracket the boundary
-    passing = failing = None
-    x = seed
-    if run(x):
-        passing = x
+    def nearest(passed: bool) -> float | None:
+        xs = [e.value for e in evals if e.passed == passed]
+        if not xs:
+            return None
+        return (min(xs) if passes_above else max(xs)) if passed else (max(xs) if passes_above else min(xs))
+
+    # widen from the seed, or from what is known, until a pass and a fail bracket the boundary
+    passing, failing = nearest(True), nearest(False)
+    if passing is None and failing is None:
+        x = seed
+        if run(x):
+            passing = x
+        else:
+            failing = x
     else:
-        failing = x
+        x = passing if passing is not None else failing
     towards_up = (passing is None) == passes_above
     move = step
     while passing is None or failing is None:

@@ -15,6 +15,7 @@ from . import decks
 from . import kit as kitmod
 from . import measure
 from . import netlist
+from . import run as runmod
 from .run import Runner
 
 
@@ -646,3 +647,143 @@ def cycles(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFuncti
     for (cf, p, _), r in zip(sides, run_jobs(runner, corner, jobs)):
         out[cf.name][p] = r
     return out
+
+
+# ---------------------------------------------------------------- pulse widths
+
+@dataclass(frozen=True)
+class SearchBounds:
+    """spec/bounds.toml [constraints]: what a search needs besides its limits."""
+    limits: "searchmod.Limits"
+    rail_rel: float
+    load_F: float
+    pushout_rel: float
+
+
+def search_bounds(b: dict) -> SearchBounds:
+    from . import search as searchmod
+    c = b.get("constraints")
+    lim = searchmod.Limits.of(b)
+    try:
+        rail, load, push = float(c["rail_rel"]), float(c["load_F"]), float(c["pushout_rel"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise searchmod.SearchError(f"[constraints] lacks a number: {e}") from None
+    if not (0 < rail < 0.5 and load > 0 and 0 < push < 1):
+        raise searchmod.SearchError(f"[constraints] rail_rel {rail!r}, load_F {load!r} or pushout_rel {push!r} "
+                                    f"is out of range")
+    return SearchBounds(lim, rail, load, push)
+
+
+def pulse_name(pin: str, level: int) -> str:
+    return f"{pin} {'high' if level else 'low'} pulse"
+
+
+def pulse_first_seed(ramp: float) -> tuple[float, float]:
+    """The seed and step of a pulse search with no neighbour: the ramp and 100 ps, a quarter of that."""
+    seed = ramp + 100e-12
+    return seed, seed / 4
+
+
+def neighbour_seed(slews: list[float], values: list[float], slew: float, resolution: float) -> tuple[float, float]:
+    """The seed and step of a search from the points already found along one axis: the last value, moved
+    along the line through the last two; the step a tenth of the move, at least 4 resolutions."""
+    if len(values) == 1:
+        return values[-1], max(4 * resolution, 0.1 * abs(values[-1]))
+    slope = (values[-1] - values[-2]) / (slews[-1] - slews[-2])
+    seed = values[-1] + slope * (slew - slews[-1])
+    return seed, max(4 * resolution, 0.1 * abs(seed - values[-1]), 0.02 * abs(seed))
+
+
+def pulse_judge(session, cf: cellsmod.CellFunction, pin: str, level: int, state: cellsmod.State,
+                corner: decks.Corner, ramps: tuple[float, float], rail_rel: float):
+    """The pass function of a pulse search in one side state: after the pulse every output has taken,
+    and kept to the end of the window, the level the function gives it."""
+    i = cf.inputs.index(pin)
+    during = tuple(level if k == i else b for k, b in enumerate(state.vector))
+    q2 = cf.next_stored(during, state.vector, cf.next_stored(state.vector, during, state.stored))
+    want = cf.output_levels(q2, state.vector)
+    saves = [f"v({decks.node(p)})" for p in cf.outputs]
+
+    def judge(width: float) -> tuple[bool, str]:
+        pts = measure.pulse_points(level, width, ramps[0], ramps[1], decks.SEARCH_LEAD_S, corner.vdd)
+        tstop = float(decks.fmt(pts[-1][0] + decks.SEARCH_WINDOW_S))
+        plot = session.evaluate([decks.alter_pwl(pin, pts), decks.search_tran(tstop)], saves, tstop)
+        whys = []
+        for p in cf.outputs:
+            ok, why = measure.taken_and_kept(plot["time"], plot[f"v({decks.node(p)})"], want[p], corner.vdd,
+                                             rail_rel)
+            whys.append(f"{p} {why}")
+            if not ok:
+                return False, "; ".join(whys)
+        return True, "; ".join(whys)
+    return judge
+
+
+def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str,
+                level: int, sides: list[cellsmod.State], settled: list[dict], slews: list[float],
+                sb: SearchBounds, seeds: list[float] | None = None) -> dict:
+    """The least width of a pulse of `pin` to `level` at each input slew, the greatest over the side states.
+
+    One ngspice session a side state (search.sp, driven through the pipe mode) serves every slew. At each
+    slew the first side state is searched from the neighbouring slew's value (the first slew from a seed
+    of its ramp); every other side state is tried once at the greatest width so far, and searched from
+    there only when it fails, so the greatest width over the side states is found with one evaluation a
+    side state that passes. With `seeds` (an unseen point's interpolated value) each slew's first search
+    starts there, its step the unseen-points bound."""
+    from . import search as searchmod
+    th = corner.thresholds
+    first_edge = "rise" if level else "fall"
+    second_edge = "fall" if level else "rise"
+    name = pulse_name(pin, level)
+    out_pin = next(p for p in cf.outputs if cf.output_function[p] == "IQ")
+    decks_ = [decks.search(corner, cf, sub, st, s["nodes_V"], [pin], out_pin, sb.load_F, name)
+              for st, s in zip(sides, settled)]
+    params = {"procedure": "pulse", "pin": pin, "level": level, "slews_s": list(slews),
+              "ramps_s": [[th.ramp(x, first_edge), th.ramp(x, second_edge)] for x in slews],
+              "resolution_s": sb.limits.resolution_s, "max_steps": sb.limits.max_steps, "rail_rel": sb.rail_rel,
+              "load_F": sb.load_F, "window_s": decks.SEARCH_WINDOW_S, "lead_s": decks.SEARCH_LEAD_S,
+              "seeds_s": seeds, "sides": [st.when for st in sides]}
+
+    def fn(open_session) -> dict:
+        points, values = [], []
+        order = list(range(len(sides)))
+        for k, slew in enumerate(slews):
+            ramps = (params["ramps_s"][k][0], params["ramps_s"][k][1])
+            if seeds is not None:
+                seed, step = seeds[k], max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seeds[k]))
+            elif values:
+                seed, step = neighbour_seed(slews[:k], values, slew, sb.limits.resolution_s)
+            else:
+                seed, step = pulse_first_seed(max(ramps))
+            seed = max(seed, sb.limits.resolution_s)
+            best, searches = None, []
+            for i in order:
+                judge = pulse_judge(open_session(i), cf, pin, level, sides[i], corner, ramps, sb.rail_rel)
+                what = f"{cf.name} {name} side {sides[i].hexcode} slew {slew * 1e9:.4g} ns"
+                if best is None:
+                    o = searchmod.bisect(judge, seed, step, sb.limits, floor=sb.limits.resolution_s, what=what)
+                else:
+                    ok, why = judge(best[1].value)
+                    tried = searchmod.Evaluation(best[1].value, ok, why)
+                    if ok:
+                        searches.append({"when": sides[i].when, "value_s": None, "failing_s": None,
+                                         "evaluations": [{"value_s": tried.value, "passed": True, "why": why}]})
+                        continue
+                    o = searchmod.bisect(judge, best[1].value + step, step, sb.limits, floor=sb.limits.resolution_s,
+                                         what=what, known=(tried,))
+                searches.append({"when": sides[i].when, **o.record()})
+                best = (i, o)
+            i, o = best
+            values.append(o.value)
+            points.append({"slew_s": slew, "value_s": o.value, "failing_s": o.failing, "winner": sides[i].when,
+                           "searches": searches})
+
+            # try the last winner first at the next slew
+            order = [i] + [j for j in order if j != i]
+        return {"cell": cf.name, "pin": pin, "level": level, "points": points}
+
+    return runmod.run_search(runner, f"{cf.name} {name}", decks_, params, fn, kind="pulse")
+
+
+# an unseen point's search starts at the interpolated value, its step this share of it (the bound's share)
+UNSEEN_STEP_REL = 0.05
