@@ -486,6 +486,10 @@ def cmd_vary(a) -> int:
     from . import vary as varymod
     if a.jobs is not None and a.jobs < 1:
         raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
+    if a.samples is not None and a.samples < varymod.MIN_SAMPLES:
+        raise UsageError(f"--samples {a.samples}: Shapiro-Wilk needs {varymod.MIN_SAMPLES} or more samples")
+    if a.seed is not None and a.seed < 0:
+        raise UsageError(f"--seed {a.seed}: the seed of numpy's default_rng must be 0 or more")
     bounds = checkmod.load_bounds(BOUNDS_FILE)
     try:
         vb = bounds["vary"]
@@ -494,6 +498,11 @@ def cmd_vary(a) -> int:
         sigma_vdd, sigma_oxide = float(vb["sigma_rel_vdd"]), float(vb["sigma_rel_tox"])
     except (KeyError, TypeError, ValueError) as e:
         raise checkmod.CheckError(f"{BOUNDS_FILE}: [vary] lacks or garbles {e}") from None
+    if n < varymod.MIN_SAMPLES:
+        raise checkmod.CheckError(f"{BOUNDS_FILE}: [vary] samples {n}: Shapiro-Wilk needs "
+                                  f"{varymod.MIN_SAMPLES} or more samples")
+    if seed < 0:
+        raise checkmod.CheckError(f"{BOUNDS_FILE}: [vary] seed {seed}: the seed of numpy's default_rng must be 0 or more")
     kit = kitmod.open_kit(a.kit)
     have = store.corners(a.build)
     typical = [c for c in have if c.startswith("tt_")]
@@ -545,11 +554,7 @@ def cmd_vary(a) -> int:
     except OSError:
         commit = "none (git is not on PATH)"
     runners = ([mc] if samples else []) + [sw]
-    cpu = {}
-    for r in runners:
-        for kind, (k, sec) in r.cpu.items():
-            cpu[kind] = (cpu.get(kind, (0, 0.0))[0] + k, cpu.get(kind, (0, 0.0))[1] + sec)
-    cpu_text = ", ".join(f"{k} {kind} decks {sec:.1f} s" for kind, (k, sec) in cpu.items()) or "every deck from the cache"
+    cpu_text = varymod.cpu_text(runners)
     command = (f"inputleaksheet vary --samples {n} --seed {seed}" + (f" --cells {a.cells}" if a.cells else "")
                + (" --sweep" if a.sweep else ""))
     meta = {"command": command, "commit": commit, "samples": len(samples), "seed": seed,

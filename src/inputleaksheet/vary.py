@@ -21,6 +21,9 @@ VDD_SWEEP_V = (0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5)
 # a fitted form misses when its worst residual exceeds this share of the value
 FIT_MISS_REL = 0.05
 
+# Shapiro-Wilk takes no fewer values than this
+MIN_SAMPLES = 3
+
 # the paper's Table I and Monte Carlo (45 nm BSIM4, Tox 1.4 nm, VDD 0.7 V), for comparison only
 PAPER_FITS = {"C_tun vs oxide": (6.86e-30, 7.2e9), "I_ON vs oxide": (3.89e-21, 7.2e9),
               "I_OFF vs oxide": (2.55e-21, 7.2e9), "C_tun vs VDD": (1.78e-15, 1.29),
@@ -38,6 +41,11 @@ class Draw:
     vdd: float
     oxide: float         # multiplier of the section's oxide thickness
     label: str
+
+    @property
+    def kind(self) -> str:
+        """The deck kind of the CPU tally: sample, or sweep for a sweep point."""
+        return "sample" if self.sample else "sweep"
 
 
 def draws(n: int, seed: int, vdd: float, sigma_vdd: float, sigma_oxide: float) -> list[Draw]:
@@ -94,6 +102,7 @@ def run_sample(runner: Runner, corner: decks.Corner, cells: list[Cell], draw: Dr
     where = f"{draw.label} (VDD {draw.vdd:.4f} V, oxide x{draw.oxide:.4f})"
     parts = chunks_of(cells)
     deck = decks.sample(corner, [ch for _, ch in parts], draw.vdd, draw.oxide, draw.label)
+    deck.kind = draw.kind
     key = runner.key(deck)
     plots = runner.run(deck)
     rows: dict[str, list] = {c.cf.name: [] for c in cells}
@@ -117,8 +126,8 @@ def run_sample(runner: Runner, corner: decks.Corner, cells: list[Cell], draw: Dr
         bad = [w for w, v in leak.items() if not v > 0]
         if bad:
             raise VaryError(f"{where}: {c.cf.name} state {bad[0]}: leakage {leak[bad[0]]:.4g} W is not above 0")
-        out["cells"][c.cf.name] = {"leakage_W": leak, "mean_leakage_W": float(np.mean(list(leak.values()))),
-                                   "pins": pins}
+        out["cells"][c.cf.name] = {"leakage_W": leak, "pins_A": {w: dict(r["pins_A"]) for w, r in states},
+                                   "mean_leakage_W": float(np.mean(list(leak.values()))), "pins": pins}
     return out
 
 
@@ -225,7 +234,7 @@ def spread(values, what: str) -> Spread:
     sigma / mean (sigma with n - 1)."""
     from scipy import stats
     x = np.asarray(values, dtype=float)
-    if len(x) < 3:
+    if len(x) < MIN_SAMPLES:
         raise VaryError(f"{what}: Shapiro-Wilk needs three or more values, not {len(x)}")
     if not (np.all(np.isfinite(x)) and np.all(x > 0)):
         raise VaryError(f"{what}: every value must be finite and above 0")
@@ -295,6 +304,17 @@ def fit_sweeps(sweep: list[dict], cells: list[Cell], corner: decks.Corner) -> li
     for what, ys in figures_of(vd, cells).items():
         out.append(fit("vdd", v, ys, what))
     return out
+
+
+def cpu_text(runners) -> str:
+    """The report's CPU figure: per deck kind, over the runners, the decks run and their CPU seconds."""
+    cpu: dict[str, list] = {}
+    for r in runners:
+        for kind, (k, sec) in r.cpu.items():
+            tally = cpu.setdefault(kind, [0, 0.0])
+            tally[0] += k
+            tally[1] += sec
+    return ", ".join(f"{k} {kind} decks {sec:.1f} s" for kind, (k, sec) in cpu.items()) or "every deck from the cache"
 
 
 def _sig(x: float) -> str:
