@@ -218,6 +218,9 @@ def test_one_sample_against_each_state_alone(study, alone):
     assert sum(len(r["pins_A"]) for r in rows.values()) == 6 * 2          # six states, pins D and GATE
     misses = alone_misses(batch, rows, ALONE_REL)
     assert misses == [], "\n".join(misses)
+    leak = max(abs(batch["leakage_W"][w] - r["power_W"]) / abs(r["power_W"]) for w, r in rows.items())
+    pin = max(abs(batch["pins_A"][w][p] - i) / abs(i) for w, r in rows.items() for p, i in r["pins_A"].items())
+    print(f"worst difference: leakage {leak:.3g}, pin current {pin:.3g}")
     print(f"VDD {draw.vdd:.4f} V, oxide x{draw.oxide:.4f}; C_tun of D {batch['pins']['D']['c_tun_F'] * 1e21:.3f} zF")
     assert batch["pins"]["D"]["c_tun_F"] == pytest.approx(
         measure.c_tun(batch["pins"]["D"]["i_max_A"], batch["pins"]["D"]["i_min_A"], draw.vdd, t_r), rel=1e-12)
@@ -225,7 +228,8 @@ def test_one_sample_against_each_state_alone(study, alone):
 
 @pytest.mark.parametrize("side", ["sample", "alone"])
 @pytest.mark.parametrize("factor,missed", [(1 + 1.01 * ALONE_REL, True), (1 - 1.01 * ALONE_REL, True),
-                                           (1 + 0.99 * ALONE_REL, False), (1 - 0.99 * ALONE_REL, False)])
+                                           (1 + 0.99 * ALONE_REL, False), (1 - 0.99 * ALONE_REL, False)],
+                         ids=["past-above", "past-below", "inside-above", "inside-below"])
 def test_second_simulation_catches_one_pin_current_off(alone, side, factor, missed):
     """The real run with one pin current of one state moved to just past, or just inside, 0.1% of the
     other side's: only a move past the bound is a miss, and it names the state and the pin."""
@@ -410,7 +414,8 @@ def test_vary_prints_and_reports_the_sweep_decks_apart(tt_build, study, tmp_path
             os.link(f, build / "cache" / f.name)
     out = ils(build, "vary", "--cells", CELL, "--samples", "3", "--seed", "7", "-j", "1")
     print(out.stdout, out.stderr, sep="\n")
-    assert out.returncode == 0 and out.stderr == "", out.stderr
+    assert out.returncode == 0 and "Traceback" not in out.stderr, out.stderr
+    assert all(re.fullmatch(r"\[\d+/\d+\] .*", ln) for ln in out.stderr.splitlines()), out.stderr
     cpu = [ln.split(",")[0] for ln in out.stdout.splitlines() if ln.startswith("vary ")]
     assert cpu == ["vary sample: 3 decks run", "vary sweep: 15 decks run"]
     report = (build / "reports" / f"vary_{CORNER}.md").read_text()
