@@ -81,24 +81,26 @@ def tt_build(tmp_path_factory):
     of the test run, their records saved in the results store: {build, runner, corner, records: {cell:
     record}}. The raw files of `make run`'s cache (build/cache), when there are any, are hard-linked
     into the test run's cache first: a deck whose key is there is read back and checked, not run. Under
-    pytest-xdist every worker makes its own, in its own temporary folder."""
+    pytest-xdist every worker makes its own, in its own temporary folder. The search records of the cache
+    (pulse widths) are linked in the same way."""
     from inputleaksheet import decks, sim, store
     from inputleaksheet.check import load_bounds, settle_bounds
     kit = kitmod.open_kit("ihp-sg13g2")
     funcs = cellsmod.load_cells(None, kit)
-    bounds = settle_bounds(load_bounds(BOUNDS_FILE))
+    every = load_bounds(BOUNDS_FILE)
+    bounds = settle_bounds(every)
     build = tmp_path_factory.mktemp("build_tt")
     made = REPO / "build" / "cache"
     if made.is_dir():
         (build / "cache").mkdir()
-        for f in made.glob("*.raw"):
+        for f in [*made.glob("*.raw"), *made.glob(f"*{runmod.SEARCH_SUFFIX}")]:
             try:
                 os.link(f, build / "cache" / f.name)
             except OSError:                  # another file system
                 shutil.copy2(f, build / "cache" / f.name)
     runner = runmod.Runner(kit, build, "mos_tt", jobs=worker_jobs(), quiet=True)
     corner = decks.Corner(kit, "mos_tt", "tt", 1.2, 25.0)
-    records = sim.characterise(runner, corner, [funcs[c] for c in TT_CELLS], bounds)
+    records = sim.characterise(runner, corner, [funcs[c] for c in TT_CELLS], bounds, sim.search_bounds(every))
     for rec in records.values():
         store.save(build, rec)
     return {"build": build, "runner": runner, "corner": corner, "records": records}

@@ -287,3 +287,52 @@ def test_sta_holds_a_one_point_axis_flat_which_table_refuses(tmp_path):
     assert found[2]["rise"][2] == pytest.approx(along_load[1], abs=1e-5)
     with pytest.raises(TableError, match="index_1 has 1 point"):
         Table.of((0.3294,), LOAD, (row,))
+
+
+# ---------------------------------------------------------------- one-axis tables
+
+from inputleaksheet.nldm import Table1, interpolate1, unseen_points1  # noqa: E402
+
+MPW = (0.0186, 0.51636, 1.263, 2.5074)
+PULSE = Table1.of(MPW, [0.1128, 0.2761, 0.4062, 0.5444])       # every point differs
+
+
+def test_one_axis_table_is_exact_on_its_grid():
+    for x, v in zip(MPW, PULSE.values):
+        assert interpolate1(PULSE, x) == pytest.approx(v, abs=1e-15)
+
+
+@pytest.mark.parametrize("x, i", [(0.3, 0), (0.9, 1), (2.0, 2), (2.5, 2)])
+def test_one_axis_table_off_grid_and_in_its_last_interval(x, i):
+    a, v = MPW, PULSE.values
+    want = v[i] + (v[i + 1] - v[i]) * (x - a[i]) / (a[i + 1] - a[i])
+    assert interpolate1(PULSE, x) == pytest.approx(want, rel=1e-12)
+    # a neighbouring interval's line would give another value here
+    j = i + 1 if i < 2 else i - 1
+    other = v[j] + (v[j + 1] - v[j]) * (x - a[j]) / (a[j + 1] - a[j])
+    assert abs(other - want) > 1e-4
+
+
+@pytest.mark.parametrize("x, i", [(0.0, 0), (3.0, 2)])
+def test_one_axis_table_extrapolates_past_its_ends(x, i):
+    a, v = MPW, PULSE.values
+    want = v[i] + (v[i + 1] - v[i]) * (x - a[i]) / (a[i + 1] - a[i])
+    assert interpolate1(PULSE, x) == pytest.approx(want, rel=1e-12)
+
+
+def test_one_axis_unseen_points_are_the_mids_of_the_first_and_last_intervals():
+    assert unseen_points1(MPW) == [("first interval", pytest.approx((0.0186 + 0.51636) / 2)),
+                                   ("last interval", pytest.approx((1.263 + 2.5074) / 2))]
+    assert [n for n, _ in unseen_points1((0.1, 0.2))] == ["first interval"]
+
+
+@pytest.mark.parametrize("index_1, values, match", [
+    ((0.1,), (1.0,), "1 point"),
+    ((0.2, 0.1), (1.0, 2.0), "not strictly increasing"),
+    ((0.1, 0.2), (1.0,), "values has 1 number"),
+    ((0.1, 0.2), (1.0, math.nan), "values point 1 is nan"),
+    ((0.1, 0.2), ("a", 1.0), "not a list of numbers"),
+])
+def test_a_garbled_one_axis_table_fails(index_1, values, match):
+    with pytest.raises(TableError, match=match):
+        Table1.of(index_1, values)

@@ -49,7 +49,7 @@ UNSEEN_REL = 0.05
 UNSEEN_ABS_S = 2e-12
 # What each check reads of a record besides the store's required fields (store.load's `need`).
 NEEDS = {"pin-sum": ("devices", "pins_A", "transistors"), "gate-model": ("devices", "transistors"),
-         "unseen-points": ("tables",), "kit-capacitance": ("post_ramp",)}
+         "unseen-points": ("tables", "pulses"), "kit-capacitance": ("post_ramp",)}
 
 
 class CheckError(Exception):
@@ -689,6 +689,80 @@ def unseen_compare(plans: list[UnseenPlan], runs: dict[tuple, dict]) -> Result:
     return Result("unseen-points", ok, summary, lines, worst_tables)
 
 
+def unseen_pulses(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for,
+                  corner: decks.Corner | None = None) -> Result:
+    """Each written min_pulse_width table at its unseen slews (nldm.unseen_points1) against a fresh
+    search there over the table's side states, started from the table's interpolated value: worst error
+    at most UNSEEN_REL or UNSEEN_ABS_S."""
+    from . import nldm
+    sb, search = settle_bounds(b), sim.search_bounds(b)
+    plans, settle_jobs, subs = [], {}, {}
+    for rec in records:
+        tables = rec.get("pulses")
+        if not tables:
+            raise CheckError(f"unseen-points: {rec['cell']}: no pulse-width tables in the results (run "
+                             f"`inputleaksheet sim`)")
+        cf = cellsmod.load_cells(None, kit)[rec["cell"]]
+        c = corner or decks.Corner.of_record(kit, rec)
+        sub = subs.setdefault(cf.name, kitmod.read_subckt(kit.stdcell_spice, cf.name))
+        cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
+        written = libmod.pulse_tables(cell, sc, path)
+        for t in tables:
+            if (t["pin"], t["level"]) not in written:
+                raise CheckError(f"unseen-points: {path}: {rec['cell']} pin {t['pin']} min_pulse_width: no "
+                                 f"{t['constraint']}")
+            table = written[(t["pin"], t["level"])]
+            side = _states_of(cf, t["side_states"], f"unseen-points: {cf.name} {sim.pulse_name(t['pin'], t['level'])}")
+            for st in side.values():
+                settle_jobs.setdefault((cf.name, st.when), (c, sim.Job("settle", (cf, sub, st, sb))))
+            points = nldm.unseen_points1(table.index_1)
+            plans.append((rec, cf, c, t, table, list(side.values()), points))
+    settled = dict(zip(settle_jobs, _run_by_section(runner_for, list(settle_jobs.values()))))
+    jobs = []
+    for rec, cf, c, t, table, sides, points in plans:
+        slews = [x for _, x in points]
+        seeds = [nldm.interpolate1(table, x) for x in slews]
+        jobs.append((c, sim.Job("pulse", (cf, subs[cf.name], t["pin"], t["level"], sides,
+                                          [settled[(cf.name, st.when)] for st in sides], slews, search),
+                                {"seeds": seeds})))
+    runs = _run_by_section(runner_for, jobs)
+    rows, pairs, worst_tables = [], [], []
+    for (rec, cf, c, t, table, sides, points), run in zip(plans, runs):
+        name = f"{cf.name} {sim.pulse_name(t['pin'], t['level'])}"
+        mine = []
+        for (where, x), pt in zip(points, run["points"]):
+            mine.append((f"{name}, {where} ({x * 1e9:.4g} ns)", pt["value_s"], nldm.interpolate1(table, x),
+                         pt["winner"]))
+        (wn, ws), shares = nldm.worst_error([m[:3] for m in mine], UNSEEN_REL, UNSEEN_ABS_S)
+        pairs += [(m, sh) for m, (_, sh) in zip(mine, shares)]
+        wm = mine[[m[0] for m in mine].index(wn)]
+        worst_tables.append({"table": name, "side_states": sorted({m[3] for m in mine}), "worst": wn, "share": ws,
+                             "simulated_s": wm[1], "interpolated_s": wm[2], "evaluations": run["evaluations"]})
+        rows.append(f"| {name} | {', '.join(f'`{x}`' for x in sorted({m[3] for m in mine}))} | "
+                    f"{wn.split(', ', 1)[1]} | {wm[1] * 1e12:.2f} | {wm[2] * 1e12:.2f} | "
+                    f"{(wm[2] - wm[1]) / wm[1] * 100:+.2f}% | {ws:.2f} | {'pass' if ws <= 1 else 'MISS'} |")
+    if not pairs:
+        raise CheckError("unseen-points: no pulse-width table to check")
+    (m, share) = max(pairs, key=lambda p: p[1])
+    misses = [(mm, sh) for mm, sh in pairs if sh > 1]
+    head = ["| pulse-width table | widest side state at the points | worst point | ngspice (ps) | table (ps) | "
+            "error | share of the bound | |", "|---|---|---|---|---|---|---|---|"]
+    lines = head + rows
+    if misses:
+        lines += ["", f"Misses ({len(misses)}):"] + [
+            f"- {mm[0]}: ngspice {mm[1] * 1e12:.3f} ps, table {mm[2] * 1e12:.3f} ps ({sh:.2f} of the bound)"
+            for mm, sh in misses]
+    summary = (f"{len(pairs)} widths at unseen slews of {len(plans)} pulse-width tables; worst {share:.2f} of the "
+               f"bound ({m[0]})")
+    return Result("unseen-points", not misses, summary, lines, worst_tables)
+
+
+def unseen_merge(arcs: Result, pulses: Result) -> Result:
+    """One unseen-points result of the timing tables and the pulse-width tables."""
+    return Result("unseen-points", arcs.passed and pulses.passed, f"{arcs.summary}; {pulses.summary}",
+                  arcs.lines + [""] + pulses.lines, arcs.data + pulses.data)
+
+
 # ---------------------------------------------------------------- the report
 
 def run_checks(kit: kitmod.Kit, build: Path, lib_dir: Path, corner: str, bounds: dict, only=None,
@@ -745,7 +819,8 @@ def _run_check(n: str, kit: kitmod.Kit, records: list[dict], lib_dir: Path, corn
     if n == "unseen-points":
         if runner_for is None:
             raise CheckError("unseen-points cannot run: no ngspice runner was given")
-        return unseen_points(records, bounds, lib_dir, kit, runner_for, corner)
+        return unseen_merge(unseen_points(records, bounds, lib_dir, kit, runner_for, corner),
+                            unseen_pulses(records, bounds, lib_dir, kit, runner_for, corner))
     if n == "timed-path":
         if runner_for is None:
             raise CheckError("timed-path cannot run: no ngspice runner was given")

@@ -115,11 +115,12 @@ def cmd_sim(a) -> int:
     b = checkmod.load_bounds(BOUNDS_FILE)
     try:
         bounds = checkmod.settle_bounds(b)
-    except checkmod.CheckError as e:
+        searches = sim.search_bounds(b)
+    except (checkmod.CheckError, sim.searchmod.SearchError) as e:
         raise checkmod.CheckError(f"{BOUNDS_FILE}: {e}") from e
     runner = run.Runner(kit, a.build, corner.section, jobs=a.jobs)
     _progress["runner"] = runner
-    recs = sim.characterise(runner, corner, [funcs[c] for c in names], bounds)
+    recs = sim.characterise(runner, corner, [funcs[c] for c in names], bounds, searches)
     for rec in recs.values():
         p = store.save(a.build, rec)
         _progress.setdefault("wrote", []).append(p)

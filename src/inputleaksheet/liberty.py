@@ -317,7 +317,8 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
                Attribute("fall_capacitance", _num(c["fall_capacitance_F"] / c_unit)),
                Attribute("rise_capacitance_range", [_num(x / c_unit) for x in c["rise_capacitance_range"]]),
                Attribute("fall_capacitance_range", [_num(x / c_unit) for x in c["fall_capacitance_range"]])]
-        groups.append(Group("pin", [p], pa))
+        groups.append(Group("pin", [p], pa, _pulse_groups([t for t in rec.get("pulses", []) if t["pin"] == p],
+                                                          scale, rec["cell"])))
     tables = rec.get("tables", [])
     for p in cf.outputs:
         pa = [Attribute("direction", "output"), Attribute("function", EscapedString(cf.output_function[p])),
@@ -366,6 +367,30 @@ def _timing_groups(tables: list[dict], scale: dict[str, float], cell: str) -> li
     return out
 
 
+# a pulse table's constraint: rise_constraint holds the high pulse, fall_constraint the low one
+PULSE_CONSTRAINT = {1: "rise_constraint", 0: "fall_constraint"}
+
+
+def _pulse_groups(tables: list[dict], scale: dict[str, float], cell: str) -> list[Group]:
+    """The min_pulse_width group of an input pin: rise_constraint from its high pulse, fall_constraint from
+    its low pulse, each over the pin's own transition in the header's time unit."""
+    if not tables:
+        return []
+    t_unit = scale["time"]
+    sub = []
+    for level in (1, 0):
+        mine = [t for t in tables if t["level"] == level]
+        if len(mine) > 1:
+            raise LibertyError(f"{cell}: two {'high' if level else 'low'} pulse tables of {mine[0]['pin']}")
+        for t in mine:
+            sub.append(Group(PULSE_CONSTRAINT[level], [t["template"]],
+                             [Attribute("index_1", [_numbers(t["index_1_s"], t_unit)]),
+                              Attribute("values", [_numbers(t["values_s"], t_unit)])]))
+    pin = tables[0]["pin"]
+    return [Group("timing", [], [Attribute("related_pin", EscapedString(pin)),
+                                 Attribute("timing_type", "min_pulse_width")], sub)]
+
+
 def templates_of(records: list[dict], scale: dict[str, float]) -> list[Group]:
     """One lu_table_template for each template name the records' tables use: its variables, and as its
     index values those of the first table that names it (each table writes its own index_1 and index_2
@@ -383,6 +408,20 @@ def templates_of(records: list[dict], scale: dict[str, float]) -> list[Group]:
             Attribute("variable_1", t["variable_1"]), Attribute("variable_2", t["variable_2"]),
             Attribute("index_1", [_numbers(t["index_1_s"], scale["time"])]),
             Attribute("index_2", [_numbers(t["index_2_F"], scale["cap"])])]))
+
+    # one-axis templates of the pulse tables
+    first1: dict[str, dict] = {}
+    for rec in sorted(records, key=lambda r: r["cell"]):
+        for t in rec.get("pulses", []):
+            f = first1.setdefault(t["template"], t)
+            if (len(f["index_1_s"]), f["variable_1"]) != (len(t["index_1_s"]), t["variable_1"]):
+                raise LibertyError(f"{rec['cell']}: template {t['template']} names grids of two sizes or variables")
+    if set(first1) & set(first):
+        raise LibertyError(f"templates {sorted(set(first1) & set(first))} name both one-axis and two-axis tables")
+    for name, t in sorted(first1.items()):
+        out.append(Group("lu_table_template", [name], [
+            Attribute("variable_1", t["variable_1"]),
+            Attribute("index_1", [_numbers(t["index_1_s"], scale["time"])])]))
     return out
 
 
@@ -638,6 +677,41 @@ def leakage_currents_by_when(cell: Group, scale_current: float,
 
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def pulse_tables(cell: Group, scale: dict[str, float], source: Path | str = "") -> dict[tuple, "nldm.Table1"]:
+    """The min_pulse_width tables of a cell, in seconds: (pin, level) -> nldm.Table1, level 1 the high
+    pulse (rise_constraint). A table that is garbled, one related to another pin, or two with one key is
+    an error naming the file, cell and pin."""
+    from . import nldm
+    where = _where(cell, source)
+    out = {}
+    for p in cell.get_groups("pin"):
+        pin = str(_plain(p.args[0]))
+        for t in p.get_groups("timing"):
+            tt = attribute(t, "timing_type")
+            if tt is None or str(_plain(tt)) != "min_pulse_width":
+                continue
+            rp = attribute(t, "related_pin")
+            if rp is None or str(_plain(rp)) != pin:
+                raise LibertyError(f"{where}: pin {pin}: a min_pulse_width group related to {rp}, not the pin itself")
+            for level, kind in PULSE_CONSTRAINT.items():
+                for g in t.get_groups(kind):
+                    at = f"{where}: pin {pin} min_pulse_width {kind}"
+                    if (pin, level) in out:
+                        raise LibertyError(f"{at}: written twice")
+                    try:
+                        i1 = g.get_array("index_1")
+                        v = g.get_array("values")
+                    except Exception as e:  # liberty-parser raises several types on a garbled array
+                        raise LibertyError(f"{at}: cannot read index_1 and values: {e}") from None
+                    if i1.shape[0] != 1 or v.shape[0] != 1:
+                        raise LibertyError(f"{at}: index_1 or values is not one list")
+                    try:
+                        out[(pin, level)] = nldm.Table1.of(i1[0] * scale["time"], v[0] * scale["time"])
+                    except nldm.TableError as e:
+                        raise LibertyError(f"{at}: {e}") from None
+    return out
 
 
 def timing_tables(cell: Group, scale: dict[str, float], source: Path | str = "") -> dict[tuple, "nldm.Table"]:

@@ -148,3 +148,49 @@ def worst_error(pairs, rel: float, abs_: float) -> tuple[tuple[str, float], list
     if not shares:
         raise ValueError("nothing to compare")
     return max(shares, key=lambda s: s[1]), shares
+
+
+# ---------------------------------------------------------------- one-axis tables (min_pulse_width)
+
+@dataclass(frozen=True)
+class Table1:
+    """A table over one axis, such as a min_pulse_width constraint over the pin's own transition."""
+    index_1: tuple[float, ...]
+    values: tuple[float, ...]
+
+    def __post_init__(self):
+        _axis("index_1", self.index_1)
+        if len(self.values) != len(self.index_1):
+            raise TableError(f"values has {len(self.values)} number(s); index_1 has {len(self.index_1)} points")
+        for k, v in enumerate(self.values):
+            if not math.isfinite(v):
+                raise TableError(f"values point {k} is {v}")
+
+    @classmethod
+    def of(cls, index_1, values) -> "Table1":
+        try:
+            vals = tuple(float(v) for v in values)
+        except (TypeError, ValueError) as e:
+            raise TableError(f"values is not a list of numbers: {e}") from e
+        return cls(_axis("index_1", index_1), vals)
+
+
+def interpolate1(table: Table1, x: float) -> float:
+    """A one-axis table's value at x as OpenSTA looks it up (Table1::findValue): linear in the interval
+    that holds x, the end interval past either end."""
+    if not math.isfinite(x):
+        raise ValueError(f"point {x} is not finite")
+    a, v = table.index_1, table.values
+    i = _interval(a, x)
+    t = (x - a[i]) / (a[i + 1] - a[i])
+    return (1 - t) * v[i] + t * v[i + 1]
+
+
+def unseen_points1(index_1) -> list[tuple[str, float]]:
+    """The points of the unseen-points check on a one-axis table: the mids of its first and last
+    intervals (one point on a table of two)."""
+    a = _axis("index_1", index_1)
+    out = [("first interval", (a[0] + a[1]) / 2)]
+    if len(a) > 2:
+        out.append(("last interval", (a[-2] + a[-1]) / 2))
+    return out

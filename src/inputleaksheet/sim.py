@@ -16,6 +16,7 @@ from . import kit as kitmod
 from . import measure
 from . import netlist
 from . import run as runmod
+from . import search as searchmod
 from .run import Runner
 
 
@@ -337,6 +338,10 @@ PROCEDURES = {
     "cycle": Procedure("a cell, its subckt, an input pin, a side state, its settle result, the first slew, the "
                        "bank .op's pin currents by state and the bound", "the pin's source current, tunnelling "
                        "current and its parts over a switching cycle, steady regions checked (cycle.sp)", cycle),
+    "pulse": Procedure("a cell, its subckt, an input pin and the level of its pulse, the side states with their "
+                       "settle results, the input slews and the search bounds", "the least width at each slew, the "
+                       "greatest over the side states, with every evaluation (search.sp through the pipe mode)",
+                       lambda runner, corner, *a, **k: pulse_table(runner, corner, *a, **k)),
     "replay": Procedure("a cell, its subckt and a state (from a written `when`)", "the settled tail of "
                         "settle.sp on the kit's subckt: power, I(VDD), I(VSS), input currents", replay),
 }
@@ -545,7 +550,7 @@ def grid_points(text: str | None = None) -> dict[str, int]:
 
 
 def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFunction],
-                 b: Bounds) -> dict[str, dict]:
+                 b: Bounds, sb: SearchBounds) -> dict[str, dict]:
     """Every state and pin of the cells; returns the results-store record of each cell."""
     kit = corner.kit
     subs = {cf.name: kitmod.read_subckt(kit.stdcell_spice, cf.name) for cf in funcs}
@@ -574,8 +579,18 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                             settled[(plan.cf.name, st.when)], slew, loads, th)) for st, slew, loads in runs]
     first = [(pl, arc_jobs(pl, pl.probe_runs() or pl.sweep_runs())) for pl in plans]
     arc_first = [j for _, js in first for j in js]
-    runner.plan(len(bank_jobs) - len(funcs) + len(arc_first))
-    results = run_jobs(runner, corner, bank_jobs + cap_jobs + arc_first)
+
+    # the pulse-width searches, the longest (most side states) first
+    pulses = sorted(pulse_plans(corner, funcs), key=lambda pp: -len(pp.sides))
+    pulse_jobs = [Job("pulse", (pp.cf, subs[pp.cf.name], pp.pin, pp.level, pp.sides,
+                                [settled[(pp.cf.name, st.when)] for st in pp.sides], pp.slews, sb))
+                  for pp in pulses]
+    runner.plan(len(bank_jobs) - len(funcs) + len(arc_first) + len(pulse_jobs))
+    results = run_jobs(runner, corner, pulse_jobs + bank_jobs + cap_jobs + arc_first)
+    pulse_recs: dict[str, list] = {cf.name: [] for cf in funcs}
+    for pp, r in zip(pulses, results[:len(pulse_jobs)]):
+        pulse_recs[pp.cf.name].append(pp.table(r))
+    results = results[len(pulse_jobs):]
     rows: dict[str, list] = {cf.name: [] for cf in funcs}
     for (cf, _), bk in zip(chunks, results[:len(bank_jobs)]):
         rows[cf.name] += [(bk["key"], row) for row in bk["rows"]]
@@ -624,7 +639,8 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
         out[cf.name] = {"cell": cf.name, "corner": corner.name, "section": corner.section,
                         "process": corner.process, "vdd_V": corner.vdd, "temp_C": corner.temp,
                         "area_um2": macro.area, "inputs": cf.inputs, "outputs": cf.outputs,
-                        "devices": devs, "states": states, "pins": pins, "tables": tables[cf.name]}
+                        "devices": devs, "states": states, "pins": pins, "tables": tables[cf.name],
+                        "pulses": sorted(pulse_recs[cf.name], key=lambda t: (cf.inputs.index(t["pin"]), -t["level"]))}
     return out
 
 
@@ -654,14 +670,13 @@ def cycles(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFuncti
 @dataclass(frozen=True)
 class SearchBounds:
     """spec/bounds.toml [constraints]: what a search needs besides its limits."""
-    limits: "searchmod.Limits"
+    limits: searchmod.Limits
     rail_rel: float
     load_F: float
     pushout_rel: float
 
 
 def search_bounds(b: dict) -> SearchBounds:
-    from . import search as searchmod
     c = b.get("constraints")
     lim = searchmod.Limits.of(b)
     try:
@@ -730,7 +745,6 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
     there only when it fails, so the greatest width over the side states is found with one evaluation a
     side state that passes. With `seeds` (an unseen point's interpolated value) each slew's first search
     starts there, its step the unseen-points bound."""
-    from . import search as searchmod
     th = corner.thresholds
     first_edge = "rise" if level else "fall"
     second_edge = "fall" if level else "rise"
@@ -787,3 +801,47 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
 
 # an unseen point's search starts at the interpolated value, its step this share of it (the bound's share)
 UNSEEN_STEP_REL = 0.05
+
+
+@dataclass
+class PulsePlan:
+    """One min_pulse_width table of a cell: a pin's pulse to a level, its side states and the input slews
+    of the kit's table of the same pin (index values only)."""
+    cf: cellsmod.CellFunction
+    pin: str
+    level: int
+    sides: list[cellsmod.State]
+    slews: list[float]
+    kit_template: str
+
+    @property
+    def name(self) -> str:
+        return pulse_name(self.pin, self.level)
+
+    def table(self, rec: dict) -> dict:
+        """The results-store record of the table from its search record."""
+        pts = rec["points"]
+        return {"pin": self.pin, "related_pin": self.pin, "level": self.level, "timing_type": "min_pulse_width",
+                "constraint": "rise_constraint" if self.level else "fall_constraint",
+                "template": f"inputleaksheet_mpw_{len(self.slews)}", "kit_template": self.kit_template,
+                "variable_1": "constrained_pin_transition", "index_1_s": list(self.slews),
+                "values_s": [p["value_s"] for p in pts], "failing_s": [p["failing_s"] for p in pts],
+                "winner": [p["winner"] for p in pts], "side_states": [st.when for st in self.sides],
+                "evaluations": rec["evaluations"], "key": rec["key"],
+                "searches": [[{"when": s["when"], "value_s": s["value_s"], "evaluations": len(s["evaluations"])}
+                              for s in p["searches"]] for p in pts]}
+
+
+def pulse_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> list[PulsePlan]:
+    """A plan for each pulse a cell's min_pulse_width groups constrain, on the input slews of the kit's
+    table of the same pin and constraint, scaled by the shipped header's units."""
+    sc = corner.scales
+    plans = []
+    for cf in funcs:
+        for pin, level in cf.pulses():
+            sides = cf.pulse_side_states(pin, level)
+            if not sides:
+                raise cellsmod.CellError(f"{cf.name}: no side state for a {pulse_name(pin, level)}")
+            g = corner.grid1(cf.name, pin, pin, "min_pulse_width", "rise_constraint" if level else "fall_constraint")
+            plans.append(PulsePlan(cf, pin, level, sides, [x * sc["time"] for x in g.index_1], g.template))
+    return plans
