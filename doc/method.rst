@@ -74,6 +74,12 @@ log for errors, publishes the raw file into build/cache and removes the folder. 
 folder. Every raw file is read back with its data checked (time starts at 0, rises strictly and ends
 at the stop time, every value finite), and a cache entry that fails is evicted and run again.
 
+A deck whose raw file is in the cache is read back in the command's own thread, so a warm run does
+not wait on the workers. Any other deck takes a lock on its key (build/runs/KEY.lock) for the whole
+attempt, and the lock file is removed when the attempt ends. A process that waited on a lock file that
+has since been removed takes the new one instead, so two attempts cannot hold one key at once.
+Publishing is still an exclusive link, so the first writer keeps the cache entry.
+
 7. Liberty and the checks
 -------------------------
 

@@ -13,6 +13,7 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import threading
 import time
 from pathlib import Path
@@ -24,9 +25,11 @@ from inputleaksheet import cells as cellsmod
 from inputleaksheet import decks
 from inputleaksheet import kit as kitmod
 from inputleaksheet import run
+from inputleaksheet.check import CHECKS
 from inputleaksheet.run import Deck, Runner, RunError, log_errors
 
 CASES = Path(__file__).resolve().parent / "cases"
+REPO = CASES.parents[1]
 CELLS_FILE = None   # the package's cells file
 
 # 1 V across 1 kOhm: V(a) = 1 V, and the source's branch current is -1 mA (ngspice reports the
@@ -657,8 +660,10 @@ def test_failed_run_keeps_its_folder(runner, sg13g2):
     assert (folder / run.RAW_NAME).is_file()
     assert (folder / run.FAILED_NAME).read_text() == f"{e.value}\n"
     assert runner.failed == [folder]
+    assert sorted(runner.runs.iterdir()) == [folder]          # its lock file is gone with the run
     later = Runner(sg13g2, runner.build, "mos_tt", jobs=1, quiet=True)   # a later run keeps it
     assert later.swept == [] and folders(later, key) == [folder]
+    assert run.sweep(runner.build) == [] and sorted(runner.runs.iterdir()) == [folder]
 
 
 def abandoned_folder(r: Runner, key: str) -> Path:
@@ -695,6 +700,145 @@ def test_a_run_folder_whose_key_is_locked_is_not_abandoned(runner, sg13g2):
         assert folder.is_dir()
     assert Runner(sg13g2, runner.build, "mos_tt", jobs=1, quiet=True).swept == [folder]
     assert not folder.exists()
+
+
+# ---------------------------------------------------------------- key locks
+
+def lock_files(r: Runner) -> list[Path]:
+    return sorted(r.runs.glob("*.lock"))
+
+
+def test_lock_file_is_removed_when_its_run_ends(runner):
+    """A fresh run, a cache hit, a garbled entry run again and a failed run each leave no lock file."""
+    deck = op_deck()
+    check_op(runner.run(deck))
+    assert lock_files(runner) == []
+    check_op(runner.run(deck))
+    assert lock_files(runner) == []
+    cached = runner.cache / f"{runner.key(deck)}.raw"
+    cached.write_bytes(cached.read_bytes()[:-8])
+    check_op(runner.run(deck))
+    assert runner.fresh == 2 and lock_files(runner) == []
+    with pytest.raises(RunError):
+        runner.run(op_deck(needs=["v(a)", "v(nosuch)"]))
+    assert lock_files(runner) == []
+    left = sorted(runner.runs.iterdir())
+    print(f"build/runs after four runs: {', '.join(p.name[:12] + '...' for p in left)}")
+    assert len(left) == 1 and (left[0] / run.FAILED_NAME).is_file()     # the failed run's folder
+
+
+def fds_on(path: Path) -> int:
+    """Descriptors of this process open on path, or on the file it named before it was removed."""
+    n = 0
+    for fd in os.listdir("/proc/self/fd"):
+        try:
+            n += os.readlink(f"/proc/self/fd/{fd}").split(" (deleted)")[0] == str(path)
+        except OSError:
+            pass
+    return n
+
+
+def test_a_waiter_on_a_removed_lock_file_locks_the_new_one(tmp_path):
+    """The holder removes the lock file while another thread, which opened it, waits on it: the waiter
+    must end up holding the file now at the path, so that no third taker can hold that one too."""
+    path = tmp_path / f"{'0' * 64}.lock"
+    first = run._take_key(path, wait=True)
+    got = {}
+    waiter = threading.Thread(target=lambda: got.setdefault("fd", run._take_key(path, wait=True)))
+    waiter.start()
+    deadline = time.monotonic() + 10.0
+    while fds_on(path) < 2 and time.monotonic() < deadline:
+        time.sleep(0.01)
+    assert fds_on(path) == 2                    # the waiter has the old file open
+    time.sleep(0.1)
+    run._drop_key(first, path)
+    waiter.join(10)
+    fd = got["fd"]
+    assert (os.fstat(fd).st_ino, os.fstat(fd).st_nlink) == (os.stat(path).st_ino, 1)
+    assert run._take_key(path, wait=False) is None
+    run._drop_key(fd, path)
+    assert not path.exists() and run._take_key(path, wait=False) is not None
+
+
+# One process of the test below: four threads, each taking and dropping the key's lock `turns` times.
+HAMMER = """
+import os
+import sys
+import threading
+from pathlib import Path
+
+sys.path.insert(0, {src!r})
+from inputleaksheet import run
+
+lock, log = Path(sys.argv[1]), sys.argv[2]
+
+
+def hammer():
+    out = os.open(log, os.O_WRONLY | os.O_APPEND)
+    for _ in range({turns}):
+        fd = run._take_key(lock, wait=True)
+        os.write(out, b"+\\n")
+        os.write(out, b"-\\n")
+        run._drop_key(fd, lock)
+
+
+threads = [threading.Thread(target=hammer) for _ in range(4)]
+for t in threads:
+    t.start()
+for t in threads:
+    t.join()
+"""
+
+
+def test_a_key_lock_is_never_held_twice(tmp_path):
+    """Two processes of four threads each take and drop one key's lock 200 times a thread, the file
+    removed at every drop. Each holder writes + and - to one log; no two holders ever overlap."""
+    path, log = tmp_path / f"{'1' * 64}.lock", tmp_path / "holders.log"
+    log.write_text("")
+    src = str(Path(run.__file__).resolve().parents[1])
+    code = HAMMER.format(src=src, turns=200)
+    procs = [subprocess.Popen([sys.executable, "-c", code, str(path), str(log)]) for _ in range(2)]
+    for p in procs:
+        assert p.wait(timeout=120) == 0
+    marks = log.read_text().split()
+    print(f"{len(marks) // 2} turns of the lock")
+    assert len(marks) == 2 * 2 * 4 * 200
+    assert marks == ["+", "-"] * (len(marks) // 2)
+    assert not path.exists()
+
+
+def test_sweep_removes_the_lock_files_no_process_holds(runner, sg13g2):
+    stale = [runner.runs / f"{c * 64}.lock" for c in "ab"]      # left by killed runs
+    for p in stale:
+        p.write_text("")
+    held = runner.runs / f"{'c' * 64}.lock"
+    fd = run._take_key(held, wait=True)
+    try:
+        later = Runner(sg13g2, runner.build, "mos_tt", jobs=1, quiet=True)
+        assert later.swept == [] and lock_files(later) == [held]
+    finally:
+        run._drop_key(fd, held)
+    assert lock_files(runner) == []
+
+
+@pytest.mark.parametrize("only", [None] + list(CHECKS))
+def test_check_removes_abandoned_run_folders(runner, capsys, monkeypatch, only):
+    """`check`, and each check of --only, sweeps build/runs first, even one that runs no deck; a failed
+    run's folder stays."""
+    from inputleaksheet import cli
+    monkeypatch.chdir(REPO)
+    key = runner.key(op_deck())
+    folder = abandoned_folder(runner, key)
+    failed = runner.runs / f"{key}.f4iled_0"
+    failed.mkdir()
+    (failed / run.FAILED_NAME).write_text("ngspice exited 1\n")
+    capsys.readouterr()
+    rc = cli.main(["--build", str(runner.build), "check"] + (["--only", only] if only else []))
+    err = capsys.readouterr().err.splitlines()
+    assert rc == 1 and not folder.exists() and failed.is_dir()
+    assert err[0] == f"removed 1 abandoned run folder from {runner.runs} (no process held their key)"
+    assert err[-1].startswith("check: FAIL: no results to check in "), err
+    assert lock_files(runner) == []
 
 
 # ---------------------------------------------------------------- the parent-death signal
@@ -855,6 +999,7 @@ def test_interrupt_of_map_ends_its_processes_and_reaches_the_caller(sg13g2, tmp_
     assert [p for p in r.runs.iterdir() if p.is_dir()] == []    # the ended runs' folders are removed
     assert len(r.ended) == 2 and r.failed == []
     assert r.left_on_disk() == "ended 2 ngspice runs and removed their folders"
+    assert lock_files(r) == []
     with pytest.raises(run.Interrupted):
         r.run(op_deck())
 
@@ -888,17 +1033,103 @@ def test_cpu_tally_is_cpu_not_wall_time(sg13g2, tmp_path):
     assert wall >= 1.0 and cpu < 0.5
 
 
-def test_progress_lines_of_many_workers_never_mix(sg13g2, tmp_path, capfd):
-    """Sixty-four cache hits on eight workers: one whole line each, counts 1 to 64 in some order."""
+def test_progress_lines_of_many_workers_never_mix(sg13g2, tmp_path, capfd, monkeypatch):
+    """Sixty-four fresh runs on eight workers of the stand-in that copies a raw file: one whole line
+    each, counts 1 to 64 in some order. Read again from the cache, in the calling thread, in order."""
+    source = Runner(sg13g2, tmp_path / "source", "mos_tt", jobs=1, quiet=True)
+    check_op(source.run(op_deck()))
+    monkeypatch.setenv("STAND_IN_RAW", str(source.cache / f"{source.key(op_deck())}.raw"))
+    exe = executable_copy("fake_ngspice_copy.sh", tmp_path)
     texts = [OP_DECK.replace("V1 a 0 1", f"V1 a 0 {1 + k / 100:g}") for k in range(64)]
-    warm = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=8, quiet=True)
-    warm.map(lambda t: warm.run(op_deck(t)), texts)
-    r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=8)
+    r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=8, ngspice=exe)
     r.plan(64)
     capfd.readouterr()
     r.map(lambda t: r.run(op_deck(t)), texts)
     lines = capfd.readouterr().err.split("\n")
     assert lines[-1] == "" and len(lines) == 65
-    got = [re.fullmatch(r"\[(\d+)/64\] 1 V across 1 kOhm \.op \(cached\)", ln) for ln in lines[:-1]]
+    got = [re.fullmatch(r"\[(\d+)/64\] 1 V across 1 kOhm \.op", ln) for ln in lines[:-1]]
     assert all(got), lines
     assert sorted(int(m.group(1)) for m in got) == list(range(1, 65))
+    assert r.fresh == 64
+
+    warm = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=8, ngspice=exe)
+    warm.plan(64)
+    warm.map(lambda t: warm.run(op_deck(t)), texts)
+    assert capfd.readouterr().err.splitlines() == [f"[{k}/64] 1 V across 1 kOhm .op (cached)" for k in range(1, 65)]
+    assert warm.fresh == 0
+
+
+# ---------------------------------------------------------------- the cache read in the calling thread
+
+def test_cached_decks_are_read_in_the_calling_thread(sg13g2, tmp_path, monkeypatch):
+    """Six decks on two workers, four of them in the cache: those four are read in the thread that calls
+    map, the other two run on the pool; results in order, equal to the cold ones."""
+    texts = [OP_DECK.replace("V1 a 0 1", f"V1 a 0 {k + 1}") for k in range(6)]
+    build = tmp_path / "build"
+    cold = Runner(sg13g2, build, "mos_tt", jobs=1, quiet=True)
+    first = [cold.run(op_deck(t)) for t in texts[:4]]
+    reads, attempts = [], []
+    real_check, real_attempt = run.rawmod.check_raw, Runner._attempt
+
+    def check_raw(path, *args, **kwargs):
+        reads.append((Path(path).parent.name, threading.get_ident()))
+        return real_check(path, *args, **kwargs)
+
+    def attempt(self, deck, folder):
+        attempts.append(threading.get_ident())
+        return real_attempt(self, deck, folder)
+
+    monkeypatch.setattr(run.rawmod, "check_raw", check_raw)
+    monkeypatch.setattr(Runner, "_attempt", attempt)
+    r = Runner(sg13g2, build, "mos_tt", jobs=2, quiet=True)
+    r.plan(6)
+    got = r.map(lambda t: r.run(op_deck(t)), texts)
+    caller = threading.get_ident()
+    assert [th for where, th in reads if where == "cache"] == [caller] * 4
+    assert len(attempts) == 2 and caller not in attempts
+    assert (r.done, r.total, r.fresh) == (6, 6, 2)
+    for k, plots in enumerate(got):
+        assert plots[0]["v(a)"][0] == pytest.approx(k + 1, rel=1e-9)
+    for a, b in zip(first, got):
+        assert a[0].names == b[0].names
+        assert all(np.array_equal(a[0][n], b[0][n]) for n in a[0].names)
+
+
+def test_a_job_that_misses_the_cache_after_a_hit_is_counted_once(sg13g2, tmp_path, capfd):
+    """As a settle run whose first hold is in the cache and whose doubled hold is not: the try in the
+    calling thread is dropped and the pool runs the job from its start. Each deck gives one progress
+    line and each plan counts once."""
+    build = tmp_path / "build"
+    first = op_deck()
+    second = Deck(OP_DECK.replace("R1 a 0 1k", "R1 a 0 2k"), "doubled", list(OP_NEEDS))
+    Runner(sg13g2, build, "mos_tt", jobs=1, quiet=True).run(first)
+    r = Runner(sg13g2, build, "mos_tt", jobs=2)
+    r.plan(1)
+
+    def job(_):
+        r.run(first)
+        r.plan(1)
+        return r.run(second)
+
+    capfd.readouterr()
+    [plots] = r.map(job, [0])
+    assert capfd.readouterr().err.splitlines() == ["[1/1] 1 V across 1 kOhm .op (cached)", "[2/2] doubled"]
+    assert (r.done, r.total, r.fresh) == (2, 2, 1)
+    assert plots[0]["i(v1)"][0] == pytest.approx(-0.5e-3, rel=1e-9)
+
+
+def test_an_error_of_a_job_read_from_the_cache_is_raised_after_the_others_end(sg13g2, tmp_path):
+    build = tmp_path / "build"
+    Runner(sg13g2, build, "mos_tt", jobs=1, quiet=True).run(op_deck())
+    r = Runner(sg13g2, build, "mos_tt", jobs=2, quiet=True)
+    other = op_deck(OP_DECK.replace("R1 a 0 1k", "R1 a 0 2k"))
+
+    def job(k):
+        plots = r.run(op_deck() if k == 0 else other)
+        if k == 0:
+            raise ValueError("the first job's own error")
+        return plots
+
+    with pytest.raises(ValueError, match="the first job's own error"):
+        r.map(job, [0, 1])
+    assert r.fresh == 1 and (r.cache / f"{r.key(other)}.raw").is_file()

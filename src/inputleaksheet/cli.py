@@ -16,10 +16,7 @@ import traceback
 from pathlib import Path
 
 from . import cells as cellsmod
-from . import check as checkmod
-from . import decks
 from . import kit as kitmod
-from . import liberty as libmod
 from . import store
 
 # The specification's bounds, read from the project root: the folder the command runs in.
@@ -67,6 +64,7 @@ def _cell_names(text: str) -> list[str]:
         counts[c] = counts.get(c, 0) + 1
     twice = sorted(c for c, n in counts.items() if n > 1)
     if twice:
+        from . import liberty as libmod
         raise UsageError(f"--cells {_shown(text)} names {libmod.listing(twice)} twice")
     return names
 
@@ -76,6 +74,7 @@ def _unknown_cells(names: list[str], known: list[str]) -> UsageError | None:
     missing = [c for c in names if c not in known]
     if not missing:
         return None
+    from . import liberty as libmod
     what = libmod.listing(missing) if len(missing) <= 5 else f"{len(missing)} names ({libmod.listing(missing)})"
     return UsageError(f"{what} not in the cells file; cells: {', '.join(known)}")
 
@@ -104,7 +103,8 @@ def cmd_sim(a) -> int:
     if not (math.isfinite(a.temp) and a.temp > -273.15):
         raise UsageError(f"--temp {a.temp:g} C: the temperature must be finite and above -273.15 C")
     names = _cell_names(a.cells)
-    from . import run, sim
+    from . import check as checkmod
+    from . import decks, run, sim
     kit = kitmod.open_kit(a.kit)
     corner = decks.corner(kit, a.corner, a.temp, a.vdd)
     funcs = cellsmod.load_cells(None, kit)
@@ -177,6 +177,7 @@ def cmd_pins(a) -> int:
 
 
 def _pins_at(build: Path, corner: str, cell: str, kit: kitmod.Kit) -> None:
+    from . import decks
     rec = store.load(build, corner, cell, need=("gate", "post_ramp", "slews_s"))
     print(f"{cell} at {corner} ({rec['section']}, {rec['vdd_V']:g} V, {rec['temp_C']:g} C): gate current at "
           f"each input over {len(rec['states'])} states, currents into the cell")
@@ -259,6 +260,7 @@ def cmd_sheet(a) -> int:
     if a.jobs is not None and a.jobs < 1:
         raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
     cell = _cell(a.cell) if a.cell is not None else None
+    from . import check as checkmod
     from . import sheet as sheetmod
     out = a.out if a.out is not None else Path(a.build) / "sheets"
     command = ["inputleaksheet", "--build", str(a.build), "sheet", cell or "--all"]
@@ -328,6 +330,8 @@ def _print_table(rows: list[list[str]]) -> None:
 def cmd_lib(a) -> int:
     """Every record of every corner is read and judged first; then each corner's files are written
     together (liberty.write_corner): all of them, or none."""
+    from . import decks
+    from . import liberty as libmod
     out = a.out if a.out is not None else Path(a.build) / "lib"
     kit = kitmod.open_kit(a.kit)
     funcs = cellsmod.load_cells(None, kit)
@@ -363,6 +367,7 @@ def cmd_lib(a) -> int:
 
 
 def cmd_merge(a) -> int:
+    from . import liberty as libmod
     folder = Path(a.folder)
     if not folder.is_dir():
         raise libmod.LibertyError(f"{folder} is not a folder (give a corner's folder of per-cell files)")
@@ -392,6 +397,8 @@ def cmd_check(a) -> int:
     report that says PASS is always that of a whole run that passed; a run that fails, cannot run or is
     interrupted leaves a report that says FAIL.
     """
+    from . import check as checkmod
+    from . import decks, run
     lib_dir = a.lib if a.lib is not None else Path(a.build) / "lib"
     if a.jobs is not None and a.jobs < 1:
         raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
@@ -413,6 +420,9 @@ def cmd_check(a) -> int:
         _progress.setdefault("wrote", []).append(out)
         print(f"wrote {out}")
 
+    # remove the run folders a killed `sim` left, though the checks asked for may run no deck
+    run.sweep(a.build)
+
     missed = []
     corners = [c for c in store.corners(a.build) if a.corner in (None, c)]   # whose reports a failure marks
     runners = {}
@@ -420,7 +430,6 @@ def cmd_check(a) -> int:
     def runner_for(section: str):
         """One runner a section, made when a check first simulates (replay)."""
         if section not in runners:
-            from . import run
             runners[section] = run.Runner(kit, a.build, section, jobs=a.jobs)
             _progress["runner"] = runners[section]
         return runners[section]
@@ -482,7 +491,8 @@ def cmd_check(a) -> int:
 def cmd_vary(a) -> int:
     """The variation study of cells at a corner of the build (default: its typical corner, tt)."""
     import subprocess
-    from . import run, sim
+    from . import check as checkmod
+    from . import decks, run, sim
     from . import vary as varymod
     if a.jobs is not None and a.jobs < 1:
         raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
@@ -607,6 +617,16 @@ def _stdout_gone() -> None:
         pass
 
 
+class _CheckHelp(argparse.HelpFormatter):
+    """Lists the checks in `check --help`, importing check.py only when the help is printed."""
+
+    def _get_help_string(self, action):
+        if action.dest == "only":
+            from . import check as checkmod
+            return f"comma-separated: {', '.join(checkmod.CHECKS)}"
+        return super()._get_help_string(action)
+
+
 CORNER_HELP = "a corner of the build, such as ss_1p08V_125C (default: every corner of the build)"
 
 
@@ -640,11 +660,11 @@ def main(argv=None) -> int:
     s.add_argument("-o", "--output", type=Path, required=True)
     s.set_defaults(fn=cmd_merge)
 
-    s = sub.add_parser("check", help="the project's own proofs; exit 1 on a miss")
+    s = sub.add_parser("check", help="the project's own proofs; exit 1 on a miss", formatter_class=_CheckHelp)
     s.add_argument("--kit", default="ihp-sg13g2")
     s.add_argument("--lib", type=Path, help="Liberty folder (default: <build>/lib)")
     s.add_argument("--corner", help=CORNER_HELP)
-    s.add_argument("--only", help=f"comma-separated: {', '.join(checkmod.CHECKS)}")
+    s.add_argument("--only", help="comma-separated check names")
     s.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers of the replay (default: cores)")
     s.set_defaults(fn=cmd_check)
 

@@ -1,13 +1,15 @@
 """Run folders, ngspice, the raw cache, the worker pool, progress.
 
 A deck's key is sha256 of its text, of every file it reads (the cell netlist, cornerMOSlv.lib and the
-model files its section includes, .spiceinit, the OSDI binaries) and of `ngspice -v`. Each attempt has
-its own folder build/runs/<key>.<unique>/ and holds a lock on its key. A run that exits non-zero,
-prints an error, lacks a vector or leaves a short, garbled or bad raw file (raw.check_raw: values not
-finite; a transient's time not from 0 to the deck's stop time, rising strictly) fails with its
-folder's path, keeps its folder with the error in its file `failed`, and is never cached. A good raw
-file is published into build/cache/<key>.raw by an exclusive link, and then its run folder is removed;
-a cache hit is read back and checked the same way, and a bad entry is evicted and run again.
+model files its section includes, .spiceinit, the OSDI binaries) and of `ngspice -v`. A deck whose raw
+file is in build/cache is read back and checked there, without a lock. Otherwise the run takes the
+key's lock (build/runs/<key>.lock), looks in the cache again, and makes its own folder
+build/runs/<key>.<unique>/. A run that exits non-zero, prints an error, lacks a vector or leaves a
+short, garbled or bad raw file (raw.check_raw: values not finite; a transient's time not from 0 to the
+deck's stop time, rising strictly) fails with its folder's path, keeps its folder with the error in its
+file `failed`, and is never cached. A good raw file is published into build/cache/<key>.raw by an
+exclusive link, and then its run folder is removed; a bad cache entry is evicted and run again. The
+lock file is removed when the run ends, whatever its end.
 
 Each ngspice process is started in its own session (process group), tracked by its process id, and
 killed by the kernel when the thread that started it ends (a parent-death signal), so a `sim` killed
@@ -16,8 +18,9 @@ ends every ngspice process the runner started, removes their run folders, waits 
 then raises KeyboardInterrupt to the caller. Publishing is one link, so the cache never holds a
 partial entry.
 
-A new Runner removes the abandoned run folders of its build: those without `failed` whose key lock
-it can take, so that no live attempt holds them (a process killed mid-run leaves such a folder).
+sweep() removes the abandoned run folders of a build: those without `failed` whose key lock it can
+take, so that no live attempt holds them (a process killed mid-run leaves such a folder and its lock
+file). A new Runner and every `check` call it.
 """
 from __future__ import annotations
 
@@ -53,6 +56,7 @@ FAILED_NAME = "failed"
 
 # An attempt's folder: build/runs/<key>.<unique>, the unique part from tempfile.mkdtemp.
 _RUN_FOLDER = re.compile(r"([0-9a-f]{64})\.\w+")
+_LOCK_FILE = re.compile(r"[0-9a-f]{64}\.lock")
 
 # prctl option of Linux (linux/prctl.h)
 _PR_SET_PDEATHSIG = 1
@@ -155,6 +159,96 @@ def log_errors(text: str) -> list[str]:
     return [ln for ln in text.splitlines() if _ERROR_LINE.search(ln)]
 
 
+def _take_key(path: Path, wait: bool) -> int | None:
+    """Open and lock a key's lock file; its descriptor, or None when another holds it and wait is False.
+
+    The holder removes the file at the end of its run. A process that opened the file before that gets
+    the lock only then, on a file no longer under build/runs, so it lets that one go and locks the file
+    now at the path: two holders of one key never both return from here.
+    """
+    while True:
+        fd = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+        try:
+            fcntl.flock(fd, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
+            held = os.fstat(fd)
+            try:
+                now = os.stat(path)
+            except FileNotFoundError:
+                now = None
+        except BlockingIOError:
+            os.close(fd)
+            return None
+        except BaseException:
+            os.close(fd)
+            raise
+        if now is not None and (now.st_dev, now.st_ino) == (held.st_dev, held.st_ino):
+            return fd
+        os.close(fd)
+
+
+def _drop_key(fd: int, path: Path) -> None:
+    """Remove a key's lock file while it is held, then let the lock go."""
+    try:
+        os.unlink(path)
+    except FileNotFoundError:
+        pass
+    finally:
+        os.close(fd)
+
+
+def sweep(build: Path, quiet: bool = False) -> list[Path]:
+    """Remove the abandoned run folders of a build and the lock files no process holds.
+
+    A run folder without FAILED_NAME is abandoned when its key lock can be taken at once: no attempt
+    holds it, so its process has died. A folder whose lock is held belongs to a live run. A build
+    without build/runs is left as it is.
+    """
+    runs = Path(build) / "runs"
+    if not runs.is_dir():
+        return []
+    removed = []
+    for folder in sorted(runs.iterdir()):
+        m = _RUN_FOLDER.fullmatch(folder.name)
+        if not m or not folder.is_dir() or (folder / FAILED_NAME).exists():
+            continue
+        lock = runs / f"{m.group(1)}.lock"
+        fd = _take_key(lock, wait=False)
+        if fd is None:
+            continue
+        try:
+            if folder.is_dir() and not (folder / FAILED_NAME).exists():
+                shutil.rmtree(folder, ignore_errors=True)
+                removed.append(folder)
+        finally:
+            _drop_key(fd, lock)
+
+    # lock files left by a killed process
+    for lock in sorted(runs.glob("*.lock")):
+        if _LOCK_FILE.fullmatch(lock.name):
+            fd = _take_key(lock, wait=False)
+            if fd is not None:
+                _drop_key(fd, lock)
+    if removed and not quiet:
+        sys.stderr.write(f"removed {len(removed)} abandoned run folder{'s' if len(removed) > 1 else ''} "
+                         f"from {runs} (no process held their key)\n")
+        sys.stderr.flush()
+    return removed
+
+
+class _Miss(BaseException):
+    """A deck not in the cache, met while a job is tried in the calling thread. It derives from
+    BaseException so that no `except Exception` of a deck procedure can take it."""
+
+
+class _Trial:
+    """What a job tried in the calling thread has planned and read from the cache, made known only
+    when the job ends there."""
+
+    def __init__(self):
+        self.planned = 0
+        self.hits: list[str] = []
+
+
 class Runner:
     def __init__(self, kit: kitmod.Kit, build: Path, section: str, jobs: int | None = None,
                  executor: Executor | None = None, ngspice: str = "ngspice", quiet: bool = False):
@@ -176,7 +270,9 @@ class Runner:
         self._base_files = ([kit.stdcell_spice] + kitmod.model_files(kit, section)
                             + [kit.spiceinit] + kitmod.osdi_files(kit))
         self._digest_cache: dict[Path, str] = {}
+        self._base_part: bytes | None = None
         self._lock = threading.Lock()
+        self._local = threading.local()          # .trial: the _Trial of a job tried in this thread
         self._stop = threading.Event()           # set by interrupt(): no more decks start
         self._live: dict[int, subprocess.Popen] = {}   # pid -> ngspice process still running
         self._started: list[int] = []            # pid of every ngspice process started, in order
@@ -186,30 +282,7 @@ class Runner:
         self.cpu: dict[str, list] = {}           # deck kind -> [decks run, CPU seconds], fresh runs only
         self.ended: list[Path] = []              # run folders of the decks an interrupt ended
         self.failed: list[Path] = []             # run folders of failed decks, kept
-        self.swept = self._sweep()               # abandoned run folders removed
-        if self.swept and not quiet:
-            sys.stderr.write(f"removed {len(self.swept)} abandoned run folder{'s' if len(self.swept) > 1 else ''} "
-                             f"from {self.runs} (no process held their key)\n")
-            sys.stderr.flush()
-
-    # -- abandoned run folders
-    def _sweep(self) -> list[Path]:
-        """Remove every run folder without FAILED_NAME whose key lock can be taken at once: no attempt
-        holds it, so its process has died. A folder whose lock is held belongs to a live run."""
-        removed = []
-        for folder in sorted(self.runs.iterdir()):
-            m = _RUN_FOLDER.fullmatch(folder.name)
-            if not m or not folder.is_dir() or (folder / FAILED_NAME).exists():
-                continue
-            with open(self.runs / f"{m.group(1)}.lock", "a") as lockf:
-                try:
-                    fcntl.flock(lockf, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    continue
-                if folder.is_dir() and not (folder / FAILED_NAME).exists():
-                    shutil.rmtree(folder, ignore_errors=True)
-                    removed.append(folder)
-        return removed
+        self.swept = sweep(self.build, quiet)    # abandoned run folders removed
 
     def left_on_disk(self) -> str:
         """What this runner's interrupted or failed decks left under build/runs."""
@@ -239,18 +312,29 @@ class Runner:
             self._digest_cache[p] = d
         return d
 
+    def _file_part(self, p: Path) -> bytes:
+        return b"\0" + Path(p).name.encode() + b"\0" + self._file_digest(p).encode()
+
     def key(self, deck: Deck) -> str:
+        # join the kit files' names and digests once a runner: every deck reads them
+        if self._base_part is None:
+            self._base_part = b"".join(self._file_part(p) for p in self._base_files)
         h = hashlib.sha256()
         h.update(deck.text.encode())
         for name, text in sorted(deck.parts.items()):
             h.update(b"\0" + name.encode() + b"\0" + text.encode())
-        for p in self._base_files + list(deck.files):
-            h.update(b"\0" + Path(p).name.encode() + b"\0" + self._file_digest(p).encode())
+        h.update(self._base_part)
+        for p in deck.files:
+            h.update(self._file_part(p))
         h.update(self._version.encode())
         return h.hexdigest()
 
     # -- progress
     def plan(self, n: int) -> None:
+        trial = getattr(self._local, "trial", None)
+        if trial is not None:
+            trial.planned += n
+            return
         with self._lock:
             self.total += n
 
@@ -307,34 +391,64 @@ class Runner:
             raise Interrupted(f"{deck.label}: not started: the run was interrupted")
         key = self.key(deck)
         cached = self.cache / f"{key}.raw"
-        with open(self.runs / f"{key}.lock", "w") as lockf:
-            fcntl.flock(lockf, fcntl.LOCK_EX)
-            if cached.exists():
-                try:
-                    plots = rawmod.check_raw(cached, deck.needs, deck.plots, deck.tstop)
-                    self._progress(deck.label, "cached")
-                    return plots
-                except rawmod.RawError:
-                    cached.unlink()            # bad entry: evict and run again
-            folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=self.runs))
-            try:
-                plots = self._attempt(deck, folder)
-            except Interrupted:
-                raise
-            except RunError as e:
-                # mark the folder while the key is locked: a later Runner keeps it
-                (folder / FAILED_NAME).write_text(f"{e}\n")
-                with self._lock:
-                    self.failed.append(folder)
-                raise
-            try:
-                os.link(folder / RAW_NAME, cached)
-            except FileExistsError:
-                pass                            # the first writer wins
-            shutil.rmtree(folder)               # published: the cache entry holds the raw file
-            self.fresh += 1
-            self._progress(deck.label, "run")
+
+        # read a published entry without the lock: it is whole from its first link on
+        plots = self._read_cached(deck, cached)
+        if plots is not None:
             return plots
+        if getattr(self._local, "trial", None) is not None:
+            raise _Miss()
+        lock = self.runs / f"{key}.lock"
+        fd = _take_key(lock, wait=True)
+        try:
+            return self._run_locked(deck, key, cached)
+        finally:
+            _drop_key(fd, lock)
+
+    def _read_cached(self, deck: Deck, cached: Path) -> list[rawmod.Plot] | None:
+        """The checked plots of a cache entry, or None when there is none or it fails its check."""
+        if not cached.exists():
+            return None
+        try:
+            plots = rawmod.check_raw(cached, deck.needs, deck.plots, deck.tstop)
+        except rawmod.RawError:
+            return None
+        trial = getattr(self._local, "trial", None)
+        if trial is not None:
+            trial.hits.append(deck.label)
+        else:
+            self._progress(deck.label, "cached")
+        return plots
+
+    def _run_locked(self, deck: Deck, key: str, cached: Path) -> list[rawmod.Plot]:
+        # look again: the lock's last holder may have published the key
+        if cached.exists():
+            try:
+                plots = rawmod.check_raw(cached, deck.needs, deck.plots, deck.tstop)
+                self._progress(deck.label, "cached")
+                return plots
+            except rawmod.RawError:
+                cached.unlink()                # bad entry: evict and run again
+        folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=self.runs))
+        try:
+            plots = self._attempt(deck, folder)
+        except Interrupted:
+            raise
+        except RunError as e:
+            # mark the folder while the key is locked: a later sweep keeps it
+            (folder / FAILED_NAME).write_text(f"{e}\n")
+            with self._lock:
+                self.failed.append(folder)
+            raise
+        try:
+            os.link(folder / RAW_NAME, cached)
+        except FileExistsError:
+            pass                                # the first writer wins
+        shutil.rmtree(folder)                   # published: the cache entry holds the raw file
+        with self._lock:
+            self.fresh += 1
+        self._progress(deck.label, "run")
+        return plots
 
     def _attempt(self, deck: Deck, folder: Path) -> list[rawmod.Plot]:
         (folder / "deck.sp").write_text(deck.text)
@@ -403,25 +517,52 @@ class Runner:
 
     # -- many
     def map(self, fn, items):
-        """fn(item) for each item on the pool; results in order; the first failure is raised.
+        """fn(item) for each item; results in order; the first failure is raised, after all have ended.
+
+        Each item is first tried in the calling thread, where every deck it runs must come from the
+        cache. At its first deck that does not, the try is dropped, with its progress lines and plans,
+        and the item goes to the pool, which runs it again from its start. A warm build so reads its
+        cache without waiting on the workers, and gives the same results.
 
         KeyboardInterrupt in the calling thread: interrupt() (no more decks start, every ngspice
         process still running is ended, the pool stops), then KeyboardInterrupt is raised again.
         """
-        futures = []
+        if getattr(self._local, "trial", None) is not None:
+            return [fn(it) for it in items]      # inside a try: a miss ends the outer one
+        outcomes: list = []                      # (passed, result or error) of each item
+        futures: dict[int, object] = {}
         try:
-            for it in items:
-                futures.append(self.executor.submit(fn, it))
-            results, first = [], None
-            for f in futures:
+            for k, it in enumerate(items):
+                outcome = self._try_cached(fn, it)
+                if outcome is None:
+                    futures[k] = self.executor.submit(fn, it)
+                outcomes.append(outcome)
+            for k, f in futures.items():
                 try:
-                    results.append(f.result())
+                    outcomes[k] = (True, f.result())
                 except Exception as e:     # collect, then raise the first, after all have finished
-                    results.append(None)
-                    first = first or e
+                    outcomes[k] = (False, e)
         except KeyboardInterrupt:
-            self.interrupt(futures)
+            self.interrupt(list(futures.values()))
             raise
-        if first is not None:
-            raise first
-        return results
+        for passed, value in outcomes:
+            if not passed:
+                raise value
+        return [value for _, value in outcomes]
+
+    def _try_cached(self, fn, item):
+        """(passed, result or error) of fn(item) run in this thread from the cache alone, or None when
+        it needs a deck the cache does not hold."""
+        trial = self._local.trial = _Trial()
+        try:
+            outcome = (True, fn(item))
+        except _Miss:
+            return None
+        except Exception as e:
+            outcome = (False, e)
+        finally:
+            self._local.trial = None
+        self.plan(trial.planned)
+        for label in trial.hits:
+            self._progress(label, "cached")
+        return outcome

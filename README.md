@@ -110,8 +110,9 @@ half-written.
 Ctrl-C during `sim` ends the ngspice processes it started, removes their run folders, keeps the cache
 whole and exits 130 with one line such as `ended 2 ngspice runs and removed their folders`. After a
 `kill -9` of `sim` its ngspice processes end too (a parent-death signal on Linux), and the next `sim`
-or `check` on the build removes the abandoned run folders and says how many. A failed run keeps its
-folder under build/runs, with the error in a file `failed`.
+or `check` on the build, whatever its `--only`, removes the abandoned run folders and their lock files
+and says how many folders it removed. A failed run keeps its folder under build/runs, with the error
+in a file `failed`.
 
 ## What you get
 
@@ -121,7 +122,7 @@ folder under build/runs, with the error in a file `failed`.
 | build/lib/CORNER/CELL.lib | one Liberty file per cell |
 | build/lib/inputleaksheet_CORNER.lib | the merged library of the corner |
 | build/reports/check_CORNER.md | the check report, with its plot and the timed path's netlist and OpenSTA report beside it |
-| build/cache, build/runs | raw files by deck key, and the folders of running or failed decks |
+| build/cache, build/runs | raw files by deck key, and the folders and key locks of running decks and the folders of failed decks |
 | liberty/inputleaksheet_CORNER.lib | the committed sample library of each corner |
 | reports/check_CORNER.md | the committed check report of each corner |
 
