@@ -80,6 +80,11 @@ attempt, and the lock file is removed when the attempt ends. A process that wait
 has since been removed takes the new one instead, so two attempts cannot hold one key at once.
 Publishing is still an exclusive link, so the first writer keeps the cache entry.
 
+The grids of the kit's timing tables and the templates they name are parsed from the shipped Liberty
+once and kept in build/kit, under the sha256 of that file, with a checksum of their own. A changed
+file has a new key and is parsed again, and an entry that fails its checksum or its shape is parsed
+again from the kit and written anew.
+
 7. Liberty and the checks
 -------------------------
 

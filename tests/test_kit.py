@@ -1,6 +1,9 @@
 """kit.py: the kit's corners, model files, model cards, subckts, LEF sizes and shipped Liberty files."""
 from __future__ import annotations
 
+import hashlib
+import json
+
 import pytest
 
 from inputleaksheet import kit as kitmod
@@ -322,6 +325,128 @@ def test_liberty_cells_reads_two_cells(typ_lib):
 def test_liberty_cells_missing_cell_fails(typ_lib):
     with pytest.raises(KitError, match="sg13g2_nocell_1"):
         kitmod.liberty_cells(typ_lib, ["sg13g2_dlhq_1", "sg13g2_nocell_1"])
+
+
+# ---------------------------------------------------------------- timing grids kept in the build
+
+DLHQ_GRID = ("sg13g2_dlhq_1", "Q", "GATE", "rising_edge", "cell_rise")
+SHIPPED_LOADS = '("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3")'
+
+
+@pytest.fixture
+def parses(monkeypatch) -> list[str]:
+    """The cells kit.liberty_cells parses from here on, with the in-process memo of timings emptied."""
+    seen: list[str] = []
+    real = kitmod.liberty_cells
+
+    def spy(path, cells):
+        seen.extend(cells)
+        return real(path, cells)
+
+    monkeypatch.setattr(kitmod, "liberty_cells", spy)
+    monkeypatch.setattr(kitmod, "_timings", {})
+    return seen
+
+
+def forget(monkeypatch) -> None:
+    """As a new process: nothing read in this one."""
+    monkeypatch.setattr(kitmod, "_timings", {})
+
+
+def test_timing_is_kept_under_the_sha256_of_the_liberty(typ_lib, tmp_path, parses, monkeypatch):
+    keep = tmp_path / "build" / "kit"
+    plain = kitmod.shipped_grid(typ_lib, *DLHQ_GRID)
+    forget(monkeypatch)
+    kept = kitmod.shipped_grid(typ_lib, *DLHQ_GRID, keep=keep)
+    digest = hashlib.sha256(typ_lib.read_bytes()).hexdigest()
+    [entry] = sorted(keep.rglob("*.json"))
+    print(f"kept {entry.relative_to(keep)}")
+    assert entry == keep / digest / "sg13g2_dlhq_1.json"
+    assert kept == plain and parses == ["sg13g2_dlhq_1", "sg13g2_dlhq_1"]
+
+    # a later process reads the entry and parses nothing
+    forget(monkeypatch)
+    assert kitmod.shipped_grid(typ_lib, *DLHQ_GRID, keep=keep) == plain
+    assert kitmod.shipped_grid(typ_lib, "sg13g2_dlhq_1", "Q", "D", "combinational", "fall_transition",
+                               keep=keep).index_1 == plain.index_1
+    assert parses == ["sg13g2_dlhq_1", "sg13g2_dlhq_1"]
+
+
+def test_kept_timing_judges_the_grid_as_a_parsed_one(typ_lib, tmp_path, parses, monkeypatch):
+    keep = tmp_path / "kit"
+    kitmod.shipped_grid(typ_lib, *DLHQ_GRID, keep=keep)
+    forget(monkeypatch)
+    with pytest.raises(KitError, match="has no cell_rise for pin Q related_pin CLK"):
+        kitmod.shipped_grid(typ_lib, "sg13g2_dlhq_1", "Q", "CLK", "rising_edge", "cell_rise", keep=keep)
+    assert parses == ["sg13g2_dlhq_1"]
+
+
+def test_changed_liberty_is_read_again(typ_lib, tmp_path, parses):
+    lib = tmp_path / typ_lib.name
+    text = typ_lib.read_text()
+    assert text.count(SHIPPED_LOADS) > 100
+    lib.write_text(text)
+    keep = tmp_path / "build" / "kit"
+    first = kitmod.shipped_grid(lib, *DLHQ_GRID, keep=keep)
+    assert first.index_2[-1] == 0.3
+    lib.write_text(text.replace(SHIPPED_LOADS, SHIPPED_LOADS.replace("0.3", "0.35")))
+    second = kitmod.shipped_grid(lib, *DLHQ_GRID, keep=keep)
+    print(f"last load {first.index_2[-1]} pF, then {second.index_2[-1]} pF")
+    assert second.index_2 == first.index_2[:-1] + (0.35,)
+    assert parses == ["sg13g2_dlhq_1", "sg13g2_dlhq_1"]
+    assert len(list(keep.iterdir())) == 2        # one folder a version of the file
+
+
+def _garble(entry, how: str) -> None:
+    data = json.loads(entry.read_text())
+    if how == "cut short":
+        entry.write_bytes(entry.read_bytes()[:200])
+    elif how == "not UTF-8":
+        entry.write_bytes(b"\xff\xfe" + entry.read_bytes())
+    elif how == "a digit changed":
+        entry.write_text(entry.read_text().replace("0.0966", "0.0967", 1))
+    elif how == "another file's":
+        data["sha256"] = "0" * 64
+        entry.write_text(json.dumps(data))
+    elif how == "another cell's":
+        data["cell"] = "sg13g2_dfrbp_1"
+        entry.write_text(json.dumps(data))
+    elif how == "a table without its pin":
+        del data["timing"]["tables"][0]["pin"]
+        data["timing_sha256"] = hashlib.sha256(json.dumps(data["timing"], sort_keys=True).encode()).hexdigest()
+        entry.write_text(json.dumps(data))
+    elif how == "a number for an index":
+        data["timing"]["tables"][0]["index_1"] = 0.0186
+        data["timing_sha256"] = hashlib.sha256(json.dumps(data["timing"], sort_keys=True).encode()).hexdigest()
+        entry.write_text(json.dumps(data))
+    elif how == "empty":
+        entry.write_text("")
+
+
+@pytest.mark.parametrize("how", ["cut short", "not UTF-8", "a digit changed", "another file's", "another cell's",
+                                 "a table without its pin", "a number for an index", "empty"])
+def test_garbled_kept_timing_is_read_again_from_the_kit(typ_lib, tmp_path, parses, monkeypatch, how):
+    keep = tmp_path / "kit"
+    good = kitmod.shipped_grid(typ_lib, *DLHQ_GRID, keep=keep)
+    [entry] = keep.rglob("*.json")
+    written = entry.read_text()
+    assert "0.0966" in written
+    _garble(entry, how)
+    forget(monkeypatch)
+    assert kitmod.shipped_grid(typ_lib, *DLHQ_GRID, keep=keep) == good
+    assert parses == ["sg13g2_dlhq_1", "sg13g2_dlhq_1"]       # the entry was not trusted
+    assert entry.read_text() == written                        # and is written anew
+
+
+def test_corner_keeps_its_grids_in_its_build(kit, tmp_path, parses):
+    from inputleaksheet import decks
+    build = tmp_path / "build"
+    c = decks.Corner(kit, "mos_tt", "tt", 1.2, 25.0, build)
+    assert c == decks.Corner(kit, "mos_tt", "tt", 1.2, 25.0)          # the build is no part of the corner
+    g = c.grid(*DLHQ_GRID)
+    assert g.template == "TIMING_DELAY_7x7ds1" and len(g.index_1) == 7
+    digest = hashlib.sha256(c.shipped.read_bytes()).hexdigest()
+    assert (build / "kit" / digest / "sg13g2_dlhq_1.json").is_file()
 
 
 # ---------------------------------------------------------------- model cards and the PSP statement

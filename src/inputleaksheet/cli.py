@@ -106,7 +106,7 @@ def cmd_sim(a) -> int:
     from . import check as checkmod
     from . import decks, run, sim
     kit = kitmod.open_kit(a.kit)
-    corner = decks.corner(kit, a.corner, a.temp, a.vdd)
+    corner = decks.corner(kit, a.corner, a.temp, a.vdd, build=a.build)
     funcs = cellsmod.load_cells(None, kit)
     error = _unknown_cells(names, list(funcs))
     if error:

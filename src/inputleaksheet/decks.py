@@ -8,7 +8,7 @@ VP_<pin>, so that no source name can meet VDD or VSS.
 from __future__ import annotations
 
 import functools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
@@ -46,21 +46,23 @@ class Corner:
     """A corner, read once: its .LIB section, process word, VDD and temperature, and, each read on first
     use and kept, the shipped Liberty it maps to, that file's header, units and thresholds, the grid of
     each shipped timing table, the model cards of its section and the PSP statement. sim, lib, check and
-    path take this record."""
+    path take this record. With a build folder the timing tables read from the shipped Liberty are kept
+    in build/kit under the sha256 of that file (kit.cell_timing), so a later command parses no cell."""
     kit: kitmod.Kit
     section: str       # mos_tt
     process: str       # tt
     vdd: float
     temp: float
+    build: Path | None = field(default=None, compare=False)
 
     @property
     def name(self) -> str:
         return kitmod.corner_name(self.process, self.vdd, self.temp)
 
     @classmethod
-    def of_record(cls, kit: kitmod.Kit, rec: dict) -> "Corner":
+    def of_record(cls, kit: kitmod.Kit, rec: dict, build: Path | None = None) -> "Corner":
         """The corner of a results-store record."""
-        return cls(kit, rec["section"], rec["process"], rec["vdd_V"], rec["temp_C"])
+        return cls(kit, rec["section"], rec["process"], rec["vdd_V"], rec["temp_C"], build)
 
     @functools.cached_property
     def shipped(self) -> Path:
@@ -92,17 +94,20 @@ class Corner:
         return kitmod.psp_table(self.kit, self.section)
 
     def grid(self, cell: str, pin: str, related_pin: str, timing_type: str, table: str) -> kitmod.Grid:
-        """The index values of a shipped timing table (kit.shipped_grid, which keeps each parsed cell)."""
-        return kitmod.shipped_grid(self.shipped, cell, pin, related_pin, timing_type, table)
+        """The index values of a shipped timing table (kit.shipped_grid), the cell's tables kept in the
+        build when the corner has one."""
+        keep = Path(self.build) / "kit" if self.build is not None else None
+        return kitmod.shipped_grid(self.shipped, cell, pin, related_pin, timing_type, table, keep)
 
 
-def corner(kit: kitmod.Kit, section: str, temp: float, vdd: float | None = None) -> Corner:
+def corner(kit: kitmod.Kit, section: str, temp: float, vdd: float | None = None,
+           build: Path | None = None) -> Corner:
     """The corner of a .LIB section at a temperature and VDD (default: the process's core voltage); the
     shipped Liberty is matched here, so a corner the kit ships none for fails before any deck."""
     section = kitmod.check_section(kit, section)
     process = kitmod.process_of_section(section)
     vdd = kitmod.core_voltage(kit, process) if vdd is None else vdd
-    c = Corner(kit, section, process, vdd, temp)
+    c = Corner(kit, section, process, vdd, temp, build)
 
     # match the shipped Liberty now, so that a corner without one fails before any deck
     c.shipped

@@ -7,8 +7,11 @@ comparison only: no shipped table value goes into a written file).
 from __future__ import annotations
 
 import functools
+import hashlib
+import json
 import os
 import re
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -648,10 +651,14 @@ def _group_text(text: str, start: int) -> str:
     raise KitError("unbalanced braces in a Liberty group")
 
 
-@functools.lru_cache(maxsize=16)
 def liberty_header(path: Path):
     """The library group of a shipped Liberty with its attributes and templates, without cells; parsed
-    once a file and kept (callers only read it)."""
+    once a file and kept (callers only read it), and parsed again when the file changes."""
+    return _header_of(Path(path), file_sha256(path))
+
+
+@functools.lru_cache(maxsize=16)
+def _header_of(path: Path, digest: str):
     from liberty.parser import parse_liberty
     try:
         text = Path(path).read_text()
@@ -699,8 +706,14 @@ class Grid:
     index_2: tuple[float, ...]
 
 
-def _floats(v, where: str) -> tuple[float, ...]:
-    text = ",".join(str(x) for x in v) if isinstance(v, (list, tuple)) else str(v)
+def _index_text(v) -> str | None:
+    """An index attribute as the text of its numbers, or None when it is absent."""
+    if v is None:
+        return None
+    return ",".join(str(x) for x in v) if isinstance(v, (list, tuple)) else str(v)
+
+
+def _floats(text: str, where: str) -> tuple[float, ...]:
     try:
         out = tuple(float(x) for x in text.replace('"', "").split(","))
     except ValueError:
@@ -710,37 +723,143 @@ def _floats(v, where: str) -> tuple[float, ...]:
     return out
 
 
-@functools.lru_cache(maxsize=64)
-def _cell_and_header(path: Path, cell: str):
-    return liberty_cells(path, [cell])[cell], liberty_header(path)
+# ---------------------------------------------------------------- timing grids, kept in the build
+
+# Shape of a kept entry: build/kit/<sha256 of the shipped Liberty>/<cell>.json. The tables of the cell
+# and the templates they name, as the file writes them; shipped_grid judges them on every call.
+KEPT_SCHEMA = 1
+TABLE_FIELDS = ("pin", "related_pin", "timing_type", "table", "template", "index_1", "index_2")
+TEMPLATE_FIELDS = ("variable_1", "variable_2", "index_1", "index_2")
+
+_digests: dict[tuple, str] = {}
+_timings: dict[tuple[str, str], dict] = {}
 
 
-def shipped_grid(path: Path, cell: str, pin: str, related_pin: str, timing_type: str, table: str) -> Grid:
-    """The grid of one table (cell_rise, cell_fall, rise_transition, fall_transition) of the shipped
-    timing group of (pin, related_pin, timing_type): its own index_1/index_2 where it has them, else its
-    template's. None or two such groups with different grids is an error."""
-    g, head = _cell_and_header(Path(path), cell)
-    found = []
+def file_sha256(path: Path) -> str:
+    """sha256 of a file, computed again whenever its size, time or inode changes."""
+    path = Path(path)
+    try:
+        st = path.stat()
+        stamp = (str(path), st.st_dev, st.st_ino, st.st_size, st.st_mtime_ns)
+        if stamp not in _digests:
+            _digests[stamp] = hashlib.sha256(path.read_bytes()).hexdigest()
+    except OSError as e:
+        raise KitError(f"cannot read {path}: {e}") from e
+    return _digests[stamp]
+
+
+def _read_timing(path: Path, cell: str) -> dict:
+    """The timing tables of a cell group (pin, related pin, timing type, table kind, template, own
+    index texts) and the lu_table_template groups of the header that they name, parsed from the file."""
+    g = liberty_cells(path, [cell])[cell]
+    head = liberty_header(path)
+    tables = []
     for p in g.get_groups("pin"):
-        if str(p.args[0]).strip('"') != pin:
-            continue
+        pin = str(p.args[0]).strip('"')
         for t in p.get_groups("timing"):
             rp = str(t["related_pin"]).strip('"') if t["related_pin"] is not None else None
             tt = str(t["timing_type"]).strip('"') if t["timing_type"] is not None else "combinational"
-            if rp != related_pin or tt != timing_type:
-                continue
-            for tab in t.get_groups(table):
-                name = str(tab.args[0]).strip('"')
-                where = f"{path.name}: {cell} pin {pin} {table} related_pin {related_pin}"
-                tmpl = [x for x in head.get_groups("lu_table_template") if str(x.args[0]).strip('"') == name]
-                if len(tmpl) != 1:
-                    raise KitError(f"{where}: template {name} is defined {len(tmpl)} times")
-                i1 = tab["index_1"] if tab["index_1"] is not None else tmpl[0]["index_1"]
-                i2 = tab["index_2"] if tab["index_2"] is not None else tmpl[0]["index_2"]
-                if i1 is None or i2 is None:
-                    raise KitError(f"{where}: no index_1 or index_2")
-                found.append(Grid(name, str(tmpl[0]["variable_1"]), str(tmpl[0]["variable_2"]),
-                                  _floats(i1, where), _floats(i2, where)))
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for tab in t.get_groups(kind):
+                    tables.append({"pin": pin, "related_pin": rp, "timing_type": tt, "table": kind,
+                                   "template": str(tab.args[0]).strip('"'), "index_1": _index_text(tab["index_1"]),
+                                   "index_2": _index_text(tab["index_2"])})
+    named = {t["template"] for t in tables}
+    templates: dict[str, list[dict]] = {}
+    for x in head.get_groups("lu_table_template"):
+        name = str(x.args[0]).strip('"')
+        if name in named:
+            templates.setdefault(name, []).append({
+                "variable_1": str(x["variable_1"]), "variable_2": str(x["variable_2"]),
+                "index_1": _index_text(x["index_1"]), "index_2": _index_text(x["index_2"])})
+    return {"tables": tables, "templates": templates}
+
+
+def _text_or_none(v) -> bool:
+    return v is None or isinstance(v, str)
+
+
+def _timing_shape(timing) -> bool:
+    """A kept timing record has the fields _read_timing writes, each a text or absent."""
+    if not (isinstance(timing, dict) and sorted(timing) == ["tables", "templates"]
+            and isinstance(timing["tables"], list) and isinstance(timing["templates"], dict)):
+        return False
+    for t in timing["tables"]:
+        if not (isinstance(t, dict) and sorted(t) == sorted(TABLE_FIELDS) and all(map(_text_or_none, t.values()))):
+            return False
+    for name, defs in timing["templates"].items():
+        if not (isinstance(defs, list) and defs and all(
+                isinstance(d, dict) and sorted(d) == sorted(TEMPLATE_FIELDS) and all(map(_text_or_none, d.values()))
+                for d in defs)):
+            return False
+    return True
+
+
+def _digest_of(timing: dict) -> str:
+    return hashlib.sha256(json.dumps(timing, sort_keys=True).encode()).hexdigest()
+
+
+def _kept_timing(entry: Path, digest: str, cell: str) -> dict | None:
+    """The timing record of a kept entry, or None when it is missing, garbled or of another file."""
+    try:
+        data = json.loads(entry.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        return None
+    if not (isinstance(data, dict) and data.get("schema") == KEPT_SCHEMA and data.get("sha256") == digest
+            and data.get("cell") == cell and _timing_shape(data.get("timing"))
+            and data.get("timing_sha256") == _digest_of(data["timing"])):
+        return None
+    return data["timing"]
+
+
+def cell_timing(path: Path, cell: str, keep: Path | None = None) -> dict:
+    """The timing tables and templates of a cell in a shipped Liberty (_read_timing), read once a
+    process. With `keep` (a folder of the build) they are also kept in keep/<sha256 of the file>/<cell>.json
+    and read from there by later processes. An entry that is garbled, or of another file, is read again
+    from the kit and written anew."""
+    path = Path(path)
+    digest = file_sha256(path)
+    if (digest, cell) in _timings:
+        return _timings[(digest, cell)]
+    entry = Path(keep) / digest / f"{cell}.json" if keep is not None else None
+    timing = _kept_timing(entry, digest, cell) if entry is not None else None
+    if timing is None:
+        timing = _read_timing(path, cell)
+        if entry is not None:
+            text = json.dumps({"schema": KEPT_SCHEMA, "file": path.name, "sha256": digest, "cell": cell,
+                               "timing": timing, "timing_sha256": _digest_of(timing)}, indent=1)
+            try:
+                entry.parent.mkdir(parents=True, exist_ok=True)
+                tmp = entry.with_name(f".{entry.name}.{os.getpid()}.{threading.get_ident()}")
+                tmp.write_text(text)
+                os.replace(tmp, entry)
+            except OSError as e:
+                raise KitError(f"cannot keep the timing of {cell} from {path.name} in {entry}: {e}") from e
+    _timings[(digest, cell)] = timing
+    return timing
+
+
+def shipped_grid(path: Path, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+                 keep: Path | None = None) -> Grid:
+    """The grid of one table (cell_rise, cell_fall, rise_transition, fall_transition) of the shipped
+    timing group of (pin, related_pin, timing_type): its own index_1/index_2 where it has them, else its
+    template's. None or two such groups with different grids is an error. `keep`: as cell_timing."""
+    path = Path(path)
+    timing = cell_timing(path, cell, keep)
+    found = []
+    for t in timing["tables"]:
+        if (t["pin"], t["related_pin"], t["timing_type"], t["table"]) != (pin, related_pin, timing_type, table):
+            continue
+        name = t["template"]
+        where = f"{path.name}: {cell} pin {pin} {table} related_pin {related_pin}"
+        tmpl = timing["templates"].get(name, [])
+        if len(tmpl) != 1:
+            raise KitError(f"{where}: template {name} is defined {len(tmpl)} times")
+        i1 = t["index_1"] if t["index_1"] is not None else tmpl[0]["index_1"]
+        i2 = t["index_2"] if t["index_2"] is not None else tmpl[0]["index_2"]
+        if i1 is None or i2 is None:
+            raise KitError(f"{where}: no index_1 or index_2")
+        found.append(Grid(name, tmpl[0]["variable_1"], tmpl[0]["variable_2"], _floats(i1, where), _floats(i2, where)))
     if not found:
         raise KitError(f"{path.name}: {cell} has no {table} for pin {pin} related_pin {related_pin} {timing_type}")
     if len(set(found)) != 1:

@@ -123,6 +123,7 @@ in a file `failed`.
 | build/lib/inputleaksheet_CORNER.lib | the merged library of the corner |
 | build/reports/check_CORNER.md | the check report, with its plot and the timed path's netlist and OpenSTA report beside it |
 | build/cache, build/runs | raw files by deck key, and the folders and key locks of running decks and the folders of failed decks |
+| build/kit | the timing grids and templates read from the kit's shipped Liberty, by the sha256 of the file |
 | liberty/inputleaksheet_CORNER.lib | the committed sample library of each corner |
 | reports/check_CORNER.md | the committed check report of each corner |
 
