@@ -841,6 +841,29 @@ def test_check_removes_abandoned_run_folders(runner, capsys, monkeypatch, only):
     assert lock_files(runner) == []
 
 
+def test_search_lock_is_removed_and_a_cached_search_is_read_in_the_calling_thread(sg13g2, tmp_path):
+    """A search with no session: its record is published and its lock file removed. In map, the cached
+    search is read in the calling thread and the new one runs on the pool."""
+    build = tmp_path / "build"
+    threads = []
+
+    def search(r: Runner, value: int) -> dict:
+        def fn(open_session):
+            threads.append(threading.get_ident())
+            return {"value": value}
+        return run.run_search(r, f"search {value}", [op_deck()], {"value": value}, fn)
+
+    first = Runner(sg13g2, build, "mos_tt", jobs=1, quiet=True)
+    assert search(first, 1)["value"] == 1
+    assert list(first.runs.iterdir()) == []
+    threads.clear()
+    r = Runner(sg13g2, build, "mos_tt", jobs=2, quiet=True)
+    got = r.map(lambda value: search(r, value), [1, 2])
+    assert [rec["value"] for rec in got] == [1, 2]
+    assert len(threads) == 1 and threads[0] != threading.get_ident()    # only the new one ran, on the pool
+    assert (r.done, r.fresh) == (2, 1) and lock_files(r) == []
+
+
 # ---------------------------------------------------------------- the parent-death signal
 
 def test_parent_death_signal_follows_the_thread_that_started_the_process():

@@ -10,6 +10,7 @@ import argparse
 import json
 import math
 import os
+import shlex
 import sys
 import tomllib
 import traceback
@@ -386,8 +387,8 @@ def _check_note(build: Path, lib_dir: Path, corner: str, keys: bool) -> str:
         ks = sorted({s["bank_key"][:12] for c in cells
                      for s in store.load(build, corner, c, need=("bank_key",))["states"]})
         decks = f"; bank decks {', '.join(ks)}"
-    return (f"{Path(build) / 'results' / corner} ({', '.join(cells) or 'no cells'}{decks}) and the Liberty "
-            f"files in {Path(lib_dir) / corner}")
+    return (f"{shlex.quote(str(Path(build) / 'results' / corner))} ({', '.join(cells) or 'no cells'}{decks}) "
+            f"and the Liberty files in {shlex.quote(str(Path(lib_dir) / corner))}")
 
 
 def cmd_check(a) -> int:
@@ -405,7 +406,13 @@ def cmd_check(a) -> int:
     only = a.only.split(",") if a.only is not None else None
     if only is not None and (not all(only) or set(only) - set(checkmod.CHECKS)):
         raise UsageError(f"--only {a.only!r}: checks are {', '.join(checkmod.CHECKS)}")
-    cmd = "inputleaksheet check" + (f" --only {a.only}" if a.only else "")
+    # the command as typed back: every argument that differs from its default, quoted
+    words = ["inputleaksheet"] + (["--build", str(a.build)] if Path(a.build) != Path("build") else []) + ["check"]
+    for flag, value in (("--kit", a.kit if a.kit != "ihp-sg13g2" else None), ("--lib", a.lib),
+                        ("--corner", a.corner), ("--only", a.only)):
+        if value is not None:
+            words += [flag, str(value)]
+    cmd = shlex.join(words)
     reported = set()
 
     def write_report(corner: str, text: str, passed: bool) -> None:
@@ -496,6 +503,10 @@ def cmd_vary(a) -> int:
     from . import vary as varymod
     if a.jobs is not None and a.jobs < 1:
         raise UsageError(f"-j {a.jobs}: the number of ngspice workers must be 1 or more")
+    if a.samples is not None and a.samples < varymod.MIN_SAMPLES:
+        raise UsageError(f"--samples {a.samples}: Shapiro-Wilk needs {varymod.MIN_SAMPLES} or more samples")
+    if a.seed is not None and a.seed < 0:
+        raise UsageError(f"--seed {a.seed}: the seed of numpy's default_rng must be 0 or more")
     bounds = checkmod.load_bounds(BOUNDS_FILE)
     try:
         vb = bounds["vary"]
@@ -504,6 +515,11 @@ def cmd_vary(a) -> int:
         sigma_vdd, sigma_oxide = float(vb["sigma_rel_vdd"]), float(vb["sigma_rel_tox"])
     except (KeyError, TypeError, ValueError) as e:
         raise checkmod.CheckError(f"{BOUNDS_FILE}: [vary] lacks or garbles {e}") from None
+    if n < varymod.MIN_SAMPLES:
+        raise checkmod.CheckError(f"{BOUNDS_FILE}: [vary] samples {n}: Shapiro-Wilk needs "
+                                  f"{varymod.MIN_SAMPLES} or more samples")
+    if seed < 0:
+        raise checkmod.CheckError(f"{BOUNDS_FILE}: [vary] seed {seed}: the seed of numpy's default_rng must be 0 or more")
     kit = kitmod.open_kit(a.kit)
     have = store.corners(a.build)
     typical = [c for c in have if c.startswith("tt_")]
@@ -555,11 +571,7 @@ def cmd_vary(a) -> int:
     except OSError:
         commit = "none (git is not on PATH)"
     runners = ([mc] if samples else []) + [sw]
-    cpu = {}
-    for r in runners:
-        for kind, (k, sec) in r.cpu.items():
-            cpu[kind] = (cpu.get(kind, (0, 0.0))[0] + k, cpu.get(kind, (0, 0.0))[1] + sec)
-    cpu_text = ", ".join(f"{k} {kind} decks {sec:.1f} s" for kind, (k, sec) in cpu.items()) or "every deck from the cache"
+    cpu_text = varymod.cpu_text(runners)
     command = (f"inputleaksheet vary --samples {n} --seed {seed}" + (f" --cells {a.cells}" if a.cells else "")
                + (" --sweep" if a.sweep else ""))
     meta = {"command": command, "commit": commit, "samples": len(samples), "seed": seed,
@@ -700,6 +712,11 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     _progress.clear()
     try:
+        # strip a corner name as cell names are stripped: scripts and make variables pad them
+        if getattr(a, "corner", None) is not None:
+            a.corner = a.corner.strip()
+            if not a.corner:
+                raise UsageError("--corner names no corner")
         rc = a.fn(a)
         sys.stdout.flush()
         return rc
