@@ -1,5 +1,5 @@
-"""run.py: deck keys, run folders, the raw cache, failures, two runs at once, the hang guard,
-strict_errorhandling, an interrupt.
+"""run.py: deck keys, run folders, the raw cache, failures, two runs at once, key locks and their
+removal, the hang guard, strict_errorhandling, an interrupt, the cache read in the calling thread.
 
 Design review findings 6 (concurrent runs and a stale cache) and 10 (no bound on a stuck run).
 Every test has its own build folder under tmp_path; at most two ngspice processes run at once.
