@@ -320,9 +320,11 @@ def test_one_axis_table_extrapolates_past_its_ends(x, i):
     assert interpolate1(PULSE, x) == pytest.approx(want, rel=1e-12)
 
 
-def test_one_axis_unseen_points_are_the_mids_of_the_first_and_last_intervals():
+def test_one_axis_unseen_points_are_the_mids_of_the_first_second_and_last_intervals():
     assert unseen_points1(MPW) == [("first interval", pytest.approx((0.0186 + 0.51636) / 2)),
+                                   ("second interval", pytest.approx((0.51636 + 1.263) / 2)),
                                    ("last interval", pytest.approx((1.263 + 2.5074) / 2))]
+    assert [n for n, _ in unseen_points1((0.1, 0.2, 0.4))] == ["first interval", "last interval"]
     assert [n for n, _ in unseen_points1((0.1, 0.2))] == ["first interval"]
 
 

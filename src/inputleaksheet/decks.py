@@ -99,6 +99,12 @@ class Corner:
         keep = Path(self.build) / "kit" if self.build is not None else None
         return kitmod.shipped_grid(self.shipped, cell, pin, related_pin, timing_type, table, keep)
 
+    def grid1(self, cell: str, pin: str, related_pin: str, timing_type: str, table: str) -> kitmod.Grid:
+        """The index values of a shipped one-axis table, such as a min_pulse_width constraint
+        (kit.shipped_grid1)."""
+        keep = Path(self.build) / "kit" if self.build is not None else None
+        return kitmod.shipped_grid1(self.shipped, cell, pin, related_pin, timing_type, table, keep)
+
 
 def corner(kit: kitmod.Kit, section: str, temp: float, vdd: float | None = None,
            build: Path | None = None) -> Corner:
@@ -570,6 +576,10 @@ def arc(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, a: cellsm
 # ---------------------------------------------------------------- searches (pulse widths, constraints)
 
 SEARCH_LEAD_S = 0.1e-9       # from the .op of the side state (t = 0) to the first edge
+PULSE_KNEE_POINTS = 2        # points a pulse-width table adds past the knee of its first slew interval: the
+                             # width stays flat while the pulse reaches its rail and grows near the square root
+                             # of the slew past the slew whose ramp equals that width (unseen-points at 0.2675 ns
+                             # on the kit's four points: -15.0% for sg13g2_dllrq_1 RESET_B at tt)
 SEARCH_WINDOW_S = 2e-9       # after the last edge's ramp: the output must have taken its value and kept it
 
 
@@ -597,6 +607,23 @@ def search(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, state:
         load_ff=fmt(load_F * 1e15), step=ARC_STEP, sources="\n".join(sources), nodes=_ports(sub),
         out_node=node(out), load=fmt(load_F), nodesets="\n".join(sets))
     return Deck(text, f"{cf.name} {what} side {state.hexcode} search", ["time"], kind="search")
+
+
+def knee_slews(first: float, second: float, knee: float, n: int | None = None) -> list[float]:
+    """The slews a pulse-width table adds inside its first interval (first to second): the knee, where the
+    ramp equals the width found at the first slew, and n points (default PULSE_KNEE_POINTS) past it at
+    the squares of evenly spaced fractions, closest where the width bends most; each to four significant
+    figures in ns. A knee below 1.5 times the first slew or above 0.7 times the second is left out, and
+    the points then start at the first slew."""
+    n = PULSE_KNEE_POINTS if n is None else n
+
+    def ns4(x: float) -> float:
+        return float(f"{x * 1e9:.4g}") * 1e-9
+    if not (1.5 * first < knee < 0.7 * second):
+        knee = first
+    out = [] if knee == first else [ns4(knee)]
+    out += [ns4(knee + (second - knee) * (k / (n + 1)) ** 2) for k in range(1, n + 1)]
+    return sorted(set(out))
 
 
 def alter_pwl(pin: str, points: list[tuple[float, float]]) -> str:

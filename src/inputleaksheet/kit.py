@@ -701,7 +701,7 @@ class Grid:
     the shipped file's time and capacitance units, and the template it names with its variables."""
     template: str
     variable_1: str
-    variable_2: str
+    variable_2: str | None             # None for a one-axis table
     index_1: tuple[float, ...]
     index_2: tuple[float, ...]
 
@@ -727,7 +727,10 @@ def _floats(text: str, where: str) -> tuple[float, ...]:
 
 # Shape of a kept entry: build/kit/<sha256 of the shipped Liberty>/<cell>.json. The tables of the cell
 # and the templates they name, as the file writes them; shipped_grid judges them on every call.
-KEPT_SCHEMA = 1
+KEPT_SCHEMA = 2
+# the tables of a timing group whose grids are read: delays and slews, constraints and pulse widths
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                 "fall_constraint")
 TABLE_FIELDS = ("pin", "related_pin", "timing_type", "table", "template", "index_1", "index_2")
 TEMPLATE_FIELDS = ("variable_1", "variable_2", "index_1", "index_2")
 
@@ -759,7 +762,7 @@ def _read_timing(path: Path, cell: str) -> dict:
         for t in p.get_groups("timing"):
             rp = str(t["related_pin"]).strip('"') if t["related_pin"] is not None else None
             tt = str(t["timing_type"]).strip('"') if t["timing_type"] is not None else "combinational"
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for kind in TIMING_TABLES:
                 for tab in t.get_groups(kind):
                     tables.append({"pin": pin, "related_pin": rp, "timing_type": tt, "table": kind,
                                    "template": str(tab.args[0]).strip('"'), "index_1": _index_text(tab["index_1"]),
@@ -770,7 +773,7 @@ def _read_timing(path: Path, cell: str) -> dict:
         name = str(x.args[0]).strip('"')
         if name in named:
             templates.setdefault(name, []).append({
-                "variable_1": str(x["variable_1"]), "variable_2": str(x["variable_2"]),
+                "variable_1": _index_text(x["variable_1"]), "variable_2": _index_text(x["variable_2"]),
                 "index_1": _index_text(x["index_1"]), "index_2": _index_text(x["index_2"])})
     return {"tables": tables, "templates": templates}
 
@@ -860,6 +863,37 @@ def shipped_grid(path: Path, cell: str, pin: str, related_pin: str, timing_type:
         if i1 is None or i2 is None:
             raise KitError(f"{where}: no index_1 or index_2")
         found.append(Grid(name, tmpl[0]["variable_1"], tmpl[0]["variable_2"], _floats(i1, where), _floats(i2, where)))
+    if not found:
+        raise KitError(f"{path.name}: {cell} has no {table} for pin {pin} related_pin {related_pin} {timing_type}")
+    if len(set(found)) != 1:
+        raise KitError(f"{path.name}: {cell} pin {pin} related_pin {related_pin} {timing_type}: "
+                       f"{len(set(found))} different grids of {table}")
+    return found[0]
+
+
+def shipped_grid1(path: Path, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+                  keep: Path | None = None) -> Grid:
+    """The grid of a one-axis table of the shipped timing group of (pin, related_pin, timing_type), such
+    as a min_pulse_width rise_constraint over the pin's own transition: index_1 from the table or its
+    template, no second axis. A template or table with a second axis, none such group, or two with
+    different grids is an error."""
+    path = Path(path)
+    timing = cell_timing(path, cell, keep)
+    found = []
+    for t in timing["tables"]:
+        if (t["pin"], t["related_pin"], t["timing_type"], t["table"]) != (pin, related_pin, timing_type, table):
+            continue
+        name = t["template"]
+        where = f"{path.name}: {cell} pin {pin} {table} related_pin {related_pin}"
+        tmpl = timing["templates"].get(name, [])
+        if len(tmpl) != 1:
+            raise KitError(f"{where}: template {name} is defined {len(tmpl)} times")
+        if tmpl[0]["variable_2"] is not None or t["index_2"] is not None or tmpl[0]["index_2"] is not None:
+            raise KitError(f"{where}: template {name} has a second axis")
+        i1 = t["index_1"] if t["index_1"] is not None else tmpl[0]["index_1"]
+        if i1 is None or tmpl[0]["variable_1"] is None:
+            raise KitError(f"{where}: no index_1 or variable_1")
+        found.append(Grid(name, tmpl[0]["variable_1"], None, _floats(i1, where), ()))
     if not found:
         raise KitError(f"{path.name}: {cell} has no {table} for pin {pin} related_pin {related_pin} {timing_type}")
     if len(set(found)) != 1:

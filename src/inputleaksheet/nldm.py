@@ -187,10 +187,13 @@ def interpolate1(table: Table1, x: float) -> float:
 
 
 def unseen_points1(index_1) -> list[tuple[str, float]]:
-    """The points of the unseen-points check on a one-axis table: the mids of its first and last
-    intervals (one point on a table of two)."""
+    """The points of the unseen-points check on a one-axis table: the mids of its first, second and last
+    intervals (fewer on a table of three points or two). A pulse-width table bends most in its first two
+    intervals, on either side of the knee of its first slew interval."""
     a = _axis("index_1", index_1)
     out = [("first interval", (a[0] + a[1]) / 2)]
+    if len(a) > 3:
+        out.append(("second interval", (a[1] + a[2]) / 2))
     if len(a) > 2:
         out.append(("last interval", (a[-2] + a[-1]) / 2))
     return out

@@ -538,6 +538,8 @@ def grid_points(text: str | None = None) -> dict[str, int]:
     out = {}
     for k, v in data.items():
         parts = k.split()
+        if parts[-1:] == ["pulse"]:
+            continue                    # a pulse-width table's entry: pulse_points_of_grids
         if not (len(parts) == 5 and parts[2] == "to" and parts[4] in cellsmod.EDGES):
             raise cellsmod.CellError(f"{GRIDS_FILE}: {k!r} is not \"cell related_pin to pin rise|fall\"")
         if not isinstance(v, dict) or set(v) != {"first_load_points"}:
@@ -545,6 +547,33 @@ def grid_points(text: str | None = None) -> dict[str, int]:
         n = v["first_load_points"]
         if isinstance(n, bool) or not isinstance(n, int) or not 0 <= n <= 9:
             raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: first_load_points {n!r} is not a count from 0 to 9")
+        out[k] = n
+    return out
+
+
+def pulse_points_of_grids(text: str | None = None) -> dict[str, int]:
+    """The pulse-width tables of the grids file and the points each adds inside its first slew interval:
+    "cell pin high|low pulse" -> count."""
+    import tomllib
+    from importlib import resources
+    if text is None:
+        text = resources.files("inputleaksheet").joinpath("data", "cells", "grids.toml").read_text()
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise cellsmod.CellError(f"{GRIDS_FILE} does not parse: {e}") from e
+    out = {}
+    for k, v in data.items():
+        parts = k.split()
+        if parts[-1:] != ["pulse"]:
+            continue
+        if not (len(parts) == 4 and parts[2] in ("high", "low")):
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k!r} is not \"cell pin high|low pulse\"")
+        if not isinstance(v, dict) or set(v) != {"first_slew_points"}:
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: the one key is first_slew_points")
+        n = v["first_slew_points"]
+        if isinstance(n, bool) or not isinstance(n, int) or not 0 <= n <= 9:
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: first_slew_points {n!r} is not a count from 0 to 9")
         out[k] = n
     return out
 
@@ -583,7 +612,8 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
     # the pulse-width searches, the longest (most side states) first
     pulses = sorted(pulse_plans(corner, funcs), key=lambda pp: -len(pp.sides))
     pulse_jobs = [Job("pulse", (pp.cf, subs[pp.cf.name], pp.pin, pp.level, pp.sides,
-                                [settled[(pp.cf.name, st.when)] for st in pp.sides], pp.slews, sb))
+                                [settled[(pp.cf.name, st.when)] for st in pp.sides], pp.slews, sb),
+                       {"knee_points": pp.knee_points})
                   for pp in pulses]
     runner.plan(len(bank_jobs) - len(funcs) + len(arc_first) + len(pulse_jobs))
     results = run_jobs(runner, corner, pulse_jobs + bank_jobs + cap_jobs + arc_first)
@@ -736,7 +766,7 @@ def pulse_judge(session, cf: cellsmod.CellFunction, pin: str, level: int, state:
 
 def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, pin: str,
                 level: int, sides: list[cellsmod.State], settled: list[dict], slews: list[float],
-                sb: SearchBounds, seeds: list[float] | None = None) -> dict:
+                sb: SearchBounds, seeds: list[float] | None = None, knee_points: int | None = None) -> dict:
     """The least width of a pulse of `pin` to `level` at each input slew, the greatest over the side states.
 
     One ngspice session a side state (search.sp, driven through the pipe mode) serves every slew. At each
@@ -744,7 +774,9 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
     of its ramp); every other side state is tried once at the greatest width so far, and searched from
     there only when it fails, so the greatest width over the side states is found with one evaluation a
     side state that passes. With `seeds` (an unseen point's interpolated value) each slew's first search
-    starts there, its step the unseen-points bound."""
+    starts there, its step the unseen-points bound. With `knee_points` (a table's grid) the first slew
+    interval gains its knee and that many points past it (decks.knee_slews) once the first slew's width
+    is found."""
     th = corner.thresholds
     first_edge = "rise" if level else "fall"
     second_edge = "fall" if level else "rise"
@@ -756,17 +788,21 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
               "ramps_s": [[th.ramp(x, first_edge), th.ramp(x, second_edge)] for x in slews],
               "resolution_s": sb.limits.resolution_s, "max_steps": sb.limits.max_steps, "rail_rel": sb.rail_rel,
               "load_F": sb.load_F, "window_s": decks.SEARCH_WINDOW_S, "lead_s": decks.SEARCH_LEAD_S,
-              "seeds_s": seeds, "sides": [st.when for st in sides]}
+              "seeds_s": seeds, "knee_points": knee_points, "sides": [st.when for st in sides]}
 
     def fn(open_session) -> dict:
-        points, values = [], []
+        points, values, done = [], [], []
         order = list(range(len(sides)))
-        for k, slew in enumerate(slews):
-            ramps = (params["ramps_s"][k][0], params["ramps_s"][k][1])
+        todo = list(slews)
+        k = -1
+        while todo:
+            slew = todo.pop(0)
+            k += 1
+            ramps = (th.ramp(slew, first_edge), th.ramp(slew, second_edge))
             if seeds is not None:
                 seed, step = seeds[k], max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seeds[k]))
             elif values:
-                seed, step = neighbour_seed(slews[:k], values, slew, sb.limits.resolution_s)
+                seed, step = neighbour_seed(done, values, slew, sb.limits.resolution_s)
             else:
                 seed, step = pulse_first_seed(max(ramps))
             seed = max(seed, sb.limits.resolution_s)
@@ -789,8 +825,14 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
                 best = (i, o)
             i, o = best
             values.append(o.value)
+            done.append(slew)
             points.append({"slew_s": slew, "value_s": o.value, "failing_s": o.failing, "winner": sides[i].when,
                            "searches": searches})
+
+            # split the first interval at the knee: the slew whose ramp equals the width just found
+            if k == 0 and knee_points is not None and todo:
+                knee = o.value / th.ramp(1.0, first_edge)
+                todo = decks.knee_slews(slew, todo[0], knee, knee_points) + todo
 
             # try the last winner first at the next slew
             order = [i] + [j for j in order if j != i]
@@ -811,8 +853,9 @@ class PulsePlan:
     pin: str
     level: int
     sides: list[cellsmod.State]
-    slews: list[float]
+    slews: list[float]               # the kit's index values
     kit_template: str
+    knee_points: int
 
     @property
     def name(self) -> str:
@@ -823,8 +866,8 @@ class PulsePlan:
         pts = rec["points"]
         return {"pin": self.pin, "related_pin": self.pin, "level": self.level, "timing_type": "min_pulse_width",
                 "constraint": "rise_constraint" if self.level else "fall_constraint",
-                "template": f"inputleaksheet_mpw_{len(self.slews)}", "kit_template": self.kit_template,
-                "variable_1": "constrained_pin_transition", "index_1_s": list(self.slews),
+                "template": f"inputleaksheet_mpw_{len(pts)}", "kit_template": self.kit_template,
+                "variable_1": "constrained_pin_transition", "index_1_s": [p["slew_s"] for p in pts],
                 "values_s": [p["value_s"] for p in pts], "failing_s": [p["failing_s"] for p in pts],
                 "winner": [p["winner"] for p in pts], "side_states": [st.when for st in self.sides],
                 "evaluations": rec["evaluations"], "key": rec["key"],
@@ -834,8 +877,11 @@ class PulsePlan:
 
 def pulse_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> list[PulsePlan]:
     """A plan for each pulse a cell's min_pulse_width groups constrain, on the input slews of the kit's
-    table of the same pin and constraint, scaled by the shipped header's units."""
+    table of the same pin and constraint, scaled by the shipped header's units, with the first slew
+    interval split at its knee once the first slew is found (decks.knee_slews; the count of points past the
+    knee from the grids file's pulse entries)."""
     sc = corner.scales
+    extra = pulse_points_of_grids()
     plans = []
     for cf in funcs:
         for pin, level in cf.pulses():
@@ -843,5 +889,10 @@ def pulse_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
             if not sides:
                 raise cellsmod.CellError(f"{cf.name}: no side state for a {pulse_name(pin, level)}")
             g = corner.grid1(cf.name, pin, pin, "min_pulse_width", "rise_constraint" if level else "fall_constraint")
-            plans.append(PulsePlan(cf, pin, level, sides, [x * sc["time"] for x in g.index_1], g.template))
+            n = extra.pop(f"{cf.name} {pulse_name(pin, level)}", decks.PULSE_KNEE_POINTS)
+            plans.append(PulsePlan(cf, pin, level, sides, [x * sc["time"] for x in g.index_1], g.template, n))
+    names = {cf.name for cf in funcs}
+    unknown = [k for k in extra if k.split()[0] in names]
+    if unknown:
+        raise cellsmod.CellError(f"{GRIDS_FILE}: {', '.join(unknown)} name no pulse-width table of the cells")
     return plans

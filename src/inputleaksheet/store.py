@@ -42,7 +42,7 @@ PIN_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 # Of each state: read by `states`, `lib`, `pins` and the checks.
 STATE_OPTIONAL = ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
 # Of the record: each transistor's nets, subckt, card and type (pin-sum, gate-model).
-RECORD_OPTIONAL = ("devices", "tables")
+RECORD_OPTIONAL = ("devices", "tables", "pulses")
 # Of each input pin: the gate-current figures (measure.PinGate.record()), the post-ramp charge over VDD and
 # the slews the capacitance was measured at.
 PIN_OPTIONAL = ("gate", "post_ramp", "slews_s")
@@ -178,6 +178,8 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
                 bad(at, "dominant", dm, "a transistor of the state and its share")
     if "tables" in rec:
         _validate_tables(rec["tables"], rec, seen, bad)
+    if "pulses" in rec:
+        _validate_pulses(rec["pulses"], rec, seen, bad)
     pins = rec["pins"]
     if not isinstance(pins, dict):
         bad("", "pins", pins, "a record of input pins")
@@ -261,6 +263,50 @@ def _validate_tables(tables, rec: dict, whens: set, bad) -> None:
         if not (isinstance(w, list) and len(w) == shape[0]
                 and all(isinstance(r, list) and len(r) == shape[1] and all(x in sides for x in r) for r in w)):
             bad(at, "winner", w, "a side state at each point")
+
+
+PULSE_NAMES = ("pin", "related_pin", "timing_type", "constraint", "template", "variable_1", "key")
+
+
+def _validate_pulses(tables, rec: dict, whens: set, bad) -> None:
+    if not isinstance(tables, list):
+        bad("", "pulses", tables, "a list of pulse-width tables")
+    seen = set()
+    for n, t in enumerate(tables):
+        if not isinstance(t, dict):
+            bad(f", pulse table {n}", "the table", t, "a record")
+        at = f", pulse table {n} ({t.get('pin')} {t.get('level')})"
+        for k in PULSE_NAMES:
+            if not (isinstance(t.get(k), str) and t[k]):
+                bad(at, k, t.get(k), "a name")
+        if t["pin"] not in rec["inputs"] or t["related_pin"] != t["pin"] or t["timing_type"] != "min_pulse_width":
+            bad(at, "pin", [t["pin"], t["related_pin"], t["timing_type"]], "an input, related to itself, min_pulse_width")
+        if t.get("level") not in (0, 1) or isinstance(t.get("level"), bool):
+            bad(at, "level", t.get("level"), "0 or 1")
+        if t["constraint"] != ("rise_constraint" if t["level"] else "fall_constraint"):
+            bad(at, "constraint", t["constraint"], "rise_constraint for a high pulse, fall_constraint for a low one")
+        if (t["pin"], t["level"]) in seen:
+            bad(at, "the table", [t["pin"], t["level"]], "a table of its own (it appears twice)")
+        seen.add((t["pin"], t["level"]))
+        ix = t.get("index_1_s")
+        if not (isinstance(ix, list) and len(ix) >= 2 and all(_finite(x) and x > 0 for x in ix)
+                and all(b > a for a, b in zip(ix, ix[1:]))):
+            bad(at, "index_1_s", ix, "two or more values above 0, rising")
+        for k in ("values_s", "failing_s"):
+            v = t.get(k)
+            if not (isinstance(v, list) and len(v) == len(ix) and all(_finite(x) and x > 0 for x in v)):
+                bad(at, k, v, f"{len(ix)} widths above 0")
+        if any(f >= w for f, w in zip(t["failing_s"], t["values_s"])):
+            bad(at, "failing_s", t["failing_s"], "failing widths below the passing ones")
+        sides = t.get("side_states")
+        if not (_names(sides) and sides and set(sides) <= whens):
+            bad(at, "side_states", sides, "`when` strings of the record's states")
+        w = t.get("winner")
+        if not (isinstance(w, list) and len(w) == len(ix) and all(x in sides for x in w)):
+            bad(at, "winner", w, "a side state at each slew")
+        e = t.get("evaluations")
+        if isinstance(e, bool) or not isinstance(e, int) or e < len(ix):
+            bad(at, "evaluations", e, "a count of at least one a slew")
 
 
 def load(build: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -> dict:
