@@ -138,3 +138,15 @@ def test_known_values_on_both_sides_skip_the_widening():
     out = bisect(judge, 0.0, 5 * PS, LIMITS, known=known)
     assert judge.calls[0] == pytest.approx(12 * PS)        # the middle of 4 and 20 ps
     assert len(out.evaluations) == 3 + len(judge.calls)
+
+
+def test_a_ceiling_is_evaluated_and_a_fail_there_fails_the_search():
+    judge = step_at(50_000 * PS)
+    with pytest.raises(SearchError, match="fails at its ceiling 1e\\+04 ps, so no passing value"):
+        bisect(judge, 100 * PS, 25 * PS, LIMITS, ceiling=10_000 * PS)
+    assert judge.calls[-1] == 10_000 * PS and len(judge.calls) < LIMITS.max_steps
+
+
+def test_a_ceiling_above_the_boundary_is_only_a_move():
+    out = bisect(step_at(9_990 * PS), 100 * PS, 25 * PS, LIMITS, ceiling=10_000 * PS)
+    assert out.value >= 9_990 * PS > out.failing

@@ -252,6 +252,30 @@ def _arcs_at(build: Path, corner: str, cell: str) -> None:
                                      f"ngspice {u['simulated_s'] * 1e12:.2f} ps, table "
                                      f"{u['interpolated_s'] * 1e12:.2f} ps)" if u else
                                      f"not run (`inputleaksheet check` writes {unseen})"))
+    _pulses_at(rec, cell, worst, unseen)
+
+
+def _pulses_at(rec: dict, cell: str, worst: dict, unseen: Path) -> None:
+    """The min_pulse_width tables of a record: width at each slew, the widest side state, the searches."""
+    from . import sim
+    pulses = rec.get("pulses", [])
+    if not pulses:
+        return
+    print(f"{len(pulses)} min_pulse_width tables (50% to 50% of the pin's own edges; the least width after which "
+          f"every output has taken and kept its new value)")
+    for t in pulses:
+        name = sim.pulse_name(t["pin"], t["level"])
+        s1, v = t["index_1_s"], t["values_s"]
+        print(f"{name} ({t['constraint']}), {t['template']}: slew {s1[0] * 1e9:g} to {s1[-1] * 1e9:g} ns; width "
+              + ", ".join(f"{x * 1e12:.2f}" for x in v) + " ps")
+        won = list(dict.fromkeys(t["winner"]))
+        print(f"  side states: {len(t['side_states'])}; widest at some slew: {', '.join(won)}; "
+              f"{t['evaluations']} evaluations")
+        u = worst.get(f"{cell} {name}")
+        print("  unseen points: " + (f"worst {u['share']:.2f} of the bound ({u['worst'].split(', ', 1)[1]}: "
+                                     f"ngspice {u['simulated_s'] * 1e12:.2f} ps, table "
+                                     f"{u['interpolated_s'] * 1e12:.2f} ps)" if u else
+                                     f"not run (`inputleaksheet check` writes {unseen})"))
 
 
 def cmd_sheet(a) -> int:

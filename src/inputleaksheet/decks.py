@@ -580,6 +580,8 @@ PULSE_KNEE_POINTS = 2        # points a pulse-width table adds past the knee of 
                              # width stays flat while the pulse reaches its rail and grows near the square root
                              # of the slew past the slew whose ramp equals that width (unseen-points at 0.2675 ns
                              # on the kit's four points: -15.0% for sg13g2_dllrq_1 RESET_B at tt)
+PULSE_CEILING_S = 10e-9      # the widest pulse a search tries: a side state that no pulse this wide sets
+                             # fails its search there, not after max_steps ever wider transients
 SEARCH_WINDOW_S = 2e-9       # after the last edge's ramp: the output must have taken its value and kept it
 
 

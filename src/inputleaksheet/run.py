@@ -281,6 +281,7 @@ class Runner:
         self.total = 0
         self.fresh = 0
         self.cpu: dict[str, list] = {}           # deck kind -> [decks run, CPU seconds], fresh runs only
+        self.evaluations: dict[str, int] = {}    # search kind -> evaluations of its fresh searches
         self.ended: list[Path] = []              # run folders of the decks an interrupt ended
         self.failed: list[Path] = []             # run folders of failed decks, kept
         self.swept = sweep(self.build, quiet)    # abandoned run folders removed
@@ -517,10 +518,13 @@ class Runner:
             self.ended.append(folder)
 
     def cpu_lines(self) -> list[str]:
-        """One line a deck kind run here: its count and CPU seconds (user + system, from the kernel)."""
+        """One line a deck kind run here: its count and CPU seconds (user + system, from the kernel). A
+        search kind counts its searches and their evaluations."""
         with self._lock:
             items = sorted(self.cpu.items())
-        return [f"{kind}: {n} decks run, {sec:.1f} s CPU" for kind, (n, sec) in items]
+            evals = dict(self.evaluations)
+        return [f"{kind}: {n} searches run, {evals[kind]} evaluations, {sec:.1f} s CPU" if kind in evals
+                else f"{kind}: {n} decks run, {sec:.1f} s CPU" for kind, (n, sec) in items]
 
     # -- many
     def map(self, fn, items):
@@ -581,6 +585,7 @@ class Runner:
 # has ended; the counter makes every marker its own.
 _MARK = "inputleaksheet-batch-end"
 SESSION_RAW = "eval.raw"
+QUIT_S = 5                  # a session's process has this long to quit before it is killed (a hung one never does)
 SEARCH_SUFFIX = ".search.json"
 
 
@@ -667,18 +672,18 @@ class Session:
         return plot
 
     def close(self) -> float:
-        """End the process (quit, then SIGKILL if it stays); its CPU seconds."""
-        if self.proc.poll() is None:
-            try:
-                self.proc.stdin.write(b"quit\n")
-                self.proc.stdin.close()
-            except (BrokenPipeError, OSError):
-                pass
+        """End the process (quit, then SIGKILL if it stays); its CPU seconds. The process is reaped by
+        wait4 alone (never poll), so that its CPU seconds are read even when it has already ended."""
         try:
-            self.cpu = _wait(self.proc, 60)
+            self.proc.stdin.write(b"quit\n")
+            self.proc.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            self.cpu = _wait(self.proc, QUIT_S)
         except subprocess.TimeoutExpired:
             self.runner._end(self.proc)
-            self.cpu = _wait(self.proc, 60)
+            self.cpu = _wait(self.proc, QUIT_S)
         finally:
             with self.runner._lock:
                 self.runner._live.pop(self.proc.pid, None)
@@ -775,5 +780,6 @@ def _search_locked(runner: "Runner", label: str, decks: list[Deck], fn, kind: st
         tally = runner.cpu.setdefault(kind, [0, 0.0])
         tally[0] += 1
         tally[1] += cpu
+        runner.evaluations[kind] = runner.evaluations.get(kind, 0) + rec["evaluations"]
     runner._progress(label, "run")
     return rec

@@ -57,8 +57,8 @@ def _describe(evals: list[Evaluation]) -> str:
 
 
 def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float, limits: Limits,
-           passes_above: bool = True, floor: float | None = None, what: str = "search",
-           known: tuple[Evaluation, ...] = ()) -> Outcome:
+           passes_above: bool = True, floor: float | None = None, ceiling: float | None = None,
+           what: str = "search", known: tuple[Evaluation, ...] = ()) -> Outcome:
     """The boundary between failing and passing values of `judge`, which returns (passed, why).
 
     The first evaluation is at `seed`. From there the search moves by `step` towards the other side,
@@ -67,7 +67,8 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
     evaluation counts against limits.max_steps, the widening included. With passes_above the passing
     side is the greater values (a pulse width, a setup time), otherwise the lesser. `floor` is the least
     value the search may evaluate: a move past it evaluates the floor itself, and a floor on the passing
-    side fails the search, since no failing value lies within its domain. `known` holds evaluations
+    side fails the search, since no failing value lies within its domain; `ceiling` is the greatest, and
+    a ceiling on the failing side fails it likewise. `known` holds evaluations
     already made on the same judge (another side state's boundary tried here); they count, and the
     nearest of them on each side starts the bracket.
     """
@@ -75,6 +76,8 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
         raise SearchError(f"{what}: seed {seed!r} and step {step!r} must be finite, the step above 0")
     if floor is not None and seed < floor:
         raise SearchError(f"{what}: seed {seed * 1e12:.4g} ps lies below the floor {floor * 1e12:.4g} ps")
+    if ceiling is not None and seed > ceiling:
+        raise SearchError(f"{what}: seed {seed * 1e12:.4g} ps lies above the ceiling {ceiling * 1e12:.4g} ps")
     evals: list[Evaluation] = list(known)
 
     def run(x: float) -> bool:
@@ -107,13 +110,17 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
         x = x + move if towards_up else x - move
         if floor is not None and x <= floor:
             x = floor
+        if ceiling is not None and x >= ceiling:
+            x = ceiling
         if run(x):
             passing = x
         else:
             failing = x
         if passing is None or failing is None:
-            if x == floor:
-                raise SearchError(f"{what}: passes at its floor {floor * 1e12:.4g} ps, so no failing value "
+            if x == floor or x == ceiling:
+                edge = "floor" if x == floor else "ceiling"
+                raise SearchError(f"{what}: {'passes' if failing is None else 'fails'} at its {edge} "
+                                  f"{x * 1e12:.4g} ps, so no {'failing' if failing is None else 'passing'} value "
                                   f"bounds it: {_describe(evals)}")
             move *= 2
 

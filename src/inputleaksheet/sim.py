@@ -788,6 +788,7 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
               "ramps_s": [[th.ramp(x, first_edge), th.ramp(x, second_edge)] for x in slews],
               "resolution_s": sb.limits.resolution_s, "max_steps": sb.limits.max_steps, "rail_rel": sb.rail_rel,
               "load_F": sb.load_F, "window_s": decks.SEARCH_WINDOW_S, "lead_s": decks.SEARCH_LEAD_S,
+              "ceiling_s": decks.PULSE_CEILING_S,
               "seeds_s": seeds, "knee_points": knee_points, "sides": [st.when for st in sides]}
 
     def fn(open_session) -> dict:
@@ -811,7 +812,8 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
                 judge = pulse_judge(open_session(i), cf, pin, level, sides[i], corner, ramps, sb.rail_rel)
                 what = f"{cf.name} {name} side {sides[i].hexcode} slew {slew * 1e9:.4g} ns"
                 if best is None:
-                    o = searchmod.bisect(judge, seed, step, sb.limits, floor=sb.limits.resolution_s, what=what)
+                    o = searchmod.bisect(judge, seed, step, sb.limits, floor=sb.limits.resolution_s,
+                                         ceiling=decks.PULSE_CEILING_S, what=what)
                 else:
                     ok, why = judge(best[1].value)
                     tried = searchmod.Evaluation(best[1].value, ok, why)
@@ -820,7 +822,7 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
                                          "evaluations": [{"value_s": tried.value, "passed": True, "why": why}]})
                         continue
                     o = searchmod.bisect(judge, best[1].value + step, step, sb.limits, floor=sb.limits.resolution_s,
-                                         what=what, known=(tried,))
+                                         ceiling=decks.PULSE_CEILING_S, what=what, known=(tried,))
                 searches.append({"when": sides[i].when, **o.record()})
                 best = (i, o)
             i, o = best
