@@ -5,9 +5,12 @@ Tick labels are scale marks, and no test compares them with anything.
 from __future__ import annotations
 
 import hashlib
+import io
 import itertools
+import json
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -20,6 +23,7 @@ from pypdf import PdfReader
 
 from inputleaksheet import cells as cellsmod
 from inputleaksheet import check as checkmod
+from inputleaksheet import cli
 from inputleaksheet import decks
 from inputleaksheet import kit as kitmod
 from inputleaksheet import liberty as libmod
@@ -83,6 +87,7 @@ class Run:
     y: float
     mono: bool
     text: str
+    size: float = sheetmod.SIZE
 
 
 def read_runs(pdf: Path) -> list[Run]:
@@ -91,8 +96,38 @@ def read_runs(pdf: Path) -> list[Run]:
         def visit(text, cm, tm, font, size, n=n):
             if text.strip():
                 name = str((font or {}).get("/BaseFont", ""))
-                out.append(Run(n, round(cm[4], 1), round(cm[5], 1), "Mono" in name, text))
+                out.append(Run(n, round(cm[4], 1), round(cm[5], 1), "Mono" in name, text, size * cm[0]))
         page.extract_text(visitor_text=visit)
+    return out
+
+
+def overlapping(runs: list[Run]) -> list[str]:
+    """Monospaced runs on one baseline that run into each other, by the advance of DejaVu Sans Mono."""
+    rows: dict[tuple, list[Run]] = {}
+    for r in runs:
+        if r.mono:
+            rows.setdefault((r.page, r.y), []).append(r)
+    out = []
+    for row in rows.values():
+        row.sort(key=lambda r: r.x)
+        for a, b in zip(row, row[1:]):
+            if a.x + len(a.text.rstrip()) * 0.602 * a.size > b.x + 0.5:
+                out.append(f"page {a.page + 1}: {a.text.strip()!r} runs into {b.text.strip()!r}")
+    return out
+
+
+SECTIONS = ("Leakage power by state (written Liberty)", "Input current over the switching cycle (cycle decks)",
+            "Clock to Q (written Liberty tables)")
+
+
+def column_titles(runs: list[Run], corners) -> dict[str, list[str]]:
+    """Of each section drawn in columns, the runs that are a corner's name alone, left to right."""
+    heads = sorted(((r.page, -r.y), r.text.strip()) for r in runs if not r.mono and r.text.strip() in SECTIONS)
+    out = {}
+    for k, ((page, top), name) in enumerate(heads):
+        bottom = heads[k + 1][0] if k + 1 < len(heads) and heads[k + 1][0][0] == page else (page, float("inf"))
+        inside = [r for r in runs if r.mono and r.page == page and top < -r.y < bottom[1]]
+        out[name] = [r.text.strip() for r in sorted(inside, key=lambda r: r.x) if r.text.strip() in corners]
     return out
 
 
@@ -147,7 +182,7 @@ class Source:
     corners: list[str]
     released: dict[str, dict]
     pending: dict[str, str]
-    command: str
+    command: list[str]
     commit: str
     bound: tuple[float, float]
     kit: kitmod.Kit
@@ -282,7 +317,10 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
         m = re.fullmatch(r"made by: (.+), at commit (.+)", line)
         if m:
             seen["made"] += 1
-            exact(" ".join(m.group(1).split()), src.command, "command")
+            try:
+                exact(shlex.split(m.group(1)), src.command, "command")
+            except ValueError as e:
+                problems.append(f"the command of the made-by line does not split as a shell would: {e}")
             if not m.group(2).startswith(src.commit):
                 problems.append(f"commit {m.group(2)!r}, the checkout's {src.commit!r}")
             continue
@@ -425,15 +463,23 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
         m = re.fullmatch(r"(-?[\d.]+) pA", line)
         if m:
             continue                                    # a steady level, read below by its place
-        m = re.fullmatch(r"(\S+): slews (\S+) / (\S+) / (\S+) ns", line)
-        if m and m.group(1) in rel_d:
-            seen["timing"] += 1
-            d = rel_d[m.group(1)]
-            for pin, rp, tt, kind in d["tables"]:
-                if rp in cf.clock_pins:
-                    ix = d["tables"][(pin, rp, tt, kind)].index_1
-                    for printed, i in zip(m.group(2, 3, 4), (0, len(ix) // 2, len(ix) - 1)):
-                        fig(printed, ix[i] * 1e9, f"{m.group(1)} {rp} to {pin} {kind} slew {i}")
+        m = re.fullmatch(r"First, middle and last slew of each table: (.+)", line)
+        if m:
+            groups = re.findall(r"(\S+) / (\S+) / (\S+) ns(?: at ((?:\S+ and )*\S+))?(?:, |$)", m.group(1))
+            if not groups or (len(groups) > 1 and not all(g[3] for g in groups)):
+                problems.append(f"slews not read: {line}")
+            for *printed, at in groups:
+                for corner in (at.split(" and ") if at else list(rel_d)):
+                    d = rel_d.get(corner)
+                    if d is None:
+                        problems.append(f"slews at {corner}, where {cell} is not released: {line}")
+                        continue
+                    seen["timing"] += 1
+                    for pin, rp, tt, kind in d["tables"]:
+                        if rp in cf.clock_pins:
+                            ix = d["tables"][(pin, rp, tt, kind)].index_1
+                            for value, i in zip(printed, (0, len(ix) // 2, len(ix) - 1)):
+                                fig(value, ix[i] * 1e9, f"{corner} {rp} to {pin} {kind} slew {i}")
             continue
         m = re.fullmatch(r"left out of the Liberty \(signoff/pending\): (\S+)\s+(.+)", line)
         if m:
@@ -484,6 +530,13 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
         for r, (corner, s) in zip(mine, want):
             fig(r.text.strip().split()[0], s["tunnel_A"] * 1e12, f"{pin} {corner} {s['region']} level")
 
+    # each column's title alone on its line, and no text drawn into other text
+    titles = column_titles(runs, src.corners)
+    exact(sorted(titles), sorted(SECTIONS), "sections drawn in columns")
+    for name, names in titles.items():
+        exact(names, list(src.corners), f"column titles of {name!r}")
+    problems += overlapping(runs)
+
     # the truth table and the lines every page must hold
     problems += truth_problems(cf, truth_header or [], truth_rows)
     count[0] += len(truth_rows)
@@ -524,7 +577,7 @@ def dlhq(tmp_path_factory, kit, funcs):
     assert res.returncode == 0, res.stdout + res.stderr
     print(res.stdout)
     pdf, png = out / f"{CELL}.pdf", out / f"{CELL}.png"
-    command = f"inputleaksheet --build {build} sheet {CELL} --out {out} -j {jobs}"
+    command = ["inputleaksheet", "--build", str(build), "sheet", CELL, "--out", str(out), "-j", jobs]
     return {"build": build, "out": out, "pdf": pdf, "png": png, "jobs": jobs, "stdout": res.stdout,
             "bytes": (pdf.read_bytes(), png.read_bytes()),
             "source": source(kit, build, CORNERS, CORNERS, sheetmod.read_pending(ROOT / "signoff" / "pending"),
@@ -579,6 +632,149 @@ def test_the_run_prints_the_cycle_decks_and_the_worst_check(dlhq):
     assert problems == []
 
 
+# ---------------------------------------------------------------- Ctrl-C while the files are written
+
+# `sheet` with a Ctrl-C at one moment of the save: a KeyboardInterrupt from the step that writes a
+# temporary file, or a real SIGINT to the process between the two renames or once the command is done.
+INTERRUPT = """
+import os, signal, sys, time
+from pathlib import Path
+from inputleaksheet import cli, sheet
+moment, argv = sys.argv[1], sys.argv[2:]
+write_temp, replace = sheet._write_temp, os.replace
+temps = []
+
+def write(path, data):
+    temps.append(path)
+    if moment == "inside the PDF's temporary file":
+        path.write_bytes(data[:len(data) // 2])
+        raise KeyboardInterrupt
+    if moment == "between the PDF and the PNG" and len(temps) == 2:
+        raise KeyboardInterrupt
+    write_temp(path, data)
+
+def rename(source, target):
+    replace(source, target)
+    if moment == "between the two renames" and str(target).endswith(".pdf"):
+        os.kill(os.getpid(), signal.SIGINT)
+
+sheet._write_temp = write
+os.replace = rename
+rc = cli.main(argv)
+if moment == "after the command":
+    os.kill(os.getpid(), signal.SIGINT)
+    time.sleep(0.5)
+sys.exit(rc)
+"""
+
+OLD_PAIR = (b"%PDF- the sheet before\n", b"\x89PNG the sheet before\n")
+
+
+def whole_pair(pdf: Path, png: Path) -> bool:
+    """A PDF that reads to its last page and a PNG that ends with its IEND chunk."""
+    data = png.read_bytes()
+    return (len(PdfReader(pdf).pages) == 1 and data.startswith(b"\x89PNG\r\n\x1a\n")
+            and data[-12:-4] == b"\x00\x00\x00\x00IEND")
+
+
+@pytest.mark.xdist_group("sheet_dlhq")
+@pytest.mark.parametrize("moment", ["inside the PDF's temporary file", "between the PDF and the PNG",
+                                    "between the two renames", "after the command"])
+def test_ctrl_c_leaves_the_old_pair_or_the_new_and_a_line_that_says_which(dlhq, tmp_path, moment):
+    out = tmp_path / "sheets"
+    out.mkdir()
+    pdf, png = out / f"{CELL}.pdf", out / f"{CELL}.png"
+    pdf.write_bytes(OLD_PAIR[0])
+    png.write_bytes(OLD_PAIR[1])
+    env = {**os.environ, "PDK": "ihp-sg13g2", "PYTHONPATH": str(ROOT / "src"), "MPLCONFIGDIR": str(tmp_path / "mpl")}
+    res = subprocess.run([sys.executable, "-c", INTERRUPT, moment, "--build", str(dlhq["build"]), "sheet", CELL,
+                          "--out", str(out), "-j", dlhq["jobs"]], cwd=ROOT, capture_output=True, text=True,
+                         timeout=900, env=env)
+    lines = res.stderr.strip().splitlines()
+    print(f"{moment}: exit {res.returncode}; {lines[-1] if lines else 'nothing on stderr'}")
+    assert "Traceback" not in res.stderr, res.stderr
+    assert sorted(p.name for p in out.iterdir()) == [f"{CELL}.pdf", f"{CELL}.png"]    # no temporary file
+    if res.returncode == 130 or moment != "after the command":
+        assert res.returncode == 130, res.stdout + res.stderr
+        assert lines and lines[-1].startswith("sheet: FAIL: interrupted after "), res.stderr
+        assert all(ln.startswith("[") for ln in lines[:-1]), res.stderr
+    if moment in ("inside the PDF's temporary file", "between the PDF and the PNG"):
+        assert (pdf.read_bytes(), png.read_bytes()) == OLD_PAIR
+        assert "; nothing written;" in lines[-1]
+    else:
+        assert whole_pair(pdf, png)
+    if moment == "between the two renames":
+        assert f"; wrote {pdf}, {png};" in lines[-1]
+    if moment == "after the command":
+        assert res.returncode == 0 and res.stderr.count("FAIL") == 0, res.stderr
+
+
+# ---------------------------------------------------------------- a long made-by line
+
+@pytest.mark.xdist_group("sheet_dlhq")
+@pytest.mark.parametrize("levels,fits", [(8, True), (14, False)], ids=["long", "too long"])
+def test_a_long_command_shortens_the_plots_or_fails_with_one_line(dlhq, tmp_path, levels, fits):
+    """sg13g2_dllrq_1, whose page has a few points to spare, drawn into a folder whose path takes `levels`
+    of 100 characters: 8 add six lines to the made-by line, which the plots make room for; 14 add eleven,
+    more than the plots can give up at 75% of their height."""
+    out = tmp_path.joinpath(*["x" * 99] * levels)
+    res = ils(dlhq["build"], "sheet", "sg13g2_dllrq_1", "--out", str(out), "-j", dlhq["jobs"])
+    print(res.stdout + res.stderr.splitlines()[-1] if res.stderr else res.stdout)
+    if fits:
+        assert res.returncode == 0, res.stdout + res.stderr
+        assert len(PdfReader(out / "sg13g2_dllrq_1.pdf").pages) == 1
+    else:
+        fails(res, "sg13g2_dllrq_1: page 1 runs ")
+        assert "pt past its bottom margin, more than its plots can give up" in res.stderr
+        assert not out.exists()
+
+
+# ---------------------------------------------------------------- four corners side by side
+
+FOURTH = "tt_1p50V_25C"
+CORNERS4 = ("tt_1p20V_25C", FOURTH, "ss_1p08V_125C", "ff_1p32V_m40C")
+
+
+def test_a_page_of_four_corners_names_each_corner_once_in_each_column_title(tmp_path, kit, funcs):
+    """sg13g2_dlhq_1 at four corners, the fourth (tt_1p50V_25C) a copy of the typical corner's results
+    and Liberty under that name, because a build at 1.50 V costs minutes of ngspice. Its figures are
+    those of 1.20 V, and the page is read back against the copy. The build folder's name holds a space,
+    which the made-by line must quote."""
+    build = copy_build(tmp_path / "build four corners")
+    rec = json.loads((build / "results" / CORNERS[0] / f"{CELL}.json").read_text())
+    rec["corner"] = FOURTH
+    (build / "results" / FOURTH).mkdir()
+    (build / "results" / FOURTH / f"{CELL}.json").write_text(json.dumps(rec))
+    (build / "lib" / FOURTH).mkdir()
+    shutil.copy(build / "lib" / CORNERS[0] / f"{CELL}.lib", build / "lib" / FOURTH / f"{CELL}.lib")
+    out = tmp_path / "sheets of four corners"
+    argv = ["--build", str(build), "sheet", CELL, "--out", str(out), "-j", str(worker_jobs())]
+    res = ils(build, *argv[2:])
+    print(res.stdout)
+    assert res.returncode == 0, res.stdout + res.stderr
+
+    # every corner's name alone in the titles of the three sections drawn in columns
+    runs = read_runs(out / f"{CELL}.pdf")
+    titles = column_titles(runs, CORNERS4)
+    print("\n".join(f"{name}: {', '.join(names)}" for name, names in titles.items()))
+    assert titles == {name: list(CORNERS4) for name in SECTIONS}
+    assert overlapping(runs) == []
+
+    # the command can be pasted back
+    [made] = [t for _, t in logical_lines(runs) if t.startswith("made by: ")]
+    print(made)
+    assert shlex.quote(str(build)) in made
+    assert shlex.split(made.removeprefix("made by: ").rsplit(", at commit ", 1)[0]) == ["inputleaksheet", *argv]
+
+    # every figure of the page against its sources
+    src = source(kit, build, CORNERS4, CORNERS4, sheetmod.read_pending(ROOT / "signoff" / "pending"),
+                 ["inputleaksheet", *argv], funcs)
+    problems, n = read_back(out / f"{CELL}.pdf", src)
+    print(f"{n} figures compared; {len(problems)} problems")
+    print("\n".join(problems))
+    assert problems == []
+
+
 # ---------------------------------------------------------------- a cell left out at a corner
 
 def project_root(dest: Path, extra_rows: list[str]) -> Path:
@@ -604,7 +800,7 @@ def test_a_cell_left_out_at_a_corner_gets_a_column_that_quotes_its_pending_row(t
     assert any(same(t, f"{LEFT_OUT}  not released at this corner; signoff/pending: {ROW_LEFT_OUT}") for t in lines)
     assert sum(t.split()[1:2] == [LEFT_OUT] and t.endswith("not released at this corner") for t in lines) == 4
     released = [c for c in CORNERS if c != LEFT_OUT]
-    command = f"inputleaksheet --build {build} sheet {CELL} --out {out} -j {worker_jobs()}"
+    command = ["inputleaksheet", "--build", str(build), "sheet", CELL, "--out", str(out), "-j", str(worker_jobs())]
     src = source(kit, build, CORNERS, released, sheetmod.read_pending(root / "signoff" / "pending"), command,
                  funcs)
     src.commit = "none (not a git checkout)"
@@ -663,11 +859,13 @@ def test_make_run_drew_every_cell_at_every_corner():
     corners = store.corners(BUILD)
     assert folder.is_dir() and corners, f"{folder} is missing: run `make run` before the tests"
     cells = sorted({c for k in corners for c in store.cells(BUILD, k)})
-    index = [t for _, t in logical_lines(read_runs(folder / "index.pdf"))]
+    index_runs = read_runs(folder / "index.pdf")
+    index = [t for r, t in logical_lines(index_runs) if r.page == 0]
     pages = 1
     for cell in cells:
         reader = PdfReader(folder / f"{cell}.pdf")
-        text = " ".join(t for _, t in logical_lines(read_runs(folder / f"{cell}.pdf")))
+        runs = read_runs(folder / f"{cell}.pdf")
+        text = " ".join(t for _, t in logical_lines(runs))
         missing = [c for c in corners if f"{c}  " not in text]
         n = len(reader.pages)
         row = next((t for t in index if t.split()[1:2] == [cell]), "")
@@ -675,6 +873,10 @@ def test_make_run_drew_every_cell_at_every_corner():
         assert not missing
         assert n == (2 if cell == "sg13g2_sdfbbp_1" else 1)
         assert row.split()[0] == str(pages + 1) and row.split()[-1] == f"{cell}.pdf"
+        # the cell's pages in index.pdf are the pages of its own PDF, text for text and place for place
+        inside = [Run(r.page - pages, r.x, r.y, r.mono, r.text, r.size) for r in index_runs
+                  if pages <= r.page < pages + n]
+        assert inside == runs
         pages += n
         png = folder / f"{cell}.png"
         assert png.read_bytes()[16:24] == (1240).to_bytes(4, "big") + (1753).to_bytes(4, "big")
@@ -693,6 +895,23 @@ def test_c_tun_is_printed_in_zf_with_three_figures():
     assert sheetmod.zf(0.7179e-21) == "0.718"
     assert sheetmod.zf(3.14e-24) == "0.00314"
     assert sheetmod.zf(4.04e-21) == "4.04"
+    assert sheetmod.zf(1.234e-18) == "1234"                 # still zF past 1 aF
+
+
+def test_the_pins_command_prints_c_tun_with_the_sheets_formatter():
+    for c in (0.7179e-21, 3.14e-24, 0.0530e-21, 1.234e-18):
+        assert cli._zf(c) == f"{sheetmod.zf(c)} zF"
+    assert not hasattr(cli, "sig3")
+
+
+def test_the_slews_are_given_once_and_with_their_corners_when_they_differ():
+    kit_slews = (18.6e-12, 329.4e-12, 2.5074e-9)
+    other = (20e-12, 300e-12, 2.5e-9)
+    assert sheetmod.slew_caption([(c, kit_slews) for c in CORNERS]) == (
+        "First, middle and last slew of each table: 0.0186 / 0.329 / 2.51 ns")
+    assert sheetmod.slew_caption([(CORNERS[0], kit_slews), (CORNERS[1], other), (CORNERS[2], kit_slews)]) == (
+        "First, middle and last slew of each table: 0.0186 / 0.329 / 2.51 ns at tt_1p20V_25C and ff_1p32V_m40C, "
+        "0.0200 / 0.300 / 2.50 ns at ss_1p08V_125C")
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
@@ -786,3 +1005,118 @@ def test_the_segmented_axis_gives_each_region_its_own_slice():
     assert list(idx) == [0, 1, 2, 2, 3, 4, 4, 5, 6]
     with pytest.raises(sheetmod.SheetError, match="is empty"):
         sheetmod.segmented(t, [{"region": "LH", "t0_s": 1e-6, "t1_s": 1e-6}])
+
+
+# ---------------------------------------------------------------- writing the files, without ngspice
+
+def small_pdf(lines: list[str], title: str) -> bytes:
+    """A PDF of one page a line, each page with a plot and its line of text."""
+    import matplotlib.pyplot as plt
+    sheetmod._style()
+    figs = []
+    for line in lines:
+        f = plt.figure(figsize=(3, 2))
+        f.text(0.1, 0.9, line, family=sheetmod.MONO)
+        f.add_axes([0.2, 0.2, 0.6, 0.5]).plot([1, 2, 3], [3, 1, 2])
+        figs.append(f)
+    try:
+        return sheetmod.pdf_bytes(figs, title)
+    finally:
+        for f in figs:
+            plt.close(f)
+
+
+def test_index_pdf_is_joined_from_the_pages_as_drawn():
+    parts = [small_pdf(["contents"], "contents"), small_pdf(["cell a page 1", "cell a page 2"], "a"),
+             small_pdf(["cell b page 1"], "b")]
+    joined = sheetmod.join_pdfs(parts, "joined")
+    objects, _, _ = sheetmod._pdf_objects(joined, "the joined PDF")     # every object where the xref puts it
+    reader = PdfReader(io.BytesIO(joined), strict=True)
+    texts = [page.extract_text() for page in reader.pages]
+    print(f"{len(objects)} objects, {len(texts)} pages, {len(joined)} bytes")
+    assert [t.split("\n")[-1] for t in texts] == ["contents", "cell a page 1", "cell a page 2", "cell b page 1"]
+    assert reader.metadata["/Title"] == "joined" and "/CreationDate" not in reader.metadata
+    assert sheetmod.join_pdfs(parts, "joined") == joined
+
+
+@pytest.mark.parametrize("garble", ["cut short", "not a PDF", "an object moved", "a reference out of the part"])
+def test_a_garbled_part_of_index_pdf_fails(garble):
+    data = small_pdf(["cell a page 1"], "a")
+    if garble == "cut short":
+        data = data[:len(data) // 2]
+    elif garble == "not a PDF":
+        data = b"<html>" + data
+    elif garble == "an object moved":
+        data = data.replace(b"\n3 0 obj\n", b"\n4 0 obj\n", 1)
+    else:
+        data = re.sub(rb"/Resources (\d+) 0 R", lambda m: b"/Resources %s 0 R" % (b"0" * len(m.group(1))), data)
+    with pytest.raises(sheetmod.SheetError):
+        sheetmod.join_pdfs([small_pdf(["contents"], "contents"), data], "joined")
+
+
+def pair(folder: Path) -> tuple[Path, Path]:
+    folder.mkdir(exist_ok=True)
+    return folder / "cell.pdf", folder / "cell.png"
+
+
+def leftovers(folder: Path) -> list[str]:
+    return sorted(p.name for p in folder.iterdir() if p.name.startswith("."))
+
+
+def test_save_replaces_the_pdf_and_png_together(tmp_path):
+    pdf, png = pair(tmp_path)
+    pdf.write_bytes(b"old pdf")
+    png.write_bytes(b"old png")
+    wrote = []
+    sheetmod.save({pdf: b"new pdf", png: b"new png"}, wrote=wrote.append)
+    assert (pdf.read_bytes(), png.read_bytes()) == (b"new pdf", b"new png")
+    assert wrote == [pdf, png] and leftovers(tmp_path) == []
+
+
+@pytest.mark.parametrize("moment", ["inside the PDF's temporary file", "between the PDF and the PNG"])
+def test_an_interrupt_while_the_temporary_files_are_written_keeps_the_old_pair(tmp_path, monkeypatch, moment):
+    pdf, png = pair(tmp_path)
+    pdf.write_bytes(b"old pdf")
+    png.write_bytes(b"old png")
+    temps = []
+
+    def write(path, data):
+        temps.append(path)
+        if moment == "inside the PDF's temporary file":
+            path.write_bytes(data[:3])
+            raise KeyboardInterrupt
+        if len(temps) == 2:
+            raise KeyboardInterrupt
+        path.write_bytes(data)
+
+    monkeypatch.setattr(sheetmod, "_write_temp", write)
+    wrote = []
+    with pytest.raises(KeyboardInterrupt):
+        sheetmod.save({pdf: b"new pdf", png: b"new png"}, wrote=wrote.append)
+    assert (pdf.read_bytes(), png.read_bytes()) == (b"old pdf", b"old png")
+    assert wrote == [] and leftovers(tmp_path) == []
+
+
+@pytest.mark.parametrize("before", ["an old pair", "no files"])
+def test_a_failed_rename_puts_back_what_was_replaced(tmp_path, monkeypatch, before):
+    pdf, png = pair(tmp_path)
+    if before == "an old pair":
+        pdf.write_bytes(b"old pdf")
+        png.write_bytes(b"old png")
+    replace = os.replace
+
+    def rename(source, target):
+        if str(target).endswith(".png"):
+            raise OSError(28, "No space left on device")
+        replace(source, target)
+
+    monkeypatch.setattr(sheetmod.os, "replace", rename)
+    wrote = []
+    with pytest.raises(OSError, match="No space left"):
+        sheetmod.save({pdf: b"new pdf", png: b"new png"}, wrote=wrote.append)
+    monkeypatch.undo()
+    if before == "an old pair":
+        assert (pdf.read_bytes(), png.read_bytes()) == (b"old pdf", b"old png")
+    else:
+        assert not pdf.exists() and not png.exists()
+    assert wrote == [] and leftovers(tmp_path) == []

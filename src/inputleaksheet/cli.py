@@ -10,6 +10,8 @@ import argparse
 import json
 import math
 import os
+import shlex
+import signal
 import sys
 import tomllib
 import traceback
@@ -154,15 +156,10 @@ def _states_at(build: Path, corner: str, cell: str) -> None:
               + f" {d['transistor']:>9} {d['share'] * 100:>5.1f}%")
 
 
-def sig3(x: float) -> str:
-    """Three significant figures, trailing zeros kept: 0.0530, 1.02, 718."""
-    s = f"{x:#.3g}"
-    return s[:-1] if s.endswith(".") else s
-
-
 def _zf(c: float) -> str:
-    """A small capacitance with three significant figures in zF or aF, never rounded to zero."""
-    return f"{sig3(c * 1e21)} zF" if abs(c) < 1e-18 else f"{sig3(c * 1e18)} aF"
+    """C_tun with its unit, as the datasheet prints it."""
+    from .sheet import zf
+    return f"{zf(c)} zF"
 
 
 def cmd_pins(a) -> int:
@@ -276,21 +273,26 @@ def cmd_sheet(a) -> int:
     pending = sheetmod.read_pending(sheetmod.PENDING_FILE)
     bounds = checkmod.load_bounds(BOUNDS_FILE)
     commit = sheetmod.commit_of(Path.cwd())
-    sheets = [sheetmod.read_sheet(kit, a.build, funcs[n], corners, pending, list(funcs), " ".join(command), commit,
+    sheets = [sheetmod.read_sheet(kit, a.build, funcs[n], corners, pending, list(funcs), shlex.join(command), commit,
                                   bounds) for n in names]
     print(f"sheet: {len(sheets)} cells at {', '.join(corners)}; the cycle decks of their inputs")
     sheetmod.run_cycles(kit, a.build, sheets, funcs, bounds, a.jobs, print,
                         on_runner=lambda r: _progress.__setitem__("runner", r))
 
-    # draw the pages, and print the cycle check's worst figure of each cell
+    # draw each page once, write its PDF and PNG together, and print the cycle check's worst figure
     import matplotlib.pyplot as plt
+    wrote = _progress.setdefault("wrote", [])
     drawn = []
     for sh in sheets:
         figs = sheetmod.draw(sh)
+        try:
+            pdf_data = sheetmod.pdf_bytes(figs, f"{sh.cell} datasheet")
+            png_data = sheetmod.png_bytes(figs[0])
+        finally:
+            for f in figs:
+                plt.close(f)
         pdf, png = out / f"{sh.cell}.pdf", out / f"{sh.cell}.png"
-        sheetmod.save(figs, pdf, png, title=f"{sh.cell} datasheet")
-        for p in (pdf, png):
-            _progress.setdefault("wrote", []).append(p)
+        sheetmod.save({pdf: pdf_data, png: png_data}, wrote=wrote.append)
         print(f"wrote {pdf} ({len(figs)} page{'s' if len(figs) > 1 else ''}) and {png}")
         worst = {col.corner: sheetmod.worst_steady(col.cycles) for col in sh.released}
         top = max(worst, key=lambda c: worst[c][1]["share"])
@@ -301,21 +303,23 @@ def cmd_sheet(a) -> int:
             if not col.released:
                 print(f"  not released at {col.corner}: {col.pending}")
         if a.all:
-            drawn.append((sh, figs))
-        else:
-            for f in figs:
-                plt.close(f)
+            drawn.append((pdf_data, len(figs)))
+
+    # join the contents page and the cells' pages as drawn above into index.pdf
     if a.all:
         firsts, n = [], 2
-        for sh, figs in drawn:
+        for _, pages in drawn:
             firsts.append(n)
-            n += len(figs)
+            n += pages
+        contents = sheetmod.index_figure(sheets, firsts)
+        try:
+            head = sheetmod.pdf_bytes([contents], "inputleaksheet datasheets")
+        finally:
+            plt.close(contents)
         index = out / "index.pdf"
-        sheetmod.save([sheetmod.index_figure(sheets, firsts)] + [f for _, figs in drawn for f in figs], index,
-                      title="inputleaksheet datasheets")
-        _progress.setdefault("wrote", []).append(index)
+        sheetmod.save({index: sheetmod.join_pdfs([head] + [d for d, _ in drawn], "inputleaksheet datasheets")},
+                      wrote=wrote.append)
         print(f"wrote {index} ({n - 1} pages: contents, then each cell)")
-        plt.close("all")
     return 0
 
 
@@ -680,18 +684,23 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     _progress.clear()
     try:
-        rc = a.fn(a)
-        sys.stdout.flush()
+        try:
+            rc = a.fn(a)
+            sys.stdout.flush()
+        except BrokenPipeError:
+            _stdout_gone()
+            rc = 141                        # 128 + SIGPIPE, as a Unix tool killed by its pipe
+        except Exception as e:
+            _say(f"{a.cmd}: FAIL: {_one_line(e)}")
+            rc = 1
+        # Ignore a Ctrl-C from here on. Python restores the default action of SIGINT while it shuts
+        # down, and a late one would end the process with 130 and no line.
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
         return rc
-    except BrokenPipeError:
-        _stdout_gone()
-        return 141                          # 128 + SIGPIPE, as a Unix tool killed by its pipe
     except KeyboardInterrupt:
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
         _say(f"{a.cmd}: FAIL: {_interrupted()}")
         return 130
-    except Exception as e:
-        _say(f"{a.cmd}: FAIL: {_one_line(e)}")
-        return 1
 
 
 def _say(line: str) -> None:

@@ -1,12 +1,18 @@
 """The datasheet of a cell"""
 from __future__ import annotations
 
+import contextlib
 import hashlib
+import io
 import itertools
 import math
+import os
 import re
+import shutil
+import signal
 import subprocess
 import textwrap
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,7 +58,8 @@ def fig(x: float, digits: int = 3) -> str:
 
 
 def zf(c: float) -> str:
-    """C_tun in zF, three significant figures."""
+    """C_tun in zF whatever its size, with the figures of fig(): the one formatter of the sheet and of
+    `inputleaksheet pins`."""
     return fig(c * 1e21)
 
 
@@ -500,6 +507,8 @@ MONO_CHARS = int((PAGE_W - 2 * MARGIN) / CHAR_W)
 LINTHRESH_A = 1e-12                    # the displacement axis is linear within this current
 PART_COLOURS = {"tunnel": "black", "igs": "tab:blue", "igd": "tab:orange", "igb": "tab:green"}
 SLEW_STYLES = ("-", "--", ":")
+TIMING_HEIGHT = 30.0                   # pt, each clock-to-Q plot
+MIN_PLOT_SCALE = 0.75                  # the plots of a page with long text may shrink to this
 TABLE_COLOURS = ("tab:blue", "tab:red", "tab:green", "tab:purple", "tab:brown", "tab:olive")
 NOT_RELEASED = "not released at this corner"
 
@@ -519,10 +528,12 @@ def _style():
 class Page:
     """Places lines of text and axes down an A4 page, in points from its top-left corner."""
 
-    def __init__(self, title: str, number: str):
+    def __init__(self, title: str, number: str, scale: float = 1.0):
         import matplotlib.pyplot as plt
         self.fig = plt.figure(figsize=(PAGE_W / 72, PAGE_H / 72))
         self.y = MARGIN
+        self.scale = scale
+        self.flexible = 0.0
         self.fig.text(self._x(PAGE_W - MARGIN), self._y(MARGIN), number, ha="right", va="top", size=SIZE)
         self.text(MARGIN, title, size=12, family=SANS, weight="bold", pitch=15)
 
@@ -551,6 +562,11 @@ class Page:
     def axes(self, x: float, width: float, height: float, top: float | None = None):
         top = self.y if top is None else top
         return self.fig.add_axes([self._x(x), self._y(top + height), width / PAGE_W, height / PAGE_H])
+
+    def plot_height(self, height: float) -> float:
+        """The height of a row of plots at the page's scale; the page keeps the sum of the heights asked."""
+        self.flexible += height
+        return height * self.scale
 
     def room(self) -> float:
         return PAGE_H - MARGIN - self.y
@@ -706,7 +722,7 @@ def draw_leakage(page: Page, sh: Sheet) -> None:
                  "(its shipped Liberty)")
     n = len(sh.columns)
     top = page.y
-    height = 28.0
+    height = page.plot_height(28.0)
     bottoms = []
     for (x0, ax_x, ax_w), col in zip(_slots(n, left=24, gap=8), sh.columns):
         page.y = top
@@ -788,6 +804,7 @@ def draw_cycles(page: Page, sh: Sheet) -> None:
         page.y += 1
         for ln in _wrap(f"{p}: OFF {off}, ON {on}; check {', '.join(checks)}"):
             page.text(MARGIN, ln, weight="bold")
+        heights = (page.plot_height(30.0), page.plot_height(14.0))
         top = page.y
         bottoms = []
         for (x0, ax_x, ax_w), col in zip(slots, cols):
@@ -795,17 +812,17 @@ def draw_cycles(page: Page, sh: Sheet) -> None:
             if not col.released:
                 _column_lines(page, [NOT_RELEASED], x0, len(cols))
             else:
-                _cycle_axes(page, col.cycles[p], ax_x, ax_w, col.vdd)
+                _cycle_axes(page, col.cycles[p], ax_x, ax_w, col.vdd, heights)
             bottoms.append(page.y)
         page.y = max(bottoms)
 
 
-def _cycle_axes(page: Page, rec: dict, x: float, w: float, vdd: float) -> None:
+def _cycle_axes(page: Page, rec: dict, x: float, w: float, vdd: float, heights: tuple[float, float]) -> None:
     from matplotlib.ticker import FixedFormatter, FixedLocator, MaxNLocator, NullFormatter
     t = np.asarray(rec["time_s"])
     xs, idx = segmented(t, rec["edges"])
     n = len(rec["edges"])
-    ht, hd = 30.0, 14.0
+    ht, hd = heights
 
     # draw the tunnelling current, its parts, the steady levels and the pin voltage
     ax = page.axes(x, w, ht, top=page.y + 1)
@@ -864,6 +881,28 @@ def picked_slews(index_1) -> list[int]:
     return [0, len(index_1) // 2, len(index_1) - 1]
 
 
+def table_slews(sh: Sheet, col: Column) -> tuple[float, ...]:
+    """The first, middle and last slew (s) of a column's clock tables, which must all have them."""
+    slews = {tuple(t.index_1[i] for i in picked_slews(t.index_1))
+             for pin, rp, tt, edge in clock_tables(col, sh.cf)
+             for t in (col.tables[(pin, rp, tt, f"cell_{edge}")], col.tables[(pin, rp, tt, f"{edge}_transition")])}
+    if len(slews) != 1:
+        raise SheetError(f"{sh.cell} at {col.corner}: the clock tables have {len(slews) or 'no'} slew axes, "
+                         f"not one")
+    return slews.pop()
+
+
+def slew_caption(slews: list[tuple[str, tuple[float, ...]]]) -> str:
+    """The slews of the clock-to-Q plots, once for the row: one set when every corner has the same, else
+    each set with its corners."""
+    groups: dict[tuple[float, ...], list[str]] = {}
+    for corner, s in slews:
+        groups.setdefault(s, []).append(corner)
+    text = ", ".join(f"{fig(s[0] * 1e9)} / {fig(s[1] * 1e9)} / {fig(s[2] * 1e9)} ns"
+                     + ("" if len(groups) == 1 else f" at {' and '.join(corners)}") for s, corners in groups.items())
+    return f"First, middle and last slew of each table: {text}"
+
+
 def draw_timing(page: Page, sh: Sheet) -> None:
     from matplotlib.lines import Line2D
     cols = sh.columns
@@ -880,26 +919,20 @@ def draw_timing(page: Page, sh: Sheet) -> None:
     page.fig.legend(handles=handles, loc="upper right", ncol=len(handles), frameon=False,
                     bbox_to_anchor=(page._x(PAGE_W - MARGIN), page._y(page.y - 8.5)), handlelength=2.2,
                     columnspacing=1.2, borderaxespad=0, borderpad=0, handletextpad=0.5)
+    page.lines(_wrap(slew_caption([(col.corner, table_slews(sh, col)) for col in sh.released])))
+    heights = [page.plot_height(TIMING_HEIGHT) for _ in range(2)]
     top = page.y
     bottoms = []
     for (x0, ax_x, ax_w), col in zip(_slots(len(cols), left=30, gap=10), cols):
         page.y = top
+        page.text(x0, col.corner)
         if not col.released:
-            page.text(x0, col.corner)
             _column_lines(page, [NOT_RELEASED], x0, len(cols))
             bottoms.append(page.y)
             continue
         keys = clock_tables(col, sh.cf)
-        axes = {}
-        for pin, rp, tt, edge in keys:
-            for kind in (f"cell_{edge}", f"{edge}_transition"):
-                t = col.tables[(pin, rp, tt, kind)]
-                slews = tuple(t.index_1[i] for i in picked_slews(t.index_1))
-                if axes.setdefault("slews", slews) != slews:
-                    raise SheetError(f"{sh.cell} at {col.corner}: the clock tables have other slew axes")
-        page.text(x0, f"{col.corner}: slews {' / '.join(fig(x * 1e9) for x in axes['slews'])} ns")
         for n_row, (kind, label) in enumerate((("cell_{}", "delay\n(ps)"), ("{}_transition", "transition\n(ps)"))):
-            ax = page.axes(ax_x, ax_w, 34.0)
+            ax = page.axes(ax_x, ax_w, heights[n_row])
             for pin, rp, tt, edge in keys:
                 t = col.tables[(pin, rp, tt, kind.format(edge))]
                 for i, style in zip(picked_slews(t.index_1), SLEW_STYLES):
@@ -911,7 +944,7 @@ def draw_timing(page: Page, sh: Sheet) -> None:
                 ax.tick_params(labelbottom=False)
             else:
                 ax.set_xlabel("load (fF)", labelpad=1)
-            page.y += 34.0 + 3
+            page.y += heights[n_row] + 3
         page.y += 7
         bottoms.append(page.y)
     page.y = max(bottoms)
@@ -929,45 +962,234 @@ def draw_footer(page: Page, sh: Sheet) -> None:
     page.lines(lines)
 
 
-def draw(sh: Sheet) -> list:
-    """The figures of a sheet, one a page; a page that runs past its margin is an error."""
-    _style()
+def _pages(sh: Sheet, scales: list[float]) -> list[Page]:
     n = sh.pages
-    first = Page(sh.cell, f"page 1 of {n}")
+    first = Page(sh.cell, f"page 1 of {n}", scales[0])
     draw_header(first, sh)
     draw_function(first, sh)
     draw_pins(first, sh)
     draw_leakage(first, sh)
-    second = first if n == 1 else Page(f"{sh.cell} (continued)", f"page 2 of {n}")
+    second = first if n == 1 else Page(f"{sh.cell} (continued)", f"page 2 of {n}", scales[1])
     draw_cycles(second, sh)
     draw_timing(second, sh)
     draw_footer(second, sh)
-    pages = [first] if n == 1 else [first, second]
+    return [first] if n == 1 else [first, second]
+
+
+def draw(sh: Sheet) -> list:
+    """The figures of a sheet, one a page. A page whose text runs long (a long build path in the made-by
+    line) is drawn again with its plots shorter, down to MIN_PLOT_SCALE of their height; a page that
+    would still run past its bottom margin is an error."""
+    import matplotlib.pyplot as plt
+    _style()
+    pages = _pages(sh, [1.0, 1.0])
+    if all(p.room() >= 0 for p in pages):
+        return [p.fig for p in pages]
     for p in pages:
-        if p.room() < 0:
-            import matplotlib.pyplot as plt
-            for q in pages:
-                plt.close(q.fig)
-            raise SheetError(f"{sh.cell}: the page runs {-p.room():.0f} pt past its bottom margin")
+        plt.close(p.fig)
+
+    # shorten the plots of each page that ran over, keeping a point to spare
+    scales = []
+    for k, p in enumerate(pages):
+        if p.room() >= 0:
+            scales.append(1.0)
+            continue
+        scales.append(1 - (1 - p.room()) / p.flexible if p.flexible else 0.0)
+        if scales[k] < MIN_PLOT_SCALE:
+            raise SheetError(f"{sh.cell}: page {k + 1} runs {-p.room():.0f} pt past its bottom margin, more "
+                             f"than its plots can give up ({p.flexible * (1 - MIN_PLOT_SCALE):.0f} pt)")
+    pages = _pages(sh, scales + [1.0])
+    late = [(k, p) for k, p in enumerate(pages) if p.room() < 0]
+    if late:
+        for p in pages:
+            plt.close(p.fig)
+        k, p = late[0]
+        raise SheetError(f"{sh.cell}: page {k + 1} runs {-p.room():.0f} pt past its bottom margin with its plots "
+                         f"at {p.scale:.0%} of their height")
     return [p.fig for p in pages]
 
 
 PDF_META = {"Creator": "inputleaksheet", "Producer": None, "CreationDate": None, "ModDate": None}
 
 
-def save(figs: list, pdf: Path, png: Path | None = None, title: str = "") -> None:
-    """The pages into one PDF, and the first into a PNG, with no date in either."""
+def pdf_bytes(figs: list, title: str) -> bytes:
+    """The pages as one PDF, with no date."""
     from matplotlib.backends.backend_pdf import PdfPages
-    pdf.parent.mkdir(parents=True, exist_ok=True)
-    tmp = pdf.with_name(f".{pdf.name}.new")
-    with PdfPages(tmp, metadata={**PDF_META, "Title": title}) as out:
+    buffer = io.BytesIO()
+    with PdfPages(buffer, metadata={**PDF_META, "Title": title}) as out:
         for f in figs:
             out.savefig(f)
-    tmp.replace(pdf)
-    if png is not None:
-        tmp = png.with_name(f".{png.name}.new.png")
-        figs[0].savefig(tmp, dpi=150, metadata={"Software": None})
-        tmp.replace(png)
+    return buffer.getvalue()
+
+
+def png_bytes(figure) -> bytes:
+    """A page as a PNG of 150 dpi, with no date."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=150, metadata={"Software": None})
+    return buffer.getvalue()
+
+
+# ---------------------------------------------------------------- writing the files
+
+@contextlib.contextmanager
+def held_interrupt():
+    """Holds a Ctrl-C back while the block runs and delivers it at the end, to the handler that was in
+    place. Outside the main thread, or under a handler set outside Python, nothing is held."""
+    if threading.current_thread() is not threading.main_thread() or signal.getsignal(signal.SIGINT) is None:
+        yield
+        return
+    caught = []
+    previous = signal.signal(signal.SIGINT, lambda signum, frame: caught.append(signum))
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+        if caught:
+            signal.raise_signal(signal.SIGINT)
+
+
+def _write_temp(path: Path, data: bytes) -> None:
+    path.write_bytes(data)
+
+
+def _replace_together(temps: dict[Path, Path]) -> None:
+    """Renames each temporary file over its target. When a rename fails, the targets already replaced
+    get their old contents back (or are removed when they had none)."""
+    backups: dict[Path, Path] = {}
+    done: list[Path] = []
+    try:
+        # copy the old targets aside until every rename has gone through
+        for target in temps:
+            if target.exists():
+                backups[target] = target.with_name(f".{target.name}.old")
+                shutil.copyfile(target, backups[target])
+        for target, tmp in temps.items():
+            os.replace(tmp, target)
+            done.append(target)
+    except OSError:
+        for target in reversed(done):
+            if target in backups:
+                os.replace(backups[target], target)
+            else:
+                target.unlink(missing_ok=True)
+        raise
+    finally:
+        for backup in backups.values():
+            backup.unlink(missing_ok=True)
+
+
+def save(files: dict[Path, bytes], wrote=None) -> None:
+    """Writes each file to a temporary file beside it, then renames them all over their targets with
+    Ctrl-C held back, so the targets are replaced together or not at all. `wrote` is called with each
+    target once all are replaced. No temporary file is left, whatever ends the save."""
+    temps: dict[Path, Path] = {}
+    try:
+        for target, data in files.items():
+            target.parent.mkdir(parents=True, exist_ok=True)
+            temps[target] = target.with_name(f".{target.name}.new")
+            _write_temp(temps[target], data)
+        with held_interrupt():
+            _replace_together(temps)
+            for target in files:
+                if wrote is not None:
+                    wrote(target)
+    finally:
+        with held_interrupt():
+            for tmp in temps.values():
+                tmp.unlink(missing_ok=True)
+
+
+# ---------------------------------------------------------------- index.pdf from the cells' PDFs
+
+PDF_REF = re.compile(rb"(?<![\d.])(\d+) 0 R\b")
+
+
+def _pdf_objects(data: bytes, what: str) -> tuple[list[tuple[int, bytes]], int, int]:
+    """The objects of a PDF as matplotlib writes it (one xref table, no object streams), in file order,
+    each as the bytes between `N 0 obj` and `endobj`, and the numbers of the trailer's Root and Info."""
+    end = re.search(rb"startxref\s+(\d+)\s+%%EOF\s*$", data)
+    if not data.startswith(b"%PDF-") or end is None:
+        raise SheetError(f"{what} is not a whole PDF")
+    xref = int(end.group(1))
+    head = re.compile(rb"xref\n0 (\d+)\n").match(data, xref)
+    if head is None:
+        raise SheetError(f"{what}: no xref table at byte {xref}")
+    count = int(head.group(1))
+    table = data[head.end():head.end() + 20 * count]
+    entries = re.findall(rb"(\d{10}) \d{5} ([nf]) ?\r?\n", table)
+    if len(entries) != count:
+        raise SheetError(f"{what}: the xref table holds {len(entries)} of its {count} entries")
+    trailer = data[head.end() + 20 * count:end.start()]
+    root, info = (re.search(rb"/%s (\d+) 0 R" % key, trailer) for key in (b"Root", b"Info"))
+    if root is None or info is None:
+        raise SheetError(f"{what}: the trailer names no Root or no Info")
+    starts = sorted((int(off), n) for n, (off, kind) in enumerate(entries) if kind == b"n")
+    objects = []
+    for (start, n), (stop, _) in zip(starts, starts[1:] + [(xref, None)]):
+        text = data[start:stop]
+        opening = b"%d 0 obj\n" % n
+        if not (text.startswith(opening) and text.endswith(b"endobj\n")):
+            raise SheetError(f"{what}: object {n} is not where the xref table puts it")
+        objects.append((n, text[len(opening):-len(b"endobj\n")]))
+    return objects, int(root.group(1)), int(info.group(1))
+
+
+def join_pdfs(parts: list[bytes], title: str) -> bytes:
+    """One PDF holding the pages of each part in order, as they were drawn. Every object of a part but
+    its catalog, page tree and info keeps its bytes, renumbered, and its pages go under one page tree."""
+    from matplotlib.backends.backend_pdf import Name, Reference, pdfRepr
+    body: list[tuple[int, bytes]] = []
+    kids: list[int] = []
+    number = 3
+    for k, data in enumerate(parts, 1):
+        what = f"part {k} of the joined PDF"
+        objects, root, info = _pdf_objects(data, what)
+        by_number = dict(objects)
+        tree = re.search(rb"/Pages (\d+) 0 R", by_number.get(root, b""))
+        pages = int(tree.group(1)) if tree else None
+        listed = re.search(rb"/Kids \[([^\]]*)\]", by_number.get(pages, b""))
+        if listed is None:
+            raise SheetError(f"{what}: no page tree")
+
+        # renumber the objects after those of the parts before, the page tree as the joined one
+        renumber = {pages: 2}
+        for n, _ in objects:
+            if n not in (root, pages, info):
+                renumber[n] = number
+                number += 1
+
+        def ref(m: re.Match) -> bytes:
+            n = int(m.group(1))
+            if n not in renumber:
+                raise SheetError(f"{what}: a reference to object {n}, which the part does not hold")
+            return b"%d 0 R" % renumber[n]
+
+        # rewrite the references of each dictionary; a stream's data is kept as it is
+        for n, content in objects:
+            if n in (root, pages, info):
+                continue
+            cut = content.find(b"\nstream\n")
+            head, rest = (content, b"") if cut < 0 else (content[:cut], content[cut:])
+            body.append((renumber[n], PDF_REF.sub(ref, head) + rest))
+        kids += [renumber[int(x)] for x in PDF_REF.findall(listed.group(1))]
+
+    # write the catalog and the page tree, the parts' objects, the info, the xref table and the trailer
+    info_number = number
+    body = [(1, pdfRepr({"Type": Name("Catalog"), "Pages": Reference(2)}) + b"\n"),
+            (2, pdfRepr({"Type": Name("Pages"), "Kids": [Reference(n) for n in kids], "Count": len(kids)})
+             + b"\n")] + body
+    body.append((info_number, pdfRepr({"Creator": PDF_META["Creator"], "Title": title}) + b"\n"))
+    out = bytearray(b"%PDF-1.4\n%\xac\xdc \xab\xba\n")
+    offsets = {}
+    for n, content in sorted(body):
+        offsets[n] = len(out)
+        out += b"%d 0 obj\n" % n + content + b"endobj\n"
+    start = len(out)
+    out += b"xref\n0 %d\n" % (info_number + 1) + b"%010d %05d f \n" % (0, 65535)
+    out += b"".join(b"%010d %05d n \n" % (offsets[n], 0) for n in range(1, info_number + 1))
+    out += b"trailer\n" + pdfRepr({"Size": info_number + 1, "Root": Reference(1), "Info": Reference(info_number)})
+    out += b"\nstartxref\n%d\n%%%%EOF\n" % start
+    return bytes(out)
 
 
 def index_figure(sheets: list[Sheet], first_pages: list[int]):
