@@ -623,7 +623,7 @@ def test_check_only_that_misses_replaces_a_passing_report(tmp_path, checked):
     assert out.stdout.splitlines()[-1] == (f"op-vs-tran {CORNER}: FAIL: 132 states, bound 5% or 1 pA "
                                            f"(1 pA x VDD on power)")
     text = report(build)
-    assert "Written by `inputleaksheet check --only op-vs-tran`" in text
+    assert f"Written by `inputleaksheet --build {build} check --only op-vs-tran`" in text
     assert "| op-vs-tran | FAIL |" in text and "PASS" not in text.split("## op-vs-tran")[0]
 
 
