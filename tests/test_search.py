@@ -150,3 +150,36 @@ def test_a_ceiling_is_evaluated_and_a_fail_there_fails_the_search():
 def test_a_ceiling_above_the_boundary_is_only_a_move():
     out = bisect(step_at(9_990 * PS), 100 * PS, 25 * PS, LIMITS, ceiling=10_000 * PS)
     assert out.value >= 9_990 * PS > out.failing
+
+
+# ---------------------------------------------------------------- the greatest over side states
+
+from inputleaksheet.search import greatest  # noqa: E402
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_two_side_states_in_either_order_give_the_greater_boundary(order):
+    """Side state 0 passes from 40.3 ps, side state 1 from 57.9 ps: either order finds 57.9 ps and names
+    side state 1; the lesser one costs one evaluation when it comes second."""
+    bounds = {0: 40.3 * PS, 1: 57.9 * PS}
+    judges = {k: step_at(v) for k, v in bounds.items()}
+    k, out, parts = greatest(order, lambda i: judges[i], 30 * PS, 10 * PS, LIMITS)
+    print(f"order {order}: side state {k}, {out.value / PS:.3f} ps, evaluations "
+          + ", ".join(str(len(judges[i].calls)) for i in order))
+    assert k == 1 and 57.9 * PS <= out.value < 58.4 * PS
+    if order == [1, 0]:
+        assert len(judges[0].calls) == 1 and parts[1].outcome is None and parts[1].tried.passed
+    else:
+        assert parts[1].outcome.evaluations[0].passed is False       # the known failure at 40.3 ps
+
+
+def test_a_later_side_state_that_fails_is_searched_from_the_greatest_so_far():
+    judges = [step_at(10 * PS), step_at(30 * PS), step_at(20 * PS)]
+    k, out, parts = greatest([0, 1, 2], lambda i: judges[i], 0.0, 5 * PS, LIMITS)
+    assert k == 1 and 30 * PS <= out.value < 30.5 * PS
+    assert judges[2].calls == [out.value]                   # tried once at 30 ps, passed
+
+
+def test_a_search_over_no_side_state_fails():
+    with pytest.raises(SearchError, match="no side state"):
+        greatest([], lambda i: None, 0.0, PS, LIMITS)

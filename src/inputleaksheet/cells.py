@@ -583,6 +583,98 @@ class CellFunction:
         return out
 
 
+    # -- constraints
+    def constraints(self) -> list["Constraint"]:
+        """The setup and hold, recovery and removal, and non-sequential groups of the cell, in Liberty's
+        terms: each data pin against the clock's active edge (a latch's closing edge), each
+        asynchronous pin's release against the same edge, and on a cell with clear and preset both, the
+        preset pin's release against the clear pin's."""
+        clk = self.clock_pins[0]
+        active = self._active_edge(self.clock, clk)
+        closing = active if self.kind == "ff" else ("fall" if active == "rise" else "rise")
+        suffix = "rising" if closing == "rise" else "falling"
+        out = []
+        for p in self.data_pins:
+            for kind in ("setup", "hold"):
+                out.append(Constraint(p, clk, f"{kind}_{suffix}", ("rise", "fall")))
+        releases = {p: "rise" if lv == 0 else "fall" for p, lv in self.pulses() if p in self.async_pins}
+        for p in self.async_pins:
+            for kind in ("recovery", "removal"):
+                out.append(Constraint(p, clk, f"{kind}_{suffix}", (releases[p],)))
+        if self.clear is not None and self.preset is not None:
+            [c] = [p for p in self.async_pins if p in self.clear.variables()]
+            [s] = [p for p in self.async_pins if p in self.preset.variables()]
+            tail = "rising" if releases[c] == "rise" else "falling"
+            for kind in ("non_seq_setup", "non_seq_hold"):
+                out.append(Constraint(s, c, f"{kind}_{tail}", (releases[s],)))
+        return out
+
+    def constraint_side_states(self, c: "Constraint", edge: str) -> list[State]:
+        """The states a constraint's `edge` (of its pin) is searched in. Both pins stand before their
+        edges, and the order of the two edges decides the stored bit. A setup-like constraint takes the
+        states whose outputs move when the constrained edge comes first (the new bit captured); a
+        hold-like one those whose outputs never move when the related edge comes first (the old bit
+        kept)."""
+        i, j = self.inputs.index(c.pin), self.inputs.index(c.related_pin)
+        ci = 0 if edge == "rise" else 1
+        rj = 0 if c.related_edge == "rise" else 1
+        out = []
+        for s in self.states():
+            if s.vector[i] != ci or s.vector[j] != rj:
+                continue
+            vc = tuple(1 - b if k == i else b for k, b in enumerate(s.vector))
+            vr = tuple(1 - b if k == j else b for k, b in enumerate(s.vector))
+            both = tuple(1 - b if k in (i, j) else b for k, b in enumerate(s.vector))
+            q_c = self.next_stored(s.vector, vc, s.stored)
+            q_setup = self.next_stored(vc, both, q_c)
+            q_r = self.next_stored(s.vector, vr, s.stored)
+            q_hold = self.next_stored(vr, both, q_r)
+            if None in (q_c, q_setup, q_r, q_hold):
+                continue
+            before = self.output_levels(s.stored, s.vector)
+            if self.output_levels(q_setup, both) == self.output_levels(q_hold, both):
+                continue                           # the order of the edges does not matter here
+            if c.setup_like:
+                if self.output_levels(q_setup, both) != before:
+                    out.append(s)
+            elif self.output_levels(q_r, vr) == before and self.output_levels(q_hold, both) == before:
+                out.append(s)
+        return out
+
+    def moved_by(self, c: "Constraint", edge: str, state: State) -> str:
+        """Which edge moves the outputs of a setup-like constraint at a wide separation: "pin" when the
+        constrained edge alone moves them (a latch's data while it is open, a release into the other
+        asynchronous pin's function), else "related_pin"."""
+        i = self.inputs.index(c.pin)
+        vc = tuple(1 - b if k == i else b for k, b in enumerate(state.vector))
+        q_c = self.next_stored(state.vector, vc, state.stored)
+        moved = self.output_levels(q_c, vc) != self.output_levels(state.stored, state.vector)
+        return "pin" if moved else "related_pin"
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """A constraint group as Liberty writes it: the constrained pin, the related pin, the timing_type
+    (setup_rising, hold_falling, recovery_rising, non_seq_setup_rising, ...) and the edges of the pin it
+    constrains (rise_constraint, fall_constraint)."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    edges: tuple[str, ...]
+
+    @property
+    def setup_like(self) -> bool:
+        """Setup, recovery and the non-sequential setup: the constrained edge before the related one."""
+        return self.timing_type.split("_")[0] in ("setup", "recovery") or self.timing_type.startswith("non_seq_setup")
+
+    @property
+    def related_edge(self) -> str:
+        return "rise" if self.timing_type.endswith("_rising") else "fall"
+
+    def name(self, edge: str) -> str:
+        return f"{self.pin} {edge} {self.timing_type} {self.related_pin}"
+
+
 def cells_file():
     """The package's cells file, data/cells/sg13g2.toml (importlib.resources)."""
     return resources.files("inputleaksheet").joinpath("data", "cells", "sg13g2.toml")

@@ -145,3 +145,38 @@ def _bracket(evals: list[Evaluation], passes_above: bool) -> str:
     p = min(ups) if passes_above else max(ups)
     f = max(downs) if passes_above else min(downs)
     return f"bracket: pass at {p * 1e12:.4g} ps, fail at {f * 1e12:.4g} ps"
+
+
+@dataclass
+class Candidate:
+    """One side state's part in a search over side states: its own search, or the one evaluation at
+    the greatest value so far that it passed."""
+    index: int
+    outcome: Outcome | None
+    tried: Evaluation | None = None
+
+
+def greatest(order: list[int], judge_of: Callable[[int], Callable[[float], tuple[bool, str]]], seed: float,
+             step: float, limits: Limits, what_of: Callable[[int], str] = str,
+             **bounds) -> tuple[int, Outcome, list[Candidate]]:
+    """The greatest boundary over side states (passing side above): the first of `order` is searched from
+    the seed; every other is tried once at the greatest least-passing value so far, and searched upwards
+    from there only when it fails there. Returns the winner, its outcome and each side state's part."""
+    best: tuple[int, Outcome] | None = None
+    parts = []
+    for k in order:
+        judge = judge_of(k)
+        if best is None:
+            o = bisect(judge, seed, step, limits, what=what_of(k), **bounds)
+        else:
+            ok, why = judge(best[1].value)
+            tried = Evaluation(best[1].value, bool(ok), why)
+            if ok:
+                parts.append(Candidate(k, None, tried))
+                continue
+            o = bisect(judge, best[1].value + step, step, limits, what=what_of(k), known=(tried,), **bounds)
+        parts.append(Candidate(k, o))
+        best = (k, o)
+    if best is None:
+        raise SearchError("a search over no side state")
+    return best[0], best[1], parts

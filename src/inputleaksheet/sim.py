@@ -729,14 +729,35 @@ def pulse_first_seed(ramp: float) -> tuple[float, float]:
     return seed, seed / 4
 
 
-def neighbour_seed(slews: list[float], values: list[float], slew: float, resolution: float) -> tuple[float, float]:
-    """The seed and step of a search from the points already found along one axis: the last value, moved
-    along the line through the last two; the step a tenth of the move, at least 4 resolutions."""
-    if len(values) == 1:
-        return values[-1], max(4 * resolution, 0.1 * abs(values[-1]))
-    slope = (values[-1] - values[-2]) / (slews[-1] - slews[-2])
-    seed = values[-1] + slope * (slew - slews[-1])
-    return seed, max(4 * resolution, 0.1 * abs(seed - values[-1]), 0.02 * abs(seed))
+def seed_1d(known: dict[float, float], x: float, resolution: float) -> tuple[float, float] | None:
+    """The seed and step of a search at x from the values already found along one axis: interpolated
+    between the nearest known points on either side, else extrapolated along the line through the two
+    nearest on one side, else the one known value with a step of a quarter of it. The step of a line is
+    a tenth of the move from the nearest point, at least 4 resolutions, 2 ps and 2% of the seed."""
+    below = sorted(k for k in known if k < x)
+    above = sorted(k for k in known if k > x)
+    if below and above:
+        a, b = below[-1], above[0]
+        seed = known[a] + (known[b] - known[a]) * (x - a) / (b - a)
+        near = known[a] if x - a <= b - x else known[b]
+    elif len(below) >= 2 or len(above) >= 2:
+        a, b = (below[-2], below[-1]) if len(below) >= 2 else (above[1], above[0])
+        seed = known[b] + (known[b] - known[a]) * (x - b) / (b - a)
+        near = known[b]
+    elif below or above:
+        v = known[(below or above)[-1 if below else 0]]
+        return v, max(4 * resolution, 2e-12, 0.25 * abs(v))
+    else:
+        return None
+    return seed, max(4 * resolution, 2e-12, 0.1 * abs(seed - near), 0.02 * abs(seed))
+
+
+def _part(sides: list[cellsmod.State], p: "searchmod.Candidate") -> dict:
+    """A side state's part in a search over side states, for the record."""
+    if p.outcome is None:
+        return {"when": sides[p.index].when, "value_s": None, "failing_s": None,
+                "evaluations": [{"value_s": p.tried.value, "passed": p.tried.passed, "why": p.tried.why}]}
+    return {"when": sides[p.index].when, **p.outcome.record()}
 
 
 def pulse_judge(session, cf: cellsmod.CellFunction, pin: str, level: int, state: cellsmod.State,
@@ -784,7 +805,7 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
     out_pin = next(p for p in cf.outputs if cf.output_function[p] == "IQ")
     decks_ = [decks.search(corner, cf, sub, st, s["nodes_V"], [pin], out_pin, sb.load_F, name)
               for st, s in zip(sides, settled)]
-    params = {"procedure": "pulse", "pin": pin, "level": level, "slews_s": list(slews),
+    params = {"procedure": "pulse", "rules": PULSE_RULES, "pin": pin, "level": level, "slews_s": list(slews),
               "ramps_s": [[th.ramp(x, first_edge), th.ramp(x, second_edge)] for x in slews],
               "resolution_s": sb.limits.resolution_s, "max_steps": sb.limits.max_steps, "rail_rel": sb.rail_rel,
               "load_F": sb.load_F, "window_s": decks.SEARCH_WINDOW_S, "lead_s": decks.SEARCH_LEAD_S,
@@ -792,53 +813,40 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
               "seeds_s": seeds, "knee_points": knee_points, "sides": [st.when for st in sides]}
 
     def fn(open_session) -> dict:
-        points, values, done = [], [], []
-        order = list(range(len(sides)))
-        todo = list(slews)
-        k = -1
+        found: dict[float, dict] = {}
+        known: dict[float, float] = {}
+        winners: list[int] = []
+        todo = list(slews) if seeds is not None else [slews[0], slews[-1]] + list(slews[1:-1])
+        probes = set(slews) if seeds is not None else {slews[0], slews[-1]}
         while todo:
             slew = todo.pop(0)
-            k += 1
             ramps = (th.ramp(slew, first_edge), th.ramp(slew, second_edge))
             if seeds is not None:
-                seed, step = seeds[k], max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seeds[k]))
-            elif values:
-                seed, step = neighbour_seed(done, values, slew, sb.limits.resolution_s)
+                seed = seeds[slews.index(slew)]
+                step = max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seed))
             else:
-                seed, step = pulse_first_seed(max(ramps))
-            seed = max(seed, sb.limits.resolution_s)
-            best, searches = None, []
-            for i in order:
-                judge = pulse_judge(open_session(i), cf, pin, level, sides[i], corner, ramps, sb.rail_rel)
-                what = f"{cf.name} {name} side {sides[i].hexcode} slew {slew * 1e9:.4g} ns"
-                if best is None:
-                    o = searchmod.bisect(judge, seed, step, sb.limits, floor=sb.limits.resolution_s,
-                                         ceiling=decks.PULSE_CEILING_S, what=what)
-                else:
-                    ok, why = judge(best[1].value)
-                    tried = searchmod.Evaluation(best[1].value, ok, why)
-                    if ok:
-                        searches.append({"when": sides[i].when, "value_s": None, "failing_s": None,
-                                         "evaluations": [{"value_s": tried.value, "passed": True, "why": why}]})
-                        continue
-                    o = searchmod.bisect(judge, best[1].value + step, step, sb.limits, floor=sb.limits.resolution_s,
-                                         ceiling=decks.PULSE_CEILING_S, what=what, known=(tried,))
-                searches.append({"when": sides[i].when, **o.record()})
-                best = (i, o)
-            i, o = best
-            values.append(o.value)
-            done.append(slew)
-            points.append({"slew_s": slew, "value_s": o.value, "failing_s": o.failing, "winner": sides[i].when,
-                           "searches": searches})
+                seed, step = seed_1d(known, slew, sb.limits.resolution_s) or pulse_first_seed(max(ramps))
+            seed = min(max(seed, sb.limits.resolution_s), decks.PULSE_CEILING_S)
 
-            # split the first interval at the knee: the slew whose ramp equals the width just found
-            if k == 0 and knee_points is not None and todo:
+            # every side state at a probe slew, the probes' winners elsewhere
+            order = list(range(len(sides))) if slew in probes else winners
+            order = [k for k in winners if k in order] + [k for k in order if k not in winners]
+            k, o, parts = searchmod.greatest(
+                order, lambda i: pulse_judge(open_session(i), cf, pin, level, sides[i], corner, ramps, sb.rail_rel),
+                seed, step, sb.limits, what_of=lambda i: f"{cf.name} {name} side {sides[i].hexcode} slew "
+                                                         f"{slew * 1e9:.4g} ns",
+                floor=sb.limits.resolution_s, ceiling=decks.PULSE_CEILING_S)
+            if slew in probes and k not in winners:
+                winners.append(k)
+            known[slew] = o.value
+            found[slew] = {"slew_s": slew, "value_s": o.value, "failing_s": o.failing, "winner": sides[k].when,
+                           "probe": slew in probes, "searches": [_part(sides, p) for p in parts]}
+
+            # split the first interval at the knee: the slew whose ramp equals the width found there
+            if slew == slews[0] and knee_points is not None and len(slews) > 1:
                 knee = o.value / th.ramp(1.0, first_edge)
-                todo = decks.knee_slews(slew, todo[0], knee, knee_points) + todo
-
-            # try the last winner first at the next slew
-            order = [i] + [j for j in order if j != i]
-        return {"cell": cf.name, "pin": pin, "level": level, "points": points}
+                todo += decks.knee_slews(slew, slews[1], knee, knee_points)
+        return {"cell": cf.name, "pin": pin, "level": level, "points": [found[x] for x in sorted(found)]}
 
     return runmod.run_search(runner, f"{cf.name} {name}", decks_, params, fn, kind="pulse")
 
@@ -898,3 +906,202 @@ def pulse_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
     if unknown:
         raise cellsmod.CellError(f"{GRIDS_FILE}: {', '.join(unknown)} name no pulse-width table of the cells")
     return plans
+
+
+# ---------------------------------------------------------------- setup, hold, recovery, removal
+
+# The rules of the searches, part of every search's key: a change to a judge, a seed or a grid rule
+# renames them, so that no record of the old rules is read back.
+PULSE_RULES = "pulse 2"
+CONSTRAINT_RULES = "constraint 2"
+CONSTRAINT_FIRST_SEED_S = (0.0, 25e-12)    # the seed and step of a constraint search with no neighbour
+CONSTRAINT_CEILING_S = 10e-9               # the widest separation, either way, a constraint search tries
+
+
+def edge_points(edge: str, t_start: float, ramp: float, vdd: float) -> list[tuple[float, float]]:
+    """One straight edge from rail to rail starting at t_start."""
+    v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return [(0.0, v0), (t_start, v0), (t_start + ramp, v1)]
+
+
+def constraint_layout(setup_like: bool, x: float, ramp_pin: float, ramp_related: float) -> tuple[float, float, float]:
+    """Where the two edges start at separation x (50% to 50%: the related edge x after the constrained one
+    for a setup-like constraint, the constrained edge x after the related one for a hold-like one), the
+    earlier starting at decks.SEARCH_LEAD_S: (start of the constrained edge, start of the related edge,
+    end of the later one)."""
+    mid_pin, mid_related = (0.0, x) if setup_like else (x, 0.0)
+    s_pin, s_related = mid_pin - ramp_pin / 2, mid_related - ramp_related / 2
+    shift = decks.SEARCH_LEAD_S - min(s_pin, s_related)
+    s_pin, s_related = s_pin + shift, s_related + shift
+    return s_pin, s_related, max(s_pin + ramp_pin, s_related + ramp_related)
+
+
+def constraint_judge(session, cf: cellsmod.CellFunction, c: cellsmod.Constraint, edge: str, state: cellsmod.State,
+                     corner: decks.Corner, ramps: tuple[float, float], sb: SearchBounds, out_pin: str):
+    """The pass function of a constraint search in one side state, and its wide-separation delay.
+
+    judge(x) -> (passed, why). A setup-like constraint passes when every output has taken and kept the
+    new bit and `out_pin`'s delay, from the edge that moves it at a wide separation, is at most
+    pushout_rel above that delay (`reference` fills it from a run at the constrained ramp's whole length
+    plus 2 ns). A hold-like one passes when no output leaves its rail's band (rail_rel of VDD) at all.
+    """
+    i, j = cf.inputs.index(c.pin), cf.inputs.index(c.related_pin)
+    both = tuple(1 - b if k in (i, j) else b for k, b in enumerate(state.vector))
+    vc = tuple(1 - b if k == i else b for k, b in enumerate(state.vector))
+    q_setup = cf.next_stored(vc, both, cf.next_stored(state.vector, vc, state.stored))
+    before = cf.output_levels(state.stored, state.vector)
+    want = cf.output_levels(q_setup, both) if c.setup_like else before
+    mover = cf.moved_by(c, edge, state) if c.setup_like else None
+    saves = [f"v({decks.node(p)})" for p in cf.outputs] + [f"v({decks.node(c.pin)})", f"v({decks.node(c.related_pin)})"]
+    vdd = corner.vdd
+    th = corner.thresholds
+    ref: dict[str, float] = {}
+
+    def run(x: float):
+        s_pin, s_rel, end = constraint_layout(c.setup_like, x, ramps[0], ramps[1])
+        tstop = float(decks.fmt(end + decks.SEARCH_WINDOW_S))
+        cmds = [decks.alter_pwl(c.pin, edge_points(edge, s_pin, ramps[0], vdd)),
+                decks.alter_pwl(c.related_pin, edge_points(c.related_edge, s_rel, ramps[1], vdd)),
+                decks.search_tran(tstop)]
+        return session.evaluate(cmds, saves, tstop), s_pin, s_rel
+
+    def delay(plot, s_pin: float, s_rel: float) -> float:
+        start, src_pin, src_edge = ((s_pin, c.pin, edge) if mover == "pin" else (s_rel, c.related_pin, c.related_edge))
+        t_in = measure.crossing(plot["time"], plot[f"v({decks.node(src_pin)})"],
+                                (th.input_rise if src_edge == "rise" else th.input_fall) * vdd, src_edge, start)
+        out_edge = "rise" if want[out_pin] else "fall"
+        t_out = measure.crossing(plot["time"], plot[f"v({decks.node(out_pin)})"],
+                                 (th.output_rise if out_edge == "rise" else th.output_fall) * vdd, out_edge, start)
+        return t_out - t_in
+
+    def judge(x: float) -> tuple[bool, str]:
+        plot, s_pin, s_rel = run(x)
+        t = plot["time"]
+        if not c.setup_like:
+            for p in cf.outputs:
+                v = plot[f"v({decks.node(p)})"]
+                off = np.abs(v - before[p] * vdd) > sb.rail_rel * vdd
+                if off.any():
+                    k = int(np.argmax(off))
+                    return False, f"{p} left {before[p] * vdd:g} V at {t[k] * 1e9:.4g} ns ({v[k]:.4f} V)"
+            return True, "every output kept its rail"
+        whys = []
+        for p in cf.outputs:
+            ok, why = measure.taken_and_kept(t, plot[f"v({decks.node(p)})"], want[p], vdd, sb.rail_rel)
+            whys.append(f"{p} {why}")
+            if not ok:
+                return False, "; ".join(whys)
+        d = delay(plot, s_pin, s_rel)
+        limit = ref["delay_s"] * (1 + sb.pushout_rel) if ref["delay_s"] > 0 else ref["delay_s"] * (1 - sb.pushout_rel)
+        ok = d <= limit
+        return ok, f"delay {d * 1e12:.2f} ps from {mover}, limit {limit * 1e12:.2f} ps; " + "; ".join(whys)
+
+    def reference() -> float | None:
+        """The wide-separation delay of a setup-like constraint (None for a hold-like one)."""
+        if not c.setup_like:
+            return None
+        x = ramps[0] + CONSTRAINT_WIDE_S
+        plot, s_pin, s_rel = run(x)
+        for p in cf.outputs:
+            ok, why = measure.taken_and_kept(plot["time"], plot[f"v({decks.node(p)})"], want[p], vdd, sb.rail_rel)
+            if not ok:
+                raise searchmod.SearchError(f"{cf.name} {c.name(edge)} side {state.hexcode}: at the wide separation "
+                                            f"{x * 1e12:.4g} ps the cell does not take the new bit: {p} {why}")
+        ref["delay_s"] = delay(plot, s_pin, s_rel)
+        return ref["delay_s"]
+    return judge, reference
+
+
+CONSTRAINT_WIDE_S = 2e-9       # the wide separation: the constrained ramp's whole length and this
+
+
+def seed_2d(known: dict[tuple[float, float], float], a: float, b: float, resolution: float) -> tuple[float, float] | None:
+    """The seed and step of a search at (a, b) of a two-axis grid from the points already found: the plane
+    through the nearest known points left, below and diagonal of it where they form a rectangle, else
+    seed_1d along the related-slew axis at a, else along the constrained-slew axis at b, where two points
+    are known on it, else the nearest known point with a step of CONSTRAINT_LONE_STEP_S."""
+    left = [x for (x, y) in known if y == b and x < a]
+    down = [y for (x, y) in known if x == a and y < b]
+    if left and down and (max(left), max(down)) in known:
+        x, y = max(left), max(down)
+        seed = known[(x, b)] + known[(a, y)] - known[(x, y)]
+        near = known[(x, b)]
+        return seed, max(4 * resolution, 2e-12, 0.1 * abs(seed - near))
+    same_a = {y: v for (x, y), v in known.items() if x == a}
+    same_b = {x: v for (x, y), v in known.items() if y == b}
+    if len(same_a) >= 2:
+        return seed_1d(same_a, b, resolution)
+    if len(same_b) >= 2:
+        return seed_1d(same_b, a, resolution)
+    if not known:
+        return None
+    (x, y), v = min(known.items(), key=lambda kv: abs(kv[0][0] - a) + abs(kv[0][1] - b))
+    return v, CONSTRAINT_LONE_STEP_S
+
+
+CONSTRAINT_LONE_STEP_S = 25e-12     # the step from a lone neighbour: a constraint moves by tens of ps a slew point
+
+
+def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
+                     c: cellsmod.Constraint, edge: str, sides: list[cellsmod.State], settled: list[dict],
+                     pin_slews: list[float], related_slews: list[float], sb: SearchBounds,
+                     seeds: list[float] | None = None, points: list[tuple[float, float]] | None = None) -> dict:
+    """The least passing separation of a constraint's `edge` at each point of its grid (constrained slew by
+    related slew), the greatest over the side states, each search in one ngspice session a side state
+    (search.sp through the pipe mode). As for pulse widths, the first side state is searched and every
+    other is tried once at the greatest separation so far, searched only when it fails. Each search
+    starts from the neighbouring points' values. With `points` and `seeds` (unseen points) each listed
+    point is searched from its seed, the step the unseen-points share of it."""
+    th = corner.thresholds
+    out_pin = next(p for p in cf.outputs if cf.output_function[p] == "IQ")
+    name = c.name(edge)
+    decks_ = [decks.search(corner, cf, sub, st, s["nodes_V"], [c.pin, c.related_pin], out_pin, sb.load_F, name)
+              for st, s in zip(sides, settled)]
+    grid = points if points is not None else [(a, b) for a in pin_slews for b in related_slews]
+    params = {"procedure": "constraint", "rules": CONSTRAINT_RULES, "pin": c.pin, "related_pin": c.related_pin, "timing_type": c.timing_type,
+              "edge": edge, "points_s": [list(p) for p in grid], "resolution_s": sb.limits.resolution_s,
+              "max_steps": sb.limits.max_steps, "rail_rel": sb.rail_rel, "pushout_rel": sb.pushout_rel,
+              "load_F": sb.load_F, "window_s": decks.SEARCH_WINDOW_S, "lead_s": decks.SEARCH_LEAD_S,
+              "wide_s": CONSTRAINT_WIDE_S, "ceiling_s": CONSTRAINT_CEILING_S, "seeds_s": seeds,
+              "sides": [st.when for st in sides]}
+
+    def fn(open_session) -> dict:
+        found, known = {}, {}
+        winners: list[int] = []
+        if points is None:
+            corners = [(pin_slews[0], related_slews[0]), (pin_slews[0], related_slews[-1]),
+                       (pin_slews[-1], related_slews[0]), (pin_slews[-1], related_slews[-1])]
+            todo = list(dict.fromkeys(corners + grid))
+            probes = set(corners)
+        else:
+            todo, probes = list(grid), set(grid)
+        for a, b in todo:
+            ramps = (th.ramp(a, edge), th.ramp(b, c.related_edge))
+            if seeds is not None:
+                seed = seeds[grid.index((a, b))]
+                step = max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seed), 2e-12)
+            else:
+                seed, step = seed_2d(known, a, b, sb.limits.resolution_s) or CONSTRAINT_FIRST_SEED_S
+            refs: dict[int, float | None] = {}
+
+            def judge_of(i: int):
+                judge, reference = constraint_judge(open_session(i), cf, c, edge, sides[i], corner, ramps, sb, out_pin)
+                refs[i] = reference()
+                return judge
+
+            # every side state at a probe point (the grid's corners), the probes' winners elsewhere
+            order = list(range(len(sides))) if (a, b) in probes else winners
+            order = [k for k in winners if k in order] + [k for k in order if k not in winners]
+            k, o, parts = searchmod.greatest(
+                order, judge_of, seed, step, sb.limits,
+                what_of=lambda i: f"{cf.name} {name} side {sides[i].hexcode} at {a * 1e9:.4g}, {b * 1e9:.4g} ns",
+                floor=-CONSTRAINT_CEILING_S, ceiling=CONSTRAINT_CEILING_S)
+            if (a, b) in probes and k not in winners:
+                winners.append(k)
+            known[(a, b)] = o.value
+            found[(a, b)] = {"pin_slew_s": a, "related_slew_s": b, "value_s": o.value, "failing_s": o.failing,
+                             "winner": sides[k].when, "reference_s": refs[k], "probe": (a, b) in probes,
+                             "searches": [{**_part(sides, p), "reference_s": refs[p.index]} for p in parts]}
+        return {"cell": cf.name, "name": name, "points": [found[p] for p in grid]}
+
+    return runmod.run_search(runner, f"{cf.name} {name}", decks_, params, fn, kind="constraint")
