@@ -102,8 +102,62 @@ times finer at the table's extremes (tests/test_arc_step.py, where ``trtol=0.4``
 Each side state runs at the table's four corners and centre. The fewest that hold one within 0.5 ps of
 the slowest are swept, and each point takes the slowest of them. The unseen-points check compares each
 table, interpolated as OpenSTA does (``nldm.interpolate``, held to OpenSTA by tests/test_nldm.py), with
-arc.sp at six points the grid never saw, in every side state. The clear and preset arcs and the
-constraints are not written (signoff/pending).
+arc.sp at six points the grid never saw, in every side state. The constraints are not written
+(signoff/pending).
+
+Asynchronous arcs
+~~~~~~~~~~~~~~~~~
+
+Every edge of RESET_B or SET_B that moves an output gets a table, found from the cell's function as
+the clock's are. Liberty groups an asynchronous edge by the output's edge: the output's fall is a
+``clear`` group with cell_fall and fall_transition, its rise a ``preset`` group with cell_rise and
+rise_transition. The timing_sense is positive_unate where the pin moves as the output does. The side
+states, the probes, the sweep, the grid and the unseen-points check are those of the clock arcs, so a
+table takes at each point the slowest state in which its output moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - related pin
+     - tables
+     - side states
+   * - sg13g2_dfrbp_1, sg13g2_dfrbp_2
+     - RESET_B falling
+     - Q clear, Q_N preset
+     - 4 each
+   * - sg13g2_dfrbpq_1
+     - RESET_B falling
+     - Q clear
+     - 4
+   * - sg13g2_dllrq_1
+     - RESET_B falling; rising
+     - Q clear; Q combinational_rise, ``when "D&!GATE_N"``
+     - 3; 1
+   * - sg13g2_sdfbbp_1
+     - RESET_B falling
+     - Q clear, Q_N preset
+     - 16 each
+   * - sg13g2_sdfbbp_1
+     - SET_B falling; rising
+     - Q preset, Q_N clear; Q clear, Q_N preset, ``when "!RESET_B"``
+     - 32 each; 16 each
+
+The asserting edge (RESET_B or SET_B falling) moves its output wherever the output is not at the forced
+rail yet. On sg13g2_sdfbbp_1 that includes SET_B falling while RESET_B is low, since clear_preset_var1
+H then takes Q high. RESET_B falling while SET_B is low moves nothing, for the same reason.
+
+The releasing edge moves an output in two cases, and its group names them with a ``when``. SET_B
+rising while RESET_B is low takes Q low and Q_N high, because clear holds once preset lets go, so the
+group is a clear (Q) or preset (Q_N) of SET_B. RESET_B rising on the open sg13g2_dllrq_1 (GATE_N low)
+with D high takes Q high through the latch's data path, not through a preset. It is written as
+``combinational_rise``, positive_unate. The kit writes this release as a ``preset`` group of RESET_B
+and has no table for the SET_B release of sg13g2_sdfbbp_1. For sg13g2_dllrq_1 the kit's grouping and
+the project's are both read by OpenSTA and Yosys without a message, and signoff's liberty item finds no
+sense against the function in either. OpenSTA times the ``combinational_rise`` group as a RESET_B rise
+to Q rise arc. signoff's reference item compares only the groups the kit also has, so the three
+release tables are not compared with the kit's tables there. A release takes the kit's grid of a clear or preset table of the same pins, the same
+output edge first (``sim.arc_grid``).
 
 9. The timed path
 -----------------

@@ -28,16 +28,20 @@ REPO = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------- arcs and side states
 
 def test_arcs_of_the_six_cells(funcs):
-    got = {c: [(a.related_pin, a.pin, a.timing_type, a.timing_sense) for a in funcs[c].arcs()] for c in funcs}
+    got = {c: [(a.related_pin, a.pin, a.timing_type, a.timing_sense) for a in funcs[c].arcs()
+               if a.related_pin not in funcs[c].async_pins] for c in funcs}
     assert got["sg13g2_dfrbp_1"] == [("CLK", "Q", "rising_edge", "non_unate"), ("CLK", "Q_N", "rising_edge", "non_unate")]
     assert got["sg13g2_dfrbpq_1"] == [("CLK", "Q", "rising_edge", "non_unate")]
     assert got["sg13g2_dllrq_1"] == [("GATE_N", "Q", "falling_edge", "non_unate"),
                                      ("D", "Q", "combinational", "positive_unate")]
     assert got["sg13g2_dlhq_1"] == [("GATE", "Q", "rising_edge", "non_unate"),
                                     ("D", "Q", "combinational", "positive_unate")]
+
+    # 22 clock, enable and data tables, 13 of the asynchronous pins (tests/test_async_arcs.py)
     edges = [(c, a, e) for c in funcs for a in funcs[c].arcs() for e in cellsmod.EDGES
              if funcs[c].arc_side_states(a, e)]
-    assert len(edges) == 22
+    assert len(edges) == 35
+    assert len([x for x in edges if x[1].related_pin not in funcs[x[0]].async_pins]) == 22
 
 
 def test_side_states_of_arcs(funcs):
@@ -292,8 +296,8 @@ def test_garbled_grids_file_fails(text, match):
 def test_table_plans_of_the_kit(kit, funcs):
     corner = decks.Corner(kit, "mos_tt", "tt", 1.2, 25.0)
     plans = sim.table_plans(corner, [funcs["sg13g2_dfrbp_1"], funcs["sg13g2_dfrbp_2"]])
-    loads = {(p.cf.name, p.arc.pin, p.out_edge): p.loads for p in plans}
-    assert len(plans) == 8
+    loads = {(p.cf.name, p.arc.pin, p.out_edge): p.loads for p in plans if p.arc.related_pin == "CLK"}
+    assert len(plans) == 12 and len(loads) == 8
     assert len(loads[("sg13g2_dfrbp_1", "Q", "rise")]) == 8
     assert loads[("sg13g2_dfrbp_1", "Q", "rise")][:3] == pytest.approx([1e-15, 12.2e-15, 23.4e-15])
     assert len(loads[("sg13g2_dfrbp_1", "Q_N", "fall")]) == 10

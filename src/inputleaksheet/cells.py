@@ -258,19 +258,33 @@ class State:
 
 EDGES = ("rise", "fall")
 
+# timing types whose group holds one output edge
+ONE_EDGE = {"clear": "fall", "preset": "rise", "combinational_rise": "rise", "combinational_fall": "fall"}
+
 
 @dataclass(frozen=True)
 class Arc:
-    """A timing arc as Liberty writes it: output pin, related pin, timing_type, timing_sense."""
+    """A timing arc as Liberty writes it: output pin, related pin, timing_type, timing_sense, and the
+    `when` of a group that holds in some states of the related pin's edge only ("" for none)."""
     pin: str
     related_pin: str
-    timing_type: str        # rising_edge, falling_edge, combinational
+    timing_type: str        # rising_edge, falling_edge, combinational, clear, preset, combinational_rise
     timing_sense: str       # non_unate, positive_unate, negative_unate
+    when: str = ""
+
+    @property
+    def out_edges(self) -> tuple[str, ...]:
+        """The output edges the group holds: one for clear, preset, combinational_rise and _fall."""
+        one = ONE_EDGE.get(self.timing_type)
+        return (one,) if one else EDGES
 
     def related_edge(self, out_edge: str) -> str:
         """The related pin's edge that moves the output in `out_edge` ("rise" or "fall")."""
         if out_edge not in EDGES:
             raise CellError(f"output edge {out_edge!r} is not rise or fall")
+        if out_edge not in self.out_edges:
+            raise CellError(f"arc {self.related_pin} to {self.pin}: a {self.timing_type} group has no {out_edge} "
+                            f"table")
         if self.timing_type == "rising_edge":
             return "rise"
         if self.timing_type == "falling_edge":
@@ -488,8 +502,8 @@ class CellFunction:
     def arcs(self) -> list[Arc]:
         """The arcs the project writes: a flip-flop's clock to each output (rising_edge or falling_edge,
         non_unate); a latch's enable to each output, and its data to each output while transparent
-        (combinational; positive_unate to IQ, negative_unate to IQN). Clear and preset arcs are not
-        among them (signoff/pending)."""
+        (combinational; positive_unate to IQ, negative_unate to IQN); then the arcs of the asynchronous
+        pins (asynchronous_arcs)."""
         out = []
         clk = self.clock_pins[0]
         edge = self._active_edge(self.clock, clk)
@@ -503,16 +517,22 @@ class CellFunction:
             for o in self.outputs:
                 sense = "positive_unate" if self.output_function[o] == "IQ" else "negative_unate"
                 out.append(Arc(o, d, "combinational", sense))
-        return out
+        return out + self.asynchronous_arcs()
 
-    def arc_side_states(self, arc: Arc, out_edge: str) -> list[State]:
-        """The states from which the related pin's edge moves the arc's output in `out_edge` ("rise"
-        or "fall"): the related pin before its edge, the output at the other rail, and the function
-        taking it to `out_edge`'s rail."""
-        i = self.inputs.index(arc.related_pin)
-        before = 0 if arc.related_edge(out_edge) == "rise" else 1
-        want_before, want_after = (0, 1) if out_edge == "rise" else (1, 0)
-        out = []
+    def _asserting_edge(self, pin: str) -> str:
+        """The edge of an asynchronous pin that asserts its own clear or preset."""
+        for e in (self.clear, self.preset):
+            if e is not None and pin in e.variables():
+                return self._active_edge(e, pin)
+        raise CellError(f"{self.name}: {pin} is not an asynchronous pin")
+
+    def _moves(self, pin: str, pin_edge: str, out: str, out_edge: str) -> list[tuple[State, tuple[int, ...]]]:
+        """The states from which `pin_edge` of `pin` moves `out` to `out_edge`'s rail, each with the
+        input vector after the edge."""
+        i = self.inputs.index(pin)
+        before = 0 if pin_edge == "rise" else 1
+        want = (0, 1) if out_edge == "rise" else (1, 0)
+        found = []
         for s in self.states():
             if s.vector[i] != before:
                 continue
@@ -520,11 +540,69 @@ class CellFunction:
             q1 = self.next_stored(s.vector, new, s.stored)
             if q1 is None:
                 continue
-            o0 = self.output_levels(s.stored, s.vector)[arc.pin]
-            o1 = self.output_levels(q1, new)[arc.pin]
-            if (o0, o1) == (want_before, want_after):
-                out.append(s)
+            if (self.output_levels(s.stored, s.vector)[out], self.output_levels(q1, new)[out]) == want:
+                found.append((s, new))
+        return found
+
+    def _cube(self, states: list[State], pin: str) -> str:
+        """The `when` that holds in exactly the input vectors of `states`, `pin` left out: the pins at
+        one level in all of them, in port order ("" when none is). Vectors that no such product
+        describes are an error."""
+        others = [k for k, p in enumerate(self.inputs) if p != pin]
+        vectors = {tuple(s.vector[k] for k in others) for s in states}
+        fixed = [(self.inputs[k], lv.pop()) for n, k in enumerate(others)
+                 if len(lv := {v[n] for v in vectors}) == 1]
+        if len(vectors) != 2 ** (len(others) - len(fixed)):
+            raise CellError(f"{self.name}: the states in which {pin} moves an output are no product of "
+                            f"input levels: {', '.join(s.when for s in states)}")
+        return "&".join(("" if lv else "!") + p for p, lv in fixed)
+
+    def asynchronous_arcs(self) -> list[Arc]:
+        """Every edge of an asynchronous pin that moves an output, one arc an output edge, grouped as
+        Liberty groups them: the output's fall under clear and its rise under preset, positive_unate
+        where the pin moves as the output does.
+
+        The asserting edge moves the output wherever it is not at the forced rail yet, and its group
+        has no `when`. The releasing edge moves it in some states only, which its `when` names: where
+        the other pin's clear or preset still holds (sg13g2_sdfbbp_1, SET_B rising with RESET_B low:
+        clear_preset_var1 gave Q high), the output's edge is grouped as clear or preset again; where
+        the release leaves an open latch passing its data (sg13g2_dllrq_1, RESET_B rising with GATE_N
+        low and D high), as combinational_rise or combinational_fall.
+        """
+        out = []
+        for p in self.async_pins:
+            first = self._asserting_edge(p)
+            for pin_edge in (first, "rise" if first == "fall" else "fall"):
+                for o in self.outputs:
+                    for out_edge in EDGES:
+                        moves = self._moves(p, pin_edge, o, out_edge)
+                        if not moves:
+                            continue
+                        held = {bool((self.clear and self.clear(self._vals(new)))
+                                     or (self.preset and self.preset(self._vals(new)))) for _, new in moves}
+                        if len(held) != 1:
+                            raise CellError(f"{self.name}: {p} {pin_edge} to {o} {out_edge}: clear or preset holds "
+                                            f"the output after the edge in some states only")
+                        if held.pop():
+                            kind = "clear" if out_edge == "fall" else "preset"
+                        else:
+                            kind = f"combinational_{out_edge}"
+                        sense = "positive_unate" if pin_edge == out_edge else "negative_unate"
+                        when = "" if pin_edge == first else self._cube([s for s, _ in moves], p)
+                        out.append(Arc(o, p, kind, sense, when))
         return out
+
+    def arc_side_states(self, arc: Arc, out_edge: str) -> list[State]:
+        """The states from which the related pin's edge moves the arc's output in `out_edge` ("rise"
+        or "fall"): the related pin before its edge, the output at the other rail, and the function
+        taking it to `out_edge`'s rail; of an arc with a `when`, those it holds in. None for an edge
+        that the arc's group does not hold (the rise of a clear arc)."""
+        if out_edge not in arc.out_edges:
+            return []
+        moves = self._moves(arc.related_pin, arc.related_edge(out_edge), arc.pin, out_edge)
+        if arc.when:
+            return [s for s, _ in moves if parse(arc.when)(self._vals(s.vector))]
+        return [s for s, _ in moves]
 
     # -- pin-capacitance side states
     def side_states(self, pin: str) -> list[State]:

@@ -630,7 +630,8 @@ def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, 
         c = corners[pl.rec["cell"]]
         th = c.thresholds
         sub = subs[pl.cf.name]
-        a = cellsmod.Arc(pl.table["pin"], pl.table["related_pin"], pl.table["timing_type"], pl.table["timing_sense"])
+        a = cellsmod.Arc(pl.table["pin"], pl.table["related_pin"], pl.table["timing_type"], pl.table["timing_sense"],
+                         pl.table.get("when", ""))
         slews = {}
         for name, x1, x2 in pl.points:
             slews.setdefault(x1, []).append(x2)

@@ -338,20 +338,36 @@ def _numbers(xs, unit: float) -> EscapedString:
 
 
 def _timing_groups(tables: list[dict], scale: dict[str, float], cell: str) -> list[Group]:
-    """One timing group per related pin and timing_type of an output pin: cell_rise and rise_transition
-    from the table of the output's rising edge, cell_fall and fall_transition from its falling edge,
-    each with its own index_1 (input transition) and index_2 (load) in the header's units."""
+    """One timing group per related pin, timing_type and `when` of an output pin: cell_rise and
+    rise_transition from the table of the output's rising edge, cell_fall and fall_transition from its
+    falling edge, each with its own index_1 (input transition) and index_2 (load) in the header's units.
+    A clear or combinational_fall group holds a falling edge only, a preset or combinational_rise group a
+    rising edge only."""
     t_unit, c_unit = scale["time"], scale["cap"]
     by: dict[tuple, dict] = {}
     for t in tables:
-        k = (t["related_pin"], t["timing_type"], t["timing_sense"])
+        when = t.get("when", "")
+        if not isinstance(when, str):
+            raise LibertyError(f"{cell}: table of {t['related_pin']} to {t['pin']}: `when` {when!r} is not a string")
+        if when:
+            try:
+                cellsmod.parse(when)
+            except cellsmod.CellError as e:
+                raise LibertyError(f"{cell}: table of {t['related_pin']} to {t['pin']}: {e}") from None
+        one = cellsmod.ONE_EDGE.get(t["timing_type"])
+        if one is not None and t["out_edge"] != one:
+            raise LibertyError(f"{cell}: a {t['out_edge']} table of {t['related_pin']} to {t['pin']} under "
+                               f"{t['timing_type']}, which holds the {one} edge only")
+        k = (t["related_pin"], t["timing_type"], t["timing_sense"], when)
         if t["out_edge"] in by.setdefault(k, {}):
             raise LibertyError(f"{cell}: two {t['out_edge']} tables of {t['related_pin']} to {t['pin']}")
         by[k][t["out_edge"]] = t
     out = []
-    for (rp, tt, ts), edges in by.items():
+    for (rp, tt, ts, when), edges in by.items():
         attrs = [Attribute("related_pin", EscapedString(rp)), Attribute("timing_sense", ts),
                  Attribute("timing_type", tt)]
+        if when:
+            attrs.append(Attribute("when", EscapedString(when)))
         sub = []
         for edge in ("rise", "fall"):
             t = edges.get(edge)

@@ -5,6 +5,7 @@ raw files into the numbers of the results store.
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -480,7 +481,7 @@ class TablePlan:
             trans.append(row_t)
             winner.append(row_w)
         return {"pin": self.arc.pin, "related_pin": self.arc.related_pin, "timing_type": self.arc.timing_type,
-                "timing_sense": self.arc.timing_sense, "out_edge": self.out_edge,
+                "timing_sense": self.arc.timing_sense, "when": self.arc.when, "out_edge": self.out_edge,
                 "related_edge": self.arc.related_edge(self.out_edge),
                 "template": f"inputleaksheet_{len(self.slews)}x{len(self.loads)}", "kit_template": self.grid.template,
                 "variable_1": self.grid.variable_1, "variable_2": self.grid.variable_2,
@@ -489,10 +490,45 @@ class TablePlan:
                 "swept": states, "probes": self.probes, "keys": sorted({r["key"] for r in results})}
 
 
+@functools.lru_cache(maxsize=16)
+def _shipped_groups(shipped, cell: str) -> frozenset[tuple[str, str, str, str]]:
+    """(pin, related_pin, timing_type, table) of each delay table of a cell in a shipped Liberty."""
+    [group] = kitmod.liberty_cells(shipped, [cell]).values()
+    out = set()
+    for p in group.get_groups("pin"):
+        for t in p.get_groups("timing"):
+            if t["related_pin"] is None:
+                continue
+            tt = str(t["timing_type"]).strip('"') if t["timing_type"] is not None else "combinational"
+            for table in ("cell_rise", "cell_fall"):
+                if t.get_groups(table):
+                    out.add((str(p.args[0]).strip('"'), str(t["related_pin"]).strip('"'), tt, table))
+    return frozenset(out)
+
+
+def arc_grid(corner: decks.Corner, cf: cellsmod.CellFunction, a: cellsmod.Arc, out_edge: str) -> kitmod.Grid:
+    """The grid of the shipped table of the same arc and output edge.
+
+    A release (an arc with a `when`) is grouped as its function implies, which the kit's files do not
+    always do: sg13g2_dllrq_1 RESET_B rising to Q rising is a preset there, and sg13g2_sdfbbp_1 SET_B
+    rising with RESET_B low has no table. Where the kit has no table of the release's own grouping, it
+    takes the grid of the kit's clear or preset table of the same pins, of the same output edge first."""
+    table = f"cell_{out_edge}"
+    if not a.when:
+        return corner.grid(cf.name, a.pin, a.related_pin, a.timing_type, table)
+    have = _shipped_groups(corner.shipped, cf.name)
+    other = "cell_fall" if out_edge == "rise" else "cell_rise"
+    for tt, tb in [(a.timing_type, table), ("clear", table), ("preset", table), ("clear", other), ("preset", other)]:
+        if (a.pin, a.related_pin, tt, tb) in have:
+            return corner.grid(cf.name, a.pin, a.related_pin, tt, tb)
+    raise cellsmod.CellError(f"{corner.shipped.name}: {cf.name} has no delay table of {a.related_pin} to {a.pin} "
+                             f"{a.timing_type}, clear or preset to take the grid of {a.name(out_edge)} from")
+
+
 def table_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> list[TablePlan]:
     """A plan for each output edge of each arc of the cells, on the grid of the shipped table of the
-    same arc (kit.shipped_grid: index values only), scaled by the shipped header's units, with the
-    first load interval split (decks.split_first_interval)."""
+    same arc (arc_grid: index values only), scaled by the shipped header's units, with the first load
+    interval split (decks.split_first_interval)."""
     sc = corner.scales
     extra = grid_points()
     plans = []
@@ -502,8 +538,7 @@ def table_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
                 sides = cf.arc_side_states(a, e)
                 if not sides:
                     continue
-                g = corner.grid(cf.name, a.pin, a.related_pin, a.timing_type,
-                                "cell_rise" if e == "rise" else "cell_fall")
+                g = arc_grid(corner, cf, a, e)
                 loads = [x * sc["cap"] for x in g.index_2]
                 n = extra.pop(f"{cf.name} {a.related_pin} to {a.pin} {e}", decks.ARC_FIRST_LOAD_POINTS)
                 plans.append(TablePlan(cf, a, e, g, [x * sc["time"] for x in g.index_1],
