@@ -213,12 +213,14 @@ def plan(funcs, sides=("a", "b")):
     return sim.TablePlan(cf, a, "rise", g, [1e-11, 2e-11, 3e-11], [1e-15, 2e-15, 3e-15], states)
 
 
-def probe(pl, delays: dict[str, list[float]]):
-    """Probe results: delays[when] for the five probe points in probe_runs order."""
+def probe(pl, delays: dict[str, list[float]], transitions: dict[str, list[float]] | None = None):
+    """Probe results: delays[when] and transitions[when] (default 10 ps) for the five probe points in
+    probe_runs order."""
     out, k = [], {}
     for st, slew, loads in pl.probe_runs():
         i = k.setdefault(st.when, 0)
-        pts = [{"delay_s": delays[st.when][i + n], "transition_s": 1e-11} for n in range(len(loads))]
+        tr = transitions[st.when] if transitions else [1e-11] * 5
+        pts = [{"delay_s": delays[st.when][i + n], "transition_s": tr[i + n]} for n in range(len(loads))]
         k[st.when] = i + len(loads)
         out.append({"key": "k", "when": st.when, "slew_s": slew, "loads_F": loads, "points": pts})
     return out
@@ -251,6 +253,20 @@ def test_side_states_within_the_tie_are_one_and_beyond_it_both(funcs):
     assert [s.when for s in pl.swept] == [w0, w1]             # each slowest at one point
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_side_state_with_the_greatest_transition_alone_is_swept_too(funcs, order):
+    pl = plan(funcs)
+    w0, w1 = [s.when for s in pl.sides]
+    slow, wide = (w0, w1) if order == 0 else (w1, w0)
+    tie = decks.ARC_TIE_S
+    pl.take_probes(probe(pl, {slow: [100e-12 + 1.1 * tie] * 5, wide: [100e-12] * 5},
+                         {slow: [20e-12] * 5, wide: [20e-12, 20e-12, 20e-12, 20e-12, 20e-12 + 1.1 * tie]}))
+    assert sorted(s.when for s in pl.swept) == sorted([slow, wide])
+    pl.take_probes(probe(pl, {slow: [100e-12 + 1.1 * tie] * 5, wide: [100e-12] * 5},
+                         {slow: [20e-12] * 5, wide: [20e-12 + 0.9 * tie] * 5}))
+    assert [s.when for s in pl.swept] == [slow]               # within the tie: the slowest holds both
+
+
 def test_a_probe_point_without_a_side_state_fails(funcs):
     pl = plan(funcs)
     res = probe(pl, {s.when: [1e-10] * 5 for s in pl.sides})
@@ -275,10 +291,32 @@ def test_each_point_takes_the_slowest_swept_side_state(funcs, order):
     assert t["transition_s"][2][1] == pytest.approx(10.5e-12)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_each_point_takes_the_greatest_transition_apart_from_the_delay(funcs, order):
+    pl = plan(funcs)
+    pl.swept = list(pl.sides)
+    w0, w1 = [s.when for s in pl.sides]
+    slow, wide = (w0, w1) if order == 0 else (w1, w0)
+    results = []
+    for w in (w0, w1):
+        for i, slew in enumerate(pl.slews):
+            d = 101e-12 if w == slow else 100e-12
+            tr = [30e-12 + 1e-12 * i + 2e-12 * j if w == wide else 20e-12 for j in range(3)]
+            results.append({"key": w, "when": w, "slew_s": slew, "loads_F": pl.loads,
+                            "points": [{"delay_s": d, "transition_s": x} for x in tr]})
+    t = pl.table(results)
+    assert t["winner"] == [[slow] * 3] * 3 and t["transition_winner"] == [[wide] * 3] * 3
+    assert t["delay_s"][1][2] == pytest.approx(101e-12)
+    assert t["transition_s"][1][2] == pytest.approx(35e-12) and t["transition_s"][2][0] == pytest.approx(32e-12)
+
+
 # ---------------------------------------------------------------- the grids file
 
 def test_the_package_grids_file():
-    assert sim.grid_points() == {"sg13g2_dfrbp_1 CLK to Q_N fall": 3, "sg13g2_dfrbp_2 CLK to Q_N fall": 3}
+    assert sim.grid_points() == {"sg13g2_dfrbp_1 CLK to Q_N fall": 3, "sg13g2_dfrbp_2 CLK to Q_N fall": 3,
+                                 "sg13g2_dfrbp_1 RESET_B to Q_N rise": 3, "sg13g2_dfrbp_2 RESET_B to Q_N rise": 3,
+                                 "sg13g2_dllrq_1 RESET_B to Q fall": 3, "sg13g2_dllrq_1 RESET_B to Q rise": 3,
+                                 "sg13g2_sdfbbp_1 SET_B to Q_N fall": 3, "sg13g2_sdfbbp_1 SET_B to Q_N rise": 3}
 
 
 @pytest.mark.parametrize("text, match", [
@@ -426,6 +464,27 @@ def test_unseen_just_inside_and_just_past_the_bound_in_either_order(funcs, slow)
     miss = checkmod.unseen_compare([pl], runs_at(pl, {slow: 1 / 0.949, other: 0.5}))
     assert not miss.passed and "Misses" in "\n".join(miss.lines)
     assert miss.data[0]["side_states"] == [slow]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unseen_transition_is_held_to_the_greatest_transition(funcs, order):
+    pl = unseen_plan(funcs)
+    pl.transition = nldm.Table.of(pl.transition.index_1, pl.transition.index_2,
+                                  [[10 * x for x in row] for row in pl.transition.values])     # 5% above 2 ps
+    w0, w1 = pl.table["side_states"]
+    slow, wide = (w0, w1) if order == 0 else (w1, w0)
+    runs = runs_at(pl, {slow: 1.0, wide: 0.9})
+
+    # the faster side state's transition just inside the bound above the table passes, just past it misses
+    for factor, passed in ((1 / 0.951, True), (1 / 0.949, False)):
+        rs = copy.deepcopy(runs)
+        for (_, w, _), r in rs.items():
+            for pt in r["points"]:
+                pt["transition_s"] *= factor if w == wide else 0.5
+        res = checkmod.unseen_compare([pl], rs)
+        assert res.passed is passed
+        if not passed:
+            assert res.data[0]["side_states"] == sorted([slow, wide]) and "transition" in res.data[0]["worst"]
 
 
 def test_unseen_without_a_run_fails(funcs):

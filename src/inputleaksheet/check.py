@@ -13,8 +13,8 @@ kit-leakage     written leakage_power, read back from the Liberty file and scale
                 units, vs the shipped tables: median over matched states
 kit-capacitance written pin capacitance, read back likewise, vs the shipped tables: median over pins
 unseen-points   each written NLDM table, read back, at points it never saw (nldm.unseen_points) as
-                OpenSTA interpolates it (nldm.interpolate) vs arc.sp run there in the slowest side state
-                of the table at that point; an accuracy gate
+                OpenSTA interpolates it (nldm.interpolate) vs arc.sp run there in every side state of
+                the table, the greatest delay and the greatest transition at that point; an accuracy gate
 timed-path      tests/cases/regs.v mapped by Yosys dfflibmap onto the corner's written cells (merged),
                 timed by OpenSTA from clk through a flip-flop's CLK to Q and an open latch's D to Q,
                 vs ngspice on the same netlist of the kit's subckts (path.py); an accuracy gate. A corner
@@ -646,7 +646,9 @@ def unseen_points(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, 
 
 def unseen_compare(plans: list[UnseenPlan], runs: dict[tuple, dict]) -> Result:
     """The written tables at their unseen points vs the runs, keyed (plan index, side state, slew): each
-    run holds loads_F and points (delay_s, transition_s). At each point the slowest side state counts."""
+    run holds loads_F and points (delay_s, transition_s). At each point the delay table is held to the
+    greatest delay of the side states and the transition table to the greatest transition, as
+    sim.TablePlan.table fills them."""
     from . import nldm
     rows, pairs, worst_tables = [], [], []
     for n, pl in enumerate(plans):
@@ -659,11 +661,12 @@ def unseen_compare(plans: list[UnseenPlan], runs: dict[tuple, dict]) -> Result:
                     raise CheckError(f"unseen-points: {pl.name}: no run of side state {w} at "
                                      f"{x1 * 1e9:.4g} ns, {x2 * 1e12:.4g} pF")
                 cands.append((w, r["points"][r["loads_F"].index(x2)]))
-            w, pt = max(cands, key=lambda c: c[1]["delay_s"])
             label = f"{pl.name}, {name} ({x1 * 1e9:.4g} ns, {x2 * 1e12:.4g} pF)"
             d_int, t_int = nldm.interpolate(pl.delay, x1, x2), nldm.interpolate(pl.transition, x1, x2)
-            for what, sim_v, int_v in (("delay", pt["delay_s"], d_int), ("transition", pt["transition_s"], t_int)):
-                mine.append((f"{label} {what}", sim_v, int_v, w))
+            slowest = max(cands, key=lambda c: c[1]["delay_s"])[0]
+            for what, key, int_v in (("delay", "delay_s", d_int), ("transition", "transition_s", t_int)):
+                w, pt = max(cands, key=lambda c: (c[1][key], c[0] == slowest))      # ties: the slowest
+                mine.append((f"{label} {what}", pt[key], int_v, w))
         (wn, ws), shares = nldm.worst_error([(m[0], m[1], m[2]) for m in mine], UNSEEN_REL, UNSEEN_ABS_S)
         pairs += [(m, sh) for m, (_, sh) in zip(mine, shares)]
         k = [m[0] for m in mine].index(wn)
@@ -678,7 +681,7 @@ def unseen_compare(plans: list[UnseenPlan], runs: dict[tuple, dict]) -> Result:
     (m, share) = max(pairs, key=lambda p: p[1])
     misses = [(mm, sh) for mm, sh in pairs if sh > 1]
     ok = not misses
-    head = ["| table | slowest side state at the points | worst point | ngspice (ps) | table (ps) | error | "
+    head = ["| table | slowest side states at the points | worst point | ngspice (ps) | table (ps) | error | "
             "share of the bound | |", "|---|---|---|---|---|---|---|---|"]
     lines = head + rows
     if misses:

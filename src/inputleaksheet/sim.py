@@ -407,8 +407,10 @@ class TablePlan:
 
     One side state: every slew is swept (one arc deck a slew, one transient a load). Several: each is
     first run at the table's four corners and centre (design review, findings 7 and 15); side states
-    are swept until each of those points holds one within decks.ARC_TIE_S of its slowest (take_probes),
-    and each point takes the slowest of them.
+    are swept until each of those points holds one within decks.ARC_TIE_S of its greatest delay and
+    one within it of its greatest transition (take_probes). Each point of the delay table takes the
+    greatest delay of them and each point of the transition table the greatest transition, so that
+    neither table jumps where two side states' delays cross.
     """
     cf: cellsmod.CellFunction
     arc: cellsmod.Arc
@@ -431,26 +433,28 @@ class TablePlan:
 
     def take_probes(self, results: list[dict]) -> None:
         """Keep the probe results and choose the side states to sweep. At a probe point every side state
-        within decks.ARC_TIE_S of the slowest counts as slowest (the step control's own tolerance). Side
-        states are taken one at a time, the one slowest at most of the points not yet held first (ties
-        in the order of the cell's states), until every probe point holds one."""
+        within decks.ARC_TIE_S of the greatest delay counts as slowest (the step control's own
+        tolerance), and likewise for the transition. Side states are taken one at a time, the one
+        slowest in most of the delays and transitions not yet held first (ties in the order of the
+        cell's states), until every probe point holds both."""
         self.probes = [{"when": r["when"], "slew_s": r["slew_s"], "load_F": c, **pt}
                        for r in results for c, pt in zip(r["loads_F"], r["points"])]
         points = sorted({(p["slew_s"], p["load_F"]) for p in self.probes})
         order = [st.when for st in self.sides]
         slowest = {}
         for pt in points:
-            cands = {p["when"]: p["delay_s"] for p in self.probes if (p["slew_s"], p["load_F"]) == pt}
-            if sorted(cands) != sorted(order):
+            here = [p for p in self.probes if (p["slew_s"], p["load_F"]) == pt]
+            if sorted(p["when"] for p in here) != sorted(order):
                 raise StateError(f"{self.cf.name} {self.arc.name(self.out_edge)}: probe point "
                                  f"{pt[0] * 1e9:g} ns, {pt[1] * 1e12:g} pF lacks a side state")
-            top = max(cands.values())
-            slowest[pt] = {w for w, d in cands.items() if d >= top - decks.ARC_TIE_S}
-        chosen, left = [], set(points)
+            for key in ("delay_s", "transition_s"):
+                top = max(p[key] for p in here)
+                slowest[(pt, key)] = {p["when"] for p in here if p[key] >= top - decks.ARC_TIE_S}
+        chosen, left = [], set(slowest)
         while left:
-            best = max(order, key=lambda w: (sum(w in slowest[pt] for pt in left), -order.index(w)))
+            best = max(order, key=lambda w: (sum(w in slowest[k] for k in left), -order.index(w)))
             chosen.append(best)
-            left = {pt for pt in left if best not in slowest[pt]}
+            left = {k for k in left if best not in slowest[k]}
         self.swept = [st for st in self.sides if st.when in chosen]
 
     @property
@@ -465,28 +469,33 @@ class TablePlan:
         return [(st, slew, list(self.loads)) for st in states for slew in self.slews]
 
     def table(self, results: list[dict]) -> dict:
-        """The table record: at each point the slowest swept side state, its delay and transition."""
+        """The table record: at each point the greatest delay of the swept side states and, apart, the
+        greatest transition, with the side state each comes from (winner, transition_winner)."""
         by = {(r["when"], r["slew_s"]): r for r in results}
         states = [st.when for st in self.chosen]
-        delay, trans, winner = [], [], []
+        delay, trans, winner, trans_winner = [], [], [], []
         for slew in self.slews:
-            row_d, row_t, row_w = [], [], []
+            row_d, row_t, row_w, row_tw = [], [], [], []
             for j, _ in enumerate(self.loads):
-                best = max(states, key=lambda w: (by[(w, slew)]["points"][j]["delay_s"], -states.index(w)))
-                pt = by[(best, slew)]["points"][j]
-                row_d.append(pt["delay_s"])
-                row_t.append(pt["transition_s"])
-                row_w.append(best)
+                slowest = {}
+                for key in ("delay_s", "transition_s"):
+                    slowest[key] = max(states, key=lambda w: (by[(w, slew)]["points"][j][key], -states.index(w)))
+                row_d.append(by[(slowest["delay_s"], slew)]["points"][j]["delay_s"])
+                row_t.append(by[(slowest["transition_s"], slew)]["points"][j]["transition_s"])
+                row_w.append(slowest["delay_s"])
+                row_tw.append(slowest["transition_s"])
             delay.append(row_d)
             trans.append(row_t)
             winner.append(row_w)
+            trans_winner.append(row_tw)
         return {"pin": self.arc.pin, "related_pin": self.arc.related_pin, "timing_type": self.arc.timing_type,
                 "timing_sense": self.arc.timing_sense, "when": self.arc.when, "out_edge": self.out_edge,
                 "related_edge": self.arc.related_edge(self.out_edge),
                 "template": f"inputleaksheet_{len(self.slews)}x{len(self.loads)}", "kit_template": self.grid.template,
                 "variable_1": self.grid.variable_1, "variable_2": self.grid.variable_2,
                 "index_1_s": list(self.slews), "index_2_F": list(self.loads), "delay_s": delay,
-                "transition_s": trans, "winner": winner, "side_states": [st.when for st in self.sides],
+                "transition_s": trans, "winner": winner, "transition_winner": trans_winner,
+                "side_states": [st.when for st in self.sides],
                 "swept": states, "probes": self.probes, "keys": sorted({r["key"] for r in results})}
 
 
