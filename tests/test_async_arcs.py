@@ -42,8 +42,8 @@ def test_asynchronous_tables_of_the_six_cells(funcs):
     assert async_tables(funcs["sg13g2_sdfbbp_1"]) == [
         ("RESET_B", "Q", "clear", "positive_unate", "", "fall", 16),
         ("RESET_B", "Q_N", "preset", "negative_unate", "", "rise", 16),
-        ("SET_B", "Q", "preset", "negative_unate", "", "rise", 32),
-        ("SET_B", "Q_N", "clear", "positive_unate", "", "fall", 32),
+        ("SET_B", "Q", "preset", "negative_unate", "RESET_B", "rise", 16),
+        ("SET_B", "Q_N", "clear", "positive_unate", "RESET_B", "fall", 16),
         ("SET_B", "Q", "clear", "negative_unate", "!RESET_B", "fall", 16),
         ("SET_B", "Q_N", "preset", "positive_unate", "!RESET_B", "rise", 16)]
     assert sum(len(async_tables(cf)) for cf in funcs.values()) == 13
@@ -79,9 +79,13 @@ def test_sdfbbp_1_with_both_pins_asserted_follows_clear_preset_var(funcs):
     cf = funcs["sg13g2_sdfbbp_1"]
     by = {(a.related_pin, a.pin, a.timing_type): a for a in cf.arcs() if a.related_pin in cf.async_pins}
 
-    # clear_preset_var1 H: SET_B falling takes Q up with RESET_B low as well
-    up = cf.arc_side_states(by[("SET_B", "Q", "preset")], "rise")
-    assert sum("!RESET_B" in s.when.split("&") for s in up) == 16
+    # clear_preset_var1 H: SET_B falling takes Q up with RESET_B low as well, into clear and preset both
+    # active; those moves have no table, and the SET_B group names the states it holds in
+    preset = by[("SET_B", "Q", "preset")]
+    up = cf.arc_side_states(preset, "rise")
+    assert preset.when == "RESET_B" and len(up) == 16 and all("RESET_B" in s.when.split("&") for s in up)
+    into = cf._moves("SET_B", "fall", "Q", "rise")
+    assert len(into) == 32 and sum(cf._both_held(new) for _, new in into) == 16
 
     # RESET_B falling with SET_B low leaves Q high, so no clear side state has SET_B low
     down = cf.arc_side_states(by[("RESET_B", "Q", "clear")], "fall")
@@ -107,13 +111,18 @@ def test_clear_preset_var_in_the_other_order():
     print("checking the releases of a flip-flop whose clear wins over its preset")
     cf = ff_with("L", "H")
     got = [(r, p, tt, ts, w, e) for r, p, tt, ts, w, e, _ in async_tables(cf)]
-    assert ("RESET_B", "Q", "preset", "positive_unate", "!SET_B", "rise") in got
-    assert ("RESET_B", "Q_N", "clear", "negative_unate", "!SET_B", "fall") in got
-    assert not [x for x in got if x[0] == "SET_B" and x[4]]
+    assert got == [("RESET_B", "Q", "clear", "positive_unate", "SET_B", "fall"),
+                   ("RESET_B", "Q_N", "preset", "negative_unate", "SET_B", "rise"),
+                   ("RESET_B", "Q", "preset", "positive_unate", "!SET_B", "rise"),
+                   ("RESET_B", "Q_N", "clear", "negative_unate", "!SET_B", "fall"),
+                   ("SET_B", "Q", "preset", "negative_unate", "", "rise"),
+                   ("SET_B", "Q_N", "clear", "positive_unate", "", "fall")]
 
     # and with the preset winning, the releases are those of SET_B
     got = [(r, p, tt, w) for r, p, tt, _, w, _, _ in async_tables(ff_with("H", "L"))]
-    assert [x for x in got if x[3]] == [("SET_B", "Q", "clear", "!RESET_B"), ("SET_B", "Q_N", "preset", "!RESET_B")]
+    assert got == [("RESET_B", "Q", "clear", ""), ("RESET_B", "Q_N", "preset", ""),
+                   ("SET_B", "Q", "preset", "RESET_B"), ("SET_B", "Q_N", "clear", "RESET_B"),
+                   ("SET_B", "Q", "clear", "!RESET_B"), ("SET_B", "Q_N", "preset", "!RESET_B")]
 
 
 def test_a_release_held_in_some_states_and_passed_in_others_fails():

@@ -544,11 +544,11 @@ class CellFunction:
                 found.append((s, new))
         return found
 
-    def _cube(self, states: list[State], pin: str) -> str:
-        """The `when` that holds in exactly the input vectors of `states`, `pin` left out: the pins at
-        one level in all of them, in port order ("" when none is). Vectors that no such product
-        describes are an error."""
-        others = [k for k, p in enumerate(self.inputs) if p != pin]
+    def _cube(self, states: list[State], pin: str, over: list[str] | None = None) -> str:
+        """The `when` that holds in exactly the input vectors of `states` read over the pins `over`
+        (default: every input but `pin`): the pins at one level in all of them, in port order ("" when
+        none is). Vectors that no such product describes are an error."""
+        others = [k for k, p in enumerate(self.inputs) if p != pin and (over is None or p in over)]
         vectors = {tuple(s.vector[k] for k in others) for s in states}
         fixed = [(self.inputs[k], lv.pop()) for n, k in enumerate(others)
                  if len(lv := {v[n] for v in vectors}) == 1]
@@ -557,14 +557,25 @@ class CellFunction:
                             f"input levels: {', '.join(s.when for s in states)}")
         return "&".join(("" if lv else "!") + p for p, lv in fixed)
 
+    def _both_held(self, vector) -> bool:
+        """Whether clear and preset are both active, the outputs at the clear_preset_var levels."""
+        v = self._vals(vector)
+        return bool(self.clear and self.preset and self.clear(v) and self.preset(v))
+
     def asynchronous_arcs(self) -> list[Arc]:
         """Every edge of an asynchronous pin that moves an output, one arc an output edge, grouped as
         Liberty groups them: the output's fall under clear and its rise under preset, positive_unate
         where the pin moves as the output does.
 
-        The asserting edge moves the output wherever it is not at the forced rail yet, and its group
-        has no `when`. The releasing edge moves it in some states only, which its `when` names: where
-        the other pin's clear or preset still holds (sg13g2_sdfbbp_1, SET_B rising with RESET_B low:
+        The asserting edge moves the output wherever it is not at the forced rail yet. An asserting
+        edge that leaves clear and preset both active (sg13g2_sdfbbp_1, SET_B falling with RESET_B low)
+        is left out: the outputs then take the clear_preset_var levels, which signoff's model of the
+        cell leaves unknown and never simulates, and those states are the slowest, so a table that took
+        them could not be checked against it. Its group then names the other asynchronous pin's level
+        with a `when` (RESET_B); otherwise it has none.
+
+        The releasing edge moves the output in some states only, which its `when` names: where the
+        other pin's clear or preset still holds (sg13g2_sdfbbp_1, SET_B rising with RESET_B low:
         clear_preset_var1 gave Q high), the output's edge is grouped as clear or preset again; where
         the release leaves an open latch passing its data (sg13g2_dllrq_1, RESET_B rising with GATE_N
         low and D high), as combinational_rise or combinational_fall.
@@ -575,7 +586,8 @@ class CellFunction:
             for pin_edge in (first, "rise" if first == "fall" else "fall"):
                 for o in self.outputs:
                     for out_edge in EDGES:
-                        moves = self._moves(p, pin_edge, o, out_edge)
+                        every = self._moves(p, pin_edge, o, out_edge)
+                        moves = [(s, new) for s, new in every if not self._both_held(new)]
                         if not moves:
                             continue
                         held = {bool((self.clear and self.clear(self._vals(new)))
@@ -588,7 +600,12 @@ class CellFunction:
                         else:
                             kind = f"combinational_{out_edge}"
                         sense = "positive_unate" if pin_edge == out_edge else "negative_unate"
-                        when = "" if pin_edge == first else self._cube([s for s, _ in moves], p)
+                        if pin_edge != first:
+                            when = self._cube([s for s, _ in moves], p)
+                        elif len(moves) < len(every):
+                            when = self._cube([s for s, _ in moves], p, self.async_pins)
+                        else:
+                            when = ""
                         out.append(Arc(o, p, kind, sense, when))
         return out
 

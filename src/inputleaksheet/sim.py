@@ -518,10 +518,11 @@ def _shipped_groups(shipped, cell: str) -> frozenset[tuple[str, str, str, str]]:
 def arc_grid(corner: decks.Corner, cf: cellsmod.CellFunction, a: cellsmod.Arc, out_edge: str) -> kitmod.Grid:
     """The grid of the shipped table of the same arc and output edge.
 
-    A release (an arc with a `when`) is grouped as its function implies, which the kit's files do not
-    always do: sg13g2_dllrq_1 RESET_B rising to Q rising is a preset there, and sg13g2_sdfbbp_1 SET_B
-    rising with RESET_B low has no table. Where the kit has no table of the release's own grouping, it
-    takes the grid of the kit's clear or preset table of the same pins, of the same output edge first."""
+    An arc with a `when` (a release, or an asynchronous edge whose group leaves some states out) is
+    grouped as its function implies, which the kit's files do not always do: sg13g2_dllrq_1 RESET_B
+    rising to Q rising is a preset there, and sg13g2_sdfbbp_1 SET_B rising with RESET_B low has no
+    table. Where the kit has no table of the arc's own grouping, it takes the grid of the kit's clear or
+    preset table of the same pins, of the same output edge first."""
     table = f"cell_{out_edge}"
     if not a.when:
         return corner.grid(cf.name, a.pin, a.related_pin, a.timing_type, table)
