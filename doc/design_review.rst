@@ -127,10 +127,9 @@ the three corners whose samples and check reports were committed in 279fc6f.
      - The arc set grew without a budget: 32 output-edge sweeps of 49 points, about 39 core-minutes at
        tt.
      - medium
-     - 22 output-edge sweeps of 56 points (70 for the two Q_N fall tables). The clear and preset arcs
-       are left for later.
-     - test_arcs.py::test_arcs_of_the_six_cells; pending rows project:omitted:clear-arcs and
-       project:omitted:preset-arcs
+     - 22 output-edge sweeps of 56 points (70 for the two Q_N fall tables). The 13 clear, preset and
+       release sweeps came later with their own count of decks and CPU (doc/method.rst).
+     - test_arcs.py::test_arcs_of_the_six_cells; test_async_arcs.py::test_asynchronous_tables_of_the_six_cells
    * - 14
      - The unseen points miss the first load interval, where the worst error lies (4.2%, 0.84 of the
        bound). Measured in the project on the kit's grid, the Q_N fall tables of sg13g2_dfrbp_1 and

@@ -90,7 +90,7 @@ matches only when it does not depend on them.
 
 Flip-flops get CLK to Q and Q_N (rising_edge), latches the enable to Q and D to Q while transparent
 (combinational). Each grid is the shipped table's, with the midpoint of the first load interval added
-(three points for the Q_N fall tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, data/cells/grids.toml).
+(three points for the eight tables listed in data/cells/grids.toml, each with the miss that put it there).
 The arc deck (arc.sp) starts from the side state's ``.op``, drives the related pin with a ramp whose
 20-80% time is the index value, and runs one transient a load. The window after the ramp starts at
 1 ns plus 10 ns a pF of the largest load. When an output has not reached within 2% of its rail at the
@@ -99,11 +99,16 @@ need about 12.3 ns a pF: 53 of 255 arc decks ran twice in run 279fc6f). Delay is
 transition 20% to 80%. ``reltol=1e-4 trtol=0.1 method=gear`` stays within 1% or 0.5 ps of a step four
 times finer at the table's extremes (tests/test_arc_step.py, where ``trtol=0.4`` misses).
 
-Each side state runs at the table's four corners and centre. The fewest that hold one within 0.5 ps of
-the slowest are swept, and each point takes the slowest of them. The unseen-points check compares each
-table, interpolated as OpenSTA does (``nldm.interpolate``, held to OpenSTA by tests/test_nldm.py), with
-arc.sp at six points the grid never saw, in every side state. The constraints are not written
-(signoff/pending).
+Each side state runs at the table's four corners and centre. The fewest that hold, at each of those
+points, one within 0.5 ps of the greatest delay and one within 0.5 ps of the greatest transition are
+swept. Each point of a delay table takes the greatest delay of them, and each point of a transition
+table the greatest transition, whichever side state it comes from. Where the delays of two side states
+cross, the slower one's transition jumps (on sg13g2_dfrbp_2 RESET_B to Q_N at ss, from 58.3 ps to
+37.7 ps at 1 fF between the slews 0.3294 ns and 0.6408 ns in run 82eb482), and a table that followed
+the slowest state's transition could not be interpolated across it. The unseen-points check compares
+each table, interpolated as OpenSTA does (``nldm.interpolate``, held to OpenSTA by tests/test_nldm.py),
+with arc.sp at six points the grid never saw, in every side state, the greatest delay and the greatest
+transition at each point. The constraints are not written (signoff/pending).
 
 Asynchronous arcs
 ~~~~~~~~~~~~~~~~~
@@ -113,7 +118,7 @@ the clock's are. Liberty groups an asynchronous edge by the output's edge: the o
 ``clear`` group with cell_fall and fall_transition, its rise a ``preset`` group with cell_rise and
 rise_transition. The timing_sense is positive_unate where the pin moves as the output does. The side
 states, the probes, the sweep, the grid and the unseen-points check are those of the clock arcs, so a
-table takes at each point the slowest state in which its output moves.
+table takes at each point the slowest of the states in which its output moves.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +145,18 @@ table takes at each point the slowest state in which its output moves.
      - 16 each
    * - sg13g2_sdfbbp_1
      - SET_B falling; rising
-     - Q preset, Q_N clear; Q clear, Q_N preset, ``when "!RESET_B"``
-     - 32 each; 16 each
+     - Q preset, Q_N clear, ``when "RESET_B"``; Q clear, Q_N preset, ``when "!RESET_B"``
+     - 16 each; 16 each
 
 The asserting edge (RESET_B or SET_B falling) moves its output wherever the output is not at the forced
-rail yet. On sg13g2_sdfbbp_1 that includes SET_B falling while RESET_B is low, since clear_preset_var1
-H then takes Q high. RESET_B falling while SET_B is low moves nothing, for the same reason.
+rail yet. On sg13g2_sdfbbp_1, RESET_B falling while SET_B is low moves nothing, because
+clear_preset_var1 H and clear_preset_var2 L hold Q high and Q_N low with both pins asserted. SET_B
+falling while RESET_B is low does move both outputs into those levels, but it has no table, and the
+SET_B groups say so with ``when "RESET_B"``. signoff's model of the cell leaves the outputs unknown
+while clear and preset are both active, so it never simulates an edge into that state. Those states are
+the slowest, and their transitions are the longest (93.1 ps against at most 75.6 ps with RESET_B high,
+SET_B falling to Q_N at 2.5074 ns and 1 fF at tt, with CLK high, in run 1622059). A table that took them
+missed signoff's slew check by 14.2% (127.1 ps against 111.3 ps at 1.885 ns and 15 fF).
 
 The releasing edge moves an output in two cases, and its group names them with a ``when``. SET_B
 rising while RESET_B is low takes Q low and Q_N high, because clear holds once preset lets go, so the
@@ -156,8 +167,19 @@ and has no table for the SET_B release of sg13g2_sdfbbp_1. For sg13g2_dllrq_1 th
 the project's are both read by OpenSTA and Yosys without a message, and signoff's liberty item finds no
 sense against the function in either. OpenSTA times the ``combinational_rise`` group as a RESET_B rise
 to Q rise arc. signoff's reference item compares only the groups the kit also has, so the three
-release tables are not compared with the kit's tables there. A release takes the kit's grid of a clear or preset table of the same pins, the same
-output edge first (``sim.arc_grid``).
+release tables are not compared with the kit's tables there. signoff's arcs item simulates the
+sg13g2_dllrq_1 release, but not the two of sg13g2_sdfbbp_1, which start with clear and preset both
+active (it notes them as not simulated), so the unseen-points check alone holds those two. A release
+takes the kit's grid of a clear or preset table of the same pins, the same output edge first
+(``sim.arc_grid``).
+
+In run 8bae497 each corner's library carries the 13 tables in 13 timing groups (7 clear, 5 preset, 1
+combinational_rise), 24 timing groups in all. Their worst unseen point lies at 0.79, 0.80 and 0.80 of
+the bound at tt, ss and ff. Against the kit's tables of the same groups (the sg13g2_dllrq_1 release
+against the kit's preset), the median error of their delays and transitions at the kit's grid points is
+1.7%, 1.3% and 1.7%. With every other deck in the cache, ``sim`` ran 511, 603 and 497 arc decks for
+them at tt, ss and ff, in 799, 1010 and 780 s of CPU, and ``check`` ran 600 arc decks a corner for their
+unseen points, in 454 to 461 s of CPU a corner.
 
 9. The timed path
 -----------------

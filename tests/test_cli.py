@@ -169,10 +169,10 @@ def test_lib_then_check_passes_and_reports(tmp_path, tt_build):
                      rf"{re.escape(str(build / 'lib' / CORNER))}\.", text)
     assert all(f"| {c} | PASS |" in text for c in CHECKS) and "FAIL" not in text
     unseen = json.loads((build / "reports" / f"unseen_{CORNER}.json").read_text())
-    assert len(unseen) == 22 and all(u["share"] <= 1 for u in unseen)
+    assert len(unseen) == 35 and all(u["share"] <= 1 for u in unseen)
     out = ils(build, "arcs", "sg13g2_dfrbp_1")
     assert out.returncode == 0 and out.stderr == "", out.stderr
-    assert out.stdout.count("  unseen points: worst ") == 4, out.stdout
+    assert out.stdout.count("  unseen points: worst ") == 6, out.stdout
 
 
 # ---------------------------------------------------------------- pins

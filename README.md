@@ -14,12 +14,12 @@ ss_1p08V_125C (mos_ss, 1.08 V, 125 C) and ff_1p32V_m40C (mos_ff, 1.32 V, -40 C):
 
 | cell | function | states | inputs | timing tables (output edges) |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | flip-flop, reset | 12 | CLK, D, RESET_B | CLK to Q and Q_N (4) |
-| sg13g2_dfrbp_2 | flip-flop, reset | 12 | CLK, D, RESET_B | CLK to Q and Q_N (4) |
-| sg13g2_dfrbpq_1 | flip-flop, reset | 12 | CLK, D, RESET_B | CLK to Q (2) |
-| sg13g2_sdfbbp_1 | scan flip-flop, reset and set | 80 | CLK, D, RESET_B, SCD, SCE, SET_B | CLK to Q and Q_N (4) |
+| sg13g2_dfrbp_1 | flip-flop, reset | 12 | CLK, D, RESET_B | CLK to Q and Q_N (4), RESET_B to Q and Q_N (2) |
+| sg13g2_dfrbp_2 | flip-flop, reset | 12 | CLK, D, RESET_B | CLK to Q and Q_N (4), RESET_B to Q and Q_N (2) |
+| sg13g2_dfrbpq_1 | flip-flop, reset | 12 | CLK, D, RESET_B | CLK to Q (2), RESET_B to Q (1) |
+| sg13g2_sdfbbp_1 | scan flip-flop, reset and set | 80 | CLK, D, RESET_B, SCD, SCE, SET_B | CLK to Q and Q_N (4), RESET_B to Q and Q_N (2), SET_B to Q and Q_N (4) |
 | sg13g2_dlhq_1 | latch, open on high | 6 | D, GATE | GATE to Q, D to Q (4) |
-| sg13g2_dllrq_1 | latch, open on low, reset | 10 | D, GATE_N, RESET_B | GATE_N to Q, D to Q (4) |
+| sg13g2_dllrq_1 | latch, open on low, reset | 10 | D, GATE_N, RESET_B | GATE_N to Q, D to Q (4), RESET_B to Q (2) |
 
 What is not built yet stands in signoff/pending, one row each. doc/method.rst describes how each
 figure is made, and doc/design_review.rst lists the failing cases found in review with the tests that
@@ -189,8 +189,9 @@ to the last digit printed. The tick labels of the plots are not compared.
 
 `inputleaksheet check` writes build/reports/check_CORNER.md for each corner, and every check runs at
 every corner against that corner's shipped tables. Its first table has one row per check, with the
-bounds of spec/bounds.toml. The figures below are those of the `make run` whose reports and samples
-were committed in 279fc6f (run 279fc6f):
+bounds of spec/bounds.toml. The figures below are those of the `make run` of commit 8bae497, whose
+reports and samples are committed (run 8bae497). Every row but unseen-points reads as it did in run
+279fc6f, before the 13 tables of RESET_B and SET_B were written:
 
 | check | compares | bound | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -200,7 +201,7 @@ were committed in 279fc6f (run 279fc6f):
 | replay | each written leakage figure against a replay of its `when` | 5% or 1 pA | 1026 figures pass | 1026 | 1026 |
 | kit-leakage | median error against the corner's shipped leakage, 72 states | 40% | 6.6% | 1.2% | 3.9% |
 | kit-capacitance | median error of C against the typical tables, 20 pins | 25% | 12.0% | 18.7% | 12.1% |
-| unseen-points | each table, interpolated as OpenSTA does, against ngspice at six points off its grid | 5% or 2 ps | worst 0.73 of the bound | 0.72 | 0.73 |
+| unseen-points | each of the 35 tables, interpolated as OpenSTA does, against ngspice at six points off its grid | 5% or 2 ps | worst 0.79 of the bound | 0.80 | 0.80 |
 | timed-path | OpenSTA's arrival at q_lat against ngspice | 10% | 599 ps against 602 ps, -0.55% | 919 against 925 ps, -0.72% | 395 against 399 ps, -0.84% |
 
 The kit-capacitance gate reads the typical corner's tables at every corner, as the specification
@@ -245,7 +246,7 @@ p 0.89) with sigma about 3.9 times the mean; the mean leakage is not (W 0.884 to
 `signoff run signoff/inputleaksheet.toml` judges the written Liberty against fresh ngspice runs and
 the kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that all that failed stands in signoff/pending, so the work is not signed off. Each line of
-signoff/pending holds a key and its reason, such as `project:omitted:clear-arcs` for the clear arcs
+signoff/pending holds a key and its reason, such as `project:omitted:constraints` for the constraints
 that are not written. A project test that still fails stands there as `project:miss:<test>` with its
 measured figure. The locked files under signoff/ and spec/ are copies of the specification's and are
 not edited here.
@@ -256,5 +257,5 @@ prints it as not compared, and the project's own checks and tests carry it.
 
 In the clean-clone CI run of 1cf011a signoff passed every item at the three corners: rebuilt (3
 samples), liberty (66 of 66), reference (3 of 3), logic (27 of 27), arcs (333 of 333) and faults (8 of 8),
-and its last line read `SIGNOFF PASS`. signoff/pending still holds the parts not built yet (the clear,
-preset and constraint arcs, and the next release), so nothing here is released.
+and its last line read `SIGNOFF PASS`. signoff/pending still holds the parts not built yet (the
+constraint arcs and the next release), so nothing here is released.

@@ -11,7 +11,7 @@ sg13g2_dlhq_1 and sg13g2_dllrq_1) at one corner, merged from the per-cell files 
 | inputleaksheet_ss_1p08V_125C.lib | mos_ss, 1.08 V, 125 C |
 | inputleaksheet_ff_1p32V_m40C.lib | mos_ff, 1.32 V, -40 C |
 
-The committed files were written by the `make run` of the three corners committed in 279fc6f. To rebuild
+The committed files were written by the `make run` of the three corners at commit 8bae497. To rebuild
 them:
 
     make run && cp build/lib/inputleaksheet_*.lib liberty/

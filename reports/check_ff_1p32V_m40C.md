@@ -1,6 +1,6 @@
 # inputleaksheet check, corner ff_1p32V_m40C
 
-Written by `inputleaksheet check` on 2026-12-20 10:14 UTC; generated, do not edit. Made from build/results/ff_1p32V_m40C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 131764285a51, 22e0db60b31f, 380f66a87f11, 443b5c4b7d7e, 80671d684907, 8818cc901415, 94fbd87fb6b0, db3931b1937d, f27eeab361b1, f3c1c14cdeab) and the Liberty files in build/lib/ff_1p32V_m40C.
+Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; generated, do not edit. Made from build/results/ff_1p32V_m40C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 131764285a51, 22e0db60b31f, 380f66a87f11, 443b5c4b7d7e, 80671d684907, 8818cc901415, 94fbd87fb6b0, db3931b1937d, f27eeab361b1, f3c1c14cdeab) and the Liberty files in build/lib/ff_1p32V_m40C.
 
 | check | result | figures |
 |---|---|---|
@@ -10,7 +10,7 @@ Written by `inputleaksheet check` on 2026-12-20 10:14 UTC; generated, do not edi
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 3.9% over 72 matched states, bound 40% |
 | kit-capacitance | PASS | median error 12.1% over 20 pins against the typical tables, bound 25%; 12.3% against sg13g2_stdcell_fast_1p32V_m40C, reported |
-| unseen-points | PASS | 264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_dfrbp_2 CLK rise to Q_N rise, first load interval, first slew interval (0.0576 ns, 0.01245 pF) delay) |
+| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q_N fall, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition) |
 | timed-path | PASS | arrival at q_lat: OpenSTA 395.40 ps, ngspice 398.74 ps, error -0.84%, bound 10% |
 
 ## op-vs-tran: PASS
@@ -517,20 +517,25 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 RESET_B -19.8% (full sw
 
 ## unseen-points: PASS
 
-264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_dfrbp_2 CLK rise to Q_N rise, first load interval, first slew interval (0.0576 ns, 0.01245 pF) delay)
+420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q_N fall, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition)
 
-| table | slowest side state at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
+| table | slowest side states at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
 |---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 25.02 | 25.96 | +3.76% | 0.47 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 135.82 | 133.40 | -1.79% | 0.36 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 117.37 | 113.67 | -3.15% | 0.63 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 35.63 | 34.77 | -2.41% | 0.43 | pass |
+| sg13g2_dfrbp_1 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 477.72 | 471.48 | -1.31% | 0.26 | pass |
+| sg13g2_dfrbp_1 RESET_B fall to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.0038 pF) transition | 33.88 | 33.01 | -2.55% | 0.43 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.01245 pF) delay | 176.63 | 173.27 | -1.90% | 0.38 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.01245 pF) delay | 157.85 | 154.56 | -2.09% | 0.42 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.01245 pF) delay | 121.30 | 116.85 | -3.67% | 0.73 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.006725 pF) delay | 124.50 | 121.50 | -2.42% | 0.48 | pass |
+| sg13g2_dfrbp_2 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, middle slew interval (0.4851 ns, 0.01245 pF) delay | 325.41 | 320.67 | -1.46% | 0.29 | pass |
+| sg13g2_dfrbp_2 RESET_B fall to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.006725 pF) transition | 35.05 | 34.02 | -2.95% | 0.52 | pass |
 | sg13g2_dfrbpq_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 24.52 | 25.33 | +3.30% | 0.40 | pass |
 | sg13g2_dfrbpq_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 122.68 | 120.30 | -1.94% | 0.39 | pass |
+| sg13g2_dfrbpq_1 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q`, `!CLK&D&RESET_B&Q`, `CLK&!D&RESET_B&Q`, `CLK&D&RESET_B&Q` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) delay | 287.29 | 283.48 | -1.33% | 0.27 | pass |
 | sg13g2_dlhq_1 GATE rise to Q rise | `D&!GATE&!Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 121.02 | 118.51 | -2.07% | 0.41 | pass |
 | sg13g2_dlhq_1 GATE rise to Q fall | `!D&!GATE&Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 127.36 | 124.20 | -2.48% | 0.50 | pass |
 | sg13g2_dlhq_1 D rise to Q rise | `!D&GATE&!Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 137.12 | 134.37 | -2.01% | 0.40 | pass |
@@ -539,10 +544,18 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 RESET_B -19.8% (full sw
 | sg13g2_dllrq_1 GATE_N fall to Q fall | `!D&GATE_N&RESET_B&Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 127.19 | 124.76 | -1.92% | 0.38 | pass |
 | sg13g2_dllrq_1 D rise to Q rise | `!D&!GATE_N&RESET_B&!Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 149.00 | 145.55 | -2.32% | 0.46 | pass |
 | sg13g2_dllrq_1 D fall to Q fall | `D&!GATE_N&RESET_B&Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 132.94 | 129.66 | -2.47% | 0.49 | pass |
+| sg13g2_dllrq_1 RESET_B fall to Q fall | `!D&GATE_N&RESET_B&Q`, `D&!GATE_N&RESET_B&Q`, `D&GATE_N&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 54.33 | 52.66 | -3.08% | 0.62 | pass |
+| sg13g2_dllrq_1 RESET_B rise to Q rise | `D&!GATE_N&!RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 53.79 | 52.34 | -2.71% | 0.54 | pass |
 | sg13g2_sdfbbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 24.88 | 25.66 | +3.13% | 0.39 | pass |
 | sg13g2_sdfbbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 183.61 | 181.28 | -1.26% | 0.25 | pass |
 | sg13g2_sdfbbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 160.17 | 156.64 | -2.20% | 0.44 | pass |
-| sg13g2_sdfbbp_1 CLK rise to Q_N fall | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 33.60 | 32.43 | -3.51% | 0.59 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q_N fall | `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 33.61 | 32.43 | -3.52% | 0.59 | pass |
+| sg13g2_sdfbbp_1 RESET_B fall to Q fall | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 357.67 | 352.18 | -1.54% | 0.31 | pass |
+| sg13g2_sdfbbp_1 RESET_B fall to Q_N rise | `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 40.27 | 38.81 | -3.62% | 0.72 | pass |
+| sg13g2_sdfbbp_1 SET_B fall to Q rise | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 329.34 | 322.59 | -2.05% | 0.41 | pass |
+| sg13g2_sdfbbp_1 SET_B fall to Q_N fall | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 60.50 | 58.10 | -3.98% | 0.80 | pass |
+| sg13g2_sdfbbp_1 SET_B rise to Q fall | `!CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `!CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 366.49 | 359.43 | -1.93% | 0.39 | pass |
+| sg13g2_sdfbbp_1 SET_B rise to Q_N rise | `!CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 66.43 | 64.28 | -3.24% | 0.65 | pass |
 
 ## timed-path: PASS
 

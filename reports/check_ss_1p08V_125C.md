@@ -1,6 +1,6 @@
 # inputleaksheet check, corner ss_1p08V_125C
 
-Written by `inputleaksheet check` on 2026-12-20 10:15 UTC; generated, do not edit. Made from build/results/ss_1p08V_125C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 16ef876c698d, 4e8773540a3d, 50a566d6b3ff, 53443079c7c9, 5f1a110a9948, 7f5b19980e11, 9177cc9b8e8e, 9ef85d92031d, ca8bb8ef6f17, f19a160aafd6) and the Liberty files in build/lib/ss_1p08V_125C.
+Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; generated, do not edit. Made from build/results/ss_1p08V_125C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 16ef876c698d, 4e8773540a3d, 50a566d6b3ff, 53443079c7c9, 5f1a110a9948, 7f5b19980e11, 9177cc9b8e8e, 9ef85d92031d, ca8bb8ef6f17, f19a160aafd6) and the Liberty files in build/lib/ss_1p08V_125C.
 
 | check | result | figures |
 |---|---|---|
@@ -10,7 +10,7 @@ Written by `inputleaksheet check` on 2026-12-20 10:15 UTC; generated, do not edi
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 1.2% over 72 matched states, bound 40% |
 | kit-capacitance | PASS | median error 18.7% over 20 pins against the typical tables, bound 25%; 12.4% against sg13g2_stdcell_slow_1p08V_125C, reported |
-| unseen-points | PASS | 264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.72 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition) |
+| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q rise, first load interval, last slew interval (1.885 ns, 0.0066 pF) transition) |
 | timed-path | PASS | arrival at q_lat: OpenSTA 918.76 ps, ngspice 925.38 ps, error -0.72%, bound 10% |
 
 ## op-vs-tran: PASS
@@ -517,20 +517,25 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -31.7% (full swing -9
 
 ## unseen-points: PASS
 
-264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.72 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition)
+420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q rise, first load interval, last slew interval (1.885 ns, 0.0066 pF) transition)
 
-| table | slowest side state at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
+| table | slowest side states at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
 |---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 58.07 | 60.15 | +3.58% | 0.72 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 655.14 | 645.70 | -1.44% | 0.29 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 75.96 | 73.84 | -2.79% | 0.56 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0038 pF) transition | 70.60 | 68.66 | -2.75% | 0.55 | pass |
+| sg13g2_dfrbp_1 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 51.72 | 52.80 | +2.10% | 0.42 | pass |
+| sg13g2_dfrbp_1 RESET_B fall to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 80.86 | 78.88 | -2.45% | 0.49 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) transition | 59.42 | 61.35 | +3.24% | 0.65 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) delay | 704.44 | 692.91 | -1.64% | 0.33 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) transition | 75.72 | 73.26 | -3.25% | 0.65 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.006725 pF) transition | 71.52 | 69.37 | -3.00% | 0.60 | pass |
+| sg13g2_dfrbp_2 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) delay | 1026.26 | 1009.74 | -1.61% | 0.32 | pass |
+| sg13g2_dfrbp_2 RESET_B fall to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.006725 pF) transition | 82.99 | 80.42 | -3.10% | 0.62 | pass |
 | sg13g2_dfrbpq_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 56.96 | 58.55 | +2.78% | 0.56 | pass |
 | sg13g2_dfrbpq_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 622.25 | 613.09 | -1.47% | 0.29 | pass |
+| sg13g2_dfrbpq_1 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q`, `!CLK&D&RESET_B&Q`, `CLK&!D&RESET_B&Q`, `CLK&D&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 939.53 | 925.09 | -1.54% | 0.31 | pass |
 | sg13g2_dlhq_1 GATE rise to Q rise | `D&!GATE&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 57.22 | 58.64 | +2.48% | 0.50 | pass |
 | sg13g2_dlhq_1 GATE rise to Q fall | `!D&!GATE&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 581.87 | 572.60 | -1.59% | 0.32 | pass |
 | sg13g2_dlhq_1 D rise to Q rise | `!D&GATE&!Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 56.38 | 57.70 | +2.34% | 0.47 | pass |
@@ -539,10 +544,18 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -31.7% (full swing -9
 | sg13g2_dllrq_1 GATE_N fall to Q fall | `!D&GATE_N&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 655.90 | 645.59 | -1.57% | 0.31 | pass |
 | sg13g2_dllrq_1 D rise to Q rise | `!D&!GATE_N&RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 650.65 | 641.72 | -1.37% | 0.27 | pass |
 | sg13g2_dllrq_1 D fall to Q fall | `D&!GATE_N&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 576.38 | 567.77 | -1.49% | 0.30 | pass |
-| sg13g2_sdfbbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 58.81 | 60.72 | +3.25% | 0.65 | pass |
-| sg13g2_sdfbbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 784.04 | 774.36 | -1.23% | 0.25 | pass |
+| sg13g2_dllrq_1 RESET_B fall to Q fall | `!D&GATE_N&RESET_B&Q`, `D&!GATE_N&RESET_B&Q`, `D&GATE_N&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 95.55 | 92.88 | -2.80% | 0.56 | pass |
+| sg13g2_dllrq_1 RESET_B rise to Q rise | `D&!GATE_N&!RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 92.91 | 90.23 | -2.89% | 0.58 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q rise | `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 58.82 | 60.72 | +3.23% | 0.65 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 784.04 | 774.36 | -1.23% | 0.25 | pass |
 | sg13g2_sdfbbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 728.96 | 716.30 | -1.74% | 0.35 | pass |
 | sg13g2_sdfbbp_1 CLK rise to Q_N fall | `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 80.54 | 77.65 | -3.58% | 0.72 | pass |
+| sg13g2_sdfbbp_1 RESET_B fall to Q fall | `!CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 762.17 | 750.88 | -1.48% | 0.30 | pass |
+| sg13g2_sdfbbp_1 RESET_B fall to Q_N rise | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 76.80 | 75.03 | -2.30% | 0.46 | pass |
+| sg13g2_sdfbbp_1 SET_B fall to Q rise | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 63.57 | 66.12 | +4.01% | 0.80 | pass |
+| sg13g2_sdfbbp_1 SET_B fall to Q_N fall | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) delay | 590.78 | 574.79 | -2.71% | 0.54 | pass |
+| sg13g2_sdfbbp_1 SET_B rise to Q fall | `!CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 58.09 | 59.28 | +2.03% | 0.41 | pass |
+| sg13g2_sdfbbp_1 SET_B rise to Q_N rise | `!CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 107.39 | 103.84 | -3.30% | 0.66 | pass |
 
 ## timed-path: PASS
 

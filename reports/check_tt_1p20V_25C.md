@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check` on 2026-12-20 10:15 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
@@ -10,7 +10,7 @@ Written by `inputleaksheet check` on 2026-12-20 10:15 UTC; generated, do not edi
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 6.6% over 72 matched states, bound 40% |
 | kit-capacitance | PASS | median error 12.0% over 20 pins against the typical tables, bound 25% |
-| unseen-points | PASS | 264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition) |
+| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.79 of the bound (sg13g2_sdfbbp_1 SET_B rise to Q_N rise, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition) |
 | timed-path | PASS | arrival at q_lat: OpenSTA 599.15 ps, ngspice 602.45 ps, error -0.55%, bound 10% |
 
 ## op-vs-tran: PASS
@@ -517,20 +517,25 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -25.9% (full swing -4
 
 ## unseen-points: PASS
 
-264 figures at 132 unseen points of 22 tables, bound 5% or 2 ps; worst 0.73 of the bound (sg13g2_sdfbbp_1 CLK rise to Q_N fall, first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition)
+420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.79 of the bound (sg13g2_sdfbbp_1 SET_B rise to Q_N rise, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition)
 
-| table | slowest side state at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
+| table | slowest side states at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
 |---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 37.60 | 39.05 | +3.87% | 0.73 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 446.34 | 440.08 | -1.40% | 0.28 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 48.35 | 47.16 | -2.46% | 0.49 | pass |
 | sg13g2_dfrbp_1 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0038 pF) transition | 44.40 | 43.18 | -2.75% | 0.55 | pass |
+| sg13g2_dfrbp_1 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 687.44 | 677.34 | -1.47% | 0.29 | pass |
+| sg13g2_dfrbp_1 RESET_B fall to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0038 pF) transition | 49.85 | 48.62 | -2.48% | 0.50 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q rise | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) transition | 38.63 | 39.82 | +3.09% | 0.60 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q fall | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) delay | 478.87 | 471.26 | -1.59% | 0.32 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N` | first load interval, middle slew interval (0.4851 ns, 0.01245 pF) transition | 48.27 | 46.78 | -3.08% | 0.62 | pass |
 | sg13g2_dfrbp_2 CLK rise to Q_N fall | `!CLK&D&RESET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.006725 pF) transition | 45.53 | 44.08 | -3.17% | 0.63 | pass |
+| sg13g2_dfrbp_2 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.01245 pF) delay | 721.10 | 709.71 | -1.58% | 0.32 | pass |
+| sg13g2_dfrbp_2 RESET_B fall to Q_N rise | `!CLK&!D&RESET_B&Q&!Q_N`, `!CLK&D&RESET_B&Q&!Q_N`, `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | first load interval, first slew interval (0.0576 ns, 0.006725 pF) transition | 51.15 | 49.56 | -3.12% | 0.62 | pass |
 | sg13g2_dfrbpq_1 CLK rise to Q rise | `!CLK&D&RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 36.94 | 38.11 | +3.16% | 0.58 | pass |
 | sg13g2_dfrbpq_1 CLK rise to Q fall | `!CLK&!D&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 425.42 | 419.30 | -1.44% | 0.29 | pass |
+| sg13g2_dfrbpq_1 RESET_B fall to Q fall | `!CLK&!D&RESET_B&Q`, `!CLK&D&RESET_B&Q`, `CLK&!D&RESET_B&Q`, `CLK&D&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 663.11 | 653.19 | -1.50% | 0.30 | pass |
 | sg13g2_dlhq_1 GATE rise to Q rise | `D&!GATE&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 37.13 | 38.19 | +2.84% | 0.53 | pass |
 | sg13g2_dlhq_1 GATE rise to Q fall | `!D&!GATE&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 384.36 | 378.14 | -1.62% | 0.32 | pass |
 | sg13g2_dlhq_1 D rise to Q rise | `!D&GATE&!Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 36.50 | 37.39 | +2.44% | 0.45 | pass |
@@ -539,10 +544,18 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -25.9% (full swing -4
 | sg13g2_dllrq_1 GATE_N fall to Q fall | `!D&GATE_N&RESET_B&Q` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) delay | 297.04 | 292.45 | -1.55% | 0.31 | pass |
 | sg13g2_dllrq_1 D rise to Q rise | `!D&!GATE_N&RESET_B&!Q` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) delay | 217.68 | 214.58 | -1.42% | 0.28 | pass |
 | sg13g2_dllrq_1 D fall to Q fall | `D&!GATE_N&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 381.88 | 375.97 | -1.55% | 0.31 | pass |
-| sg13g2_sdfbbp_1 CLK rise to Q rise | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 37.88 | 39.10 | +3.22% | 0.61 | pass |
+| sg13g2_dllrq_1 RESET_B fall to Q fall | `!D&GATE_N&RESET_B&Q`, `D&!GATE_N&RESET_B&Q`, `D&GATE_N&RESET_B&Q` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 71.68 | 69.48 | -3.07% | 0.61 | pass |
+| sg13g2_dllrq_1 RESET_B rise to Q rise | `D&!GATE_N&!RESET_B&!Q` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 70.17 | 67.87 | -3.28% | 0.66 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q rise | `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, middle slew interval (0.4851 ns, 0.0066 pF) transition | 37.88 | 39.10 | +3.22% | 0.61 | pass |
 | sg13g2_sdfbbp_1 CLK rise to Q fall | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 535.69 | 529.00 | -1.25% | 0.25 | pass |
-| sg13g2_sdfbbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 500.99 | 492.49 | -1.70% | 0.34 | pass |
-| sg13g2_sdfbbp_1 CLK rise to Q_N fall | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 50.51 | 48.65 | -3.67% | 0.73 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q_N rise | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 500.99 | 492.49 | -1.70% | 0.34 | pass |
+| sg13g2_sdfbbp_1 CLK rise to Q_N fall | `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | first load interval, first slew interval (0.0576 ns, 0.0066 pF) transition | 50.51 | 48.65 | -3.67% | 0.73 | pass |
+| sg13g2_sdfbbp_1 RESET_B fall to Q fall | `!CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 525.26 | 517.37 | -1.50% | 0.30 | pass |
+| sg13g2_sdfbbp_1 RESET_B fall to Q_N rise | `!CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N`, `CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 488.08 | 476.87 | -2.30% | 0.46 | pass |
+| sg13g2_sdfbbp_1 SET_B fall to Q rise | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 43.61 | 45.03 | +3.26% | 0.65 | pass |
+| sg13g2_sdfbbp_1 SET_B fall to Q_N fall | `!CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `!CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N`, `CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N`, `CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N`, `CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 80.96 | 78.17 | -3.45% | 0.69 | pass |
+| sg13g2_sdfbbp_1 SET_B rise to Q fall | `!CLK&!D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 517.89 | 508.51 | -1.81% | 0.36 | pass |
+| sg13g2_sdfbbp_1 SET_B rise to Q_N rise | `!CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 83.56 | 80.24 | -3.97% | 0.79 | pass |
 
 ## timed-path: PASS
 
