@@ -343,6 +343,11 @@ PROCEDURES = {
                        "settle results, the input slews and the search bounds", "the least width at each slew, the "
                        "greatest over the side states, with every evaluation (search.sp through the pipe mode)",
                        lambda runner, corner, *a, **k: pulse_table(runner, corner, *a, **k)),
+    "constraint": Procedure("a cell, its subckt, a constraint and the edge of its pin, the side states with their "
+                            "settle results, the two slew axes and the search bounds", "the least passing "
+                            "separation at each point, the greatest over the side states, with every evaluation "
+                            "(search.sp through the pipe mode)",
+                            lambda runner, corner, *a, **k: constraint_table(runner, corner, *a, **k)),
     "replay": Procedure("a cell, its subckt and a state (from a written `when`)", "the settled tail of "
                         "settle.sp on the kit's subckt: power, I(VDD), I(VSS), input currents", replay),
 }
@@ -660,12 +665,22 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                                 [settled[(pp.cf.name, st.when)] for st in pp.sides], pp.slews, sb),
                        {"knee_points": pp.knee_points})
                   for pp in pulses]
-    runner.plan(len(bank_jobs) - len(funcs) + len(arc_first) + len(pulse_jobs))
-    results = run_jobs(runner, corner, pulse_jobs + bank_jobs + cap_jobs + arc_first)
+
+    # the constraint searches, the most side states first
+    cons = sorted(constraint_plans(corner, funcs), key=lambda cp: -len(cp.sides))
+    con_jobs = [Job("constraint", (cp.cf, subs[cp.cf.name], cp.constraint, cp.edge, cp.sides,
+                                   [settled[(cp.cf.name, st.when)] for st in cp.sides], cp.pin_slews,
+                                   cp.related_slews, sb)) for cp in cons]
+    searches = con_jobs + pulse_jobs
+    runner.plan(len(bank_jobs) - len(funcs) + len(arc_first) + len(searches))
+    results = run_jobs(runner, corner, searches + bank_jobs + cap_jobs + arc_first)
+    con_recs: dict[str, list] = {cf.name: [] for cf in funcs}
+    for cp, r in zip(cons, results[:len(con_jobs)]):
+        con_recs[cp.cf.name].append(cp.table(r))
     pulse_recs: dict[str, list] = {cf.name: [] for cf in funcs}
-    for pp, r in zip(pulses, results[:len(pulse_jobs)]):
+    for pp, r in zip(pulses, results[len(con_jobs):len(searches)]):
         pulse_recs[pp.cf.name].append(pp.table(r))
-    results = results[len(pulse_jobs):]
+    results = results[len(searches):]
     rows: dict[str, list] = {cf.name: [] for cf in funcs}
     for (cf, _), bk in zip(chunks, results[:len(bank_jobs)]):
         rows[cf.name] += [(bk["key"], row) for row in bk["rows"]]
@@ -715,7 +730,9 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                         "process": corner.process, "vdd_V": corner.vdd, "temp_C": corner.temp,
                         "area_um2": macro.area, "inputs": cf.inputs, "outputs": cf.outputs,
                         "devices": devs, "states": states, "pins": pins, "tables": tables[cf.name],
-                        "pulses": sorted(pulse_recs[cf.name], key=lambda t: (cf.inputs.index(t["pin"]), -t["level"]))}
+                        "pulses": sorted(pulse_recs[cf.name], key=lambda t: (cf.inputs.index(t["pin"]), -t["level"])),
+                        "constraints": sorted(con_recs[cf.name], key=lambda t: (
+                            cf.inputs.index(t["pin"]), t["timing_type"], t["edge"] != "rise"))}
     return out
 
 
@@ -1150,3 +1167,58 @@ def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunc
         return {"cell": cf.name, "name": name, "points": [found[p] for p in grid]}
 
     return runmod.run_search(runner, f"{cf.name} {name}", decks_, params, fn, kind="constraint")
+
+
+@dataclass
+class ConstraintPlan:
+    """One constraint table of a cell: a constraint, the edge of its pin, its side states, and the two
+    slew axes of the kit's table of the same group (index values only)."""
+    cf: cellsmod.CellFunction
+    constraint: cellsmod.Constraint
+    edge: str
+    sides: list[cellsmod.State]
+    pin_slews: list[float]
+    related_slews: list[float]
+    kit_template: str
+
+    @property
+    def name(self) -> str:
+        return self.constraint.name(self.edge)
+
+    def table(self, rec: dict) -> dict:
+        """The results-store record of the table from its search record (values[i][j] at pin slew i and
+        related slew j)."""
+        c = self.constraint
+        by = {(p["pin_slew_s"], p["related_slew_s"]): p for p in rec["points"]}
+
+        def grid(key):
+            return [[by[(a, b)][key] for b in self.related_slews] for a in self.pin_slews]
+        return {"pin": c.pin, "related_pin": c.related_pin, "timing_type": c.timing_type, "edge": self.edge,
+                "constraint": f"{self.edge}_constraint",
+                "template": f"inputleaksheet_constraint_{len(self.pin_slews)}x{len(self.related_slews)}",
+                "kit_template": self.kit_template, "variable_1": "constrained_pin_transition",
+                "variable_2": "related_pin_transition", "index_1_s": list(self.pin_slews),
+                "index_2_s": list(self.related_slews), "values_s": grid("value_s"), "failing_s": grid("failing_s"),
+                "winner": grid("winner"), "reference_s": grid("reference_s"),
+                "side_states": [st.when for st in self.sides], "evaluations": rec["evaluations"], "key": rec["key"]}
+
+
+def constraint_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> list[ConstraintPlan]:
+    """A plan for each constraint group and edge of the cells, on the kit's grid of the same group and
+    constraint (constrained_pin_transition by related_pin_transition), scaled by the shipped header's
+    units."""
+    sc = corner.scales
+    plans = []
+    for cf in funcs:
+        for c in cf.constraints():
+            for edge in c.edges:
+                sides = cf.constraint_side_states(c, edge)
+                if not sides:
+                    raise cellsmod.CellError(f"{cf.name}: no side state for {c.name(edge)}")
+                g = corner.grid(cf.name, c.pin, c.related_pin, c.timing_type, f"{edge}_constraint")
+                if (g.variable_1, g.variable_2) != ("constrained_pin_transition", "related_pin_transition"):
+                    raise cellsmod.CellError(f"{corner.shipped.name}: {cf.name} {c.name(edge)}: template {g.template} "
+                                             f"has variables {g.variable_1}, {g.variable_2}")
+                plans.append(ConstraintPlan(cf, c, edge, sides, [x * sc["time"] for x in g.index_1],
+                                            [x * sc["time"] for x in g.index_2], g.template))
+    return plans
