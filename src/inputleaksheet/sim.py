@@ -878,6 +878,7 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
         found: dict[float, dict] = {}
         known: dict[float, float] = {}
         winners: list[int] = []
+        misses: list[float] = []
         todo = list(slews) if seeds is not None else [slews[0], slews[-1]] + list(slews[1:-1])
         probes = set(slews) if seeds is not None else {slews[0], slews[-1]}
         while todo:
@@ -887,7 +888,10 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
                 seed = seeds[slews.index(slew)]
                 step = max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seed))
             else:
-                seed, step = seed_1d(known, slew, sb.limits.resolution_s) or pulse_first_seed(max(ramps))
+                seeded = seed_1d(known, slew, sb.limits.resolution_s)
+                seed, step = seeded or pulse_first_seed(max(ramps))
+                if seeded and misses and len(known) >= 2:
+                    step = adaptive_step(misses, sb.limits.resolution_s)
             seed = min(max(seed, sb.limits.resolution_s), decks.PULSE_CEILING_S)
 
             # every side state at a probe slew, the probes' winners elsewhere
@@ -900,6 +904,8 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
                 floor=sb.limits.resolution_s, ceiling=decks.PULSE_CEILING_S)
             if slew in probes and k not in winners:
                 winners.append(k)
+            if seeds is None and len(known) >= 2:
+                misses.append(abs(o.value - seed))
             known[slew] = o.value
             found[slew] = {"slew_s": slew, "value_s": o.value, "failing_s": o.failing, "winner": sides[k].when,
                            "probe": slew in probes, "searches": [_part(sides, p) for p in parts]}
@@ -974,8 +980,8 @@ def pulse_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
 
 # The rules of the searches, part of every search's key: a change to a judge, a seed or a grid rule
 # renames them, so that no record of the old rules is read back.
-PULSE_RULES = "pulse 2"
-CONSTRAINT_RULES = "constraint 2"
+PULSE_RULES = "pulse 3"
+CONSTRAINT_RULES = "constraint 4"
 CONSTRAINT_FIRST_SEED_S = (0.0, 25e-12)    # the seed and step of a constraint search with no neighbour
 CONSTRAINT_CEILING_S = 10e-9               # the widest separation, either way, a constraint search tries
 
@@ -1077,28 +1083,37 @@ def constraint_judge(session, cf: cellsmod.CellFunction, c: cellsmod.Constraint,
 CONSTRAINT_WIDE_S = 2e-9       # the wide separation: the constrained ramp's whole length and this
 
 
-def seed_2d(known: dict[tuple[float, float], float], a: float, b: float, resolution: float) -> tuple[float, float] | None:
+def seed_2d(known: dict[tuple[float, float], float], a: float, b: float,
+            resolution: float) -> tuple[float, float, str] | None:
     """The seed and step of a search at (a, b) of a two-axis grid from the points already found: the plane
     through the nearest known points left, below and diagonal of it where they form a rectangle, else
     seed_1d along the related-slew axis at a, else along the constrained-slew axis at b, where two points
-    are known on it, else the nearest known point with a step of CONSTRAINT_LONE_STEP_S."""
+    are known on it, else the nearest known point with a step of CONSTRAINT_LONE_STEP_S. The third item
+    names the rule taken: plane, line or lone."""
     left = [x for (x, y) in known if y == b and x < a]
     down = [y for (x, y) in known if x == a and y < b]
     if left and down and (max(left), max(down)) in known:
         x, y = max(left), max(down)
         seed = known[(x, b)] + known[(a, y)] - known[(x, y)]
         near = known[(x, b)]
-        return seed, max(4 * resolution, 2e-12, 0.1 * abs(seed - near))
+        return seed, max(4 * resolution, 2e-12, 0.1 * abs(seed - near)), "plane"
     same_a = {y: v for (x, y), v in known.items() if x == a}
     same_b = {x: v for (x, y), v in known.items() if y == b}
     if len(same_a) >= 2:
-        return seed_1d(same_a, b, resolution)
+        return (*seed_1d(same_a, b, resolution), "line")
     if len(same_b) >= 2:
-        return seed_1d(same_b, a, resolution)
+        return (*seed_1d(same_b, a, resolution), "line")
     if not known:
         return None
     (x, y), v = min(known.items(), key=lambda kv: abs(kv[0][0] - a) + abs(kv[0][1] - b))
-    return v, CONSTRAINT_LONE_STEP_S
+    return v, CONSTRAINT_LONE_STEP_S, "lone"
+
+
+def adaptive_step(misses: list[float], resolution: float) -> float:
+    """A search's first step from how far the seeds of the table's last three points missed their
+    values: a quarter more than the greatest miss, at least two resolutions. A step near the miss needs
+    one move to bracket the boundary and few halvings after it."""
+    return max(2 * resolution, 1.25 * max(misses[-3:]))
 
 
 CONSTRAINT_LONE_STEP_S = 25e-12     # the step from a lone neighbour: a constraint moves by tens of ps a slew point
@@ -1130,20 +1145,27 @@ def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunc
     def fn(open_session) -> dict:
         found, known = {}, {}
         winners: list[int] = []
+        # a table of several side states probes its corners first; one of a single side state goes row by
+        # row, so that every point but the first has a neighbour to start from
         if points is None:
             corners = [(pin_slews[0], related_slews[0]), (pin_slews[0], related_slews[-1]),
                        (pin_slews[-1], related_slews[0]), (pin_slews[-1], related_slews[-1])]
-            todo = list(dict.fromkeys(corners + grid))
+            todo = list(dict.fromkeys(corners + grid)) if len(sides) > 1 else list(grid)
             probes = set(corners)
         else:
             todo, probes = list(grid), set(grid)
+        misses: list[float] = []
         for a, b in todo:
             ramps = (th.ramp(a, edge), th.ramp(b, c.related_edge))
+            seeded = None
             if seeds is not None:
                 seed = seeds[grid.index((a, b))]
                 step = max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seed), 2e-12)
             else:
-                seed, step = seed_2d(known, a, b, sb.limits.resolution_s) or CONSTRAINT_FIRST_SEED_S
+                seeded = seed_2d(known, a, b, sb.limits.resolution_s)
+                seed, step, rule = seeded or (*CONSTRAINT_FIRST_SEED_S, "first")
+                if rule == "plane" and misses:
+                    step = adaptive_step(misses, sb.limits.resolution_s)
             refs: dict[int, float | None] = {}
 
             def judge_of(i: int):
@@ -1160,6 +1182,8 @@ def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunc
                 floor=-CONSTRAINT_CEILING_S, ceiling=CONSTRAINT_CEILING_S)
             if (a, b) in probes and k not in winners:
                 winners.append(k)
+            if seeds is None and rule == "plane":
+                misses.append(abs(o.value - seed))
             known[(a, b)] = o.value
             found[(a, b)] = {"pin_slew_s": a, "related_slew_s": b, "value_s": o.value, "failing_s": o.failing,
                              "winner": sides[k].when, "reference_s": refs[k], "probe": (a, b) in probes,
