@@ -125,9 +125,9 @@ def test_a_known_failing_value_starts_the_bracket_and_counts():
     from inputleaksheet.search import Evaluation
     judge = step_at(130.2 * PS)
     known = (Evaluation(109.0 * PS, False, "another side state's boundary"),)
-    out = bisect(judge, 0.0, 5 * PS, LIMITS, known=known)
+    out = bisect(judge, 114.0 * PS, 5 * PS, LIMITS, known=known)
     assert out.evaluations[0] == known[0] and 109.0 * PS not in judge.calls
-    assert judge.calls[0] == 114.0 * PS
+    assert judge.calls[:2] == [114.0 * PS, 119.0 * PS]
     assert out.value >= 130.2 * PS > out.failing and out.value - out.failing < LIMITS.resolution_s
 
 
@@ -163,7 +163,7 @@ def test_two_side_states_in_either_order_give_the_greater_boundary(order):
     side state 1; the lesser one costs one evaluation when it comes second."""
     bounds = {0: 40.3 * PS, 1: 57.9 * PS}
     judges = {k: step_at(v) for k, v in bounds.items()}
-    k, out, parts = greatest(order, lambda i: judges[i], 30 * PS, 10 * PS, LIMITS)
+    k, out, parts = greatest(order, lambda i: judges[i], lambda i: (30 * PS, 10 * PS), LIMITS)
     print(f"order {order}: side state {k}, {out.value / PS:.3f} ps, evaluations "
           + ", ".join(str(len(judges[i].calls)) for i in order))
     assert k == 1 and 57.9 * PS <= out.value < 58.4 * PS
@@ -175,11 +175,27 @@ def test_two_side_states_in_either_order_give_the_greater_boundary(order):
 
 def test_a_later_side_state_that_fails_is_searched_from_the_greatest_so_far():
     judges = [step_at(10 * PS), step_at(30 * PS), step_at(20 * PS)]
-    k, out, parts = greatest([0, 1, 2], lambda i: judges[i], 0.0, 5 * PS, LIMITS)
+    k, out, parts = greatest([0, 1, 2], lambda i: judges[i], lambda i: (0.0, 5 * PS), LIMITS)
     assert k == 1 and 30 * PS <= out.value < 30.5 * PS
     assert judges[2].calls == [out.value]                   # tried once at 30 ps, passed
 
 
 def test_a_search_over_no_side_state_fails():
     with pytest.raises(SearchError, match="no side state"):
-        greatest([], lambda i: None, 0.0, PS, LIMITS)
+        greatest([], lambda i: None, lambda i: (0.0, PS), LIMITS)
+
+
+def test_a_later_side_state_is_searched_from_its_own_seed_when_that_lies_above():
+    """Side state 1 fails at side state 0's boundary (about 20 ps); its own seed (41 ps, from its
+    neighbours) starts its search, so it needs no widening from 20 ps."""
+    judges = [step_at(20 * PS), step_at(40.2 * PS)]
+    seeds = {0: (19 * PS, 2 * PS), 1: (41 * PS, 2 * PS)}
+    k, out, parts = greatest([0, 1], lambda i: judges[i], lambda i: seeds[i], LIMITS)
+    assert k == 1 and 40.2 * PS <= out.value < 40.7 * PS
+    assert judges[1].calls[0] == pytest.approx(20 * PS, abs=0.6 * PS) and judges[1].calls[1] == 41 * PS
+
+
+def test_a_judge_that_is_not_monotonic_fails_the_search():
+    from inputleaksheet.search import Evaluation
+    with pytest.raises(SearchError, match="not monotonic"):
+        bisect(step_at(10 * PS), 30 * PS, 5 * PS, LIMITS, known=(Evaluation(50 * PS, False, "a glitch"),))

@@ -68,9 +68,10 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
     side is the greater values (a pulse width, a setup time), otherwise the lesser. `floor` is the least
     value the search may evaluate: a move past it evaluates the floor itself, and a floor on the passing
     side fails the search, since no failing value lies within its domain; `ceiling` is the greatest, and
-    a ceiling on the failing side fails it likewise. `known` holds evaluations
-    already made on the same judge (another side state's boundary tried here); they count, and the
-    nearest of them on each side starts the bracket.
+    a ceiling on the failing side fails it likewise. `known` holds evaluations already made on the same
+    judge (another side state's boundary tried here); they count, and the nearest of them on each side
+    starts the bracket. The seed is evaluated unless the known evaluations bracket the boundary already.
+    A pass found on the failing side of a fail fails the search.
     """
     if not (math.isfinite(seed) and math.isfinite(step) and step > 0):
         raise SearchError(f"{what}: seed {seed!r} and step {step!r} must be finite, the step above 0")
@@ -94,28 +95,23 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
             return None
         return (min(xs) if passes_above else max(xs)) if passed else (max(xs) if passes_above else min(xs))
 
-    # widen from the seed, or from what is known, until a pass and a fail bracket the boundary
+    # widen from the seed and what is known until a pass and a fail bracket the boundary
     passing, failing = nearest(True), nearest(False)
-    if passing is None and failing is None:
-        x = seed
-        if run(x):
-            passing = x
-        else:
-            failing = x
-    else:
-        x = passing if passing is not None else failing
-    towards_up = (passing is None) == passes_above
+    if (passing is None or failing is None) and all(e.value != seed for e in evals):
+        run(seed)
+        passing, failing = nearest(True), nearest(False)
     move = step
     while passing is None or failing is None:
-        x = x + move if towards_up else x - move
+        if passing is None:
+            x = failing + move if passes_above else failing - move
+        else:
+            x = passing - move if passes_above else passing + move
         if floor is not None and x <= floor:
             x = floor
         if ceiling is not None and x >= ceiling:
             x = ceiling
-        if run(x):
-            passing = x
-        else:
-            failing = x
+        run(x)
+        passing, failing = nearest(True), nearest(False)
         if passing is None or failing is None:
             if x == floor or x == ceiling:
                 edge = "floor" if x == floor else "ceiling"
@@ -123,6 +119,9 @@ def bisect(judge: Callable[[float], tuple[bool, str]], seed: float, step: float,
                                   f"{x * 1e12:.4g} ps, so no {'failing' if failing is None else 'passing'} value "
                                   f"bounds it: {_describe(evals)}")
             move *= 2
+    if (passing < failing) if passes_above else (passing > failing):
+        raise SearchError(f"{what}: not monotonic: a pass at {passing * 1e12:.4g} ps and a fail at "
+                          f"{failing * 1e12:.4g} ps lie on the wrong sides: {_describe(evals)}")
 
     # bisect the bracket
     while abs(passing - failing) >= limits.resolution_s:
@@ -156,16 +155,20 @@ class Candidate:
     tried: Evaluation | None = None
 
 
-def greatest(order: list[int], judge_of: Callable[[int], Callable[[float], tuple[bool, str]]], seed: float,
-             step: float, limits: Limits, what_of: Callable[[int], str] = str,
+def greatest(order: list[int], judge_of: Callable[[int], Callable[[float], tuple[bool, str]]],
+             seed_of: Callable[[int], tuple[float, float]], limits: Limits, what_of: Callable[[int], str] = str,
              **bounds) -> tuple[int, Outcome, list[Candidate]]:
-    """The greatest boundary over side states (passing side above): the first of `order` is searched from
-    the seed; every other is tried once at the greatest least-passing value so far, and searched upwards
-    from there only when it fails there. Returns the winner, its outcome and each side state's part."""
+    """The greatest boundary over side states (passing side above). The first of `order` is searched from
+    its own seed (seed_of(k): seed and step); every other is tried once at the greatest least-passing
+    value so far, and only when it fails there searched from its own seed, or from a step above that
+    value when its seed lies at or below it. Returns the winner, its outcome and each side state's part.
+    The order does not change the result, only the evaluations: the side state predicted greatest
+    first costs the fewest."""
     best: tuple[int, Outcome] | None = None
     parts = []
     for k in order:
         judge = judge_of(k)
+        seed, step = seed_of(k)
         if best is None:
             o = bisect(judge, seed, step, limits, what=what_of(k), **bounds)
         else:
@@ -174,7 +177,9 @@ def greatest(order: list[int], judge_of: Callable[[int], Callable[[float], tuple
             if ok:
                 parts.append(Candidate(k, None, tried))
                 continue
-            o = bisect(judge, best[1].value + step, step, limits, what=what_of(k), known=(tried,), **bounds)
+            if seed <= best[1].value:
+                seed = best[1].value + step
+            o = bisect(judge, seed, step, limits, what=what_of(k), known=(tried,), **bounds)
         parts.append(Candidate(k, o))
         best = (k, o)
     if best is None:

@@ -792,22 +792,26 @@ def pulse_first_seed(ramp: float) -> tuple[float, float]:
 
 
 def seed_1d(known: dict[float, float], x: float, resolution: float) -> tuple[float, float] | None:
-    """The seed and step of a search at x from the values already found along one axis: interpolated
-    between the nearest known points on either side, else extrapolated along the line through the two
-    nearest on one side, else the one known value with a step of a quarter of it. The step of a line is
-    a tenth of the move from the nearest point, at least 4 resolutions, 2 ps and 2% of the seed."""
-    below = sorted(k for k in known if k < x)
-    above = sorted(k for k in known if k > x)
+    """The seed and step of a search at slew x from the values already found along one slew axis:
+    interpolated between the nearest known points on either side, else extrapolated along the line
+    through the two nearest on one side, else the one known value with a step of a quarter of it. Lines
+    run in the square root of the slew, along which pulse widths and constraints bend least. The step of
+    a line is a tenth of the move from the nearest point, at least 4 resolutions, 2 ps and 2% of the
+    seed."""
+    r = {k ** 0.5: v for k, v in known.items()}
+    x = x ** 0.5
+    below = sorted(k for k in r if k < x)
+    above = sorted(k for k in r if k > x)
     if below and above:
         a, b = below[-1], above[0]
-        seed = known[a] + (known[b] - known[a]) * (x - a) / (b - a)
-        near = known[a] if x - a <= b - x else known[b]
+        seed = r[a] + (r[b] - r[a]) * (x - a) / (b - a)
+        near = r[a] if x - a <= b - x else r[b]
     elif len(below) >= 2 or len(above) >= 2:
         a, b = (below[-2], below[-1]) if len(below) >= 2 else (above[1], above[0])
-        seed = known[b] + (known[b] - known[a]) * (x - b) / (b - a)
-        near = known[b]
+        seed = r[b] + (r[b] - r[a]) * (x - b) / (b - a)
+        near = r[b]
     elif below or above:
-        v = known[(below or above)[-1 if below else 0]]
+        v = r[(below or above)[-1 if below else 0]]
         return v, max(4 * resolution, 2e-12, 0.25 * abs(v))
     else:
         return None
@@ -877,6 +881,7 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
     def fn(open_session) -> dict:
         found: dict[float, dict] = {}
         known: dict[float, float] = {}
+        own: dict[int, dict[float, float]] = {i: {} for i in range(len(sides))}
         winners: list[int] = []
         misses: list[float] = []
         todo = list(slews) if seeds is not None else [slews[0], slews[-1]] + list(slews[1:-1])
@@ -894,14 +899,26 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
                     step = adaptive_step(misses, sb.limits.resolution_s)
             seed = min(max(seed, sb.limits.resolution_s), decks.PULSE_CEILING_S)
 
-            # every side state at a probe slew, the probes' winners elsewhere
+            # every side state at a probe slew, the probes' winners elsewhere, each from its own values
+            # where it has them, the one predicted widest first
             order = list(range(len(sides))) if slew in probes else winners
-            order = [k for k in winners if k in order] + [k for k in order if k not in winners]
+            mine = {i: seed_1d(own[i], slew, sb.limits.resolution_s) if seeds is None and len(own[i]) >= 2 else None
+                    for i in order}
+            order = sorted(order, key=lambda i: (mine[i] is None, -(mine[i] or (0, 0))[0], i not in winners))
+
+            def seed_of(i: int) -> tuple[float, float]:
+                if mine[i] is None:
+                    return seed, step
+                return min(max(mine[i][0], sb.limits.resolution_s), decks.PULSE_CEILING_S), \
+                    adaptive_step(misses, sb.limits.resolution_s) if misses else mine[i][1]
             k, o, parts = searchmod.greatest(
                 order, lambda i: pulse_judge(open_session(i), cf, pin, level, sides[i], corner, ramps, sb.rail_rel),
-                seed, step, sb.limits, what_of=lambda i: f"{cf.name} {name} side {sides[i].hexcode} slew "
-                                                         f"{slew * 1e9:.4g} ns",
+                seed_of, sb.limits, what_of=lambda i: f"{cf.name} {name} side {sides[i].hexcode} slew "
+                                                      f"{slew * 1e9:.4g} ns",
                 floor=sb.limits.resolution_s, ceiling=decks.PULSE_CEILING_S)
+            for p in parts:
+                if p.outcome is not None:
+                    own[p.index][slew] = p.outcome.value
             if slew in probes and k not in winners:
                 winners.append(k)
             if seeds is None and len(known) >= 2:
@@ -980,8 +997,8 @@ def pulse_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
 
 # The rules of the searches, part of every search's key: a change to a judge, a seed or a grid rule
 # renames them, so that no record of the old rules is read back.
-PULSE_RULES = "pulse 3"
-CONSTRAINT_RULES = "constraint 4"
+PULSE_RULES = "pulse 5"
+CONSTRAINT_RULES = "constraint 6"
 CONSTRAINT_FIRST_SEED_S = (0.0, 25e-12)    # the seed and step of a constraint search with no neighbour
 CONSTRAINT_CEILING_S = 10e-9               # the widest separation, either way, a constraint search tries
 
@@ -1083,10 +1100,11 @@ def constraint_judge(session, cf: cellsmod.CellFunction, c: cellsmod.Constraint,
 CONSTRAINT_WIDE_S = 2e-9       # the wide separation: the constrained ramp's whole length and this
 
 
-def seed_2d(known: dict[tuple[float, float], float], a: float, b: float,
-            resolution: float) -> tuple[float, float, str] | None:
+def seed_2d(known: dict[tuple[float, float], float], a: float, b: float, resolution: float,
+            bends: dict[tuple[float, float], float] | None = None) -> tuple[float, float, str] | None:
     """The seed and step of a search at (a, b) of a two-axis grid from the points already found: the plane
-    through the nearest known points left, below and diagonal of it where they form a rectangle, else
+    through the nearest known points left, below and diagonal of it where they form a rectangle (plus
+    `bends`, the plane's own miss at the point left of it, where known), else
     seed_1d along the related-slew axis at a, else along the constrained-slew axis at b, where two points
     are known on it, else the nearest known point with a step of CONSTRAINT_LONE_STEP_S. The third item
     names the rule taken: plane, line or lone."""
@@ -1096,6 +1114,11 @@ def seed_2d(known: dict[tuple[float, float], float], a: float, b: float,
         x, y = max(left), max(down)
         seed = known[(x, b)] + known[(a, y)] - known[(x, y)]
         near = known[(x, b)]
+
+        # add how far the plane missed at the point before along the constrained slew: the grid bends
+        # alike from one constrained slew to the next
+        if bends is not None and (x, b) in bends:
+            seed += bends[(x, b)]
         return seed, max(4 * resolution, 2e-12, 0.1 * abs(seed - near)), "plane"
     same_a = {y: v for (x, y), v in known.items() if x == a}
     same_b = {x: v for (x, y), v in known.items() if y == b}
@@ -1144,6 +1167,8 @@ def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunc
 
     def fn(open_session) -> dict:
         found, known = {}, {}
+        own: dict[int, dict[tuple[float, float], float]] = {i: {} for i in range(len(sides))}
+        bends: dict[tuple[float, float], float] = {}
         winners: list[int] = []
         # a table of several side states probes its corners first; one of a single side state goes row by
         # row, so that every point but the first has a neighbour to start from
@@ -1162,8 +1187,9 @@ def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunc
                 seed = seeds[grid.index((a, b))]
                 step = max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seed), 2e-12)
             else:
-                seeded = seed_2d(known, a, b, sb.limits.resolution_s)
+                seeded = seed_2d(known, a, b, sb.limits.resolution_s, bends)
                 seed, step, rule = seeded or (*CONSTRAINT_FIRST_SEED_S, "first")
+                plane = seed_2d(known, a, b, sb.limits.resolution_s) if rule == "plane" else None
                 if rule == "plane" and misses:
                     step = adaptive_step(misses, sb.limits.resolution_s)
             refs: dict[int, float | None] = {}
@@ -1173,17 +1199,30 @@ def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunc
                 refs[i] = reference()
                 return judge
 
-            # every side state at a probe point (the grid's corners), the probes' winners elsewhere
+            # every side state at a probe point (the grid's corners), the probes' winners elsewhere, each
+            # from its own values where it has them, the one predicted greatest first
             order = list(range(len(sides))) if (a, b) in probes else winners
-            order = [k for k in winners if k in order] + [k for k in order if k not in winners]
+            mine = {i: seed_2d(own[i], a, b, sb.limits.resolution_s) if seeds is None and own[i] else None
+                    for i in order}
+            order = sorted(order, key=lambda i: (mine[i] is None, -(mine[i] or (0, 0, ""))[0], i not in winners))
+
+            def seed_of(i: int) -> tuple[float, float]:
+                if mine[i] is None or len(sides) == 1:
+                    return seed, step
+                s_i, st_i, r_i = mine[i]
+                return s_i, adaptive_step(misses, sb.limits.resolution_s) if r_i == "plane" and misses else st_i
             k, o, parts = searchmod.greatest(
-                order, judge_of, seed, step, sb.limits,
+                order, judge_of, seed_of, sb.limits,
                 what_of=lambda i: f"{cf.name} {name} side {sides[i].hexcode} at {a * 1e9:.4g}, {b * 1e9:.4g} ns",
                 floor=-CONSTRAINT_CEILING_S, ceiling=CONSTRAINT_CEILING_S)
+            for p in parts:
+                if p.outcome is not None:
+                    own[p.index][(a, b)] = p.outcome.value
             if (a, b) in probes and k not in winners:
                 winners.append(k)
             if seeds is None and rule == "plane":
                 misses.append(abs(o.value - seed))
+                bends[(a, b)] = o.value - plane[0]
             known[(a, b)] = o.value
             found[(a, b)] = {"pin_slew_s": a, "related_slew_s": b, "value_s": o.value, "failing_s": o.failing,
                              "winner": sides[k].when, "reference_s": refs[k], "probe": (a, b) in probes,
