@@ -338,16 +338,3 @@ def test_one_axis_unseen_points_are_the_mids_of_the_first_second_and_last_interv
 def test_a_garbled_one_axis_table_fails(index_1, values, match):
     with pytest.raises(TableError, match=match):
         Table1.of(index_1, values)
-
-
-def test_constraint_unseen_points_on_the_kits_4x4_grid():
-    from inputleaksheet.nldm import unseen_points_constraint
-    g = (0.0186, 0.51636, 1.263, 2.5074)
-    pts = unseen_points_constraint(g, g)
-    mid = [(g[k] + g[k + 1]) / 2 for k in range(3)]
-    assert [(n, x1, x2) for n, x1, x2 in pts] == [
-        ("first interval in both axes", pytest.approx(mid[0]), pytest.approx(mid[0])),
-        ("last interval in both axes", pytest.approx(mid[2]), pytest.approx(mid[2])),
-        ("interior cell (1, 1)", pytest.approx(mid[1]), pytest.approx(mid[1])),
-        ("interior cell (1, 2)", pytest.approx(mid[1]), pytest.approx(mid[2]))]
-    assert len(unseen_points_constraint((0.1, 0.2), (0.1, 0.2))) == 1

@@ -42,7 +42,7 @@ def test_a_record_with_every_field_loads_with_every_need(tmp_path, case):
 
 def test_the_optional_fields_are_the_ones_sim_writes():
     assert store.STATE_OPTIONAL == ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
-    assert store.RECORD_OPTIONAL == ("devices", "tables")
+    assert store.RECORD_OPTIONAL == ("devices", "tables", "pulses")
     assert store.PIN_OPTIONAL == ("gate", "post_ramp", "slews_s")
     assert store.TRANSISTOR_NUMBERS == ("ig_A", "id_A", "ib_A", "is_A", "p_W", "igs_A", "igd_A", "igb_A", "psp_ig_A")
     assert store.GATE_NUMBERS == ("i_tun_A", "i_max_A", "i_min_A", "c_tun_F", "t_r_s", "c_F", "c_plus_ctun_F")
@@ -172,3 +172,25 @@ def test_save_of_a_transistor_figure_that_is_not_finite_writes_nothing(tmp_path,
     with pytest.raises(store.StoreError, match=f"cell {CELL}: a number that is not finite"):
         store.save(tmp_path, rec)
     assert not store.path(tmp_path, CORNER, CELL).exists()
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda r: r["pulses"][0].update(level=2), "pulse table 0 (GATE 2): level is 2, not 0 or 1"),
+    (lambda r: r["pulses"][0].update(constraint="fall_constraint"),
+     'pulse table 0 (GATE 1): constraint is "fall_constraint", not rise_constraint for a high pulse'),
+    (lambda r: r["pulses"][0].update(related_pin="D"),
+     'pulse table 0 (GATE 1): pin is ["GATE", "D", "min_pulse_width"], not an input, related to itself'),
+    (lambda r: r["pulses"][0]["values_s"].__setitem__(3, NAN), "pulse table 0 (GATE 1): values_s is ["),
+    (lambda r: r["pulses"][0]["failing_s"].__setitem__(2, r["pulses"][0]["values_s"][2]),
+     "pulse table 0 (GATE 1): failing_s is ["),
+    (lambda r: r["pulses"][0]["winner"].__setitem__(0, "D&GATE&Q"), "pulse table 0 (GATE 1): winner is ["),
+    (lambda r: r["pulses"][0].update(evaluations=6), "pulse table 0 (GATE 1): evaluations is 6, not a count"),
+    (lambda r: r["pulses"].append(dict(r["pulses"][0])), "pulse table 1 (GATE 1): the table is"),
+], ids=["level-2", "constraint-other", "related-other", "value-nan", "failing-not-below", "winner-no-side",
+        "evaluations-fewer-than-slews", "table-twice"])
+def test_a_garbled_pulse_table_fails(tmp_path, case, change, says):
+    rec = case(ALL_FIELDS)
+    change(rec)
+    msg, p = load_fails(tmp_path, rec)
+    print(msg[len(str(p)):][:160])
+    assert msg.startswith(f"{p}: cell {CELL}, {says}"), msg

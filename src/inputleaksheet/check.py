@@ -761,76 +761,8 @@ def unseen_pulses(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, 
     return Result("unseen-points", not misses, summary, lines, worst_tables)
 
 
-def unseen_constraints(records: list[dict], b: dict, lib_dir: Path, kit: kitmod.Kit, runner_for,
-                       corner: decks.Corner | None = None) -> Result:
-    """Each written constraint table at its unseen points (nldm.unseen_points_constraint) against a fresh
-    search there over the table's side states, started from the table's interpolated value: worst error
-    at most UNSEEN_REL or UNSEEN_ABS_S."""
-    from . import nldm
-    sb, search = settle_bounds(b), sim.search_bounds(b)
-    plans, settle_jobs, subs = [], {}, {}
-    funcs = cellsmod.load_cells(None, kit)
-    for rec in records:
-        tables = rec.get("constraints")
-        if not tables:
-            raise CheckError(f"unseen-points: {rec['cell']}: no constraint tables in the results (run "
-                             f"`inputleaksheet sim`)")
-        cf = funcs[rec["cell"]]
-        c = corner or decks.Corner.of_record(kit, rec)
-        sub = subs.setdefault(cf.name, kitmod.read_subckt(kit.stdcell_spice, cf.name))
-        cell, sc, path = _written_cell(lib_dir, rec["corner"], rec["cell"])
-        written = libmod.constraint_tables(cell, sc, path)
-        for t in tables:
-            key = (t["pin"], t["related_pin"], t["timing_type"], t["edge"])
-            if key not in written:
-                raise CheckError(f"unseen-points: {path}: {rec['cell']} pin {t['pin']} related_pin {t['related_pin']} "
-                                 f"{t['timing_type']}: no {t['constraint']}")
-            con = cellsmod.Constraint(t["pin"], t["related_pin"], t["timing_type"], (t["edge"],))
-            side = _states_of(cf, t["side_states"], f"unseen-points: {cf.name} {con.name(t['edge'])}")
-            for st in side.values():
-                settle_jobs.setdefault((cf.name, st.when), (c, sim.Job("settle", (cf, sub, st, sb))))
-            table = written[key]
-            plans.append((rec, cf, c, con, t, table, list(side.values()),
-                          nldm.unseen_points_constraint(table.index_1, table.index_2)))
-    settled = dict(zip(settle_jobs, _run_by_section(runner_for, list(settle_jobs.values()))))
-    jobs = []
-    for rec, cf, c, con, t, table, sides, points in plans:
-        pts = [(x1, x2) for _, x1, x2 in points]
-        jobs.append((c, sim.Job("constraint", (cf, subs[cf.name], con, t["edge"], sides,
-                                               [settled[(cf.name, st.when)] for st in sides], [], [], search),
-                                {"points": pts, "seeds": [nldm.interpolate(table, x1, x2) for x1, x2 in pts]})))
-    runs = _run_by_section(runner_for, jobs)
-    rows, pairs, worst_tables = [], [], []
-    for (rec, cf, c, con, t, table, sides, points), run in zip(plans, runs):
-        name = f"{cf.name} {con.name(t['edge'])}"
-        mine = [(f"{name}, {where} ({x1 * 1e9:.4g} ns, {x2 * 1e9:.4g} ns)", pt["value_s"],
-                 nldm.interpolate(table, x1, x2), pt["winner"]) for (where, x1, x2), pt in zip(points, run["points"])]
-        (wn, ws), shares = nldm.worst_error([m[:3] for m in mine], UNSEEN_REL, UNSEEN_ABS_S)
-        pairs += [(m, sh) for m, (_, sh) in zip(mine, shares)]
-        wm = mine[[m[0] for m in mine].index(wn)]
-        worst_tables.append({"table": name, "side_states": sorted({m[3] for m in mine}), "worst": wn, "share": ws,
-                             "simulated_s": wm[1], "interpolated_s": wm[2], "evaluations": run["evaluations"]})
-        rows.append(f"| {name} | {', '.join(f'`{x}`' for x in sorted({m[3] for m in mine}))} | "
-                    f"{wn.split(', ', 1)[1]} | {wm[1] * 1e12:.2f} | {wm[2] * 1e12:.2f} | "
-                    f"{(wm[2] - wm[1]) * 1e12:+.2f} ps | {ws:.2f} | {'pass' if ws <= 1 else 'MISS'} |")
-    if not pairs:
-        raise CheckError("unseen-points: no constraint table to check")
-    (m, share) = max(pairs, key=lambda p: p[1])
-    misses = [(mm, sh) for mm, sh in pairs if sh > 1]
-    head = ["| constraint table | widest side state at the points | worst point | ngspice (ps) | table (ps) | "
-            "error | share of the bound | |", "|---|---|---|---|---|---|---|---|"]
-    lines = head + rows
-    if misses:
-        lines += ["", f"Misses ({len(misses)}):"] + [
-            f"- {mm[0]}: ngspice {mm[1] * 1e12:.3f} ps, table {mm[2] * 1e12:.3f} ps ({sh:.2f} of the bound)"
-            for mm, sh in misses]
-    summary = (f"{len(pairs)} separations at unseen points of {len(plans)} constraint tables; worst {share:.2f} of "
-               f"the bound ({m[0]})")
-    return Result("unseen-points", not misses, summary, lines, worst_tables)
-
-
 def unseen_merge(*parts: Result) -> Result:
-    """One unseen-points result of the timing tables, the pulse-width tables and the constraint tables."""
+    """One unseen-points result of the timing tables and the pulse-width tables."""
     lines: list[str] = []
     for r in parts:
         lines += ([""] if lines else []) + r.lines
@@ -838,74 +770,51 @@ def unseen_merge(*parts: Result) -> Result:
                   [d for r in parts for d in r.data])
 
 
-# ---------------------------------------------------------------- the kit's constraint tables, reported
+# ---------------------------------------------------------------- the kit's pulse-width tables, reported
 
-KIT_CONSTRAINT_ABS_S = 2e-12        # the floor of the comparison's denominator: max(|kit|, 2 ps)
+KIT_PULSE_ABS_S = 2e-12        # the floor of the comparison's denominator: max(|kit|, 2 ps)
 
 
-def kit_constraint_values(group, pin: str, related_pin: str, timing_type: str, table: str,
-                          scale: float) -> tuple[list[float], list[float] | None, list] | None:
-    """A shipped constraint or pulse-width table of a cell group, for comparison only: (index_1, index_2
-    or None, values) in seconds, or None when the kit has no such table."""
-    import numpy as np_
+def kit_pulse_values(group, pin: str, table: str, scale: float) -> tuple[list[float], list[float]] | None:
+    """A shipped min_pulse_width table of a pin (rise_constraint or fall_constraint), for comparison only:
+    (index_1, values) in seconds, or None when the kit has no such table."""
     for p in group.get_groups("pin"):
         if str(p.args[0]).strip('"') != pin:
             continue
         for t in p.get_groups("timing"):
-            rp = str(t["related_pin"]).strip('"') if t["related_pin"] is not None else None
-            tt = str(t["timing_type"]).strip('"') if t["timing_type"] is not None else None
-            if (rp, tt) != (related_pin, timing_type):
+            if t["timing_type"] is None or str(t["timing_type"]).strip('"') != "min_pulse_width":
                 continue
             for g in t.get_groups(table):
-                v = np_.atleast_2d(g.get_array("values")) * scale
-                i1 = g.get_array("index_1")[0] * scale
-                i2 = g.get_array("index_2")[0] * scale if g["index_2"] is not None else None
-                return list(i1), (list(i2) if i2 is not None else None), v.tolist()
+                return (list(g.get_array("index_1")[0] * scale), list(np.ravel(g.get_array("values")) * scale))
     return None
 
 
-def kit_constraints(records: list[dict], shipped: Path) -> list[str]:
-    """The report's section on the constraint and pulse-width tables against the kit's of the same corner:
-    per group kind the median over points of |ours - kit| / max(|kit|, 2 ps) and the worst point. The
-    kit's definitions are not published and nothing here is tuned to them; the section decides nothing."""
+def kit_pulses(records: list[dict], shipped: Path) -> list[str]:
+    """The report's section on the pulse-width tables against the kit's of the same corner: per pulse the
+    median over its slews of |ours - kit| / max(|kit|, 2 ps) and the worst slew. The kit's definition is
+    not published and nothing here is tuned to it; the section decides nothing."""
     from . import nldm
     scale = _kit_scale(shipped, "time_unit", "s")
     kit_cells = kitmod.liberty_cells(shipped, [r["cell"] for r in records])
-    by_kind: dict[str, list[tuple[str, float, float, float]]] = {}
-    missing = []
+    rows, every, missing = [], [], []
     for rec in records:
-        g = kit_cells[rec["cell"]]
-        for t in rec.get("constraints", []):
-            kind = t["timing_type"].rsplit("_", 1)[0]
-            kt = kit_constraint_values(g, t["pin"], t["related_pin"], t["timing_type"], t["constraint"], scale)
-            name = f"{rec['cell']} {t['pin']} {t['edge']} {t['timing_type']} {t['related_pin']}"
-            if kt is None or kt[1] is None:
-                missing.append(name)
-                continue
-            ktab = nldm.Table.of(kt[0], kt[1], kt[2])
-            for i, a in enumerate(t["index_1_s"]):
-                for j, bb in enumerate(t["index_2_s"]):
-                    k = nldm.interpolate(ktab, a, bb)
-                    by_kind.setdefault(kind, []).append((f"{name} at {a * 1e9:.4g}, {bb * 1e9:.4g} ns",
-                                                         t["values_s"][i][j], k, abs(t["values_s"][i][j] - k)
-                                                         / max(abs(k), KIT_CONSTRAINT_ABS_S)))
         for t in rec.get("pulses", []):
-            kt = kit_constraint_values(g, t["pin"], t["pin"], "min_pulse_width", t["constraint"], scale)
             name = f"{rec['cell']} {t['pin']} {'high' if t['level'] else 'low'} pulse"
+            kt = kit_pulse_values(kit_cells[rec["cell"]], t["pin"], t["constraint"], scale)
             if kt is None:
                 missing.append(name)
                 continue
-            ktab = nldm.Table1.of(kt[0], kt[2][0])
-            for a, v in zip(t["index_1_s"], t["values_s"]):
-                k = nldm.interpolate1(ktab, a)
-                by_kind.setdefault("min_pulse_width", []).append((f"{name} at {a * 1e9:.4g} ns", v, k, abs(v - k)
-                                                                  / max(abs(k), KIT_CONSTRAINT_ABS_S)))
-    lines = ["| group kind | points | median of \|ours - kit\| / max(\|kit\|, 2 ps) | worst point | ours (ps) | "
-             "kit (ps) |", "|---|---|---|---|---|---|"]
-    for kind, pts in sorted(by_kind.items()):
-        med = float(np.median([p[3] for p in pts]))
-        w = max(pts, key=lambda p: p[3])
-        lines.append(f"| {kind} | {len(pts)} | {med * 100:.1f}% | {w[0]} | {w[1] * 1e12:.2f} | {w[2] * 1e12:.2f} |")
+            ktab = nldm.Table1.of(*kt)
+            errs = [(a, v, nldm.interpolate1(ktab, a)) for a, v in zip(t["index_1_s"], t["values_s"])]
+            shares = [abs(v - k) / max(abs(k), KIT_PULSE_ABS_S) for _, v, k in errs]
+            every += shares
+            w = max(range(len(errs)), key=lambda n: shares[n])
+            rows.append(f"| {name} | {float(np.median(shares)) * 100:.1f}% | {errs[w][0] * 1e9:.4g} ns | "
+                        f"{errs[w][1] * 1e12:.2f} | {errs[w][2] * 1e12:.2f} |")
+    lines = ["| pulse | median of \\|ours - kit\\| / max(\\|kit\\|, 2 ps) | worst slew | ours (ps) | kit (ps) |",
+             "|---|---|---|---|---|"] + rows
+    if every:
+        lines += ["", f"Median over every slew of every table: {float(np.median(every)) * 100:.1f}%."]
     if missing:
         lines += ["", f"Tables the kit does not carry, not compared: {', '.join(missing)}."]
     return lines
@@ -968,8 +877,7 @@ def _run_check(n: str, kit: kitmod.Kit, records: list[dict], lib_dir: Path, corn
         if runner_for is None:
             raise CheckError("unseen-points cannot run: no ngspice runner was given")
         return unseen_merge(unseen_points(records, bounds, lib_dir, kit, runner_for, corner),
-                            unseen_pulses(records, bounds, lib_dir, kit, runner_for, corner),
-                            unseen_constraints(records, bounds, lib_dir, kit, runner_for, corner))
+                            unseen_pulses(records, bounds, lib_dir, kit, runner_for, corner))
     if n == "timed-path":
         if runner_for is None:
             raise CheckError("timed-path cannot run: no ngspice runner was given")
@@ -1048,10 +956,10 @@ def report(results: list[Result], corner: str, records_note: str, command: str,
     for r in results:
         lines += ["", f"## {r.name}: {'PASS' if r.passed else 'FAIL'}", "", r.summary, ""] + r.lines
     if kit_lines:
-        lines += ["", "## Constraints and pulse widths against the kit's tables", "",
-                  "Each written constraint and pulse-width table at its own grid points against the corner's "
-                  "shipped table of the same group, interpolated there as OpenSTA does. The kit's definitions "
-                  "are not published, and this comparison decides nothing.", ""] + kit_lines
+        lines += ["", "## Pulse widths against the kit's tables", "",
+                  "Each written pulse-width table at its own slews against the corner's shipped table of the same "
+                  "pin and pulse, interpolated there as OpenSTA does. The kit's definition is not published, and "
+                  "this comparison decides nothing.", ""] + kit_lines
     if statement:
         lines += ["", f"## PSP gate current as read from the model files of {section}", "",
                   "Each parameter as the card writes it (expressions unevaluated); swigate = 1 turns PSP's "

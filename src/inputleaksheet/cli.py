@@ -249,7 +249,6 @@ def _arcs_at(build: Path, corner: str, cell: str) -> None:
                                      f"{u['interpolated_s'] * 1e12:.2f} ps)" if u else
                                      f"not run (`inputleaksheet check` writes {unseen})"))
     _pulses_at(rec, cell, worst, unseen)
-    _constraints_at(rec, cell, worst, unseen)
 
 
 def _pulses_at(rec: dict, cell: str, worst: dict, unseen: Path) -> None:
@@ -267,30 +266,6 @@ def _pulses_at(rec: dict, cell: str, worst: dict, unseen: Path) -> None:
               + ", ".join(f"{x * 1e12:.2f}" for x in v) + " ps")
         won = list(dict.fromkeys(t["winner"]))
         print(f"  side states: {len(t['side_states'])}; widest at some slew: {', '.join(won)}; "
-              f"{t['evaluations']} evaluations")
-        u = worst.get(f"{cell} {name}")
-        print("  unseen points: " + (f"worst {u['share']:.2f} of the bound ({u['worst'].split(', ', 1)[1]}: "
-                                     f"ngspice {u['simulated_s'] * 1e12:.2f} ps, table "
-                                     f"{u['interpolated_s'] * 1e12:.2f} ps)" if u else
-                                     f"not run (`inputleaksheet check` writes {unseen})"))
-
-
-def _constraints_at(rec: dict, cell: str, worst: dict, unseen: Path) -> None:
-    """The constraint tables of a record: the separation at the grid's corners, the widest side states,
-    the searches."""
-    tables = rec.get("constraints", [])
-    if not tables:
-        return
-    print(f"{len(tables)} constraint tables (the least separation, 50% to 50%, at which the cell still does what "
-          f"the bit asks, the output's delay within the push-out; pin slew by related slew)")
-    for t in tables:
-        name = f"{t['pin']} {t['edge']} {t['timing_type']} {t['related_pin']}"
-        s1, s2, v = t["index_1_s"], t["index_2_s"], t["values_s"]
-        print(f"{name} ({t['constraint']}), {t['template']} {len(s1)}x{len(s2)}: slews {s1[0] * 1e9:g} to "
-              f"{s1[-1] * 1e9:g} ns by {s2[0] * 1e9:g} to {s2[-1] * 1e9:g} ns; separation "
-              f"{v[0][0] * 1e12:.2f} at the first slews, {v[-1][-1] * 1e12:.2f} ps at the last")
-        won = list(dict.fromkeys(w for row in t["winner"] for w in row))
-        print(f"  side states: {len(t['side_states'])}; widest at some point: {', '.join(won)}; "
               f"{t['evaluations']} evaluations")
         u = worst.get(f"{cell} {name}")
         print("  unseen points: " + (f"worst {u['share']:.2f} of the bound ({u['worst'].split(', ', 1)[1]}: "
@@ -519,7 +494,7 @@ def cmd_check(a) -> int:
             statement = checkmod.psp_lines(psp)
             passed = all(r.passed for r in results)
             recs = [store.load(a.build, corner, cell) for cell in store.cells(a.build, corner)]
-            kit_lines = checkmod.kit_constraints(recs, c.shipped) if any(r.get("constraints") for r in recs) else None
+            kit_lines = checkmod.kit_pulses(recs, c.shipped) if any(r.get("pulses") for r in recs) else None
             write_report(corner, checkmod.report(results, corner, note, cmd, statement, section, kit_lines), passed)
             print(f"PSP gate current, as read from the model files of {section}:")
             _print_table(psp)

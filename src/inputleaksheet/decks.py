@@ -573,7 +573,7 @@ def arc(corner: Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt, a: cellsm
                   "out": raw_name(sv[1]), "edge": edge}
 
 
-# ---------------------------------------------------------------- searches (pulse widths, constraints)
+# ---------------------------------------------------------------- pulse-width searches
 
 SEARCH_LEAD_S = 0.1e-9       # from the .op of the side state (t = 0) to the first edge
 PULSE_KNEE_POINTS = 2        # points a pulse-width table adds past the knee of its first slew interval: the

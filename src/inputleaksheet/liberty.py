@@ -318,9 +318,7 @@ def cell_group(rec: dict, cf: cellsmod.CellFunction, scale: dict[str, float]) ->
                Attribute("rise_capacitance_range", [_num(x / c_unit) for x in c["rise_capacitance_range"]]),
                Attribute("fall_capacitance_range", [_num(x / c_unit) for x in c["fall_capacitance_range"]])]
         groups.append(Group("pin", [p], pa, _pulse_groups([t for t in rec.get("pulses", []) if t["pin"] == p],
-                                                          scale, rec["cell"])
-                            + _constraint_groups([t for t in rec.get("constraints", []) if t["pin"] == p],
-                                                 scale, rec["cell"])))
+                                                          scale, rec["cell"])))
     tables = rec.get("tables", [])
     for p in cf.outputs:
         pa = [Attribute("direction", "output"), Attribute("function", EscapedString(cf.output_function[p])),
@@ -409,34 +407,6 @@ def _pulse_groups(tables: list[dict], scale: dict[str, float], cell: str) -> lis
                                  Attribute("timing_type", "min_pulse_width")], sub)]
 
 
-def _constraint_groups(tables: list[dict], scale: dict[str, float], cell: str) -> list[Group]:
-    """One timing group per related pin and timing_type of an input pin's constraints: rise_constraint
-    from the table of the pin's rising edge, fall_constraint from its falling edge, index_1 the pin's
-    own transition and index_2 the related pin's, values the least passing separation, all in the
-    header's time unit."""
-    t_unit = scale["time"]
-    by: dict[tuple, dict] = {}
-    for t in tables:
-        k = (t["related_pin"], t["timing_type"])
-        if t["edge"] in by.setdefault(k, {}):
-            raise LibertyError(f"{cell}: two {t['edge']} tables of {t['pin']} {t['timing_type']} {t['related_pin']}")
-        by[k][t["edge"]] = t
-    out = []
-    for (rp, tt), edges in by.items():
-        sub = []
-        for edge in ("rise", "fall"):
-            t = edges.get(edge)
-            if t is None:
-                continue
-            sub.append(Group(f"{edge}_constraint", [t["template"]],
-                             [Attribute("index_1", [_numbers(t["index_1_s"], t_unit)]),
-                              Attribute("index_2", [_numbers(t["index_2_s"], t_unit)]),
-                              Attribute("values", [_numbers(r, t_unit) for r in t["values_s"]])]))
-        out.append(Group("timing", [], [Attribute("related_pin", EscapedString(rp)),
-                                        Attribute("timing_type", tt)], sub))
-    return out
-
-
 def templates_of(records: list[dict], scale: dict[str, float]) -> list[Group]:
     """One lu_table_template for each template name the records' tables use: its variables, and as its
     index values those of the first table that names it (each table writes its own index_1 and index_2
@@ -465,25 +435,6 @@ def templates_of(records: list[dict], scale: dict[str, float]) -> list[Group]:
     if set(first1) & set(first):
         raise LibertyError(f"templates {sorted(set(first1) & set(first))} name both one-axis and two-axis tables")
 
-    # constraint templates: both axes are transitions
-    first2: dict[str, dict] = {}
-    for rec in sorted(records, key=lambda r: r["cell"]):
-        for t in rec.get("constraints", []):
-            f = first2.setdefault(t["template"], t)
-            if ((len(f["index_1_s"]), len(f["index_2_s"]), f["variable_1"], f["variable_2"])
-                    != (len(t["index_1_s"]), len(t["index_2_s"]), t["variable_1"], t["variable_2"])):
-                raise LibertyError(f"{rec['cell']}: template {t['template']} names grids of two sizes or variables")
-    if set(first2) & (set(first) | set(first1)):
-        raise LibertyError(f"templates {sorted(set(first2) & (set(first) | set(first1)))} name constraint and other tables")
-    for name, t in sorted(first2.items()):
-        out.append(Group("lu_table_template", [name], [
-            Attribute("variable_1", t["variable_1"]), Attribute("variable_2", t["variable_2"]),
-            Attribute("index_1", [_numbers(t["index_1_s"], scale["time"])]),
-            Attribute("index_2", [_numbers(t["index_2_s"], scale["time"])])]))
-    for name, t in sorted(first1.items()):
-        out.append(Group("lu_table_template", [name], [
-            Attribute("variable_1", t["variable_1"]),
-            Attribute("index_1", [_numbers(t["index_1_s"], scale["time"])])]))
     return out
 
 
@@ -739,49 +690,6 @@ def leakage_currents_by_when(cell: Group, scale_current: float,
 
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-# the timing types of the constraint groups the project writes
-CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
-                    "recovery_falling", "removal_rising", "removal_falling", "non_seq_setup_rising",
-                    "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling")
-
-
-def constraint_tables(cell: Group, scale: dict[str, float], source: Path | str = "") -> dict[tuple, "nldm.Table"]:
-    """The constraint tables of a cell, in seconds: (pin, related_pin, timing_type, edge) -> nldm.Table
-    over the pin's own transition (index_1) and the related pin's (index_2). A table that is garbled,
-    or two with one key, is an error naming the file, cell and pin."""
-    from . import nldm
-    where = _where(cell, source)
-    out = {}
-    for p in cell.get_groups("pin"):
-        pin = str(_plain(p.args[0]))
-        for t in p.get_groups("timing"):
-            tt = attribute(t, "timing_type")
-            if tt is None or str(_plain(tt)) not in CONSTRAINT_TYPES:
-                continue
-            tt = str(_plain(tt))
-            rp = attribute(t, "related_pin")
-            if rp is None:
-                raise LibertyError(f"{where}: pin {pin}: a {tt} group has no related_pin")
-            rp = str(_plain(rp))
-            for edge in ("rise", "fall"):
-                for g in t.get_groups(f"{edge}_constraint"):
-                    at = f"{where}: pin {pin} related_pin {rp} {tt} {edge}_constraint"
-                    key = (pin, rp, tt, edge)
-                    if key in out:
-                        raise LibertyError(f"{at}: written twice")
-                    try:
-                        i1, i2, v = g.get_array("index_1"), g.get_array("index_2"), g.get_array("values")
-                    except Exception as e:  # liberty-parser raises several types on a garbled array
-                        raise LibertyError(f"{at}: cannot read index_1, index_2 and values: {e}") from None
-                    if i1.shape[0] != 1 or i2.shape[0] != 1:
-                        raise LibertyError(f"{at}: index_1 or index_2 is not one list")
-                    try:
-                        out[key] = nldm.Table.of(i1[0] * scale["time"], i2[0] * scale["time"], v * scale["time"])
-                    except nldm.TableError as e:
-                        raise LibertyError(f"{at}: {e}") from None
-    return out
 
 
 def pulse_tables(cell: Group, scale: dict[str, float], source: Path | str = "") -> dict[tuple, "nldm.Table1"]:

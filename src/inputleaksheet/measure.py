@@ -472,7 +472,7 @@ def arc_timing(t, v_in, v_out, vdd: float, th: Thresholds, in_edge: str, out_edg
     return Edge(t_out - t_in, (t_b - t_a) / th.derate)
 
 
-# ---------------------------------------------------------------- pulse widths and constraints
+# ---------------------------------------------------------------- pulse widths
 
 def taken_and_kept(t, v, level: int, vdd: float, rail_rel: float, after: float = 0.0) -> tuple[bool, str]:
     """Whether an output has taken `level` (within rail_rel of VDD of its rail) after `after` and kept

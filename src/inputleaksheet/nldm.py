@@ -197,22 +197,3 @@ def unseen_points1(index_1) -> list[tuple[str, float]]:
     if len(a) > 2:
         out.append(("last interval", (a[-2] + a[-1]) / 2))
     return out
-
-
-def unseen_points_constraint(index_1, index_2) -> list[tuple[str, float, float]]:
-    """The points of the unseen-points check on a constraint table (constrained slew by related slew): the
-    mids of the first interval in both axes, of the last interval in both axes, and two interior points,
-    the mids of cells (1, 1) and (1, n2 - 2) (on a 4x4 grid the middle cell and the one beside it in the
-    last related-slew interval). A point whose cell repeats an earlier one is dropped."""
-    a, b = _axis("index_1", index_1), _axis("index_2", index_2)
-    n1, n2 = len(a), len(b)
-    cells = [("first interval in both axes", 0, 0), ("last interval in both axes", n1 - 2, n2 - 2),
-             ("interior cell (1, 1)", min(1, n1 - 2), min(1, n2 - 2)),
-             (f"interior cell (1, {n2 - 2})", min(1, n1 - 2), n2 - 2)]
-    seen, out = set(), []
-    for name, i, j in cells:
-        if (i, j) in seen:
-            continue
-        seen.add((i, j))
-        out.append((name, (a[i] + a[i + 1]) / 2, (b[j] + b[j + 1]) / 2))
-    return out

@@ -343,11 +343,6 @@ PROCEDURES = {
                        "settle results, the input slews and the search bounds", "the least width at each slew, the "
                        "greatest over the side states, with every evaluation (search.sp through the pipe mode)",
                        lambda runner, corner, *a, **k: pulse_table(runner, corner, *a, **k)),
-    "constraint": Procedure("a cell, its subckt, a constraint and the edge of its pin, the side states with their "
-                            "settle results, the two slew axes and the search bounds", "the least passing "
-                            "separation at each point, the greatest over the side states, with every evaluation "
-                            "(search.sp through the pipe mode)",
-                            lambda runner, corner, *a, **k: constraint_table(runner, corner, *a, **k)),
     "replay": Procedure("a cell, its subckt and a state (from a written `when`)", "the settled tail of "
                         "settle.sp on the kit's subckt: power, I(VDD), I(VSS), input currents", replay),
 }
@@ -665,22 +660,12 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                                 [settled[(pp.cf.name, st.when)] for st in pp.sides], pp.slews, sb),
                        {"knee_points": pp.knee_points})
                   for pp in pulses]
-
-    # the constraint searches, the most side states first
-    cons = sorted(constraint_plans(corner, funcs), key=lambda cp: -len(cp.sides))
-    con_jobs = [Job("constraint", (cp.cf, subs[cp.cf.name], cp.constraint, cp.edge, cp.sides,
-                                   [settled[(cp.cf.name, st.when)] for st in cp.sides], cp.pin_slews,
-                                   cp.related_slews, sb)) for cp in cons]
-    searches = con_jobs + pulse_jobs
-    runner.plan(len(bank_jobs) - len(funcs) + len(arc_first) + len(searches))
-    results = run_jobs(runner, corner, searches + bank_jobs + cap_jobs + arc_first)
-    con_recs: dict[str, list] = {cf.name: [] for cf in funcs}
-    for cp, r in zip(cons, results[:len(con_jobs)]):
-        con_recs[cp.cf.name].append(cp.table(r))
+    runner.plan(len(bank_jobs) - len(funcs) + len(arc_first) + len(pulse_jobs))
+    results = run_jobs(runner, corner, pulse_jobs + bank_jobs + cap_jobs + arc_first)
     pulse_recs: dict[str, list] = {cf.name: [] for cf in funcs}
-    for pp, r in zip(pulses, results[len(con_jobs):len(searches)]):
+    for pp, r in zip(pulses, results[:len(pulse_jobs)]):
         pulse_recs[pp.cf.name].append(pp.table(r))
-    results = results[len(searches):]
+    results = results[len(pulse_jobs):]
     rows: dict[str, list] = {cf.name: [] for cf in funcs}
     for (cf, _), bk in zip(chunks, results[:len(bank_jobs)]):
         rows[cf.name] += [(bk["key"], row) for row in bk["rows"]]
@@ -730,9 +715,7 @@ def characterise(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.Cell
                         "process": corner.process, "vdd_V": corner.vdd, "temp_C": corner.temp,
                         "area_um2": macro.area, "inputs": cf.inputs, "outputs": cf.outputs,
                         "devices": devs, "states": states, "pins": pins, "tables": tables[cf.name],
-                        "pulses": sorted(pulse_recs[cf.name], key=lambda t: (cf.inputs.index(t["pin"]), -t["level"])),
-                        "constraints": sorted(con_recs[cf.name], key=lambda t: (
-                            cf.inputs.index(t["pin"]), t["timing_type"], t["edge"] != "rise"))}
+                        "pulses": sorted(pulse_recs[cf.name], key=lambda t: (cf.inputs.index(t["pin"]), -t["level"]))}
     return out
 
 
@@ -759,26 +742,29 @@ def cycles(runner: Runner, corner: decks.Corner, funcs: list[cellsmod.CellFuncti
 
 # ---------------------------------------------------------------- pulse widths
 
+# The rules of the pulse-width search, part of every search's key: a change to its judge, seeds or grid
+# renames them, so that no record of the old rules is read back.
+PULSE_RULES = "pulse 5"
+
+
 @dataclass(frozen=True)
 class SearchBounds:
-    """spec/bounds.toml [constraints]: what a search needs besides its limits."""
+    """spec/bounds.toml [constraints]: what a pulse-width search needs besides its limits."""
     limits: searchmod.Limits
     rail_rel: float
     load_F: float
-    pushout_rel: float
 
 
 def search_bounds(b: dict) -> SearchBounds:
     c = b.get("constraints")
     lim = searchmod.Limits.of(b)
     try:
-        rail, load, push = float(c["rail_rel"]), float(c["load_F"]), float(c["pushout_rel"])
+        rail, load = float(c["rail_rel"]), float(c["load_F"])
     except (KeyError, TypeError, ValueError) as e:
         raise searchmod.SearchError(f"[constraints] lacks a number: {e}") from None
-    if not (0 < rail < 0.5 and load > 0 and 0 < push < 1):
-        raise searchmod.SearchError(f"[constraints] rail_rel {rail!r}, load_F {load!r} or pushout_rel {push!r} "
-                                    f"is out of range")
-    return SearchBounds(lim, rail, load, push)
+    if not (0 < rail < 0.5 and load > 0):
+        raise searchmod.SearchError(f"[constraints] rail_rel {rail!r} or load_F {load!r} is out of range")
+    return SearchBounds(lim, rail, load)
 
 
 def pulse_name(pin: str, level: int) -> str:
@@ -795,7 +781,7 @@ def seed_1d(known: dict[float, float], x: float, resolution: float) -> tuple[flo
     """The seed and step of a search at slew x from the values already found along one slew axis:
     interpolated between the nearest known points on either side, else extrapolated along the line
     through the two nearest on one side, else the one known value with a step of a quarter of it. Lines
-    run in the square root of the slew, along which pulse widths and constraints bend least. The step of
+    run in the square root of the slew, along which pulse widths bend least. The step of
     a line is a tenth of the move from the nearest point, at least 4 resolutions, 2 ps and 2% of the
     seed."""
     r = {k ** 0.5: v for k, v in known.items()}
@@ -993,295 +979,8 @@ def pulse_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> lis
     return plans
 
 
-# ---------------------------------------------------------------- setup, hold, recovery, removal
-
-# The rules of the searches, part of every search's key: a change to a judge, a seed or a grid rule
-# renames them, so that no record of the old rules is read back.
-PULSE_RULES = "pulse 5"
-CONSTRAINT_RULES = "constraint 6"
-CONSTRAINT_FIRST_SEED_S = (0.0, 25e-12)    # the seed and step of a constraint search with no neighbour
-CONSTRAINT_CEILING_S = 10e-9               # the widest separation, either way, a constraint search tries
-
-
-def edge_points(edge: str, t_start: float, ramp: float, vdd: float) -> list[tuple[float, float]]:
-    """One straight edge from rail to rail starting at t_start."""
-    v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    return [(0.0, v0), (t_start, v0), (t_start + ramp, v1)]
-
-
-def constraint_layout(setup_like: bool, x: float, ramp_pin: float, ramp_related: float) -> tuple[float, float, float]:
-    """Where the two edges start at separation x (50% to 50%: the related edge x after the constrained one
-    for a setup-like constraint, the constrained edge x after the related one for a hold-like one), the
-    earlier starting at decks.SEARCH_LEAD_S: (start of the constrained edge, start of the related edge,
-    end of the later one)."""
-    mid_pin, mid_related = (0.0, x) if setup_like else (x, 0.0)
-    s_pin, s_related = mid_pin - ramp_pin / 2, mid_related - ramp_related / 2
-    shift = decks.SEARCH_LEAD_S - min(s_pin, s_related)
-    s_pin, s_related = s_pin + shift, s_related + shift
-    return s_pin, s_related, max(s_pin + ramp_pin, s_related + ramp_related)
-
-
-def constraint_judge(session, cf: cellsmod.CellFunction, c: cellsmod.Constraint, edge: str, state: cellsmod.State,
-                     corner: decks.Corner, ramps: tuple[float, float], sb: SearchBounds, out_pin: str):
-    """The pass function of a constraint search in one side state, and its wide-separation delay.
-
-    judge(x) -> (passed, why). A setup-like constraint passes when every output has taken and kept the
-    new bit and `out_pin`'s delay, from the edge that moves it at a wide separation, is at most
-    pushout_rel above that delay (`reference` fills it from a run at the constrained ramp's whole length
-    plus 2 ns). A hold-like one passes when no output leaves its rail's band (rail_rel of VDD) at all.
-    """
-    i, j = cf.inputs.index(c.pin), cf.inputs.index(c.related_pin)
-    both = tuple(1 - b if k in (i, j) else b for k, b in enumerate(state.vector))
-    vc = tuple(1 - b if k == i else b for k, b in enumerate(state.vector))
-    q_setup = cf.next_stored(vc, both, cf.next_stored(state.vector, vc, state.stored))
-    before = cf.output_levels(state.stored, state.vector)
-    want = cf.output_levels(q_setup, both) if c.setup_like else before
-    mover = cf.moved_by(c, edge, state) if c.setup_like else None
-    saves = [f"v({decks.node(p)})" for p in cf.outputs] + [f"v({decks.node(c.pin)})", f"v({decks.node(c.related_pin)})"]
-    vdd = corner.vdd
-    th = corner.thresholds
-    ref: dict[str, float] = {}
-
-    def run(x: float):
-        s_pin, s_rel, end = constraint_layout(c.setup_like, x, ramps[0], ramps[1])
-        tstop = float(decks.fmt(end + decks.SEARCH_WINDOW_S))
-        cmds = [decks.alter_pwl(c.pin, edge_points(edge, s_pin, ramps[0], vdd)),
-                decks.alter_pwl(c.related_pin, edge_points(c.related_edge, s_rel, ramps[1], vdd)),
-                decks.search_tran(tstop)]
-        return session.evaluate(cmds, saves, tstop), s_pin, s_rel
-
-    def delay(plot, s_pin: float, s_rel: float) -> float:
-        start, src_pin, src_edge = ((s_pin, c.pin, edge) if mover == "pin" else (s_rel, c.related_pin, c.related_edge))
-        t_in = measure.crossing(plot["time"], plot[f"v({decks.node(src_pin)})"],
-                                (th.input_rise if src_edge == "rise" else th.input_fall) * vdd, src_edge, start)
-        out_edge = "rise" if want[out_pin] else "fall"
-        t_out = measure.crossing(plot["time"], plot[f"v({decks.node(out_pin)})"],
-                                 (th.output_rise if out_edge == "rise" else th.output_fall) * vdd, out_edge, start)
-        return t_out - t_in
-
-    def judge(x: float) -> tuple[bool, str]:
-        plot, s_pin, s_rel = run(x)
-        t = plot["time"]
-        if not c.setup_like:
-            for p in cf.outputs:
-                v = plot[f"v({decks.node(p)})"]
-                off = np.abs(v - before[p] * vdd) > sb.rail_rel * vdd
-                if off.any():
-                    k = int(np.argmax(off))
-                    return False, f"{p} left {before[p] * vdd:g} V at {t[k] * 1e9:.4g} ns ({v[k]:.4f} V)"
-            return True, "every output kept its rail"
-        whys = []
-        for p in cf.outputs:
-            ok, why = measure.taken_and_kept(t, plot[f"v({decks.node(p)})"], want[p], vdd, sb.rail_rel)
-            whys.append(f"{p} {why}")
-            if not ok:
-                return False, "; ".join(whys)
-        d = delay(plot, s_pin, s_rel)
-        limit = ref["delay_s"] * (1 + sb.pushout_rel) if ref["delay_s"] > 0 else ref["delay_s"] * (1 - sb.pushout_rel)
-        ok = d <= limit
-        return ok, f"delay {d * 1e12:.2f} ps from {mover}, limit {limit * 1e12:.2f} ps; " + "; ".join(whys)
-
-    def reference() -> float | None:
-        """The wide-separation delay of a setup-like constraint (None for a hold-like one)."""
-        if not c.setup_like:
-            return None
-        x = ramps[0] + CONSTRAINT_WIDE_S
-        plot, s_pin, s_rel = run(x)
-        for p in cf.outputs:
-            ok, why = measure.taken_and_kept(plot["time"], plot[f"v({decks.node(p)})"], want[p], vdd, sb.rail_rel)
-            if not ok:
-                raise searchmod.SearchError(f"{cf.name} {c.name(edge)} side {state.hexcode}: at the wide separation "
-                                            f"{x * 1e12:.4g} ps the cell does not take the new bit: {p} {why}")
-        ref["delay_s"] = delay(plot, s_pin, s_rel)
-        return ref["delay_s"]
-    return judge, reference
-
-
-CONSTRAINT_WIDE_S = 2e-9       # the wide separation: the constrained ramp's whole length and this
-
-
-def seed_2d(known: dict[tuple[float, float], float], a: float, b: float, resolution: float,
-            bends: dict[tuple[float, float], float] | None = None) -> tuple[float, float, str] | None:
-    """The seed and step of a search at (a, b) of a two-axis grid from the points already found: the plane
-    through the nearest known points left, below and diagonal of it where they form a rectangle (plus
-    `bends`, the plane's own miss at the point left of it, where known), else
-    seed_1d along the related-slew axis at a, else along the constrained-slew axis at b, where two points
-    are known on it, else the nearest known point with a step of CONSTRAINT_LONE_STEP_S. The third item
-    names the rule taken: plane, line or lone."""
-    left = [x for (x, y) in known if y == b and x < a]
-    down = [y for (x, y) in known if x == a and y < b]
-    if left and down and (max(left), max(down)) in known:
-        x, y = max(left), max(down)
-        seed = known[(x, b)] + known[(a, y)] - known[(x, y)]
-        near = known[(x, b)]
-
-        # add how far the plane missed at the point before along the constrained slew: the grid bends
-        # alike from one constrained slew to the next
-        if bends is not None and (x, b) in bends:
-            seed += bends[(x, b)]
-        return seed, max(4 * resolution, 2e-12, 0.1 * abs(seed - near)), "plane"
-    same_a = {y: v for (x, y), v in known.items() if x == a}
-    same_b = {x: v for (x, y), v in known.items() if y == b}
-    if len(same_a) >= 2:
-        return (*seed_1d(same_a, b, resolution), "line")
-    if len(same_b) >= 2:
-        return (*seed_1d(same_b, a, resolution), "line")
-    if not known:
-        return None
-    (x, y), v = min(known.items(), key=lambda kv: abs(kv[0][0] - a) + abs(kv[0][1] - b))
-    return v, CONSTRAINT_LONE_STEP_S, "lone"
-
-
 def adaptive_step(misses: list[float], resolution: float) -> float:
     """A search's first step from how far the seeds of the table's last three points missed their
     values: a quarter more than the greatest miss, at least two resolutions. A step near the miss needs
     one move to bracket the boundary and few halvings after it."""
     return max(2 * resolution, 1.25 * max(misses[-3:]))
-
-
-CONSTRAINT_LONE_STEP_S = 25e-12     # the step from a lone neighbour: a constraint moves by tens of ps a slew point
-
-
-def constraint_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction, sub: kitmod.Subckt,
-                     c: cellsmod.Constraint, edge: str, sides: list[cellsmod.State], settled: list[dict],
-                     pin_slews: list[float], related_slews: list[float], sb: SearchBounds,
-                     seeds: list[float] | None = None, points: list[tuple[float, float]] | None = None) -> dict:
-    """The least passing separation of a constraint's `edge` at each point of its grid (constrained slew by
-    related slew), the greatest over the side states, each search in one ngspice session a side state
-    (search.sp through the pipe mode). As for pulse widths, the first side state is searched and every
-    other is tried once at the greatest separation so far, searched only when it fails. Each search
-    starts from the neighbouring points' values. With `points` and `seeds` (unseen points) each listed
-    point is searched from its seed, the step the unseen-points share of it."""
-    th = corner.thresholds
-    out_pin = next(p for p in cf.outputs if cf.output_function[p] == "IQ")
-    name = c.name(edge)
-    decks_ = [decks.search(corner, cf, sub, st, s["nodes_V"], [c.pin, c.related_pin], out_pin, sb.load_F, name)
-              for st, s in zip(sides, settled)]
-    grid = points if points is not None else [(a, b) for a in pin_slews for b in related_slews]
-    params = {"procedure": "constraint", "rules": CONSTRAINT_RULES, "pin": c.pin, "related_pin": c.related_pin, "timing_type": c.timing_type,
-              "edge": edge, "points_s": [list(p) for p in grid], "resolution_s": sb.limits.resolution_s,
-              "max_steps": sb.limits.max_steps, "rail_rel": sb.rail_rel, "pushout_rel": sb.pushout_rel,
-              "load_F": sb.load_F, "window_s": decks.SEARCH_WINDOW_S, "lead_s": decks.SEARCH_LEAD_S,
-              "wide_s": CONSTRAINT_WIDE_S, "ceiling_s": CONSTRAINT_CEILING_S, "seeds_s": seeds,
-              "sides": [st.when for st in sides]}
-
-    def fn(open_session) -> dict:
-        found, known = {}, {}
-        own: dict[int, dict[tuple[float, float], float]] = {i: {} for i in range(len(sides))}
-        bends: dict[tuple[float, float], float] = {}
-        winners: list[int] = []
-        # a table of several side states probes its corners first; one of a single side state goes row by
-        # row, so that every point but the first has a neighbour to start from
-        if points is None:
-            corners = [(pin_slews[0], related_slews[0]), (pin_slews[0], related_slews[-1]),
-                       (pin_slews[-1], related_slews[0]), (pin_slews[-1], related_slews[-1])]
-            todo = list(dict.fromkeys(corners + grid)) if len(sides) > 1 else list(grid)
-            probes = set(corners)
-        else:
-            todo, probes = list(grid), set(grid)
-        misses: list[float] = []
-        for a, b in todo:
-            ramps = (th.ramp(a, edge), th.ramp(b, c.related_edge))
-            seeded = None
-            if seeds is not None:
-                seed = seeds[grid.index((a, b))]
-                step = max(4 * sb.limits.resolution_s, UNSEEN_STEP_REL * abs(seed), 2e-12)
-            else:
-                seeded = seed_2d(known, a, b, sb.limits.resolution_s, bends)
-                seed, step, rule = seeded or (*CONSTRAINT_FIRST_SEED_S, "first")
-                plane = seed_2d(known, a, b, sb.limits.resolution_s) if rule == "plane" else None
-                if rule == "plane" and misses:
-                    step = adaptive_step(misses, sb.limits.resolution_s)
-            refs: dict[int, float | None] = {}
-
-            def judge_of(i: int):
-                judge, reference = constraint_judge(open_session(i), cf, c, edge, sides[i], corner, ramps, sb, out_pin)
-                refs[i] = reference()
-                return judge
-
-            # every side state at a probe point (the grid's corners), the probes' winners elsewhere, each
-            # from its own values where it has them, the one predicted greatest first
-            order = list(range(len(sides))) if (a, b) in probes else winners
-            mine = {i: seed_2d(own[i], a, b, sb.limits.resolution_s) if seeds is None and own[i] else None
-                    for i in order}
-            order = sorted(order, key=lambda i: (mine[i] is None, -(mine[i] or (0, 0, ""))[0], i not in winners))
-
-            def seed_of(i: int) -> tuple[float, float]:
-                if mine[i] is None or len(sides) == 1:
-                    return seed, step
-                s_i, st_i, r_i = mine[i]
-                return s_i, adaptive_step(misses, sb.limits.resolution_s) if r_i == "plane" and misses else st_i
-            k, o, parts = searchmod.greatest(
-                order, judge_of, seed_of, sb.limits,
-                what_of=lambda i: f"{cf.name} {name} side {sides[i].hexcode} at {a * 1e9:.4g}, {b * 1e9:.4g} ns",
-                floor=-CONSTRAINT_CEILING_S, ceiling=CONSTRAINT_CEILING_S)
-            for p in parts:
-                if p.outcome is not None:
-                    own[p.index][(a, b)] = p.outcome.value
-            if (a, b) in probes and k not in winners:
-                winners.append(k)
-            if seeds is None and rule == "plane":
-                misses.append(abs(o.value - seed))
-                bends[(a, b)] = o.value - plane[0]
-            known[(a, b)] = o.value
-            found[(a, b)] = {"pin_slew_s": a, "related_slew_s": b, "value_s": o.value, "failing_s": o.failing,
-                             "winner": sides[k].when, "reference_s": refs[k], "probe": (a, b) in probes,
-                             "searches": [{**_part(sides, p), "reference_s": refs[p.index]} for p in parts]}
-        return {"cell": cf.name, "name": name, "points": [found[p] for p in grid]}
-
-    return runmod.run_search(runner, f"{cf.name} {name}", decks_, params, fn, kind="constraint")
-
-
-@dataclass
-class ConstraintPlan:
-    """One constraint table of a cell: a constraint, the edge of its pin, its side states, and the two
-    slew axes of the kit's table of the same group (index values only)."""
-    cf: cellsmod.CellFunction
-    constraint: cellsmod.Constraint
-    edge: str
-    sides: list[cellsmod.State]
-    pin_slews: list[float]
-    related_slews: list[float]
-    kit_template: str
-
-    @property
-    def name(self) -> str:
-        return self.constraint.name(self.edge)
-
-    def table(self, rec: dict) -> dict:
-        """The results-store record of the table from its search record (values[i][j] at pin slew i and
-        related slew j)."""
-        c = self.constraint
-        by = {(p["pin_slew_s"], p["related_slew_s"]): p for p in rec["points"]}
-
-        def grid(key):
-            return [[by[(a, b)][key] for b in self.related_slews] for a in self.pin_slews]
-        return {"pin": c.pin, "related_pin": c.related_pin, "timing_type": c.timing_type, "edge": self.edge,
-                "constraint": f"{self.edge}_constraint",
-                "template": f"inputleaksheet_constraint_{len(self.pin_slews)}x{len(self.related_slews)}",
-                "kit_template": self.kit_template, "variable_1": "constrained_pin_transition",
-                "variable_2": "related_pin_transition", "index_1_s": list(self.pin_slews),
-                "index_2_s": list(self.related_slews), "values_s": grid("value_s"), "failing_s": grid("failing_s"),
-                "winner": grid("winner"), "reference_s": grid("reference_s"),
-                "side_states": [st.when for st in self.sides], "evaluations": rec["evaluations"], "key": rec["key"]}
-
-
-def constraint_plans(corner: decks.Corner, funcs: list[cellsmod.CellFunction]) -> list[ConstraintPlan]:
-    """A plan for each constraint group and edge of the cells, on the kit's grid of the same group and
-    constraint (constrained_pin_transition by related_pin_transition), scaled by the shipped header's
-    units."""
-    sc = corner.scales
-    plans = []
-    for cf in funcs:
-        for c in cf.constraints():
-            for edge in c.edges:
-                sides = cf.constraint_side_states(c, edge)
-                if not sides:
-                    raise cellsmod.CellError(f"{cf.name}: no side state for {c.name(edge)}")
-                g = corner.grid(cf.name, c.pin, c.related_pin, c.timing_type, f"{edge}_constraint")
-                if (g.variable_1, g.variable_2) != ("constrained_pin_transition", "related_pin_transition"):
-                    raise cellsmod.CellError(f"{corner.shipped.name}: {cf.name} {c.name(edge)}: template {g.template} "
-                                             f"has variables {g.variable_1}, {g.variable_2}")
-                plans.append(ConstraintPlan(cf, c, edge, sides, [x * sc["time"] for x in g.index_1],
-                                            [x * sc["time"] for x in g.index_2], g.template))
-    return plans

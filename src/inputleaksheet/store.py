@@ -42,7 +42,7 @@ PIN_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 # Of each state: read by `states`, `lib`, `pins` and the checks.
 STATE_OPTIONAL = ("pins_A", "bank_key", "i_vss_A", "vector", "transistors", "dominant")
 # Of the record: each transistor's nets, subckt, card and type (pin-sum, gate-model).
-RECORD_OPTIONAL = ("devices", "tables", "pulses", "constraints")
+RECORD_OPTIONAL = ("devices", "tables", "pulses")
 # Of each input pin: the gate-current figures (measure.PinGate.record()), the post-ramp charge over VDD and
 # the slews the capacitance was measured at.
 PIN_OPTIONAL = ("gate", "post_ramp", "slews_s")
@@ -180,8 +180,6 @@ def validate(rec, p: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -
         _validate_tables(rec["tables"], rec, seen, bad)
     if "pulses" in rec:
         _validate_pulses(rec["pulses"], rec, seen, bad)
-    if "constraints" in rec:
-        _validate_constraints(rec["constraints"], rec, seen, bad)
     pins = rec["pins"]
     if not isinstance(pins, dict):
         bad("", "pins", pins, "a record of input pins")
@@ -309,54 +307,6 @@ def _validate_pulses(tables, rec: dict, whens: set, bad) -> None:
         e = t.get("evaluations")
         if isinstance(e, bool) or not isinstance(e, int) or e < len(ix):
             bad(at, "evaluations", e, "a count of at least one a slew")
-
-
-CONSTRAINT_NAMES = ("pin", "related_pin", "timing_type", "edge", "constraint", "template", "variable_1",
-                    "variable_2", "key")
-
-
-def _validate_constraints(tables, rec: dict, whens: set, bad) -> None:
-    if not isinstance(tables, list):
-        bad("", "constraints", tables, "a list of constraint tables")
-    seen = set()
-    for n, t in enumerate(tables):
-        if not isinstance(t, dict):
-            bad(f", constraint table {n}", "the table", t, "a record")
-        at = f", constraint table {n} ({t.get('pin')} {t.get('edge')} {t.get('timing_type')} {t.get('related_pin')})"
-        for k in CONSTRAINT_NAMES:
-            if not (isinstance(t.get(k), str) and t[k]):
-                bad(at, k, t.get(k), "a name")
-        if t["pin"] not in rec["inputs"] or t["related_pin"] not in rec["inputs"] or t["pin"] == t["related_pin"]:
-            bad(at, "pin", [t["pin"], t["related_pin"]], "two inputs of the cell")
-        if t["edge"] not in ("rise", "fall") or t["constraint"] != f"{t['edge']}_constraint":
-            bad(at, "edge", [t["edge"], t["constraint"]], "rise or fall and its constraint")
-        key = (t["pin"], t["related_pin"], t["timing_type"], t["edge"])
-        if key in seen:
-            bad(at, "the table", list(key), "a table of its own (it appears twice)")
-        seen.add(key)
-        for k in ("index_1_s", "index_2_s"):
-            ix = t.get(k)
-            if not (isinstance(ix, list) and len(ix) >= 2 and all(_finite(x) and x > 0 for x in ix)
-                    and all(b > a for a, b in zip(ix, ix[1:]))):
-                bad(at, k, ix, "two or more values above 0, rising")
-        shape = (len(t["index_1_s"]), len(t["index_2_s"]))
-        for k in ("values_s", "failing_s"):
-            g = t.get(k)
-            if not (isinstance(g, list) and len(g) == shape[0]
-                    and all(isinstance(r, list) and len(r) == shape[1] and all(_finite(x) for x in r) for r in g)):
-                bad(at, k, g, f"a {shape[0]} x {shape[1]} grid of finite numbers")
-        if any(f >= v for rf, rv in zip(t["failing_s"], t["values_s"]) for f, v in zip(rf, rv)):
-            bad(at, "failing_s", t["failing_s"], "failing separations below the passing ones")
-        sides = t.get("side_states")
-        if not (_names(sides) and sides and set(sides) <= whens):
-            bad(at, "side_states", sides, "`when` strings of the record's states")
-        w = t.get("winner")
-        if not (isinstance(w, list) and len(w) == shape[0]
-                and all(isinstance(r, list) and len(r) == shape[1] and all(x in sides for x in r) for r in w)):
-            bad(at, "winner", w, "a side state at each point")
-        e = t.get("evaluations")
-        if isinstance(e, bool) or not isinstance(e, int) or e < shape[0] * shape[1]:
-            bad(at, "evaluations", e, "a count of at least one a point")
 
 
 def load(build: Path, corner: str, cell: str, need: tuple[str, ...] = ()) -> dict:
