@@ -2,8 +2,8 @@ Design review
 =============
 
 Each row below is a case in which inputleaksheet, as planned or as built, would give a wrong result or
-miss a check. Rows 1 to 19 are the findings of "Design review of the plan" (its first round, "Second
-round" and "Third round"). C1 to C3 are the cases of "Cases from a second review of the plan", P1
+miss a check. Rows 1 to 19, 21 and 22 are the findings of "Design review of the plan" (its first round,
+"Second round", "Third round" and "Fourth round"). C1 to C3 are the cases of "Cases from a second review of the plan", P1
 is the settling charge found in the pin capacitance, and F1 and F2 are the two failures of a run of
 the tt-only code at ss and ff, made before the corners were built. Severity is high when the case puts a wrong
 figure into the written Liberty or the check report or turns CI red, medium when it costs run time or
@@ -180,6 +180,30 @@ the three corners whose samples and check reports were committed in 279fc6f.
      - test_cli.py::test_sim_at_a_corner_without_a_shipped_liberty_fails_before_any_deck;
        test_kit.py::test_shipped_corners_are_those_of_the_liberty_files,
        ::test_no_shipped_liberty_for_the_corner_fails
+   * - 21
+     - Some pulse-width side states can never pass: sg13g2_dllrq_1 RESET_B low with GATE_N low and D
+       high (Q goes to 80 nV, then follows D back after the release) and sg13g2_sdfbbp_1 SET_B low with
+       RESET_B low (clear takes over when SET_B returns). The slowest-side-state rule of the arcs would
+       pick them, and no width would pass.
+     - high
+     - The side states of a pulse come from the function (``CellFunction.pulse_side_states``): those
+       after which the stored bit differs from the one before, so the forced value is still held once
+       the pin returns. The search widens to a 10 ns ceiling and fails there.
+     - test_pulse.py::test_a_pulse_whose_value_is_lost_when_the_pin_returns_has_no_side_state,
+       ::test_a_search_in_an_excluded_side_state_would_fail (each fails at the 10 ns ceiling)
+   * - 22
+     - Fifteen separate ngspice runs a search (0.62 to 0.78 s each, models loaded each time) would put
+       the searches of the constraint and pulse-width tables past CI's bound.
+     - medium
+     - A whole search runs in one ngspice process driven through the pipe mode (``run.Session``): the
+       models are loaded once and each evaluation is an ``alter`` of the PWL points, a ``tran`` and a
+       ``write``. Seeds come from the neighbouring points, and the record is cached under its key. The
+       ``.op`` stays, because ``.ic`` with ``uic`` is not usable with the OSDI models (Method, "Pulse
+       widths"). The constraint tables still cost too much for CI's bound and are not built yet
+       (signoff/pending).
+     - test_search_run.py (a stand-in ngspice: cached records, an error line, a process that ends, a
+       missing vector, a garbled raw file, the hang guard, a search that does not close);
+       test_search.py (the bisection without ngspice)
    * - C1
      - CI cannot hold six cells at three corners: about 20 core-minutes of sim and 10 minutes of signoff
        a corner exceed the 60-minute bound.
@@ -241,7 +265,7 @@ the three corners whose samples and check reports were committed in 279fc6f.
        ::test_full_swing_charge_against_ac_charge;
        test_measure.py::test_pin_charge_window_ends_at_the_ramps_end; fault settling_charge
 
-Figures of the failing cases in rows 1 to 19 are the review's own, quoted from "Design review of the
+Figures of the failing cases in rows 1 to 19, 21 and 22 are the review's own, quoted from "Design review of the
 plan", except where a row says they were measured in the project. Those of C1 come from the plan's own
 estimates, and those of C2 and C3 from one-off probe decks run on 2026-12-19 outside the test suite,
 whose decks are not in the repository. The figures of P1's failing case, the C_tun of row 3, the step

@@ -192,6 +192,52 @@ against the kit's preset), the median error of their delays and transitions at t
 them at tt, ss and ff, in 799, 1010 and 780 s of CPU, and ``check`` ran 600 arc decks a corner for their
 unseen points, in 454 to 461 s of CPU a corner.
 
+Pulse widths
+~~~~~~~~~~~~
+
+Every clock, enable and asynchronous pin gets a min_pulse_width group: CLK high and low on the four
+flip-flops, GATE high on sg13g2_dlhq_1, GATE_N low on sg13g2_dllrq_1, RESET_B low on the five cells
+that have it and SET_B low on sg13g2_sdfbbp_1, 16 tables a corner. rise_constraint holds the high pulse
+and fall_constraint the low one, over the pin's own transition.
+
+A pulse is drawn from the pin's two edges, each a straight ramp whose 20-80% time is the slew, and its
+width is the time between their 50% crossings (``measure.pulse_points``). A pulse narrower than its
+ramps turns back before it reaches the rail: its edges keep their slopes and meet at its peak. A width
+passes when, after the pulse, every output has taken the level the function gives it and kept it,
+within rail_rel (10%) of VDD, to the end of a 2 ns window after the second edge
+(``measure.taken_and_kept``). An output that reaches its new rail and leaves it again has lost the bit.
+For a clock's low pulse the new bit is the one the master took during the pulse, captured by the
+rising edge that ends it. The output Q carries load_F (1 fF) and the other outputs are unloaded.
+
+The side states come from the function (``CellFunction.pulse_side_states``): the states from which the
+pulse and the pin's return leave a stored bit other than the one before. A pulse whose forced value is
+lost when the pin returns has none. sg13g2_dllrq_1 RESET_B low with GATE_N low and D high, where Q
+follows D back after the release, and sg13g2_sdfbbp_1 SET_B low with RESET_B low, where clear takes
+over when SET_B returns, are no side states. tests/test_pulse.py runs a search in each of them anyway,
+and each fails at the search's 10 ns ceiling with no width passing.
+
+The search (``search.bisect``) bisects between a passing and a failing width until they are closer
+than resolution_s (0.5 ps), with at most max_steps (24) evaluations, the widening of the bracket
+included. Its seed is the neighbouring slew's width, moved along the line through the last two in the
+square root of the slew, and its first step comes from how far the table's last seeds missed. A whole
+table runs in one ngspice process a side state (search.sp), loaded once and driven through ngspice's
+pipe mode: each evaluation sets the pin's PWL points with ``alter``, runs ``tran`` with arc.sp's step
+control and writes the raw file, and the decisions stay in Python. Each ``tran`` solves its ``.op``
+from the side state's nodesets, in five Newton iterations for sg13g2_dfrbp_1. Starting from ``.ic``
+with ``uic`` instead is not usable with the kit's OSDI PSP models in ngspice 45: an inverter output set
+to 1.2 V by ``.ic`` read 1.81 V at t = 0 (a one-off deck run on 2026-12-20 outside the test suite). A search that does not close fails with its bracket and its
+folder. A table's record, every evaluation and the widths, is cached under a key of its decks and its
+parameters, so a warm run reads it back without ngspice.
+
+The widest side state is taken at each slew. At the first and last slew every side state is tried: the
+one predicted widest is searched, and each other is tried once at that width and searched only when it
+fails there. Elsewhere the winners of those two slews are tried the same way. The kit's four slews are
+too few, because the width stays flat while the pulse reaches its rail and grows near the square root
+of the slew past the slew whose ramp equals it. So once the first slew's width is found, its knee and
+two points past it are added inside the first interval (``decks.knee_slews``). The unseen-points check
+runs a fresh search at the mids of the first, second and last intervals of each written table, started
+from the table's interpolated value, and holds it to the table as OpenSTA interpolates it.
+
 9. The timed path
 -----------------
 
