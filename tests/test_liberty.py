@@ -717,3 +717,43 @@ def test_scan_cell_without_one_data_and_one_scan_enable_fails(types):
     cf = CellFunction("c", spec, ["Q", "CLK", "D", "SCD", "SCE"])
     with pytest.raises(LibertyError, match="a scan cell needs an ff with one data, one scan_in and one scan_enable"):
         libmod._test_cell(cf)
+
+
+# ---------------------------------------------------------------- pulse-width tables
+
+def test_pulse_table_and_its_template_are_written_and_read_back(tmp_path, funcs, header, case):
+    """The min_pulse_width group of GATE, its one-axis template in the header (OpenSTA needs it), and
+    the values read back in seconds; the merged library keeps the template."""
+    rec = case("store_all_fields_sg13g2_dlhq_1.json")
+    [t] = rec["pulses"]
+    path = libmod.write_cell(tmp_path / "lib", rec, funcs["sg13g2_dlhq_1"], header,
+                             libmod.templates_of([rec], libmod.scales(header)))
+    lib = libmod.read(path)
+    tmpl = [g for g in lib.get_groups("lu_table_template") if str(g.args[0]).strip('"') == t["template"]]
+    assert len(tmpl) == 1, [str(g.args[0]) for g in lib.get_groups("lu_table_template")]
+    assert str(tmpl[0]["variable_1"]) == "constrained_pin_transition" and tmpl[0]["variable_2"] is None
+    cell, sc, _ = libmod.cell_of(path, "sg13g2_dlhq_1")
+    got = libmod.pulse_tables(cell, sc, path)
+    assert list(got) == [("GATE", 1)]
+    assert got[("GATE", 1)].index_1 == pytest.approx(t["index_1_s"], rel=1e-5)
+    assert got[("GATE", 1)].values == pytest.approx(t["values_s"], rel=1e-5)
+    merged = libmod.merge([path], tmp_path / "merged.lib")
+    assert f"lu_table_template ({t['template']})" in merged.read_text()
+
+
+def test_a_pulse_table_under_the_other_constraint_reads_as_the_other_pulse(tmp_path, funcs, header, case):
+    """A low pulse written for GATE reads back as level 0: the reader keys by the group's own name."""
+    rec = case("store_all_fields_sg13g2_dlhq_1.json")
+    rec["pulses"][0].update(level=0, constraint="fall_constraint")
+    path = libmod.write_cell(tmp_path / "lib", rec, funcs["sg13g2_dlhq_1"], header,
+                             libmod.templates_of([rec], libmod.scales(header)))
+    cell, sc, _ = libmod.cell_of(path, "sg13g2_dlhq_1")
+    assert list(libmod.pulse_tables(cell, sc, path)) == [("GATE", 0)]
+
+
+def test_a_pulse_table_whose_template_the_header_lacks_fails(tmp_path, funcs, header, case):
+    rec = case("store_all_fields_sg13g2_dlhq_1.json")
+    rec_tables = {**rec, "pulses": []}
+    templates = libmod.templates_of([rec_tables], libmod.scales(header))
+    with pytest.raises(libmod.LibertyError, match="inputleaksheet_mpw_7, which the header does not define"):
+        libmod.write_cell(tmp_path / "lib", rec, funcs["sg13g2_dlhq_1"], header, templates)

@@ -434,7 +434,10 @@ def templates_of(records: list[dict], scale: dict[str, float]) -> list[Group]:
                 raise LibertyError(f"{rec['cell']}: template {t['template']} names grids of two sizes or variables")
     if set(first1) & set(first):
         raise LibertyError(f"templates {sorted(set(first1) & set(first))} name both one-axis and two-axis tables")
-
+    for name, t in sorted(first1.items()):
+        out.append(Group("lu_table_template", [name], [
+            Attribute("variable_1", t["variable_1"]),
+            Attribute("index_1", [_numbers(t["index_1_s"], scale["time"])])]))
     return out
 
 
@@ -514,7 +517,8 @@ def render(lib: Group, vdd: float) -> str:
 def write_cell(out_dir: Path, rec: dict, cf: cellsmod.CellFunction, header: list[Attribute],
                templates: list[Group] = ()) -> Path:
     corner = rec["corner"]
-    named = sorted({t["template"] for t in rec.get("tables", [])} - {_plain(g.args[0]) for g in templates})
+    named = sorted({t["template"] for t in rec.get("tables", []) + rec.get("pulses", [])}
+                   - {_plain(g.args[0]) for g in templates})
     if named:
         raise LibertyError(f"{rec['cell']}: tables name {', '.join(named)}, which the header does not define")
     lib = header_group(corner, rec["vdd_V"], rec["temp_C"], header, templates)
