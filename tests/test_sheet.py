@@ -117,7 +117,7 @@ def overlapping(runs: list[Run]) -> list[str]:
 
 
 SECTIONS = ("Leakage power by state (written Liberty)", "Input current over the switching cycle (cycle decks)",
-            "Clock to Q (written Liberty tables)")
+            "Timing (written Liberty tables)")
 
 
 def column_titles(runs: list[Run], corners) -> dict[str, list[str]]:
@@ -189,6 +189,28 @@ class Source:
     cells: list[str]
 
 
+def written_groups(group, sc: dict) -> dict[tuple, dict[str, tuple]]:
+    """(pin, related pin, timing_type, when) -> {table kind: (index_1 s, index_2 F, values s)} of each
+    timing group of a cell that holds delay tables, read from the parsed Liberty as it stands."""
+    out = {}
+    for p in group.get_groups("pin"):
+        for t in p.get_groups("timing"):
+            kinds = {}
+            for kind in libmod.TABLE_KINDS:
+                for g in t.get_groups(kind):
+                    assert kind not in kinds
+                    kinds[kind] = (g.get_array("index_1")[0] * sc["time"], g.get_array("index_2")[0] * sc["cap"],
+                                   g.get_array("values") * sc["time"])
+            if not kinds:
+                continue
+            when = libmod.attribute(t, "when")
+            key = (str(p.args[0]).strip('"'), str(libmod.attribute(t, "related_pin")).strip('"'),
+                   str(libmod.attribute(t, "timing_type")), "" if when is None else str(when).strip('"'))
+            assert key not in out
+            out[key] = kinds
+    return out
+
+
 def corner_source(kit, build: Path, corner: str, cell: str) -> dict:
     path = build / "lib" / corner / f"{cell}.lib"
     lib = libmod.read(path)
@@ -202,7 +224,8 @@ def corner_source(kit, build: Path, corner: str, cell: str) -> dict:
     return {"path": path, "lib": lib, "group": group, "scales": sc, "rec": rec, "corner": c,
             "leakage": libmod.leakage_by_when(group, sc["power"], path),
             "currents": libmod.leakage_currents_by_when(group, sc["current"], path),
-            "tables": libmod.timing_tables(group, sc, path),
+            "tables": written_groups(group, sc),
+            "pulses": libmod.pulse_tables(group, sc, path),
             "kit_leakage": libmod.leakage_by_when(kit_cell, kit_scale, shipped)}
 
 
@@ -271,7 +294,9 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
     cf, cell = src.cf, src.cell
     rel_d = src.released
     first = next(iter(rel_d.values())) if rel_d else None
-    seen = {k: 0 for k in ("corner", "cap", "gate", "leak", "timing", "row", "made", "psp")}
+    seen = {k: 0 for k in ("corner", "cap", "gate", "leak", "timing", "row", "made", "psp", "pulse")}
+    pulse_corners: list[str] = []
+    pulse_seen: dict[tuple, int] = {}
     cap_header = gate_header = None
     truth_header, truth_rows = None, []
     gate_seen: dict[tuple, dict] = {}
@@ -475,11 +500,54 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
                         problems.append(f"slews at {corner}, where {cell} is not released: {line}")
                         continue
                     seen["timing"] += 1
-                    for pin, rp, tt, kind in d["tables"]:
-                        if rp in cf.clock_pins:
-                            ix = d["tables"][(pin, rp, tt, kind)].index_1
-                            for value, i in zip(printed, (0, len(ix) // 2, len(ix) - 1)):
-                                fig(value, ix[i] * 1e9, f"{corner} {rp} to {pin} {kind} slew {i}")
+                    for (pin, rp, tt, when), kinds in d["tables"].items():
+                        for kind, (ix, _, _) in kinds.items():
+                            if rp in cf.clock_pins or (rp in cf.async_pins and kind.startswith("cell_")):
+                                for value, i in zip(printed, (0, len(ix) // 2, len(ix) - 1)):
+                                    fig(value, ix[i] * 1e9, f"{corner} {rp} to {pin} {tt} {when} {kind} slew {i}")
+            continue
+        m = re.fullmatch(r"pulse width at the first slew(, delay at the slews above)?  +(.+)", line)
+        if m:
+            seen["pulse"] += 1
+            pulse_corners = m.group(2).split()
+            if not all(c in src.corners for c in pulse_corners) or bool(m.group(1)) != bool(cf.async_pins):
+                problems.append(f"the header of the pulse widths and the clear and preset delays: {line}")
+            continue
+        pulse = re.fullmatch(r"(\S+) (high|low) pulse  +(.+)", line)
+        arc = re.fullmatch(r"(\S+) to (\S+) (rise|fall), (\w+)(?: when (\S+))?  +(.+)", line)
+        if pulse or arc:
+            if pulse:
+                key, cells = (pulse.group(1), 1 if pulse.group(2) == "high" else 0), pulse.group(3)
+            else:
+                key, cells = (arc.group(2), arc.group(1), arc.group(4), arc.group(5) or "", arc.group(3)), arc.group(6)
+            cells = re.split(r"  +", cells)
+            if len(cells) != len(pulse_corners):
+                problems.append(f"{len(cells)} figures under {len(pulse_corners)} corners: {line}")
+                continue
+            for corner, text in zip(pulse_corners, cells):
+                pulse_seen[key + (corner,)] = pulse_seen.get(key + (corner,), 0) + 1
+                d = rel_d.get(corner)
+                if d is None:
+                    exact(text, "not released at this corner", f"{key} at {corner}")
+                    continue
+                if len(key) == 2:
+                    got = re.fullmatch(r"(\S+) ps at (\S+) ns", text)
+                    t = d["pulses"].get(key)
+                    if got is None or t is None:
+                        problems.append(f"{key} at {corner}: {text!r}, the Liberty's {t}")
+                        continue
+                    fig(got.group(1), t.values[0] * 1e12, f"{corner} {key} width")
+                    fig(got.group(2), t.index_1[0] * 1e9, f"{corner} {key} slew")
+                else:
+                    got = re.fullmatch(r"(\S+) / (\S+) / (\S+) ps at (\S+) fF", text)
+                    t = d["tables"].get(key[:4], {}).get(f"cell_{key[4]}")
+                    if got is None or t is None:
+                        problems.append(f"{key} at {corner}: {text!r}, the Liberty's {t}")
+                        continue
+                    ix, ix2, values = t
+                    for value, i in zip(got.groups(), (0, len(ix) // 2, len(ix) - 1)):
+                        fig(value, values[i][0] * 1e12, f"{corner} {key} delay at slew {i}")
+                    fig(got.group(4), ix2[0] * 1e15, f"{corner} {key} first load")
             continue
         m = re.fullmatch(r"left out of the Liberty \(signoff/pending\): (\S+)\s+(.+)", line)
         if m:
@@ -490,7 +558,7 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
         m = re.fullmatch(r"written in the Liberty, not plotted: the tables of (.+)", line)
         if m:
             want = sorted({f"{rp} to {pin}" for d in rel_d.values() for (pin, rp, _, _) in d["tables"]
-                           if rp not in cf.clock_pins})
+                           if rp not in cf.clock_pins and rp not in cf.async_pins})
             exact(m.group(1).split(", "), want, "tables not plotted")
             continue
         if NUMBER.search(line):
@@ -530,6 +598,14 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
         for r, (corner, s) in zip(mine, want):
             fig(r.text.strip().split()[0], s["tunnel_A"] * 1e12, f"{pin} {corner} {s['region']} level")
 
+    # every pulse width and clear and preset delay of the Liberty once at each corner, and no other
+    want_rows = {k for d in rel_d.values() for k in d["pulses"]}
+    want_rows |= {(pin, rp, tt, when, kind.split("_")[1]) for d in rel_d.values()
+                  for (pin, rp, tt, when), kinds in d["tables"].items() if rp in cf.async_pins
+                  for kind in kinds if kind.startswith("cell_")}
+    want_seen = {k + (c,): 1 for k in want_rows for c in src.corners}
+    exact(dict(sorted(pulse_seen.items())), dict(sorted(want_seen.items())), "pulse and clear and preset figures")
+
     # each column's title alone on its line, and no text drawn into other text
     titles = column_titles(runs, src.corners)
     exact(sorted(titles), sorted(SECTIONS), "sections drawn in columns")
@@ -542,7 +618,7 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
     count[0] += len(truth_rows)
     n_rel = len(rel_d)
     expect = {"corner": len(src.corners), "cap": n_rel * len(cf.inputs), "gate": n_rel * len(cf.inputs),
-              "leak": n_rel, "timing": n_rel, "row": len(cf.inputs), "made": 1, "psp": 2}
+              "leak": n_rel, "timing": n_rel, "row": len(cf.inputs), "made": 1, "psp": 2, "pulse": 1}
     for k, n in expect.items():
         if seen[k] < n:
             problems.append(f"{seen[k]} {k} lines read, {n} expected")
@@ -554,9 +630,9 @@ def read_back(pdf: Path, src: Source) -> tuple[list[str], int]:
     return problems, count[0]
 
 
-def source(kit, build: Path, corners, released, pending, command, funcs) -> Source:
+def source(kit, build: Path, corners, released, pending, command, funcs, cell: str = CELL) -> Source:
     b = checkmod.load_bounds(ROOT / "spec" / "bounds.toml")
-    src = Source(CELL, funcs[CELL], list(corners), {c: corner_source(kit, build, c, CELL) for c in released},
+    src = Source(cell, funcs[cell], list(corners), {c: corner_source(kit, build, c, cell) for c in released},
                  pending, command, git_commit(ROOT), (b["gate_model"]["rel"], b["gate_model"]["abs_A"]), kit,
                  list(funcs))
     attach_cycles(kit, build, src, funcs)
@@ -565,23 +641,28 @@ def source(kit, build: Path, corners, released, pending, command, funcs) -> Sour
 
 # ---------------------------------------------------------------- the page of sg13g2_dlhq_1
 
-@pytest.fixture(scope="module")
-def dlhq(tmp_path_factory, kit, funcs):
-    """The page of sg13g2_dlhq_1 drawn from a copy of the `make run` build: its PDF, PNG and bytes."""
-    base = tmp_path_factory.mktemp("sheet_dlhq")
+def drawn(tmp_path_factory, kit, funcs, cell: str) -> dict:
+    """The sheet of a cell drawn from a copy of the `make run` build: its PDF, PNG, bytes and sources."""
+    base = tmp_path_factory.mktemp(f"sheet_{cell}")
     build = copy_build(base / "build")
     out = base / "sheets"
     jobs = str(worker_jobs())
-    print(f"\ndrawing {CELL} from a copy of {BUILD}")
-    res = ils(build, "sheet", CELL, "--out", str(out), "-j", jobs)
+    print(f"\ndrawing {cell} from a copy of {BUILD}")
+    res = ils(build, "sheet", cell, "--out", str(out), "-j", jobs)
     assert res.returncode == 0, res.stdout + res.stderr
     print(res.stdout)
-    pdf, png = out / f"{CELL}.pdf", out / f"{CELL}.png"
-    command = ["inputleaksheet", "--build", str(build), "sheet", CELL, "--out", str(out), "-j", jobs]
+    pdf, png = out / f"{cell}.pdf", out / f"{cell}.png"
+    command = ["inputleaksheet", "--build", str(build), "sheet", cell, "--out", str(out), "-j", jobs]
     return {"build": build, "out": out, "pdf": pdf, "png": png, "jobs": jobs, "stdout": res.stdout,
             "bytes": (pdf.read_bytes(), png.read_bytes()),
             "source": source(kit, build, CORNERS, CORNERS, sheetmod.read_pending(ROOT / "signoff" / "pending"),
-                             command, funcs)}
+                             command, funcs, cell)}
+
+
+@pytest.fixture(scope="module")
+def dlhq(tmp_path_factory, kit, funcs):
+    """The page of sg13g2_dlhq_1."""
+    return drawn(tmp_path_factory, kit, funcs, CELL)
 
 
 @pytest.mark.xdist_group("sheet_dlhq")
@@ -591,6 +672,19 @@ def test_every_figure_on_the_dlhq_page_is_read_back(dlhq):
           f"cycle decks; {len(problems)} problems")
     print("\n".join(problems))
     assert n > 250
+    assert problems == []
+
+
+# sg13g2_dllrq_1 holds a clear group and a release group with a `when`; sg13g2_sdfbbp_1 holds the SET_B
+# groups told apart by their `when`, on the second of its two pages
+@pytest.mark.parametrize("cell,least", [("sg13g2_dllrq_1", 400), ("sg13g2_sdfbbp_1", 800)])
+def test_every_pulse_width_and_clear_and_preset_delay_is_read_back(tmp_path_factory, kit, funcs, cell, least):
+    page = drawn(tmp_path_factory, kit, funcs, cell)
+    problems, n = read_back(page["pdf"], page["source"])
+    print(f"{cell}: {n} figures and names of the sheet compared with the Liberty, the results store, the kit and "
+          f"the cycle decks; {len(problems)} problems")
+    print("\n".join(problems))
+    assert n > least
     assert problems == []
 
 
@@ -827,6 +921,45 @@ def test_a_liberty_that_does_not_parse_fails_with_one_line(tmp_path):
     assert not (tmp_path / "sheets").exists()
 
 
+PULSE_GROUP = re.compile(r'      timing \(\) \{\n        related_pin : "RESET_B";\n        timing_type : '
+                         r'min_pulse_width;\n.*?\n      \}\n', re.S)
+CLEAR_VALUES = re.compile(r'(timing_type : clear;\n        cell_fall \([^)]*\) \{\n(?:.*\n){6}\s*values \( \\\n\s*")'
+                          r'([\d.]+)')
+
+
+def test_a_liberty_without_a_pulse_width_group_fails_with_one_line(tmp_path):
+    build = copy_build(tmp_path / "build")
+    lib = build / "lib" / "tt_1p20V_25C" / "sg13g2_dllrq_1.lib"
+    text, n = PULSE_GROUP.subn("", lib.read_text())
+    assert n == 1
+    lib.write_text(text)
+    fails(ils(build, "sheet", "sg13g2_dllrq_1", "--out", str(tmp_path / "sheets")),
+          f"{lib}: cell sg13g2_dllrq_1: no table of RESET_B low pulse")
+    assert not (tmp_path / "sheets").exists()
+
+
+def test_a_clear_delay_the_results_do_not_give_fails_with_one_line(tmp_path):
+    build = copy_build(tmp_path / "build")
+    lib = build / "lib" / "tt_1p20V_25C" / "sg13g2_dllrq_1.lib"
+    m = CLEAR_VALUES.search(lib.read_text())
+    assert m, "no values of the clear group"
+    print(f"the clear group's first delay {m.group(2)} ns written as {float(m.group(2)) * 1.001:g} ns")
+    lib.write_text(CLEAR_VALUES.sub(lambda m: m.group(1) + f"{float(m.group(2)) * 1.001:g}", lib.read_text(), count=1))
+    res = ils(build, "sheet", "sg13g2_dllrq_1", "--out", str(tmp_path / "sheets"))
+    fails(res, f"{lib} disagrees with {build / 'results' / 'tt_1p20V_25C' / 'sg13g2_dllrq_1.json'} at "
+               f"RESET_B to Q fall, clear delay (run `inputleaksheet lib`)")
+
+
+def test_a_record_without_pulse_widths_fails_with_one_line(tmp_path):
+    build = copy_build(tmp_path / "build")
+    path = build / "results" / "tt_1p20V_25C" / "sg13g2_dllrq_1.json"
+    rec = json.loads(path.read_text())
+    del rec["pulses"]
+    path.write_text(json.dumps(rec))
+    fails(ils(build, "sheet", "sg13g2_dllrq_1", "--out", str(tmp_path / "sheets")),
+          f"{path}: cell sg13g2_dllrq_1: lacks pulses")
+
+
 def test_a_corner_with_no_results_fails_with_one_line(tmp_path):
     build = copy_build(tmp_path / "build")
     for f in (build / "results" / "ff_1p32V_m40C").glob("*.json"):
@@ -912,6 +1045,156 @@ def test_the_slews_are_given_once_and_with_their_corners_when_they_differ():
     assert sheetmod.slew_caption([(CORNERS[0], kit_slews), (CORNERS[1], other), (CORNERS[2], kit_slews)]) == (
         "First, middle and last slew of each table: 0.0186 / 0.329 / 2.51 ns at tt_1p20V_25C and ff_1p32V_m40C, "
         "0.0200 / 0.300 / 2.50 ns at ss_1p08V_125C")
+
+
+def test_a_figure_the_corners_share_is_given_once():
+    assert sheetmod.by_corner([(c, "1.00 fF") for c in CORNERS]) == "1.00 fF"
+    assert sheetmod.by_corner([(CORNERS[0], "1.00 fF"), (CORNERS[1], "2.00 fF"), (CORNERS[2], "1.00 fF")]) == (
+        "1.00 fF at tt_1p20V_25C and ff_1p32V_m40C, 2.00 fF at ss_1p08V_125C")
+
+
+# two preset groups of one output and related pin, apart only by their `when`, beside a pulse-width group
+TWO_WHENS = """library (sample) {
+  cell (sg13g2_sdfbbp_1) {
+    pin (SET_B) {
+      direction : input;
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw) { index_1 ("0.0186, 2.5074"); values ("0.09, 0.5"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        when : "RESET_B";
+        cell_rise (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.001, 0.3"); values ("0.1, 0.2", "0.3, 0.4"); }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        when : "!RESET_B";
+        cell_rise (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.001, 0.3"); values ("0.5, 0.6", "0.7, 0.8"); }
+      }
+    }
+  }
+}
+"""
+
+
+def sample_cell(text: str):
+    from liberty.parser import parse_liberty
+    [cell] = parse_liberty(text).get_groups("cell")
+    return cell
+
+
+def test_groups_apart_only_by_their_when_are_read_apart():
+    groups = sheetmod.delay_groups(sample_cell(TWO_WHENS), {"time": 1e-9, "cap": 1e-12}, Path("sample.lib"))
+    print(sorted(groups))
+    assert sorted(groups) == [("Q", "SET_B", "preset", "!RESET_B"), ("Q", "SET_B", "preset", "RESET_B")]
+    assert groups[("Q", "SET_B", "preset", "RESET_B")]["cell_rise"].values[0][0] == pytest.approx(0.1e-9)
+    assert groups[("Q", "SET_B", "preset", "!RESET_B")]["cell_rise"].values[0][0] == pytest.approx(0.5e-9)
+
+    # a third group of one `when` is an error
+    text = TWO_WHENS.replace('when : "!RESET_B";', 'when : "RESET_B";')
+    with pytest.raises(sheetmod.SheetError, match=r"sample\.lib: cell sg13g2_sdfbbp_1: pin Q: two preset groups of SET_B when RESET_B"):
+        sheetmod.delay_groups(sample_cell(text), {"time": 1e-9, "cap": 1e-12}, Path("sample.lib"))
+
+
+SLEWS = (18.6e-12, 329.4e-12, 2.5074e-9)
+
+
+def async_column(cf: cellsmod.CellFunction) -> sheetmod.Column:
+    """A column holding every pulse-width table and clear and preset table of a cell's function."""
+    from inputleaksheet import nldm
+    col = sheetmod.Column("tt_1p20V_25C", "tt")
+    col.pulses = {k: nldm.Table1.of(SLEWS, [90e-12, 200e-12, 400e-12]) for k in cf.pulses()}
+    for key in sheetmod.async_keys(cf):
+        col.tables[key] = {f"cell_{cellsmod.ONE_EDGE[key[2]]}": nldm.Table.of(
+            SLEWS, [1e-15, 3e-13], [[60e-12, 300e-12], [160e-12, 400e-12], [350e-12, 600e-12]])}
+    return col
+
+
+def async_record(col: sheetmod.Column) -> dict:
+    """The pulse widths and clear and preset tables of a column as the results store holds them."""
+    pulses = [{"pin": pin, "level": level, "index_1_s": list(t.index_1), "values_s": list(t.values)}
+              for (pin, level), t in col.pulses.items()]
+    tables = [{"pin": pin, "related_pin": rp, "timing_type": tt, "when": when, "index_1_s": list(t.index_1),
+               "index_2_F": list(t.index_2), "delay_s": [list(r) for r in t.values]}
+              for (pin, rp, tt, when), kinds in col.tables.items() for t in kinds.values()]
+    return {"pulses": pulses, "tables": tables}
+
+
+def test_the_pulse_and_clear_groups_are_held_to_the_function(funcs):
+    cf = funcs["sg13g2_dllrq_1"]
+    print(f"{cf.name}: pulses {cf.pulses()}; groups {sheetmod.async_keys(cf)}")
+    assert cf.pulses() == [("GATE_N", 0), ("RESET_B", 0)]
+    assert sheetmod.async_keys(cf) == [("Q", "RESET_B", "clear", ""),
+                                       ("Q", "RESET_B", "combinational_rise", "D&!GATE_N")]
+    assert sheetmod.timing_misfit(async_column(cf), cf) is None
+
+    col = async_column(cf)
+    del col.pulses[("RESET_B", 0)]
+    del col.tables[("Q", "RESET_B", "combinational_rise", "D&!GATE_N")]
+    assert sheetmod.timing_misfit(col, cf) == (
+        "no table of RESET_B low pulse, RESET_B to Q rise, combinational_rise when D&!GATE_N")
+
+    col = async_column(cf)
+    col.pulses[("D", 1)] = col.pulses[("GATE_N", 0)]
+    col.tables[("Q", "RESET_B", "clear", "D")] = col.tables[("Q", "RESET_B", "clear", "")]
+    col.tables[("Q", "RESET_B", "clear", "")] = {"cell_rise": col.tables[("Q", "RESET_B", "clear", "")]["cell_fall"]}
+    assert sheetmod.timing_misfit(col, cf) == (
+        "the tables of D high pulse, RESET_B to Q clear when D, RESET_B to Q fall, clear without cell_fall, which the "
+        "function does not give")
+
+
+@pytest.mark.parametrize("rel,stale", [(0.5e-5, False), (2e-5, True)], ids=["inside", "just past"])
+def test_a_printed_figure_the_results_store_does_not_give_is_stale(funcs, rel, stale):
+    cf = funcs["sg13g2_dllrq_1"]
+    col = async_column(cf)
+    assert sheetmod.timing_stale(col, cf, async_record(col)) == []
+
+    # the printed figures: the width at the first slew, and the delay at three slews and the first load
+    for pick in ("width", "slew", "first delay", "middle delay", "last delay", "load"):
+        rec = async_record(col)
+        pulse, table = rec["pulses"][1], rec["tables"][0]
+        if pick == "width":
+            pulse["values_s"][0] *= 1 + rel
+        elif pick == "slew":
+            pulse["index_1_s"][0] *= 1 + rel
+        elif pick == "load":
+            table["index_2_F"][0] *= 1 + rel
+        else:
+            row = {"first": 0, "middle": 1, "last": 2}[pick.split()[0]]
+            table["delay_s"][row][0] *= 1 - rel
+        want = ([("RESET_B low pulse width" if pick in ("width", "slew") else "RESET_B to Q fall, clear delay")]
+                if stale else [])
+        assert sheetmod.timing_stale(col, cf, rec) == want, pick
+
+    # a figure the results store lacks
+    rec = async_record(col)
+    rec["pulses"].pop(0)
+    rec["tables"].pop(1)
+    assert sheetmod.timing_stale(col, cf, rec) == [
+        "GATE_N low pulse width", "RESET_B to Q rise, combinational_rise when D&!GATE_N delay"]
+
+
+def test_clear_and_preset_tables_off_the_clock_tables_slews_fail(funcs):
+    from types import SimpleNamespace
+    from inputleaksheet import nldm
+    cf = funcs["sg13g2_dllrq_1"]
+    sh = SimpleNamespace(cell=cf.name, cf=cf)
+    col = async_column(cf)
+    assert sheetmod.table_slews(sh, col) == SLEWS
+    key = ("Q", "RESET_B", "combinational_rise", "D&!GATE_N")
+    t = col.tables[key]["cell_rise"]
+    col.tables[key]["cell_rise"] = nldm.Table.of((18.6e-12, 300e-12, 2.5074e-9), t.index_2, t.values)
+    with pytest.raises(sheetmod.SheetError, match="the clock, clear and preset tables have 2 slew axes, not one"):
+        sheetmod.table_slews(sh, col)
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])

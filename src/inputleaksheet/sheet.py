@@ -285,7 +285,8 @@ class Column:
     outputs: dict[str, str] = field(default_factory=dict)
     pins: dict[str, dict] = field(default_factory=dict)
     leakage: dict[str, float] = field(default_factory=dict)
-    tables: dict[tuple, object] = field(default_factory=dict)
+    tables: dict[tuple, dict] = field(default_factory=dict)
+    pulses: dict[tuple, object] = field(default_factory=dict)
     kit_leakage: dict[str, float] = field(default_factory=dict)
     kit_matched: int = 0
     section: str = ""
@@ -327,6 +328,83 @@ def _plain(v) -> str:
 
 def _agree(a: float, b: float) -> bool:
     return abs(a - b) <= WRITTEN_REL * max(abs(a), abs(b))
+
+
+def delay_groups(cell, scale: dict[str, float], path: Path) -> dict[tuple, dict]:
+    """(pin, related pin, timing_type, when) -> {table kind: nldm.Table} of each timing group of a cell
+    that holds delay tables, `when` "" where the group has none. liberty.timing_tables keys a table
+    without its group's `when`, so each group is read by it alone, and two groups that differ only by
+    their `when` stay apart. Two groups of one key are an error."""
+    from liberty.types import Group
+    out = {}
+    for p in cell.get_groups("pin"):
+        for t in p.get_groups("timing"):
+            tables = libmod.timing_tables(Group("cell", cell.args, [], [Group("pin", p.args, [], [t])]), scale, path)
+            if not tables:
+                continue
+            [(pin, rp, tt)] = {k[:3] for k in tables}
+            when = libmod.attribute(t, "when")
+            key = (pin, rp, tt, "" if when is None else _plain(when))
+            if key in out:
+                raise SheetError(f"{path}: cell {_plain(cell.args[0])}: pin {pin}: two {tt} groups of {rp}"
+                                 + (f" when {key[3]}" if key[3] else " without a when"))
+            out[key] = {k[3]: v for k, v in tables.items()}
+    return out
+
+
+def pulse_label(pin: str, level: int) -> str:
+    return f"{pin} {'high' if level else 'low'} pulse"
+
+
+def arc_label(key: tuple[str, str, str, str]) -> str:
+    """A clear, preset or release group by its pins, output edge, timing_type and `when`."""
+    pin, rp, tt, when = key
+    return f"{rp} to {pin} {cellsmod.ONE_EDGE[tt]}, {tt}" + (f" when {when}" if when else "")
+
+
+def async_keys(cf: cellsmod.CellFunction) -> list[tuple[str, str, str, str]]:
+    """(pin, related pin, timing_type, when) of each clear, preset and release group of the function."""
+    return [(a.pin, a.related_pin, a.timing_type, a.when) for a in cf.asynchronous_arcs()]
+
+
+def async_delay(col: Column, key: tuple) -> object:
+    """The delay table of a clear, preset or release group: the one edge its timing_type holds."""
+    return col.tables[key][f"cell_{cellsmod.ONE_EDGE[key[2]]}"]
+
+
+def timing_misfit(col: Column, cf: cellsmod.CellFunction) -> str | None:
+    """What sets a column's pulse-width and asynchronous groups apart from those of the function: the
+    groups missing and the groups extra. None when they are the same."""
+    arcs = async_keys(cf)
+    have = [k for k in col.tables if k[1] in cf.async_pins]
+    missing = [pulse_label(*k) for k in cf.pulses() if k not in col.pulses]
+    missing += [arc_label(k) for k in arcs if k not in have]
+    extra = [pulse_label(*k) for k in col.pulses if k not in cf.pulses()]
+    extra += [f"{k[1]} to {k[0]} {k[2]}" + (f" when {k[3]}" if k[3] else "") for k in have if k not in arcs]
+    extra += [f"{arc_label(k)} without cell_{cellsmod.ONE_EDGE[k[2]]}" for k in arcs
+              if k in have and f"cell_{cellsmod.ONE_EDGE[k[2]]}" not in col.tables[k]]
+    parts = ([f"no table of {libmod.listing(missing)}"] if missing else []) + (
+        [f"the tables of {libmod.listing(extra)}, which the function does not give"] if extra else [])
+    return "; ".join(parts) or None
+
+
+def timing_stale(col: Column, cf: cellsmod.CellFunction, rec: dict) -> list[str]:
+    """The pulse widths and the clear and preset delays that the sheet prints and the results store
+    does not give to the Liberty's six figures."""
+    out = []
+    pulses = {(t["pin"], t["level"]): t for t in rec["pulses"]}
+    for k, t in col.pulses.items():
+        r = pulses.get(k)
+        if r is None or not (_agree(r["index_1_s"][0], t.index_1[0]) and _agree(r["values_s"][0], t.values[0])):
+            out.append(f"{pulse_label(*k)} width")
+    tables = {(t["pin"], t["related_pin"], t["timing_type"], t.get("when", "")): t for t in rec["tables"]}
+    for k in async_keys(cf):
+        t, r = async_delay(col, k), tables.get(k)
+        if (r is None or len(r["index_1_s"]) != len(t.index_1) or not _agree(r["index_2_F"][0], t.index_2[0])
+                or not all(_agree(r["index_1_s"][i], t.index_1[i]) and _agree(r["delay_s"][i][0], t.values[i][0])
+                           for i in picked_slews(t.index_1))):
+            out.append(f"{arc_label(k)} delay")
+    return out
 
 
 def read_column(kit: kitmod.Kit, build: Path, corner: str, cf: cellsmod.CellFunction,
@@ -379,10 +457,16 @@ def read_column(kit: kitmod.Kit, build: Path, corner: str, cf: cellsmod.CellFunc
             pin[k] = (lo, hi)
         col.pins[p] = pin
     col.leakage = libmod.leakage_by_when(group, sc["power"], path)
-    col.tables = libmod.timing_tables(group, sc, path)
+    col.tables = delay_groups(group, sc, path)
+    col.pulses = libmod.pulse_tables(group, sc, path)
+
+    # hold the pulse-width, clear and preset groups to the function
+    misfit = timing_misfit(col, cf)
+    if misfit:
+        raise SheetError(f"{where}: {misfit}")
 
     # take what only the results store holds, and hold the Liberty to it
-    rec = store.load(build, corner, cf.name, need=("pins_A", "gate", "post_ramp", "slews_s"))
+    rec = store.load(build, corner, cf.name, need=("pins_A", "gate", "post_ramp", "slews_s", "tables", "pulses"))
     col.rec = rec
     if not _agree(rec["vdd_V"], col.vdd) or not _agree(rec["temp_C"], col.temp):
         raise SheetError(f"{path}: {col.vdd:g} V {col.temp:g} C, the results {rec['vdd_V']:g} V {rec['temp_C']:g} C")
@@ -393,6 +477,7 @@ def read_column(kit: kitmod.Kit, build: Path, corner: str, cf: cellsmod.CellFunc
     stale = [w for w in ours if not _agree(ours[w], col.leakage[w])]
     stale += [f"{p} capacitance" for p in cf.inputs
               if not _agree(rec["pins"][p]["capacitance_F"], col.pins[p]["capacitance"])]
+    stale += timing_stale(col, cf, rec)
     if stale:
         raise SheetError(f"{path} disagrees with {store.path(build, corner, cf.name)} at "
                          f"{libmod.listing(stale)} (run `inputleaksheet lib`)")
@@ -507,10 +592,12 @@ MONO_CHARS = int((PAGE_W - 2 * MARGIN) / CHAR_W)
 LINTHRESH_A = 1e-12                    # the displacement axis is linear within this current
 PART_COLOURS = {"tunnel": "black", "igs": "tab:blue", "igd": "tab:orange", "igb": "tab:green"}
 SLEW_STYLES = ("-", "--", ":")
-TIMING_HEIGHT = 30.0                   # pt, each clock-to-Q plot
+TIMING_HEIGHT = 26.0                   # pt, each clock-to-Q plot
 MIN_PLOT_SCALE = 0.75                  # the plots of a page with long text may shrink to this
 TABLE_COLOURS = ("tab:blue", "tab:red", "tab:green", "tab:purple", "tab:brown", "tab:olive")
 NOT_RELEASED = "not released at this corner"
+PULSE_HEAD = "pulse width at the first slew"
+ASYNC_HEAD = ", delay at the slews above"
 
 
 def _style():
@@ -674,13 +761,13 @@ def pin_rows(sh: Sheet) -> tuple[list[str], list[str]]:
     return _table(cap), _fit(gate, 5)
 
 
-def _fit(rows: list[list[str]], split: int) -> list[str]:
-    """A table, or two when it is wider than the page: the first `split` columns, then the first two and
-    the rest."""
+def _fit(rows: list[list[str]], split: int, keep: int = 2) -> list[str]:
+    """A table, or two when it is wider than the page: the first `split` columns, then the first `keep`
+    and the rest."""
     lines = _table(rows)
     if max(len(ln) for ln in lines) <= MONO_CHARS:
         return lines
-    return _table([r[:split] for r in rows]) + _table([r[:2] + r[split:] for r in rows])
+    return _table([r[:split] for r in rows]) + _table([r[:keep] + r[split:] for r in rows])
 
 
 def draw_pins(page: Page, sh: Sheet) -> None:
@@ -804,7 +891,7 @@ def draw_cycles(page: Page, sh: Sheet) -> None:
         page.y += 1
         for ln in _wrap(f"{p}: OFF {off}, ON {on}; check {', '.join(checks)}"):
             page.text(MARGIN, ln, weight="bold")
-        heights = (page.plot_height(30.0), page.plot_height(14.0))
+        heights = (page.plot_height(27.0), page.plot_height(14.0))
         top = page.y
         bottoms = []
         for (x0, ax_x, ax_w), col in zip(slots, cols):
@@ -869,11 +956,10 @@ def _cycle_axes(page: Page, rec: dict, x: float, w: float, vdd: float, heights: 
     page.y += hd + 7
 
 
-def clock_tables(col: Column, cf: cellsmod.CellFunction) -> list[tuple[str, str, str, str]]:
-    """(pin, related pin, timing_type, edge) of each written delay table from a clock pin, in the
-    Liberty's order."""
-    return [(pin, rp, tt, kind.split("_")[1]) for (pin, rp, tt, kind) in col.tables
-            if rp in cf.clock_pins and kind in ("cell_rise", "cell_fall")]
+def clock_tables(col: Column, cf: cellsmod.CellFunction) -> list[tuple[tuple, str]]:
+    """(group key, output edge) of each written delay table from a clock pin, in the Liberty's order."""
+    return [(key, kind.split("_")[1]) for key, kinds in col.tables.items() if key[1] in cf.clock_pins
+            for kind in kinds if kind in ("cell_rise", "cell_fall")]
 
 
 def picked_slews(index_1) -> list[int]:
@@ -882,24 +968,32 @@ def picked_slews(index_1) -> list[int]:
 
 
 def table_slews(sh: Sheet, col: Column) -> tuple[float, ...]:
-    """The first, middle and last slew (s) of a column's clock tables, which must all have them."""
-    slews = {tuple(t.index_1[i] for i in picked_slews(t.index_1))
-             for pin, rp, tt, edge in clock_tables(col, sh.cf)
-             for t in (col.tables[(pin, rp, tt, f"cell_{edge}")], col.tables[(pin, rp, tt, f"{edge}_transition")])}
+    """The first, middle and last slew (s) of a column's clock tables and clear and preset delay
+    tables, which must all have them."""
+    tables = [col.tables[key][kind] for key, edge in clock_tables(col, sh.cf)
+              for kind in (f"cell_{edge}", f"{edge}_transition")]
+    tables += [async_delay(col, key) for key in async_keys(sh.cf)]
+    slews = {tuple(t.index_1[i] for i in picked_slews(t.index_1)) for t in tables}
     if len(slews) != 1:
-        raise SheetError(f"{sh.cell} at {col.corner}: the clock tables have {len(slews) or 'no'} slew axes, "
-                         f"not one")
+        raise SheetError(f"{sh.cell} at {col.corner}: the clock, clear and preset tables have "
+                         f"{len(slews) or 'no'} slew axes, not one")
     return slews.pop()
 
 
+def by_corner(items: list[tuple[str, str]]) -> str:
+    """Figures as printed, once when every corner has the same, else each with its corners."""
+    groups: dict[str, list[str]] = {}
+    for corner, text in items:
+        groups.setdefault(text, []).append(corner)
+    return ", ".join(text + ("" if len(groups) == 1 else f" at {' and '.join(corners)}")
+                     for text, corners in groups.items())
+
+
 def slew_caption(slews: list[tuple[str, tuple[float, ...]]]) -> str:
-    """The slews of the clock-to-Q plots, once for the row: one set when every corner has the same, else
-    each set with its corners."""
-    groups: dict[tuple[float, ...], list[str]] = {}
-    for corner, s in slews:
-        groups.setdefault(s, []).append(corner)
-    text = ", ".join(f"{fig(s[0] * 1e9)} / {fig(s[1] * 1e9)} / {fig(s[2] * 1e9)} ns"
-                     + ("" if len(groups) == 1 else f" at {' and '.join(corners)}") for s, corners in groups.items())
+    """The slews of the clock-to-Q plots and of the clear and preset delays, once for the row: one set
+    when every corner has the same, else each set with its corners."""
+    text = by_corner([(corner, f"{fig(s[0] * 1e9)} / {fig(s[1] * 1e9)} / {fig(s[2] * 1e9)} ns")
+                      for corner, s in slews])
     return f"First, middle and last slew of each table: {text}"
 
 
@@ -908,11 +1002,11 @@ def draw_timing(page: Page, sh: Sheet) -> None:
     cols = sh.columns
     names = []
     for col in sh.released:
-        for pin, rp, _, edge in clock_tables(col, sh.cf):
+        for (pin, rp, _, _), edge in clock_tables(col, sh.cf):
             if f"{rp} to {pin} {edge}" not in names:
                 names.append(f"{rp} to {pin} {edge}")
     colour = {n: TABLE_COLOURS[k % len(TABLE_COLOURS)] for k, n in enumerate(names)}
-    page.heading("Clock to Q (written Liberty tables)")
+    page.heading("Timing (written Liberty tables)")
     handles = [Line2D([], [], color=colour[n], label=n) for n in names]
     handles += [Line2D([], [], color="black", ls=s, label=f"{w} slew")
                 for s, w in zip(SLEW_STYLES, ("first", "middle", "last"))]
@@ -920,6 +1014,7 @@ def draw_timing(page: Page, sh: Sheet) -> None:
                     bbox_to_anchor=(page._x(PAGE_W - MARGIN), page._y(page.y - 8.5)), handlelength=2.2,
                     columnspacing=1.2, borderaxespad=0, borderpad=0, handletextpad=0.5)
     page.lines(_wrap(slew_caption([(col.corner, table_slews(sh, col)) for col in sh.released])))
+    page.lines(pulse_rows(sh))
     heights = [page.plot_height(TIMING_HEIGHT) for _ in range(2)]
     top = page.y
     bottoms = []
@@ -933,8 +1028,9 @@ def draw_timing(page: Page, sh: Sheet) -> None:
         keys = clock_tables(col, sh.cf)
         for n_row, (kind, label) in enumerate((("cell_{}", "delay\n(ps)"), ("{}_transition", "transition\n(ps)"))):
             ax = page.axes(ax_x, ax_w, heights[n_row])
-            for pin, rp, tt, edge in keys:
-                t = col.tables[(pin, rp, tt, kind.format(edge))]
+            for key, edge in keys:
+                pin, rp = key[:2]
+                t = col.tables[key][kind.format(edge)]
                 for i, style in zip(picked_slews(t.index_1), SLEW_STYLES):
                     ax.plot(np.asarray(t.index_2) * 1e15, np.asarray(t.values[i]) * 1e12, ls=style,
                             color=colour[f"{rp} to {pin} {edge}"], lw=0.7)
@@ -950,13 +1046,37 @@ def draw_timing(page: Page, sh: Sheet) -> None:
     page.y = max(bottoms)
 
 
+def pulse_rows(sh: Sheet) -> list[str]:
+    """The table of the pulse widths and of the clear and preset delays, a column a corner."""
+    head = PULSE_HEAD + (ASYNC_HEAD if async_keys(sh.cf) else "")
+    rows = [[head] + [col.corner for col in sh.columns]]
+    for key in sh.cf.pulses():
+        rows.append([pulse_label(*key)])
+        for col in sh.columns:
+            if not col.released:
+                rows[-1].append(NOT_RELEASED)
+                continue
+            t = col.pulses[key]
+            rows[-1].append(f"{fig(t.values[0] * 1e12)} ps at {fig(t.index_1[0] * 1e9)} ns")
+    for key in async_keys(sh.cf):
+        rows.append([arc_label(key)])
+        for col in sh.columns:
+            if not col.released:
+                rows[-1].append(NOT_RELEASED)
+                continue
+            t = async_delay(col, key)
+            rows[-1].append(" / ".join(fig(t.values[i][0] * 1e12) for i in picked_slews(t.index_1))
+                            + f" ps at {fig(t.index_2[0] * 1e15)} fF")
+    return _fit(rows, 1 + (len(sh.columns) + 1) // 2, keep=1)
+
+
 def draw_footer(page: Page, sh: Sheet) -> None:
     page.heading("Not on this page")
     lines = []
     for row in sh.omitted:
         lines += _wrap(f"left out of the Liberty (signoff/pending): {row}")
     others = sorted({f"{rp} to {pin}" for col in sh.released for (pin, rp, _, _) in col.tables
-                     if rp not in sh.cf.clock_pins})
+                     if rp not in sh.cf.clock_pins and rp not in sh.cf.async_pins})
     if others:
         lines += _wrap(f"written in the Liberty, not plotted: the tables of {', '.join(others)}")
     page.lines(lines)
