@@ -169,7 +169,7 @@ def test_lib_then_check_passes_and_reports(tmp_path, tt_build):
                      rf"{re.escape(str(build / 'lib' / CORNER))}\.", text)
     assert all(f"| {c} | PASS |" in text for c in CHECKS) and "FAIL" not in text
     unseen = json.loads((build / "reports" / f"unseen_{CORNER}.json").read_text())
-    assert len(unseen) == 35 and all(u["share"] <= 1 for u in unseen)
+    assert len(unseen) == 35 + 16 and all(u["share"] <= 1 for u in unseen)      # timing and pulse-width tables
     out = ils(build, "arcs", "sg13g2_dfrbp_1")
     assert out.returncode == 0 and out.stderr == "", out.stderr
     assert out.stdout.count("  unseen points: worst ") == 6, out.stdout
@@ -310,7 +310,7 @@ def test_check_on_records_without_transistors_cannot_run(tmp_path):
     neither, and the check that cannot run fails."""
     build = records(tmp_path / "build")
     assert ils(build, "lib").returncode == 0
-    reason = f"{CORNER} cannot run: {_rec(build, 'sg13g2_dfrbp_1')}: cell sg13g2_dfrbp_1: lacks devices, tables"
+    reason = f"{CORNER} cannot run: {_rec(build, 'sg13g2_dfrbp_1')}: cell sg13g2_dfrbp_1: lacks devices, tables, pulses"
     fails(ils(build, "check"), f"check: FAIL: {reason}")
     text = report(build)
     assert f"| all | FAIL | {reason} |" in text and "PASS" not in text

@@ -469,7 +469,7 @@ def test_hang_guard_fails_a_stuck_run_with_its_folder(sg13g2, tmp_path, monkeypa
     t0 = time.monotonic()
     with pytest.raises(RunError, match="hang guard") as e:
         r.run(deck)
-    assert time.monotonic() - t0 < 4.0          # the guard, not the stand-in's 5 s, ended the run
+    assert time.monotonic() - t0 < 4.0          # the guard, not the stand-in's 30 s, ended the run
     [folder] = folders(r, key)
     assert str(folder) in str(e.value)
     assert (folder / "deck.sp").is_file()
@@ -988,7 +988,7 @@ def alive(pid: int) -> bool:
 
 
 def test_interrupt_of_map_ends_its_processes_and_reaches_the_caller(sg13g2, tmp_path):
-    """Six decks on 2 workers of the stand-in that hangs 5 s; SIGINT to the main thread once two run."""
+    """Six decks on 2 workers of the stand-in that hangs 30 s; SIGINT to the main thread once two run."""
     exe = executable_copy("fake_ngspice_hang.sh", tmp_path)
     r = Runner(sg13g2, tmp_path / "build", "mos_tt", jobs=2, quiet=True, ngspice=exe)
     many = [op_deck(OP_DECK.replace("R1 a 0 1k", f"R1 a 0 {k + 1}k")) for k in range(6)]
@@ -1011,7 +1011,7 @@ def test_interrupt_of_map_ends_its_processes_and_reaches_the_caller(sg13g2, tmp_
     elapsed = time.monotonic() - t0
     timer.join()
     assert len(sent["pids"]) == 2 and all(sent["alive"])       # two stand-ins ran when SIGINT came
-    assert elapsed < 4.0                                       # ended, not run out (5 s)
+    assert elapsed < 4.0                                       # ended, not run out (30 s)
     assert all(not t.is_alive() for t in r.executor._threads)  # the pool has stopped
     time.sleep(0.3)
     pids = r.pids()

@@ -735,6 +735,8 @@ import os, signal, sys, time
 from pathlib import Path
 from inputleaksheet import cli, sheet
 moment, argv = sys.argv[1], sys.argv[2:]
+# to the main thread itself: a signal to the process may reach a worker thread that a busy machine runs late
+main = __import__("threading").main_thread().ident
 write_temp, replace = sheet._write_temp, os.replace
 temps = []
 
@@ -750,7 +752,7 @@ def write(path, data):
 def rename(source, target):
     replace(source, target)
     if moment == "between the two renames" and str(target).endswith(".pdf"):
-        os.kill(os.getpid(), signal.SIGINT)
+        signal.pthread_kill(main, signal.SIGINT)
 
 sheet._write_temp = write
 os.replace = rename

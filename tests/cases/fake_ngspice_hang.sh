@@ -1,5 +1,5 @@
 #!/bin/sh
-# A stand-in for ngspice that answers `-v` like ngspice-45 and otherwise hangs for 5 s.
+# A stand-in for ngspice that answers `-v` like ngspice-45 and otherwise hangs for 30 s.
 # test_run.py points Runner(ngspice=...) at it, with the hang guard at 1 s.
 if [ "$1" = "-v" ]; then
     echo "******"
@@ -8,4 +8,4 @@ if [ "$1" = "-v" ]; then
     echo "******"
     exit 0
 fi
-exec sleep 5
+exec sleep 30
