@@ -172,7 +172,7 @@ def test_lib_then_check_passes_and_reports(tmp_path, tt_build):
     assert len(unseen) == 35 + 16 and all(u["share"] <= 1 for u in unseen)      # timing and pulse-width tables
     out = ils(build, "arcs", "sg13g2_dfrbp_1")
     assert out.returncode == 0 and out.stderr == "", out.stderr
-    assert out.stdout.count("  unseen points: worst ") == 6, out.stdout
+    assert out.stdout.count("  unseen points: worst ") == 6 + 3, out.stdout       # six timing, three pulse tables
 
 
 # ---------------------------------------------------------------- pins

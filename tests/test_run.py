@@ -1003,13 +1003,19 @@ def test_interrupt_of_map_ends_its_processes_and_reaches_the_caller(sg13g2, tmp_
         sent["alive"] = [alive(p) for p in sent["pids"]]
         signal.pthread_kill(main, signal.SIGINT)
 
+    # SIGINT raises KeyboardInterrupt as in a terminal, even in a test run started in the background,
+    # which inherits SIGINT ignored
     timer = threading.Thread(target=interrupt_once_two_run)
-    t0 = time.monotonic()
-    timer.start()
-    with pytest.raises(KeyboardInterrupt):
-        r.map(r.run, many)
-    elapsed = time.monotonic() - t0
-    timer.join()
+    before = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        t0 = time.monotonic()
+        timer.start()
+        with pytest.raises(KeyboardInterrupt):
+            r.map(r.run, many)
+        elapsed = time.monotonic() - t0
+        timer.join()
+    finally:
+        signal.signal(signal.SIGINT, before)
     assert len(sent["pids"]) == 2 and all(sent["alive"])       # two stand-ins ran when SIGINT came
     assert elapsed < 4.0                                       # ended, not run out (30 s)
     assert all(not t.is_alive() for t in r.executor._threads)  # the pool has stopped

@@ -12,6 +12,7 @@ import os
 import re
 import shlex
 import shutil
+import signal
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -730,6 +731,8 @@ def test_the_run_prints_the_cycle_decks_and_the_worst_check(dlhq):
 
 # `sheet` with a Ctrl-C at one moment of the save: a KeyboardInterrupt from the step that writes a
 # temporary file, or a real SIGINT to the process between the two renames or once the command is done.
+# The command runs with SIGINT at its default action, as in a terminal: a test run started in the
+# background inherits SIGINT ignored, and Python then installs no handler for it.
 INTERRUPT = """
 import os, signal, sys, time
 from pathlib import Path
@@ -785,7 +788,7 @@ def test_ctrl_c_leaves_the_old_pair_or_the_new_and_a_line_that_says_which(dlhq, 
     env = {**os.environ, "PDK": "ihp-sg13g2", "PYTHONPATH": str(ROOT / "src"), "MPLCONFIGDIR": str(tmp_path / "mpl")}
     res = subprocess.run([sys.executable, "-c", INTERRUPT, moment, "--build", str(dlhq["build"]), "sheet", CELL,
                           "--out", str(out), "-j", dlhq["jobs"]], cwd=ROOT, capture_output=True, text=True,
-                         timeout=900, env=env)
+                         timeout=900, env=env, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     lines = res.stderr.strip().splitlines()
     print(f"{moment}: exit {res.returncode}; {lines[-1] if lines else 'nothing on stderr'}")
     assert "Traceback" not in res.stderr, res.stderr
