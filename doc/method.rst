@@ -6,7 +6,8 @@ steps below, at each corner of the handoff (tt_1p20V_25C, ss_1p08V_125C, ff_1p32
 read once into one record (``decks.Corner``): its .LIB section, VDD and temperature, the shipped Liberty
 it maps to with that file's units, thresholds and table grids, and its model cards and PSP statement.
 Figures marked *run a6144ac* come from ``make test`` on commit a6144ac (tt alone), those marked *run
-279fc6f* from the ``make run`` of the three corners whose samples and reports were committed in 279fc6f.
+279fc6f* from the ``make run`` of the three corners whose samples and reports were committed in 279fc6f,
+and those marked *run 18552b6* from the ``make run`` whose samples and reports are committed now.
 
 1. Cell functions and states
 ----------------------------
@@ -238,6 +239,17 @@ two points past it are added inside the first interval (``decks.knee_slews``). T
 runs a fresh search at the mids of the first, second and last intervals of each written table, started
 from the table's interpolated value, and holds it to the table as OpenSTA interpolates it.
 
+In run 18552b6 (the ``make run`` whose samples and check reports are committed; its simulations ran
+at 43d66cc, whose deck and search code it shares) each corner's library carries the 16 tables in 12
+min_pulse_width groups. Their worst unseen point lies at 0.56, 0.80 and 0.58 of the bound at tt, ss and
+ff. A search of one side state at one slew took 6 to 16 evaluations at tt (median 9), 7 to 17 at ss
+(median 9) and 3 to 16 at ff (median 8.5), and the 16 tables took 1449, 1537 and 1412 evaluations in
+410, 375 and 394 s of CPU (0.24 to 0.28 s an evaluation, on a machine that ran other simulations at the
+same time). The unseen points took 674, 717 and 640 evaluations in ``check``. Against the kit's tables
+at their own slews the median error is 57.0%, 48.4% and 67.7%, because the kit's widths grow with the
+whole ramp (4.14 ns for sg13g2_dfrbp_1 CLK at 2.5074 ns at tt, against 0.544 ns here). At the first
+slew the two agree: sg13g2_dfrbp_1 CLK high is 113 ps here and 112 ps in the kit.
+
 9. The timed path
 -----------------
 
@@ -297,3 +309,80 @@ paper's forms alpha / T^2 exp(-beta T), T the NMOS card's toxo (2.2404 nm) times
 alpha V exp(-beta / V). A form misses where its worst residual exceeds 5% of the value. Over the samples,
 Shapiro-Wilk on the logs, the skewness and sigma / mean tell how far each figure is lognormal. The paper's
 constants are printed beside ours and decide nothing.
+
+13. Figures of the committed run
+--------------------------------
+
+The check reports in reports/ come from run 18552b6. Every check ran at every corner against that
+corner's shipped tables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - bound
+     - tt
+     - ss
+     - ff
+   * - op-vs-tran
+     - 5% or 1 pA
+     - 132 states pass
+     - 132
+     - 132
+   * - pin-sum
+     - 5% or 1 pA
+     - 630 pin-states pass
+     - 630
+     - 630
+   * - gate-model
+     - 5% or 1 pA
+     - 5348 transistor-states pass
+     - 5348
+     - 5348
+   * - replay
+     - 5% or 1 pA
+     - 1026 figures pass
+     - 1026
+     - 1026
+   * - kit-leakage
+     - 40%
+     - 6.6%
+     - 1.2%
+     - 3.9%
+   * - kit-capacitance
+     - 25%
+     - 12.0%
+     - 18.7%
+     - 12.1%
+   * - unseen-points, 35 timing tables
+     - 5% or 2 ps
+     - worst 0.79 of the bound
+     - 0.80
+     - 0.80
+   * - unseen-points, 16 pulse-width tables
+     - 5% or 2 ps
+     - worst 0.56 of the bound
+     - 0.80
+     - 0.58
+   * - timed-path
+     - 10%
+     - 599 ps against 602 ps, -0.55%
+     - 919 against 925 ps, -0.72%
+     - 395 against 399 ps, -0.84%
+
+The kit-capacitance gate reads the typical corner's tables at every corner, as the specification words
+it. At ss and ff the median against that corner's own tables is printed beside it (12.4% against
+slow_1p08V_125C, 12.3% against fast_1p32V_m40C) and decides nothing. Its section lists each pin's
+post-ramp and full-swing charge, and the pins below the typical tables by both figures. RESET_B of
+sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dllrq_1 is among them at every corner (-26.1%,
+-26.8%, -25.4% and -13.0% at tt in run 279fc6f), and no definition is tuned for it.
+
+tests/test_corners.py reads the written files of the three corners: at every grid point of every delay
+table ss > tt > ff, and every state's leakage at ss 125 C is above its tt figure (4.11 to 5.61 times in
+run 279fc6f). tests/test_sheet.py reads every figure of the pages of sg13g2_dlhq_1, sg13g2_dllrq_1 and
+sg13g2_sdfbbp_1 back from the PDF's text and compares it with the written Liberty, the results store,
+the kit and the cycle decks, to the last digit printed; the tick labels of the plots are not compared.
+In the full variation study committed as reports/vary_tt_1p20V_25C.md (six cells at tt, 100 samples,
+seed 7), the oxide form fits every pin's C_tun and I_tun within 4.07% and the VDD form misses them by
+17.3% to 22.5%. Neither form fits the mean leakage. C_tun and I_tun are lognormal (Shapiro-Wilk on the
+logs, W 0.993, p 0.89) and the mean leakage is not (W 0.884 to 0.890).

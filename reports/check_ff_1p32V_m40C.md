@@ -1,6 +1,6 @@
 # inputleaksheet check, corner ff_1p32V_m40C
 
-Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; generated, do not edit. Made from build/results/ff_1p32V_m40C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 131764285a51, 22e0db60b31f, 380f66a87f11, 443b5c4b7d7e, 80671d684907, 8818cc901415, 94fbd87fb6b0, db3931b1937d, f27eeab361b1, f3c1c14cdeab) and the Liberty files in build/lib/ff_1p32V_m40C.
+Written by `inputleaksheet check --lib build/lib` on 2026-12-20 21:00 UTC; generated, do not edit. Made from build/results/ff_1p32V_m40C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 131764285a51, 22e0db60b31f, 380f66a87f11, 443b5c4b7d7e, 80671d684907, 8818cc901415, 94fbd87fb6b0, db3931b1937d, f27eeab361b1, f3c1c14cdeab) and the Liberty files in build/lib/ff_1p32V_m40C.
 
 | check | result | figures |
 |---|---|---|
@@ -10,7 +10,7 @@ Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; gener
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 3.9% over 72 matched states, bound 40% |
 | kit-capacitance | PASS | median error 12.1% over 20 pins against the typical tables, bound 25%; 12.3% against sg13g2_stdcell_fast_1p32V_m40C, reported |
-| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q_N fall, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition) |
+| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q_N fall, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition); 48 widths at unseen slews of 16 pulse-width tables; worst 0.58 of the bound (sg13g2_sdfbbp_1 CLK low pulse, second interval (0.07507 ns)) |
 | timed-path | PASS | arrival at q_lat: OpenSTA 395.40 ps, ngspice 398.74 ps, error -0.84%, bound 10% |
 
 ## op-vs-tran: PASS
@@ -517,7 +517,7 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 RESET_B -19.8% (full sw
 
 ## unseen-points: PASS
 
-420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q_N fall, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition)
+420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q_N fall, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition); 48 widths at unseen slews of 16 pulse-width tables; worst 0.58 of the bound (sg13g2_sdfbbp_1 CLK low pulse, second interval (0.07507 ns))
 
 | table | slowest side states at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
 |---|---|---|---|---|---|---|---|
@@ -557,6 +557,25 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 RESET_B -19.8% (full sw
 | sg13g2_sdfbbp_1 SET_B rise to Q fall | `!CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `!CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 366.49 | 359.43 | -1.93% | 0.39 | pass |
 | sg13g2_sdfbbp_1 SET_B rise to Q_N rise | `!CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 66.43 | 64.28 | -3.24% | 0.65 | pass |
 
+| pulse-width table | widest side state at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK high pulse | `!CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 346.26 | 341.72 | -1.31% | 0.26 | pass |
+| sg13g2_dfrbp_1 CLK low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 259.52 | 255.13 | -1.69% | 0.34 | pass |
+| sg13g2_dfrbp_1 RESET_B low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | last interval (1.885 ns) | 472.16 | 465.97 | -1.31% | 0.26 | pass |
+| sg13g2_dfrbp_2 CLK high pulse | `!CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 353.27 | 348.90 | -1.23% | 0.25 | pass |
+| sg13g2_dfrbp_2 CLK low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 259.96 | 255.57 | -1.69% | 0.34 | pass |
+| sg13g2_dfrbp_2 RESET_B low pulse | `CLK&!D&RESET_B&Q&!Q_N` | second interval (0.0681 ns) | 106.87 | 105.55 | -1.23% | 0.25 | pass |
+| sg13g2_dfrbpq_1 CLK high pulse | `!CLK&D&RESET_B&!Q` | last interval (1.885 ns) | 327.82 | 323.27 | -1.39% | 0.28 | pass |
+| sg13g2_dfrbpq_1 CLK low pulse | `CLK&!D&RESET_B&Q`, `CLK&D&RESET_B&!Q` | last interval (1.885 ns) | 259.40 | 254.63 | -1.84% | 0.37 | pass |
+| sg13g2_dfrbpq_1 RESET_B low pulse | `CLK&!D&RESET_B&Q` | last interval (1.885 ns) | 467.55 | 461.78 | -1.23% | 0.25 | pass |
+| sg13g2_dlhq_1 GATE high pulse | `D&!GATE&!Q` | last interval (1.885 ns) | 216.42 | 212.11 | -1.99% | 0.40 | pass |
+| sg13g2_dllrq_1 GATE_N low pulse | `!D&GATE_N&RESET_B&Q`, `D&GATE_N&RESET_B&!Q` | second interval (0.0632 ns) | 77.93 | 76.49 | -1.84% | 0.37 | pass |
+| sg13g2_dllrq_1 RESET_B low pulse | `!D&GATE_N&RESET_B&Q` | second interval (0.0587 ns) | 77.60 | 75.71 | -2.44% | 0.49 | pass |
+| sg13g2_sdfbbp_1 CLK high pulse | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N` | last interval (1.885 ns) | 331.00 | 326.66 | -1.31% | 0.26 | pass |
+| sg13g2_sdfbbp_1 CLK low pulse | `CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | second interval (0.07507 ns) | 87.49 | 90.02 | +2.89% | 0.58 | pass |
+| sg13g2_sdfbbp_1 RESET_B low pulse | `!CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | last interval (1.885 ns) | 340.59 | 335.60 | -1.46% | 0.29 | pass |
+| sg13g2_sdfbbp_1 SET_B low pulse | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N` | second interval (0.06464 ns) | 94.09 | 92.36 | -1.84% | 0.37 | pass |
+
 ## timed-path: PASS
 
 arrival at q_lat: OpenSTA 395.40 ps, ngspice 398.74 ps, error -0.84%, bound 10%
@@ -570,6 +589,31 @@ Clock slew 0.1500 ns (20-80%); loads: q_ff[0] 0.02 pF, q_ff[1] 0.02 pF, q_ff[2] 
 | sg13g2_dlhq_1 D to Q | 0.0647 | 0.050000 | 0.2145 | 0.1336 | 0.2184 | 0.1336 |
 
 Arrival at q_lat: OpenSTA 0.3954 ns, ngspice 0.3987 ns; error -0.84% (bound 10%): pass.
+
+## Pulse widths against the kit's tables
+
+Each written pulse-width table at its own slews against the corner's shipped table of the same pin and pulse, interpolated there as OpenSTA does. The kit's definition is not published, and this comparison decides nothing.
+
+| pulse | median of \|ours - kit\| / max(\|kit\|, 2 ps) | worst slew | ours (ps) | kit (ps) |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK high pulse | 66.2% | 2.507 ns | 392.11 | 4138.18 |
+| sg13g2_dfrbp_1 CLK low pulse | 69.5% | 2.507 ns | 277.74 | 4138.18 |
+| sg13g2_dfrbp_1 RESET_B low pulse | 56.2% | 2.507 ns | 539.01 | 4138.18 |
+| sg13g2_dfrbp_2 CLK high pulse | 65.8% | 2.507 ns | 399.99 | 4138.18 |
+| sg13g2_dfrbp_2 CLK low pulse | 69.5% | 2.507 ns | 278.10 | 4138.18 |
+| sg13g2_dfrbp_2 RESET_B low pulse | 55.9% | 2.507 ns | 542.21 | 4138.18 |
+| sg13g2_dfrbpq_1 CLK high pulse | 67.7% | 2.507 ns | 370.03 | 4138.18 |
+| sg13g2_dfrbpq_1 CLK low pulse | 69.6% | 2.507 ns | 277.08 | 4138.18 |
+| sg13g2_dfrbpq_1 RESET_B low pulse | 56.6% | 2.507 ns | 534.31 | 4138.18 |
+| sg13g2_dlhq_1 GATE high pulse | 72.0% | 2.507 ns | 224.14 | 4138.18 |
+| sg13g2_dllrq_1 GATE_N low pulse | 68.5% | 2.507 ns | 359.72 | 4138.18 |
+| sg13g2_dllrq_1 RESET_B low pulse | 69.6% | 2.507 ns | 285.50 | 4138.18 |
+| sg13g2_sdfbbp_1 CLK high pulse | 67.7% | 2.507 ns | 374.74 | 4138.18 |
+| sg13g2_sdfbbp_1 CLK low pulse | 69.7% | 2.507 ns | 275.37 | 4138.18 |
+| sg13g2_sdfbbp_1 RESET_B low pulse | 63.0% | 2.507 ns | 371.08 | 4138.18 |
+| sg13g2_sdfbbp_1 SET_B low pulse | 61.6% | 2.507 ns | 346.51 | 4138.18 |
+
+Median over every slew of every table: 67.7%.
 
 ## PSP gate current as read from the model files of mos_ff
 

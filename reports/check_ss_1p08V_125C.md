@@ -1,6 +1,6 @@
 # inputleaksheet check, corner ss_1p08V_125C
 
-Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; generated, do not edit. Made from build/results/ss_1p08V_125C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 16ef876c698d, 4e8773540a3d, 50a566d6b3ff, 53443079c7c9, 5f1a110a9948, 7f5b19980e11, 9177cc9b8e8e, 9ef85d92031d, ca8bb8ef6f17, f19a160aafd6) and the Liberty files in build/lib/ss_1p08V_125C.
+Written by `inputleaksheet check --lib build/lib` on 2026-12-20 21:00 UTC; generated, do not edit. Made from build/results/ss_1p08V_125C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 16ef876c698d, 4e8773540a3d, 50a566d6b3ff, 53443079c7c9, 5f1a110a9948, 7f5b19980e11, 9177cc9b8e8e, 9ef85d92031d, ca8bb8ef6f17, f19a160aafd6) and the Liberty files in build/lib/ss_1p08V_125C.
 
 | check | result | figures |
 |---|---|---|
@@ -10,7 +10,7 @@ Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; gener
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 1.2% over 72 matched states, bound 40% |
 | kit-capacitance | PASS | median error 18.7% over 20 pins against the typical tables, bound 25%; 12.4% against sg13g2_stdcell_slow_1p08V_125C, reported |
-| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q rise, first load interval, last slew interval (1.885 ns, 0.0066 pF) transition) |
+| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q rise, first load interval, last slew interval (1.885 ns, 0.0066 pF) transition); 48 widths at unseen slews of 16 pulse-width tables; worst 0.80 of the bound (sg13g2_dllrq_1 GATE_N low pulse, first interval (0.05298 ns)) |
 | timed-path | PASS | arrival at q_lat: OpenSTA 918.76 ps, ngspice 925.38 ps, error -0.72%, bound 10% |
 
 ## op-vs-tran: PASS
@@ -517,7 +517,7 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -31.7% (full swing -9
 
 ## unseen-points: PASS
 
-420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q rise, first load interval, last slew interval (1.885 ns, 0.0066 pF) transition)
+420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.80 of the bound (sg13g2_sdfbbp_1 SET_B fall to Q rise, first load interval, last slew interval (1.885 ns, 0.0066 pF) transition); 48 widths at unseen slews of 16 pulse-width tables; worst 0.80 of the bound (sg13g2_dllrq_1 GATE_N low pulse, first interval (0.05298 ns))
 
 | table | slowest side states at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
 |---|---|---|---|---|---|---|---|
@@ -557,6 +557,25 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -31.7% (full swing -9
 | sg13g2_sdfbbp_1 SET_B rise to Q fall | `!CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) transition | 58.09 | 59.28 | +2.03% | 0.41 | pass |
 | sg13g2_sdfbbp_1 SET_B rise to Q_N rise | `!CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 107.39 | 103.84 | -3.30% | 0.66 | pass |
 
+| pulse-width table | widest side state at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK high pulse | `!CLK&D&RESET_B&!Q&Q_N` | first interval (0.0624 ns) | 181.18 | 185.48 | +2.37% | 0.47 | pass |
+| sg13g2_dfrbp_1 CLK low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 597.86 | 588.21 | -1.61% | 0.32 | pass |
+| sg13g2_dfrbp_1 RESET_B low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | last interval (1.885 ns) | 925.31 | 910.38 | -1.61% | 0.32 | pass |
+| sg13g2_dfrbp_2 CLK high pulse | `!CLK&D&RESET_B&!Q&Q_N` | first interval (0.0708 ns) | 209.68 | 213.79 | +1.96% | 0.39 | pass |
+| sg13g2_dfrbp_2 CLK low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 599.01 | 589.34 | -1.61% | 0.32 | pass |
+| sg13g2_dfrbp_2 RESET_B low pulse | `CLK&!D&RESET_B&Q&!Q_N` | first interval (0.05697 ns) | 180.64 | 185.55 | +2.72% | 0.54 | pass |
+| sg13g2_dfrbpq_1 CLK high pulse | `!CLK&D&RESET_B&!Q` | first interval (0.04763 ns) | 134.35 | 137.61 | +2.43% | 0.49 | pass |
+| sg13g2_dfrbpq_1 CLK low pulse | `CLK&!D&RESET_B&Q`, `CLK&D&RESET_B&!Q` | first interval (0.06885 ns) | 197.15 | 200.59 | +1.75% | 0.35 | pass |
+| sg13g2_dfrbpq_1 RESET_B low pulse | `CLK&!D&RESET_B&Q` | last interval (1.885 ns) | 915.75 | 901.31 | -1.58% | 0.32 | pass |
+| sg13g2_dlhq_1 GATE high pulse | `D&!GATE&!Q` | first interval (0.04203 ns) | 114.79 | 117.02 | +1.94% | 0.39 | pass |
+| sg13g2_dllrq_1 GATE_N low pulse | `!D&GATE_N&RESET_B&Q`, `D&GATE_N&RESET_B&!Q` | first interval (0.05298 ns) | 145.30 | 151.14 | +4.02% | 0.80 | pass |
+| sg13g2_dllrq_1 RESET_B low pulse | `!D&GATE_N&RESET_B&Q` | last interval (1.885 ns) | 642.05 | 631.20 | -1.69% | 0.34 | pass |
+| sg13g2_sdfbbp_1 CLK high pulse | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N` | first interval (0.05274 ns) | 149.33 | 153.16 | +2.56% | 0.51 | pass |
+| sg13g2_sdfbbp_1 CLK low pulse | `CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | last interval (1.885 ns) | 593.74 | 584.16 | -1.61% | 0.32 | pass |
+| sg13g2_sdfbbp_1 RESET_B low pulse | `!CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | first interval (0.07955 ns) | 241.53 | 247.18 | +2.34% | 0.47 | pass |
+| sg13g2_sdfbbp_1 SET_B low pulse | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N` | last interval (1.885 ns) | 762.81 | 750.21 | -1.65% | 0.33 | pass |
+
 ## timed-path: PASS
 
 arrival at q_lat: OpenSTA 918.76 ps, ngspice 925.38 ps, error -0.72%, bound 10%
@@ -570,6 +589,31 @@ Clock slew 0.1500 ns (20-80%); loads: q_ff[0] 0.02 pF, q_ff[1] 0.02 pF, q_ff[2] 
 | sg13g2_dlhq_1 D to Q | 0.1540 | 0.050000 | 0.5346 | 0.3226 | 0.5428 | 0.3220 |
 
 Arrival at q_lat: OpenSTA 0.9188 ns, ngspice 0.9254 ns; error -0.72% (bound 10%): pass.
+
+## Pulse widths against the kit's tables
+
+Each written pulse-width table at its own slews against the corner's shipped table of the same pin and pulse, interpolated there as OpenSTA does. The kit's definition is not published, and this comparison decides nothing.
+
+| pulse | median of \|ours - kit\| / max(\|kit\|, 2 ps) | worst slew | ours (ps) | kit (ps) |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK high pulse | 47.0% | 2.507 ns | 761.82 | 4138.18 |
+| sg13g2_dfrbp_1 CLK low pulse | 49.8% | 2.507 ns | 661.08 | 4138.18 |
+| sg13g2_dfrbp_1 RESET_B low pulse | 31.4% | 2.507 ns | 1051.03 | 4138.18 |
+| sg13g2_dfrbp_2 CLK high pulse | 47.2% | 2.507 ns | 780.55 | 4138.18 |
+| sg13g2_dfrbp_2 CLK low pulse | 49.8% | 2.507 ns | 662.18 | 4138.18 |
+| sg13g2_dfrbp_2 RESET_B low pulse | 31.4% | 2.507 ns | 1057.29 | 4138.18 |
+| sg13g2_dfrbpq_1 CLK high pulse | 48.3% | 2.507 ns | 713.56 | 4138.18 |
+| sg13g2_dfrbpq_1 CLK low pulse | 50.0% | 2.507 ns | 659.63 | 4138.18 |
+| sg13g2_dfrbpq_1 RESET_B low pulse | 31.9% | 2.507 ns | 1040.75 | 4138.18 |
+| sg13g2_dlhq_1 GATE high pulse | 52.4% | 2.507 ns | 573.56 | 4138.18 |
+| sg13g2_dllrq_1 GATE_N low pulse | 48.9% | 2.507 ns | 713.70 | 4138.18 |
+| sg13g2_dllrq_1 RESET_B low pulse | 57.1% | 2.507 ns | 713.17 | 4138.18 |
+| sg13g2_sdfbbp_1 CLK high pulse | 49.0% | 2.507 ns | 715.03 | 4138.18 |
+| sg13g2_sdfbbp_1 CLK low pulse | 50.5% | 2.507 ns | 657.23 | 4138.18 |
+| sg13g2_sdfbbp_1 RESET_B low pulse | 41.3% | 2.507 ns | 811.62 | 4138.18 |
+| sg13g2_sdfbbp_1 SET_B low pulse | 36.0% | 2.507 ns | 850.68 | 4138.18 |
+
+Median over every slew of every table: 48.4%.
 
 ## PSP gate current as read from the model files of mos_ss
 

@@ -1,6 +1,6 @@
 # inputleaksheet check, corner tt_1p20V_25C
 
-Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
+Written by `inputleaksheet check --lib build/lib` on 2026-12-20 21:00 UTC; generated, do not edit. Made from build/results/tt_1p20V_25C (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1; bank decks 1f040db7d5eb, 3001c661b213, 3198e0915b93, 5ec07fc5c28f, 7779cd737418, d5caedfd2b7e, e9268b816920, e9e8149acf37, f0efe1590a2c, f1dc30e90123) and the Liberty files in build/lib/tt_1p20V_25C.
 
 | check | result | figures |
 |---|---|---|
@@ -10,7 +10,7 @@ Written by `inputleaksheet check --lib build/lib` on 2026-12-20 18:38 UTC; gener
 | replay | PASS | 1026 written figures of 132 `when` strings, bound 5% or 1 pA (1 pA x VDD on power) |
 | kit-leakage | PASS | median error 6.6% over 72 matched states, bound 40% |
 | kit-capacitance | PASS | median error 12.0% over 20 pins against the typical tables, bound 25% |
-| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.79 of the bound (sg13g2_sdfbbp_1 SET_B rise to Q_N rise, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition) |
+| unseen-points | PASS | 420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.79 of the bound (sg13g2_sdfbbp_1 SET_B rise to Q_N rise, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition); 48 widths at unseen slews of 16 pulse-width tables; worst 0.56 of the bound (sg13g2_dllrq_1 GATE_N low pulse, first interval (0.03775 ns)) |
 | timed-path | PASS | arrival at q_lat: OpenSTA 599.15 ps, ngspice 602.45 ps, error -0.55%, bound 10% |
 
 ## op-vs-tran: PASS
@@ -517,7 +517,7 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -25.9% (full swing -4
 
 ## unseen-points: PASS
 
-420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.79 of the bound (sg13g2_sdfbbp_1 SET_B rise to Q_N rise, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition)
+420 figures at 210 unseen points of 35 tables, bound 5% or 2 ps; worst 0.79 of the bound (sg13g2_sdfbbp_1 SET_B rise to Q_N rise, first load interval, last slew interval (1.885 ns, 0.0038 pF) transition); 48 widths at unseen slews of 16 pulse-width tables; worst 0.56 of the bound (sg13g2_dllrq_1 GATE_N low pulse, first interval (0.03775 ns))
 
 | table | slowest side states at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
 |---|---|---|---|---|---|---|---|
@@ -557,6 +557,25 @@ Below the typical tables by both figures: sg13g2_dfrbp_1 D -25.9% (full swing -4
 | sg13g2_sdfbbp_1 SET_B rise to Q fall | `!CLK&!D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0066 pF) delay | 517.89 | 508.51 | -1.81% | 0.36 | pass |
 | sg13g2_sdfbbp_1 SET_B rise to Q_N rise | `!CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N`, `!CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N`, `CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N` | first load interval, last slew interval (1.885 ns, 0.0038 pF) transition | 83.56 | 80.24 | -3.97% | 0.79 | pass |
 
+| pulse-width table | widest side state at the points | worst point | ngspice (ps) | table (ps) | error | share of the bound | |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK high pulse | `!CLK&D&RESET_B&!Q&Q_N` | first interval (0.0432 ns) | 115.84 | 117.77 | +1.67% | 0.33 | pass |
+| sg13g2_dfrbp_1 CLK low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 404.43 | 397.90 | -1.61% | 0.32 | pass |
+| sg13g2_dfrbp_1 RESET_B low pulse | `CLK&!D&RESET_B&Q&!Q_N` | last interval (1.885 ns) | 665.66 | 656.68 | -1.35% | 0.27 | pass |
+| sg13g2_dfrbp_2 CLK high pulse | `!CLK&D&RESET_B&!Q&Q_N` | first interval (0.04868 ns) | 134.81 | 136.45 | +1.22% | 0.24 | pass |
+| sg13g2_dfrbp_2 CLK low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&!Q&Q_N` | last interval (1.885 ns) | 404.87 | 398.64 | -1.54% | 0.31 | pass |
+| sg13g2_dfrbp_2 RESET_B low pulse | `CLK&!D&RESET_B&Q&!Q_N`, `CLK&D&RESET_B&Q&!Q_N` | last interval (1.885 ns) | 669.92 | 660.63 | -1.39% | 0.28 | pass |
+| sg13g2_dfrbpq_1 CLK high pulse | `!CLK&D&RESET_B&!Q` | first interval (0.0337 ns) | 85.30 | 86.63 | +1.57% | 0.31 | pass |
+| sg13g2_dfrbpq_1 CLK low pulse | `CLK&!D&RESET_B&Q`, `CLK&D&RESET_B&!Q` | first interval (0.04714 ns) | 125.31 | 127.30 | +1.59% | 0.32 | pass |
+| sg13g2_dfrbpq_1 RESET_B low pulse | `CLK&!D&RESET_B&Q` | last interval (1.885 ns) | 659.11 | 649.97 | -1.39% | 0.28 | pass |
+| sg13g2_dlhq_1 GATE high pulse | `D&!GATE&!Q` | last interval (1.885 ns) | 347.72 | 341.06 | -1.92% | 0.38 | pass |
+| sg13g2_dllrq_1 GATE_N low pulse | `!D&GATE_N&RESET_B&Q`, `D&GATE_N&RESET_B&!Q` | first interval (0.03775 ns) | 94.26 | 96.90 | +2.80% | 0.56 | pass |
+| sg13g2_dllrq_1 RESET_B low pulse | `!D&GATE_N&RESET_B&Q` | last interval (1.885 ns) | 436.74 | 425.77 | -2.51% | 0.50 | pass |
+| sg13g2_sdfbbp_1 CLK high pulse | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N` | first interval (0.03701 ns) | 95.00 | 96.82 | +1.91% | 0.38 | pass |
+| sg13g2_sdfbbp_1 CLK low pulse | `CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`, `CLK&!D&RESET_B&SCD&SCE&SET_B&!Q&Q_N` | last interval (1.885 ns) | 402.91 | 396.41 | -1.61% | 0.32 | pass |
+| sg13g2_sdfbbp_1 RESET_B low pulse | `!CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N` | first interval (0.05351 ns) | 151.87 | 154.95 | +2.03% | 0.41 | pass |
+| sg13g2_sdfbbp_1 SET_B low pulse | `!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N` | last interval (1.885 ns) | 522.11 | 508.21 | -2.66% | 0.53 | pass |
+
 ## timed-path: PASS
 
 arrival at q_lat: OpenSTA 599.15 ps, ngspice 602.45 ps, error -0.55%, bound 10%
@@ -570,6 +589,31 @@ Clock slew 0.1500 ns (20-80%); loads: q_ff[0] 0.02 pF, q_ff[1] 0.02 pF, q_ff[2] 
 | sg13g2_dlhq_1 D to Q | 0.1000 | 0.050000 | 0.3381 | 0.2086 | 0.3423 | 0.2082 |
 
 Arrival at q_lat: OpenSTA 0.5992 ns, ngspice 0.6025 ns; error -0.55% (bound 10%): pass.
+
+## Pulse widths against the kit's tables
+
+Each written pulse-width table at its own slews against the corner's shipped table of the same pin and pulse, interpolated there as OpenSTA does. The kit's definition is not published, and this comparison decides nothing.
+
+| pulse | median of \|ours - kit\| / max(\|kit\|, 2 ps) | worst slew | ours (ps) | kit (ps) |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK high pulse | 57.1% | 2.507 ns | 544.30 | 4138.18 |
+| sg13g2_dfrbp_1 CLK low pulse | 59.9% | 2.507 ns | 442.14 | 4138.18 |
+| sg13g2_dfrbp_1 RESET_B low pulse | 43.3% | 2.507 ns | 756.35 | 4138.18 |
+| sg13g2_dfrbp_2 CLK high pulse | 57.1% | 2.507 ns | 547.84 | 4138.18 |
+| sg13g2_dfrbp_2 CLK low pulse | 59.8% | 2.507 ns | 442.64 | 4138.18 |
+| sg13g2_dfrbp_2 RESET_B low pulse | 43.2% | 2.507 ns | 760.86 | 4138.18 |
+| sg13g2_dfrbpq_1 CLK high pulse | 58.7% | 2.507 ns | 508.88 | 4138.18 |
+| sg13g2_dfrbpq_1 CLK low pulse | 59.9% | 2.507 ns | 441.49 | 4138.18 |
+| sg13g2_dfrbpq_1 RESET_B low pulse | 43.9% | 2.507 ns | 748.89 | 4138.18 |
+| sg13g2_dlhq_1 GATE high pulse | 62.8% | 2.507 ns | 374.42 | 4138.18 |
+| sg13g2_dllrq_1 GATE_N low pulse | 59.0% | 2.507 ns | 508.65 | 4138.18 |
+| sg13g2_dllrq_1 RESET_B low pulse | 59.9% | 2.507 ns | 472.51 | 4138.18 |
+| sg13g2_sdfbbp_1 CLK high pulse | 58.7% | 2.507 ns | 510.90 | 4138.18 |
+| sg13g2_sdfbbp_1 CLK low pulse | 60.2% | 2.507 ns | 440.39 | 4138.18 |
+| sg13g2_sdfbbp_1 RESET_B low pulse | 52.1% | 2.507 ns | 560.43 | 4138.18 |
+| sg13g2_sdfbbp_1 SET_B low pulse | 48.8% | 2.507 ns | 565.79 | 4138.18 |
+
+Median over every slew of every table: 57.0%.
 
 ## PSP gate current as read from the model files of mos_tt
 
