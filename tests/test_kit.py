@@ -620,3 +620,21 @@ def test_device_models_read_only_the_section_of_cornerMOSlv(tmp_path):
     twice = "mos_ss: card case_nmos_psp twice: cornerMOSlv.lib line 6 and psp_good.lib line 3"
     with pytest.raises(KitError, match=twice):
         kitmod.device_models(k, "mos_ss")
+
+
+def test_one_axis_grid_of_a_pulse_width_table(typ_lib, tmp_path):
+    """The kit's min_pulse_width tables are one-axis: four slews of the pin's own transition."""
+    g = kitmod.shipped_grid1(typ_lib, "sg13g2_dfrbp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint",
+                             keep=tmp_path / "kit")
+    assert (g.template, g.variable_1, g.variable_2) == ("mpw_CONSTRAINT_4x4", "constrained_pin_transition", None)
+    assert g.index_1 == (0.0186, 0.51636, 1.263, 2.5074) and g.index_2 == ()
+
+
+def test_one_axis_grid_of_a_two_axis_table_fails(typ_lib):
+    with pytest.raises(kitmod.KitError, match="has a second axis"):
+        kitmod.shipped_grid1(typ_lib, "sg13g2_dfrbp_1", "Q", "CLK", "rising_edge", "cell_rise")
+
+
+def test_one_axis_grid_the_kit_does_not_have_fails(typ_lib):
+    with pytest.raises(kitmod.KitError, match="has no fall_constraint for pin GATE"):
+        kitmod.shipped_grid1(typ_lib, "sg13g2_dlhq_1", "GATE", "GATE", "min_pulse_width", "fall_constraint")

@@ -151,3 +151,38 @@ def test_written_clk_high_width_against_a_run_from_reset(tt_build):
         print(f"written {width / PS:.2f} ps at slew {slew * 1e9:g} ns, run at {(width + delta) / PS:.2f} ps: "
               f"Q {why_q}; Q_N {why_qn}")
     assert got == {+2 * PS: True, -2 * PS: False}
+
+
+# ---------------------------------------------------------------- the grid of a pulse-width table
+
+def test_the_package_grids_file_names_no_pulse_table():
+    assert sim.pulse_points_of_grids() == {}
+
+
+@pytest.mark.parametrize("text, match", [
+    ('["sg13g2_dfrbp_1 CLK up pulse"]\nknee_points = 3\n', "is not"),
+    ('["sg13g2_dfrbp_1 CLK high pulse"]\nknee_points = 10\n', "not a count"),
+    ('["sg13g2_dfrbp_1 CLK high pulse"]\nknee_points = 2.0\n', "not a count"),
+    ('["sg13g2_dfrbp_1 CLK high pulse"]\npoints = 3\n', "the one key"),
+    ('["sg13g2_dfrbp_1 CLK high pulse"\n', "does not parse")])
+def test_garbled_pulse_entries_of_the_grids_file_fail(text, match):
+    with pytest.raises(cellsmod.CellError, match=match):
+        sim.pulse_points_of_grids(text)
+
+
+def test_a_pulse_entry_and_an_arc_entry_read_apart():
+    text = ('["sg13g2_dfrbp_1 CLK high pulse"]\nknee_points = 4\n'
+            '["sg13g2_dfrbp_1 CLK to Q_N fall"]\nfirst_load_points = 3\n')
+    assert sim.pulse_points_of_grids(text) == {"sg13g2_dfrbp_1 CLK high pulse": 4}
+    assert sim.grid_points(text) == {"sg13g2_dfrbp_1 CLK to Q_N fall": 3}
+
+
+@pytest.mark.parametrize("knee, want", [
+    (56.8e-12, [56.8e-12, 107.9e-12, 261.0e-12]),      # the knee and two points past it, closest near it
+    (20e-12, [73.9e-12, 239.8e-12]),                    # below 1.5 times the first slew: from the first slew
+    (400e-12, [73.9e-12, 239.8e-12]),                   # above 0.7 times the second slew: likewise
+])
+def test_knee_slews(knee, want):
+    got = decks.knee_slews(18.6e-12, 516.36e-12, knee, 2)
+    print([f"{x * 1e12:.1f}" for x in got])
+    assert got == pytest.approx(want, rel=2e-3)

@@ -847,7 +847,20 @@ def shipped_grid(path: Path, cell: str, pin: str, related_pin: str, timing_type:
     """The grid of one table (cell_rise, cell_fall, rise_transition, fall_transition) of the shipped
     timing group of (pin, related_pin, timing_type): its own index_1/index_2 where it has them, else its
     template's. None or two such groups with different grids is an error. `keep`: as cell_timing."""
-    path = Path(path)
+    return _shipped_grid(Path(path), cell, pin, related_pin, timing_type, table, keep, axes=2)
+
+
+def shipped_grid1(path: Path, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+                  keep: Path | None = None) -> Grid:
+    """The grid of a one-axis table of the shipped timing group of (pin, related_pin, timing_type), such
+    as a min_pulse_width rise_constraint over the pin's own transition: index_1 from the table or its
+    template, no second axis. A template or table with a second axis, none such group, or two with
+    different grids is an error."""
+    return _shipped_grid(Path(path), cell, pin, related_pin, timing_type, table, keep, axes=1)
+
+
+def _shipped_grid(path: Path, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+                  keep: Path | None, axes: int) -> Grid:
     timing = cell_timing(path, cell, keep)
     found = []
     for t in timing["tables"]:
@@ -860,40 +873,16 @@ def shipped_grid(path: Path, cell: str, pin: str, related_pin: str, timing_type:
             raise KitError(f"{where}: template {name} is defined {len(tmpl)} times")
         i1 = t["index_1"] if t["index_1"] is not None else tmpl[0]["index_1"]
         i2 = t["index_2"] if t["index_2"] is not None else tmpl[0]["index_2"]
+        if axes == 1:
+            if tmpl[0]["variable_2"] is not None or i2 is not None:
+                raise KitError(f"{where}: template {name} has a second axis")
+            if i1 is None or tmpl[0]["variable_1"] is None:
+                raise KitError(f"{where}: no index_1 or variable_1")
+            found.append(Grid(name, tmpl[0]["variable_1"], None, _floats(i1, where), ()))
+            continue
         if i1 is None or i2 is None:
             raise KitError(f"{where}: no index_1 or index_2")
         found.append(Grid(name, tmpl[0]["variable_1"], tmpl[0]["variable_2"], _floats(i1, where), _floats(i2, where)))
-    if not found:
-        raise KitError(f"{path.name}: {cell} has no {table} for pin {pin} related_pin {related_pin} {timing_type}")
-    if len(set(found)) != 1:
-        raise KitError(f"{path.name}: {cell} pin {pin} related_pin {related_pin} {timing_type}: "
-                       f"{len(set(found))} different grids of {table}")
-    return found[0]
-
-
-def shipped_grid1(path: Path, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
-                  keep: Path | None = None) -> Grid:
-    """The grid of a one-axis table of the shipped timing group of (pin, related_pin, timing_type), such
-    as a min_pulse_width rise_constraint over the pin's own transition: index_1 from the table or its
-    template, no second axis. A template or table with a second axis, none such group, or two with
-    different grids is an error."""
-    path = Path(path)
-    timing = cell_timing(path, cell, keep)
-    found = []
-    for t in timing["tables"]:
-        if (t["pin"], t["related_pin"], t["timing_type"], t["table"]) != (pin, related_pin, timing_type, table):
-            continue
-        name = t["template"]
-        where = f"{path.name}: {cell} pin {pin} {table} related_pin {related_pin}"
-        tmpl = timing["templates"].get(name, [])
-        if len(tmpl) != 1:
-            raise KitError(f"{where}: template {name} is defined {len(tmpl)} times")
-        if tmpl[0]["variable_2"] is not None or t["index_2"] is not None or tmpl[0]["index_2"] is not None:
-            raise KitError(f"{where}: template {name} has a second axis")
-        i1 = t["index_1"] if t["index_1"] is not None else tmpl[0]["index_1"]
-        if i1 is None or tmpl[0]["variable_1"] is None:
-            raise KitError(f"{where}: no index_1 or variable_1")
-        found.append(Grid(name, tmpl[0]["variable_1"], None, _floats(i1, where), ()))
     if not found:
         raise KitError(f"{path.name}: {cell} has no {table} for pin {pin} related_pin {related_pin} {timing_type}")
     if len(set(found)) != 1:

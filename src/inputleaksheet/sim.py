@@ -572,14 +572,7 @@ GRIDS_FILE = "data/cells/grids.toml"
 def grid_points(text: str | None = None) -> dict[str, int]:
     """The tables of the grids file (package data, data/cells/grids.toml) and the points each adds
     inside its first load interval: "cell related_pin to pin out_edge" -> count."""
-    import tomllib
-    from importlib import resources
-    if text is None:
-        text = resources.files("inputleaksheet").joinpath("data", "cells", "grids.toml").read_text()
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as e:
-        raise cellsmod.CellError(f"{GRIDS_FILE} does not parse: {e}") from e
+    data = _grids_file(text)
     out = {}
     for k, v in data.items():
         parts = k.split()
@@ -596,17 +589,22 @@ def grid_points(text: str | None = None) -> dict[str, int]:
     return out
 
 
-def pulse_points_of_grids(text: str | None = None) -> dict[str, int]:
-    """The pulse-width tables of the grids file and the points each adds inside its first slew interval:
-    "cell pin high|low pulse" -> count."""
+def _grids_file(text: str | None) -> dict:
+    """The grids file (package data, data/cells/grids.toml, or `text`), parsed."""
     import tomllib
     from importlib import resources
     if text is None:
         text = resources.files("inputleaksheet").joinpath("data", "cells", "grids.toml").read_text()
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise cellsmod.CellError(f"{GRIDS_FILE} does not parse: {e}") from e
+
+
+def pulse_points_of_grids(text: str | None = None) -> dict[str, int]:
+    """The pulse-width tables of the grids file and the points each adds past the knee of its first slew
+    interval: "cell pin high|low pulse" -> count."""
+    data = _grids_file(text)
     out = {}
     for k, v in data.items():
         parts = k.split()
@@ -614,11 +612,11 @@ def pulse_points_of_grids(text: str | None = None) -> dict[str, int]:
             continue
         if not (len(parts) == 4 and parts[2] in ("high", "low")):
             raise cellsmod.CellError(f"{GRIDS_FILE}: {k!r} is not \"cell pin high|low pulse\"")
-        if not isinstance(v, dict) or set(v) != {"first_slew_points"}:
-            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: the one key is first_slew_points")
-        n = v["first_slew_points"]
+        if not isinstance(v, dict) or set(v) != {"knee_points"}:
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: the one key is knee_points")
+        n = v["knee_points"]
         if isinstance(n, bool) or not isinstance(n, int) or not 0 <= n <= 9:
-            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: first_slew_points {n!r} is not a count from 0 to 9")
+            raise cellsmod.CellError(f"{GRIDS_FILE}: {k}: knee_points {n!r} is not a count from 0 to 9")
         out[k] = n
     return out
 
