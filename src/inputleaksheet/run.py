@@ -31,6 +31,7 @@ import hashlib
 import json
 import os
 import re
+import select
 import shutil
 import signal
 import subprocess
@@ -604,10 +605,10 @@ class Session:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(deck.text)
         shutil.copy(runner.kit.spiceinit, folder / ".spiceinit")
-        self._log = open(folder / "run.log", "w")
         with runner._lock:
             if runner._stop.is_set():
                 raise Interrupted(f"{deck.label}: not started: the run was interrupted")
+            self._log = open(folder / "run.log", "w")
             self.proc = subprocess.Popen([runner.ngspice, "-p", "deck.sp"], cwd=folder, env=runner.kit.env(),
                                          stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                          start_new_session=True, bufsize=0,
@@ -615,7 +616,9 @@ class Session:
             runner._live[self.proc.pid] = self.proc
             runner._started.append(self.proc.pid)
         self._buffer = b""
-        self.batch(["set num_threads=1"])
+
+        # wait until the deck is loaded and its .control part has run
+        self.batch([])
 
     def _fail(self, what: str) -> RunError:
         return RunError(f"{self.deck.label}: {what}: {self.folder}")
@@ -623,7 +626,6 @@ class Session:
     def batch(self, commands: list[str]) -> list[str]:
         """Send commands and the end marker; the lines ngspice printed for them. A line that reports an
         error fails the session."""
-        import select
         mark = f"{_MARK}-{self.evaluations}-{len(commands)}"
         text = "".join(c + "\n" for c in commands) + f"echo {mark}\n"
         self._log.write(text)
