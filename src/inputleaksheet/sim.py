@@ -840,11 +840,11 @@ def pulse_table(runner: Runner, corner: decks.Corner, cf: cellsmod.CellFunction,
                 sb: SearchBounds, seeds: list[float] | None = None, knee_points: int | None = None) -> dict:
     """The least width of a pulse of `pin` to `level` at each input slew, the greatest over the side states.
 
-    One ngspice session a side state (search.sp, driven through the pipe mode) serves every slew. At each
-    slew the first side state is searched from the neighbouring slew's value (the first slew from a seed
-    of its ramp); every other side state is tried once at the greatest width so far, and searched from
-    there only when it fails, so the greatest width over the side states is found with one evaluation a
-    side state that passes. With `seeds` (an unseen point's interpolated value) each slew's first search
+    One ngspice session a side state (search.sp, driven through the pipe mode) serves every slew. The first
+    and last slew take every side state, the other slews the side states that won at those two. At each
+    slew the side state predicted widest is searched from its own or the neighbouring slews' values (the
+    first slew from a seed of its ramp); every other is tried once at the greatest width so far, and
+    searched only when it fails there (search.greatest). With `seeds` (an unseen point's interpolated value) each slew's first search
     starts there, its step the unseen-points bound. With `knee_points` (a table's grid) the first slew
     interval gains its knee and that many points past it (decks.knee_slews) once the first slew's width
     is found."""
