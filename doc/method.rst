@@ -1,8 +1,9 @@
 Method
 ======
 
-Every figure in a written Liberty file is measured by ngspice on the kit's own netlists, in the
-steps below, at each corner of the handoff (tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C). A corner is
+Every figure in a written Liberty file is measured by ngspice on the kit's own pre-layout netlists,
+which carry no layout parasitics, in the steps below, at each corner of the handoff (tt_1p20V_25C,
+ss_1p08V_125C, ff_1p32V_m40C). A corner is
 read once into one record (``decks.Corner``): its .LIB section, VDD and temperature, the shipped Liberty
 it maps to with that file's units, thresholds and table grids, and its model cards and PSP statement.
 Figures marked *run a6144ac* come from ``make test`` on commit a6144ac (tt alone), those marked *run

@@ -1,14 +1,16 @@
 # inputleaksheet
 
 inputleaksheet characterises the sequential cells of the IHP SG13G2 standard-cell library with
-ngspice, from the kit's transistor netlists, and writes a Liberty view and a datasheet of each cell.
-In every input-and-stored state it measures the leakage and the current at every pin, down to the
-gate current of each transistor. For every input it measures the pin capacitance and the effective
-tunnelling capacitance C_tun of the paper "Effective Tunneling Capacitance". It sweeps the NLDM
-delay and transition tables of the clock, enable, data, clear and preset arcs, and searches the
-minimum pulse width of every clock, enable and asynchronous pin. Every written figure comes from the
-project's own ngspice runs. The kit's shipped Liberty supplies units, thresholds, grids and nominal
-conditions, and its tables are read for comparison only.
+ngspice, from the kit's transistor netlists (its pre-layout subckts, which carry no layout
+parasitics, so no written figure includes the wiring or drawn diffusion of a laid-out cell), and
+writes a Liberty view and a datasheet of each cell. In every input-and-stored state it measures the
+leakage and the current at every pin, down to the gate current of each transistor. For every input
+it measures the pin capacitance and the effective tunnelling capacitance C_tun of the paper
+"Effective Tunneling Capacitance". It sweeps the NLDM delay and transition tables of the clock,
+enable, data, clear and preset arcs, and searches the minimum pulse width of every clock, enable and
+asynchronous pin. Every written figure comes from the project's own ngspice runs. The kit's shipped
+Liberty supplies units, thresholds, grids and nominal conditions, and its tables are read for
+comparison only.
 
 The six cells are built at the three corners of the handoff, tt_1p20V_25C (mos_tt, 1.20 V, 25 C),
 ss_1p08V_125C (mos_ss, 1.08 V, 125 C) and ff_1p32V_m40C (mos_ff, 1.32 V, -40 C):

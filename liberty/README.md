@@ -1,6 +1,7 @@
 # Liberty samples
 
 These files are generated and committed as samples of what the project writes. Do not edit them.
+The tables are of the kit's pre-layout netlists and include no layout parasitics.
 
 Each holds the six cells (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1,
 sg13g2_dlhq_1 and sg13g2_dllrq_1) at one corner, with their timing, clear and preset, and pulse-width
